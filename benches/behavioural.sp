@@ -1,0 +1,97 @@
+* Behavioural twins of the analog blocks, port for port, for closing the loop
+* while blocks are swapped to transistors one at a time. Bench aid only.
+
+* REFERENCE AND DETECTOR
+.subckt refbuf_behavioural ref_in ref_clk vdd vss
+bout ref_clk vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(ref_in) - 0.5*v(vdd))))
+.ends refbuf_behavioural
+
+.subckt pfd_behavioural ref_clk fb_clk pfd_hold up upb dn dnb vdd vss
+aadc [ref_clk fb_clk pfd_hold] [dref dfb dhold] to_digital
+aone one tie_high
+aup one dref null drst dup dupb flop
+adn one dfb null drst ddn ddnb flop
+aboth [dup ddn] dboth reset_and
+aclear [dboth dhold] drst reset_or
+adac [dup dupb ddn ddnb] [up upb dn dnb] to_analog
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
+.model tie_high d_pullup
+.model flop d_dff(clk_delay=10e-12 set_delay=10e-12 reset_delay=10e-12 rise_delay=1e-12 fall_delay=1e-12)
+.model reset_and d_and(rise_delay=60e-12 fall_delay=20e-12)
+.model reset_or d_or(rise_delay=1e-12 fall_delay=1e-12)
+.ends pfd_behavioural
+
+* PUMP, BIAS, FILTER AND LADDER
+.subckt cp_behavioural up upb dn dnb trim0 trim1 trim2 trim3 cp_en ibias ncomp vcp vdd vss
+bpump vss vcp i = (v(cp_en) > 0.5*v(vdd)) * 40e-6 * (16 + (v(trim0) > 0.5*v(vdd)) + 2*(v(trim1) > 0.5*v(vdd))
++ + 4*(v(trim2) > 0.5*v(vdd)) + 8*(v(trim3) > 0.5*v(vdd))) / 24 * ((v(up) > 0.5*v(vdd)) - (v(dn) > 0.5*v(vdd)))
+rload ibias vss 1e9
+.ends cp_behavioural
+
+.subckt bias_behavioural ibias ncomp vdd vss
+rkeep ibias vss 1e9
+vncomp ncomp vss 0.3
+.ends bias_behavioural
+
+.subckt ladder_behavioural code0 code1 code2 code3 code4 tap0 tap1 force ncomp vref_mon vforce vdd vss
+bref vref_mon vss v = v(vdd)*(56 + (v(code0) > 0.5*v(vdd)) + 2*(v(code1) > 0.5*v(vdd)) + 4*(v(code2) > 0.5*v(vdd))
++ + 8*(v(code3) > 0.5*v(vdd)) + 16*(v(code4) > 0.5*v(vdd))) / 144
+rforce vforce vss 1e12
+.ends ladder_behavioural
+
+.subckt lpf_behavioural vcp vtune vforce force vdd vss r1=3k c1=60p c2=0.75p r3=1.2k c3=0.9p
+r1 vcp c1top {r1*res_scale}
+c1 c1top vss {c1*cap_scale}
+c2 vcp vss {c2*cap_scale}
+r3 vcp vtune {r3*res_scale}
+c3 vtune vss {c3*cap_scale}
+.ends lpf_behavioural
+
+* OSCILLATOR
+.subckt vco_bias_behavioural vtune nbias pbias vdd vss
+bcopy nbias vss v = v(vtune)
+rkeep pbias vss 1e9
+.ends vco_bias_behavioural
+
+* The phase integrator counts cycles in volts, and starts at the first time step
+* so that the operating point stays finite.
+.subckt qvco_behavioural nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd vss
++ f_centre=4e9 k_vco=2e9 v_centre=0.35
+bcount vss cycles i = (time > 0) * (f_centre + k_vco*(v(nbias) - v_centre))
+ccount cycles vss 1
+rcount cycles vss 1e15
+ba0p a0p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*v(cycles))))
+ba0n a0n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*v(cycles))))
+ba1p a1p vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/6))))
+ba1n a1n vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/6))))
+ba2p a2p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/3))))
+ba2n a2n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/3))))
+bb0p b0p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25))))
+bb0n b0n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25))))
+bb1p b1p vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/6))))
+bb1n b1n vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/6))))
+bb2p b2p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/3))))
+bb2n b2n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/3))))
+.ends qvco_behavioural
+
+.subckt outbuf_behavioural in_p in_n out_p out_n tap_p tap_n vdd vss
+bop out_p vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(in_p) - v(in_n))))
+bon out_n vss v = v(vdd)*(0.5 - 0.5*tanh(40*(v(in_p) - v(in_n))))
+btp tap_p vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(in_p) - v(in_n))))
+btn tap_n vss v = v(vdd)*(0.5 - 0.5*tanh(40*(v(in_p) - v(in_n))))
+.ends outbuf_behavioural
+
+* DIVIDER AND MONITOR
+.subckt div16_behavioural i_tap q_tap fb_clk vdd vss
+aadc [i_tap] [dclk] to_digital
+adiv dclk dfb divide
+adac [dfb] [fb_clk] to_analog
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
+.model divide d_fdiv(div_factor=16 high_cycles=8 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
+.ends div16_behavioural
+
+.subckt monitor_behavioural ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_swap mon_clk mon_out vdd vss
+rout mon_out vss 1e6
+.ends monitor_behavioural

@@ -1,0 +1,92 @@
+"""Edge, frequency and phase measurements on simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, signal, level, edge="rise"):
+    """Times where signal crosses level, linearly interpolated, for edge 'rise' or 'fall'."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise MeasureError("time and signal must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("waveform holds non-finite points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    above = signal >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge '{edge}'")
+    v0, v1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, count=None):
+    """Mean frequency from rising-edge times, over the last count periods when given."""
+    edges = np.asarray(edges, dtype=float)
+    if count is not None:
+        if edges.size < count + 1:
+            raise MeasureError(f"{edges.size} edges, {count + 1} needed")
+        edges = edges[-(count + 1):]
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def edge_offsets(reference, feedback):
+    """Feedback edge minus the nearest reference edge, for every reference edge that has one.
+
+    Positive means the feedback edge comes late. A reference edge is paired only with a
+    feedback edge within half a reference period, so a missing edge shows as a gap.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("too few edges to pair")
+    half = 0.5 * np.median(np.diff(reference))
+    offsets = []
+    for edge in reference:
+        k = np.argmin(np.abs(feedback - edge))
+        delta = feedback[k] - edge
+        if abs(delta) < half:
+            offsets.append(delta)
+    if not offsets:
+        raise MeasureError("no feedback edge lies within half a period of a reference edge")
+    return np.asarray(offsets)
+
+
+def settled_phase(offsets, cycles):
+    """Largest deviation from the mean, and the mean, of the last cycles offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < cycles:
+        raise MeasureError(f"{offsets.size} paired edges, {cycles} needed")
+    tail = offsets[-cycles:]
+    mean = float(np.mean(tail))
+    return float(np.max(np.abs(tail - mean))), mean
+
+
+def phase_lag_deg(leading, lagging, period):
+    """Mean phase by which lagging's edges follow leading's, in degrees, wrapped to [-180, 180)."""
+    leading = np.asarray(leading, dtype=float)
+    lagging = np.asarray(lagging, dtype=float)
+    if leading.size < 1 or lagging.size < 1:
+        raise MeasureError("no edges")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    lags = []
+    for edge in leading:
+        k = np.argmin(np.abs(lagging - edge))
+        lags.append((lagging[k] - edge) / period * 360.0)
+    lags = (np.asarray(lags) + 180.0) % 360.0 - 180.0
+    # Average about the circular mean, so that lags either side of 180 do not cancel.
+    centre = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(lags)))))
+    spread = (lags - centre + 180.0) % 360.0 - 180.0
+    return float((centre + np.mean(spread) + 180.0) % 360.0 - 180.0)

@@ -1,0 +1,137 @@
+"""Deck assembly and ngspice runs for the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# CORNER
+
+def corner():
+    """The corner that signoff set for this run."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not started by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "res_scale": float(os.environ.get("SIGNOFF_RES_SCALE", "1")),
+        "cap_scale": float(os.environ.get("SIGNOFF_CAP_SCALE", "1")),
+    }
+
+
+def osdi_path():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is unset, so the BSIM-CMG model can't be found")
+    path = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path
+
+
+# DECKS
+
+def deck_text(title, body, run, levels=()):
+    """A whole deck: header, globals, cells, the levels above, then the bench body."""
+    lines = [
+        title,
+        f".include {run['header']}",
+        f".include {SPICE / 'globals.sp'}",
+        f".include {run['netlist']}",
+    ]
+    lines += [f".include {SPICE / (level + '.sp')}" for level in levels]
+    lines.append(body.strip())
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(name, text, folder, timeout_s=None):
+    """Run one deck in its own folder with one ngspice thread and return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" f"osdi {osdi_path()}\n"
+    )
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout_s
+        )
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck} ran past {timeout_s} s")
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    for line in output.splitlines():
+        if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line or "Timestep too small" in line:
+            raise BenchError(f"ngspice reported '{line.strip()}' on {deck}")
+    return output
+
+
+# RESULTS
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def measures(output, names):
+    """Values of .meas lines; a missing or failed one is an error."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})", output, re.MULTILINE | re.IGNORECASE)
+        failed = re.search(rf"^\s*{re.escape(name)}\s*=?\s*failed", output, re.MULTILINE | re.IGNORECASE)
+        if failed or not found:
+            raise BenchError(f"measure {name} is missing or failed")
+        values[name] = float(found[-1])
+    return values
+
+
+def read_wrdata(path, columns):
+    """Columns written by 'wrdata' (x, y pairs), as one time axis and the named signals."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} is missing or empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}")
+    if data.shape[1] != 2 * len(columns):
+        raise BenchError(f"{path} has {data.shape[1]} columns, {2 * len(columns)} expected")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds too few or non-finite points")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def report(figures):
+    """Print figures as signoff reads them."""
+    for name, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"figure {name} has no value")
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,327 @@
+"""Oscillator coverage: 16 bands by five vtune points, Kvco, I/Q phase and power near 4 GHz."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+BANDS = range(16)
+TARGET = 4.0e9
+EDGE_MARGIN = 0.20
+# At ff the solver stalls on pbias with steps over 2.5 ps, even in bands near 6 GHz.
+STEP = 2e-12
+START = 0.5e-9
+SETTLE = 0.35e-9
+WINDOW = 1.0e-9
+WINDOW_PERIODS = 3.0
+RAMP = 20e-12
+TAIL = 50e-12
+MIN_PERIODS = 2
+TAP_WIRE = "1f"
+XOR_INPUT = "0.7f"
+# Stated tap loads for a netlist that lacks div16 or mon_chop: four 2-fin clock gates
+# of the divider's first stage, and two 4-fin transmission gates of the chopper.
+DIVIDER_INPUT = "0.5f"
+CHOPPER_INPUT = "0.8f"
+# The divider's dynamic nodes need a starting state, or the operating point fails.
+DIVIDER_STATE = {
+    "hold1": 0, "eval1": 1, "hold2": 0, "eval2": 1, "hold3": 0, "eval3": 1, "hold4": 1, "eval4": 1,
+    "div2": 0, "div4": 0, "div8": 0, "div16": 1, "dummy_hold": 0, "dummy_eval": 1, "dummy": 1,
+}
+
+
+# POINTS
+
+def vtune_points(vdd):
+    """Low window edge, VDD/3, VDD/2, 2 VDD/3 and high window edge."""
+    return [EDGE_MARGIN, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - EDGE_MARGIN]
+
+
+def schedule(count, window=WINDOW):
+    """Start and end of each measuring window in a run that steps vtune count times."""
+    windows = []
+    for k in range(count):
+        begin = START + k * (SETTLE + window) + SETTLE
+        windows.append((begin, begin + window))
+    return windows
+
+
+def window_for(frequency):
+    """A measuring window of WINDOW_PERIODS periods at the lowest expected frequency, and at least WINDOW.
+
+    It is a whole number of 10 ps, so that every breakpoint falls on the time step's grid.
+    """
+    return max(WINDOW, np.ceil(WINDOW_PERIODS / frequency / 10e-12) * 10e-12)
+
+
+def vtune_source(vtunes, window=WINDOW):
+    points = [(0.0, vtunes[0])]
+    for k, value in enumerate(vtunes[1:], start=1):
+        change = START + k * (SETTLE + window)
+        points += [(change, vtunes[k - 1]), (change + RAMP, value)]
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+# DECK
+
+def has_cell(run, cell):
+    return f".subckt {cell} " in run["netlist"].read_text().lower()
+
+
+def tap_loads(run):
+    """The divider and the monitor chopper on the taps, or stated capacitors where a cell is missing."""
+    lines = []
+    if has_cell(run, "div16"):
+        lines += [
+            "Xdiv16 itap_p qtap_p fb_clk vdd_load 0 div16",
+            f"Cfb_clk fb_clk 0 {{{TAP_WIRE}*cap_scale*wire_scale}}",
+            ".ic " + " ".join(f"v(xdiv16.{node})={level * run['vdd']:.4g}" for node, level in DIVIDER_STATE.items()),
+        ]
+    else:
+        lines += [f"Cdiv_{tap} {tap} 0 {{{DIVIDER_INPUT}*cap_scale}}" for tap in ("itap_p", "qtap_p")]
+    if has_cell(run, "mon_chop"):
+        lines += [
+            "Vchop0 mon_chop0 0 0",
+            "Vchop1 mon_chop1 0 0",
+            "Xchop itap_p itap_n qtap_p qtap_n mon_chop0 mon_chop1 port_a port_b vdd_load 0 mon_chop",
+            f"Cxor_a port_a 0 {{{XOR_INPUT}*cap_scale}}",
+            f"Cxor_b port_b 0 {{{XOR_INPUT}*cap_scale}}",
+        ]
+    else:
+        lines += [
+            f"Cchop_{tap} {tap} 0 {{{CHOPPER_INPUT}*cap_scale}}"
+            for tap in ("itap_p", "itap_n", "qtap_p", "qtap_n")
+        ]
+    return "\n".join(lines)
+
+
+def oscillator_body(run, band, vtunes, window, step, stop, waves):
+    """vco_bias, qvco and the two output buffers into lane loads, with the real tap loads."""
+    vdd = run["vdd"]
+    bits = "\n".join(f"Vband{k} band{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(4))
+    wires = "\n".join(
+        f"Cwire_{net} {net} 0 {{{load}*cap_scale*wire_scale}}"
+        for net, load in [("vtune", "2f"), ("nbias", "1f"), ("pbias", "1f")]
+        + [(tap, TAP_WIRE) for tap in ("itap_p", "itap_n", "qtap_p", "qtap_n")]
+    )
+    lanes = "\n".join(f"Xlane_{pin} {pin} vdd_load 0 lane_load" for pin in ("ip", "in", "qp", "qn"))
+    half = vdd / 2
+    return f"""
+* SUPPLIES
+* vdd_osc feeds only qvco, vco_bias and the output buffers, so its current is their power.
+Vosc vdd_osc 0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* CONTROLS
+Vtune vtune 0 {vtune_source(vtunes, window)}
+Ven vco_en 0 {vdd}
+{bits}
+
+* OSCILLATOR
+Xbias vtune nbias pbias vdd_osc 0 vco_bias
+Xqvco nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd_osc 0 qvco
+Xout_i a0p a0n ip in itap_p itap_n vdd_osc 0 outbuf
+Xout_q b0p b0n qp qn qtap_p qtap_n vdd_osc 0 outbuf
+
+* LOADS
+{lanes}
+{tap_loads(run)}
+{wires}
+
+* START
+* Ring A starts from a full swing and ring B from the middle, a quarter period behind,
+* so the ring skips most of its start-up.
+.ic v(a0p)=0 v(a0n)={vdd} v(a1p)={vdd} v(a1n)=0 v(b0p)={half} v(b0n)={half} v(b1p)={vdd} v(b1n)=0
+
+.options method=trap
+.tran {step:.4g} {stop:.9g} 0 {step:.4g}
+.control
+run
+wrdata {waves} v(ip) v(in) v(qp) v(qn) i(Vosc)
+.endc
+"""
+
+
+def band_deck(run, band, vtunes, waves, window, step):
+    # The run ends a little past the last window, on a whole step, because the solver
+    # stalls on a last step that is a sliver of the others.
+    stop = np.ceil((schedule(len(vtunes), window)[-1][1] + TAIL) / step - 1e-6) * step
+    body = oscillator_body(run, band, vtunes, window, step, stop, waves)
+    body += "\n" + (spice.ROOT / "benches" / "lane_load.sp").read_text()
+    return spice.deck_text(f"oscillator band {band}", body, run, levels=["qvco"])
+
+
+# MEASUREMENT
+
+integrate = getattr(np, "trapezoid", None) or getattr(np, "trapz")
+
+
+def window_figures(time, wave, window, vdd):
+    """Frequency, I-to-Q phase (positive when I leads) and oscillator power in one window."""
+    begin, end = window
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"window {begin:.3g} to {end:.3g} s holds too few points")
+    t = time[inside]
+    in_phase = measure.crossings(t, wave["ip"][inside] - wave["in"][inside], 0.0, "rise")
+    quadrature = measure.crossings(t, wave["qp"][inside] - wave["qn"][inside], 0.0, "rise")
+    if in_phase.size < MIN_PERIODS + 1 or quadrature.size < MIN_PERIODS + 1:
+        raise BenchError(f"fewer than {MIN_PERIODS + 1} output edges between {begin:.3g} and {end:.3g} s")
+    frequency = measure.frequency(in_phase)
+    phase = measure.phase_lag_deg(in_phase, quadrature, 1.0 / frequency)
+    span = (t >= in_phase[0]) & (t <= in_phase[-1])
+    power = -integrate(wave["supply"][inside][span], t[span]) / (in_phase[-1] - in_phase[0]) * vdd
+    return {"frequency": frequency, "phase": phase, "power": power}
+
+
+def measure_band(run, band, vtunes, folder, window=WINDOW, step=STEP):
+    """Frequency, phase and power at each vtune of one band, from one transient that steps vtune."""
+    folder = Path(folder)
+    name = f"band{band:02d}"
+    spice.run_deck(name, band_deck(run, band, vtunes, f"{name}.dat", window, step), folder)
+    time, wave = spice.read_wrdata(folder / f"{name}.dat", ["ip", "in", "qp", "qn", "supply"])
+    windows = schedule(len(vtunes), window)
+    if time[-1] < windows[-1][1] * 0.999:
+        raise BenchError(f"{name} stopped at {time[-1]:.3g} s")
+    try:
+        return [window_figures(time, wave, span, run["vdd"]) for span in windows]
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}")
+
+
+def frequency_at(run, band, vtune, folder):
+    """Output frequency in Hz at one band and vtune."""
+    return measure_band(run, band, [vtune], folder)[0]["frequency"]
+
+
+def overlap_pct(low_edges, high_edges):
+    """Least overlap of adjacent bands, as a percentage of the smaller band's range."""
+    low = np.asarray(low_edges, dtype=float)
+    high = np.asarray(high_edges, dtype=float)
+    if low.shape != high.shape or low.size < 2:
+        raise BenchError("band edges must be two equal lists of two bands or more")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise BenchError("band edges hold non-finite values")
+    spans = high - low
+    if np.any(spans <= 0):
+        raise BenchError("a band does not rise with vtune")
+    shares = [
+        (high[k] - low[k + 1]) / min(spans[k], spans[k + 1]) * 100.0
+        for k in range(low.size - 1)
+    ]
+    return float(min(shares))
+
+
+def tuning_band(vtunes, curves, target, vdd):
+    """The band whose vtune for target lies nearest mid-window, and that vtune."""
+    best = None
+    for band, frequencies in curves.items():
+        frequencies = np.asarray(frequencies, dtype=float)
+        if np.any(np.diff(frequencies) <= 0):
+            raise BenchError(f"band {band} does not rise with vtune")
+        if not frequencies[0] <= target <= frequencies[-1]:
+            continue
+        vtune = float(np.interp(target, frequencies, vtunes))
+        if best is None or abs(vtune - vdd / 2) < abs(best[1] - vdd / 2):
+            best = (band, vtune)
+    if best is None:
+        raise BenchError(f"no band holds {target / 1e9:.3g} GHz inside the window")
+    return best
+
+
+def kvco_figures(vtunes, frequencies):
+    """Secant from VDD/3 to 2 VDD/3, the two tap slopes and their worst ratio to the secant.
+
+    vtunes are the five points of vtune_points, in order.
+    """
+    v = np.asarray(vtunes, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    if v.size != 5 or f.size != 5 or np.any(np.diff(v) <= 0):
+        raise BenchError("Kvco needs the five vtune points in rising order")
+    mid = (f[3] - f[1]) / (v[3] - v[1])
+    low = (f[2] - f[0]) / (v[2] - v[0])
+    high = (f[4] - f[2]) / (v[4] - v[2])
+    if mid <= 0:
+        raise BenchError("frequency does not rise with vtune at mid-window")
+    ratios = [low / mid, high / mid]
+    worst = max(ratios, key=lambda ratio: abs(ratio - 1.0))
+    return {"mid": mid, "low": low, "high": high, "flatness": worst}
+
+
+# PRESET
+
+def preset(run, target, trim_nominal, kvco_design):
+    """Band, vtune and pump trim for target, from a binary band search and a three-point curve."""
+    vdd = run["vdd"]
+    folder = run["dir"] / "vco_preset"
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if frequency_at(run, band + bit, vdd / 2, folder) <= target:
+            band += bit
+    vtunes = [vdd / 3, vdd / 2, 2 * vdd / 3]
+    curves = {}
+    for candidate in sorted({band, min(band + 1, 15)}):
+        curves[candidate] = [point["frequency"] for point in measure_band(run, candidate, vtunes, folder)]
+    chosen, vtune = tuning_band(vtunes, curves, target, vdd)
+    kvco = (curves[chosen][2] - curves[chosen][0]) / (vtunes[2] - vtunes[0])
+    trim = int(np.clip(round(trim_nominal * kvco_design / kvco), 1, 15))
+    return {"band": chosen, "vtune": vtune, "trim": trim, "kvco": kvco}
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bands", default=None, help="comma-separated bands, for a partial run while designing")
+    arguments = parser.parse_args()
+    run = spice.corner()
+    vdd = run["vdd"]
+    vtunes = vtune_points(vdd)
+    bands = list(BANDS) if arguments.bands is None else [int(b) for b in arguments.bands.split(",")]
+
+    # Bands run from the fastest down, and each window spans a few periods of the band above's
+    # lowest frequency less a step, so the slow bands still see whole periods.
+    table = {}
+    window = WINDOW
+    for band in sorted(bands, reverse=True):
+        table[band] = measure_band(run, band, vtunes, run["dir"] / "bands", window)
+        window = window_for(0.8 * min(point["frequency"] for point in table[band]))
+        cells = " ".join(f"{point['frequency'] / 1e9:7.4f}" for point in table[band])
+        print(f"band {band:2d}: {cells} GHz", file=sys.stderr)
+    if bands != list(BANDS):
+        raise BenchError("a partial run prints no figures")
+
+    frequencies = {band: [point["frequency"] for point in table[band]] for band in BANDS}
+    low_edges = [frequencies[band][0] for band in BANDS]
+    high_edges = [frequencies[band][-1] for band in BANDS]
+    chosen, _ = tuning_band(vtunes, frequencies, TARGET, vdd)
+    kvco = kvco_figures(vtunes, frequencies[chosen])
+    point = table[chosen][2]
+
+    spice.report({
+        "fmin_ghz": low_edges[0] / 1e9,
+        "fmax_ghz": high_edges[-1] / 1e9,
+        "overlap_pct": overlap_pct(low_edges, high_edges),
+        "kvco_mid_ghz_per_v": kvco["mid"] / 1e9,
+        "kvco_low_tap": kvco["low"] / 1e9,
+        "kvco_high_tap": kvco["high"] / 1e9,
+        "flatness": kvco["flatness"],
+        "tuning_band": chosen,
+        "iq_phase_deg": point["phase"],
+        "phase_point_ghz": point["frequency"] / 1e9,
+        "supply_mw": point["power"] * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        spice.fail(str(error))

@@ -1,0 +1,36 @@
+.subckt bias ibias ncomp vdd vss
+
+* REFERENCE VOLTAGE
+* VDD/2 from a divider of the filter's resistor kind, so the reference current is
+* VDD/(2*Rref) and Icp*R1 does not move with res_scale.
+Rtop vdd vhalf {200k*res_scale}
+Rbot vhalf vss {200k*res_scale}
+
+* REGULATION LOOP
+* The amplifier holds vset at VDD/2, so Nmain carries VDD/(2*Rref) = 10 uA at tt.
+* Its resistor tail keeps the loop alive from zero current, so no start-up circuit is needed.
+Na1 a_d vset a_t vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
+Na2 pgate vhalf a_t vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
+Na3 a_d a_d vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
+Na4 pgate a_d vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
+Rtail a_t vss {8k*res_scale}
+Nmain vset pgate vdd vdd pmos_lvt l=42n nfin=8 delvtrand={dvt(8)}
+Rref vset vss {35k*res_scale}
+* dominant pole of the loop
+Cpgate pgate vdd {1p*cap_scale}
+
+* OUTPUTS
+Nmirror ncomp pgate vdd vdd pmos_lvt l=42n nfin=8 delvtrand={dvt(8)}
+* ncomp: 10 uA on 4 fins, mirrored by fin ratio in the pump and the ladder
+Ncomp ncomp ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+* 16 fins: the pump's 16 base units of 2.5 uA
+Nsink ibias ncomp vss vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+Cncomp ncomp vss {0.5p*cap_scale}
+
+* WIRE LOADS
+Cw_vhalf vhalf vss {0.15f*cap_scale*wire_scale}
+Cw_vset vset vss {0.15f*cap_scale*wire_scale}
+Cw_a_d a_d vss {0.15f*cap_scale*wire_scale}
+Cw_a_t a_t vss {0.15f*cap_scale*wire_scale}
+Cw_pgate pgate vss {0.15f*cap_scale*wire_scale}
+.ends bias

@@ -1,0 +1,40 @@
+.subckt outbuf in_p in_n out_p out_n tap_p tap_n vdd vss
+
+* FIRST STAGE
+* 50 fins a device: its threshold offset sets the buffer's share of the I/Q error,
+* because it sees the ring's slow edge.
+Nfirst_np mid_n in_p vss vss nmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
+Nfirst_pp mid_n in_p vdd vdd pmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
+Nfirst_nn mid_p in_n vss vss nmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
+Nfirst_pn mid_p in_n vdd vdd pmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
+
+* CROSS-COUPLED PAIR
+* 8 fins: pulls the two halves' crossings together without slowing them
+Nlatch_np mid_p mid_n vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Nlatch_pp mid_p mid_n vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Nlatch_nn mid_n mid_p vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Nlatch_pn mid_n mid_p vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+
+* OUTPUT DRIVERS
+* 32 n-fins into 50 fF of wire and four lane inputs: edges near 20 ps.
+* 40 p-fins: the p device is weaker, and equal edges keep the duty cycle.
+Nout_np out_p mid_n vss vss nmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
+Nout_pp out_p mid_n vdd vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
+Nout_nn out_n mid_p vss vss nmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
+Nout_pn out_n mid_p vdd vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
+
+* TAP DRIVERS
+* 8 fins: the divider's first stage and the monitor chopper, a few fF
+Ntap_np tap_p mid_n vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Ntap_pp tap_p mid_n vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Ntap_nn tap_n mid_p vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Ntap_pn tap_n mid_p vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+
+* WIRE LOADS
+Cwire_mid_p mid_p vss {0.15f*cap_scale*wire_scale}
+Cwire_mid_n mid_n vss {0.15f*cap_scale*wire_scale}
+Cwire_out_p out_p vss {0.15f*cap_scale*wire_scale}
+Cwire_out_n out_n vss {0.15f*cap_scale*wire_scale}
+Cwire_tap_p tap_p vss {0.15f*cap_scale*wire_scale}
+Cwire_tap_n tap_n vss {0.15f*cap_scale*wire_scale}
+.ends outbuf

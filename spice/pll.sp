@@ -1,0 +1,45 @@
+.subckt pll ref_in ref_clk fb_clk band0 band1 band2 band3 trim0 trim1 trim2 trim3 cp_en pfd_hold force
++ code0 code1 code2 code3 code4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_swap mon_clk
++ mon_out ip in qp qn vdd vss
+
+* REFERENCE AND DETECTOR
+xrefbuf ref_in ref_clk vdd vss refbuf
+xpfd ref_clk fb_clk pfd_hold up upb dn dnb vdd vss pfd
+
+* PUMP, BIAS AND FILTER
+xbias ibias ncomp vdd vss bias
+xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en ibias ncomp vcp vdd vss cp
+xlpf vcp vtune vforce force vdd vss lpf
+xladder code0 code1 code2 code3 code4 tap0 tap1 force ncomp vref_mon vforce vdd vss ladder
+
+* OSCILLATOR
+xvco_bias vtune nbias pbias vdd vss vco_bias
+xqvco nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd vss qvco
+xoutbuf_i a0p a0n ip in itap_p itap_n vdd vss outbuf
+xoutbuf_q b0p b0n qp qn qtap_p qtap_n vdd vss outbuf
+
+* DIVIDER AND MONITOR
+xdiv16 itap_p qtap_p fb_clk vdd vss div16
+xmonitor itap_p itap_n qtap_p qtap_n vref_mon mon_en mon_chop0 mon_chop1 mon_swap mon_clk mon_out vdd vss monitor
+
+* WIRE LOADS
+* Nets between blocks carry 1 fF, vtune 2 fF and the reference input 5 fF.
+cw_ref_in ref_in vss {5f*cap_scale*wire_scale}
+cw_vtune vtune vss {2f*cap_scale*wire_scale}
+cw_up up vss {1f*cap_scale*wire_scale}
+cw_upb upb vss {1f*cap_scale*wire_scale}
+cw_dn dn vss {1f*cap_scale*wire_scale}
+cw_dnb dnb vss {1f*cap_scale*wire_scale}
+cw_ibias ibias vss {1f*cap_scale*wire_scale}
+cw_ncomp ncomp vss {1f*cap_scale*wire_scale}
+cw_vcp vcp vss {1f*cap_scale*wire_scale}
+cw_vforce vforce vss {1f*cap_scale*wire_scale}
+cw_vref_mon vref_mon vss {1f*cap_scale*wire_scale}
+cw_nbias nbias vss {1f*cap_scale*wire_scale}
+cw_pbias pbias vss {1f*cap_scale*wire_scale}
+cw_itap_p itap_p vss {1f*cap_scale*wire_scale}
+cw_itap_n itap_n vss {1f*cap_scale*wire_scale}
+cw_qtap_p qtap_p vss {1f*cap_scale*wire_scale}
+cw_qtap_n qtap_n vss {1f*cap_scale*wire_scale}
+cw_mon_out mon_out vss {1f*cap_scale*wire_scale}
+.ends pll

@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+
+
+def square(frequency, delay, stop, step=1e-12, vdd=0.7, rise=10e-12):
+    """Trapezoidal clock sampled on a fixed grid."""
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    edge = rise * frequency
+    wave = np.clip(phase / edge, 0, 1) - np.clip((phase - 0.5) / edge, 0, 1)
+    return time, vdd * wave
+
+
+# CROSSINGS
+
+def test_crossings_find_rising_and_falling_edges():
+    time, wave = square(1e9, 0.2e-9, 5e-9)
+    rise = measure.crossings(time, wave, 0.35, "rise")
+    fall = measure.crossings(time, wave, 0.35, "fall")
+    assert rise[0] == pytest.approx(0.2e-9 + 5e-12, abs=0.05e-12)
+    assert fall[0] == pytest.approx(0.7e-9 + 5e-12, abs=0.05e-12)
+    assert np.allclose(np.diff(rise), 1e-9, atol=0.05e-12)
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 1.0], [0.0, 0.7, 0.0], 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, np.nan], 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([], [], 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, 0.7], 0.35, "both")
+
+
+# FREQUENCY
+
+def test_frequency_of_a_known_clock():
+    time, wave = square(4.0e9, 0.0, 10e-9)
+    edges = measure.crossings(time, wave, 0.35)
+    assert measure.frequency(edges) == pytest.approx(4.0e9, rel=1e-5)
+    assert measure.frequency(edges, count=20) == pytest.approx(4.0e9, rel=1e-5)
+
+
+def test_frequency_needs_enough_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9, 2e-9, 3e-9], count=5)
+
+
+# EDGE OFFSETS
+
+def test_edge_offsets_sign_follows_the_late_edge():
+    reference = np.arange(10) * 4e-9
+    late = measure.edge_offsets(reference, reference + 30e-12)
+    early = measure.edge_offsets(reference, reference - 30e-12)
+    assert np.allclose(late, 30e-12)
+    assert np.allclose(early, -30e-12)
+
+
+def test_edge_offsets_skip_unpaired_edges():
+    reference = np.arange(10) * 4e-9
+    feedback = np.delete(reference + 10e-12, 4)
+    assert measure.edge_offsets(reference, feedback).size == 9
+    with pytest.raises(measure.MeasureError):
+        measure.edge_offsets(reference, np.array([100e-9]))
+
+
+def test_settled_phase_takes_the_largest_deviation_either_way():
+    tail = np.array([5.0, 5.0, 5.0, 8.0, 5.0, 5.0, 5.0, 5.0])
+    lead = np.array([5.0, 5.0, 2.0, 5.0, 5.0, 5.0, 5.0, 5.0])
+    high, mean_high = measure.settled_phase(np.r_[100.0, tail], 8)
+    low, mean_low = measure.settled_phase(np.r_[100.0, lead], 8)
+    assert high == pytest.approx(3.0 - 3.0 / 8)
+    assert low == pytest.approx(3.0 - 3.0 / 8)
+    assert mean_high == pytest.approx(5.375)
+    assert mean_low == pytest.approx(4.625)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_phase(tail, 9)
+
+
+# PHASE
+
+def test_phase_lag_of_quadrature_clocks():
+    period = 250e-12
+    time, i_wave = square(4e9, 0.0, 5e-9)
+    _, q_wave = square(4e9, period / 4, 5e-9)
+    i_edges = measure.crossings(time, i_wave, 0.35)
+    q_edges = measure.crossings(time, q_wave, 0.35)
+    assert measure.phase_lag_deg(i_edges, q_edges, period) == pytest.approx(90.0, abs=0.05)
+    assert measure.phase_lag_deg(q_edges, i_edges, period) == pytest.approx(-90.0, abs=0.05)
+
+
+def test_phase_lag_near_the_wrap_does_not_cancel():
+    leading = np.arange(10) * 10.0
+    lagging = leading + np.where(np.arange(10) % 2, 175.0, -175.0) / 360.0
+    assert abs(measure.phase_lag_deg(leading, lagging, 1.0)) == pytest.approx(180.0, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_lag_deg(leading, lagging, 0.0)

@@ -1,0 +1,158 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import vco  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+
+def quadrature_waves(frequency, lag_deg, stop, step=1e-12, vdd=0.7, supply=-5e-3):
+    """Differential I and Q sine pairs, Q lagging I by lag_deg, and a constant supply current."""
+    time = np.arange(0.0, stop, step)
+    angle = 2 * np.pi * frequency * time
+    lag = np.radians(lag_deg)
+    wave = {
+        "ip": vdd / 2 * (1 + np.sin(angle)),
+        "in": vdd / 2 * (1 - np.sin(angle)),
+        "qp": vdd / 2 * (1 + np.sin(angle - lag)),
+        "qn": vdd / 2 * (1 - np.sin(angle - lag)),
+        "supply": np.full_like(time, supply),
+    }
+    return time, wave
+
+
+# WINDOW FIGURES
+
+def test_window_figures_read_frequency_phase_and_power():
+    time, wave = quadrature_waves(4e9, 90.0, 3e-9)
+    figures = vco.window_figures(time, wave, (0.5e-9, 2.9e-9), 0.7)
+    assert figures["frequency"] == pytest.approx(4e9, rel=1e-4)
+    assert figures["phase"] == pytest.approx(90.0, abs=0.2)
+    assert figures["power"] == pytest.approx(3.5e-3, rel=1e-3)
+
+
+def test_window_figures_give_negative_phase_when_q_leads():
+    time, wave = quadrature_waves(4e9, -90.0, 3e-9)
+    assert vco.window_figures(time, wave, (0.5e-9, 2.9e-9), 0.7)["phase"] == pytest.approx(-90.0, abs=0.2)
+
+
+def test_window_figures_fail_without_enough_edges():
+    time, wave = quadrature_waves(1e9, 90.0, 3e-9)
+    with pytest.raises(BenchError):
+        vco.window_figures(time, wave, (0.5e-9, 1.6e-9), 0.7)
+
+
+def test_window_figures_fail_on_a_stopped_ring():
+    time, wave = quadrature_waves(4e9, 90.0, 3e-9)
+    wave["ip"] = np.full_like(time, 0.35)
+    wave["in"] = np.full_like(time, 0.35)
+    with pytest.raises(BenchError):
+        vco.window_figures(time, wave, (0.5e-9, 2.9e-9), 0.7)
+
+
+# SCHEDULE
+
+def test_vtune_source_holds_each_point_through_its_window():
+    vtunes = [0.2, 0.3, 0.4]
+    points = vco.vtune_source(vtunes)[4:-1].split()
+    times = np.array(points[0::2], dtype=float)
+    values = np.array(points[1::2], dtype=float)
+    for (begin, end), expected in zip(vco.schedule(3), vtunes):
+        assert np.interp(begin, times, values) == pytest.approx(expected)
+        assert np.interp(end, times, values) == pytest.approx(expected)
+
+
+# OVERLAP
+
+def test_overlap_takes_the_smaller_range_of_the_pair():
+    low = [3.0, 3.5]
+    high = [4.0, 4.1]
+    # Overlap 0.5 against ranges 1.0 and 0.6.
+    assert vco.overlap_pct(low, high) == pytest.approx(0.5 / 0.6 * 100)
+
+
+def test_overlap_picks_the_least_pair_in_either_order():
+    low = [3.0, 3.4, 3.9]
+    high = [3.6, 4.0, 4.5]
+    first = vco.overlap_pct(low, high)
+    assert first == pytest.approx(0.1 / 0.6 * 100)
+    low = [3.0, 3.5, 3.9]
+    high = [3.6, 4.1, 4.5]
+    assert vco.overlap_pct(low, high) == pytest.approx(0.1 / 0.6 * 100)
+    low = [3.0, 3.55, 3.9]
+    high = [3.6, 4.0, 4.5]
+    assert vco.overlap_pct(low, high) == pytest.approx(0.05 / 0.45 * 100)
+
+
+def test_overlap_is_negative_for_a_gap():
+    assert vco.overlap_pct([3.0, 3.7], [3.5, 4.2]) == pytest.approx(-0.2 / 0.5 * 100)
+
+
+def test_overlap_rejects_garbled_edges():
+    with pytest.raises(BenchError):
+        vco.overlap_pct([3.0, 3.5], [4.0])
+    with pytest.raises(BenchError):
+        vco.overlap_pct([3.0, np.nan], [4.0, 4.5])
+    with pytest.raises(BenchError):
+        vco.overlap_pct([3.0, 4.6], [4.0, 4.5])
+
+
+# KVCO
+
+def test_kvco_of_a_straight_line_is_flat():
+    vtunes = vco.vtune_points(0.7)
+    frequencies = [3.5e9 + 2e9 * (v - 0.2) for v in vtunes]
+    figures = vco.kvco_figures(vtunes, frequencies)
+    assert figures["mid"] == pytest.approx(2e9)
+    assert figures["low"] == pytest.approx(2e9)
+    assert figures["high"] == pytest.approx(2e9)
+    assert figures["flatness"] == pytest.approx(1.0)
+
+
+def test_kvco_flatness_reports_the_tap_furthest_from_the_secant():
+    vtunes = vco.vtune_points(0.7)
+    compressive = [3.5e9 + 4e9 * (v - 0.2) - 4e9 * (v - 0.2) ** 2 for v in vtunes]
+    figures = vco.kvco_figures(vtunes, compressive)
+    assert figures["low"] > figures["mid"] > figures["high"]
+    assert figures["flatness"] == pytest.approx(figures["high"] / figures["mid"])
+    expansive = [3.5e9 + 1e9 * (v - 0.2) + 10e9 * (v - 0.2) ** 2 for v in vtunes]
+    figures = vco.kvco_figures(vtunes, expansive)
+    assert figures["flatness"] == pytest.approx(figures["high"] / figures["mid"])
+    assert figures["flatness"] > 1
+
+
+def test_kvco_rejects_a_falling_curve_and_missing_points():
+    vtunes = vco.vtune_points(0.7)
+    with pytest.raises(BenchError):
+        vco.kvco_figures(vtunes, [4.5e9 - 1e9 * v for v in vtunes])
+    with pytest.raises(BenchError):
+        vco.kvco_figures(vtunes[:4], [3.6e9, 3.8e9, 4.0e9, 4.2e9])
+
+
+# TUNING BAND
+
+def test_tuning_band_picks_the_lock_point_nearest_mid_window():
+    vtunes = [0.2, 0.35, 0.5]
+    curves = {3: [3.5e9, 3.8e9, 4.1e9], 4: [3.8e9, 4.1e9, 4.4e9]}
+    band, vtune = vco.tuning_band(vtunes, curves, 4.0e9, 0.7)
+    assert band == 4
+    assert vtune == pytest.approx(0.3)
+    curves = {3: [3.7e9, 4.0e9, 4.3e9], 4: [3.95e9, 4.25e9, 4.55e9]}
+    assert vco.tuning_band(vtunes, curves, 4.0e9, 0.7) == (3, pytest.approx(0.35))
+
+
+def test_tuning_band_fails_when_no_band_holds_the_target():
+    with pytest.raises(BenchError):
+        vco.tuning_band([0.2, 0.5], {0: [3.0e9, 3.5e9], 1: [4.2e9, 4.6e9]}, 4.0e9, 0.7)
+
+
+
+# WINDOW
+
+def test_window_spans_whole_periods_at_low_frequency():
+    assert vco.window_for(10e9) == pytest.approx(vco.WINDOW)
+    assert vco.window_for(1e9) == pytest.approx(vco.WINDOW_PERIODS * 1e-9)
