@@ -40,7 +40,7 @@ bref vref_mon vss v = v(vdd)*(56 + (v(code0) > 0.5*v(vdd)) + 2*(v(code1) > 0.5*v
 rforce vforce vss 1e12
 .ends ladder_behavioural
 
-.subckt lpf_behavioural vcp vtune vforce force vdd vss r1=3k c1=60p c2=0.75p r3=1.2k c3=0.9p
+.subckt lpf_behavioural vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p
 r1 vcp c1top {r1*res_scale}
 c1 c1top vss {c1*cap_scale}
 c2 vcp vss {c2*cap_scale}
@@ -57,7 +57,7 @@ rkeep pbias vss 1e9
 * The phase integrator counts cycles in volts, and starts at the first time step
 * so that the operating point stays finite.
 .subckt qvco_behavioural nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd vss
-+ f_centre=4e9 k_vco=2e9 v_centre=0.35
++ f_centre=4e9 k_vco=3.56e9 v_centre=0.35
 bcount vss cycles i = (time > 0) * (f_centre + k_vco*(v(nbias) - v_centre))
 ccount cycles vss 1
 rcount cycles vss 1e15

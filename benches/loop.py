@@ -20,7 +20,7 @@ PHASE_ERROR = 250e-12
 JUDGED_CYCLES = 20
 LADDER_CODE = 16
 TRIM_NOMINAL = 8
-KVCO_DESIGN = 4.2e9  # the filter in lpf.sp is sized for this gain by model/loop.py
+KVCO_DESIGN = 3.56e9  # the filter in lpf.sp is sized for this gain by model/loop.py
 BLOCKS = ["refbuf", "pfd", "cp", "bias", "lpf", "ladder", "vco_bias", "qvco", "outbuf", "div16", "monitor"]
 
 

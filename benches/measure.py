@@ -41,26 +41,27 @@ def frequency(edges, count=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def edge_offsets(reference, feedback):
-    """Feedback edge minus the nearest reference edge, for every reference edge that has one.
+def edge_pairs(reference, feedback):
+    """Reference edges that have a feedback edge within half a period, and feedback minus reference.
 
-    Positive means the feedback edge comes late. A reference edge is paired only with a
-    feedback edge within half a reference period, so a missing edge shows as a gap.
+    Positive means the feedback edge comes late. A missing edge shows as a gap.
     """
     reference = np.asarray(reference, dtype=float)
     feedback = np.asarray(feedback, dtype=float)
     if reference.size < 2 or feedback.size < 1:
         raise MeasureError("too few edges to pair")
     half = 0.5 * np.median(np.diff(reference))
-    offsets = []
-    for edge in reference:
-        k = np.argmin(np.abs(feedback - edge))
-        delta = feedback[k] - edge
-        if abs(delta) < half:
-            offsets.append(delta)
-    if not offsets:
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    delta = nearest - reference
+    keep = np.abs(delta) < half
+    if not np.any(keep):
         raise MeasureError("no feedback edge lies within half a period of a reference edge")
-    return np.asarray(offsets)
+    return reference[keep], delta[keep]
+
+
+def edge_offsets(reference, feedback):
+    """Feedback edge minus the nearest reference edge, for every reference edge that has one."""
+    return edge_pairs(reference, feedback)[1]
 
 
 def settled_phase(offsets, cycles):

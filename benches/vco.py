@@ -271,7 +271,9 @@ def preset(run, target, trim_nominal, kvco_design):
         curves[candidate] = [point["frequency"] for point in measure_band(run, candidate, vtunes, folder)]
     chosen, vtune = tuning_band(vtunes, curves, target, vdd)
     kvco = (curves[chosen][2] - curves[chosen][0]) / (vtunes[2] - vtunes[0])
-    trim = int(np.clip(round(trim_nominal * kvco_design / kvco), 1, 15))
+    # The pump gives (16 + code)/24 of its nominal current, so the code that holds Icp*Kvco is
+    # (16 + nominal) * kvco_design / kvco - 16.
+    trim = int(np.clip(round((16 + trim_nominal) * kvco_design / kvco - 16), 0, 15))
     return {"band": chosen, "vtune": vtune, "trim": trim, "kvco": kvco}
 
 

@@ -1,4 +1,4 @@
-.subckt lpf vcp vtune vforce force vdd vss r1=3k c1=60p c2=0.75p r3=1.2k c3=0.9p
+.subckt lpf vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p
 
 * FILTER
 R1 vcp c1top {r1*res_scale}

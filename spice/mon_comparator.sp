@@ -3,7 +3,7 @@
 * INPUT SWAP
 * Both inputs sit near VDD/2, where single slvt devices conduct well. The p pair passes
 * them straight and the n pair crossed, so mon_swap needs no complement.
-Nsp1 gate_p mon_swap inp vdd pmos_slvt l=21n nfin=2 delvtrand={dvt(2)} $ 2 fins: settles the input gates in tens of ps
+Nsp1 gate_p mon_swap inp vdd pmos_slvt l=21n nfin=2 delvtrand={dvt(2)} $ 2 fins: input gates recover from a kick within 0.2 ns
 Nsp2 gate_n mon_swap inn vdd pmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
 Nsn1 gate_p mon_swap inn vss nmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
 Nsn2 gate_n mon_swap inp vss nmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
@@ -18,7 +18,7 @@ Nln1 outn outp x vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)} $ 4 fins: latch of
 Nln2 outp outn y vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Nlp1 outn outp vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Nlp2 outp outn vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-Nrx x mon_clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)} $ 2 fins: reset within a few ns of mon_clk falling
+Nrx x mon_clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)} $ 2 fins: reset has half a mon_clk period
 Nry y mon_clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 Nrp outp mon_clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 Nrn outn mon_clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}

@@ -74,6 +74,14 @@ def test_edge_offsets_skip_unpaired_edges():
         measure.edge_offsets(reference, np.array([100e-9]))
 
 
+def test_edge_pairs_keep_the_reference_times():
+    reference = np.arange(6) * 4e-9
+    feedback = np.delete(reference - 20e-12, 2)
+    times, offsets = measure.edge_pairs(reference, feedback)
+    assert np.allclose(times, np.delete(reference, 2))
+    assert np.allclose(offsets, -20e-12)
+
+
 def test_settled_phase_takes_the_largest_deviation_either_way():
     tail = np.array([5.0, 5.0, 5.0, 8.0, 5.0, 5.0, 5.0, 5.0])
     lead = np.array([5.0, 5.0, 2.0, 5.0, 5.0, 5.0, 5.0, 5.0])

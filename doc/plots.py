@@ -1,0 +1,79 @@
+"""Plots for the README, drawn from the last bench runs under build/."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+SIM = ROOT / "build" / "signoff"
+
+
+def lock_transient(run_folder, output):
+    time, wave = spice.read_wrdata(run_folder / "settle" / "loop.dat",
+                                   ["ref_clk", "fb_clk", "ip", "qp", "vtune", "supply"])
+    vdd = float(np.max(wave["ref_clk"]))
+    reference = measure.crossings(time, wave["ref_clk"], vdd / 2)
+    feedback = measure.crossings(time, wave["fb_clk"], vdd / 2)
+    edges, offsets = measure.edge_pairs(reference, feedback)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    top.plot(edges * 1e9, offsets * 1e12, ".-", markersize=3)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_ylabel("fb_clk − ref_clk (ps)")
+    bottom.plot(time * 1e9, wave["vtune"] * 1e3, linewidth=0.8)
+    bottom.set_ylabel("vtune (mV)")
+    bottom.set_xlabel("time (ns)")
+    top.set_title("Closed loop on transistors, tt, from a 250 ps phase error")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def tuning_curves(vco_folders, output):
+    figure, axis = plt.subplots(figsize=(7, 5))
+    for corner, folder in vco_folders.items():
+        path = folder / "tuning.csv"
+        with path.open() as handle:
+            rows = list(csv.DictReader(handle))
+        if not rows:
+            raise spice.BenchError(f"{path} is empty")
+        for band in sorted({int(row["band"]) for row in rows}):
+            points = [row for row in rows if int(row["band"]) == band]
+            vtune = [float(row["vtune_v"]) for row in points]
+            frequency = [float(row["frequency_ghz"]) for row in points]
+            axis.plot(vtune, frequency, {"tt": "C0", "ss": "C1", "ff": "C2"}[corner],
+                      label=corner if band == 0 else None, linewidth=0.8)
+    axis.axhspan(3.5, 4.5, color="grey", alpha=0.2)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("output frequency (GHz)")
+    axis.set_title("QVCO tuning curves, 16 bands, inside the control window")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    loop_tt = SIM / "agoquadringpll.sim.loop" / "spec" / "loop" / "tt"
+    lock_transient(loop_tt, ROOT / "doc" / "lock_transient.png")
+    folders = {corner: SIM / "agoquadringpll" / "spec" / "vco" / corner for corner in ("tt", "ss", "ff")}
+    if all((folder / "tuning.csv").is_file() for folder in folders.values()):
+        tuning_curves(folders, ROOT / "doc" / "tuning_curves.png")
+    else:
+        print("tuning curves need a whole signoff run's vco results; not drawn", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
