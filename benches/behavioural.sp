@@ -3,7 +3,7 @@
 
 * REFERENCE AND DETECTOR
 .subckt refbuf_behavioural ref_in ref_clk vdd vss
-bout ref_clk vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(ref_in) - 0.5*v(vdd))))
+bout ref_clk vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(ref_in) - 0.5*v(vdd))))
 .ends refbuf_behavioural
 
 .subckt pfd_behavioural ref_clk fb_clk pfd_hold up upb dn dnb vdd vss
@@ -76,10 +76,10 @@ bb2n b2n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/
 .ends qvco_behavioural
 
 .subckt outbuf_behavioural in_p in_n out_p out_n tap_p tap_n vdd vss
-bop out_p vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(in_p) - v(in_n))))
-bon out_n vss v = v(vdd)*(0.5 - 0.5*tanh(40*(v(in_p) - v(in_n))))
-btp tap_p vss v = v(vdd)*(0.5 + 0.5*tanh(40*(v(in_p) - v(in_n))))
-btn tap_n vss v = v(vdd)*(0.5 - 0.5*tanh(40*(v(in_p) - v(in_n))))
+bop out_p vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(in_p) - v(in_n))))
+bon out_n vss v = v(vdd)*(0.5 - 0.5*tanh(12*(v(in_p) - v(in_n))))
+btp tap_p vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(in_p) - v(in_n))))
+btn tap_n vss v = v(vdd)*(0.5 - 0.5*tanh(12*(v(in_p) - v(in_n))))
 .ends outbuf_behavioural
 
 * DIVIDER AND MONITOR

@@ -21,6 +21,9 @@ JUDGED_CYCLES = 20
 LADDER_CODE = 16
 TRIM_NOMINAL = 8
 KVCO_DESIGN = 3.56e9  # the filter in lpf.sp is sized for this gain by model/loop.py
+# At ff the solver stalls on the ring's bias with steps over 2.5 ps.
+STEP = {"ff": 2e-12}
+STEP_DEFAULT = 3e-12
 BLOCKS = ["refbuf", "pfd", "cp", "bias", "lpf", "ladder", "vco_bias", "qvco", "outbuf", "div16", "monitor"]
 
 
@@ -142,7 +145,6 @@ def preset_point(run, behavioural):
 def figures(run, waves, start):
     time, wave = waves
     vdd = run["vdd"]
-    window = time >= start
     reference = rising(time, wave["ref_clk"], vdd)
     feedback = rising(time, wave["fb_clk"], vdd)
     offsets = measure.edge_offsets(reference[reference >= start], feedback)
@@ -164,7 +166,6 @@ def figures(run, waves, start):
         "iq_phase_deg": measure.phase_lag_deg(output, quadrature[quadrature >= tail_start], 1 / f_out),
         "vtune_v": float(np.mean(wave["vtune"][tail])),
         "supply_mw": power * 1e3,
-        "window": window,
     }
 
 
@@ -172,7 +173,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to swap, or 'all'")
     parser.add_argument("--stop", type=float, default=500e-9, help="settling run after release, s")
-    parser.add_argument("--step", type=float, default=3e-12, help="largest time step, s")
+    parser.add_argument("--step", type=float, default=None, help="largest time step, s")
     parser.add_argument("--preset", default=None, help="band,vtune to skip the oscillator measurement while designing")
     args = parser.parse_args()
     behavioural = BLOCKS if args.behavioural == "all" else [b for b in args.behavioural.split(",") if b]
@@ -182,6 +183,7 @@ def main():
 
     try:
         run = spice.corner()
+        step = args.step or STEP.get(run["name"], STEP_DEFAULT)
         if args.preset:
             band, vtune = args.preset.split(",")
             preset = {"band": int(band), "vtune": float(vtune), "trim": TRIM_NOMINAL}
@@ -191,7 +193,7 @@ def main():
 
         # Free-running start with the detector held, to find the feedback edges.
         probe_stop = 16e-9
-        t, wave = simulate(run, "start", behavioural, preset, None, 1e-9, probe_stop, args.step)
+        t, wave = simulate(run, "start", behavioural, preset, None, 1e-9, probe_stop, step)
         feedback = rising(t, wave["fb_clk"], run["vdd"])
         reference = rising(t, wave["ref_clk"], run["vdd"])
         late = feedback[feedback > 8e-9]
@@ -205,9 +207,8 @@ def main():
         delay = (target - buffer_delay - 25e-12) % period
         release = target - 1.5e-9
         stop = late[0] + args.stop
-        waves = simulate(run, "settle", behavioural, preset, release, delay, stop, args.step)
+        waves = simulate(run, "settle", behavioural, preset, release, delay, stop, step)
         result = figures(run, waves, release)
-        result.pop("window")
     except (spice.BenchError, measure.MeasureError) as error:
         spice.fail(str(error))
 

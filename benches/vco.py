@@ -301,6 +301,11 @@ def main():
         raise BenchError("a partial run prints no figures")
 
     frequencies = {band: [point["frequency"] for point in table[band]] for band in BANDS}
+    with (run["dir"] / "tuning.csv").open("w") as handle:
+        handle.write("band,vtune_v,frequency_ghz\n")
+        for band in BANDS:
+            for vtune, frequency in zip(vtunes, frequencies[band]):
+                handle.write(f"{band},{vtune:.4f},{frequency / 1e9:.5f}\n")
     low_edges = [frequencies[band][0] for band in BANDS]
     high_edges = [frequencies[band][-1] for band in BANDS]
     chosen, _ = tuning_band(vtunes, frequencies, TARGET, vdd)

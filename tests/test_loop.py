@@ -1,0 +1,92 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 0.7
+RUN = {"vdd": VDD}
+
+
+def clock(time, frequency, delay):
+    """Square wave with 5 ps linear edges."""
+    phase = ((time - delay) * frequency) % 1.0
+    edge = 5e-12 * frequency
+    return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - 0.5) / edge, 0, 1))
+
+
+def locked_waves(offset, ppm=0.0, current=-10e-3, drift=0.0, stop=120e-9):
+    """Reference at 250 MHz, feedback offset late (with an optional drift a second), output at 16x."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    f_out = 16 * 250e6 * (1 + ppm * 1e-6)
+    feedback_delay = offset + drift * time
+    wave = {
+        "ref_clk": clock(time, 250e6, 0.3e-9),
+        "fb_clk": clock(time, 250e6, 0.3e-9 + feedback_delay),
+        "ip": clock(time, f_out, 0.0),
+        "qp": clock(time, f_out, 0.25 / f_out),
+        "vtune": np.full_like(time, 0.35),
+        "supply": np.full_like(time, current),
+    }
+    return time, wave
+
+
+def test_figures_of_a_locked_loop():
+    result = loop.figures(RUN, locked_waves(7e-12), 1e-9)
+    assert result["phase_settled_ps"] == pytest.approx(0.0, abs=0.05)
+    assert result["static_offset_ps"] == pytest.approx(7.0, abs=0.05)
+    assert result["frequency_error_ppm"] == pytest.approx(0.0, abs=2)
+    assert result["output_ghz"] == pytest.approx(4.0, rel=1e-5)
+    assert result["iq_phase_deg"] == pytest.approx(90.0, abs=0.1)
+    assert result["supply_mw"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_static_offset_is_absolute_either_way():
+    late = loop.figures(RUN, locked_waves(12e-12), 1e-9)
+    early = loop.figures(RUN, locked_waves(-12e-12), 1e-9)
+    assert late["static_offset_ps"] == pytest.approx(12.0, abs=0.05)
+    assert early["static_offset_ps"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_drifting_feedback_shows_in_settled_phase():
+    # 100 ppm of drift is 0.4 ps a reference cycle, so 8 ps over 20 cycles and 4 ps from the mean.
+    result = loop.figures(RUN, locked_waves(0.0, drift=1e-4), 1e-9)
+    assert result["phase_settled_ps"] == pytest.approx(4.0, rel=0.05)
+
+
+def test_frequency_error_in_both_directions():
+    high = loop.figures(RUN, locked_waves(0.0, ppm=300), 1e-9)
+    low = loop.figures(RUN, locked_waves(0.0, ppm=-150), 1e-9)
+    assert high["frequency_error_ppm"] == pytest.approx(300, abs=5)
+    assert low["frequency_error_ppm"] == pytest.approx(150, abs=5)
+
+
+def test_q_leading_gives_negative_phase():
+    time, wave = locked_waves(0.0)
+    wave["qp"], wave["ip"] = wave["ip"], wave["qp"]
+    assert loop.figures(RUN, (time, wave), 1e-9)["iq_phase_deg"] == pytest.approx(-90.0, abs=0.1)
+
+
+def test_stopped_feedback_fails():
+    time, wave = locked_waves(0.0)
+    wave["fb_clk"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        loop.figures(RUN, (time, wave), 1e-9)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.figures(RUN, locked_waves(0.0, stop=60e-9), 1e-9)
+
+
+def test_top_level_swaps_only_the_named_blocks():
+    text = loop.top_level(["pfd", "div16"])
+    assert " pfd_behavioural\n" in text
+    assert " div16_behavioural\n" in text
+    assert "vss refbuf\n" in text
+    assert "vss cp\n" in text

@@ -1,0 +1,51 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import spice  # noqa: E402
+
+
+def test_measures_read_values_and_reject_missing_or_failed():
+    output = "delay               =  1.500000e-11 targ= 2e-11\nwidth = failed\n"
+    assert spice.measures(output, ["delay"]) == {"delay": 1.5e-11}
+    with pytest.raises(spice.BenchError):
+        spice.measures(output, ["width"])
+    with pytest.raises(spice.BenchError):
+        spice.measures(output, ["period"])
+
+
+def test_read_wrdata_splits_columns(tmp_path):
+    path = tmp_path / "wave.dat"
+    np.savetxt(path, [[0.0, 1.0, 0.0, 2.0], [1e-12, 3.0, 1e-12, 4.0]])
+    time, wave = spice.read_wrdata(path, ["a", "b"])
+    assert np.allclose(time, [0.0, 1e-12])
+    assert np.allclose(wave["a"], [1.0, 3.0])
+    assert np.allclose(wave["b"], [2.0, 4.0])
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n1 2 1\n", "0 1 0 x\n1 2 1 2\n", "0 nan 0 1\n1 2 1 2\n"])
+def test_read_wrdata_rejects_empty_or_garbled(tmp_path, text):
+    path = tmp_path / "wave.dat"
+    path.write_text(text)
+    with pytest.raises(spice.BenchError):
+        spice.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_rejects_a_missing_file(tmp_path):
+    with pytest.raises(spice.BenchError):
+        spice.read_wrdata(tmp_path / "none.dat", ["a"])
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.BenchError):
+        spice.corner()
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(spice.BenchError):
+        spice.run_deck("broken", "broken deck\nr1 a 0 1k\n.tran 1p 1n\n.include nowhere.sp\n.end\n", tmp_path)

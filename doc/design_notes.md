@@ -18,6 +18,21 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Device budget.** A transmission-gate tree would take 124 transistors. The fine window stays below 0.45 V, so single NMOS switches keep at least 0.26 V of drive at ss, for 62.
 - **Buffer input range.** An lvt NMOS pair left its tail no headroom at VDD/3 at ss, and a PMOS pair had the same problem at 2·VDD/3. A weak-inversion slvt pair with slvt loads keeps the tail and the pair in saturation from 0.22 to 0.49 V.
 
+## Oscillator
+
+- **Tuning range too small.** A 36% change of starving current moved the frequency only 9%, because 1000-fin rail devices left the ring almost unstarved. 700-fin rail devices, with the tuned current a larger share than the floor, give about 25% a band.
+- **Bias current flat at the top of the window.** With 16-fin mirror diodes pbias sat near 0.35 V and the tuning device went into triode above about 0.4 V. 48-fin diodes make the current nearly linear from 0.25 to 0.5 V.
+- **Spread wider than planned.** Band 15 at the top of the window runs at 0.63 of tt at ss and 1.53 at ff (`vco` bench), against ±30% in the plan. The band plan spans 2 to 7.6 GHz at tt, which forces each band to tune about 25% and Kvco to about 3.5 GHz/V. The loop filter was re-sized for it.
+- **Solver stall at ff.** With steps over 2.5 ps, ngspice stalls on the ring's bias node at ff. Looser tolerances, gear, removing the enable device, splitting the 700-fin devices and a filter on the bias line did not help. The vco bench runs at a 2 ps step and the loop at 2 ps at ff.
+- **Last step off the grid.** A stop time printed to four figures left a tiny final step, which stalled. Stop times now fall on whole steps.
+- **Output duty cycle 47.1%.** Equal n and p driver fins gave 25.7 ps rise against 20.3 ps fall; 40 p-fins against 32 n-fins give 48.5%.
+
+## Monitor
+
+- **XOR gain error of 5.4%.** Driving the averaging resistor straight from the XOR's stacks read ±0.55° at ±10° at tt. An XNOR core with a 4-fin output inverter and 80 kΩ into the first pole gives 1.4%. At ss it is still 4.9%, ±0.52° at ±10°, and the cause is open.
+- **Kickback on unequal sources.** On the clock's rising edge the ladder tap dipped 11 to 15 mV while the average moved 1 mV, and the decision was wrong by 2.5 mV in both swap states, because the weaker source stays on the ladder side whichever way the inputs are swapped. A 100 fF hold capacitor on vref_mon, equal to the average's, fixes it.
+- **NAND output latch favoured the previous decision** by over 2.6 mV, because its stored state loaded the two outputs unequally. A PMOS set and clear latch replaced it.
+
 ## Reference buffer and divider
 
 - **Random start states would not converge** when an operating point was held at them, because the held voltages on the dynamic nodes conflict. The divider bench starts with `uic` from its storage nodes only, and the loop bench gives the divider's storage nodes a consistent state.
