@@ -5,9 +5,9 @@ CONFIG := signoff/agoquadringpll.toml
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 
-.PHONY: all venv test unit signoff loop vco plots clean
+.PHONY: all venv test unit signoff loop vco clean
 
-all: loop plots
+all: loop
 
 venv: $(VENV)/ready
 
@@ -17,14 +17,15 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
+# The closed loop on transistors at tt, then its lock transient.
 loop: venv
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop
+	$(PY) doc/plots.py --loop build/signoff/loop
 
+# Tuning curves over the three corners.
 vco: venv
-	signoff sim $(CONFIG) vco --corner tt
-
-plots: venv
-	$(PY) doc/plots.py
+	signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out build/signoff/vco
+	$(PY) doc/plots.py --vco build/signoff/vco
 
 # CI
 test: unit signoff

@@ -1,9 +1,12 @@
 * Behavioural twins of the analog blocks, port for port, for closing the loop
 * while blocks are swapped to transistors one at a time. Bench aid only.
+* Switching outputs drive through 200 ohm, because an ideal source on a
+* transistor gate stalls the solver at its edges.
 
 * REFERENCE AND DETECTOR
 .subckt refbuf_behavioural ref_in ref_clk vdd vss
-bout ref_clk vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(ref_in) - 0.5*v(vdd))))
+bout ref_clk_drive vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(ref_in) - 0.5*v(vdd))))
+rout ref_clk_drive ref_clk 200
 .ends refbuf_behavioural
 
 .subckt pfd_behavioural ref_clk fb_clk pfd_hold up upb dn dnb vdd vss
@@ -61,25 +64,41 @@ rkeep pbias vss 1e9
 bcount vss cycles i = (time > 0) * (f_centre + k_vco*(v(nbias) - v_centre))
 ccount cycles vss 1
 rcount cycles vss 1e15
-ba0p a0p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*v(cycles))))
-ba0n a0n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*v(cycles))))
-ba1p a1p vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/6))))
-ba1n a1n vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/6))))
-ba2p a2p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/3))))
-ba2n a2n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/3))))
-bb0p b0p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25))))
-bb0n b0n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25))))
-bb1p b1p vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/6))))
-bb1n b1n vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/6))))
-bb2p b2p vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/3))))
-bb2n b2n vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/3))))
+ba0p a0p_drive vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*v(cycles))))
+ra0p a0p_drive a0p 200
+ba0n a0n_drive vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*v(cycles))))
+ra0n a0n_drive a0n 200
+ba1p a1p_drive vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/6))))
+ra1p a1p_drive a1p 200
+ba1n a1n_drive vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/6))))
+ra1n a1n_drive a1n 200
+ba2p a2p_drive vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/3))))
+ra2p a2p_drive a2p 200
+ba2n a2n_drive vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 1/3))))
+ra2n a2n_drive a2n 200
+bb0p b0p_drive vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25))))
+rb0p b0p_drive b0p 200
+bb0n b0n_drive vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25))))
+rb0n b0n_drive b0n 200
+bb1p b1p_drive vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/6))))
+rb1p b1p_drive b1p 200
+bb1n b1n_drive vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/6))))
+rb1n b1n_drive b1n 200
+bb2p b2p_drive vss v = v(vdd)*(0.5 + 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/3))))
+rb2p b2p_drive b2p 200
+bb2n b2n_drive vss v = v(vdd)*(0.5 - 0.5*tanh(6*sin(6.283185307*(v(cycles) - 0.25 - 1/3))))
+rb2n b2n_drive b2n 200
 .ends qvco_behavioural
 
 .subckt outbuf_behavioural in_p in_n out_p out_n tap_p tap_n vdd vss
-bop out_p vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(in_p) - v(in_n))))
-bon out_n vss v = v(vdd)*(0.5 - 0.5*tanh(12*(v(in_p) - v(in_n))))
-btp tap_p vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(in_p) - v(in_n))))
-btn tap_n vss v = v(vdd)*(0.5 - 0.5*tanh(12*(v(in_p) - v(in_n))))
+bop out_p_drive vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(in_p) - v(in_n))))
+rop out_p_drive out_p 200
+bon out_n_drive vss v = v(vdd)*(0.5 - 0.5*tanh(12*(v(in_p) - v(in_n))))
+ron out_n_drive out_n 200
+btp tap_p_drive vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(in_p) - v(in_n))))
+rtp tap_p_drive tap_p 200
+btn tap_n_drive vss v = v(vdd)*(0.5 - 0.5*tanh(12*(v(in_p) - v(in_n))))
+rtn tap_n_drive tap_n 200
 .ends outbuf_behavioural
 
 * DIVIDER AND MONITOR

@@ -172,7 +172,7 @@ def figures(run, waves, start):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to swap, or 'all'")
-    parser.add_argument("--stop", type=float, default=500e-9, help="settling run after release, s")
+    parser.add_argument("--stop", type=float, default=420e-9, help="settling run after release, s")
     parser.add_argument("--step", type=float, default=None, help="largest time step, s")
     parser.add_argument("--preset", default=None, help="band,vtune to skip the oscillator measurement while designing")
     args = parser.parse_args()

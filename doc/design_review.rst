@@ -36,7 +36,7 @@ The plan was reviewed before design by working concrete cases through it (headro
      - Reference lost in lock leaves lock asserted while vtune runs to the rail.
      - serious
      - fb_clk watchdog clears lock asynchronously and holds the PFD; vco_bias has a floor current; loss_of_lock stays set until lock qualifies again.
-     - PFD hold in the ``pump`` bench; vco_bias floor in the ``vco`` bench; controller not built yet
+     - PFD hold in the ``pump`` bench; the floor current is in the vco_bias schematic but not benched at vtune = 0 V; controller not built yet
    * - R6
      - A loop slipping two cycles per window never reaches the loss threshold and can requalify.
      - serious

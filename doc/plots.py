@@ -17,9 +17,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-SIM = ROOT / "build" / "signoff"
-
-
 def lock_transient(run_folder, output):
     time, wave = spice.read_wrdata(run_folder / "settle" / "loop.dat",
                                    ["ref_clk", "fb_clk", "ip", "qp", "vtune", "supply"])
@@ -65,14 +62,14 @@ def tuning_curves(vco_folders, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
-    loop_tt = SIM / "agoquadringpll.sim.loop" / "spec" / "loop" / "tt"
-    lock_transient(loop_tt, ROOT / "doc" / "lock_transient.png")
-    folders = {corner: SIM / "agoquadringpll" / "spec" / "vco" / corner for corner in ("tt", "ss", "ff")}
-    if all((folder / "tuning.csv").is_file() for folder in folders.values()):
+    parser.add_argument("--loop", type=Path, help="signoff output folder of a loop run at tt")
+    parser.add_argument("--vco", type=Path, help="signoff output folder of a vco run at tt, ss and ff")
+    args = parser.parse_args()
+    if args.loop:
+        lock_transient(args.loop / "spec" / "loop" / "tt", ROOT / "doc" / "lock_transient.png")
+    if args.vco:
+        folders = {corner: args.vco / "spec" / "vco" / corner for corner in ("tt", "ss", "ff")}
         tuning_curves(folders, ROOT / "doc" / "tuning_curves.png")
-    else:
-        print("tuning curves need a whole signoff run's vco results; not drawn", file=sys.stderr)
 
 
 if __name__ == "__main__":

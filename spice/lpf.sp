@@ -15,9 +15,11 @@ C3 vtune vss {c3*cap_scale}
 * 4 fins: forceb drives about 25 fF of switch gates
 Ninvp forceb force vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ninvn forceb force vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-* lvt on the vforce side: its leakage reaches vcp when the loop runs free
-Nfn vforce force vcp vss nmos_lvt l=21n nfin=256 delvtrand={dvt(256)}
-Nfp vforce forceb vcp vdd pmos_lvt l=21n nfin=256 delvtrand={dvt(256)}
+* rvt on the vforce side: vforce floats near VDD when forcing is off, and an lvt gate
+* leaked 0.63 uA into vcp at ss, 76 ps of static phase offset. rvt leaks 0.11 uA at
+* 87 ohm, which still settles the filter well inside 64 ns.
+Nfn vforce force vcp vss nmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
+Nfp vforce forceb vcp vdd pmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
 * slvt across R1, where leakage only shunts R1
 Nzn vcp force c1top vss nmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
 Nzp vcp forceb c1top vdd pmos_slvt l=21n nfin=192 delvtrand={dvt(192)}

@@ -43,4 +43,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Timestep too small at feedback edges in the transistor loop.** The stand-in controller clock pins in the loop deck had outputs with no capacitance of their own. With 0.15 fF of local wire on each, as every other local net has, the loop runs through.
 - **A 5 ps maximum step fails at the first nanosecond** of the transistor loop, while 3 ps runs through, so the loop runs at 3 ps.
+- **76.6 ps of static phase offset at ss** in the first closed loop (`loop` bench, ss), against 12.2 ps at tt. With forcing off the force buffer's output floats near VDD, and the 256-fin lvt forcing gates leaked 0.63 µA from it into vcp at 110 °C, which the pump cancels with a standing phase error of 0.63 µA / Icp of the reference period. rvt forcing gates leak 0.11 µA at 87 Ω each (DC run at ss), and the filter still follows a new code in 43 ns (`ladder` bench, ss). Tying the floating force node to a buffered copy of vcp would remove the rest and is not done yet.
 - **The operating point of the whole loop failed** at the divider's dynamic nodes. The loop deck sets them to one consistent divider state with `.ic`, and the ring nodes to a fixed start.
