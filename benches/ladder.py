@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import measure  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -55,14 +56,7 @@ def settling_time(time, signal, start, stop, tolerance):
     The value at stop is the mean of the last FLAT_WINDOW, and the signal must stay
     within a quarter of the tolerance over that window, or the step has not settled.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or time.size < 2:
-        raise BenchError("time and signal must be equal arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise BenchError("waveform holds non-finite points")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("time is not strictly increasing")
+    time, signal = measure.waveform(time, signal)
     if not (time[0] <= start < stop - FLAT_WINDOW and stop <= time[-1]):
         raise BenchError(f"window {start:.3g} to {stop:.3g} s is not inside the waveform")
     tail = (time >= stop - FLAT_WINDOW) & (time <= stop)

@@ -20,7 +20,7 @@ PHASE_ERROR = 250e-12
 JUDGED_CYCLES = 20
 LADDER_CODE = 16
 TRIM_NOMINAL = 8
-KVCO_DESIGN = 3.56e9  # the filter in lpf.sp is sized for this gain by model/loop.py
+KVCO_DESIGN = 3.56e9  # the filter in lpf.sp is sized for this gain by model/linear_loop.py
 # At ff the solver stalls on the ring's bias with steps over 2.5 ps.
 STEP = {"ff": 2e-12}
 STEP_DEFAULT = 3e-12

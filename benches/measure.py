@@ -3,12 +3,12 @@
 import numpy as np
 
 
-class MeasureError(ValueError):
+class MeasureError(RuntimeError):
     pass
 
 
-def crossings(time, signal, level, edge="rise"):
-    """Times where signal crosses level, linearly interpolated, for edge 'rise' or 'fall'."""
+def waveform(time, signal):
+    """time and signal as arrays, or an error for a garbled waveform."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
@@ -17,6 +17,12 @@ def crossings(time, signal, level, edge="rise"):
         raise MeasureError("waveform holds non-finite points")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not strictly increasing")
+    return time, signal
+
+
+def crossings(time, signal, level, edge="rise"):
+    """Times where signal crosses level, linearly interpolated, for edge 'rise' or 'fall'."""
+    time, signal = waveform(time, signal)
     above = signal >= level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]

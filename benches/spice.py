@@ -8,12 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 
-
-class BenchError(RuntimeError):
-    pass
+# One error for a failed simulation and a failed measurement, so every bench stops the same way.
+BenchError = MeasureError
 
 
 def fail(message):

@@ -15,8 +15,8 @@ The plan was reviewed before design by working concrete cases through it (headro
    * - R1
      - Loop gain taken without the 2π of the pump, and the crossover taken as the bandwidth: 40 µA, 1.5 kΩ, 70 pF at 2 GHz/V give 2.4 MHz closed-loop and 42°.
      - serious
-     - Every bandwidth is the closed-loop −3 dB figure. The filter is sized by ``model/loop.py`` from the measured Kvco, with the half-period sampling delay; it reproduces the failing case (2.43 MHz, 41°).
-     - ``model/loop.py`` sizing run; model bench rows not built yet
+     - Every bandwidth is the closed-loop −3 dB figure. The filter is sized by ``model/linear_loop.py`` from the measured Kvco, with the half-period sampling delay; it reproduces the failing case (2.43 MHz, 41°).
+     - ``model/linear_loop.py`` sizing run; model bench rows not built yet
    * - R2
      - Coupling crossed on ring A's side makes Q lead in every start.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design by working concrete cases through it (headro
      - Gain trim too coarse and tied to the reference, leaving more than ±20% loop-gain error.
      - serious
      - Trim taps at VDD/3 and 2·VDD/3, 512-cycle counts, ±10% loop-gain budget, reference dependence carried in the loop design.
-     - ``vco`` bench (Kvco at the taps, flatness); ``model/loop.py`` spread; controller not built yet
+     - ``vco`` bench (Kvco at the taps, flatness); ``model/linear_loop.py`` spread; controller not built yet
    * - R5
      - Reference lost in lock leaves lock asserted while vtune runs to the rail.
      - serious

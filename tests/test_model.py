@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-import loop  # noqa: E402
+import linear_loop as loop  # noqa: E402
 
 
 def test_second_order_loop_matches_its_closed_form():

@@ -23,7 +23,7 @@ RESULTS_TABLE
 
 SPREAD_TABLE
 
-The spread is far wider than the ±30% that the plan assumed, so each band tunes about 25% and Kvco is about 3.5 GHz/V rather than 2 GHz/V. The loop filter was sized from the measured tt value with `model/loop.py` (R1 = 3.5 kΩ, C1 = 51 pF, C2 = 0.64 pF, R3 = 1.2 kΩ, C3 = 0.9 pF, for 7.5 MHz closed-loop bandwidth and 65° of margin with the half-period sampling delay), and the pump trim holds Icp·Kvco at the other corners.
+The spread is far wider than the ±30% that the plan assumed, so each band tunes about 25% and Kvco is about 3.5 GHz/V rather than 2 GHz/V. The loop filter was sized from the measured tt value with `model/linear_loop.py` (R1 = 3.5 kΩ, C1 = 51 pF, C2 = 0.64 pF, R3 = 1.2 kΩ, C3 = 0.9 pF, for 7.5 MHz closed-loop bandwidth and 65° of margin with the half-period sampling delay), and the pump trim holds Icp·Kvco at the other corners.
 
 ## Closed loop
 
