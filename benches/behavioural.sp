@@ -1,9 +1,6 @@
-* Behavioural twins of the analog blocks, port for port, for closing the loop
-* while blocks are swapped to transistors one at a time. Bench aid only.
+* REFERENCE AND DETECTOR
 * Switching outputs drive through 200 ohm, because an ideal source on a
 * transistor gate stalls the solver at its edges.
-
-* REFERENCE AND DETECTOR
 .subckt refbuf_behavioural ref_in ref_clk vdd vss
 bout ref_clk_drive vss v = v(vdd)*(0.5 + 0.5*tanh(12*(v(ref_in) - 0.5*v(vdd))))
 rout ref_clk_drive ref_clk 200
