@@ -10,8 +10,8 @@ C3 vtune vss {c3*cap_scale}
 * FORCING SWITCHES
 * Transmission gates, because forcing happens anywhere from VDD/3 to 2*VDD/3. At ss
 * (0.665 V, 110 C) both devices of a gate see only about 0.33 V of drive at mid-rail,
-* so the fin counts are large: about 45 ohm a gate there, and the filter settles
-* within 2 mV in 64 ns behind a force buffer of up to 150 ohm.
+* so the fin counts are large: 87 ohm for the rvt gate and about 45 ohm for the slvt
+* gate there, and the filter settles within 2 mV in 43 ns behind the force buffer.
 * 4 fins: forceb drives about 25 fF of switch gates
 Ninvp forceb force vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ninvn forceb force vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
