@@ -4,7 +4,7 @@ The controller `pll_ctrl` is synthesisable SystemVerilog on ref_clk, with a smal
 
 ## Start-up and calibration
 
-We follow the plan's sequence: forcing at ladder code 16 from reset release, vco_en once the bias has settled, a four-step binary band search, the nearest-band step over the chosen band and its upper neighbour, gain trim by counts at the VDD/3 and 2·VDD/3 taps, return to code 16, and release of forcing with the PFD held until a reference edge. cp_en is raised at least 100 ns before the PFD hold is released, because the pump's down gate is estimated (by hand, not simulated) to need 50 to 80 ns to recover after the pump has been disabled. cal_error is raised when the search ends on band 0 or 15 with the count still off by more than a band step, when the predicted lock point lies outside the control window, or when the trim difference is not positive or out of the trim range.
+We follow the plan's sequence: forcing at ladder code 16 from reset release, vco_en once the bias has settled, a four-step binary band search, the nearest-band step over the chosen band and its upper neighbour, gain trim by counts at the VDD/3 and 2·VDD/3 taps, return to code 16, and release of forcing with the PFD held until a reference edge. cp_en is raised at least 100 ns before the PFD hold is released, because the pump's down gate needs an estimated 50 to 80 ns to recover after the pump has been disabled (from its 2 pF and the amplifier's current, not simulated). cal_error is raised when the search ends on band 0 or 15 with the count still off by more than a band step, when the predicted lock point lies outside the control window, or when the trim difference is not positive or out of the trim range.
 
 ## Lock detector
 
