@@ -137,7 +137,20 @@ def preset_point(run, behavioural):
     target = DIVIDE * FREF
     if "qvco" in behavioural:
         return {"band": 8, "vtune": 0.35, "trim": TRIM_NOMINAL, "kvco": KVCO_DESIGN}
-    return vco.preset(run, target, TRIM_NOMINAL, KVCO_DESIGN)
+    point = vco.preset(run, target)
+    point["trim"] = trim_code(point["kvco"])
+    return point
+
+
+def trim_code(kvco):
+    """Pump trim that holds Icp*Kvco at its design value.
+
+    The pump gives (16 + code)/24 of its nominal current, so the code is
+    (16 + nominal) * KVCO_DESIGN / kvco - 16, within the 4-bit range.
+    """
+    if not kvco > 0:
+        raise measure.MeasureError(f"Kvco {kvco} is not positive")
+    return int(np.clip(round((16 + TRIM_NOMINAL) * KVCO_DESIGN / kvco - 16), 0, 15))
 
 
 # FIGURES
@@ -209,7 +222,7 @@ def main():
         stop = late[0] + args.stop
         waves = simulate(run, "settle", behavioural, preset, release, delay, stop, step)
         result = figures(run, waves, release)
-    except (spice.BenchError, measure.MeasureError) as error:
+    except spice.BenchError as error:
         spice.fail(str(error))
 
     result["preset_band"] = preset["band"]

@@ -257,8 +257,8 @@ def kvco_figures(vtunes, frequencies):
 
 # PRESET
 
-def preset(run, target, trim_nominal, kvco_design):
-    """Band, vtune and pump trim for target, from a binary band search and a three-point curve."""
+def preset(run, target):
+    """Band, vtune and Kvco for target, from a binary band search and a three-point curve."""
     vdd = run["vdd"]
     folder = run["dir"] / "vco_preset"
     band = 0
@@ -271,10 +271,7 @@ def preset(run, target, trim_nominal, kvco_design):
         curves[candidate] = [point["frequency"] for point in measure_band(run, candidate, vtunes, folder)]
     chosen, vtune = tuning_band(vtunes, curves, target, vdd)
     kvco = (curves[chosen][2] - curves[chosen][0]) / (vtunes[2] - vtunes[0])
-    # The pump gives (16 + code)/24 of its nominal current, so the code that holds Icp*Kvco is
-    # (16 + nominal) * kvco_design / kvco - 16.
-    trim = int(np.clip(round((16 + trim_nominal) * kvco_design / kvco - 16), 0, 15))
-    return {"band": chosen, "vtune": vtune, "trim": trim, "kvco": kvco}
+    return {"band": chosen, "vtune": vtune, "kvco": kvco}
 
 
 # MAIN
@@ -330,5 +327,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except BenchError as error:
         spice.fail(str(error))

@@ -90,3 +90,13 @@ def test_top_level_swaps_only_the_named_blocks():
     assert " div16_behavioural\n" in text
     assert "vss refbuf\n" in text
     assert "vss cp\n" in text
+
+
+def test_trim_code_follows_the_pump_law_both_ways():
+    assert loop.trim_code(loop.KVCO_DESIGN) == loop.TRIM_NOMINAL
+    # 24 units hold the design gain: Kvco 20% high needs 20 units, code 4; 20% low needs 30, code 14.
+    assert loop.trim_code(loop.KVCO_DESIGN * 1.2) == 4
+    assert loop.trim_code(loop.KVCO_DESIGN / 1.25) == 14
+    assert loop.trim_code(loop.KVCO_DESIGN / 2) == 15
+    with pytest.raises(measure.MeasureError):
+        loop.trim_code(0.0)
