@@ -1,10 +1,12 @@
 .subckt pll ref_in ref_clk fb_clk band0 band1 band2 band3 trim0 trim1 trim2 trim3 cp_en pfd_hold force
 + code0 code1 code2 code3 code4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_swap mon_clk
-+ mon_out ip in qp qn vdd vss
++ mon_out ip in qp qn up dn ref_late vdd vss
 
 * REFERENCE AND DETECTOR
 xrefbuf ref_in ref_clk vdd vss refbuf
 xpfd ref_clk fb_clk pfd_hold up upb dn dnb vdd vss pfd
+* The controller samples up and dn on ref_late to judge the phase window of the lock detector.
+xlock_delay ref_clk ref_late vdd vss lock_delay
 
 * PUMP, BIAS AND FILTER
 xbias ibias ncomp vdd vss bias
@@ -42,4 +44,5 @@ cw_itap_n itap_n vss {1f*cap_scale*wire_scale}
 cw_qtap_p qtap_p vss {1f*cap_scale*wire_scale}
 cw_qtap_n qtap_n vss {1f*cap_scale*wire_scale}
 cw_mon_out mon_out vss {1f*cap_scale*wire_scale}
+cw_ref_late ref_late vss {1f*cap_scale*wire_scale}
 .ends pll

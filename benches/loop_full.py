@@ -73,7 +73,7 @@ rsource ref_source ref_in 50
 vmon_clk mon_source 0 pulse(0 {{vdd}} 1n 30p 30p {8 * period / 2 - 30e-12:.6e} {8 * period:.6e})
 rmon_clk mon_source mon_clk 50
 
-xpll ref_in ref_clk fb_clk {band} {trim} high pfd_hold 0 {code} 0 0 high high 0 0 0 mon_clk mon_out ip in qp qn vdd 0 pll
+xpll ref_in ref_clk fb_clk {band} {trim} high pfd_hold 0 {code} 0 0 high high 0 0 0 mon_clk mon_out ip in qp qn up dn ref_late vdd 0 pll
 
 * LANE LOADS
 xlane_ip ip vdd_lanes 0 lane_load

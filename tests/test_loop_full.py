@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import loop  # noqa: E402
+import loop_full as loop  # noqa: E402
 import measure  # noqa: E402
 
 VDD = 0.7
