@@ -1,0 +1,251 @@
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "logic"
+RTL = ROOT / "rtl"
+TOP = "logic_top"
+FREF = 250e6
+
+# The simulator's Python takes its module path from this process.
+sys.path[:0] = [str(BENCH), str(ROOT / "model")]
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (children.ru_utime + children.ru_stime) / 60
+
+
+# FILTER
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def filter_from_netlist(text, res_scale=1.0, cap_scale=1.0):
+    """R1, C1, C2, R3 and C3 of the lpf cell, from the parameters on its .subckt line, at the corner's scales."""
+    line = next((line for line in text.splitlines() if re.match(r"\s*\.subckt\s+lpf\s", line, re.IGNORECASE)), None)
+    if line is None:
+        raise BenchError("the netlist has no lpf subcircuit")
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
+    missing = [name for name in FILTER_PARTS if name not in values]
+    if missing:
+        raise BenchError("the lpf subcircuit lacks " + ", ".join(missing))
+    return {name: spice_number(values[name]) * (res_scale if name.startswith("r") else cap_scale)
+            for name in FILTER_PARTS}
+
+
+def corner_filter():
+    """The filter as signoff's netlist builds it, or None outside signoff."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return None
+    path = Path(netlist)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    scales = [float(os.environ.get(name, "1")) for name in ("SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE")]
+    return filter_from_netlist(path.read_text(), *scales)
+
+
+# BUILD
+
+def rtl_sources(folder=RTL):
+    top = folder / "pll_ctrl.sv"
+    if not top.is_file():
+        raise BenchError(f"{top} is missing")
+    return sorted(path for path in folder.glob("*.sv"))
+
+
+def build(sources, folder, dut="pll_ctrl"):
+    """Compile the sources under the bench top into folder; returns the runner."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog or vvp is not on PATH")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    log = folder / "build.log"
+    try:
+        runner.build(
+            sources=[*map(str, sources), str(BENCH / "logic_top.sv")],
+            hdl_toplevel=TOP,
+            defines={"DUT": dut},
+            build_dir=str(folder),
+            timescale=("1ns", "1fs"),
+            always=True,
+            log_file=str(log),
+        )
+    except (RuntimeError, SystemExit, ValueError) as error:
+        raise BenchError(f"compile failed ({error}); see {log}")
+    return runner
+
+
+def simulate(runner, folder, module, name, environment):
+    """Run one cocotb test module; returns the records it wrote, one JSON object a line."""
+    folder = Path(folder).resolve()
+    results = folder / f"{name}.jsonl"
+    results.unlink(missing_ok=True)
+    log = folder / f"{name}.log"
+    env = {"LOGIC_RESULTS": str(results), **environment}
+    try:
+        runner.test(
+            test_module=module,
+            hdl_toplevel=TOP,
+            build_dir=str(folder),
+            test_dir=str(folder),
+            results_xml=str(folder / f"{name}.xml"),
+            extra_env=env,
+            seed=1,
+            log_file=str(log),
+        )
+    except (RuntimeError, SystemExit) as error:
+        raise BenchError(f"simulation {name} failed ({error}); see {log}")
+    if not results.is_file():
+        raise BenchError(f"simulation {name} wrote no results; see {log}")
+    records = []
+    for number, line in enumerate(results.read_text().splitlines(), start=1):
+        try:
+            records.append(json.loads(line))
+        except json.JSONDecodeError:
+            raise BenchError(f"{results} line {number} is garbled")
+    return records
+
+
+# RESULTS
+
+def scenario_summary(records):
+    """failures and scenarios from the scenario records; a plan that did not finish is an error."""
+    errors = [record for record in records if record.get("kind") == "error"]
+    if errors:
+        raise BenchError(errors[0]["detail"])
+    plans = [record for record in records if record.get("kind") == "plan"]
+    outcomes = [record for record in records if record.get("kind") == "scenario"]
+    if len(plans) != 1:
+        raise BenchError("the scenario run wrote no plan")
+    planned = plans[0]["names"]
+    crashed = [record for record in outcomes if record.get("crash")]
+    if crashed:
+        raise BenchError(f"scenario {crashed[0]['name']} crashed: {crashed[0]['detail']}")
+    seen = [record["name"] for record in outcomes]
+    if seen != planned:
+        missing = [name for name in planned if name not in seen]
+        raise BenchError("scenarios did not finish: " + ", ".join(missing[:5]))
+    failed = [record for record in outcomes if not record["passed"]]
+    return {"failures": len(failed), "scenarios": len(outcomes), "failed": failed, "records": outcomes}
+
+
+def write_table(records, path):
+    """Scenario, its pass condition and its result, as a Markdown table in the run folder."""
+    lines = ["| Scenario | Pass condition | Result |", "|---|---|---|"]
+    for record in records:
+        result = "pass" if record["passed"] else "miss: " + record["detail"]
+        lines.append(f"| {record['name']} | {record['condition']} | {result.replace('|', '/')} |")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def unknown_summary(records):
+    """Outputs seen X or Z after reset was applied, over every reset run."""
+    runs = [record for record in records if record.get("kind") == "reset"]
+    if not runs:
+        raise BenchError("the reset test wrote no result")
+    outputs = set()
+    for run in runs:
+        if run["samples_taken"] <= 0:
+            raise BenchError(f"reset run {run['name']} took no samples")
+        outputs.update(run["unknown"])
+    return sorted(outputs)
+
+
+# MAIN
+
+def work_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) if folder else ROOT / "build" / "logic"
+
+
+def lock_time(fit, fref):
+    fit = Path(fit).resolve()
+    if not fit.is_file():
+        raise BenchError(f"{fit} is missing")
+    folder = work_folder() / f"lock_time_{fref / 1e6:g}"
+    runner = build(rtl_sources(), folder / "sim")
+    environment = {"LOGIC_SCENARIOS": "lock_time_from_reset", "LOGIC_FIT": str(fit), "LOGIC_FREF": repr(fref)}
+    records = simulate(runner, folder / "sim", "scenarios", "lock_time", environment)
+    scenario_summary(records)
+    record = next(record for record in records if record.get("kind") == "scenario")
+    # A lock slower than the limit is still a time for the model bench to judge; an unsettled one is not.
+    if record.get("lock_us") is None:
+        raise BenchError(f"no lock: {record['detail']}")
+    if not record.get("settled"):
+        raise BenchError(f"edge offset {record.get('offset_ps')} ps when lock rose: not settled")
+    return record["lock_us"]
+
+
+def bench(names=()):
+    folder = work_folder()
+    runner = build(rtl_sources(), folder / "sim")
+    filter_parts = corner_filter()
+    shared = {"LOGIC_FILTER": json.dumps(filter_parts)} if filter_parts else {}
+    environment = {**shared, "LOGIC_SCENARIOS": ",".join(names)} if names else shared
+    scenarios = scenario_summary(simulate(runner, folder / "sim", "scenarios", "scenarios", environment))
+    for record in scenarios["failed"]:
+        print(f"failed: {record['name']}: {record['detail']}", file=sys.stderr)
+    write_table(scenarios["records"], folder / "scenarios.md")
+    figures = {"failures": scenarios["failures"], "scenarios": scenarios["scenarios"]}
+    if names:
+        return figures
+    resets = []
+    for feedback in ("running", "stopped"):
+        environment = {**shared, "LOGIC_FEEDBACK": feedback}
+        resets += simulate(runner, folder / "sim", "reset_test", f"reset_{feedback}", environment)
+    unknown = unknown_summary(resets)
+    for name in unknown:
+        print(f"unknown after reset: {name}", file=sys.stderr)
+    figures["unknown_outputs"] = len(unknown)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Controller scenarios around the loop model, and the reset test.")
+    parser.add_argument("--lock-time", metavar="FIT", help="run lock from reset around Plant(FIT) and print lock_us")
+    parser.add_argument("--fref", type=float, default=FREF, help="reference for --lock-time, Hz")
+    parser.add_argument("--scenario", action="append", default=[], help="run only this scenario, no reset test")
+    args = parser.parse_args()
+    try:
+        if args.lock_time:
+            print(f"lock_us = {lock_time(args.lock_time, args.fref):.6g}")
+            return
+        figures = bench(args.scenario)
+    except BenchError as error:
+        fail(str(error))
+    figures["cpu_minutes"] = cpu_minutes()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

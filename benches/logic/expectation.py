@@ -1,0 +1,77 @@
+import itertools
+
+import calibration as cal
+
+MIDDLE = "middle"
+LOW_TAP = "low tap"
+HIGH_TAP = "high tap"
+
+
+def readings(frequency_hz, fref_hz, cycles):
+    """A count window reads the floor of the edge rate times its length, or one more."""
+    value = cal.count(frequency_hz, fref_hz, cycles)
+    return (value, value + 1)
+
+
+def outcomes(frequency, fref_hz, trim_target=cal.TRIM_TARGET_RESET, guard=cal.BAND_GUARD_RESET, band=None):
+    """Every calibration result the controller may reach, each count reading its floor or one more.
+
+    frequency(band, point) is the output frequency with the filter forced to point (MIDDLE,
+    LOW_TAP or HIGH_TAP). band, when given, is a manual band that skips the search and the
+    nearest-band step. Returns a set of (band, trim, cal_error bits), with band None on a band
+    error and trim None where the trim never ran.
+    """
+    results = set()
+    if band is None:
+        searched = {0}
+        for bit in (8, 4, 2, 1):
+            step = set()
+            for trial in searched:
+                for value in readings(frequency(trial | bit, MIDDLE), fref_hz, cal.SEARCH_CYCLES):
+                    step.add(trial | bit if value <= cal.SEARCH_CYCLES else trial)
+            searched = step
+
+        accepted = set()
+        for trial in searched:
+            for high in readings(frequency(trial, HIGH_TAP), fref_hz, cal.BAND_CYCLES):
+                if cal.high_side_holds(high, guard):
+                    if trial != 0:
+                        accepted.add(trial)
+                        continue
+                    for low in readings(frequency(0, LOW_TAP), fref_hz, cal.BAND_CYCLES):
+                        if cal.low_side_holds(low, guard):
+                            accepted.add(0)
+                        else:
+                            results.add((None, None, cal.TARGET_BELOW_BAND_0))
+                elif trial == 15:
+                    results.add((None, None, cal.TARGET_ABOVE_BAND_15))
+                else:
+                    for low in readings(frequency(trial + 1, LOW_TAP), fref_hz, cal.BAND_CYCLES):
+                        if cal.low_side_holds(low, guard):
+                            accepted.add(trial + 1)
+                        else:
+                            results.add((None, None, cal.TARGET_BETWEEN_BANDS))
+    else:
+        accepted = {band}
+
+    for chosen in accepted:
+        lows = readings(frequency(chosen, LOW_TAP), fref_hz, cal.TRIM_CYCLES)
+        highs = readings(frequency(chosen, HIGH_TAP), fref_hz, cal.TRIM_CYCLES)
+        for low, high in itertools.product(lows, highs):
+            results.add((chosen, *trim_outcome(high - low, trim_target)))
+    return results
+
+
+def trim_outcome(difference, trim_target):
+    """Trim code and cal_error bits for a count difference D, by the trim rule."""
+    code, in_range = cal.trim_code(difference, trim_target)
+    if difference <= 0:
+        return 0, cal.TRIM_DIFFERENCE_NOT_POSITIVE
+    if not in_range:
+        return code, cal.TRIM_OUT_OF_RANGE
+    return code, 0
+
+
+def counts_agree(register_count, frequency_hz, fref_hz, cycles):
+    """A count register holds one of the two readings of its window."""
+    return register_count in readings(frequency_hz, fref_hz, cycles)

@@ -1,0 +1,250 @@
+import importlib.util
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT / "model")]
+
+import calibration as cal  # noqa: E402
+from expectation import HIGH_TAP, LOW_TAP, MIDDLE, counts_agree, outcomes, trim_outcome  # noqa: E402
+from unknowns import OUTPUTS, UnknownCount, unknown_bits  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+try:
+    import cocotb  # noqa: F401
+    from closed_loop import Comparator, edge_offset
+except ImportError:
+    Comparator = edge_offset = None
+
+needs_cocotb = pytest.mark.skipif(Comparator is None, reason="cocotb is not installed")
+
+
+# UNKNOWN OUTPUTS
+
+def test_unknown_bits_counts_x_and_z_only():
+    assert unknown_bits("01011") == 0
+    assert unknown_bits("01X1") == 1
+    assert unknown_bits("ZxZ0") == 3
+
+
+@pytest.mark.parametrize("garbled", ["", None, 7])
+def test_unknown_bits_refuses_a_missing_sample(garbled):
+    with pytest.raises(ValueError):
+        unknown_bits(garbled)
+
+
+def test_unknown_count_names_the_output_and_its_first_sample():
+    count = UnknownCount(("lock", "band"))
+    count.sample({"lock": "0", "band": "1001"}, 1)
+    count.sample({"lock": "x", "band": "1001"}, 2)
+    count.sample({"lock": "1", "band": "10z1"}, 3)
+    assert count.outputs == ["band", "lock"]
+    assert count.first == {"lock": 2, "band": 3}
+    assert count.taken == 3
+
+
+def test_unknown_count_refuses_a_sample_without_every_output():
+    count = UnknownCount(("lock", "band"))
+    with pytest.raises(ValueError):
+        count.sample({"lock": "0"}, 1)
+
+
+def test_every_port_output_is_counted():
+    assert len(OUTPUTS) == 15 and "force" in OUTPUTS and "reg_rdata" in OUTPUTS
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_reset_test_counts_an_undriven_output(tmp_path):
+    runner = bench.build([ROOT / "tests" / "cases" / "undriven_output.sv"], tmp_path, dut="undriven_output")
+    records = bench.simulate(runner, tmp_path, "reset_test", "undriven",
+                             {"LOGIC_FEEDBACK": "running", "LOGIC_RESET_CYCLES": "24"})
+    assert bench.unknown_summary(records) == ["mon_swap"]
+    assert records[0]["samples"]["mon_swap"] == records[0]["samples_taken"]
+
+
+# RESULTS
+
+def plan(*names):
+    return {"kind": "plan", "names": list(names)}
+
+
+def outcome(name, passed, crash=False):
+    return {"kind": "scenario", "name": name, "passed": passed, "detail": "" if passed else "missed", "crash": crash}
+
+
+def test_summary_counts_failed_scenarios():
+    records = [plan("a", "b", "c"), outcome("a", True), outcome("b", False), outcome("c", False)]
+    summary = bench.scenario_summary(records)
+    assert summary["failures"] == 2 and summary["scenarios"] == 3
+    assert [record["name"] for record in summary["failed"]] == ["b", "c"]
+
+
+@pytest.mark.parametrize("records", [
+    [plan("a", "b"), outcome("a", True)],
+    [outcome("a", True)],
+    [plan("a"), outcome("a", False, crash=True)],
+    [plan("a"), plan("a"), outcome("a", True)],
+])
+def test_summary_refuses_an_unfinished_or_crashed_run(records):
+    with pytest.raises(bench.BenchError):
+        bench.scenario_summary(records)
+
+
+def test_unknown_summary_joins_both_reset_runs():
+    runs = [{"kind": "reset", "name": "running", "samples_taken": 10, "unknown": ["lock"]},
+            {"kind": "reset", "name": "stopped", "samples_taken": 10, "unknown": ["band", "lock"]}]
+    assert bench.unknown_summary(runs) == ["band", "lock"]
+
+
+@pytest.mark.parametrize("records", [[], [{"kind": "reset", "name": "running", "samples_taken": 0, "unknown": []}]])
+def test_unknown_summary_refuses_a_run_without_samples(records):
+    with pytest.raises(bench.BenchError):
+        bench.unknown_summary(records)
+
+
+def test_simulate_refuses_a_garbled_results_line(tmp_path):
+    class Runner:
+        def test(self, **arguments):
+            (tmp_path / "garbled.jsonl").write_text('{"kind": "plan"\n')
+
+    with pytest.raises(bench.BenchError):
+        bench.simulate(Runner(), tmp_path, "scenarios", "garbled", {})
+
+
+# CALIBRATION OUTCOMES
+
+def bands(ratio=1.1, slope=0.25, base=2.0e9):
+    """Bands a factor ratio apart, each tuning slope of its frequency across the taps."""
+    points = {LOW_TAP: -slope / 2, MIDDLE: 0.0, HIGH_TAP: slope / 2}
+    return lambda band, point: base * ratio**band * (1 + points[point])
+
+
+def test_target_between_middles_lands_in_the_lower_band():
+    frequency = bands()
+    target = 16 * 250e6
+    expected = max(b for b in range(16) if frequency(b, MIDDLE) <= target)
+    assert {band for band, _, _ in outcomes(frequency, 250e6)} == {expected}
+
+
+def test_count_on_the_search_threshold_allows_both_bands():
+    frequency = bands(base=4.0e9 / 1.1**9)
+    assert {band for band, _, _ in outcomes(frequency, 250e6)} == {8, 9}
+
+
+@pytest.mark.parametrize("base, error", [(0.5e9, cal.TARGET_ABOVE_BAND_15), (8.0e9, cal.TARGET_BELOW_BAND_0)])
+def test_target_outside_every_band_is_an_error(base, error):
+    assert outcomes(bands(base=base), 250e6) == {(None, None, error)}
+
+
+def test_guard_wider_than_a_band_leaves_the_target_between_bands():
+    assert (None, None, cal.TARGET_BETWEEN_BANDS) in outcomes(bands(), 250e6, guard=60)
+
+
+def test_trim_follows_the_rule_both_ways():
+    assert trim_outcome(107, 133) == (4, 0)
+    assert trim_outcome(106, 152) == (7, 0)
+    assert trim_outcome(0, 133) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert trim_outcome(-5, 133) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert trim_outcome(107, 255) == (15, cal.TRIM_OUT_OF_RANGE)
+    assert trim_outcome(107, 30) == (0, cal.TRIM_OUT_OF_RANGE)
+
+
+def test_manual_band_skips_the_search():
+    assert {band for band, _, _ in outcomes(bands(), 250e6, band=3)} == {3}
+
+
+def test_count_register_takes_floor_or_one_more():
+    assert counts_agree(512, 4.0e9, 250e6, 512)
+    assert counts_agree(513, 4.0e9, 250e6, 512)
+    assert not counts_agree(511, 4.0e9, 250e6, 512)
+    assert not counts_agree(1024, 4.0e9, 250e6, 512)
+
+
+# EDGES AND COMPARATOR
+
+@needs_cocotb
+def test_edge_offset_takes_the_nearest_edge_with_its_sign():
+    period = 4e-9
+    assert edge_offset([0.1e-9], period) == pytest.approx(0.1e-9)
+    assert edge_offset([3.9e-9], period) == pytest.approx(-0.1e-9)
+    assert edge_offset([1.0e-9, 3.95e-9], period) == pytest.approx(-0.05e-9)
+    assert edge_offset([3.95e-9, 1.0e-9], period) == pytest.approx(-0.05e-9)
+    assert edge_offset([], period) is None
+
+
+@needs_cocotb
+@pytest.mark.parametrize("phase, reading", [(90.0, 64.0), (80.0, 32.0), (100.0, 96.0), (90.3125, 65.0)])
+def test_expected_reading_is_64_at_90_deg_and_0_3125_deg_a_step(phase, reading):
+    assert Comparator.expected_reading(phase) == pytest.approx(reading)
+
+
+@needs_cocotb
+def test_xor_average_mirrors_with_q_inverted():
+    comparator = Comparator(phase_deg=95.0)
+    assert comparator.target(0) == pytest.approx(16 + 5 / 1.25)
+    assert comparator.target(2) == pytest.approx(16 - 5 / 1.25)
+    assert comparator.target(0) + comparator.target(2) == pytest.approx(32)
+
+
+@needs_cocotb
+def test_port_skew_reverses_with_the_port_swap():
+    comparator = Comparator(phase_deg=90.0, port_skew_deg=1.25)
+    assert comparator.target(1) - comparator.target(0) == pytest.approx(2.0)
+
+
+@needs_cocotb
+@pytest.mark.parametrize("offset", [2.6, -4.1])
+def test_swap_thresholds_straddle_the_average(offset):
+    comparator = Comparator(phase_deg=93.0, offset_codes=offset, settle_cycles=1e-3)
+    comparator.advance(True, 0)
+    flips = []
+    for swap in (0, 1):
+        decisions = [comparator.decide(True, code, swap) for code in range(32)]
+        flips.append(next(code for code in range(1, 32) if decisions[code] != decisions[code - 1]))
+    assert math.isclose(sum(flips) / 2, comparator.average, abs_tol=1.0)
+    assert abs(flips[0] - flips[1]) == pytest.approx(abs(2 * offset), abs=1.0)
+
+
+@needs_cocotb
+def test_comparator_is_silent_when_disabled():
+    comparator = Comparator(phase_deg=120.0, offset_codes=5.0)
+    assert comparator.decide(False, 0, 0) == 0
+    assert comparator.decide(False, 31, 1) == 0
+
+
+
+# FILTER FROM THE NETLIST
+
+LPF = """* lpf
+.subckt lpf vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p
+R1 vcp c1top {r1*res_scale}
+.ends lpf
+"""
+
+
+def test_filter_parts_come_from_the_subckt_line_at_the_corner_scales():
+    parts = bench.filter_from_netlist(LPF, res_scale=1.2, cap_scale=0.8)
+    assert parts["r1"] == pytest.approx(4.2e3)
+    assert parts["c1"] == pytest.approx(40.8e-12)
+    assert parts["c2"] == pytest.approx(0.512e-12)
+    assert parts["r3"] == pytest.approx(1.44e3)
+    assert parts["c3"] == pytest.approx(0.72e-12)
+
+
+@pytest.mark.parametrize("text, value", [("3.5k", 3.5e3), ("51p", 51e-12), ("2meg", 2e6), ("4m", 4e-3), ("1e-9", 1e-9),
+                                         ("10pF", 10e-12)])
+def test_spice_numbers_take_their_suffix(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", [LPF.replace(" c3=0.9p", ""), LPF.replace("lpf", "filter"), LPF.replace("3.5k", "k3")])
+def test_a_netlist_without_the_filter_parts_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.filter_from_netlist(text)
