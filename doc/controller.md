@@ -1,23 +1,211 @@
 # Controller
 
-The controller `pll_ctrl` is synthesisable SystemVerilog on ref_clk, with a small fb_clk domain for the feedback counter and the watchdog. It brings the loop up from reset, picks the band, trims the pump, flags lock and loss of lock, and runs the I/Q monitor. It is not built yet; the closed-loop bench stands in for it with fixed codes and a release of the PFD hold. This note holds the rules that the RTL and its bench must keep.
+The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. Almost all of it runs on ref_clk. It brings the loop up from reset by itself: it forces the filter to mid-window, starts the ring, picks the band by counting fb_clk, trims the pump current to hold the loop gain and then releases the loop. Once the loop runs, it flags lock and loss of lock, and on request it reads the I/Q phase error through the monitor. A small fb_clk domain holds the feedback counter and the reference watchdog, and two flops on the edges of ref_late sample the PFD for the lock detector's phase window.
+
+| Module | Function |
+|---|---|
+| pll_ctrl | top level, output gating by the watchdog |
+| pll_ctrl_registers | register file and read-back |
+| pll_ctrl_sequencer | start-up, band search, nearest band, gain trim, release, manual modes |
+| pll_ctrl_lock_detector | lock qualification, running slip count, loss of lock, PFD hold after the watchdog |
+| pll_ctrl_monitor | mon_clk, chop states and the ladder threshold search |
+| pll_ctrl_gray_counter | fb_clk edge count in Gray code (fb_clk domain) |
+| pll_ctrl_watchdog | reference watchdog (fb_clk domain) |
+| pll_ctrl_count_sampler | Gray count into ref_clk, Gray to binary |
+| pll_ctrl_phase_sampler | PFD samples on both ref_late edges, into ref_clk |
+| pll_ctrl_synchroniser, pll_ctrl_reset_synchroniser | two-flop data and reset synchronisers |
+
+## Ports
+
+`force` is a reserved word in SystemVerilog, so the port is declared as the escaped identifier `\force `. Its name is `force` in the netlist and in cocotb (`dut.force`).
+
+| Port | Dir | Width | Reset | Function |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | reference from refbuf, 218.75 to 281.25 MHz |
+| fb_clk | in | 1 | | divider output, equal to fref in lock |
+| rst_n | in | 1 | | asynchronous reset, active low, released through a synchroniser in each clock domain |
+| reg_we | in | 1 | | register write strobe, taken on the rising ref_clk edge |
+| reg_addr | in | 4 | | register address |
+| reg_wdata | in | 8 | | write data |
+| reg_rdata | out | 8 | | read data of reg_addr, combinational from the registers |
+| pfd_up, pfd_dn | in | 1 each | | PFD outputs, sampled on both ref_late edges |
+| ref_late | in | 1 | | ref_clk delayed by about 1/16 of a cycle (lock_delay) |
+| mon_out | in | 1 | | monitor comparator decision, 1 when the XOR average is above vref_mon with mon_swap = 0 |
+| band | out | 4 | 8 | oscillator band, 0 slowest |
+| cp_trim | out | 4 | 4 | pump current trim |
+| cp_en | out | 1 | 0 | pump enable |
+| pfd_hold | out | 1 | 1 | holds both PFD flops reset |
+| force | out | 1 | 1 | filter driven from the force buffer |
+| ladder_code | out | 5 | 16 | fine window code, 16 at VDD/2, VDD/144 a step |
+| trim_tap | out | 2 | 0 | 01 selects the VDD/3 tap, 10 the 2·VDD/3 tap, 00 the fine window |
+| vco_en | out | 1 | 0 | oscillator enable |
+| mon_en | out | 1 | 0 | monitor enable, high only during a reading |
+| mon_chop | out | 2 | 0 | bit 0 swaps the XOR ports, bit 1 inverts Q |
+| mon_swap | out | 1 | 0 | comparator input swap, which inverts the decision |
+| mon_clk | out | 1 | 0 | comparator clock, ref_clk / 8 from a counter |
+| lock | out | 1 | 0 | lock flag |
+| loss_of_lock | out | 1 | 0 | set by a loss of lock, cleared when lock qualifies again or calibration restarts |
+
+## Registers
+
+The registers are 8 bits wide and are written on ref_clk, so nothing can be written while the reference is stopped. Bits not listed read 0.
+
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x0 | CONTROL | rw | 0x00 | [0] start, a write of 1 restarts calibration and reads back 0; [1] band_manual, use BAND_SET and skip the search; [2] trim_manual, use TRIM_SET and skip the trim; [3] code_manual, hold forcing at CODE_SET with the loop open; [4] monitor_start, a write of 1 starts a reading and reads back 0 |
+| 0x1 | BAND_SET | rw | 0x08 | [3:0] band for band_manual |
+| 0x2 | TRIM_SET | rw | 0x04 | [3:0] trim for trim_manual |
+| 0x3 | CODE_SET | rw | 0x10 | [4:0] ladder code for code_manual |
+| 0x4 | TRIM_TARGET | rw | 133 | loop-gain target / 16 of the trim rule |
+| 0x5 | BAND_GUARD | rw | 4 | band acceptance guard in counts of a 256-cycle count |
+| 0x6 | STATUS | ro | 0x00 | [0] lock, [1] loss_of_lock, [2] cal_done, [3] cal_error, [4] monitor_valid, [5] monitor_busy |
+| 0x7 | CAL_ERROR | ro | 0x00 | cause of cal_error, one bit set (table below) |
+| 0x8 | BAND_TRIM | ro | 0x48 | [3:0] band output, [7:4] cp_trim output |
+| 0x9 | COUNT_LOW | ro | 0x00 | N_low[7:0] |
+| 0xA | COUNT_HIGH | ro | 0x00 | N_high[7:0] |
+| 0xB | COUNT_MSB | ro | 0x00 | [1:0] N_low[9:8], [3:2] N_high[9:8] |
+| 0xC | MONITOR | ro | 0x00 | [6:0] last monitor reading, 64 at 90°, 0.3125° a step |
+| 0xD | CODE | ro | 0x10 | [4:0] ladder_code output |
+| 0xE, 0xF | | ro | 0x00 | reserved |
+
+STATUS bits 0 and 1 are the lock and loss_of_lock pins, so they follow the watchdog without waiting for ref_clk. N_low and N_high are the trim counts of the last calibration. They are cleared at the start of a calibration and stay 0 under trim_manual. Counts of 1024 to 2047 read 1023, and the 11-bit counter cannot represent more.
 
 ## Start-up and calibration
 
-We follow the plan's sequence: forcing at ladder code 16 from reset release, vco_en once the bias has settled, a four-step binary band search, the nearest-band step over the chosen band and its upper neighbour, gain trim by counts at the VDD/3 and 2·VDD/3 taps, return to code 16, and release of forcing with the PFD held until a reference edge. cp_en is raised at least 100 ns before the PFD hold is released, because the pump's down gate needs an estimated 50 to 80 ns to recover after the pump has been disabled (from its 2 pF and the amplifier's current, not simulated). cal_error is raised when the search ends on band 0 or 15 with the count still off by more than a band step, when the predicted lock point lies outside the control window, or when the trim difference is not positive or out of the trim range.
+The sequence runs from the release of the synchronised reset, two reference cycles after rst_n rises, and again from every write of CONTROL.start. Cycle counts are fixed in reference cycles, so the times below scale with 250 MHz / fref.
+
+| Step | Reference cycles | At 250 MHz |
+|---|---|---|
+| power-up with force = 1, ladder code 16, trim_tap 00, pfd_hold = 1, cp_en = 0 and band 8, vco_en rising at cycle 64 | 125 | 0.50 µs |
+| band search, four steps of 16 settling and 64 counted cycles at code 16 | 320 | 1.28 µs |
+| nearest band, one or two counts of 16 + 256 cycles at a trim tap | 272 or 544 | 1.09 or 2.18 µs |
+| gain trim, counts at VDD/3 and 2·VDD/3, 32 + 512 cycles each | 1088 | 4.35 µs |
+| back to code 16 at trim_tap 00 with cp_en = 1, then force = 0 and pfd_hold = 0 on one reference edge | 32 | 0.13 µs |
+| calibration, longest path | 2109 | 8.44 µs |
+| acquisition from mid-window with the pump clipped (plan estimate) | about 250 | 1.0 µs |
+| lock detector, two 128-cycle windows | 256 | 1.02 µs |
+| reset release to lock | about 2615 | 10.5 µs against 12 µs |
+
+Every count is of fb_clk rising edges between two samples of the Gray counter taken the stated number of reference cycles apart, so a count reads the edge rate times the window or one more.
+
+### Band search
+
+The search is a four-step binary search at code 16. Each step sets the band to the bits kept so far plus the next bit (8, 4, 2, 1), waits 16 cycles and counts 64. The bit is kept when the count is 64 or less, so the search ends on the highest band whose mid-window frequency is at or below the target. With band_manual set, the band is BAND_SET and the search and the nearest-band step are skipped.
+
+### Band acceptance
+
+A band is accepted only when the target lies between its counts at the two trim taps, by a guard (BAND_GUARD, g):
+
+- N_low(b) ≤ 256 − g at VDD/3, and N_high(b) ≥ 256 + g at 2·VDD/3, both over 256 cycles.
+- The search band b is counted at 2·VDD/3. Its mid count was at or below the target, so its low side holds, and b is accepted when N_high(b) ≥ 256 + g.
+- Band 0 is an exception. The search never counts band 0 at mid-window, so when b = 0 passes at 2·VDD/3 it is also counted at VDD/3 and accepted only if N_low(0) ≤ 256 − g.
+- When b fails at 2·VDD/3, b + 1 is counted at VDD/3 and accepted when N_low(b+1) ≤ 256 − g. Its mid count was above the target in the search, so its high side holds.
+
+The guard keeps the lock point between the taps, where the trim has measured the gain.
+
+### Gain trim
+
+The accepted band is counted at VDD/3 (N_low) and at 2·VDD/3 (N_high), 32 + 512 cycles each, and D = N_high − N_low. The pump current scales with VDD and D with Kvco·VDD/fref, so the loop gain goes as (16 + code)·D·fref. The trim code is the c in 0 to 15 that minimises |(16 + c)·D − 16·TRIM_TARGET|, the lower c on a tie. The sequencer tries one candidate a cycle in the first 16 cycles of the return to code 16, while the PFD is still held, and cp_trim takes the result at cycle 16. With trim_manual set, cp_trim is TRIM_SET and the trim counts are skipped.
+
+The reset value of TRIM_TARGET, 133, holds the design loop gain at a 250 MHz reference. For another reference we write round(133 × 250 MHz / fref):
+
+| fref | TRIM_TARGET |
+|---|---|
+| 218.75 MHz | 152 |
+| 250 MHz | 133 |
+| 281.25 MHz | 118 |
+
+The trim fails when D ≤ 0, or when the best code without the 0 to 15 limit lies outside it. In integers the bound tests are 63·D < 32·TRIM_TARGET (best code above 15, cp_trim clamped to 15) and 31·D > 32·TRIM_TARGET (best code below 0, cp_trim clamped to 0).
+
+### Release
+
+cp_en rises at the start of the 32 cycles at code 16, 128 ns before the hold is released at 250 MHz and 114 ns at 281.25 MHz. We keep at least 100 ns because the pump's down gate needs an estimated 50 to 80 ns to recover after the pump has been disabled (from its 2 pF and the amplifier's current, not simulated). force and pfd_hold then fall together, just after a reference edge, and cal_done is set.
+
+### Manual modes
+
+- band_manual and trim_manual are read when the sequence reaches the search and the trim.
+- code_manual holds force = 1 at ladder code CODE_SET, with pfd_hold = 1 and cp_en = 0, in place of the release at the end of calibration. Setting it while the loop runs goes to the same hold and clears lock without a loss. Clearing it runs the 32 cycles at code 16 and releases the loop again, without a new calibration.
+
+## Calibration errors
+
+On any of these the sequencer stops with force = 1 at code 16, trim_tap 00, pfd_hold = 1 and cp_en = 0, and sets cal_error with the cause in CAL_ERROR. lock stays low. Only CONTROL.start or a reset leaves this state.
+
+| CAL_ERROR bit | Cause | Test that sets it |
+|---|---|---|
+| 0 | target above band 15 | search ends on band 15 and N_high(15) < 256 + g |
+| 1 | target below band 0 | search ends on band 0, N_high(0) passes and N_low(0) > 256 − g |
+| 2 | target between two bands | N_high(b) < 256 + g and N_low(b+1) > 256 − g |
+| 3 | trim difference not positive | D ≤ 0 |
+| 4 | trim code out of range | best code above 15 or below 0 by the bound tests above |
 
 ## Lock detector
 
-Lock qualifies only when all of these hold:
+The detector runs while the loop is released. Lock qualifies when both of two consecutive 128-cycle windows pass:
 
-- the fb_clk count matches the reference count within ±1 in two consecutive 128-cycle windows;
-- at every reference edge of both windows, the reference-to-feedback edge offset is within 1/16 of a reference cycle (the PFD's up and down pulses are sampled by a reference edge delayed by that much);
-- no cycle slip has been seen in the last 1024 reference cycles.
+- the fb_clk count of the window is 127, 128 or 129;
+- at every reference edge of the window, ref_late finds pfd_up and pfd_dn both low.
 
-Once lock is declared, a running difference of fb_clk and ref_clk edges is kept, and lock is lost when it reaches ±2. A watchdog in the fb_clk domain raises loss_of_lock when no reference edge arrives in 64 feedback cycles, clears lock asynchronously and holds the PFD in reset. loss_of_lock stays set until lock qualifies again.
+A phase-window miss restarts the windows at once, and a window that fails the count test clears the first pass. The lock flag rises at the end of the second window.
 
-The phase condition and the slip-free interval exist for a loop that has drifted out of range with a small frequency error. At 0.4% low the count in a window reads 127 or 128 and passes the count test, but the edge offset walks through a whole reference cycle in 250 cycles, so it leaves the 1/16 window within 16 cycles of every pass, and lock stays low with loss_of_lock set.
+ref_late samples the PFD outputs on both of its edges, and a miss at either sample counts:
 
-## Bench cases
+- The rising edge, about 1/16 of a cycle after the reference edge, finds pfd_up still high when the feedback edge lags by more than that, less the PFD's reset delay.
+- A leading feedback edge sets pfd_dn, which the reference edge itself resets before ref_late rises, so the rising sample cannot see a lead. The falling edge, about 9/16 of a cycle after the reference edge, finds pfd_dn high when the next feedback edge leads by more than 7/16 of a cycle.
 
-The logic bench closes the loops around the loop model and includes at least: calibration that cannot succeed, a target high in a band step, the reference stopped and restored, slow slips of 1 and 2 counts per window, and a loop drifted out of range at 0.4% low (`drift_out_of_range`), in which lock must never assert.
+The window therefore spans a lag of 1/16 and a lead of 7/16 of a cycle at a 50% reference duty. The falling-edge sample goes beyond the plan's rule, which samples on the rising edge only. Without it a loop drifting high by 0.25% would stay clean for 375 of every 400 cycles and show lock.
+
+From lock on, the detector keeps a running difference of fb_clk and ref_clk edges, adding the count's step in each reference cycle and subtracting one. It stays within ±1 in phase lock, and lock is lost when it reaches ±2. A slow slip of one or two counts a window therefore ends lock although each window's count would still pass. A feedback clock that stops gives steps of zero, and lock falls within four reference cycles of its first missing edge.
+
+After a loss, lock qualifies again only after 1024 consecutive slip-free reference cycles followed by the two windows. A slip-free cycle has a count step of exactly one and no phase-window miss, and any other cycle, also inside the windows, starts the 1024 again. The slip-free interval does not apply to the first acquisition after calibration, because it would add 4.1 µs to the lock time.
+
+The phase condition and the slip-free interval exist for a loop that has drifted out of range with a small frequency error. At 0.4% low the count in a window reads 127 or 128 and passes the count test, but the edge offset walks through a whole reference cycle in 250 cycles. It leaves the 1/16 window within 16 cycles of every pass, so lock stays low, and after a loss the count step of zero every 250 cycles keeps the slip-free interval from completing. Drifting 0.4% high, the loop stays clean for at most 7/16 of the 250 cycles, against the 256 that two windows need. A clean stretch can hold two windows only below about 0.17% high or 0.02% low (0.22 and 0.03 counts a window), and lock then holds until the running difference reaches ±2.
+
+## Watchdog
+
+The watchdog guards against a reference that stops while lock is set. ref_clk toggles a flop every cycle. The fb_clk domain takes the toggle on the falling fb_clk edge, half a cycle away from the rising edges that coincide in lock, and passes it through a second flop on the rising edge. While lock is set, two samples in a row without a change fire the watchdog. In lock that is four fb_clk cycles after the last reference edge and three after the first missing one. A single missing reference edge gives only one quiet sample and does not fire it. The flag then acts without ref_clk:
+
+- lock falls at once (lock is the detector's flag gated by the watchdog);
+- loss_of_lock rises;
+- pfd_hold rises, so neither pump current runs and vtune stays where it was.
+
+When the reference returns, the ref_clk domain sees the flag through its synchroniser, clears its own lock, sets loss_of_lock and holds the PFD itself. The fb_clk domain disarms once it sees lock low and clears the flag. The ref_clk domain then releases pfd_hold just after a reference edge, and lock requalifies under the rule for a loss.
+
+## Monitor reading
+
+mon_clk is bit 2 of a free-running three-bit counter on ref_clk. It rises in phase 4 of each eight-cycle slot, and the comparator's decision is read in phase 7 after a two-flop synchroniser, at the end of the slot in which it was made. Codes, chop state and swap change only at a slot's end.
+
+A write of CONTROL.monitor_start starts a reading when the loop is released and no reading is running. It is ignored otherwise. The reading runs as follows:
+
+- mon_en rises, and each of the four chop states is taken in turn, 0 to 3.
+- In each chop state a five-step binary search over the ladder finds the highest code at which the average is above vref_mon, once with mon_swap = 0 and once with mon_swap = 1 (with the decision inverted). The two results r0 and r1 bracket the threshold from opposite sides of the comparator's offset, which cancels in their mean.
+- A decision is taken 12 cycles after a code change, and at least 20 cycles after a chop change or the start.
+- The chop state's threshold, in half codes, is h = r0 + r1 + 1. The two Q-inverted states (mon_chop[1] = 1) read 180° − φ and are mirrored as 64 − h.
+- MONITOR is the sum of the four, halved and rounded up, saturating at 127. 64 is 90° and one step is 0.3125°.
+
+A reading takes about 680 reference cycles (2.7 µs at 250 MHz). monitor_busy is set throughout, monitor_valid at the end. A restart of calibration or a loop that leaves the released state aborts the reading, and a restart also clears monitor_valid.
+
+## Clock domains and crossings
+
+| Domain | Clock | Contents |
+|---|---|---|
+| reference | ref_clk rising, one sampling stage on the falling edge | registers, sequencer, lock detector, monitor control |
+| feedback | fb_clk rising, one sampling stage on the falling edge | 11-bit Gray counter, watchdog, their reset synchroniser |
+| phase sample | ref_late, both edges | two flops |
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| fb_clk edge count | fb_clk | ref_clk | 11-bit Gray code, registered at the source, sampled by a falling-edge flop and a rising-edge flop |
+| reference toggle | ref_clk | fb_clk | a flop on the falling fb_clk edge, then one on the rising edge |
+| lock, which arms the watchdog | ref_clk | fb_clk | a flop on the falling fb_clk edge, then one on the rising edge |
+| watchdog flag | fb_clk | ref_clk | two flops; also gates lock, loss_of_lock and pfd_hold directly |
+| PFD phase sample | ref_late | ref_clk | two flops |
+| mon_out | comparator | ref_clk | two flops |
+| rst_n | pin | ref_clk, fb_clk | asynchronous assertion, release through two flops in each domain |
+
+The Gray count's first sampling stage takes the falling ref_clk edge, because in lock the fb_clk and ref_clk rising edges coincide and every count step would land on the sampling edge. The feedback domain has no clock while the ring is off, so it stays in reset until fb_clk runs.
+
+Every flop has an asynchronous reset, and there are no latches and no initial blocks. The gating of lock, loss_of_lock and pfd_hold by the watchdog flag and the STATUS read of lock and loss_of_lock are intended paths from the fb_clk domain to outputs. The flow's constraints must declare fb_clk and ref_late as clocks, with fb_clk asynchronous to ref_clk.
+
+## Checks
+
+`tests/test_rtl.py` compiles `rtl/` with Icarus (`iverilog -g2012`), synthesises `pll_ctrl` with Yosys through read_slang and requires no latch and an asynchronous reset on every flop, and applies the planted fault `tests/faults/lock_phase_window.patch` to a copy of `rtl/` and compiles the result. The fault removes the phase-window condition, so lock qualifies on the count alone. The self-checking logic bench closes the controller's loops around the loop model and carries the scenarios. It includes calibration that cannot succeed, a target high in a band step, the reference stopped and restored, slow slips of one and two counts a window, and the loop drifted out of range at 0.4% low (`drift_out_of_range`), in which lock must never assert.
