@@ -1,5 +1,6 @@
-"""Ladder bench: fine-window accuracy, force buffer offset and settling, supply power."""
+"""Ladder bench: fine-window accuracy, force buffer offset and settling, idle leakage into vcp, supply power."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -23,7 +24,8 @@ INPUTS = ["code0", "code1", "code2", "code3", "code4", "tap0", "tap1", "force"]
 TAP0_STEP = 20e-9
 TAP1_STEP = 320e-9
 CODE_STEP = 720e-9
-STOP = 780e-9
+FULL_STEP = 780e-9
+STOP = 940e-9
 FLAT_WINDOW = 10e-9
 EDGE = 20e-12
 
@@ -48,6 +50,14 @@ def worst_code_error(measured, ideal, lsb):
         raise BenchError("a measured or ideal value is not finite")
     code = max(errors, key=errors.get)
     return errors[code], code
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite values to choose from")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def settling_time(time, signal, start, stop, tolerance):
@@ -100,8 +110,11 @@ def drivers(sources):
     return lines
 
 
-def circuit(sources):
-    """Ladder with the real bias and filter, the loads of their next stages and the input drivers."""
+def circuit(sources, held_vcp=False):
+    """Ladder with the real bias and filter, the loads of their next stages and the input drivers.
+
+    With held_vcp a source holds vcp through a sense source, which reads the current into vcp.
+    """
     lines = [
         "* SUPPLIES",
         "* The ladder has its own source so that its power is read alone.",
@@ -115,9 +128,11 @@ def circuit(sources):
         "xlpf vcp vtune vforce force vdd vss lpf",
         "",
         "* NEXT STAGES",
-        "* pump reference diode on ibias, comparator input device on vref_mon, vco_bias input on vtune",
+        "* pump reference diode on ibias, comparator input device and the monitor's hold",
+        "* capacitor on vref_mon, vco_bias input on vtune",
         "Nload_ibias ibias ibias vdd vdd pmos_lvt l=42n nfin=36 delvtrand={dvt(36)}",
         "Nload_vref_mon vss vref_mon vss vss nmos_lvt l=21n nfin=32 delvtrand={dvt(32)}",
+        "Cload_vref_mon vref_mon vss {100f*cap_scale}",
         "Nload_vtune vss vtune vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
         "",
         "* WIRE LOADS",
@@ -130,6 +145,8 @@ def circuit(sources):
         "",
         "* INPUT DRIVERS",
     ]
+    if held_vcp:
+        lines[-1:-1] = ["* VCP HOLD", "vhold hold vss {vdd/2}", "vsense vcp hold 0", ""]
     return "\n".join(lines + drivers(sources))
 
 
@@ -161,6 +178,30 @@ def dc_body(vdd):
     return "\n".join(body), list(states)
 
 
+def leak_body(vdd):
+    """Current into a held vcp with forcing off, at the window edges and mid-window."""
+    levels = logic_levels(16, force=0)
+    body = [circuit({name: f"dc {vdd * (1 - levels[name]):.6g}" for name in INPUTS}, held_vcp=True), ".control"]
+    names = []
+    for label, level in leak_levels(vdd).items():
+        body += [
+            f"alter vhold dc = {level:.6g}",
+            "destroy all",
+            "op",
+            # vsense carries current from the filter's vcp into the holding source.
+            f"let leak_{label} = i(vsense)",
+            f"let vforce_{label} = v(vforce)",
+            f"print leak_{label} vforce_{label}",
+        ]
+        names += [f"leak_{label}", f"vforce_{label}"]
+    body.append(".endc")
+    return "\n".join(body), names
+
+
+def leak_levels(vdd):
+    return {"low": 0.20, "mid": vdd / 2, "high": vdd - 0.20}
+
+
 def pwl(points, vdd):
     """PWL source for a logic schedule [(time, value)], inverted for the driver."""
     values = [(0.0, points[0][1])]
@@ -170,13 +211,16 @@ def pwl(points, vdd):
 
 
 def transient_body(vdd, output):
-    """Code 16, then tap0, then tap1, then a code step from 16 to 15 with tap1 held."""
+    """Code 16, then tap0, then tap1, then code steps from 16 to 15 and 15 to 31 with tap1 held."""
     schedule = {name: [(0.0, level)] for name, level in logic_levels(16).items()}
     schedule["tap0"] += [(TAP0_STEP, 1), (TAP1_STEP, 0)]
     schedule["tap1"] += [(TAP1_STEP, 1)]
     for b, level in logic_levels(15).items():
         if b.startswith("code"):
             schedule[b] += [(CODE_STEP, level)]
+    for b, level in logic_levels(31).items():
+        if b.startswith("code"):
+            schedule[b] += [(FULL_STEP, level)]
     sources = {name: pwl(points, vdd) for name, points in schedule.items()}
     body = [
         circuit(sources),
@@ -228,12 +272,26 @@ def main():
         for node in ("vtune", "c1top"):
             settle = settling_time(time, signals[node], start, stop, FORCE_TOLERANCE)
             figures[f"settle_{node}_{tap}_ns"] = settle * 1e9
-    code_settle = settling_time(time, signals["vref_mon"], CODE_STEP, STOP, CODE_TOLERANCE * lsb)
+    code_settle = settling_time(time, signals["vref_mon"], CODE_STEP, FULL_STEP - 5e-9, CODE_TOLERANCE * lsb)
     figures["settle_vref_mon_code_step_ns"] = code_settle * 1e9
+    full_settle = settling_time(time, signals["vref_mon"], FULL_STEP, STOP, CODE_TOLERANCE * lsb)
+    figures["settle_vref_mon_full_step_ns"] = full_settle * 1e9
+
+    body, names = leak_body(vdd)
+    output = spice.run_deck("ladder_leak", spice.deck_text("ladder idle leakage", body, run), folder)
+    leak = spice.measures(output, names)
+    currents = {}
+    for label, level in leak_levels(vdd).items():
+        currents[label] = leak[f"leak_{label}"]
+        figures[f"vcp_leak_{label}_na"] = currents[label] * 1e9
+        figures[f"vforce_idle_{label}_mv"] = (leak[f"vforce_{label}"] - level) * 1e3
+    figures["vcp_leak_worst_na"] = largest_magnitude(list(currents.values())) * 1e9
 
     forced = max(dc[f"{state}_supply"] for state in ("code16", "tap0", "tap1"))
     figures["power_force_on_uw"] = forced * vdd * 1e6
     figures["power_force_off_uw"] = dc["off_supply"] * vdd * 1e6
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (children.ru_utime + children.ru_stime) / 60
     spice.report(figures)
 
 

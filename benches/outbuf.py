@@ -125,7 +125,7 @@ wrdata outbuf.dat {saved} i(Vbuffer)
 def buffer_deck(run):
     body = buffer_body(run) + "\n" + (spice.ROOT / "benches" / "lane_load.sp").read_text()
     # The ring is not among this bench's cells, so its files come in as levels.
-    levels = [cell for cell in ("vco_bias", "qvco_stage") if not vco.has_cell(run, cell)] + ["qvco"]
+    levels = [cell for cell in ("vco_bias", "qvco_stage") if not vco.has_cell(run, cell)] + vco.tap_levels(run) + ["qvco"]
     return spice.deck_text("output buffers on the ring", body, run, levels=levels)
 
 
@@ -168,6 +168,7 @@ def main():
         "duty_worst_pct": worst_from(duties, 0.5) * 100,
         "tap_rise_max_ps": max(tap_rises) * 1e12,
         "supply_mw": power * 1e3,
+        "cpu_minutes": vco.cpu_minutes(),
     })
 
 

@@ -1,21 +1,33 @@
 """Detector, pump, bias and filter at one corner: reset width, pump currents, charge per cycle and power."""
 
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import numpy as np  # noqa: E402
+
 import spice  # noqa: E402
 
 FREF = 250e6
 FREF_MAX = 281.25e6
-TRIM_NOMINAL = 8
+TRIM_NOMINAL = 4
+TRIM_CODES = (0, 4, 8, 15)
+# Design law at tt: (16 + code) x 2.0 uA, scaling with VDD / (0.7 V x res_scale)
+UNIT_CURRENT = 2.0e-6
+BASE_UNITS = 16
+DESIGN_VDD = 0.7
+WINDOW_POINTS = 7
+WINDOW_MARGIN = 0.20
 OFFSETS_PS = (-20, -5, 0, 5, 20)
 # The hold run lets up stay high for most of a reference half-period at the highest reference.
 HOLD_OFFSET = 1.6e-9
 EDGE = 4
 MIN_RESET_PS = 60
 MAX_MISMATCH_PCT = 10
+# loop-gain budget line for the pump current across the control window
+MAX_DRIFT_PCT = 3
 # Forcing must settle the filter within 2 mV in 16 reference cycles.
 FORCE_TIME = 64e-9
 MAX_FORCE_ERROR_MV = 2
@@ -59,18 +71,55 @@ def trim_levels(code):
 
 # PUMP CURRENTS
 
+def window_levels(vdd):
+    """vcp levels spread evenly over the control window."""
+    return list(np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, WINDOW_POINTS))
+
+
+def window_drift(currents):
+    """Spread of a current over the window, max less min, in % of its value at mid-window."""
+    values = np.asarray(currents, dtype=float)
+    if values.size < 3 or values.size % 2 == 0:
+        raise spice.BenchError("drift needs an odd number of window points, three or more")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise spice.BenchError("pump currents must be finite and positive")
+    return float((values.max() - values.min()) / values[values.size // 2] * 100)
+
+
+def trim_step(codes, currents):
+    """Least-squares current step per trim code and the worst deviation from that line, in steps."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.size != currents.size or codes.size < 2 or np.unique(codes).size != codes.size:
+        raise spice.BenchError("the trim law needs two distinct codes or more, one current each")
+    if not np.all(np.isfinite(currents)):
+        raise spice.BenchError("a trim current is not finite")
+    step, offset = np.polyfit(codes, currents, 1)
+    if step <= 0:
+        raise spice.BenchError("the pump current does not rise with the trim code")
+    residual = float(np.max(np.abs(currents - (offset + step * codes))) / step)
+    return float(step), residual
+
+
+def law_error(codes, currents, vdd, res_scale):
+    """Worst relative error of the pump current against the design law at this corner, in %."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if codes.size != currents.size or codes.size == 0:
+        raise spice.BenchError("the trim law needs one current for each code")
+    if not (vdd > 0 and res_scale > 0) or not np.all(np.isfinite(currents)):
+        raise spice.BenchError("the supply, the resistor scale and the currents must be finite and positive")
+    design = (BASE_UNITS + codes) * UNIT_CURRENT * vdd / (DESIGN_VDD * res_scale)
+    errors = (currents / design - 1) * 100
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 def current_deck(run):
-    """Pump currents held at three vcp levels, for trim codes 8, 0 and 15 and with the pump off."""
-    vdd = run["vdd"]
-    cases = [
-        ("up8", "high 0 0 high", TRIM_NOMINAL, "high"),
-        ("dn8", "0 high high 0", TRIM_NOMINAL, "high"),
-        ("up0", "high 0 0 high", 0, "high"),
-        ("dn0", "0 high high 0", 0, "high"),
-        ("up15", "high 0 0 high", 15, "high"),
-        ("dn15", "0 high high 0", 15, "high"),
-        ("off", "high 0 high 0", TRIM_NOMINAL, "0"),
-    ]
+    """Pump currents held at each window level, up and down for every trim code, and with the pump off."""
+    cases = []
+    for code in TRIM_CODES:
+        cases += [(f"up{code}", "high 0 0 high", code, "high"), (f"dn{code}", "0 high high 0", code, "high")]
+    cases.append(("off", "high 0 high 0", TRIM_NOMINAL, "0"))
     body = ["vsupply vdd 0 {vdd}", "vcontrol high 0 {vdd}", "vhold vcp 0 {vdd/2}"]
     for name, steering, code, enable in cases:
         body += [
@@ -78,16 +127,54 @@ def current_deck(run):
             f"xcp_{name} {steering} {trim_levels(code)} {enable} ibias_{name} ncomp_{name} vcp_{name} vdd 0 cp",
             f"vsense_{name} vcp_{name} vcp 0",
         ]
-    levels = {"low": 0.20, "mid": vdd / 2, "high": vdd - 0.20}
     control = [".control"]
-    for label, level in levels.items():
-        control += [f"alter vhold dc = {level:.5f}", "op"]
+    for point, level in enumerate(window_levels(run["vdd"])):
+        control += [f"alter vhold dc = {level:.5f}", "destroy all", "op"]
         for name, _, _, _ in cases:
             # vsense carries current out of the pump into vcp.
-            control += [f"let {name}_{label} = i(vsense_{name})", f"print {name}_{label}"]
+            control += [f"let {name}_p{point} = i(vsense_{name})", f"print {name}_p{point}"]
     control.append(".endc")
-    names = [f"{name}_{label}" for name, _, _, _ in cases for label in levels]
+    names = [f"{name}_p{point}" for name, _, _, _ in cases for point in range(WINDOW_POINTS)]
     return "\n".join(body + control), names
+
+
+def current_figures(run, current):
+    """Trim law, window drift and up/down matching from the held-current table."""
+    figures = {}
+    levels = window_levels(run["vdd"])
+    mid = WINDOW_POINTS // 2
+    table = {}
+    for code in TRIM_CODES:
+        table[("up", code)] = [current[f"up{code}_p{point}"] for point in range(WINDOW_POINTS)]
+        table[("down", code)] = [-current[f"dn{code}_p{point}"] for point in range(WINDOW_POINTS)]
+    with (run["dir"] / "pump_window.csv").open("w") as handle:
+        handle.write("direction,code," + ",".join(f"{level:.4f}" for level in levels) + "\n")
+        for (direction, code), values in table.items():
+            handle.write(f"{direction},{code}," + ",".join(f"{value * 1e6:.4f}" for value in values) + "\n")
+
+    for code in TRIM_CODES:
+        figures[f"icp_code{code}_ua"] = table[("up", code)][mid] * 1e6
+        figures[f"icp_code{code}_down_ua"] = table[("down", code)][mid] * 1e6
+    step, residual = trim_step(TRIM_CODES, [table[("up", code)][mid] for code in TRIM_CODES])
+    figures["icp_step_ua"] = step * 1e6
+    figures["icp_law_residual_steps"] = residual
+    figures["icp_law_error_pct"] = law_error(
+        TRIM_CODES, [table[("up", code)][mid] for code in TRIM_CODES], run["vdd"], run["res_scale"]
+    )
+    for label, point in (("low", 0), ("mid", mid), ("high", WINDOW_POINTS - 1)):
+        figures[f"icp_up_{label}_ua"] = table[("up", TRIM_NOMINAL)][point] * 1e6
+        figures[f"icp_down_{label}_ua"] = table[("down", TRIM_NOMINAL)][point] * 1e6
+    figures["icp_up_drift_pct"] = window_drift(table[("up", TRIM_NOMINAL)])
+    figures["icp_down_drift_pct"] = window_drift(table[("down", TRIM_NOMINAL)])
+    figures["icp_drift_worst_pct"] = max(window_drift(values) for values in table.values())
+    mismatch = [
+        abs(up - down) / (0.5 * (up + down)) * 100
+        for code in TRIM_CODES
+        for up, down in zip(table[("up", code)], table[("down", code)])
+    ]
+    figures["icp_mismatch_worst_pct"] = max(mismatch)
+    figures["icp_disabled_na"] = max(abs(current[f"off_p{point}"]) for point in range(WINDOW_POINTS)) * 1e9
+    return figures
 
 
 # CHARGE PER CYCLE
@@ -218,20 +305,7 @@ def main():
     body, names = current_deck(run)
     output = spice.run_deck("currents", spice.deck_text("* pump currents", body, run), run["dir"] / "currents")
     current = spice.measures(output, names)
-    mismatch = []
-    for label in ("low", "mid", "high"):
-        up = current[f"up8_{label}"]
-        down = -current[f"dn8_{label}"]
-        figures[f"icp_up_{label}_ua"] = up * 1e6
-        figures[f"icp_down_{label}_ua"] = down * 1e6
-        mismatch.append(abs(up - down) / (0.5 * (up + down)) * 100)
-    figures["icp_mismatch_worst_pct"] = max(mismatch)
-    figures["icp_spread_pct"] = (figures["icp_up_low_ua"] - figures["icp_up_high_ua"]) / figures["icp_up_mid_ua"] * 100
-    figures["icp_code0_ua"] = current["up0_mid"] * 1e6
-    figures["icp_code15_ua"] = current["up15_mid"] * 1e6
-    figures["icp_code0_down_ua"] = -current["dn0_mid"] * 1e6
-    figures["icp_code15_down_ua"] = -current["dn15_mid"] * 1e6
-    figures["icp_disabled_na"] = max(abs(current[f"off_{label}"]) for label in ("low", "mid", "high")) * 1e9
+    figures.update(current_figures(run, current))
 
     period = 1 / FREF
     charges = {}
@@ -260,7 +334,8 @@ def main():
     # Hold: up stays high for 1.6 ns of the 1.78 ns half-period, so its dynamic node floats that long.
     hold = run_transient(run, "hold", 1 / FREF_MAX, HOLD_OFFSET)
     figures["hold_offset_ps"] = hold["offset"] * 1e12
-    figures["hold_charge_ratio"] = hold["charge"] / (current["up8_mid"] * hold["offset"])
+    up_mid = current[f"up{TRIM_NOMINAL}_p{WINDOW_POINTS // 2}"]
+    figures["hold_charge_ratio"] = hold["charge"] / (up_mid * hold["offset"])
 
     body, names = forcing_deck(run)
     output = spice.run_deck("forcing", spice.deck_text("* pump forcing", body, run), run["dir"] / "forcing")
@@ -271,12 +346,16 @@ def main():
     leak = spice.measures(output, names)
     figures["force_switch_leak_na"] = max(abs(value) for value in leak.values()) * 1e9
 
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (children.ru_utime + children.ru_stime) / 60
     spice.report(figures)
     failures = []
     if figures["pfd_reset_width_ps"] < MIN_RESET_PS:
         failures.append(f"reset width {figures['pfd_reset_width_ps']:.1f} ps is under {MIN_RESET_PS} ps")
     if figures["icp_mismatch_worst_pct"] > MAX_MISMATCH_PCT:
         failures.append(f"up/down mismatch {figures['icp_mismatch_worst_pct']:.1f}% is over {MAX_MISMATCH_PCT}%")
+    if figures["icp_drift_worst_pct"] > MAX_DRIFT_PCT:
+        failures.append(f"pump current drifts {figures['icp_drift_worst_pct']:.2f}% over the window")
     if not (figures["charge_plus20_fc"] > 0 > figures["charge_minus20_fc"]):
         failures.append("charge does not follow the sign of the phase offset")
     if figures["force_error_mv"] > MAX_FORCE_ERROR_MV:

@@ -1,6 +1,7 @@
 """Oscillator coverage: 16 bands by five vtune points, Kvco, I/Q phase and power near 4 GHz."""
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -25,11 +26,8 @@ RAMP = 20e-12
 TAIL = 50e-12
 MIN_PERIODS = 2
 TAP_WIRE = "1f"
-XOR_INPUT = "0.7f"
-# Stated tap loads for a netlist that lacks div16 or mon_chop: four 2-fin clock gates
-# of the divider's first stage, and two 4-fin transmission gates of the chopper.
-DIVIDER_INPUT = "0.5f"
-CHOPPER_INPUT = "0.8f"
+# Cells behind the taps, instantiated whether or not the bench lists them as cells.
+TAP_CELLS = ["div16", "mon_chop", "iq_xor"]
 # The divider's dynamic nodes need a starting state, or the operating point fails.
 DIVIDER_STATE = {
     "hold1": 0, "eval1": 1, "hold2": 0, "eval2": 1, "hold3": 0, "eval3": 1, "hold4": 1, "eval4": 1,
@@ -75,31 +73,31 @@ def has_cell(run, cell):
     return f".subckt {cell} " in run["netlist"].read_text().lower()
 
 
+def tap_levels(run):
+    """Files of the tap loads that the netlist lacks, to be included as levels."""
+    return [cell for cell in TAP_CELLS if not has_cell(run, cell)]
+
+
 def tap_loads(run):
-    """The divider and the monitor chopper on the taps, or stated capacitors where a cell is missing."""
-    lines = []
-    if has_cell(run, "div16"):
-        lines += [
-            "Xdiv16 itap_p qtap_p fb_clk vdd_load 0 div16",
-            f"Cfb_clk fb_clk 0 {{{TAP_WIRE}*cap_scale*wire_scale}}",
-            ".ic " + " ".join(f"v(xdiv16.{node})={level * run['vdd']:.4g}" for node, level in DIVIDER_STATE.items()),
-        ]
-    else:
-        lines += [f"Cdiv_{tap} {tap} 0 {{{DIVIDER_INPUT}*cap_scale}}" for tap in ("itap_p", "qtap_p")]
-    if has_cell(run, "mon_chop"):
-        lines += [
-            "Vchop0 mon_chop0 0 0",
-            "Vchop1 mon_chop1 0 0",
-            "Xchop itap_p itap_n qtap_p qtap_n mon_chop0 mon_chop1 port_a port_b vdd_load 0 mon_chop",
-            f"Cxor_a port_a 0 {{{XOR_INPUT}*cap_scale}}",
-            f"Cxor_b port_b 0 {{{XOR_INPUT}*cap_scale}}",
-        ]
-    else:
-        lines += [
-            f"Cchop_{tap} {tap} 0 {{{CHOPPER_INPUT}*cap_scale}}"
-            for tap in ("itap_p", "itap_n", "qtap_p", "qtap_n")
-        ]
-    return "\n".join(lines)
+    """The divider on the I and Q taps, and the monitor's chopper and XOR on all four, as at the top level.
+
+    The XOR runs (mon_en high) and drives the monitor's two-pole average, so that its inputs
+    load the taps as they do while the monitor reads.
+    """
+    return "\n".join([
+        "Xdiv16 itap_p qtap_p fb_clk vdd_load 0 div16",
+        f"Cfb_clk fb_clk 0 {{{TAP_WIRE}*cap_scale*wire_scale}}",
+        ".ic " + " ".join(f"v(xdiv16.{node})={level * run['vdd']:.4g}" for node, level in DIVIDER_STATE.items()),
+        "Vchop0 mon_chop0 0 0",
+        "Vchop1 mon_chop1 0 0",
+        f"Vmon_en mon_en 0 {run['vdd']}",
+        "Xchop itap_p itap_n qtap_p qtap_n mon_chop0 mon_chop1 port_a port_b vdd_load 0 mon_chop",
+        "Xxor port_a port_b mon_en xor_out vdd_load 0 iq_xor",
+        "Raverage1 xor_out average_mid {80k*res_scale}",
+        "Caverage1 average_mid 0 {12.5f*cap_scale}",
+        "Raverage2 average_mid average {20k*res_scale}",
+        "Caverage2 average 0 {100f*cap_scale}",
+    ])
 
 
 def oscillator_body(run, band, vtunes, window, step, stop, waves):
@@ -155,7 +153,7 @@ def band_deck(run, band, vtunes, waves, window, step):
     stop = np.ceil((schedule(len(vtunes), window)[-1][1] + TAIL) / step - 1e-6) * step
     body = oscillator_body(run, band, vtunes, window, step, stop, waves)
     body += "\n" + (spice.ROOT / "benches" / "lane_load.sp").read_text()
-    return spice.deck_text(f"oscillator band {band}", body, run, levels=["qvco"])
+    return spice.deck_text(f"oscillator band {band}", body, run, levels=tap_levels(run) + ["qvco"])
 
 
 # MEASUREMENT
@@ -236,8 +234,8 @@ def tuning_band(vtunes, curves, target, vdd):
     return best
 
 
-def kvco_figures(vtunes, frequencies):
-    """Secant from VDD/3 to 2 VDD/3, the two tap slopes and their worst ratio to the secant.
+def segment_ratios(vtunes, frequencies):
+    """Slopes of the four segments between the five vtune points, each against the secant between the trim taps.
 
     vtunes are the five points of vtune_points, in order.
     """
@@ -245,14 +243,40 @@ def kvco_figures(vtunes, frequencies):
     f = np.asarray(frequencies, dtype=float)
     if v.size != 5 or f.size != 5 or np.any(np.diff(v) <= 0):
         raise BenchError("Kvco needs the five vtune points in rising order")
-    mid = (f[3] - f[1]) / (v[3] - v[1])
+    if not np.all(np.isfinite(f)):
+        raise BenchError("a frequency is not finite")
+    secant = (f[3] - f[1]) / (v[3] - v[1])
+    if secant <= 0:
+        raise BenchError("frequency does not rise with vtune between the trim taps")
+    return secant, np.diff(f) / np.diff(v) / secant
+
+
+def furthest_from_one(ratios):
+    """The ratio furthest from 1."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise BenchError("no finite ratios to choose from")
+    return float(ratios[np.argmax(np.abs(ratios - 1.0))])
+
+
+def kvco_figures(vtunes, frequencies):
+    """Secant from VDD/3 to 2 VDD/3, the two half-window slopes and their worst ratio to the secant,
+    and the two segments between the taps against the secant.
+    """
+    mid, segments = segment_ratios(vtunes, frequencies)
+    v = np.asarray(vtunes, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
     low = (f[2] - f[0]) / (v[2] - v[0])
     high = (f[4] - f[2]) / (v[4] - v[2])
-    if mid <= 0:
-        raise BenchError("frequency does not rise with vtune at mid-window")
-    ratios = [low / mid, high / mid]
-    worst = max(ratios, key=lambda ratio: abs(ratio - 1.0))
-    return {"mid": mid, "low": low, "high": high, "flatness": worst}
+    return {
+        "mid": mid,
+        "low": low,
+        "high": high,
+        "flatness": furthest_from_one([low / mid, high / mid]),
+        "inner_low": segments[1],
+        "inner_high": segments[2],
+        "inner_flatness": furthest_from_one(segments[1:3]),
+    }
 
 
 # PRESET
@@ -275,6 +299,11 @@ def preset(run, target):
 
 
 # MAIN
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (children.ru_utime + children.ru_stime) / 60
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -308,6 +337,8 @@ def main():
     chosen, _ = tuning_band(vtunes, frequencies, TARGET, vdd)
     kvco = kvco_figures(vtunes, frequencies[chosen])
     point = table[chosen][2]
+    # Segment slopes against each band's own tap secant, every band
+    segments = np.array([segment_ratios(vtunes, frequencies[band])[1] for band in BANDS])
 
     spice.report({
         "fmin_ghz": low_edges[0] / 1e9,
@@ -317,10 +348,20 @@ def main():
         "kvco_low_tap": kvco["low"] / 1e9,
         "kvco_high_tap": kvco["high"] / 1e9,
         "flatness": kvco["flatness"],
+        "kvco_inner_low": kvco["inner_low"],
+        "kvco_inner_high": kvco["inner_high"],
+        "inner_flatness": kvco["inner_flatness"],
+        "segment_low_min": segments[:, 1].min(),
+        "segment_low_max": segments[:, 1].max(),
+        "segment_high_min": segments[:, 2].min(),
+        "segment_high_max": segments[:, 2].max(),
+        "strip_low_min": segments[:, 0].min(),
+        "strip_high_min": segments[:, 3].min(),
         "tuning_band": chosen,
         "iq_phase_deg": point["phase"],
         "phase_point_ghz": point["frequency"] / 1e9,
         "supply_mw": point["power"] * 1e3,
+        "cpu_minutes": cpu_minutes(),
     })
 
 

@@ -23,8 +23,13 @@ Cpgate pgate vdd {1p*cap_scale}
 Nmirror ncomp pgate vdd vdd pmos_lvt l=42n nfin=8 delvtrand={dvt(8)}
 * ncomp: 10 uA on 4 fins, mirrored by fin ratio in the pump and the ladder
 Ncomp ncomp ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-* 16 fins: the pump's 16 base units of 2.5 uA
-Nsink ibias ncomp vss vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+* 16 fins: the pump's 16 base units. The sink is split in two on one gate like the
+* pump's trim legs. The slvt top device holds the bottom device's drain near 0.1 V, so
+* the sink no longer follows ibias, whose level moves with the pump diode's gate voltage.
+* A plain 21 nm sink moved 4% per 100 mV of ibias and left the pump law 4.4% off at
+* ss, 0 C and at ff, 110 C, 0.665 V. The split sink carries 27% less, 1.83 uA a unit.
+Nsink sink_mid ncomp vss vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+Nsink_top ibias ncomp sink_mid vss nmos_slvt l=21n nfin=16 delvtrand={dvt(16)}
 Cncomp ncomp vss {0.5p*cap_scale}
 
 * WIRE LOADS
@@ -33,4 +38,5 @@ Cw_vset vset vss {0.15f*cap_scale*wire_scale}
 Cw_a_d a_d vss {0.15f*cap_scale*wire_scale}
 Cw_a_t a_t vss {0.15f*cap_scale*wire_scale}
 Cw_pgate pgate vss {0.15f*cap_scale*wire_scale}
+Cw_sink_mid sink_mid vss {0.15f*cap_scale*wire_scale}
 .ends bias

@@ -1,16 +1,25 @@
 .subckt cp up upb dn dnb trim0 trim1 trim2 trim3 cp_en ibias ncomp vcp vdd vss
 
 * REFERENCE AND TRIM
-* ibias is the drain of the diode below. The bias block sinks 16 units of 2.5 uA
-* from it and the trim legs add code units mirrored from ncomp. A diode-to-source
-* ratio of 3:2 would give Icp = (16 + code)/24 * 40 uA. The diode has 152 fins
-* rather than 144 because it runs at a lower source-drain voltage than the sources.
-Nref ibias ibias vdd vdd pmos_lvt l=84n nfin=152 delvtrand={dvt(152)}
-* one fin a unit of 2.5 uA, binary weighted
-Nt0 t0 ncomp vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
-Nt1 t1 ncomp vss vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
-Nt2 t2 ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-Nt3 t3 ncomp vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+* ibias is the drain of the reference diode. The bias block sinks 16 units of 1.83 uA
+* from it and the trim legs add code units mirrored from ncomp, so the diode carries
+* (16 + code) x 1.83 uA and the up source (16 + code) x 2.0 uA, 40 uA at code 4.
+* The diode is the same split device as the source: an 84 nm lvt bottom under a
+* 21 nm slvt top on one gate. 187 fins rather than 176 set the ratio at tt: the
+* source's top device sees more drain voltage than the diode's, which lifts the source
+* current by about 6%.
+Nref ref_mid ibias vdd vdd pmos_lvt l=84n nfin=187 delvtrand={dvt(187)}
+Nref_top ibias ibias ref_mid vdd pmos_slvt l=21n nfin=187 delvtrand={dvt(187)}
+* one fin a unit, binary weighted. Each leg is split like the bias block's sink, so
+* that the units hold their ratio to its 16 base units whatever the level of ibias.
+Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
+Nt0_top t0 ncomp trim_mid0 vss nmos_slvt l=21n nfin=1 delvtrand={dvt(1)}
+Nt1 trim_mid1 ncomp vss vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
+Nt1_top t1 ncomp trim_mid1 vss nmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
+Nt2 trim_mid2 ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}
+Nt3 trim_mid3 ncomp vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Nt3_top t3 ncomp trim_mid3 vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
 Ns0 ibias trim0 t0 vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 Ns1 ibias trim1 t1 vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 Ns2 ibias trim2 t2 vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
@@ -20,11 +29,15 @@ Ns3 ibias trim3 t3 vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
 Nen ibias cp_en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
 
 * SOURCES AND STEERING
-* 84 nm: four times the minimum length holds the up current within 4% over the window
-Nup psrc ibias vdd vdd pmos_lvt l=84n nfin=96 delvtrand={dvt(96)}
-* 16-fin switches: their drop comes out of the 0.2 V left at the ends of the window
-Nupo vcp upb psrc vdd pmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
-Nupd dump up psrc vdd pmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+* The up source is split in two on one gate. The slvt top device holds the 84 nm
+* bottom device at a nearly fixed drain voltage, as a cascode would, and needs no
+* bias of its own. The up current at code 4 moves 1.1 to 1.8% over the control window,
+* where a single 84 nm device drifted 5.5 to 7%.
+Nup up_mid ibias vdd vdd pmos_lvt l=84n nfin=192 delvtrand={dvt(192)} $ 192 fins: weak inversion leaves the top device its headroom at VDD - 0.2 V
+Nup_top psrc ibias up_mid vdd pmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
+* 32-fin up switches: their drop comes out of the 0.2 V left at the top of the window
+Nupo vcp upb psrc vdd pmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
+Nupd dump up psrc vdd pmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
 Ndno vcp dn nsrc vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
 Ndnd dump dnb nsrc vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
 * rvt: the down gate sits near 0.4 V, where the replica amplifier keeps its gain up to vcp = VDD - 0.2 V
@@ -33,8 +46,9 @@ Ndn nsrc vn vss vss nmos_rvt l=42n nfin=16 delvtrand={dvt(16)}
 * REPLICA
 * A quarter-size copy of one steered branch. Its mid node is held at vcp, so the
 * down current equals the up current at the same drain voltages.
-Nrup rsrc ibias vdd vdd pmos_lvt l=84n nfin=24 delvtrand={dvt(24)}
-Nrsp rmid vss rsrc vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+Nrup rup_mid ibias vdd vdd pmos_lvt l=84n nfin=48 delvtrand={dvt(48)}
+Nrup_top rsrc ibias rup_mid vdd pmos_slvt l=21n nfin=48 delvtrand={dvt(48)}
+Nrsp rmid vss rsrc vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
 Nrsn rmid vdd rnsrc vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Nrdn rnsrc vn vss vss nmos_rvt l=42n nfin=4 delvtrand={dvt(4)}
 
@@ -63,7 +77,14 @@ Cw_t0 t0 vss {0.15f*cap_scale*wire_scale}
 Cw_t1 t1 vss {0.15f*cap_scale*wire_scale}
 Cw_t2 t2 vss {0.15f*cap_scale*wire_scale}
 Cw_t3 t3 vss {0.15f*cap_scale*wire_scale}
+Cw_trim_mid0 trim_mid0 vss {0.15f*cap_scale*wire_scale}
+Cw_trim_mid1 trim_mid1 vss {0.15f*cap_scale*wire_scale}
+Cw_trim_mid2 trim_mid2 vss {0.15f*cap_scale*wire_scale}
+Cw_trim_mid3 trim_mid3 vss {0.15f*cap_scale*wire_scale}
 Cw_psrc psrc vss {0.15f*cap_scale*wire_scale}
+Cw_up_mid up_mid vss {0.15f*cap_scale*wire_scale}
+Cw_ref_mid ref_mid vss {0.15f*cap_scale*wire_scale}
+Cw_rup_mid rup_mid vss {0.15f*cap_scale*wire_scale}
 Cw_nsrc nsrc vss {0.15f*cap_scale*wire_scale}
 Cw_dump dump vss {0.15f*cap_scale*wire_scale}
 Cw_vn vn vss {0.15f*cap_scale*wire_scale}

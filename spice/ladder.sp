@@ -50,6 +50,8 @@ Nn_code3 code3b code3 vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 Np_code3 code3b code3 vdd vdd pmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 Nn_code4 code4b code4 vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 Np_code4 code4b code4 vdd vdd pmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
+Nn_force forceb force vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)} $ 1 fin: drives only the output header's gate
+Np_force forceb force vdd vdd pmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 Nn_tap1 tap1b tap1 vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 Np_tap1 tap1b tap1 vdd vdd pmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 
@@ -131,8 +133,9 @@ Ns_high tap_high tap1b buffer_in vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 
 * BUFFER ENABLE
 * force = 0 opens the bias gate from ncomp and lets the resistor pull it to vss, which
-* stops the tail and the sink. The pmos on drive turns the output device off, so vforce
-* floats and the buffer draws only leakage.
+* stops the tail and the sink. The pmos on drive turns the output device off and the
+* header below opens, so the buffer draws only leakage and the filter's hold amplifier
+* keeps vforce at vcp.
 Ne_bias ncomp force bias_gate vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)} $ 2 fins: passes a gate voltage, no current
 rbias_off bias_gate vss {10meg*res_scale} $ 30 nA from ncomp while forcing
 Ne_drive drive force vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
@@ -151,7 +154,12 @@ Nb_diode mirror mirror vdd vdd pmos_slvt l=21n nfin=16 delvtrand={dvt(16)} $ 16 
 Nb_load drive mirror vdd vdd pmos_slvt l=21n nfin=16 delvtrand={dvt(16)}
 * The output device runs at the load's current density, so drive rests at the diode's
 * voltage and the systematic offset stays under 0.5 mV over the trim taps.
-Nb_source vforce drive vdd vdd pmos_slvt l=21n nfin=480 delvtrand={dvt(480)} $ 480 fins: 300 uA at the load's density
+* The header stacks an lvt device on the idle slvt output device. Alone, the 480 slvt
+* fins leaked 8.7 uA into vforce at ss and 14 uA at ff, 110 C, more than the filter's
+* hold amplifier can sink; stacked they leak 0.3 uA. 240 fins drop about 10 mV at 300 uA
+* inside the buffer's loop.
+Nb_header source_supply forceb vdd vdd pmos_lvt l=21n nfin=240 delvtrand={dvt(240)}
+Nb_source vforce drive source_supply vdd pmos_slvt l=21n nfin=480 delvtrand={dvt(480)} $ 480 fins: 300 uA at the load's density
 Nb_sink vforce bias_gate vss vss nmos_lvt l=21n nfin=120 delvtrand={dvt(120)} $ 120 fins: 300 uA, slews 36 pF down 117 mV in 14 ns
 
 * WIRE LOADS
@@ -233,4 +241,6 @@ cw_mirror mirror vss {0.15f*cap_scale*wire_scale}
 cw_drive drive vss {0.15f*cap_scale*wire_scale}
 cw_vref_mon vref_mon vss {0.15f*cap_scale*wire_scale}
 cw_vforce vforce vss {0.15f*cap_scale*wire_scale}
+cw_forceb forceb vss {0.15f*cap_scale*wire_scale}
+cw_source_supply source_supply vss {0.15f*cap_scale*wire_scale}
 .ends ladder

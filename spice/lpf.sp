@@ -1,4 +1,4 @@
-.subckt lpf vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p
+.subckt lpf vcp vtune vforce force vdd vss r1=3.9k c1=30p c2=0.37p r3=1.2k c3=0.9p
 
 * FILTER
 R1 vcp c1top {r1*res_scale}
@@ -15,16 +15,36 @@ C3 vtune vss {c3*cap_scale}
 * 4 fins: forceb drives about 25 fF of switch gates
 Ninvp forceb force vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ninvn forceb force vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-* rvt on the vforce side: vforce floats near VDD when forcing is off, and an lvt gate
-* leaked 0.63 uA into vcp at ss, 76 ps of static phase offset. rvt leaks 0.11 uA at
-* 87 ohm, which still settles the filter well inside 64 ns.
+* rvt on the vforce side keeps the gates' leakage low should vforce leave vcp, at 87 ohm,
+* which still settles the filter well inside 64 ns.
 Nfn vforce force vcp vss nmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
 Nfp vforce forceb vcp vdd pmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
 * slvt across R1, where leakage only shunts R1
 Nzn vcp force c1top vss nmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
 Nzp vcp forceb c1top vdd pmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
 
+* IDLE HOLD
+* With forcing off, a follower holds vforce at vcp, so that both forcing gates see no
+* drain voltage and cut off hard. Left floating, vforce rose near VDD and leaked
+* 0.11 uA into vcp at ss. The follower sinks the force buffer's idle leakage (0.3 uA at
+* ss) from a 4 uA tail. Its offset of up to 17 mV does not matter, because with vforce
+* near vcp the leakage into vcp stays within 2.1 nA.
+Nh_enable hold_top force vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)} $ on only with forcing off
+Rhold hold_top hold_bias {100k*res_scale} $ 100 kohm: about 4 uA from VDD less one gate voltage
+Nh_off hold_bias force vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
+Nh_diode hold_bias hold_bias vss vss nmos_lvt l=42n nfin=2 delvtrand={dvt(2)}
+Nh_tail hold_tail hold_bias vss vss nmos_lvt l=42n nfin=2 delvtrand={dvt(2)}
+* slvt pair: it follows vcp down to 0.2 V; 42 nm for gain against the load current
+Nh_in hold_mirror vcp hold_tail vss nmos_slvt l=42n nfin=8 delvtrand={dvt(8)}
+Nh_feedback vforce vforce hold_tail vss nmos_slvt l=42n nfin=8 delvtrand={dvt(8)}
+Nh_diode_p hold_mirror hold_mirror vdd vdd pmos_lvt l=42n nfin=4 delvtrand={dvt(4)}
+Nh_load vforce hold_mirror vdd vdd pmos_lvt l=42n nfin=4 delvtrand={dvt(4)}
+
 * WIRE LOADS
 Cw_c1top c1top vss {0.15f*cap_scale*wire_scale}
 Cw_forceb forceb vss {0.15f*cap_scale*wire_scale}
+Cw_hold_top hold_top vss {0.15f*cap_scale*wire_scale}
+Cw_hold_bias hold_bias vss {0.15f*cap_scale*wire_scale}
+Cw_hold_tail hold_tail vss {0.15f*cap_scale*wire_scale}
+Cw_hold_mirror hold_mirror vss {0.15f*cap_scale*wire_scale}
 .ends lpf

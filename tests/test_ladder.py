@@ -97,3 +97,18 @@ def test_sources_hold_the_complement_of_the_logic_level():
     source = ladder.pwl([(0.0, 0), (20e-9, 1)], 0.7)
     values = [float(v) for v in source[4:-1].split()]
     assert values == pytest.approx([0.0, 0.7, 20e-9, 0.7, 20e-9 + ladder.EDGE, 0.0])
+
+
+# IDLE LEAKAGE
+
+def test_largest_magnitude_keeps_the_sign_in_either_order():
+    assert ladder.largest_magnitude([-1.2e-9, 0.3e-9]) == pytest.approx(-1.2e-9)
+    assert ladder.largest_magnitude([0.3e-9, -1.2e-9]) == pytest.approx(-1.2e-9)
+    assert ladder.largest_magnitude([0.2e-9, 2.0e-9, -1.0e-9]) == pytest.approx(2.0e-9)
+
+
+def test_largest_magnitude_rejects_missing_values():
+    with pytest.raises(BenchError):
+        ladder.largest_magnitude([])
+    with pytest.raises(BenchError):
+        ladder.largest_magnitude([1e-9, np.nan])

@@ -156,3 +156,51 @@ def test_tuning_band_fails_when_no_band_holds_the_target():
 def test_window_spans_whole_periods_at_low_frequency():
     assert vco.window_for(10e9) == pytest.approx(vco.WINDOW)
     assert vco.window_for(1e9) == pytest.approx(vco.WINDOW_PERIODS * 1e-9)
+
+
+# SEGMENTS
+
+def test_segment_ratios_of_a_straight_line_are_one():
+    vtunes = vco.vtune_points(0.7)
+    secant, ratios = vco.segment_ratios(vtunes, [3.5e9 + 3e9 * (v - 0.2) for v in vtunes])
+    assert secant == pytest.approx(3e9)
+    assert ratios == pytest.approx([1.0, 1.0, 1.0, 1.0])
+
+
+def test_segment_ratios_of_a_compressive_curve_fall_with_vtune():
+    vtunes = vco.vtune_points(0.7)
+    # f = 4 GHz/V * x - 4 GHz/V^2 * x^2 with x = v - 0.2: the tap secant is the slope at x = 0.15.
+    frequencies = [3.5e9 + 4e9 * (v - 0.2) - 4e9 * (v - 0.2) ** 2 for v in vtunes]
+    secant, ratios = vco.segment_ratios(vtunes, frequencies)
+    assert secant == pytest.approx(4e9 * (1 - 2 * 0.15))
+    slopes = [4e9 * (1 - (a + b - 0.4)) for a, b in zip(vtunes[:-1], vtunes[1:])]
+    assert ratios == pytest.approx([s / secant for s in slopes])
+    assert list(ratios) == sorted(ratios, reverse=True)
+
+
+def test_kvco_inner_figures_name_the_segments_between_the_taps():
+    vtunes = vco.vtune_points(0.7)
+    frequencies = [3.5e9 + 4e9 * (v - 0.2) - 4e9 * (v - 0.2) ** 2 for v in vtunes]
+    figures = vco.kvco_figures(vtunes, frequencies)
+    _, ratios = vco.segment_ratios(vtunes, frequencies)
+    assert figures["inner_low"] == pytest.approx(ratios[1])
+    assert figures["inner_high"] == pytest.approx(ratios[2])
+    assert figures["inner_low"] > 1 > figures["inner_high"]
+
+
+def test_furthest_from_one_in_either_order():
+    assert vco.furthest_from_one([1.08, 0.90]) == pytest.approx(0.90)
+    assert vco.furthest_from_one([0.90, 1.08]) == pytest.approx(0.90)
+    assert vco.furthest_from_one([0.95, 1.12]) == pytest.approx(1.12)
+    with pytest.raises(BenchError):
+        vco.furthest_from_one([])
+    with pytest.raises(BenchError):
+        vco.furthest_from_one([1.0, np.nan])
+
+
+def test_segment_ratios_reject_a_flat_span_between_the_taps():
+    vtunes = vco.vtune_points(0.7)
+    with pytest.raises(BenchError):
+        vco.segment_ratios(vtunes, [3.5e9, 3.6e9, 3.6e9, 3.6e9, 3.7e9])
+    with pytest.raises(BenchError):
+        vco.segment_ratios(vtunes, [3.5e9, 3.6e9, np.nan, 3.8e9, 3.9e9])
