@@ -2,12 +2,13 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/agoquadringpll.toml
+RUNS := build/signoff
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 
-.PHONY: all venv test unit signoff loop vco clean
+.PHONY: all venv model settle loop plots vco logic loop-full test unit signoff clean
 
-all: loop
+all: plots
 
 venv: $(VENV)/ready
 
@@ -17,15 +18,32 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-# The closed loop on transistors at tt, then its lock transient.
-loop: venv
-	signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop
-	$(PY) doc/plots.py --loop build/signoff/loop
+# Calibration and lock at tt through the controller RTL and the fitted model, the
+# settling run and the ten-cycle runs at tt, then the plots. Run with -j3.
+model: venv
+	signoff sim $(CONFIG) model --corner tt --out $(RUNS)/model
 
+settle: venv
+	signoff sim $(CONFIG) settle --corner tt --out $(RUNS)/settle
+
+loop: venv
+	signoff sim $(CONFIG) loop --corner tt --out $(RUNS)/loop
+
+plots: model settle loop
+	$(PY) doc/plots.py --settle $(RUNS)/settle
+
+# DESIGN RUNS
 # Tuning curves over the three corners.
 vco: venv
-	signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out build/signoff/vco
-	$(PY) doc/plots.py --vco build/signoff/vco
+	signoff sim $(CONFIG) vco --corner tt,ss,ff -j 3 --out $(RUNS)/vco
+	$(PY) doc/plots.py --vco $(RUNS)/vco
+
+logic: venv
+	signoff sim $(CONFIG) logic --out $(RUNS)/logic
+
+# The whole transistor loop, about an hour of CPU at tt; outside CI.
+loop-full: venv
+	signoff sim $(CONFIG) loop_full --corner tt --out $(RUNS)/loop_full
 
 # CI
 test: unit signoff

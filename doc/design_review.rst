@@ -92,3 +92,88 @@ The plan was reviewed before design by working concrete cases through it (headro
      - serious
      - Lock also needs the reference-to-feedback edge offset within 1/16 of a reference cycle at every edge of both windows, and after a slip a slip-free interval of 1024 cycles before it can qualify again (controller notes, Lock detector).
      - not built yet (controller; logic bench case ``drift_out_of_range``)
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed in the same way, with its netlists, benches and lock transient, and the oscillator bench was run again at two crossings. B1 to B6 come from working cases through the revised plan; D1 to D8 come from reading the landed design and from the crossing runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Kvco above the upper trim tap runs at 0.59 to 0.70 of the tap secant, and the nearest-band step could leave the lock point there: at ss, 3.5 GHz from 218.75 MHz, the bandwidth would fall to about 3.6 MHz.
+     - serious
+     - A band is accepted only when the target lies between its counts at the two taps, with a guard register (BAND_GUARD); the trim target is a register (TRIM_TARGET) set for the reference; vco_bias and the pump flattened; the trim re-centred and widened.
+     - ``model`` bench (bandwidth_low, bandwidth_high, phase_margin, targets swept across the chosen band at both reference ends); logic bench cases with the target just under the upper tap count
+   * - B2
+     - The two-run metrics read a working loop as failing: a static offset or a small fit error turns a ten-cycle run at ±20 ps into a wrong-signed correction, and a 2 ps residual moves a 5 ps settling time by 14%.
+     - serious
+     - Ten-cycle runs at ±θ with θ of at least 50 ps, correction taken as θ less half the difference of the two runs; settling taken about each run's own final value.
+     - ``loop`` bench (lock_correction); ``settle`` bench (model_settling)
+   * - B3
+     - The CI budget does not close when benches share a fit or run one point a transient.
+     - serious
+     - Benches share no results; the settling run and the ten-cycle runs are two benches; the oscillator benches step band and vtune in one transient.
+     - CI wall time and each bench's CPU minutes in the README
+   * - B4
+     - Trim resolution is ±6.3%, not ±3%.
+     - minor
+     - Carried in the loop-gain error; trim step of at most 6.25% with the re-centred law.
+     - ``model`` bench
+   * - B5
+     - A 64-cycle watchdog lets the pump's down current drop vtune about 0.2 V after the reference stops.
+     - serious
+     - Watchdog of 4 feedback cycles, armed in lock, sampling a ref_clk-domain toggle on the falling fb_clk edge.
+     - logic bench cases with the reference stopped high and stopped low
+   * - B6
+     - The settling run as first planned left refbuf out.
+     - minor
+     - refbuf is a transistor block of the settling run, driven through 50 Ω with real edges.
+     - ``settle`` bench deck
+   * - D1
+     - The pump trim cannot reach the loop gain at ss (code 17.6 of 15 needed).
+     - serious
+     - Pump law re-centred to (16 + code) × 2.0 µA at tt, covering 2.5 to 4.0 GHz/V with a code to spare at each end.
+     - ``pump`` bench at every corner; ``model`` bench (trim codes chosen)
+   * - D2
+     - Static phase offset of 12.5 ps at tt and 26 ps at ss from leakage of the idle force node into vcp.
+     - minor
+     - The idle force node is held at a buffered copy of vcp.
+     - ``settle`` bench (static_phase_offset); ``ladder`` bench (leakage into vcp)
+   * - D3
+     - The pump's up current drifts 5.5 to 7% over the control window.
+     - serious
+     - Higher output resistance of the up source inside the window's headroom.
+     - ``pump`` bench across the window at every corner
+   * - D4
+     - vref_mon settling unchecked with the monitor's 100 fF, and the oscillator benches load the taps without the XOR.
+     - minor
+     - Both benches carry their real next stage.
+     - ``ladder`` bench; ``vco`` and ``outbuf`` benches
+   * - D5
+     - XOR gain error of 4.9% at ss, cause open.
+     - minor
+     - Comes with the monitor bench.
+     - not built yet (monitor bench)
+   * - D6
+     - Coverage margins near 8% at both ends before the wire loads double.
+     - minor
+     - Comes with the wire-load target.
+     - not built yet (wire-load target)
+   * - D7
+     - Mismatch is tight against the I/Q row (six seeds gave about 2.1° against 2.5°).
+     - serious
+     - The iq bench with 30 seeds at every corner decides.
+     - ``iq`` bench at every corner
+   * - D8
+     - The quadrature phase settles slowly from an arbitrary start.
+     - minor
+     - The starts bench judges the sign after settling, and the iq bench measures after settling.
+     - ``starts`` and ``iq`` benches

@@ -1,0 +1,532 @@
+import json
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import calibration  # noqa: E402
+import divider  # noqa: E402
+import measure  # noqa: E402
+import pump  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+import zdomain  # noqa: E402
+from plant import Curve, FitError, check_fit  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+# Lock frequencies and their references, as the bandwidth rows name them. The gain ratio is
+# Icp R1 Kvco at a lock point against 40 uA x R1 x 3.56 GHz/V with R1 unscaled.
+TARGETS = ((3.5e9, 218.75e6), (4.0e9, 250e6), (4.5e9, 281.25e6))
+OUTPUT_RANGE = (3.5e9, 4.5e9)
+DESIGN_ICP = 40e-6
+DESIGN_KVCO = 3.56e9
+LOCK_FREF = 250e6
+FIT_BANDS = (15, 10, 5, 0)
+SWEEP_POINTS = 9
+WINDOW_SHRINK = 0.55
+DIVIDER_INPUT = 1.5e9
+# Wire loads of the loop nets that the filter cell does not carry
+VTUNE_WIRE = 2e-15
+VCP_WIRE = 1e-15
+FORCE_PROBE = 20e-6
+FORCE_STEP_AT = 2e-9
+FORCE_STOP = 80e-9
+LOGIC = spice.ROOT / "benches" / "logic.py"
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# POINTS
+
+def vtune_points(vdd):
+    """Window edges, the trim taps, mid-window and the two points halfway to it."""
+    return [0.2, vdd / 3, 5 * vdd / 12, vdd / 2, 7 * vdd / 12, 2 * vdd / 3, vdd - 0.2]
+
+
+def pump_points(vdd):
+    """vcp levels from rail to rail, dense where the pump leaves compliance."""
+    return [0.0, 0.05, 0.1, 0.15, 0.2, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - 0.2, vdd - 0.15, vdd - 0.1, vdd - 0.05, vdd]
+
+
+# FILTER
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def filter_values(text, res_scale, cap_scale):
+    """R1, C1, C2, R3, C3 from the lpf subcircuit line, scaled to the corner."""
+    line = next((line for line in text.splitlines() if line.lower().startswith(".subckt lpf ")), None)
+    if line is None:
+        raise BenchError("no '.subckt lpf' line")
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    parts = {}
+    for key in ("r1", "c1", "c2", "r3", "c3"):
+        if key not in values:
+            raise BenchError(f"the lpf line has no {key}")
+        parts[key] = spice_number(values[key]) * (res_scale if key.startswith("r") else cap_scale)
+    return parts
+
+
+# OSCILLATOR
+
+def band_fit(measured, vtunes):
+    """Rows for all 16 bands, with 1/f linear in the switched capacitance at each vtune.
+
+    A band bit of 0 switches its capacitor in, so band b carries 15 - b units.
+    """
+    bands = sorted(measured)
+    if len(bands) < 2:
+        raise BenchError("the band fit needs two measured bands or more")
+    units = np.array([15 - band for band in bands], dtype=float)
+    table = np.empty((16, len(vtunes)))
+    for j in range(len(vtunes)):
+        inverse = np.array([1 / measured[band][j] for band in bands])
+        slope, offset = np.polyfit(units, inverse, 1)
+        table[:, j] = 1 / (offset + slope * (15 - np.arange(16)))
+    if np.any(~np.isfinite(table)) or np.any(table <= 0):
+        raise BenchError("the band fit gives a non-positive frequency")
+    return table
+
+
+def fit_errors(fitted, measured, vtunes, vdd):
+    """Worst frequency error of a fitted row over the points, and its tap secant's error, in %."""
+    fitted = np.asarray(fitted, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    low = vtunes.index(vdd / 3)
+    high = vtunes.index(2 * vdd / 3)
+    frequency = float(np.max(np.abs(fitted / measured - 1)) * 100)
+    secant_fit = fitted[high] - fitted[low]
+    secant = measured[high] - measured[low]
+    return frequency, float((secant_fit / secant - 1) * 100)
+
+
+def measure_bands(run, bands, vtunes, folder, expected=None):
+    """Frequencies of each band at vtunes, fastest band first.
+
+    Each window spans a few periods of the band's expected lowest frequency, or of the band
+    measured before it shrunk by WINDOW_SHRINK.
+    """
+    results = {}
+    hint = None
+    for band in sorted(bands, reverse=True):
+        if expected is not None:
+            hint = 0.8 * min(expected[band])
+        window = vco.window_for(hint) if hint else vco.WINDOW
+        points = vco.measure_band(run, band, vtunes, folder, window)
+        results[band] = [point["frequency"] for point in points]
+        if np.any(np.diff(results[band]) <= 0):
+            raise BenchError(f"band {band} does not rise with vtune: {results[band]}")
+        hint = WINDOW_SHRINK * min(results[band])
+        print(f"band {band:2d}: " + " ".join(f"{f / 1e9:7.4f}" for f in results[band]) + " GHz", file=sys.stderr)
+    return results
+
+
+# PUMP
+
+def pump_deck(run, codes, levels):
+    """Up and down currents of the pump at each trim code with vcp held at each level."""
+    cases = []
+    for code in codes:
+        cases += [(f"up{code}", "high 0 0 high", code), (f"dn{code}", "0 high high 0", code)]
+    body = ["vsupply vdd 0 {vdd}", "vcontrol high 0 {vdd}", "vhold vcp 0 {vdd/2}"]
+    for name, steering, code in cases:
+        body += [
+            f"xbias_{name} ibias_{name} ncomp_{name} vdd 0 bias",
+            f"xcp_{name} {steering} {pump.trim_levels(code)} high ibias_{name} ncomp_{name} vcp_{name} vdd 0 cp",
+            f"vsense_{name} vcp_{name} vcp 0",
+        ]
+    control = [".control"]
+    for point, level in enumerate(levels):
+        control += [f"alter vhold dc = {level:.6f}", "destroy all", "op"]
+        for name, _, _ in cases:
+            control += [f"let {name}_p{point} = i(vsense_{name})", f"print {name}_p{point}"]
+    control.append(".endc")
+    names = [f"{name}_p{point}" for name, _, _ in cases for point in range(len(levels))]
+    return "\n".join(body + control), names
+
+
+def pump_tables(run, codes, folder):
+    levels = pump_points(run["vdd"])
+    body, names = pump_deck(run, codes, levels)
+    output = spice.run_deck("pump", spice.deck_text("* pump currents against vcp", body, run), folder)
+    values = spice.measures(output, names)
+    # vsense carries current from the pump into vcp; a reverse current at a rail reads as none.
+    up = [[max(values[f"up{code}_p{k}"], 0.0) for k in range(len(levels))] for code in codes]
+    down = [[max(-values[f"dn{code}_p{k}"], 0.0) for k in range(len(levels))] for code in codes]
+    return levels, up, down
+
+
+# DETECTOR, DIVIDER, FORCING
+
+def reset_pulse(run):
+    """Both-on time of the PFD with the edges together, from the pump bench's detector run."""
+    values = pump.run_transient(run, "reset", 1 / LOCK_FREF, 0.0)
+    width = min(values["up_fall"], values["dn_fall"]) - max(values["up_rise"], values["dn_rise"])
+    if not 0 < width < 1e-9:
+        raise BenchError(f"PFD reset pulse of {width * 1e12:.3g} ps")
+    return width
+
+
+def divider_delay(run):
+    """i_tap rising edge to fb_clk rising edge, the mean over the run's output edges."""
+    name = "divider_delay"
+    divider.count_run(run, name, DIVIDER_INPUT, 1, 1)
+    time_axis, wave = spice.read_wrdata(run["dir"] / name / "divider.dat", ["i_tap", "fb_clk", "i_gate", "q_gate", "q_tap"])
+    level = run["vdd"] / 2
+    inputs = measure.crossings(time_axis, wave["i_tap"], level, "rise")
+    outputs = measure.crossings(time_axis, wave["fb_clk"], level, "rise")
+    outputs = outputs[outputs > inputs[divider.DIVIDE]] if inputs.size > divider.DIVIDE else outputs[:0]
+    if outputs.size == 0:
+        raise BenchError("no fb_clk edge after the divider settled")
+    delays = []
+    for edge in outputs:
+        before = inputs[inputs < edge]
+        if before.size == 0:
+            raise BenchError("fb_clk edge with no input edge before it")
+        delays.append(edge - before[-1])
+    delay = float(np.mean(delays))
+    if not 0 < delay < 0.9 / DIVIDER_INPUT:
+        raise BenchError(f"divider delay of {delay * 1e12:.3g} ps is ambiguous at {DIVIDER_INPUT / 1e9:g} GHz")
+    return delay
+
+
+def forcing_circuit(force_level):
+    return f"""
+vsupply vdd 0 {{vdd}}
+vcode4 code4 0 {{vdd}}
+vcode_low code_low 0 0
+vforce_on force 0 {{vdd}}
+vtap1 tap1 0 0
+vtap0 tap0 0 {force_level}
+xbias ibias ncomp vdd 0 bias
+xladder code_low code_low code_low code_low code4 tap0 tap1 force ncomp vref_mon vforce vdd 0 ladder
+xlpf vcp vtune vforce force vdd 0 lpf
+cw_vforce vforce 0 {{1f*cap_scale*wire_scale}}
+cw_vcp vcp 0 {{1f*cap_scale*wire_scale}}
+cw_vtune vtune 0 {{2f*cap_scale*wire_scale}}
+cw_ncomp ncomp 0 {{1f*cap_scale*wire_scale}}
+"""
+
+
+def forcing_resistances(run, folder, parts):
+    """Force path resistance from a current drawn at vcp, and the shunt across R1 from a tap step.
+
+    The shunt is what makes the top of C1 follow a tap step at the measured rate, with the
+    force path in series: tau = (force + shunt) C1.
+    """
+    vdd = run["vdd"]
+    body = forcing_circuit(0) + f"""
+itest vcp 0 dc 0
+.control
+op
+let vcp_open = v(vcp)
+print vcp_open
+alter itest dc = {FORCE_PROBE:.6e}
+op
+let vcp_loaded = v(vcp)
+print vcp_loaded
+.endc
+"""
+    output = spice.run_deck("force_dc", spice.deck_text("* force path resistance", body, run), folder)
+    values = spice.measures(output, ["vcp_open", "vcp_loaded"])
+    force = (values["vcp_open"] - values["vcp_loaded"]) / FORCE_PROBE
+    if not 1 < force < 5e3:
+        raise BenchError(f"force path of {force:.3g} ohm")
+
+    step = f"pwl(0 0 {FORCE_STEP_AT:.4e} 0 {FORCE_STEP_AT + 20e-12:.4e} {vdd})"
+    body = forcing_circuit(step) + f"""
+.ic v(vcp)={vdd / 2:.4f} v(xlpf.c1top)={vdd / 2:.4f} v(vtune)={vdd / 2:.4f}
+.options method=trap
+.tran 10p {FORCE_STOP:.4e}
+.control
+run
+wrdata force_step.dat v(xlpf.c1top) v(vcp)
+.endc
+"""
+    spice.run_deck("force_step", spice.deck_text("* force step", body, run), folder)
+    time_axis, wave = spice.read_wrdata(folder / "force_step.dat", ["c1top", "vcp"])
+    top = wave["c1top"]
+    before = top[time_axis < FORCE_STEP_AT][-1]
+    after = top[-1]
+    if abs(after - before) < 0.1 * vdd:
+        raise BenchError("the tap step did not move the top of C1")
+    share = (top - before) / (after - before)
+    crossing = measure.crossings(time_axis, share, 1 - np.exp(-1), "rise")
+    crossing = crossing[crossing > FORCE_STEP_AT]
+    if crossing.size == 0:
+        raise BenchError("the top of C1 did not settle after the tap step")
+    tau = crossing[0] - FORCE_STEP_AT
+    shunt = tau / parts["c1"] - force
+    if shunt <= 0:
+        raise BenchError(f"C1 follows the tap step in {tau * 1e9:.3g} ns, faster than the force path allows")
+    return force, shunt, tau
+
+
+# LOOP AT THE LOCK POINTS
+
+def lock_points(fit, target, fref, guard=calibration.BAND_GUARD_RESET):
+    """Calibration for target, then the lock points across the accepted band's guarded span.
+
+    The span is cut to the specification's output range. Each point carries its reference
+    (lock/16), the trim from the counts at that reference with TRIM_TARGET written for it,
+    and the trim again with D one count either way, for the count phase the hardware may see.
+    """
+    vdd = fit["vdd"]
+    rows = np.asarray(fit["vco_hz"])
+    vtunes = np.asarray(fit["vco_vtune"])
+    curves = [Curve(vtunes, row) for row in rows]
+    frequency = lambda band, v: curves[band](v)  # noqa: E731
+    result = calibration.calibrate(frequency, fref, vdd, calibration.trim_target_for(fref), guard)
+    # A trim out of range still leaves a band and a clamped code, so the loop there is worked out
+    # and the failure is counted; without a band there is no loop to work out.
+    if result["error"] & ~calibration.TRIM_OUT_OF_RANGE:
+        raise BenchError(f"calibration fails for {target / 1e9:g} GHz at {fref / 1e6:g} MHz: CAL_ERROR {result['error']:#x}")
+    band = result["band"]
+    curve = curves[band]
+    low, high = calibration.accepted_span_hz(curve(vdd / 3), curve(2 * vdd / 3), fref, guard)
+    low, high = max(low, OUTPUT_RANGE[0]), min(high, OUTPUT_RANGE[1])
+    if not low <= target <= high:
+        raise BenchError(f"band {band} accepted for {target / 1e9:g} GHz does not hold it inside its guarded span")
+    secant = (curve(2 * vdd / 3) - curve(vdd / 3)) / (vdd / 3)
+    points = []
+    for lock in np.linspace(low, high, SWEEP_POINTS):
+        reference = lock / 16
+        trim_target = calibration.trim_target_for(reference)
+        n_low = calibration.count(curve(vdd / 3), reference, calibration.TRIM_CYCLES)
+        n_high = calibration.count(curve(2 * vdd / 3), reference, calibration.TRIM_CYCLES)
+        vtune = invert(curve, lock, vdd)
+        for change in (-1, 0, 1):
+            d = n_high - n_low + change
+            code, in_range = calibration.trim_code(d, trim_target)
+            points.append({
+                "target": target, "band": band, "lock_hz": lock, "fref": reference, "vtune": vtune,
+                "d": d, "trim": code, "in_range": in_range, "kvco": curve.slope(vtune),
+                "secant": secant, "trim_target": trim_target,
+            })
+    return result, points
+
+
+def invert(curve, frequency, vdd):
+    low, high = 0.0, vdd
+    for _ in range(60):
+        middle = (low + high) / 2
+        if curve(middle) < frequency:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def loop_figures(fit, point, pump_up, pump_down):
+    """Bandwidth and margin at one lock point, with Icp the mean of up and down there."""
+    icp = 0.5 * (pump_up(point["trim"], point["vtune"]) + pump_down(point["trim"], point["vtune"]))
+    parts = fit["filter"]
+    params = zdomain.LoopParams(
+        icp=icp, kvco=point["kvco"], n=16, fref=point["fref"], reset_s=fit["reset_s"],
+        delay_s=fit["divider_delay_s"], **parts)
+    return icp, zdomain.bandwidth_hz(params), zdomain.phase_margin_deg(params)
+
+
+def pump_lookup(fit, key):
+    codes = list(fit["pump_codes"])
+    levels = fit["pump_vtune"]
+
+    def lookup(code, vtune):
+        if code not in codes:
+            raise BenchError(f"pump code {code} was not measured")
+        return float(np.interp(vtune, levels, fit[key][codes.index(code)]))
+    return lookup
+
+
+# LOCK TIME
+
+def lock_time(fit_path):
+    if not LOGIC.is_file():
+        raise BenchError(f"{LOGIC} is missing, so lock_us can't be measured")
+    command = [sys.executable, str(LOGIC), "--lock-time", str(fit_path)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=spice.ROOT)
+    (fit_path.parent / "lock_time.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the lock-time run exited {result.returncode}; see {fit_path.parent / 'lock_time.log'}")
+    found = re.findall(rf"^lock_us\s*=\s*({spice.NUMBER})\s*$", result.stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError("the lock-time run printed no single lock_us line")
+    return float(found[0])
+
+
+# FIGURES
+
+def codes_needed(fit):
+    """Trim codes of every lock point, with both ends of the trim as anchors."""
+    codes = {0, 15}
+    for target, fref in TARGETS:
+        codes |= {point["trim"] for point in lock_points(fit, target, fref)[1]}
+    return sorted(codes)
+
+
+def analyse(fit):
+    """Bandwidth and margin at every lock point; the figures and the rows for lock_points.csv."""
+    vdd = fit["vdd"]
+    pump_up = pump_lookup(fit, "pump_up_a")
+    pump_down = pump_lookup(fit, "pump_down_a")
+    figures = {}
+    rows = []
+    for target, fref in TARGETS:
+        result, points = lock_points(fit, target, fref)
+        for point in points:
+            icp, bandwidth, margin = loop_figures(fit, point, pump_up, pump_down)
+            # The trim holds Icp times the tap secant; these are the parts of the gain's error.
+            middle = 0.5 * (pump_up(point["trim"], vdd / 2) + pump_down(point["trim"], vdd / 2))
+            point.update(
+                icp=icp, bandwidth=bandwidth, margin=margin,
+                gain=icp * point["kvco"] * fit["res_scale"] / (DESIGN_ICP * DESIGN_KVCO),
+                slope_part=point["kvco"] / point["secant"],
+                pump_part=icp / middle,
+                trim_part=(16 + point["trim"]) * point["d"] / (16 * point["trim_target"]),
+                target_part=point["trim_target"] * point["fref"]
+                / (calibration.TRIM_TARGET_RESET * calibration.TRIM_TARGET_FREF),
+                code_needed=16 * point["trim_target"] / point["d"] - 16,
+            )
+            rows.append(point)
+        tag = f"{target / 1e9:.1f}".replace(".", "p")
+        figures[f"band_{tag}ghz"] = result["band"]
+        figures[f"trim_{tag}ghz"] = result["trim"]
+        figures[f"d_count_{tag}ghz"] = result["d"]
+    figures["cal_errors"] = sum(1 for target, fref in TARGETS if lock_points(fit, target, fref)[0]["error"])
+    figures["trim_out_of_range_points"] = sum(1 for row in rows if not row["in_range"])
+    figures["trim_code_needed_max"] = max(row["code_needed"] for row in rows)
+    figures["trim_code_needed_min"] = min(row["code_needed"] for row in rows)
+
+    band = lock_points(fit, 4.0e9, 250e6)[0]["band"]
+    curve = Curve(fit["vco_vtune"], fit["vco_hz"][band])
+    figures["kvco_low_tap_ghz_per_v"] = curve.slope(vdd / 3) / 1e9
+    figures["kvco_high_tap_ghz_per_v"] = curve.slope(2 * vdd / 3) / 1e9
+    figures["kvco_secant_ghz_per_v"] = (curve(2 * vdd / 3) - curve(vdd / 3)) / (vdd / 3) / 1e9
+    for code in fit["pump_codes"]:
+        figures[f"icp_up_code{code}_ua"] = pump_up(code, vdd / 2) * 1e6
+        figures[f"icp_down_code{code}_ua"] = pump_down(code, vdd / 2) * 1e6
+    figures["gain_ratio_min"] = min(row["gain"] for row in rows)
+    figures["gain_ratio_max"] = max(row["gain"] for row in rows)
+    figures["bandwidth_min_mhz"] = min(row["bandwidth"] for row in rows) / 1e6
+    figures["bandwidth_max_mhz"] = max(row["bandwidth"] for row in rows) / 1e6
+    figures["phase_margin_deg"] = min(row["margin"] for row in rows)
+    return figures, rows
+
+
+def write_rows(path, rows):
+    columns = [
+        ("target_ghz", lambda row: f"{row['target'] / 1e9:.2f}"), ("band", lambda row: row["band"]),
+        ("lock_ghz", lambda row: f"{row['lock_hz'] / 1e9:.5f}"), ("fref_mhz", lambda row: f"{row['fref'] / 1e6:.4f}"),
+        ("vtune_v", lambda row: f"{row['vtune']:.4f}"), ("d", lambda row: row["d"]), ("trim", lambda row: row["trim"]),
+        ("in_range", lambda row: int(row["in_range"])), ("kvco_ghz_per_v", lambda row: f"{row['kvco'] / 1e9:.4f}"),
+        ("icp_ua", lambda row: f"{row['icp'] * 1e6:.3f}"), ("gain_ratio", lambda row: f"{row['gain']:.4f}"),
+        ("slope_part", lambda row: f"{row['slope_part']:.4f}"), ("pump_part", lambda row: f"{row['pump_part']:.4f}"),
+        ("trim_part", lambda row: f"{row['trim_part']:.4f}"), ("target_part", lambda row: f"{row['target_part']:.4f}"),
+        ("code_needed", lambda row: f"{row['code_needed']:.2f}"),
+        ("bandwidth_mhz", lambda row: f"{row['bandwidth'] / 1e6:.4f}"), ("margin_deg", lambda row: f"{row['margin']:.3f}"),
+    ]
+    with Path(path).open("w") as handle:
+        handle.write(",".join(name for name, _ in columns) + "\n")
+        for row in rows:
+            handle.write(",".join(str(cell(row)) for _, cell in columns) + "\n")
+
+
+# MAIN
+
+def main():
+    started = time.process_time()
+    run = spice.corner()
+    vdd = run["vdd"]
+    folder = run["dir"]
+    figures = {}
+
+    # oscillator: fitted bands, then the bands calibration uses, measured directly
+    vtunes = vtune_points(vdd)
+    measured = measure_bands(run, FIT_BANDS, vtunes, folder / "bands")
+    table = band_fit(measured, vtunes)
+    parts = filter_values((spice.SPICE / "lpf.sp").read_text(), run["res_scale"], run["cap_scale"])
+    parts["c2"] += VCP_WIRE * run["cap_scale"]
+    parts["c3"] += VTUNE_WIRE * run["cap_scale"]
+    draft = {"vdd": vdd, "vco_vtune": vtunes, "vco_hz": table.tolist(), "filter": parts}
+    used = {lock_points(draft, target, fref)[0]["band"] for target, fref in TARGETS}
+    checked = sorted(used - set(FIT_BANDS))
+    if not checked:
+        checked = [min(set(range(16)) - set(FIT_BANDS), key=lambda band: abs(band - 8))]
+    direct = measure_bands(run, checked, vtunes, folder / "bands", table)
+    errors = [fit_errors(table[band], direct[band], vtunes, vdd) for band in checked]
+    worst = max(range(len(errors)), key=lambda k: abs(errors[k][0]))
+    figures["vco_fit_error_pct"] = errors[worst][0]
+    figures["vco_fit_kvco_error_pct"] = max((error[1] for error in errors), key=abs)
+    figures["vco_fit_check_band"] = checked[worst]
+    for band, row in {**measured, **direct}.items():
+        table[band] = row
+
+    # filter forcing, detector and divider
+    force, shunt, _ = forcing_resistances(run, folder / "forcing", parts)
+    reset = reset_pulse(run)
+    delay = divider_delay(run)
+    fit = {
+        "corner": run["name"], "vdd": vdd, "res_scale": run["res_scale"], "cap_scale": run["cap_scale"],
+        "filter": parts, "force_ohm": force, "shunt_ohm": shunt,
+        "vco_vtune": vtunes, "vco_hz": table.tolist(), "vco_measured_bands": sorted({**measured, **direct}),
+        "reset_s": reset, "divider_delay_s": delay,
+    }
+
+    # pump at the codes the lock points need
+    codes = codes_needed(fit)
+    levels, up, down = pump_tables(run, codes, folder / "pump")
+    fit.update(pump_vtune=levels, pump_codes=codes, pump_up_a=up, pump_down_a=down)
+    try:
+        check_fit(fit)
+    except FitError as error:
+        raise BenchError(f"the fit is not usable: {error}")
+    fit_path = folder / "fit.json"
+    fit_path.write_text(json.dumps(fit, indent=1))
+
+    loop, rows = analyse(fit)
+    write_rows(folder / "lock_points.csv", rows)
+    figures.update(loop)
+    figures["reset_ps"] = reset * 1e12
+    figures["divider_delay_ps"] = delay * 1e12
+    figures["force_ohm"] = force
+    figures["force_shunt_ohm"] = shunt
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=sys.stderr)
+
+    if figures["cal_errors"] or figures["trim_out_of_range_points"]:
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_minutes = {(children.ru_utime + children.ru_stime + time.process_time() - started) / 60:.6g}",
+              file=sys.stderr)
+        raise BenchError(f"calibration fails for {figures['cal_errors']} of {len(TARGETS)} targets and "
+                         f"{figures['trim_out_of_range_points']} lock points need a trim code outside 0..15 "
+                         f"(up to {figures['trim_code_needed_max']:.1f}); see lock_points.csv")
+
+    figures["lock_us"] = lock_time(fit_path)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = time.process_time() - started
+    figures["cpu_minutes"] = (children.ru_utime + children.ru_stime + own) / 60
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, FitError, ValueError) as error:
+        fail(str(error))

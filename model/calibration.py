@@ -1,0 +1,153 @@
+import math
+
+DIVISION = 16
+TRIM_TARGET_RESET = 133
+TRIM_TARGET_FREF = 250e6
+BAND_GUARD_RESET = 4
+CODE_MID = 16
+SEARCH_CYCLES = 64
+BAND_CYCLES = 256
+TRIM_CYCLES = 512
+TRIM_CODES = range(16)
+COUNT_MAX = 1023
+BANDS = range(16)
+
+# CAL_ERROR bits
+TARGET_ABOVE_BAND_15 = 1 << 0
+TARGET_BELOW_BAND_0 = 1 << 1
+TARGET_BETWEEN_BANDS = 1 << 2
+TRIM_DIFFERENCE_NOT_POSITIVE = 1 << 3
+TRIM_OUT_OF_RANGE = 1 << 4
+
+
+# LADDER
+
+def ladder_voltage(code, vdd):
+    """Fine window voltage, (56 + code)/144 of VDD."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"ladder code {code} outside 0..31")
+    return (56 + code) / 144 * vdd
+
+
+def tap_voltage(tap, vdd):
+    """Force buffer input for trim_tap: 1 is VDD/3, 2 is 2*VDD/3."""
+    if tap == 1:
+        return vdd / 3
+    if tap == 2:
+        return 2 * vdd / 3
+    raise ValueError(f"trim tap {tap} is not 1 or 2")
+
+
+# COUNTS
+
+def count(f_out_hz, fref_hz, cycles, phase=0.0):
+    """fb_clk rising edges in a window of cycles reference periods.
+
+    phase is the share of an fb_clk period already run when the window opens (0 to 1); at 0
+    the count is the floor of the edge rate times the window, which the hardware reads or
+    reads one more.
+    """
+    if f_out_hz < 0 or fref_hz <= 0 or cycles <= 0 or not 0 <= phase < 1:
+        raise ValueError("count needs f_out >= 0, fref > 0, cycles > 0 and 0 <= phase < 1")
+    return int(math.floor(f_out_hz / DIVISION * cycles / fref_hz + phase))
+
+
+def trim_target_for(fref_hz):
+    """TRIM_TARGET for a reference, round(133 * 250 MHz / fref) with halves rounded up."""
+    if not fref_hz > 0:
+        raise ValueError("fref must be positive")
+    return int(math.floor(TRIM_TARGET_RESET * TRIM_TARGET_FREF / fref_hz + 0.5))
+
+
+# TRIM RULE
+
+def trim_code(d_count, trim_target=TRIM_TARGET_RESET):
+    """The code c in 0..15 that minimises |(16 + c) D - 16 TRIM_TARGET|, the lower on a tie.
+
+    in_range is False when D <= 0, or when the unclamped best code lies outside 0..15, in the
+    controller's integer form 63 D < 32 TRIM_TARGET (above 15) or 31 D > 32 TRIM_TARGET (below 0).
+    """
+    d_count = int(d_count)
+    goal = 16 * int(trim_target)
+    best = min(TRIM_CODES, key=lambda c: (abs((16 + c) * d_count - goal), c))
+    in_range = d_count > 0 and not 63 * d_count < 32 * trim_target and not 31 * d_count > 32 * trim_target
+    return best, in_range
+
+
+# BAND ACCEPTANCE
+
+def low_side_holds(n_low, guard=BAND_GUARD_RESET, cycles=BAND_CYCLES):
+    return n_low <= cycles - guard
+
+
+def high_side_holds(n_high, guard=BAND_GUARD_RESET, cycles=BAND_CYCLES):
+    return n_high >= cycles + guard
+
+
+def accept_band(n_low, n_high, guard=BAND_GUARD_RESET, cycles=BAND_CYCLES):
+    """The target lies between the band's counts at VDD/3 and 2*VDD/3, with the guard."""
+    return low_side_holds(n_low, guard, cycles) and high_side_holds(n_high, guard, cycles)
+
+
+def accepted_span_hz(f_low_tap_hz, f_high_tap_hz, fref_hz, guard=BAND_GUARD_RESET, cycles=BAND_CYCLES):
+    """Output frequencies whose band acceptance holds on both sides, ignoring count rounding.
+
+    A target f passes when the tap frequencies stand off it by guard counts of cycles.
+    """
+    low = f_low_tap_hz * cycles / (cycles - guard)
+    high = f_high_tap_hz * cycles / (cycles + guard)
+    return low, high
+
+
+# SEQUENCE
+
+def calibrate(frequency, fref_hz, vdd, trim_target=None, guard=BAND_GUARD_RESET):
+    """Band search, nearest band and gain trim as the controller runs them.
+
+    frequency(band, vtune) gives the output frequency in Hz with the filter forced to vtune.
+    Returns band, trim, the counts, D and the CAL_ERROR bits (0 when calibration succeeds).
+    """
+    if trim_target is None:
+        trim_target = trim_target_for(fref_hz)
+    result = {"band": None, "trim": None, "n_low": None, "n_high": None, "d": None, "error": 0, "counts": []}
+
+    def counted(band, vtune, cycles):
+        value = min(count(frequency(band, vtune), fref_hz, cycles), COUNT_MAX)
+        result["counts"].append((band, round(vtune, 6), cycles, value))
+        return value
+
+    # binary search at mid-window
+    middle = ladder_voltage(CODE_MID, vdd)
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if counted(band | bit, middle, SEARCH_CYCLES) <= SEARCH_CYCLES:
+            band |= bit
+
+    # nearest band
+    high_tap = tap_voltage(2, vdd)
+    low_tap = tap_voltage(1, vdd)
+    if high_side_holds(counted(band, high_tap, BAND_CYCLES), guard):
+        if band == 0 and not low_side_holds(counted(0, low_tap, BAND_CYCLES), guard):
+            result["error"] = TARGET_BELOW_BAND_0
+            return result
+    elif band == 15:
+        result["error"] = TARGET_ABOVE_BAND_15
+        return result
+    elif low_side_holds(counted(band + 1, low_tap, BAND_CYCLES), guard):
+        band += 1
+    else:
+        result["error"] = TARGET_BETWEEN_BANDS
+        return result
+    result["band"] = band
+
+    # gain trim
+    n_low = counted(band, low_tap, TRIM_CYCLES)
+    n_high = counted(band, high_tap, TRIM_CYCLES)
+    d = n_high - n_low
+    code, in_range = trim_code(d, trim_target)
+    result.update(n_low=n_low, n_high=n_high, d=d, trim=code)
+    if d <= 0:
+        result["error"] = TRIM_DIFFERENCE_NOT_POSITIVE
+    elif not in_range:
+        result["error"] = TRIM_OUT_OF_RANGE
+    return result

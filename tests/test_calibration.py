@@ -1,0 +1,156 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import calibration  # noqa: E402
+
+VDD = 0.7
+
+
+# COUNTS
+
+def test_count_divides_by_sixteen_and_floors():
+    assert calibration.count(4.0e9, 250e6, 256) == 256
+    assert calibration.count(4.0e9 * 1.0009, 250e6, 256) == 256
+    assert calibration.count(3.99e9, 250e6, 256) == 255
+    assert calibration.count(4.0e9, 250e6, 64) == 64
+    assert calibration.count(3.99e9, 250e6, 256, phase=0.7) == 256
+
+
+@pytest.mark.parametrize("arguments", [(-1.0, 250e6, 256), (4e9, 0.0, 256), (4e9, 250e6, 0), (4e9, 250e6, 256, 1.0)])
+def test_count_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        calibration.count(*arguments)
+
+
+def test_trim_target_scales_with_the_reference():
+    assert calibration.trim_target_for(250e6) == 133
+    assert calibration.trim_target_for(218.75e6) == 152
+    assert calibration.trim_target_for(281.25e6) == 118
+
+
+def test_ladder_voltages():
+    assert calibration.ladder_voltage(16, VDD) == pytest.approx(VDD / 2)
+    assert calibration.ladder_voltage(0, VDD) == pytest.approx(56 / 144 * VDD)
+    assert calibration.tap_voltage(1, VDD) == pytest.approx(VDD / 3)
+    assert calibration.tap_voltage(2, VDD) == pytest.approx(2 * VDD / 3)
+    with pytest.raises(ValueError):
+        calibration.ladder_voltage(32, VDD)
+    with pytest.raises(ValueError):
+        calibration.tap_voltage(3, VDD)
+
+
+# TRIM RULE
+
+@pytest.mark.parametrize("d_count, target, expected", [
+    # 16 * 133 = 2128; 20 * 106 = 2120 against 21 * 106 = 2226
+    (106, 133, (4, True)),
+    # tie: 18 * 32 = 576 and 19 * 32 = 608 stand 16 either side of 592, the lower code wins
+    (32, 37, (2, True)),
+    # tie of codes 0 and 1 at 16 * 66 = 1056, then one count either side of it
+    (64, 66, (0, True)),
+    (65, 66, (0, True)),
+    (63, 66, (1, True)),
+    # tie between 15 and 16 at 63 D = 32 T is in range
+    (32, 63, (15, True)),
+    (31, 63, (15, False)),
+    # tie between -1 and 0 at 31 D = 32 T is in range
+    (32, 31, (0, True)),
+    (33, 31, (0, False)),
+    # far out of range, clamped
+    (200, 133, (0, False)),
+    (60, 133, (15, False)),
+    (0, 133, (0, False)),
+    (-5, 133, (0, False)),
+])
+def test_trim_rule_hand_worked(d_count, target, expected):
+    assert calibration.trim_code(d_count, target) == expected
+
+
+def test_trim_holds_the_product_near_the_target():
+    for d_count in range(68, 138):
+        code, in_range = calibration.trim_code(d_count, 133)
+        assert in_range
+        assert abs((16 + code) * d_count - 16 * 133) <= d_count / 2
+
+
+# BAND ACCEPTANCE
+
+def test_band_acceptance_guard_on_each_side():
+    assert calibration.accept_band(252, 260)
+    assert not calibration.accept_band(253, 260)
+    assert not calibration.accept_band(252, 259)
+    assert calibration.accept_band(248, 264, guard=8)
+    assert not calibration.accept_band(249, 264, guard=8)
+
+
+def test_accepted_span_stands_off_the_taps():
+    low, high = calibration.accepted_span_hz(3.6e9, 4.4e9, 250e6)
+    assert low == pytest.approx(3.6e9 * 256 / 252)
+    assert high == pytest.approx(4.4e9 * 256 / 260)
+
+
+# SEQUENCE
+
+def linear_bands(f_zero, ratio, kvco):
+    """Bands spaced by ratio at mid-window, each with a constant slope."""
+    def frequency(band, vtune):
+        return f_zero * ratio**band + kvco * (vtune - VDD / 2) * ratio**band
+    return frequency
+
+
+def test_sequence_finds_the_band_and_trims():
+    frequency = linear_bands(2.0e9, 1.09, 1.75e9)
+    result = calibration.calibrate(frequency, 250e6, VDD)
+    assert result["error"] == 0
+    band = result["band"]
+    assert frequency(band, VDD / 3) < 4.0e9 < frequency(band, 2 * VDD / 3)
+    d = result["n_high"] - result["n_low"]
+    assert d == result["d"]
+    assert result["trim"] == calibration.trim_code(d, 133)[0]
+    # 512 cycles of fb_clk at 250 MHz per VDD/3 of vtune
+    expected = 1.75e9 * 1.09**band * VDD / 3 / 16 / 250e6 * 512
+    assert d == pytest.approx(expected, abs=2)
+
+
+def test_sequence_takes_the_upper_neighbour_when_the_high_side_fails():
+    # bands of ratio 1.2 tuning +-12%: 4 GHz sits just above band b's 2*VDD/3 count
+    frequency = linear_bands(4.0e9 / 1.2**5 / 1.07, 1.2, 0)
+    def tuned(band, vtune):
+        return frequency(band, VDD / 2) * (1 + 0.72 * (vtune - VDD / 2) / VDD)
+    result = calibration.calibrate(tuned, 250e6, VDD)
+    assert result["error"] == 0
+    assert result["band"] == 5
+    assert tuned(5, VDD / 3) < 4.0e9 < tuned(5, 2 * VDD / 3)
+
+
+def test_sequence_errors():
+    above = calibration.calibrate(linear_bands(0.5e9, 1.09, 1e9), 250e6, VDD)
+    below = calibration.calibrate(linear_bands(8.0e9, 1.09, 1e9), 250e6, VDD)
+    assert above["error"] == calibration.TARGET_ABOVE_BAND_15
+    assert below["error"] == calibration.TARGET_BELOW_BAND_0
+
+    # bands of ratio 1.5 tuning +-7% between the taps, 4 GHz in the gap of bands 3 and 4
+    def gapped(band, vtune):
+        return 0.970e9 * 1.5**band * (1 + 0.3 * (vtune - VDD / 2))
+    gap = calibration.calibrate(gapped, 250e6, VDD)
+    assert gap["error"] == calibration.TARGET_BETWEEN_BANDS
+    assert [entry[0] for entry in gap["counts"][-2:]] == [3, 4]
+
+    # an oscillator that stops tuning after the band step, so both trim counts agree
+    sloped = linear_bands(2.0e9, 1.09, 1.75e9)
+    band_step = len(calibration.calibrate(sloped, 250e6, VDD)["counts"]) - 2
+    calls = []
+    def stalling(band, vtune):
+        calls.append(band)
+        return sloped(band, vtune) if len(calls) <= band_step else 4.1e9
+    flat = calibration.calibrate(stalling, 250e6, VDD)
+    assert flat["d"] == 0
+    assert flat["error"] == calibration.TRIM_DIFFERENCE_NOT_POSITIVE
+
+    steep = calibration.calibrate(linear_bands(2.0e9, 1.09, 9e9), 250e6, VDD)
+    assert steep["error"] == calibration.TRIM_OUT_OF_RANGE
+    assert steep["trim"] == 0

@@ -6,7 +6,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Up/down mismatch of ±16% at the window edges.** The pump's output resistance let the two currents drift apart with vcp, and a longer NMOS did not help (13% drift at 42 nm and at 84 nm). A replica branch held at vcp by its own amplifier now sets the down-source gate, and the mismatch is under 0.2% over the window at every corner (`pump` bench).
 - **Replica amplifier out of range at vcp = VDD − 0.2 V.** An NMOS-input amplifier loses gain when its output sits below about vcp − 0.2 V. Down sources of rvt put that gate near 0.4 V.
-- **Up current drifting 13% over the window at ss.** 84 nm up sources and 16-fin steering switches brought it to 7%, which is still above the ±3% line of the loop-gain budget (listed in the model's pending rows).
+- **Up current drifting 13% over the window at ss.** 84 nm up sources and 16-fin steering switches brought it to 7%, still above the ±3% line of the loop-gain budget.
+- **Up current drifting 5.5 to 7% over the window at the first cut** (`pump` bench, every corner), through the source's output conductance. A 168 nm device made it worse (6.5% at tt, 8.3% at ss), because it runs at higher inversion. The up source is now split on one gate, an 84 nm lvt bottom under a 21 nm slvt top that acts as a cascode with no bias of its own, and the drift is 1.1 to 1.8% at code 4 and at most 2.7% at any code (ss, code 15).
+- **Trim law ±4.4% off at the crossings** (`pump` bench, ss 0 °C and ff 110 °C 0.665 V). The plain 21 nm sinks of the bias block and the trim legs followed the ibias voltage by 4% per 100 mV. Split sinks (lvt bottom under an slvt top) bring the law within −1.3% to +0.9%.
+- **Trim range short at ss** (first cut needed code 17.6 of 15). The law is now (16 + code) × 2.0 µA at tt, which covers the 2.60 to 3.93 GHz/V of every corner and crossing with codes of about 2.5 to 12.8.
 - **Forcing left 134 mV after 64 ns at ss.** At 0.665 V both devices of a mid-rail transmission gate have about 0.33 V of drive. The forcing switches in the filter grew from 24 fins (270 to 420 Ω each, found by the `ladder` bench) to 256-fin lvt and 192-fin slvt gates, about 45 Ω each.
 - **cp_en leaked 60 nA of down current.** A 2-fin pull-up could not lift ibias against the 40 µA sink; 8 fins bring the disabled current to 1 to 30 nA.
 - **Transient operating point failed at ff** with the PFD hold low at t = 0, because the PFD then has more than one DC solution. Every bench starts with the PFD held, as the controller does.
@@ -18,12 +21,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Device budget.** A transmission-gate tree would take 124 transistors. The fine window stays below 0.45 V, so single NMOS switches keep at least 0.26 V of drive at ss, for 62.
 - **Buffer input range.** An lvt NMOS pair left its tail no headroom at VDD/3 at ss, and a PMOS pair had the same problem at 2·VDD/3. A weak-inversion slvt pair with slvt loads keeps the tail and the pair in saturation from 0.22 to 0.49 V.
 
+- **Idle force buffer leaking into vcp once its node was held** (ladder DC run, ss and ff 110 °C). With vforce held at vcp, the idle 480-fin slvt output device leaked 8.7 to 14 µA, too much for a follower to sink. An lvt header (240 fins, 9.3 mV drop at tt) cuts it to 0.3 µA, and a 4 µA follower in `lpf` now holds vforce at vcp while forcing is off. The leakage into vcp fell from about 110 nA to under 1 nA at ss (`ladder` bench).
+- **vref_mon slow over a full-scale step** (`ladder` bench, ss, with the monitor's 100 fF). A rise from code 15 to 31 takes 51 ns to a quarter code, because the NMOS tree passes 0.40 V with little drive. A one-code step takes 9.4 ns, so the monitor's stepping near the threshold is not slowed. Not changed.
+
 ## Oscillator
 
 - **Tuning range too small.** A 36% change of starving current moved the frequency only 9%, because 1000-fin rail devices left the ring almost unstarved. 700-fin rail devices, with the tuned current a larger share than the floor, give about 25% a band.
 - **Bias current flat at the top of the window.** With 16-fin mirror diodes pbias sat near 0.35 V and the tuning device went into triode above about 0.4 V. 48-fin diodes make the current nearly linear from 0.25 to 0.5 V.
 - **Spread wider than planned.** Band 15 at the top of the window runs at 0.63 of tt at ss and 1.53 at ff (`vco` bench), against ±30% in the plan. The band plan spans 2 to 7.6 GHz at tt, which forces each band to tune about 25% and Kvco to about 3.5 GHz/V. The loop filter was re-sized for it.
 - **Solver stall at ff.** With steps over 2.5 ps, ngspice stalls on the ring's bias node at ff. Looser tolerances, gear, removing the enable device, splitting the 700-fin devices and a filter on the bias line did not help. The vco bench runs at a 2 ps step and the loop at 2 ps at ff.
+- **Kvco 10 to 12% off the tap secant on either side of mid-window** (`vco` bench, every band and corner). A 6-fin rvt branch into 1.5 kΩ that turns on near VDD/3, beside a 27-fin main device into 1.5 kΩ, brings the inner segments within 0.96 to 1.04 of the secant in every band at every corner, with coverage and overlap kept.
 - **Last step off the grid.** A stop time printed to four figures left a tiny final step, which stalled. Stop times now fall on whole steps.
 - **Output duty cycle 47.1%.** Equal n and p driver fins gave 25.7 ps rise against 20.3 ps fall; 40 p-fins against 32 n-fins give 48.5%.
 
@@ -45,3 +52,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **A 5 ps maximum step fails at the first nanosecond** of the transistor loop, while 3 ps runs through, so the loop runs at 3 ps.
 - **76.6 ps of static phase offset at ss** in the first closed loop (`loop` bench, ss), against 12.2 ps at tt. With forcing off the force buffer's output floats near VDD, and the 256-fin lvt forcing gates leaked 0.63 µA from it into vcp at 110 °C, which the pump cancels with a standing phase error of 0.63 µA / Icp of the reference period. rvt forcing gates leak 0.11 µA at 87 Ω each (DC run at ss), and the filter still follows a new code in 43 ns (`ladder` bench, ss). Tying the floating force node to a buffered copy of vcp would remove the rest and is not done yet.
 - **The operating point of the whole loop failed** at the divider's dynamic nodes. The loop deck sets them to one consistent divider state with `.ic`, and the ring nodes to a fixed start.
+
+## Lock-window delay
+
+- **Spread of 137 to 405 ps** in the first cut of `lock_delay` (ff to ss), because 84 nm inverters into capacitors add the capacitor spread to the device spread. Five 1-fin slvt inverters into gate loads give 215 to 311 ps (`lock_delay` bench). That is 1/21 to 1/11 of a reference period over the reference range, and the detector's own reset pulse (228 ps at ss) leaves only about ±40 ps of edge offset that passes the phase window at ss.
+
+## Controller
+
+- **Watchdog too slow** (logic bench, `reference_stopped_low`). Four quiet samples behind a two-flop falling-edge synchroniser fired 5.5 to 6.1 feedback cycles after the first missing reference edge, and the held output moved 1.9%. The second synchroniser stage now takes the rising edge and the watchdog fires on the second quiet sample, 3.3 cycles after the missing edge.
+- **Phase window blind to a leading feedback edge** (logic bench, `drift_small_error_high_from_release`). A leading feedback edge's down pulse ends a reset time after the reference edge, before ref_late samples it, so a loop 0.25% fast qualified lock. The PFD outputs are now sampled on both edges of ref_late.
+- **code_manual skipped the trim.** Setting it during calibration bypassed the trim search and left cp_trim at its reset value. The sequencer now always passes through the 32-cycle return.
+- **Feedback-stop loss at its limit** (logic bench, `feedback_stopped`). An extra register in the count sampler put the loss at 5 cycles; without it, 4.
