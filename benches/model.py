@@ -375,7 +375,7 @@ def lock_time(fit_path):
 
 def codes_needed(fit):
     """Trim codes of every lock point, with both ends of the trim as anchors."""
-    codes = {0, 15}
+    codes = {0, max(calibration.TRIM_CODES)}
     for target, fref in TARGETS:
         codes |= {point["trim"] for point in lock_points(fit, target, fref)[1]}
     return sorted(codes)
@@ -515,7 +515,7 @@ def main():
         print(f"cpu_minutes = {(children.ru_utime + children.ru_stime + time.process_time() - started) / 60:.6g}",
               file=sys.stderr)
         raise BenchError(f"calibration fails for {figures['cal_errors']} of {len(TARGETS)} targets and "
-                         f"{figures['trim_out_of_range_points']} lock points need a trim code outside 0..15 "
+                         f"{figures['trim_out_of_range_points']} lock points need a trim code outside 0..31 "
                          f"(up to {figures['trim_code_needed_max']:.1f}); see lock_points.csv")
 
     figures["lock_us"] = lock_time(fit_path)

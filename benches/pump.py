@@ -12,10 +12,11 @@ import spice  # noqa: E402
 
 FREF = 250e6
 FREF_MAX = 281.25e6
-TRIM_NOMINAL = 4
-TRIM_CODES = (0, 4, 8, 15)
-# Design law at tt: (16 + code) x 2.0 uA, scaling with VDD / (0.7 V x res_scale)
-UNIT_CURRENT = 2.0e-6
+TRIM_NOMINAL = 9
+TRIM_BITS = 5
+TRIM_CODES = (0, 9, 16, 31)
+# Design law at tt: (16 + code) x 1.6 uA, scaling with VDD / (0.7 V x res_scale)
+UNIT_CURRENT = 1.6e-6
 BASE_UNITS = 16
 DESIGN_VDD = 0.7
 WINDOW_POINTS = 7
@@ -66,7 +67,9 @@ def clock_drivers(run, period, offset):
 
 
 def trim_levels(code):
-    return " ".join("high" if (code >> k) & 1 else "0" for k in range(4))
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise spice.BenchError(f"trim code {code} is outside 0..{(1 << TRIM_BITS) - 1}")
+    return " ".join("high" if (code >> k) & 1 else "0" for k in range(TRIM_BITS))
 
 
 # PUMP CURRENTS

@@ -12,7 +12,7 @@ module pll_ctrl (
     input  logic       ref_late,
     input  logic       mon_out,
     output logic [3:0] band,
-    output logic [3:0] cp_trim,
+    output logic [4:0] cp_trim,
     output logic       cp_en,
     output logic       pfd_hold,
     output logic       \force ,
@@ -44,7 +44,7 @@ module pll_ctrl (
     logic       trim_manual;
     logic       code_manual;
     logic [3:0] band_set;
-    logic [3:0] trim_set;
+    logic [4:0] trim_set;
     logic [4:0] code_set;
     logic [7:0] trim_target;
     logic [7:0] band_guard;

@@ -13,7 +13,7 @@ module pll_ctrl_registers (
     output logic       trim_manual,
     output logic       code_manual,
     output logic [3:0] band_set,
-    output logic [3:0] trim_set,
+    output logic [4:0] trim_set,
     output logic [4:0] code_set,
     output logic [7:0] trim_target,
     output logic [7:0] band_guard,
@@ -21,7 +21,7 @@ module pll_ctrl_registers (
     input  logic [5:0] status,
     input  logic [4:0] error_cause,
     input  logic [3:0] band,
-    input  logic [3:0] cp_trim,
+    input  logic [4:0] cp_trim,
     input  logic [9:0] count_low,
     input  logic [9:0] count_high,
     input  logic [6:0] monitor_reading,
@@ -37,12 +37,13 @@ module pll_ctrl_registers (
     localparam logic [3:0] BAND_GUARD  = 4'h5;
     localparam logic [3:0] STATUS      = 4'h6;
     localparam logic [3:0] CAL_ERROR   = 4'h7;
-    localparam logic [3:0] BAND_TRIM   = 4'h8;
+    localparam logic [3:0] BAND        = 4'h8;
     localparam logic [3:0] COUNT_LOW   = 4'h9;
     localparam logic [3:0] COUNT_HIGH  = 4'hA;
     localparam logic [3:0] COUNT_MSB   = 4'hB;
     localparam logic [3:0] MONITOR     = 4'hC;
     localparam logic [3:0] CODE        = 4'hD;
+    localparam logic [3:0] TRIM        = 4'hE;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -53,9 +54,9 @@ module pll_ctrl_registers (
             trim_manual   <= 1'b0;
             code_manual   <= 1'b0;
             band_set      <= 4'h8;
-            trim_set      <= 4'h4;
+            trim_set      <= 5'd9;
             code_set      <= 5'h10;
-            trim_target   <= 8'd133;
+            trim_target   <= 8'd166;
             band_guard    <= 8'd4;
         end else begin
             start         <= reg_we && reg_addr == CONTROL && reg_wdata[0];
@@ -69,7 +70,7 @@ module pll_ctrl_registers (
                         code_manual <= reg_wdata[3];
                     end
                     BAND_SET:    band_set    <= reg_wdata[3:0];
-                    TRIM_SET:    trim_set    <= reg_wdata[3:0];
+                    TRIM_SET:    trim_set    <= reg_wdata[4:0];
                     CODE_SET:    code_set    <= reg_wdata[4:0];
                     TRIM_TARGET: trim_target <= reg_wdata;
                     BAND_GUARD:  band_guard  <= reg_wdata;
@@ -84,18 +85,19 @@ module pll_ctrl_registers (
         case (reg_addr)
             CONTROL:     reg_rdata = {4'b0, code_manual, trim_manual, band_manual, 1'b0};
             BAND_SET:    reg_rdata = {4'b0, band_set};
-            TRIM_SET:    reg_rdata = {4'b0, trim_set};
+            TRIM_SET:    reg_rdata = {3'b0, trim_set};
             CODE_SET:    reg_rdata = {3'b0, code_set};
             TRIM_TARGET: reg_rdata = trim_target;
             BAND_GUARD:  reg_rdata = band_guard;
             STATUS:      reg_rdata = {2'b0, status};
             CAL_ERROR:   reg_rdata = {3'b0, error_cause};
-            BAND_TRIM:   reg_rdata = {cp_trim, band};
+            BAND:        reg_rdata = {4'b0, band};
             COUNT_LOW:   reg_rdata = count_low[7:0];
             COUNT_HIGH:  reg_rdata = count_high[7:0];
             COUNT_MSB:   reg_rdata = {4'b0, count_high[9:8], count_low[9:8]};
             MONITOR:     reg_rdata = {1'b0, monitor_reading};
             CODE:        reg_rdata = {3'b0, ladder_code};
+            TRIM:        reg_rdata = {3'b0, cp_trim};
             default:     reg_rdata = 8'h00;
         endcase
     end

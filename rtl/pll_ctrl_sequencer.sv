@@ -7,14 +7,14 @@ module pll_ctrl_sequencer (
     input  logic        trim_manual,
     input  logic        code_manual,
     input  logic [3:0]  band_set,
-    input  logic [3:0]  trim_set,
+    input  logic [4:0]  trim_set,
     input  logic [4:0]  code_set,
     input  logic [7:0]  trim_target,
     input  logic [7:0]  band_guard,
     input  logic [10:0] feedback_count,
 
     output logic [3:0]  band,
-    output logic [3:0]  cp_trim,
+    output logic [4:0]  cp_trim,
     output logic        cp_en,
     output logic        pfd_hold,
     output logic        force_filter,
@@ -52,7 +52,7 @@ module pll_ctrl_sequencer (
     localparam int TRIM_SETTLE        = 32;
     localparam int TRIM_COUNT         = 512;
     localparam int RETURN_CYCLES      = 32;
-    localparam int TRIM_CODES         = 16;
+    localparam int TRIM_CODES         = 32;
 
     localparam logic [4:0] CODE_MIDDLE = 5'd16;
     localparam logic [1:0] TAP_LOW     = 2'b01;
@@ -70,7 +70,7 @@ module pll_ctrl_sequencer (
     logic [9:0]  timer, timer_next;
     logic [3:0]  search_bit, search_bit_next;
     logic [3:0]  band_next;
-    logic [3:0]  cp_trim_next;
+    logic [4:0]  cp_trim_next;
     logic        vco_en_next;
     logic        cal_done_next;
     logic [4:0]  error_cause_next;
@@ -78,9 +78,9 @@ module pll_ctrl_sequencer (
     logic [10:0] window_base, window_base_next;
     logic [9:0]  trim_difference, trim_difference_next;
     logic        trim_search, trim_search_next;
-    logic [14:0] product, product_next;
-    logic [15:0] best_error, best_error_next;
-    logic [3:0]  best_code, best_code_next;
+    logic [15:0] product, product_next;
+    logic [16:0] best_error, best_error_next;
+    logic [4:0]  best_code, best_code_next;
 
     // MEASUREMENT WINDOW
     logic [9:0]  settle_cycles;
@@ -121,27 +121,41 @@ module pll_ctrl_sequencer (
     assign low_side_holds  = count_value <= 11'(BAND_COUNT) - {3'b0, band_guard};
 
     // TRIM RULE
-    // The range test is the trim rule's bound doubled to stay in integers: 63 D < 32 T puts
-    // the best code above 15, and 31 D > 32 T puts it below 0.
+    // The range test is the trim rule's bound doubled to stay in integers: 95 D < 32 T puts
+    // the best code above 31, and 31 D > 32 T puts it below 0.
     logic signed [10:0] difference;
-    logic [15:0] difference_63;
-    logic [15:0] difference_31;
-    logic [15:0] target_32;
+    logic [16:0] difference_95;
+    logic [16:0] difference_31;
+    logic [16:0] target_32;
     logic        trim_above_range;
     logic        trim_below_range;
-    logic [15:0] target_16;
-    logic signed [16:0] code_error;
-    logic [15:0] code_error_magnitude;
+    logic [16:0] target_16;
+    logic [16:0] product_odd;
+    logic signed [17:0] even_error;
+    logic signed [17:0] odd_error;
+    logic [16:0] even_error_magnitude;
+    logic [16:0] odd_error_magnitude;
+    logic        even_better;
+    logic [16:0] even_best_error;
+    logic [4:0]  even_best_code;
 
     assign difference       = $signed({1'b0, count_saturated}) - $signed({1'b0, count_low});
-    assign difference_63    = ({6'b0, difference[9:0]} << 6) - {6'b0, difference[9:0]};
-    assign difference_31    = ({6'b0, difference[9:0]} << 5) - {6'b0, difference[9:0]};
-    assign target_32        = {3'b0, trim_target, 5'b0};
-    assign trim_above_range = difference_63 < target_32;
+    assign difference_95    = ({7'b0, difference[9:0]} << 6) + ({7'b0, difference[9:0]} << 5) - {7'b0, difference[9:0]};
+    assign difference_31    = ({7'b0, difference[9:0]} << 5) - {7'b0, difference[9:0]};
+    assign target_32        = {4'b0, trim_target, 5'b0};
+    assign trim_above_range = difference_95 < target_32;
     assign trim_below_range = difference_31 > target_32;
-    assign target_16        = {4'b0, trim_target, 4'b0};
-    assign code_error       = $signed({2'b0, product}) - $signed({1'b0, target_16});
-    assign code_error_magnitude = code_error[16] ? 16'(-code_error) : code_error[15:0];
+
+    // two candidates a cycle
+    assign target_16            = {5'b0, trim_target, 4'b0};
+    assign product_odd          = {1'b0, product} + {7'b0, trim_difference};
+    assign even_error           = $signed({2'b0, product}) - $signed({1'b0, target_16});
+    assign odd_error            = $signed({1'b0, product_odd}) - $signed({1'b0, target_16});
+    assign even_error_magnitude = even_error[17] ? 17'(-even_error) : even_error[16:0];
+    assign odd_error_magnitude  = odd_error[17] ? 17'(-odd_error) : odd_error[16:0];
+    assign even_better          = timer == 10'd0 || even_error_magnitude < best_error;
+    assign even_best_error      = even_better ? even_error_magnitude : best_error;
+    assign even_best_code       = even_better ? {timer[3:0], 1'b0} : best_code;
 
     // NEXT STATE
     always @* begin
@@ -246,33 +260,37 @@ module pll_ctrl_sequencer (
                     timer_next      = 10'd0;
                     count_high_next = count_saturated;
                     if (difference <= 11'sd0) begin
-                        cp_trim_next = 4'd0;
+                        cp_trim_next = 5'd0;
                         failure      = TRIM_NOT_POSITIVE;
                     end else if (trim_above_range) begin
-                        cp_trim_next = 4'd15;
+                        cp_trim_next = 5'd31;
                         failure      = TRIM_OUT_OF_RANGE;
                     end else if (trim_below_range) begin
-                        cp_trim_next = 4'd0;
+                        cp_trim_next = 5'd0;
                         failure      = TRIM_OUT_OF_RANGE;
                     end else begin
                         trim_difference_next = difference[9:0];
-                        product_next         = {1'b0, difference[9:0], 4'b0};
+                        product_next         = {2'b0, difference[9:0], 4'b0};
                         trim_search_next     = 1'b1;
                         calibration_complete = 1'b1;
                     end
                 end
             end
 
-            // The best code is found one candidate a cycle while the pump is enabled and
-            // the PFD still held, and cp_trim takes it at cycle 16 of the 32.
+            // The best code is found two candidates a cycle, the even code first so that
+            // the lower code wins a tie, while the pump is enabled and the PFD still held.
+            // cp_trim takes it at cycle 16 of the 32.
             RETURN_TO_MIDDLE: begin
                 if (trim_search) begin
-                    if (timer < 10'(TRIM_CODES)) begin
-                        if (timer == 10'd0 || code_error_magnitude < best_error) begin
-                            best_error_next = code_error_magnitude;
-                            best_code_next  = timer[3:0];
+                    if (timer < 10'(TRIM_CODES / 2)) begin
+                        if (odd_error_magnitude < even_best_error) begin
+                            best_error_next = odd_error_magnitude;
+                            best_code_next  = {timer[3:0], 1'b1};
+                        end else begin
+                            best_error_next = even_best_error;
+                            best_code_next  = even_best_code;
                         end
-                        product_next = product + {5'b0, trim_difference};
+                        product_next = product_odd[15:0] + {6'b0, trim_difference};
                     end else begin
                         cp_trim_next     = best_code;
                         trim_search_next = 1'b0;
@@ -341,7 +359,7 @@ module pll_ctrl_sequencer (
             timer           <= 10'd0;
             search_bit      <= 4'b1000;
             band            <= 4'b1000;
-            cp_trim         <= 4'd4;
+            cp_trim         <= 5'd9;
             vco_en          <= 1'b0;
             cal_done        <= 1'b0;
             error_cause     <= 5'b0;
@@ -350,9 +368,9 @@ module pll_ctrl_sequencer (
             window_base     <= 11'd0;
             trim_difference <= 10'd0;
             trim_search     <= 1'b0;
-            product         <= 15'd0;
-            best_error      <= 16'd0;
-            best_code       <= 4'd0;
+            product         <= 16'd0;
+            best_error      <= 17'd0;
+            best_code       <= 5'd0;
         end else begin
             state           <= state_next;
             timer           <= timer_next;

@@ -1,15 +1,15 @@
-.subckt cp up upb dn dnb trim0 trim1 trim2 trim3 cp_en ibias ncomp vcp vdd vss
+.subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias ncomp vcp vdd vss
 
 * REFERENCE AND TRIM
 * ibias is the drain of the reference diode. The bias block sinks 16 units of 1.83 uA
 * from it and the trim legs add code units mirrored from ncomp, so the diode carries
-* (16 + code) x 1.83 uA and the up source (16 + code) x 2.0 uA, 40 uA at code 4.
+* (16 + code) x 1.83 uA and the up source (16 + code) x 1.6 uA, 40 uA at code 9.
 * The diode is the same split device as the source: an 84 nm lvt bottom under a
-* 21 nm slvt top on one gate. 187 fins rather than 176 set the ratio at tt: the
-* source's top device sees more drain voltage than the diode's, which lifts the source
-* current by about 6%.
-Nref ref_mid ibias vdd vdd pmos_lvt l=84n nfin=187 delvtrand={dvt(187)}
-Nref_top ibias ibias ref_mid vdd pmos_slvt l=21n nfin=187 delvtrand={dvt(187)}
+* 21 nm slvt top on one gate. 290 fins against the source's 240 set the 1.6 uA unit at
+* tt: the source's top device sees more drain voltage than the diode's, which lifts
+* the source current by about 6% over the fin ratio.
+Nref ref_mid ibias vdd vdd pmos_lvt l=84n nfin=290 delvtrand={dvt(290)}
+Nref_top ibias ibias ref_mid vdd pmos_slvt l=21n nfin=290 delvtrand={dvt(290)}
 * one fin a unit, binary weighted. Each leg is split like the bias block's sink, so
 * that the units hold their ratio to its 16 base units whatever the level of ibias.
 Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
@@ -20,10 +20,13 @@ Nt2 trim_mid2 ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}
 Nt3 trim_mid3 ncomp vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
 Nt3_top t3 ncomp trim_mid3 vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
+Nt4 trim_mid4 ncomp vss vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+Nt4_top t4 ncomp trim_mid4 vss nmos_slvt l=21n nfin=16 delvtrand={dvt(16)}
 Ns0 ibias trim0 t0 vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 Ns1 ibias trim1 t1 vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 Ns2 ibias trim2 t2 vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ns3 ibias trim3 t3 vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Ns4 ibias trim4 t4 vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
 * enable: 8 fins pull the mirror gate to VDD against the bias sink, and the replica
 * loop then turns the down current off
 Nen ibias cp_en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
@@ -31,13 +34,13 @@ Nen ibias cp_en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
 * SOURCES AND STEERING
 * The up source is split in two on one gate. The slvt top device holds the 84 nm
 * bottom device at a nearly fixed drain voltage, as a cascode would, and needs no
-* bias of its own. The up current at code 4 moves 1.1 to 1.8% over the control window,
+* bias of its own. The up current at code 9 moves 1.1 to 1.6% over the control window,
 * where a single 84 nm device drifted 5.5 to 7%.
-Nup up_mid ibias vdd vdd pmos_lvt l=84n nfin=192 delvtrand={dvt(192)} $ 192 fins: weak inversion leaves the top device its headroom at VDD - 0.2 V
-Nup_top psrc ibias up_mid vdd pmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
-* 32-fin up switches: their drop comes out of the 0.2 V left at the top of the window
-Nupo vcp upb psrc vdd pmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
-Nupd dump up psrc vdd pmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
+Nup up_mid ibias vdd vdd pmos_lvt l=84n nfin=240 delvtrand={dvt(240)} $ 240 fins: with 192, code 31 ran short of headroom at VDD - 0.2 V and drifted 3.4% at ss
+Nup_top psrc ibias up_mid vdd pmos_slvt l=21n nfin=240 delvtrand={dvt(240)}
+* 40-fin up switches: their drop comes out of the 0.2 V left at the top of the window, at up to 75 uA
+Nupo vcp upb psrc vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
+Nupd dump up psrc vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
 Ndno vcp dn nsrc vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
 Ndnd dump dnb nsrc vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
 * rvt: the down gate sits near 0.4 V, where the replica amplifier keeps its gain up to vcp = VDD - 0.2 V
@@ -46,9 +49,9 @@ Ndn nsrc vn vss vss nmos_rvt l=42n nfin=16 delvtrand={dvt(16)}
 * REPLICA
 * A quarter-size copy of one steered branch. Its mid node is held at vcp, so the
 * down current equals the up current at the same drain voltages.
-Nrup rup_mid ibias vdd vdd pmos_lvt l=84n nfin=48 delvtrand={dvt(48)}
-Nrup_top rsrc ibias rup_mid vdd pmos_slvt l=21n nfin=48 delvtrand={dvt(48)}
-Nrsp rmid vss rsrc vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Nrup rup_mid ibias vdd vdd pmos_lvt l=84n nfin=60 delvtrand={dvt(60)}
+Nrup_top rsrc ibias rup_mid vdd pmos_slvt l=21n nfin=60 delvtrand={dvt(60)}
+Nrsp rmid vss rsrc vdd pmos_lvt l=21n nfin=10 delvtrand={dvt(10)}
 Nrsn rmid vdd rnsrc vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Nrdn rnsrc vn vss vss nmos_rvt l=42n nfin=4 delvtrand={dvt(4)}
 
@@ -77,10 +80,12 @@ Cw_t0 t0 vss {0.15f*cap_scale*wire_scale}
 Cw_t1 t1 vss {0.15f*cap_scale*wire_scale}
 Cw_t2 t2 vss {0.15f*cap_scale*wire_scale}
 Cw_t3 t3 vss {0.15f*cap_scale*wire_scale}
+Cw_t4 t4 vss {0.15f*cap_scale*wire_scale}
 Cw_trim_mid0 trim_mid0 vss {0.15f*cap_scale*wire_scale}
 Cw_trim_mid1 trim_mid1 vss {0.15f*cap_scale*wire_scale}
 Cw_trim_mid2 trim_mid2 vss {0.15f*cap_scale*wire_scale}
 Cw_trim_mid3 trim_mid3 vss {0.15f*cap_scale*wire_scale}
+Cw_trim_mid4 trim_mid4 vss {0.15f*cap_scale*wire_scale}
 Cw_psrc psrc vss {0.15f*cap_scale*wire_scale}
 Cw_up_mid up_mid vss {0.15f*cap_scale*wire_scale}
 Cw_ref_mid ref_mid vss {0.15f*cap_scale*wire_scale}

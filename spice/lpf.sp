@@ -11,12 +11,13 @@ C3 vtune vss {c3*cap_scale}
 * Transmission gates, because forcing happens anywhere from VDD/3 to 2*VDD/3. At ss
 * (0.665 V, 110 C) both devices of a gate see only about 0.33 V of drive at mid-rail,
 * so the fin counts are large: 87 ohm for the rvt gate and about 45 ohm for the slvt
-* gate there, and the filter settles within 2 mV in 43 ns behind the force buffer.
+* gate there. Behind the force buffer's 150 ohm the filter settles from 0.2 V to within
+* 2 mV of VDD - 0.2 V in 52 ns at ss, C1 last.
 * 4 fins: forceb drives about 25 fF of switch gates
 Ninvp forceb force vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ninvn forceb force vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 * rvt on the vforce side keeps the gates' leakage low should vforce leave vcp, at 87 ohm,
-* which still settles the filter well inside 64 ns.
+* which still settles the filter inside 64 ns.
 Nfn vforce force vcp vss nmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
 Nfp vforce forceb vcp vdd pmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
 * slvt across R1, where leakage only shunts R1

@@ -1,4 +1,4 @@
-.subckt pll ref_in ref_clk fb_clk band0 band1 band2 band3 trim0 trim1 trim2 trim3 cp_en pfd_hold force
+.subckt pll ref_in ref_clk fb_clk band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 cp_en pfd_hold force
 + code0 code1 code2 code3 code4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_swap mon_clk
 + mon_out ip in qp qn up dn ref_late vdd vss
 
@@ -10,7 +10,7 @@ xlock_delay ref_clk ref_late vdd vss lock_delay
 
 * PUMP, BIAS AND FILTER
 xbias ibias ncomp vdd vss bias
-xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en ibias ncomp vcp vdd vss cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias ncomp vcp vdd vss cp
 xlpf vcp vtune vforce force vdd vss lpf
 xladder code0 code1 code2 code3 code4 tap0 tap1 force ncomp vref_mon vforce vdd vss ladder
 

@@ -27,9 +27,9 @@ def test_count_refuses_bad_input(arguments):
 
 
 def test_trim_target_scales_with_the_reference():
-    assert calibration.trim_target_for(250e6) == 133
-    assert calibration.trim_target_for(218.75e6) == 152
-    assert calibration.trim_target_for(281.25e6) == 118
+    assert calibration.trim_target_for(250e6) == 166
+    assert calibration.trim_target_for(218.75e6) == 190
+    assert calibration.trim_target_for(281.25e6) == 148
 
 
 def test_ladder_voltages():
@@ -46,35 +46,37 @@ def test_ladder_voltages():
 # TRIM RULE
 
 @pytest.mark.parametrize("d_count, target, expected", [
-    # 16 * 133 = 2128; 20 * 106 = 2120 against 21 * 106 = 2226
-    (106, 133, (4, True)),
+    # 16 * 166 = 2656; 25 * 106 = 2650 against 26 * 106 = 2756
+    (106, 166, (9, True)),
     # tie: 18 * 32 = 576 and 19 * 32 = 608 stand 16 either side of 592, the lower code wins
     (32, 37, (2, True)),
     # tie of codes 0 and 1 at 16 * 66 = 1056, then one count either side of it
     (64, 66, (0, True)),
     (65, 66, (0, True)),
     (63, 66, (1, True)),
-    # tie between 15 and 16 at 63 D = 32 T is in range
-    (32, 63, (15, True)),
-    (31, 63, (15, False)),
+    # tie between 31 and 32 at 95 D = 32 T is in range
+    (32, 95, (31, True)),
+    (31, 95, (31, False)),
     # tie between -1 and 0 at 31 D = 32 T is in range
     (32, 31, (0, True)),
     (33, 31, (0, False)),
     # far out of range, clamped
-    (200, 133, (0, False)),
-    (60, 133, (15, False)),
-    (0, 133, (0, False)),
-    (-5, 133, (0, False)),
+    (200, 166, (0, False)),
+    (50, 166, (31, False)),
+    (0, 166, (0, False)),
+    (-5, 166, (0, False)),
 ])
 def test_trim_rule_hand_worked(d_count, target, expected):
     assert calibration.trim_code(d_count, target) == expected
 
 
 def test_trim_holds_the_product_near_the_target():
-    for d_count in range(68, 138):
-        code, in_range = calibration.trim_code(d_count, 133)
+    for d_count in range(56, 172):
+        code, in_range = calibration.trim_code(d_count, 166)
         assert in_range
-        assert abs((16 + code) * d_count - 16 * 133) <= d_count / 2
+        assert abs((16 + code) * d_count - 16 * 166) <= d_count / 2
+    assert not calibration.trim_code(55, 166)[1]
+    assert not calibration.trim_code(172, 166)[1]
 
 
 # BAND ACCEPTANCE
@@ -110,7 +112,7 @@ def test_sequence_finds_the_band_and_trims():
     assert frequency(band, VDD / 3) < 4.0e9 < frequency(band, 2 * VDD / 3)
     d = result["n_high"] - result["n_low"]
     assert d == result["d"]
-    assert result["trim"] == calibration.trim_code(d, 133)[0]
+    assert result["trim"] == calibration.trim_code(d, 166)[0]
     # 512 cycles of fb_clk at 250 MHz per VDD/3 of vtune
     expected = 1.75e9 * 1.09**band * VDD / 3 / 16 / 250e6 * 512
     assert d == pytest.approx(expected, abs=2)

@@ -148,11 +148,11 @@ def test_guard_wider_than_a_band_leaves_the_target_between_bands():
 
 
 def test_trim_follows_the_rule_both_ways():
-    assert trim_outcome(107, 133) == (4, 0)
-    assert trim_outcome(106, 152) == (7, 0)
-    assert trim_outcome(0, 133) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
-    assert trim_outcome(-5, 133) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
-    assert trim_outcome(107, 255) == (15, cal.TRIM_OUT_OF_RANGE)
+    assert trim_outcome(107, 166) == (9, 0)
+    assert trim_outcome(106, 190) == (13, 0)
+    assert trim_outcome(0, 166) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert trim_outcome(-5, 166) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert trim_outcome(78, 255) == (31, cal.TRIM_OUT_OF_RANGE)
     assert trim_outcome(107, 30) == (0, cal.TRIM_OUT_OF_RANGE)
 
 

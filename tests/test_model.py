@@ -77,14 +77,14 @@ def test_band_fit_needs_two_bands():
 
 # LOCK POINTS
 
-def straight_fit(slope=3.56e9, ratio=1.09, unit=2e-6, shift=1.0):
+def straight_fit(slope=3.56e9, ratio=1.09, unit=1.6e-6, shift=1.0):
     """Bands 9% apart with a straight 3.56 GHz/V curve, and a flat pump of (16 + code) x unit."""
     fit = plant.typical_fit()
     fit["vco_hz"] = [[4.0e9 * shift * ratio ** (band - 9) * (1 + slope / 4.0e9 * (v - 0.36)) for v in fit["vco_vtune"]]
                      for band in range(16)]
-    fit["pump_codes"] = list(range(16))
-    fit["pump_up_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(16)]
-    fit["pump_down_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(16)]
+    fit["pump_codes"] = list(range(32))
+    fit["pump_up_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(32)]
+    fit["pump_down_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(32)]
     return fit
 
 
@@ -118,16 +118,16 @@ def test_straight_curve_holds_the_gain_within_the_trim_resolution():
 
 def test_doubled_pump_doubles_the_gain():
     base = model.analyse(straight_fit())[0]
-    double = model.analyse(straight_fit(unit=4e-6))[0]
+    double = model.analyse(straight_fit(unit=3.2e-6))[0]
     assert double["gain_ratio_min"] == pytest.approx(2 * base["gain_ratio_min"], rel=1e-6)
     assert double["bandwidth_min_mhz"] > 1.6 * base["bandwidth_min_mhz"]
 
 
 def test_unmeasured_pump_code_fails():
     fit = straight_fit()
-    fit["pump_codes"] = [0, 15]
-    fit["pump_up_a"] = [fit["pump_up_a"][0], fit["pump_up_a"][15]]
-    fit["pump_down_a"] = [fit["pump_down_a"][0], fit["pump_down_a"][15]]
+    fit["pump_codes"] = [0, 31]
+    fit["pump_up_a"] = [fit["pump_up_a"][0], fit["pump_up_a"][31]]
+    fit["pump_down_a"] = [fit["pump_down_a"][0], fit["pump_down_a"][31]]
     with pytest.raises(BenchError):
         model.analyse(fit)
 

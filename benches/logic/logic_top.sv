@@ -19,7 +19,7 @@ module logic_top;
 
     wire  [7:0] reg_rdata;
     wire  [3:0] band;
-    wire  [3:0] cp_trim;
+    wire  [4:0] cp_trim;
     wire        cp_en;
     wire        pfd_hold;
     wire        \force ;

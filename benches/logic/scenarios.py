@@ -31,9 +31,9 @@ START, BAND_MANUAL, TRIM_MANUAL, CODE_MANUAL, MONITOR_START = 1, 2, 4, 8, 16
 
 # Addresses
 CONTROL, BAND_SET, TRIM_SET, CODE_SET, TRIM_TARGET, BAND_GUARD = range(6)
-STATUS, CAL_ERROR, BAND_TRIM, COUNT_LOW, COUNT_HIGH, COUNT_MSB, MONITOR, CODE = range(6, 14)
-RESERVED = (0xE, 0xF)
-RESET_VALUES = {CONTROL: 0x00, BAND_SET: 0x08, TRIM_SET: 0x04, CODE_SET: 0x10, TRIM_TARGET: 133, BAND_GUARD: 4}
+STATUS, CAL_ERROR, BAND, COUNT_LOW, COUNT_HIGH, COUNT_MSB, MONITOR, CODE, TRIM = range(6, 15)
+RESERVED = (0xF,)
+RESET_VALUES = {CONTROL: 0x00, BAND_SET: 0x08, TRIM_SET: 0x09, CODE_SET: 0x10, TRIM_TARGET: 166, BAND_GUARD: 4}
 
 # STATUS bits
 LOCK, LOSS, CAL_DONE, CAL_ERROR_BIT, MONITOR_VALID, MONITOR_BUSY = (1 << k for k in range(6))
@@ -154,10 +154,10 @@ async def check_calibration(ctx, loop, frequency, trim_target=cal.TRIM_TARGET_RE
                             band=None, error=None):
     """Band, trim and cal_error against every outcome the plant's counts allow, and the trim rule on the counts."""
     expected = outcomes(frequency, loop.fref, trim_target, guard, band)
-    band_trim = await loop.read(BAND_TRIM)
+    chosen = await loop.read(BAND)
+    trim = await loop.read(TRIM)
     cause = await loop.read(CAL_ERROR)
     status = await loop.read(STATUS)
-    chosen, trim = band_trim & 15, band_trim >> 4
     ctx.figures.update(band=chosen, trim=trim, cal_error=cause)
     band_error = cause & (cal.TARGET_ABOVE_BAND_15 | cal.TARGET_BELOW_BAND_0 | cal.TARGET_BETWEEN_BANDS)
     seen = (None, None, cause) if band_error else (chosen, trim, cause)
@@ -285,12 +285,12 @@ async def loop_release_order(ctx):
 
 
 @scenario("every register reads its reset value after reset release; STATUS, CAL_ERROR and the counts read 0, "
-          "BAND_TRIM 0x48, CODE 16, reserved addresses 0")
+          "BAND 8, TRIM 9, CODE 16, reserved address 0")
 async def register_reset_values(ctx):
     loop = await ctx.loop()
     expected = dict(RESET_VALUES)
-    expected.update({STATUS: 0, CAL_ERROR: 0, BAND_TRIM: 0x48, COUNT_LOW: 0, COUNT_HIGH: 0, COUNT_MSB: 0,
-                     MONITOR: 0, CODE: 16, 0xE: 0, 0xF: 0})
+    expected.update({STATUS: 0, CAL_ERROR: 0, BAND: 8, COUNT_LOW: 0, COUNT_HIGH: 0, COUNT_MSB: 0,
+                     MONITOR: 0, CODE: 16, TRIM: 9, 0xF: 0})
     for address, value in expected.items():
         seen = await loop.read(address)
         ctx.check(seen == value, f"address {address:#x} reads {seen:#04x}, {value:#04x} expected")
@@ -393,8 +393,8 @@ failing("cal_error_below_band_0", "oscillator scaled so that band 0's VDD/3 tap 
         cal.TARGET_BELOW_BAND_0, lambda f, fref: DIVIDER * fref / f(0, LOW_TAP) * 1.1)
 failing("cal_error_between_bands", "BAND_GUARD 100, wider than any band's reach around the target",
         cal.TARGET_BETWEEN_BANDS, writes=[(BAND_GUARD, 100)])
-failing("cal_error_trim_above_range", "TRIM_TARGET 255, beyond code 15 at the plant's D", cal.TRIM_OUT_OF_RANGE,
-        writes=[(TRIM_TARGET, 255)])
+failing("cal_error_trim_above_range", "TRIM_TARGET 255 with manual band 4, whose D of about 78 needs a code beyond 31",
+        cal.TRIM_OUT_OF_RANGE, writes=[(TRIM_TARGET, 255)], band_set=4)
 failing("cal_error_trim_below_range", "TRIM_TARGET 30, below code 0 at the plant's D", cal.TRIM_OUT_OF_RANGE,
         writes=[(TRIM_TARGET, 30)])
 failing("cal_error_trim_difference", "ladder taps swapped in the analog model, manual band 9: D is negative",
@@ -436,14 +436,14 @@ def reference_end(fref, write_target):
     return run
 
 
-add("reference_218_75_mhz", "218.75 MHz reference with TRIM_TARGET = round(133 * 250/218.75) = 152 written after "
+add("reference_218_75_mhz", "218.75 MHz reference with TRIM_TARGET = round(166 * 250/218.75) = 190 written after "
     "reset: trim code as model/calibration.py gives for the plant's counts, lock within 3000 cycles settled, lock "
     "point between the taps", reference_end(218.75e6, True))
-add("reference_281_25_mhz", "281.25 MHz reference with TRIM_TARGET 118 written after reset: trim code as "
+add("reference_281_25_mhz", "281.25 MHz reference with TRIM_TARGET 148 written after reset: trim code as "
     "model/calibration.py gives, lock within 3000 cycles settled, lock point between the taps",
     reference_end(281.25e6, True))
-add("reference_218_75_mhz_reset_target", "218.75 MHz reference at the reset TRIM_TARGET 133: the trim follows the rule "
-    "for 133, lock within 3000 cycles", reference_end(218.75e6, False))
+add("reference_218_75_mhz_reset_target", "218.75 MHz reference at the reset TRIM_TARGET 166: the trim follows the rule "
+    "for 166, lock within 3000 cycles", reference_end(218.75e6, False))
 
 
 # REFERENCE LOSS
@@ -559,7 +559,7 @@ reset_during("reset_during_band_search", "rst_n low for 3 cycles 300 cycles afte
 reset_during("reset_during_trim", "rst_n low for 3 cycles 1500 cycles after release (gain trim)", 1500)
 
 
-@scenario("rst_n low in lock: lock falls within 1 ns of rst_n falling, TRIM_TARGET written before reads 133 again, "
+@scenario("rst_n low in lock: lock falls within 1 ns of rst_n falling, TRIM_TARGET written before reads 166 again, "
           "and lock returns within 3000 cycles of the release")
 async def reset_while_locked(ctx):
     loop = await locked(ctx)
@@ -576,7 +576,7 @@ async def reset_while_locked(ctx):
     drops = [time for time, value in lock if value == "0"]
     ctx.check(bool(drops) and drops[0] - fall["time"] < 1_000_000, "lock did not fall with rst_n")
     await loop.reset(2)
-    ctx.check(await loop.read(TRIM_TARGET) == 133, "TRIM_TARGET kept through reset")
+    ctx.check(await loop.read(TRIM_TARGET) == cal.TRIM_TARGET_RESET, "TRIM_TARGET kept through reset")
     ctx.check(await wait_lock(loop, LOCK_LIMIT_CYCLES) is not None, "no lock after the release")
 
 
@@ -718,12 +718,12 @@ add("phase_offset_inside_window", "the down pulse 1/40 of a cycle late, inside t
 # REGISTERS
 
 @scenario("in lock, BAND_SET, TRIM_SET, CODE_SET, TRIM_TARGET and BAND_GUARD written with 0xF3, 0xFB, 0xE7, 0x5A and "
-          "0x09 read back their widths' worth (0x03, 0x0B, 0x07, 0x5A, 0x09); CONTROL 0x0E reads 0x0E; band, trim, "
+          "0x09 read back their widths' worth (0x03, 0x1B, 0x07, 0x5A, 0x09); CONTROL 0x0E reads 0x0E; band, trim, "
           "force and lock unchanged")
 async def register_read_back(ctx):
     loop = await locked(ctx)
     before = dict(loop.outputs)
-    writes = [(BAND_SET, 0xF3, 0x03), (TRIM_SET, 0xFB, 0x0B), (CODE_SET, 0xE7, 0x07), (TRIM_TARGET, 0x5A, 0x5A),
+    writes = [(BAND_SET, 0xF3, 0x03), (TRIM_SET, 0xFB, 0x1B), (CODE_SET, 0xE7, 0x07), (TRIM_TARGET, 0x5A, 0x5A),
               (BAND_GUARD, 0x09, 0x09)]
     for address, data, _ in writes:
         await loop.write(address, data)
@@ -737,7 +737,7 @@ async def register_read_back(ctx):
     ctx.check(seen == 0x0E, f"CONTROL reads {seen:#04x} after 0x0E")
 
 
-@scenario("reserved addresses 0xE and 0xF read 0, also after 0xFF is written to them, in lock with lock unchanged")
+@scenario("reserved address 0xF reads 0, also after 0xFF is written to it, in lock with lock unchanged")
 async def register_reserved(ctx):
     loop = await locked(ctx)
     for address in RESERVED:
@@ -748,13 +748,13 @@ async def register_reserved(ctx):
     ctx.check(loop.outputs["lock"] == 1, "lock fell")
 
 
-@scenario("in lock, 0xFF written to every read-only address (0x6 to 0xD): every register reads as before, the "
+@scenario("in lock, 0xFF written to every read-only address (0x6 to 0xE): every register reads as before, the "
           "outputs are unchanged and lock stays")
 async def register_read_only_writes(ctx):
     loop = await locked(ctx)
     before = {address: await loop.read(address) for address in range(16)}
     outputs = dict(loop.outputs)
-    for address in range(STATUS, CODE + 1):
+    for address in range(STATUS, TRIM + 1):
         await loop.write(address, 0xFF)
     for address in range(16):
         seen = await loop.read(address)
@@ -763,14 +763,16 @@ async def register_read_only_writes(ctx):
         ctx.check(loop.outputs[name] == outputs[name], f"{name} changed")
 
 
-@scenario("in lock: STATUS reads lock and cal_done (0x05), BAND_TRIM matches the band and cp_trim outputs, CODE "
+@scenario("in lock: STATUS reads lock and cal_done (0x05), BAND and TRIM match the band and cp_trim outputs, CODE "
           "matches ladder_code, and the counts and trim follow the plant and the trim rule")
 async def register_status_and_counts(ctx):
     loop = await locked(ctx)
     status = await loop.read(STATUS)
     ctx.check(status == LOCK | CAL_DONE, f"STATUS {status:#04x}")
-    band_trim = await loop.read(BAND_TRIM)
-    ctx.check(band_trim == loop.outputs["band"] | loop.outputs["cp_trim"] << 4, f"BAND_TRIM {band_trim:#04x}")
+    band = await loop.read(BAND)
+    ctx.check(band == loop.outputs["band"], f"BAND {band} against band {loop.outputs['band']}")
+    trim = await loop.read(TRIM)
+    ctx.check(trim == loop.outputs["cp_trim"], f"TRIM {trim} against cp_trim {loop.outputs['cp_trim']}")
     code = await loop.read(CODE)
     ctx.check(code == loop.outputs["ladder_code"], f"CODE {code} against ladder_code {loop.outputs['ladder_code']}")
     await check_calibration(ctx, loop, ctx.frequency(), error=0)
@@ -813,15 +815,15 @@ async def manual_band_wrong(ctx):
     ctx.check(bands == {2}, f"band took {sorted(bands)}")
 
 
-@scenario("TRIM_SET 11 with trim_manual and start in lock: cp_trim 11 and BAND_TRIM[7:4] 11 after calibration, lock "
+@scenario("TRIM_SET 20 with trim_manual and start in lock: cp_trim 20 and TRIM 20 after calibration, lock "
           "within 3000 cycles of the write")
 async def manual_trim(ctx):
     loop = await locked(ctx)
-    await loop.write(TRIM_SET, 11)
+    await loop.write(TRIM_SET, 20)
     await loop.write(CONTROL, TRIM_MANUAL | START)
     ctx.require(await wait_lock(loop, LOCK_LIMIT_CYCLES) is not None, "no lock")
-    ctx.check(loop.outputs["cp_trim"] == 11, f"cp_trim {loop.outputs['cp_trim']}")
-    ctx.check(await loop.read(BAND_TRIM) >> 4 == 11, "BAND_TRIM trim field")
+    ctx.check(loop.outputs["cp_trim"] == 20, f"cp_trim {loop.outputs['cp_trim']}")
+    ctx.check(await loop.read(TRIM) == 20, "TRIM register")
 
 
 @scenario("CODE_SET 20 then CONTROL code_manual in lock: within 4 cycles force 1, pfd_hold 1, tap 0, ladder code 20 "
@@ -846,17 +848,17 @@ async def manual_code(ctx):
     ctx.check(await wait_lock(loop, 800) is not None, "no lock after code_manual was cleared")
 
 
-@scenario("TRIM_TARGET 152 written in lock: cp_trim and lock unchanged over 300 cycles; after CONTROL.start the trim "
-          "follows the rule for 152 and lock returns")
+@scenario("TRIM_TARGET 190 written in lock: cp_trim and lock unchanged over 300 cycles; after CONTROL.start the trim "
+          "follows the rule for 190 and lock returns")
 async def trim_target_in_lock(ctx):
     loop = await locked(ctx)
     trim = loop.outputs["cp_trim"]
-    await loop.write(TRIM_TARGET, 152)
+    await loop.write(TRIM_TARGET, 190)
     ctx.check(await stays(loop, 300, "cp_trim", trim) is None, "cp_trim changed without a restart")
     ctx.check(loop.outputs["lock"] == 1, "lock fell")
     await loop.write(CONTROL, START)
     ctx.require(await wait_lock(loop, LOCK_LIMIT_CYCLES) is not None, "no lock after the restart")
-    await check_calibration(ctx, loop, ctx.frequency(), trim_target=152, error=0)
+    await check_calibration(ctx, loop, ctx.frequency(), trim_target=190, error=0)
 
 
 @scenario("CONTROL.start in lock: lock falls within 2 cycles, loss_of_lock stays clear, forcing returns and lock "

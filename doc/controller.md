@@ -32,7 +32,7 @@ The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a
 | ref_late | in | 1 | | ref_clk delayed by about 1/16 of a cycle (lock_delay) |
 | mon_out | in | 1 | | monitor comparator decision, 1 when the XOR average is above vref_mon with mon_swap = 0 |
 | band | out | 4 | 8 | oscillator band, 0 slowest |
-| cp_trim | out | 4 | 4 | pump current trim |
+| cp_trim | out | 5 | 9 | pump current trim, (16 + code) × 1.6 µA at tt |
 | cp_en | out | 1 | 0 | pump enable |
 | pfd_hold | out | 1 | 1 | holds both PFD flops reset |
 | force | out | 1 | 1 | filter driven from the force buffer |
@@ -54,19 +54,20 @@ The registers are 8 bits wide and are written on ref_clk, so nothing can be writ
 |---|---|---|---|---|
 | 0x0 | CONTROL | rw | 0x00 | [0] start, a write of 1 restarts calibration and reads back 0; [1] band_manual, use BAND_SET and skip the search; [2] trim_manual, use TRIM_SET and skip the trim; [3] code_manual, hold forcing at CODE_SET with the loop open; [4] monitor_start, a write of 1 starts a reading and reads back 0 |
 | 0x1 | BAND_SET | rw | 0x08 | [3:0] band for band_manual |
-| 0x2 | TRIM_SET | rw | 0x04 | [3:0] trim for trim_manual |
+| 0x2 | TRIM_SET | rw | 0x09 | [4:0] trim for trim_manual |
 | 0x3 | CODE_SET | rw | 0x10 | [4:0] ladder code for code_manual |
-| 0x4 | TRIM_TARGET | rw | 133 | loop-gain target / 16 of the trim rule |
+| 0x4 | TRIM_TARGET | rw | 166 | loop-gain target / 16 of the trim rule |
 | 0x5 | BAND_GUARD | rw | 4 | band acceptance guard in counts of a 256-cycle count |
 | 0x6 | STATUS | ro | 0x00 | [0] lock, [1] loss_of_lock, [2] cal_done, [3] cal_error, [4] monitor_valid, [5] monitor_busy |
 | 0x7 | CAL_ERROR | ro | 0x00 | cause of cal_error, one bit set (table below) |
-| 0x8 | BAND_TRIM | ro | 0x48 | [3:0] band output, [7:4] cp_trim output |
+| 0x8 | BAND | ro | 0x08 | [3:0] band output |
 | 0x9 | COUNT_LOW | ro | 0x00 | N_low[7:0] |
 | 0xA | COUNT_HIGH | ro | 0x00 | N_high[7:0] |
 | 0xB | COUNT_MSB | ro | 0x00 | [1:0] N_low[9:8], [3:2] N_high[9:8] |
 | 0xC | MONITOR | ro | 0x00 | [6:0] last monitor reading, 64 at 90°, 0.3125° a step |
 | 0xD | CODE | ro | 0x10 | [4:0] ladder_code output |
-| 0xE, 0xF | | ro | 0x00 | reserved |
+| 0xE | TRIM | ro | 0x09 | [4:0] cp_trim output |
+| 0xF | | ro | 0x00 | reserved |
 
 STATUS bits 0 and 1 are the lock and loss_of_lock pins, so they follow the watchdog without waiting for ref_clk. N_low and N_high are the trim counts of the last calibration. They are cleared at the start of a calibration and stay 0 under trim_manual. Counts of 1024 to 2047 read 1023, and the 11-bit counter cannot represent more.
 
@@ -105,17 +106,17 @@ The guard keeps the lock point between the taps, where the trim has measured the
 
 ### Gain trim
 
-The accepted band is counted at VDD/3 (N_low) and at 2·VDD/3 (N_high), 32 + 512 cycles each, and D = N_high − N_low. The pump current scales with VDD and D with Kvco·VDD/fref, so the loop gain goes as (16 + code)·D·fref. The trim code is the c in 0 to 15 that minimises |(16 + c)·D − 16·TRIM_TARGET|, the lower c on a tie. The sequencer tries one candidate a cycle in the first 16 cycles of the return to code 16, while the PFD is still held, and cp_trim takes the result at cycle 16. With trim_manual set, cp_trim is TRIM_SET and the trim counts are skipped.
+The accepted band is counted at VDD/3 (N_low) and at 2·VDD/3 (N_high), 32 + 512 cycles each, and D = N_high − N_low. The pump current scales with VDD and D with Kvco·VDD/fref, so the loop gain goes as (16 + code)·D·fref. The trim code is the c in 0 to 31 that minimises |(16 + c)·D − 16·TRIM_TARGET|, the lower c on a tie. The sequencer tries two candidates a cycle, the even one first so that the lower code keeps a tie, in the first 16 cycles of the return to code 16 while the PFD is still held, and cp_trim takes the result at cycle 16. With trim_manual set, cp_trim is TRIM_SET and the trim counts are skipped.
 
-The reset value of TRIM_TARGET, 133, holds the design loop gain at a 250 MHz reference. For another reference we write round(133 × 250 MHz / fref):
+The reset value of TRIM_TARGET, 166, holds the design loop gain at a 250 MHz reference. For another reference we write round(166 × 250 MHz / fref):
 
 | fref | TRIM_TARGET |
 |---|---|
-| 218.75 MHz | 152 |
-| 250 MHz | 133 |
-| 281.25 MHz | 118 |
+| 218.75 MHz | 190 |
+| 250 MHz | 166 |
+| 281.25 MHz | 148 |
 
-The trim fails when D ≤ 0, or when the best code without the 0 to 15 limit lies outside it. In integers the bound tests are 63·D < 32·TRIM_TARGET (best code above 15, cp_trim clamped to 15) and 31·D > 32·TRIM_TARGET (best code below 0, cp_trim clamped to 0).
+The trim fails when D ≤ 0, or when the best code without the 0 to 31 limit lies outside it. In integers the bound tests are 95·D < 32·TRIM_TARGET (best code above 31, cp_trim clamped to 31) and 31·D > 32·TRIM_TARGET (best code below 0, cp_trim clamped to 0).
 
 ### Release
 
@@ -136,7 +137,7 @@ On any of these the sequencer stops with force = 1 at code 16, trim_tap 00, pfd_
 | 1 | target below band 0 | search ends on band 0, N_high(0) passes and N_low(0) > 256 − g |
 | 2 | target between two bands | N_high(b) < 256 + g and N_low(b+1) > 256 − g |
 | 3 | trim difference not positive | D ≤ 0 |
-| 4 | trim code out of range | best code above 15 or below 0 by the bound tests above |
+| 4 | trim code out of range | best code above 31 or below 0 by the bound tests above |
 
 ## Lock detector
 
