@@ -1,0 +1,439 @@
+"""I/Q phase error at the output pins over mismatch seeds, at 3.5, 4.0 and 4.5 GHz, untrimmed."""
+
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+TARGETS = (3.5e9, 4.0e9, 4.5e9)
+# One sample a deck: side by side in one deck, five samples cost eight times one.
+SEEDS = tuple(range(1, 31))
+# Quarter-rate samplers use both crossings, so each edge has its own statistic.
+EDGES = ("rise", "fall")
+NOMINAL = 90.0
+STEP = 2e-12
+RAMP = 20e-12
+TAIL = 50e-12
+# From the good quadrature start the phase settles in about 1 ns, and after a band and vtune
+# step in less, but at ss a tail of several ns follows (0.2 deg from 1.5 ns to 7 ns in the
+# first window of seed 1). The first seed is run again with long settling, and its phases and
+# the drift within every window must stay inside SETTLING_LIMIT, which lies below the 13%
+# uncertainty of 3 sigma from 30 seeds.
+FIRST_SETTLE = 1.5e-9
+SETTLE = 1.0e-9
+WINDOW = 1.2e-9
+REFERENCE_FIRST_SETTLE = 6.0e-9
+REFERENCE_SETTLE = 4.0e-9
+SETTLING_LIMIT = 0.2
+MIN_EDGES = 4
+# Frequency search at mid-window over these bands, then three vtunes in each chosen band.
+# Each window holds at least three periods of the band's frequency at ss.
+SEARCH_BANDS = (15, 10, 5, 0)
+SEARCH_WINDOWS = (1.0e-9, 1.2e-9, 1.6e-9, 2.4e-9)
+SEARCH_SETTLE = 0.35e-9
+CURVE_WINDOW = 1.2e-9
+FREQUENCY_TOLERANCE = 0.03
+PINS = ("ip", "in", "qp", "qn")
+TAPS = ("itap_p", "itap_n", "qtap_p", "qtap_n")
+SAMPLE_PORTS = "vtune band0 band1 band2 band3 vco_en vdd_osc vdd_load"
+# Blocks that keep their offsets when a run seeds one part alone
+PARTS = {"ring": ("qvco_stage", "qvco", "vco_bias"), "buffer": ("outbuf",)}
+
+
+# SAMPLE
+
+def ring_start(vdd):
+    """Ring A from a full swing and ring B from the middle, a quarter period behind."""
+    half = vdd / 2
+    return {"a0p": 0, "a0n": vdd, "a1p": vdd, "a1n": 0, "b0p": half, "b0n": half, "b1p": vdd, "b1n": 0}
+
+
+def sample_subcircuit(run):
+    """vco_bias, qvco and both output buffers into lane loads and the real tap loads, as one subcircuit.
+
+    Returns the subcircuit text and the initial conditions of its inner nodes, which the deck
+    places on the instance.
+    """
+    inner, states = [], {}
+    for line in vco.tap_loads(run).splitlines():
+        if line.lower().startswith(".ic"):
+            states.update(dict(re.findall(r"v\(([^)\s]+)\)\s*=\s*(\S+)", line, re.IGNORECASE)))
+        else:
+            inner.append(line)
+    lanes = "\n".join(f"Xlane_{pin} {pin} vdd_load 0 lane_load" for pin in PINS)
+    wires = "\n".join(
+        f"Cwire_{net} {net} 0 {{{load}*cap_scale*wire_scale}}"
+        for net, load in [("vtune", "2f"), ("nbias", "1f"), ("pbias", "1f")]
+        + [(tap, vco.TAP_WIRE) for tap in TAPS]
+    )
+    taps = "\n".join(inner)
+    text = f"""
+.subckt iq_sample {SAMPLE_PORTS}
+Xbias vtune nbias pbias vdd_osc 0 vco_bias
+Xqvco nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd_osc 0 qvco
+Xout_i a0p a0n ip in itap_p itap_n vdd_osc 0 outbuf
+Xout_q b0p b0n qp qn qtap_p qtap_n vdd_osc 0 outbuf
+{lanes}
+{taps}
+{wires}
+.ends iq_sample
+"""
+    return text, states
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def stepped_controls(vdd, segments):
+    """vtune and band bits that step through segments of (start time, band, vtune) with real edges, vco_en high."""
+    vtune = [(0.0, segments[0][2])]
+    bits = [[(0.0, vdd * ((segments[0][1] >> k) & 1))] for k in range(4)]
+    for (start, band, value), (_, last_band, last_value) in zip(segments[1:], segments[:-1]):
+        vtune += [(start, last_value), (start + RAMP, value)]
+        for k in range(4):
+            bits[k] += [(start, vdd * ((last_band >> k) & 1)), (start + RAMP, vdd * ((band >> k) & 1))]
+    lines = [f"Vtune vtune 0 {pwl(vtune)}", f"Ven vco_en 0 {vdd}"]
+    lines += [f"Vband{k} band{k} 0 {pwl(bits[k])}" for k in range(4)]
+    return "\n".join(lines)
+
+
+def sample_deck(run, title, controls, stop, waves, start, seed=None, mismatch=False):
+    """One sample on the given controls, from the given initial ring node voltages.
+
+    The deck seed must come before the header, because ngspice keeps the first seed option it reads.
+    """
+    vdd = run["vdd"]
+    subcircuit, states = sample_subcircuit(run)
+    values = {**states, **{node: f"{level:.4g}" for node, level in start.items()}}
+    condition = ".ic " + " ".join(f"v(xsample.{node})={value}" for node, value in values.items())
+    probes = " ".join(f"v(xsample.{pin})" for pin in PINS)
+    body = f"""
+* SUPPLIES
+Vosc vdd_osc 0 {vdd}
+Vload vdd_load 0 {vdd}
+
+* CONTROLS
+{controls}
+
+* SAMPLE
+{subcircuit}
+Xsample {SAMPLE_PORTS} iq_sample
+{(spice.ROOT / "benches" / "lane_load.sp").read_text()}
+.param mismatch={1 if mismatch else 0}
+
+* START
+{condition}
+
+.options method=trap
+.tran {STEP:.4g} {stop:.9g} 0 {STEP:.4g}
+.control
+run
+wrdata {waves} {probes}
+.endc
+"""
+    text = spice.deck_text(title, body, run, levels=vco.tap_levels(run) + ["qvco"])
+    if seed is not None:
+        first, rest = text.split("\n", 1)
+        text = f"{first}\n.option seed={int(seed)}\n{rest}"
+    return text
+
+
+def offsets_only_in(text, cells):
+    """Netlist text with the threshold offsets of every subcircuit outside cells set to zero."""
+    lines, inside = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        if inside is not None and inside not in cells:
+            line = line.replace("{dvt(", "{0*dvt(")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def one_part(run, text, part, folder):
+    """Deck text whose offsets stay only in one part, with its own copies of the netlist and the qvco level."""
+    cells = PARTS[part]
+    netlist = folder / f"cells_{part}.spice"
+    netlist.write_text(offsets_only_in(run["netlist"].read_text(), cells))
+    level = folder / f"qvco_{part}.sp"
+    level.write_text(offsets_only_in((spice.SPICE / "qvco.sp").read_text(), cells))
+    for original, copy in ((run["netlist"], netlist), (spice.SPICE / "qvco.sp", level)):
+        if f".include {original}\n" not in text:
+            raise BenchError(f"the deck does not include {original}")
+        text = text.replace(f".include {original}\n", f".include {copy}\n")
+    return offsets_only_in(text, cells)
+
+
+def run_sample(run, name, folder, controls, stop, start, seed=None, mismatch=False, part=None):
+    """Run one deck and return the time axis and the four pin waveforms."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    waves = f"{name}.dat"
+    text = sample_deck(run, name, controls, stop, waves, start, seed, mismatch)
+    if part is not None:
+        text = one_part(run, text, part, folder)
+    spice.run_deck(name, text, folder)
+    time, wave = spice.read_wrdata(folder / waves, list(PINS))
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
+    return time, wave
+
+
+def stop_time(end):
+    """A whole number of steps a little past end, because the solver stalls on a last sliver of a step."""
+    return float(np.ceil((end + TAIL) / STEP - 1e-6) * STEP)
+
+
+def windows_after(segments, settles, windows):
+    """Measuring window (begin, end) of each segment: settle, then window, before the next segment."""
+    spans = []
+    for (start, _, _), settle, window in zip(segments, settles, windows):
+        spans.append((start + settle, start + settle + window))
+    return spans
+
+
+def stepped_segments(points, settles, windows):
+    """Segments (start, band, vtune) that follow each other after settle plus window."""
+    segments, start = [], 0.0
+    for (band, vtune), settle, window in zip(points, settles, windows):
+        segments.append((start, band, vtune))
+        start += settle + window
+    return segments, start
+
+
+# MEASUREMENT
+
+def differential_edges(time, positive, negative, edge):
+    """Crossings of a differential pair, for edge 'rise' or 'fall' of positive minus negative."""
+    try:
+        time, positive = measure.waveform(time, positive)
+        _, negative = measure.waveform(time, negative)
+        return measure.crossings(time, positive - negative, 0.0, edge)
+    except measure.MeasureError as error:
+        raise BenchError(str(error))
+
+
+def quadrature_lags(time, wave, window, edge="rise"):
+    """Frequency and, for each I edge in one window, the phase by which Q follows it (positive when I leads)."""
+    begin, end = window
+    time = np.asarray(time, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"window {begin:.3g} to {end:.3g} s holds too few points")
+    missing = [pin for pin in PINS if pin not in wave]
+    if missing:
+        raise BenchError("waveform lacks " + ", ".join(missing))
+    t = time[inside]
+    in_phase = differential_edges(t, wave["ip"][inside], wave["in"][inside], edge)
+    quadrature = differential_edges(t, wave["qp"][inside], wave["qn"][inside], edge)
+    if in_phase.size < MIN_EDGES or quadrature.size < MIN_EDGES:
+        raise BenchError(f"fewer than {MIN_EDGES} output edges between {begin:.3g} and {end:.3g} s")
+    try:
+        frequency = measure.frequency(in_phase)
+        lags = [measure.phase_lag_deg([each], quadrature, 1.0 / frequency) for each in in_phase]
+    except measure.MeasureError as error:
+        raise BenchError(str(error))
+    return frequency, np.asarray(lags)
+
+
+def window_frequency(time, wave, window):
+    """Frequency of I from its rising edges in one window."""
+    begin, end = window
+    time = np.asarray(time, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 10 or "ip" not in wave or "in" not in wave:
+        raise BenchError(f"no I waveform between {begin:.3g} and {end:.3g} s")
+    edges = differential_edges(time[inside], wave["ip"][inside], wave["in"][inside], "rise")
+    if edges.size < 3:
+        raise BenchError(f"fewer than 3 I edges between {begin:.3g} and {end:.3g} s")
+    return measure.frequency(edges)
+
+
+def settled_phase(time, wave, window, edge="rise"):
+    """Frequency and mean phase over one window, and the drift of the phase from its first half to its second."""
+    frequency, lags = quadrature_lags(time, wave, window, edge)
+    half = lags.size // 2
+    drift = float(np.mean(lags[-half:]) - np.mean(lags[:half]))
+    return {"frequency": frequency, "phase": float(np.mean(lags)), "drift": drift}
+
+
+def mismatch_statistic(phases, nominal=NOMINAL):
+    """Mean and sample sigma of the phase error about nominal, and |mean| + 3 sigma."""
+    values = np.asarray(phases, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise BenchError("the statistic needs two samples or more")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a phase sample is not finite")
+    errors = values - nominal
+    mean = float(np.mean(errors))
+    sigma = float(np.std(errors, ddof=1))
+    return {"mean": mean, "sigma": sigma, "figure": abs(mean) + 3.0 * sigma}
+
+
+def worst(figures):
+    """Key and value of the largest figure."""
+    if not figures:
+        raise BenchError("no figures to choose from")
+    for key, value in figures.items():
+        if value is None or not np.isfinite(value):
+            raise BenchError(f"figure {key} has no value")
+    key = max(figures, key=lambda name: figures[name])
+    return key, figures[key]
+
+
+# FREQUENCY PLAN
+
+def band_for(target, bands, frequencies):
+    """Band whose mid-window frequency lies nearest target, from 1/f interpolated over the band code."""
+    bands = np.asarray(bands, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if bands.size < 2 or bands.shape != frequencies.shape or not np.all(frequencies > 0):
+        raise BenchError("band search needs two bands or more with positive frequencies")
+    order = np.argsort(bands)
+    codes = np.arange(int(bands.min()), int(bands.max()) + 1)
+    periods = np.interp(codes, bands[order], 1.0 / frequencies[order])
+    return int(codes[np.argmin(np.abs(np.log(periods * target)))])
+
+
+def vtune_for(target, vtunes, frequencies):
+    """vtune for target from a quadratic through the measured points; the point must lie inside them."""
+    v = np.asarray(vtunes, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    if v.size != 3 or f.size != 3 or np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+        raise BenchError("vtune search needs three points that rise with vtune")
+    if not f[0] <= target <= f[-1]:
+        raise BenchError(f"{target / 1e9:.3g} GHz lies outside {f[0] / 1e9:.4g} to {f[-1] / 1e9:.4g} GHz")
+    grid = np.linspace(v[0], v[-1], 2001)
+    curve = np.polyval(np.polyfit(v, f, 2), grid)
+    return float(grid[np.argmin(np.abs(curve - target))])
+
+
+def frequency_plan(run, folder):
+    """Band and vtune for each target from two short runs without mismatch."""
+    vdd = run["vdd"]
+    start = ring_start(vdd)
+
+    points = [(band, vdd / 2) for band in SEARCH_BANDS]
+    settles = [SEARCH_SETTLE] * len(points)
+    segments, end = stepped_segments(points, settles, SEARCH_WINDOWS)
+    time, wave = run_sample(run, "search", folder, stepped_controls(vdd, segments), stop_time(end), start)
+    spans = windows_after(segments, settles, SEARCH_WINDOWS)
+    search = [window_frequency(time, wave, span) for span in spans]
+    bands = [band_for(target, SEARCH_BANDS, search) for target in TARGETS]
+
+    vtunes = [vco.EDGE_MARGIN, vdd / 2, vdd - vco.EDGE_MARGIN]
+    points = [(band, vtune) for band in bands for vtune in vtunes]
+    count = len(points)
+    segments, end = stepped_segments(points, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
+    time, wave = run_sample(run, "curves", folder, stepped_controls(vdd, segments), stop_time(end), start)
+    spans = windows_after(segments, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
+    curve = [window_frequency(time, wave, span) for span in spans]
+
+    plan = []
+    for k, (target, band) in enumerate(zip(TARGETS, bands)):
+        frequencies = curve[3 * k:3 * k + 3]
+        plan.append({"target": target, "band": band, "vtune": vtune_for(target, vtunes, frequencies)})
+    return plan
+
+
+# MAIN
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (children.ru_utime + children.ru_stime) / 60
+
+
+def measure_seed(run, seed, plan, folder, first_settle=FIRST_SETTLE, settle=SETTLE, part=None):
+    """Rising- and falling-edge phase of one sample at every target, from one deck that steps band and vtune."""
+    settles = [first_settle] + [settle] * (len(plan) - 1)
+    windows = [WINDOW] * len(plan)
+    segments, end = stepped_segments([(point["band"], point["vtune"]) for point in plan], settles, windows)
+    controls = stepped_controls(run["vdd"], segments)
+    start = ring_start(run["vdd"])
+    time, wave = run_sample(run, f"seed{seed}", folder, controls, stop_time(end), start, seed, True, part)
+    result = {}
+    for point, span in zip(plan, windows_after(segments, settles, windows)):
+        for edge in EDGES:
+            try:
+                result[(point["target"], edge)] = settled_phase(time, wave, span, edge)
+            except BenchError as error:
+                raise BenchError(f"seed {seed}, {point['target'] / 1e9:.3g} GHz: {error}")
+    return result
+
+
+def label(target):
+    return f"{target / 1e9:.1f}".replace(".", "p")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--part", choices=sorted(PARTS), help="seed the offsets of one part alone, while designing")
+    arguments = parser.parse_args()
+    run = spice.corner()
+    folder = run["dir"]
+    plan = frequency_plan(run, folder / "plan")
+    for point in plan:
+        print(f"{point['target'] / 1e9:.1f} GHz: band {point['band']}, vtune {point['vtune']:.4f} V", file=sys.stderr)
+
+    samples = []
+    for seed in SEEDS:
+        samples.append(measure_seed(run, seed, plan, folder / "seeds", part=arguments.part))
+        cells = " ".join(f"{value['phase']:8.3f}" for value in samples[-1].values())
+        print(f"seed {seed:2d}: {cells}", file=sys.stderr)
+
+    # Settling check
+    reference = measure_seed(
+        run, SEEDS[0], plan, folder / "reference", REFERENCE_FIRST_SETTLE, REFERENCE_SETTLE, arguments.part
+    )
+    settling = max(abs(reference[key]["phase"] - samples[0][key]["phase"]) for key in reference)
+    drift = max(abs(value["drift"]) for sample in samples for value in sample.values())
+    if settling > SETTLING_LIMIT or drift > SETTLING_LIMIT:
+        raise BenchError(f"the phase had not settled: {settling:.3g} deg from the long run, {drift:.3g} deg of drift")
+
+    # Statistics
+    figures, per_target = {}, {}
+    for point in plan:
+        target = point["target"]
+        frequency = np.mean([sample[(target, "rise")]["frequency"] for sample in samples])
+        if abs(frequency / target - 1) > FREQUENCY_TOLERANCE:
+            raise BenchError(f"the {target / 1e9:.1f} GHz point ran at {frequency / 1e9:.4g} GHz")
+        for edge in EDGES:
+            statistic = mismatch_statistic([sample[(target, edge)]["phase"] for sample in samples])
+            name = f"{label(target)}_{edge}"
+            per_target[name] = statistic["figure"]
+            figures[f"mean_{name}_deg"] = statistic["mean"]
+            figures[f"sigma_{name}_deg"] = statistic["sigma"]
+        figures[f"frequency_{label(target)}_ghz"] = frequency / 1e9
+        figures[f"band_{label(target)}"] = point["band"]
+        figures[f"vtune_{label(target)}_v"] = point["vtune"]
+    worst_case, figure = worst(per_target)
+    print(f"worst: {worst_case}", file=sys.stderr)
+    spice.report({
+        "phase_error_deg": figure,
+        **figures,
+        "samples": len(samples),
+        "settling_deg": settling,
+        "drift_deg": drift,
+        "cpu_minutes": cpu_minutes(),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        spice.fail(str(error))

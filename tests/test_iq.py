@@ -1,0 +1,274 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import iq  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+
+def pins(frequency, lag_deg, stop, step=0.5e-12, vdd=0.7, duty_shift_deg=0.0, drift_deg_per_ns=0.0):
+    """Differential I and Q sine pairs, Q lagging I by lag_deg.
+
+    duty_shift_deg offsets Q's differential signal so that its rising crossings come late and its
+    falling crossings early by that phase; drift_deg_per_ns moves the lag along the run.
+    """
+    time = np.arange(0.0, stop, step)
+    angle = 2 * np.pi * frequency * time
+    lag = np.radians(lag_deg + drift_deg_per_ns * time * 1e9)
+    offset = np.sin(np.radians(duty_shift_deg))
+    quadrature = np.sin(angle - lag) - offset
+    return time, {
+        "ip": vdd / 2 * (1 + np.sin(angle)),
+        "in": vdd / 2 * (1 - np.sin(angle)),
+        "qp": vdd / 2 * (1 + quadrature / 2),
+        "qn": vdd / 2 * (1 - quadrature / 2),
+    }
+
+
+# PHASE
+
+def test_settled_phase_reads_a_known_lag_and_frequency():
+    time, wave = pins(4e9, 90.0, 3e-9)
+    result = iq.settled_phase(time, wave, (0.5e-9, 2.9e-9))
+    assert result["frequency"] == pytest.approx(4e9, rel=1e-4)
+    assert result["phase"] == pytest.approx(90.0, abs=0.05)
+    assert abs(result["drift"]) < 0.05
+
+
+def test_settled_phase_tells_a_small_lag_from_its_double():
+    time, wave = pins(3.5e9, 44.0, 3e-9)
+    assert iq.settled_phase(time, wave, (0.5e-9, 2.9e-9))["phase"] == pytest.approx(44.0, abs=0.05)
+
+
+def test_settled_phase_is_negative_for_a_swapped_pair():
+    time, wave = pins(4.5e9, 90.0, 3e-9)
+    wave["ip"], wave["qp"] = wave["qp"], wave["ip"]
+    wave["in"], wave["qn"] = wave["qn"], wave["in"]
+    assert iq.settled_phase(time, wave, (0.5e-9, 2.9e-9))["phase"] == pytest.approx(-90.0, abs=0.05)
+
+
+def test_rising_and_falling_crossings_see_a_duty_error_with_opposite_signs():
+    time, wave = pins(4e9, 90.0, 3e-9, duty_shift_deg=1.0)
+    rise = iq.settled_phase(time, wave, (0.5e-9, 2.9e-9), "rise")["phase"]
+    fall = iq.settled_phase(time, wave, (0.5e-9, 2.9e-9), "fall")["phase"]
+    assert rise == pytest.approx(91.0, abs=0.05)
+    assert fall == pytest.approx(89.0, abs=0.05)
+
+
+def test_drift_shows_a_phase_that_is_still_moving():
+    time, wave = pins(4e9, 90.0, 3e-9, drift_deg_per_ns=1.0)
+    drift = iq.settled_phase(time, wave, (0.5e-9, 2.9e-9))["drift"]
+    assert drift == pytest.approx(1.25, abs=0.2)
+
+
+def test_phase_fails_on_missing_or_garbled_waveforms():
+    time, wave = pins(4e9, 90.0, 3e-9)
+    short = dict(wave)
+    del short["qn"]
+    with pytest.raises(BenchError):
+        iq.settled_phase(time, short, (0.5e-9, 2.9e-9))
+    broken = dict(wave)
+    broken["ip"] = wave["ip"].copy()
+    broken["ip"][100] = np.nan
+    with pytest.raises(BenchError):
+        iq.settled_phase(time, broken, (0.0, 2.9e-9))
+    stopped = dict(wave)
+    stopped["ip"] = np.full_like(time, 0.35)
+    stopped["in"] = np.full_like(time, 0.35)
+    with pytest.raises(BenchError):
+        iq.settled_phase(time, stopped, (0.5e-9, 2.9e-9))
+    with pytest.raises(BenchError):
+        iq.settled_phase(time, wave, (3.5e-9, 4.0e-9))
+
+
+def test_window_frequency_needs_three_edges():
+    time, wave = pins(1.2e9, 90.0, 3e-9)
+    assert iq.window_frequency(time, wave, (0.1e-9, 2.9e-9)) == pytest.approx(1.2e9, rel=1e-4)
+    with pytest.raises(BenchError):
+        iq.window_frequency(time, wave, (0.1e-9, 2.0e-9))
+
+
+# STATISTICS
+
+def test_statistic_of_known_samples():
+    result = iq.mismatch_statistic([89.0, 91.0, 90.0, 92.0])
+    sigma = np.std([-1.0, 1.0, 0.0, 2.0], ddof=1)
+    assert result["mean"] == pytest.approx(0.5)
+    assert result["sigma"] == pytest.approx(sigma)
+    assert result["figure"] == pytest.approx(0.5 + 3 * sigma)
+
+
+def test_statistic_takes_the_magnitude_of_a_negative_mean():
+    result = iq.mismatch_statistic([88.0, 88.5, 87.5])
+    assert result["mean"] == pytest.approx(-2.0)
+    assert result["figure"] == pytest.approx(2.0 + 3 * 0.5)
+
+
+def test_statistic_fails_on_too_few_or_garbled_samples():
+    for values in ([], [90.0], [90.0, np.nan], [[90.0, 91.0], [90.0, 89.0]]):
+        with pytest.raises(BenchError):
+            iq.mismatch_statistic(values)
+
+
+def test_worst_picks_the_largest_in_either_order():
+    assert iq.worst({"3p5_rise": 1.2, "4p5_fall": 1.9}) == ("4p5_fall", 1.9)
+    assert iq.worst({"4p5_fall": 1.9, "3p5_rise": 1.2}) == ("4p5_fall", 1.9)
+    with pytest.raises(BenchError):
+        iq.worst({})
+    with pytest.raises(BenchError):
+        iq.worst({"3p5_rise": 1.2, "4p0_rise": float("nan")})
+
+
+# FREQUENCY PLAN
+
+def test_band_for_picks_the_band_nearest_the_target():
+    bands = [15, 10, 5, 0]
+    periods = [200e-12 + 20e-12 * (15 - band) for band in bands]
+    frequencies = [1 / period for period in periods]
+    assert iq.band_for(1 / 280e-12, bands, frequencies) == 11
+    assert iq.band_for(1 / 281e-12, bands[::-1], frequencies[::-1]) == 11
+    assert iq.band_for(1e12, bands, frequencies) == 15
+    with pytest.raises(BenchError):
+        iq.band_for(4e9, [5], [4e9])
+
+
+def test_vtune_for_inverts_a_quadratic_curve():
+    vtunes = [0.2, 0.35, 0.5]
+    curve = lambda v: 3e9 + 4e9 * v - 2e9 * v * v  # noqa: E731
+    target = curve(0.3)
+    assert iq.vtune_for(target, vtunes, [curve(v) for v in vtunes]) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_vtune_for_refuses_a_target_outside_the_points():
+    with pytest.raises(BenchError):
+        iq.vtune_for(5e9, [0.2, 0.35, 0.5], [3.6e9, 4.0e9, 4.3e9])
+    with pytest.raises(BenchError):
+        iq.vtune_for(4e9, [0.2, 0.35, 0.5], [4.3e9, 4.0e9, 3.6e9])
+
+
+# SCHEDULE AND DECK
+
+def test_segments_and_windows_follow_each_other():
+    segments, end = iq.stepped_segments([(7, 0.38), (9, 0.36)], [1.5e-9, 1.0e-9], [1.2e-9, 1.2e-9])
+    assert segments == [(0.0, 7, 0.38), (2.7e-9, 9, 0.36)]
+    assert end == pytest.approx(4.9e-9)
+    spans = iq.windows_after(segments, [1.5e-9, 1.0e-9], [1.2e-9, 1.2e-9])
+    assert spans[0] == pytest.approx((1.5e-9, 2.7e-9))
+    assert spans[1] == pytest.approx((3.7e-9, 4.9e-9))
+
+
+def test_stepped_controls_switch_band_bits_and_vtune():
+    text = iq.stepped_controls(0.7, [(0.0, 7, 0.38), (2.7e-9, 9, 0.36)])
+    lines = {line.split()[0]: line for line in text.splitlines()}
+    assert "0 0.38 2.7e-09 0.38 2.72e-09 0.36" in lines["Vtune"]
+    assert "0 0.7 2.7e-09 0.7 2.72e-09 0.7" in lines["Vband0"]
+    assert "0 0.7 2.7e-09 0.7 2.72e-09 0)" in lines["Vband1"]
+    assert "0 0 2.7e-09 0 2.72e-09 0.7" in lines["Vband3"]
+    assert lines["Ven"].endswith("0.7")
+
+
+def test_deck_puts_its_seed_before_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    run = {"header": header, "netlist": netlist, "vdd": 0.7}
+    text = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7), 17, True)
+    lines = text.splitlines()
+    assert lines[1] == ".option seed=17"
+    assert lines.index(".option seed=17") < next(k for k, line in enumerate(lines) if str(header) in line)
+    assert ".param mismatch=1" in lines
+    start = next(line for line in lines if line.startswith(".ic"))
+    assert "v(xsample.a0n)=0.7" in start and "v(xsample.b0p)=0.35" in start
+    nominal = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7))
+    assert ".param mismatch=0" in nominal and "seed=" not in nominal
+
+
+def test_offsets_stay_only_in_the_chosen_cells():
+    text = "\n".join([
+        ".subckt outbuf a b vdd vss",
+        "Nfirst b a vss vss nmos_lvt l=21n nfin=50 delvtrand={dvt(50)}",
+        ".ends outbuf",
+        ".subckt qvco_stage a b vdd vss",
+        "Ncore b a vss vss nmos_lvt l=21n nfin=96 delvtrand={dvt(96)}",
+        ".ends qvco_stage",
+    ])
+    ring = iq.offsets_only_in(text, iq.PARTS["ring"])
+    assert "delvtrand={0*dvt(50)}" in ring and "delvtrand={dvt(96)}" in ring
+    buffer = iq.offsets_only_in(text, iq.PARTS["buffer"])
+    assert "delvtrand={dvt(50)}" in buffer and "delvtrand={0*dvt(96)}" in buffer
+
+
+# SEEDS IN NGSPICE
+
+def offsets_drawn(folder, seed):
+    """Three dvt() draws through resistors, from a deck that carries the signoff header's own seed after ours."""
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(".option seed=1\n")
+    deck = folder / "draws.sp"
+    deck.write_text("\n".join([
+        "draws",
+        f".option seed={seed}",
+        f".include {header}",
+        f".include {iq.spice.SPICE / 'globals.sp'}",
+        ".param mismatch=1",
+        ".subckt leg top",
+        "R1 top 0 {1k*(1+dvt(1))}",
+        ".ends leg",
+        "Va a 0 1",
+        "Vb b 0 1",
+        "Vc c 0 1",
+        "Xa a leg",
+        "Xb b leg",
+        "Xc c leg",
+        ".control",
+        "op",
+        "print i(va) i(vb) i(vc)",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    values = re.findall(r"^i\(v[abc]\)\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+    assert len(values) == 3, result.stdout + result.stderr
+    return [float(value) for value in values]
+
+
+def test_a_deck_seed_repeats_its_draws_and_another_seed_changes_them(tmp_path):
+    first = offsets_drawn(tmp_path / "first", 7)
+    again = offsets_drawn(tmp_path / "again", 7)
+    other = offsets_drawn(tmp_path / "other", 8)
+    header_only = offsets_drawn(tmp_path / "header", 1)
+    assert first == again
+    assert len(set(first)) == 3
+    assert all(abs(a - b) > 1e-9 for a, b in zip(first, other))
+    assert first != header_only
+
+
+def test_one_part_swaps_in_netlists_with_the_other_offsets_removed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt outbuf a b vdd vss",
+        "Nfirst b a vss vss nmos_lvt l=21n nfin=50 delvtrand={dvt(50)}",
+        ".ends outbuf",
+        ".subckt div16 a b c vdd vss",
+        "Np1a b a vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}",
+        ".ends div16",
+    ]) + "\n")
+    run = {"header": header, "netlist": netlist, "vdd": 0.7}
+    text = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7), 3, True)
+    swapped = iq.one_part(run, text, "ring", tmp_path)
+    assert f".include {netlist}\n" not in swapped
+    assert "{0*dvt(50)}" in (tmp_path / "cells_ring.spice").read_text()
+    assert "{0*dvt(16)}" in swapped
+    assert "{dvt(700)}" in (tmp_path / "qvco_ring.sp").read_text()
+    with pytest.raises(BenchError):
+        iq.one_part(run, text.replace(f".include {netlist}\n", ""), "ring", tmp_path)
