@@ -23,9 +23,11 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] to_analog
 .ends pfd_behavioural
 
 * PUMP, BIAS, FILTER AND LADDER
-.subckt cp_behavioural up upb dn dnb trim0 trim1 trim2 trim3 cp_en ibias ncomp vcp vdd vss
-bpump vss vcp i = (v(cp_en) > 0.5*v(vdd)) * 40e-6 * (16 + (v(trim0) > 0.5*v(vdd)) + 2*(v(trim1) > 0.5*v(vdd))
-+ + 4*(v(trim2) > 0.5*v(vdd)) + 8*(v(trim3) > 0.5*v(vdd))) / 24 * ((v(up) > 0.5*v(vdd)) - (v(dn) > 0.5*v(vdd)))
+.subckt cp_behavioural up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias ncomp vcp vdd vss
+* (16 + code) x 1.6 uA at tt, from the k*VDD/R bias, so it scales with VDD/res_scale.
+bpump vss vcp i = (v(cp_en) > 0.5*v(vdd)) * {1.6e-6/(0.7*res_scale)} * v(vdd) * (16 + (v(trim0) > 0.5*v(vdd))
++ + 2*(v(trim1) > 0.5*v(vdd)) + 4*(v(trim2) > 0.5*v(vdd)) + 8*(v(trim3) > 0.5*v(vdd)) + 16*(v(trim4) > 0.5*v(vdd)))
++ * ((v(up) > 0.5*v(vdd)) - (v(dn) > 0.5*v(vdd)))
 rload ibias vss 1e9
 .ends cp_behavioural
 
@@ -40,7 +42,7 @@ bref vref_mon vss v = v(vdd)*(56 + (v(code0) > 0.5*v(vdd)) + 2*(v(code1) > 0.5*v
 rforce vforce vss 1e12
 .ends ladder_behavioural
 
-.subckt lpf_behavioural vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p
+.subckt lpf_behavioural vcp vtune vforce force vdd vss r1=3.9k c1=30p c2=0.37p r3=1.2k c3=0.9p
 r1 vcp c1top {r1*res_scale}
 c1 c1top vss {c1*cap_scale}
 c2 vcp vss {c2*cap_scale}
@@ -53,6 +55,23 @@ c3 vtune vss {c3*cap_scale}
 bcopy nbias vss v = v(vtune)
 rkeep pbias vss 1e9
 .ends vco_bias_behavioural
+
+* FITTED OSCILLATOR AND DIVIDER
+* vco_bias, qvco, the I buffer and div16 in one block. The output frequency is a cubic in
+* vtune about the lock point, and drift integrates its excess over f_nominal in output
+* cycles, so the phase stays exact without a 4 GHz waveform. fb_clk rises where
+* f_nominal*time + drift + phase, less the divider delay's share, is a multiple of 16.
+.subckt oscillator_fit vtune fb_clk vdd vss v_lock=0.35 f_lock=4e9 k1=3.56e9 k2=0 k3=0 f_nominal=4e9
++ delay=0 phase=0 sharpness=90
+bexcess excess vss v = 1e-9*(f_lock - f_nominal + k1*(v(vtune) - v_lock) + k2*(v(vtune) - v_lock)^2
++ + k3*(v(vtune) - v_lock)^3)
+bdrift vss drift i = (time > 0)*1e9*v(excess)
+cdrift drift vss 1
+rdrift drift vss 1e15
+bfeedback feedback_drive vss v = v(vdd)*(0.5 + 0.5*tanh(sharpness*sin(6.283185307*(f_nominal*time + v(drift)
++ - delay*1e9*v(excess) + phase)/16)))
+rfeedback feedback_drive fb_clk 200
+.ends oscillator_fit
 
 * The phase integrator counts cycles in volts, and starts at the first time step
 * so that the operating point stays finite.

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import settle  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
 
@@ -18,9 +19,8 @@ FREF = 250e6
 DIVIDE = 16
 PHASE_ERROR = 250e-12
 JUDGED_CYCLES = 20
-LADDER_CODE = 16
-TRIM_NOMINAL = 8
-KVCO_DESIGN = 3.56e9  # the filter in lpf.sp is sized for this gain by model/linear_loop.py
+# (16 + 9) x 1.6 uA is the design pump current for the behavioural oscillator's design gain.
+TRIM_NOMINAL = 9
 # At ff the solver stalls on the ring's bias with steps over 2.5 ps.
 STEP = {"ff": 2e-12}
 STEP_DEFAULT = 3e-12
@@ -46,9 +46,11 @@ def stimulus(run, behavioural, preset, release, reference_delay, stop, step):
     vdd = run["vdd"]
     period = 1 / FREF
     level = {0: "0", 1: "high"}
-    band = " ".join(level[b] for b in bits(preset["band"], 4))
-    trim = " ".join(level[b] for b in bits(preset["trim"], 4))
-    code = " ".join(level[b] for b in bits(LADDER_CODE, 5))
+    ports = settle.pll_ports()
+    connections = {port: port for port in ports}
+    connections.update(settle.controls(preset["trim"], "pfd_hold"))
+    connections.update({f"band{k}": level[b] for k, b in enumerate(bits(preset["band"], 4))})
+    connections.update(vco_en="high", mon_en="high", mon_chop0="0", mon_chop1="0", mon_swap="0", vdd="vdd", vss="0")
     if release is None:
         hold = "vhold pfd_hold 0 {vdd}"
     else:
@@ -73,7 +75,7 @@ rsource ref_source ref_in 50
 vmon_clk mon_source 0 pulse(0 {{vdd}} 1n 30p 30p {8 * period / 2 - 30e-12:.6e} {8 * period:.6e})
 rmon_clk mon_source mon_clk 50
 
-xpll ref_in ref_clk fb_clk {band} {trim} high pfd_hold 0 {code} 0 0 high high 0 0 0 mon_clk mon_out ip in qp qn up dn ref_late vdd 0 pll
+{settle.instance("xpll", ports, connections, "pll")}
 
 * LANE LOADS
 xlane_ip ip vdd_lanes 0 lane_load
@@ -87,16 +89,7 @@ xlane_qn qn vdd_lanes 0 lane_load
 .ic v(xpll.b0p)={vdd / 2:.4g} v(xpll.b0n)={vdd / 2:.4g} v(xpll.b1p)={vdd:.4g} v(xpll.b1n)=0
 {divider_state}
 
-* CONTROLLER CLOCK PINS
-* Each clock reaches the controller over 1 fF of wire into a 2-fin inverter input.
-cw_ref_clk ref_clk 0 {{1f*cap_scale*wire_scale}}
-cw_fb_clk fb_clk 0 {{1f*cap_scale*wire_scale}}
-Npin_ref_p pin_ref ref_clk high high pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-Npin_ref_n pin_ref ref_clk 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-Npin_fb_p pin_fb fb_clk high high pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-Npin_fb_n pin_fb fb_clk 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-cw_pin_ref pin_ref 0 {{0.15f*cap_scale*wire_scale}}
-cw_pin_fb pin_fb 0 {{0.15f*cap_scale*wire_scale}}
+{settle.pin_loads(settle.CONTROLLER_PINS)}
 
 .options method=trap abstol=1e-9
 .save v(ref_clk) v(fb_clk) v(ip) v(qp) v(xpll.vtune) i(vsupply)
@@ -133,24 +126,10 @@ def rising(time, wave, vdd):
 # PRESET
 
 def preset_point(run, behavioural):
-    """Band, vtune and pump trim for 4.0 GHz, from a short oscillator measurement."""
-    target = DIVIDE * FREF
+    """Band and trim as calibration chooses them for 4.0 GHz, and the fitted lock vtune."""
     if "qvco" in behavioural:
-        return {"band": 8, "vtune": 0.35, "trim": TRIM_NOMINAL, "kvco": KVCO_DESIGN}
-    point = vco.preset(run, target)
-    point["trim"] = trim_code(point["kvco"])
-    return point
-
-
-def trim_code(kvco):
-    """Pump trim that holds Icp*Kvco at its design value.
-
-    The pump gives (16 + code)/24 of its nominal current, so the code is
-    (16 + nominal) * KVCO_DESIGN / kvco - 16, within the 4-bit range.
-    """
-    if not kvco > 0:
-        raise measure.MeasureError(f"Kvco {kvco} is not positive")
-    return int(np.clip(round((16 + TRIM_NOMINAL) * KVCO_DESIGN / kvco - 16), 0, 15))
+        return {"band": 8, "vtune": 0.35, "trim": TRIM_NOMINAL}
+    return settle.oscillator_fit(run, run["dir"] / "oscillator")
 
 
 # FIGURES

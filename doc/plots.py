@@ -15,11 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import settle  # noqa: E402
 import spice  # noqa: E402
 
 def lock_transient(run_folder, output):
-    time, wave = spice.read_wrdata(run_folder / "settle" / "loop.dat",
-                                   ["ref_clk", "fb_clk", "ip", "qp", "vtune", "supply"])
+    time, wave = spice.read_wrdata(run_folder / "settle" / "settle.dat", settle.SETTLE_COLUMNS)
     vdd = float(np.max(wave["ref_clk"]))
     reference = measure.crossings(time, wave["ref_clk"], vdd / 2)
     feedback = measure.crossings(time, wave["fb_clk"], vdd / 2)
@@ -32,7 +32,7 @@ def lock_transient(run_folder, output):
     bottom.plot(time * 1e9, wave["vtune"] * 1e3, linewidth=0.8)
     bottom.set_ylabel("vtune (mV)")
     bottom.set_xlabel("time (ns)")
-    top.set_title("Closed loop on transistors, tt, from a 250 ps phase error")
+    top.set_title("Settling run at tt from a 250 ps phase error")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
@@ -62,11 +62,11 @@ def tuning_curves(vco_folders, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--loop", type=Path, help="signoff output folder of a loop run at tt")
+    parser.add_argument("--settle", type=Path, help="signoff output folder of a settle run at tt")
     parser.add_argument("--vco", type=Path, help="signoff output folder of a vco run at tt, ss and ff")
     args = parser.parse_args()
-    if args.loop:
-        lock_transient(args.loop / "spec" / "loop" / "tt", ROOT / "doc" / "lock_transient.png")
+    if args.settle:
+        lock_transient(args.settle / "spec" / "settle" / "tt", ROOT / "doc" / "lock_transient.png")
     if args.vco:
         folders = {corner: args.vco / "spec" / "vco" / corner for corner in ("tt", "ss", "ff")}
         tuning_curves(folders, ROOT / "doc" / "tuning_curves.png")

@@ -92,11 +92,12 @@ def test_top_level_swaps_only_the_named_blocks():
     assert "vss cp\n" in text
 
 
-def test_trim_code_follows_the_pump_law_both_ways():
-    assert loop.trim_code(loop.KVCO_DESIGN) == loop.TRIM_NOMINAL
-    # 24 units hold the design gain: Kvco 20% high needs 20 units, code 4; 20% low needs 30, code 14.
-    assert loop.trim_code(loop.KVCO_DESIGN * 1.2) == 4
-    assert loop.trim_code(loop.KVCO_DESIGN / 1.25) == 14
-    assert loop.trim_code(loop.KVCO_DESIGN / 2) == 15
-    with pytest.raises(measure.MeasureError):
-        loop.trim_code(0.0)
+def test_behavioural_preset_draws_the_design_pump_current():
+    preset = loop.preset_point(RUN, loop.BLOCKS)
+    assert (16 + preset["trim"]) * 1.6e-6 == pytest.approx(40e-6)
+
+
+def test_every_controller_pin_is_loaded():
+    stimulus = loop.stimulus({"vdd": VDD}, [], {"band": 9, "vtune": 0.36, "trim": 4}, 10e-9, 1e-9, 20e-9, 3e-12)
+    for net in ("ref_clk", "fb_clk", "up", "dn", "ref_late"):
+        assert f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt" in stimulus

@@ -1,0 +1,225 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+import settle  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+import zdomain  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+FREF = settle.FREF
+DIVIDE = settle.DIVIDE
+THETA = 60e-12
+THETA_MIN = 50e-12
+CYCLES = 10
+# At ff the solver stalls on the ring's bias with steps over 2.5 ps.
+STEP = {"ff": 2e-12}
+STEP_DEFAULT = 3e-12
+# The edge run holds vtune at the lock point long enough for the ring to settle and fb_clk to rise.
+EDGE_WINDOW = 4.5e-9
+ANCHOR_AFTER = 2e-9
+RELEASE_LEAD = 1e-9
+TAIL = 0.8e-9
+WAVES = ["ref_clk", "fb_clk", "ip", "up", "dn", "vtune", "supply"]
+
+
+# DECK
+
+def pll_deck(run, fit, release, source_edge, stop, step):
+    """The whole pll on transistors, started in lock: ring, divider and filter preset at the lock point."""
+    vdd = run["vdd"]
+    ports = settle.pll_ports()
+    level = {0: "0", 1: "high"}
+    connections = {port: port for port in ports}
+    connections.update(settle.controls(fit["trim"], "pfd_hold"))
+    connections.update({f"band{k}": level[(fit["band"] >> k) & 1] for k in range(4)})
+    connections.update(vco_en="high", mon_en="high", mon_chop0="0", mon_chop1="0", mon_swap="0", vdd="vdd", vss="0")
+    v0 = fit["vtune"]
+    divider = " ".join(f"v(xpll.xdiv16.{node})={state * vdd:.4g}" for node, state in vco.DIVIDER_STATE.items())
+    period = 1 / FREF
+    body = f"""
+{(ROOT / "benches" / "lane_load.sp").read_text()}
+
+* SUPPLIES
+vsupply vdd 0 {{vdd}}
+vcontrol high 0 {{vdd}}
+vlanes vdd_lanes 0 {{vdd}}
+
+{settle.reference_source(source_edge)}
+
+* CONTROLLER STAND-INS
+{settle.hold_source(release)}
+vmon_clk mon_source 0 pulse(0 {{vdd}} 1n 30p 30p {8 * period / 2 - 30e-12:.6e} {8 * period:.6e})
+rmon_clk mon_source mon_clk 50
+{settle.instance("xpll", ports, connections, "pll")}
+{settle.pin_loads(settle.CONTROLLER_PINS)}
+
+* LANE LOADS
+xlane_ip ip vdd_lanes 0 lane_load
+xlane_in in vdd_lanes 0 lane_load
+xlane_qp qp vdd_lanes 0 lane_load
+xlane_qn qn vdd_lanes 0 lane_load
+
+* PRESET
+* The ring and the divider start as in the edge run, so fb_clk rises where that run found it.
+.ic v(xpll.vcp)={v0:.5f} v(xpll.vtune)={v0:.5f} v(xpll.xlpf.c1top)={v0:.5f}
+.ic v(xpll.a0p)=0 v(xpll.a0n)={vdd:.4g} v(xpll.a1p)={vdd:.4g} v(xpll.a1n)=0
+.ic v(xpll.b0p)={vdd / 2:.4g} v(xpll.b0n)={vdd / 2:.4g} v(xpll.b1p)={vdd:.4g} v(xpll.b1n)=0
+.ic {divider}
+
+.options method=trap abstol=1e-9
+.save v(ref_clk) v(fb_clk) v(ip) v(up) v(dn) v(xpll.vtune) i(vsupply)
+.tran {step:.3e} {stop:.6e} 0 {step:.3e}
+.control
+run
+wrdata loop.dat v(ref_clk) v(fb_clk) v(ip) v(up) v(dn) v(xpll.vtune) i(vsupply)
+.endc
+"""
+    return spice.deck_text("ten cycles in lock", body, run, levels=["qvco", "monitor", "pll"])
+
+
+def simulate(run, name, fit, release, source_edge, stop, step):
+    folder = run["dir"] / name
+    spice.run_deck(name, pll_deck(run, fit, release, source_edge, stop, step), folder)
+    time, wave = settle.distinct_times(*spice.read_wrdata(folder / "loop.dat", WAVES))
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    return time, wave
+
+
+# FIGURES
+
+def count_cycles(reference, output, cycles=CYCLES):
+    """Output rising edges in a window of cycles reference periods.
+
+    The window opens midway between the first two output edges after the first reference edge,
+    so a drift of under half an output period leaves the count whole.
+    """
+    reference = np.asarray(reference, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if reference.size < cycles + 1:
+        raise BenchError(f"{reference.size} reference edges, {cycles + 1} needed")
+    after = output[output > reference[0]]
+    if after.size < 2:
+        raise BenchError("fewer than two output edges after the first reference edge")
+    begin = 0.5 * (after[0] + after[1])
+    end = begin + reference[cycles] - reference[0]
+    if output[-1] < end:
+        raise BenchError("the output edges stop before the count window closes")
+    return int(np.count_nonzero((output >= begin) & (output < end)))
+
+
+def run_figures(time, wave, vdd, release, cycles=CYCLES):
+    """Edge offsets at the first cycles + 1 reference edges after release, the output count and the power."""
+    reference = measure.crossings(time, wave["ref_clk"], vdd / 2, "rise")
+    reference = reference[reference >= release][: cycles + 1]
+    if reference.size < cycles + 1:
+        raise BenchError(f"{reference.size} reference edges after release, {cycles + 1} needed")
+    feedback = measure.crossings(time, wave["fb_clk"], vdd / 2, "rise")
+    edges, offsets = measure.edge_pairs(reference, feedback)
+    if edges.size != reference.size:
+        raise BenchError(f"{reference.size - edges.size} reference edges have no feedback edge within half a period")
+    output = measure.crossings(time, wave["ip"], vdd / 2, "rise")
+    span = (time >= reference[0]) & (time <= reference[-1])
+    power = -vdd * np.trapezoid(wave["supply"][span], time[span]) / (time[span][-1] - time[span][0])
+    return {
+        "offsets": offsets,
+        "count": count_cycles(reference, output, cycles),
+        "power": float(power),
+        "reset": settle.overlap_widths(time, wave["up"], wave["dn"], vdd, reference[0]),
+    }
+
+
+def correction(plus, minus, cycles=CYCLES):
+    """theta from the two runs' first offsets, and theta less half their difference after cycles.
+
+    plus starts with the feedback edge theta late (offset +theta), minus with it theta early.
+    """
+    plus = np.asarray(plus, dtype=float)
+    minus = np.asarray(minus, dtype=float)
+    if plus.size < cycles + 1 or minus.size < cycles + 1:
+        raise BenchError(f"each run needs {cycles + 1} edge offsets")
+    theta = 0.5 * (plus[0] - minus[0])
+    if not theta > 0:
+        raise BenchError(f"the runs start {theta * 1e12:.1f} ps apart in the wrong order")
+    return float(theta), float(theta - 0.5 * (plus[cycles] - minus[cycles]))
+
+
+def count_error(counts, cycles=CYCLES):
+    """Largest |count - 16 cycles| over the runs."""
+    if not counts:
+        raise BenchError("no counts")
+    return max(abs(int(count) - DIVIDE * cycles) for count in counts)
+
+
+def model_correction(params, theta, cycles=CYCLES):
+    """The model's prediction of the same correction, from its response to +theta and -theta."""
+    try:
+        _, plus = zdomain.step_response(params, theta, cycles + 1)
+        _, minus = zdomain.step_response(params, -theta, cycles + 1)
+    except ValueError as error:
+        raise BenchError(f"model step response: {error}")
+    return correction(plus, minus, cycles)[1]
+
+
+# MAIN
+
+def main():
+    argparse.ArgumentParser(description="Ten reference cycles in lock on transistors, at +theta and -theta.").parse_args()
+    run = spice.corner()
+    vdd = run["vdd"]
+    period = 1 / FREF
+    step = STEP.get(run["name"], STEP_DEFAULT)
+    fit = settle.oscillator_fit(run, run["dir"] / "oscillator")
+    icp = settle.pump_current(run, fit["trim"], fit["vtune"])
+
+    # Edge run: the oscillator alone at the lock point, from the deck's own starting state.
+    edges = settle.oscillator_run(run, fit["band"], [fit["vtune"]], run["dir"] / "edges", "edges", window=EDGE_WINDOW)
+    fit_error_ppm = (edges["frequencies"][0] / settle.TARGET - 1) * 1e6
+    anchors = edges["feedback"][edges["feedback"] >= ANCHOR_AFTER]
+    if anchors.size == 0:
+        raise BenchError(f"no fb_clk edge after {ANCHOR_AFTER * 1e9:.1f} ns in the edge run")
+    anchor = float(anchors[0])
+    buffer_delay = settle.reference_delay(run, fit)
+
+    runs = {}
+    release = anchor - THETA - RELEASE_LEAD
+    stop = anchor + THETA + CYCLES * period + TAIL
+    for name, offset in (("plus", THETA), ("minus", -THETA)):
+        reference_edge = anchor - offset
+        waves = simulate(run, name, fit, release, reference_edge - buffer_delay, stop, step)
+        runs[name] = run_figures(*waves, vdd, release)
+
+    theta, corrected = correction(runs["plus"]["offsets"], runs["minus"]["offsets"])
+    if theta < THETA_MIN:
+        raise BenchError(f"the runs start {theta * 1e12:.1f} ps either side, under {THETA_MIN * 1e12:.0f} ps")
+    reset = float(np.mean(np.concatenate([runs[name]["reset"] for name in runs])))
+    params = settle.loop_params(run, fit["kvco"], icp, reset, float(np.median(edges["delays"])))
+    spice.report({
+        "count_error_cycles": count_error([runs[name]["count"] for name in runs]),
+        "correction_ps": corrected * 1e12,
+        "model_correction_ps": model_correction(params, theta) * 1e12,
+        "theta_ps": theta * 1e12,
+        "supply_mw": float(np.mean([runs[name]["power"] for name in runs])) * 1e3,
+        "start_offset_ps": 0.5 * (runs["plus"]["offsets"][0] + runs["minus"]["offsets"][0]) * 1e12,
+        "preset_band": fit["band"],
+        "preset_vtune_v": fit["vtune"],
+        "preset_trim": fit["trim"],
+        "fit_error_ppm": fit_error_ppm,
+        "cpu_minutes": settle.cpu_minutes(),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        spice.fail(str(error))

@@ -1,0 +1,562 @@
+import argparse
+import json
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import calibration  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+import vco  # noqa: E402
+import zdomain  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+FREF = 250e6
+DIVIDE = 16
+TARGET = DIVIDE * FREF
+PHASE_ERROR = 250e-12
+JUDGED_CYCLES = 20
+SETTLE_TIME = 420e-9
+CURVE_POINTS = 5
+# The first reference edge comes late enough for the detector's hold to be released
+# a nanosecond before it.
+FIRST_EDGE = 2e-9
+RELEASE_LEAD = 1e-9
+SOURCE_EDGE = 50e-12
+# Behavioural fb_clk edge, 10 to 90%, near the divider's 4-fin output inverter into its load.
+FEEDBACK_EDGE = 15e-12
+# The solver stalls now and then at a reference edge, naming the 50 ohm input: at 10 ps
+# steps at tt and ss, and at 5 and 4 ps at ff. A stalled run is repeated once at RETRY_STEP.
+SETTLE_STEP = {"ff": 3e-12}
+SETTLE_STEP_DEFAULT = 5e-12
+RETRY_STEP = 2e-12
+KEPT_BLOCKS = ["refbuf", "pfd", "lock_delay", "bias", "cp", "lpf", "ladder"]
+CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late"]
+# The fb_clk edge goes back through the divider's ripple to the ring edge that caused it;
+# each stage toggles on the rising edge of the one before, and fb_clk inverts div16.
+CHAIN = [("ring", "rise"), ("itap_p", "rise"), ("div2", "rise"), ("div4", "rise"),
+         ("div8", "rise"), ("div16", "fall"), ("fb_clk", "rise")]
+OSCILLATOR_PROBES = ["a0p", "a0n", "itap_p", "xdiv16.div2", "xdiv16.div4", "xdiv16.div8", "xdiv16.div16", "fb_clk"]
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+# OSCILLATOR FIT
+
+def oscillator_deck(run, band, vtunes, waves, window, step):
+    """The oscillator bench's deck, with the ring, the divider's stages and fb_clk written too."""
+    stop = np.ceil((vco.schedule(len(vtunes), window)[-1][1] + vco.TAIL) / step - 1e-6) * step
+    body = vco.oscillator_body(run, band, vtunes, window, step, stop, waves)
+    written = f"wrdata {waves} v(ip) v(in) v(qp) v(qn) i(Vosc)"
+    if written not in body:
+        raise BenchError("the oscillator deck no longer writes its waveforms as expected")
+    body = body.replace(written, written + " " + " ".join(f"v({probe})" for probe in OSCILLATOR_PROBES))
+    body += "\n" + (ROOT / "benches" / "lane_load.sp").read_text()
+    return spice.deck_text(f"oscillator band {band}", body, run, levels=["qvco"])
+
+
+def chain_delays(edges):
+    """Delay from the first list's edge to each edge of the last, walking back one list at a time.
+
+    Each edge is traced to the latest edge of the list before it that does not come after it.
+    """
+    if len(edges) < 2:
+        raise BenchError("a delay chain needs two lists of edges")
+    delays = []
+    for effect in np.asarray(edges[-1], dtype=float):
+        cause = effect
+        for earlier in reversed(edges[:-1]):
+            earlier = np.asarray(earlier, dtype=float)
+            before = earlier[earlier <= cause]
+            if before.size == 0:
+                cause = None
+                break
+            cause = before[-1]
+        if cause is not None:
+            delays.append(effect - cause)
+    if not delays:
+        raise BenchError("no fb_clk edge could be traced back to a ring edge")
+    return np.asarray(delays)
+
+
+def oscillator_run(run, band, vtunes, folder, name, window=vco.WINDOW, step=vco.STEP):
+    """Frequency at each vtune of one band, the ring-to-fb_clk delays and the fb_clk rising edges."""
+    folder = Path(folder)
+    spice.run_deck(name, oscillator_deck(run, band, vtunes, f"{name}.dat", window, step), folder)
+    columns = ["ip", "in", "qp", "qn", "supply"] + [probe.split(".")[-1] for probe in OSCILLATOR_PROBES]
+    time, wave = spice.read_wrdata(folder / f"{name}.dat", columns)
+    windows = vco.schedule(len(vtunes), window)
+    if time[-1] < windows[-1][1] * 0.999:
+        raise BenchError(f"{name} stopped at {time[-1]:.3g} s")
+    vdd = run["vdd"]
+    frequencies = [vco.window_figures(time, wave, span, vdd)["frequency"] for span in windows]
+    signals = dict(wave, ring=wave["a0p"] - wave["a0n"] + vdd / 2)
+    edges = [measure.crossings(time, signals[node], vdd / 2, edge) for node, edge in CHAIN]
+    return {"frequencies": frequencies, "delays": chain_delays(edges), "feedback": edges[-1]}
+
+
+def curve_vtunes(vdd):
+    return [float(v) for v in np.linspace(calibration.tap_voltage(1, vdd), calibration.tap_voltage(2, vdd), CURVE_POINTS)]
+
+
+class Oscillator:
+    """Transistor oscillator measurements, run as calibration asks for them.
+
+    A band asked for at a trim tap gets its whole curve between the taps in one run;
+    any other point runs alone.
+    """
+
+    def __init__(self, run, folder):
+        self.run = run
+        self.folder = Path(folder)
+        self.curves = {}
+        self.delays = {}
+        self.points = {}
+
+    def curve(self, band):
+        if band not in self.curves:
+            vtunes = curve_vtunes(self.run["vdd"])
+            result = oscillator_run(self.run, band, vtunes, self.folder, f"curve{band:02d}")
+            self.curves[band] = (vtunes, result["frequencies"])
+            self.delays[band] = result["delays"]
+        return self.curves[band]
+
+    def frequency(self, band, vtune):
+        vdd = self.run["vdd"]
+        taps = [calibration.tap_voltage(1, vdd), calibration.tap_voltage(2, vdd)]
+        if band in self.curves or any(abs(vtune - tap) < 1e-9 for tap in taps):
+            vtunes, frequencies = self.curve(band)
+            for v, f in zip(vtunes, frequencies):
+                if abs(v - vtune) < 1e-9:
+                    return f
+        key = (band, round(vtune, 9))
+        if key not in self.points:
+            result = oscillator_run(self.run, band, [vtune], self.folder, f"point{band:02d}")
+            self.points[key] = result["frequencies"][0]
+        return self.points[key]
+
+
+def fit_curve(vtunes, frequencies, target):
+    """Cubic through the curve's points, its vtune for target between the end points, and the slope there."""
+    v = np.asarray(vtunes, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    if v.size < 4 or v.shape != f.shape or np.any(np.diff(v) <= 0):
+        raise BenchError("the fit needs four or more points in rising vtune")
+    if np.any(np.diff(f) <= 0):
+        raise BenchError("frequency does not rise with vtune")
+    if not f[0] <= target <= f[-1]:
+        raise BenchError(f"{target / 1e9:.4g} GHz lies outside {f[0] / 1e9:.4g} to {f[-1] / 1e9:.4g} GHz")
+    polynomial = np.polynomial.Polynomial.fit(v, f, 3).convert()
+    roots = [r.real for r in (polynomial - target).roots() if abs(r.imag) < 1e-12 and v[0] <= r.real <= v[-1]]
+    if len(roots) != 1:
+        raise BenchError(f"the fitted curve meets {target / 1e9:.4g} GHz {len(roots)} times between the taps")
+    lock = roots[0]
+    shifted = polynomial(np.polynomial.Polynomial([lock, 1.0]))
+    coefficients = list(shifted.coef) + [0.0] * (4 - len(shifted.coef))
+    return {"vtune": float(lock), "kvco": float(coefficients[1]), "coefficients": [float(c) for c in coefficients]}
+
+
+def oscillator_fit(run, folder):
+    """Band and trim as calibration chooses them, the fitted curve and the ring-to-fb_clk delay."""
+    oscillator = Oscillator(run, folder)
+    result = calibration.calibrate(oscillator.frequency, FREF, run["vdd"])
+    if result["error"]:
+        raise BenchError(f"calibration fails with CAL_ERROR {result['error']:#04x}")
+    band = result["band"]
+    vtunes, frequencies = oscillator.curve(band)
+    fit = fit_curve(vtunes, frequencies, TARGET)
+    fit.update(band=band, trim=result["trim"], d=result["d"], vtunes=vtunes, frequencies=frequencies,
+               delay=float(np.median(oscillator.delays[band])))
+    return fit
+
+
+# PUMP CURRENT
+
+def pump_current(run, code, vcp):
+    """Mean of the up and down currents at the trim code, with vcp held at the lock point."""
+    ports = subckt_ports("cp.sp", "cp")
+    pumps = []
+    for name, steering in (("up", ("high", "0", "0", "high")), ("down", ("0", "high", "high", "0"))):
+        connections = dict(zip(("up", "upb", "dn", "dnb"), steering))
+        connections.update(trim_levels(code, ports))
+        connections.update(cp_en="high", ibias=f"ibias_{name}", ncomp=f"ncomp_{name}", vcp=f"vcp_{name}",
+                           vdd="vdd", vss="0")
+        pumps += [
+            f"xbias_{name} ibias_{name} ncomp_{name} vdd 0 bias",
+            instance(f"xcp_{name}", ports, connections, "cp"),
+            f"vsense_{name} vcp_{name} vcp 0",
+        ]
+    pump_lines = "\n".join(pumps)
+    body = f"""
+vsupply vdd 0 {{vdd}}
+vcontrol high 0 {{vdd}}
+vhold vcp 0 {vcp:.6f}
+{pump_lines}
+.control
+op
+let pump_up = i(vsense_up)
+let pump_down = -i(vsense_down)
+print pump_up pump_down
+.endc
+"""
+    output = spice.run_deck("pump", spice.deck_text("pump current at the trim code", body, run), run["dir"] / "pump")
+    values = spice.measures(output, ["pump_up", "pump_down"])
+    if not (values["pump_up"] > 0 and values["pump_down"] > 0):
+        raise BenchError(f"pump currents {values} are not both positive")
+    return 0.5 * (values["pump_up"] + values["pump_down"])
+
+
+# TOP LEVEL
+
+def subckt_lines(text):
+    """Lines of a netlist with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def reduced_top(name, kept, extra):
+    """pll.sp with only the kept blocks, the extra instance lines and the wire loads of the nets left."""
+    lines = subckt_lines((spice.SPICE / "pll.sp").read_text())
+    header = [line for line in lines if line.lower().startswith(".subckt pll ")]
+    if len(header) != 1:
+        raise BenchError("pll.sp has no single .subckt pll line")
+    ports = header[0].split()[2:]
+    instances = [line for line in lines if line[:1].lower() == "x" and line.split()[-1] in kept]
+    missing = set(kept) - {line.split()[-1] for line in instances}
+    if missing:
+        raise BenchError("pll.sp lacks " + ", ".join(sorted(missing)))
+    instances += extra
+    nets = {net for line in instances for net in [token for token in line.split()[1:] if "=" not in token][:-1]}
+    wires = [line for line in lines if line[:1].lower() == "c" and line.split()[1] in nets]
+    used = [port for port in ports if port in nets]
+    body = [f".subckt {name} " + " ".join(used)] + instances + wires + [f".ends {name}"]
+    return "\n".join(body), used
+
+
+def subckt_ports(file_name, name):
+    lines = [line for line in subckt_lines((spice.SPICE / file_name).read_text())
+             if line.lower().startswith(f".subckt {name} ")]
+    if len(lines) != 1:
+        raise BenchError(f"{file_name} has no single .subckt {name} line")
+    return [token for token in lines[0].split()[2:] if "=" not in token]
+
+
+def pll_ports():
+    return subckt_ports("pll.sp", "pll")
+
+
+def trim_levels(code, ports):
+    """trim0, trim1 and so on as levels, for as many trim ports as the block has."""
+    width = len([port for port in ports if re.fullmatch(r"trim\d", port)])
+    if not 0 <= code < 2**width:
+        raise BenchError(f"trim code {code} does not fit {width} trim bits")
+    return {f"trim{k}": "high" if (code >> k) & 1 else "0" for k in range(width)}
+
+
+def instance(name, ports, connections, subckt):
+    """An instance line from a port list and a port-to-net map; every port must be connected."""
+    missing = [port for port in ports if port not in connections]
+    if missing:
+        raise BenchError(f"{name} leaves " + ", ".join(missing) + " unconnected")
+    return f"{name} " + " ".join(connections[port] for port in ports) + f" {subckt}"
+
+
+def wired_in_pll(net):
+    return re.search(rf"^cw_{re.escape(net)}\s", (spice.SPICE / "pll.sp").read_text(), re.MULTILINE) is not None
+
+
+def pin_loads(nets):
+    """Each net into a 2-fin inverter at the controller, with 1 fF of wire where pll.sp carries none."""
+    lines = ["* CONTROLLER PINS"]
+    for net in nets:
+        if not wired_in_pll(net):
+            lines.append(f"cw_{net} {net} 0 {{1f*cap_scale*wire_scale}}")
+        lines += [
+            f"Npin_{net}_p pin_{net} {net} high high pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
+            f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
+            f"cw_pin_{net} pin_{net} 0 {{0.15f*cap_scale*wire_scale}}",
+        ]
+    return "\n".join(lines)
+
+
+def controls(trim, hold):
+    """Controller outputs as levels: the trim code, pump on, forcing off, code 16, no tap."""
+    level = {0: "0", 1: "high"}
+    nets = trim_levels(trim, pll_ports())
+    nets.update({f"code{k}": level[(calibration.CODE_MID >> k) & 1] for k in range(5)})
+    nets.update(cp_en="high", force="0", tap0="0", tap1="0", pfd_hold=hold)
+    return nets
+
+
+def hold_source(release):
+    return f"vhold pfd_hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)"
+
+
+def reference_source(first_edge, period=1 / FREF):
+    """The reference from a 0 to VDD pulse with 50 ps edges behind 50 ohm; first_edge is its 50% point."""
+    delay = first_edge - SOURCE_EDGE / 2
+    return f"""* REFERENCE BEHIND 50 OHM
+vsource ref_source 0 pulse(0 {{vdd}} {delay:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e} {period / 2 - SOURCE_EDGE:.6e} {period:.6e})
+rsource ref_source ref_in 50"""
+
+
+# SETTLING DECK
+
+def oscillator_instance(fit, first_feedback):
+    """The fitted oscillator and divider, with fb_clk's first rising edge at first_feedback."""
+    a0, a1, a2, a3 = fit["coefficients"]
+    # fb_clk rises where f_nominal*time + phase is a multiple of 16 output cycles.
+    phase = (-TARGET * first_feedback) % DIVIDE
+    sharpness = 2 * np.arctanh(0.8) / (FEEDBACK_EDGE * 2 * np.pi * FREF)
+    return (f"xoscillator vtune fb_clk vdd vss oscillator_fit v_lock={fit['vtune']:.6f} f_lock={a0:.6e} "
+            f"k1={a1:.6e} k2={a2:.6e} k3={a3:.6e} f_nominal={TARGET:.6e} delay={fit['delay']:.4e} "
+            f"phase={phase:.9f} sharpness={sharpness:.4f}")
+
+
+def settle_deck(run, fit, release, source_edge, first_feedback, stop, step):
+    top, ports = reduced_top("pll_settle", KEPT_BLOCKS, [oscillator_instance(fit, first_feedback)])
+    connections = {port: port for port in ports}
+    connections.update(controls(fit["trim"], "pfd_hold"))
+    connections.update(vdd="vdd", vss="0")
+    v0 = fit["vtune"]
+    body = f"""
+{top}
+{(ROOT / "benches" / "behavioural.sp").read_text()}
+
+* SUPPLIES
+vsupply vdd 0 {{vdd}}
+vcontrol high 0 {{vdd}}
+
+{reference_source(source_edge)}
+
+* CONTROLLER STAND-INS
+{hold_source(release)}
+{instance("xpll", ports, connections, "pll_settle")}
+{pin_loads([net for net in CONTROLLER_PINS if net in ports])}
+
+* PRESET
+.ic v(xpll.vcp)={v0:.5f} v(xpll.vtune)={v0:.5f} v(xpll.xlpf.c1top)={v0:.5f}
+
+.options method=trap abstol=1e-9
+.save v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply)
+.tran {step:.3e} {stop:.6e} 0 {step:.3e}
+.control
+run
+wrdata settle.dat v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply)
+.endc
+"""
+    return spice.deck_text("settling run", body, run)
+
+
+SETTLE_COLUMNS = ["ref_clk", "fb_clk", "up", "dn", "vtune", "drift", "supply"]
+
+
+def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop):
+    folder = run["dir"] / name
+    step = SETTLE_STEP.get(run["name"], SETTLE_STEP_DEFAULT)
+    try:
+        spice.run_deck(name, settle_deck(run, fit, release, source_edge, first_feedback, stop, step), folder)
+    except BenchError:
+        log = folder / f"{name}.log"
+        if not (log.is_file() and "Timestep too small" in log.read_text()):
+            raise
+        print(f"{name} stalled at a {step * 1e12:.0f} ps step; repeating at {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
+        spice.run_deck(name, settle_deck(run, fit, release, source_edge, first_feedback, stop, RETRY_STEP), folder)
+    time, wave = distinct_times(*spice.read_wrdata(folder / "settle.dat", SETTLE_COLUMNS))
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    return time, wave
+
+
+def distinct_times(time, wave):
+    """Drop points that repeat the time before them.
+
+    Where the solver cuts its step near a breakpoint, several points print at the same time.
+    A time that goes back is garbled output and an error.
+    """
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise BenchError("the waveform's time goes back")
+    keep = np.concatenate([[True], steps > 0])
+    return time[keep], {name: values[keep] for name, values in wave.items()}
+
+
+def reference_delay(run, fit, folder_name="reference"):
+    """Source 50% point to ref_clk rising edge, in the settling deck with the detector held."""
+    period = 1 / FREF
+    stop = FIRST_EDGE + 2 * period + 0.5e-9
+    time, wave = simulate_settle(run, folder_name, fit, stop + 1e-9, FIRST_EDGE, FIRST_EDGE + period / 2, stop)
+    edges = measure.crossings(time, wave["ref_clk"], run["vdd"] / 2, "rise")
+    source = FIRST_EDGE + period * np.arange(3)
+    if edges.size != 3:
+        raise BenchError(f"{edges.size} ref_clk edges in the reference run, 3 expected")
+    delay = float(np.mean(edges - source))
+    if not 0 < delay < period / 4:
+        raise BenchError(f"reference buffer delay {delay:.3g} s is implausible")
+    return delay
+
+
+# FIGURES
+
+def overlap_widths(time, up, down, vdd, start):
+    """Time in each reference cycle during which up and dn are both high: the detector's reset pulse."""
+    both = np.minimum(up, down)
+    rises = measure.crossings(time, both, vdd / 2, "rise")
+    falls = measure.crossings(time, both, vdd / 2, "fall")
+    widths = []
+    for rise in rises[rises >= start]:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise BenchError("up and dn are never both high")
+    return np.asarray(widths)
+
+
+def output_frequency(time, drift, begin, end):
+    """Mean output frequency from begin to end, from the phase integrator's drift in output cycles."""
+    time, drift = measure.waveform(time, drift)
+    if not time[0] <= begin < end <= time[-1]:
+        raise BenchError("the frequency window lies outside the run")
+    cycles = np.interp(end, time, drift) - np.interp(begin, time, drift)
+    return TARGET + cycles / (end - begin)
+
+
+def settle_figures(run, waves, release):
+    """Edge offsets from the first reference edge after release, and the settled figures of the last cycles."""
+    time, wave = waves
+    vdd = run["vdd"]
+    reference = measure.crossings(time, wave["ref_clk"], vdd / 2, "rise")
+    reference = reference[reference >= release]
+    feedback = measure.crossings(time, wave["fb_clk"], vdd / 2, "rise")
+    edges, offsets = measure.edge_pairs(reference, feedback)
+    if edges.size != reference.size:
+        raise BenchError(f"{reference.size - edges.size} reference edges have no feedback edge within half a period")
+    settled, mean = measure.settled_phase(offsets, JUDGED_CYCLES)
+    tail_start = edges[-(JUDGED_CYCLES + 1)]
+    f_out = output_frequency(time, wave["drift"], tail_start, edges[-1])
+    f_ref = measure.frequency(edges, count=JUDGED_CYCLES)
+    reset = overlap_widths(time, wave["up"], wave["dn"], vdd, tail_start)
+    return {
+        "times": edges - edges[0],
+        "offsets": offsets,
+        "phase_settled_ps": settled * 1e12,
+        "static_offset_ps": abs(mean) * 1e12,
+        "mean_offset_ps": mean * 1e12,
+        "frequency_error_ppm": abs(f_out / (DIVIDE * f_ref) - 1) * 1e6,
+        "reset_s": float(np.mean(reset)),
+    }
+
+
+def relative_error_pct(model, transistors):
+    if not transistors > 0:
+        raise BenchError(f"transistor figure {transistors} is not positive, so no relative error")
+    return abs(model - transistors) / transistors * 100.0
+
+
+def filter_values():
+    """R1, C1, C2, R3 and C3 of spice/lpf.sp, unscaled."""
+    line = subckt_lines((spice.SPICE / "lpf.sp").read_text())[0]
+    values = {}
+    for name, number, suffix in re.findall(r"\b(r1|c1|c2|r3|c3)=([\d.]+)(meg|[fpnumkg])?\b", line, re.IGNORECASE):
+        values[name.lower()] = float(number) * SI.get(suffix.lower(), 1.0)
+    if set(values) != {"r1", "c1", "c2", "r3", "c3"}:
+        raise BenchError("spice/lpf.sp does not state r1, c1, c2, r3 and c3 on its .subckt line")
+    return values
+
+
+def loop_params(run, kvco, icp, reset_s, delay_s):
+    values = filter_values()
+    return zdomain.LoopParams(
+        icp=icp, kvco=kvco, n=DIVIDE, fref=FREF,
+        r1=values["r1"] * run["res_scale"], c1=values["c1"] * run["cap_scale"], c2=values["c2"] * run["cap_scale"],
+        r3=values["r3"] * run["res_scale"], c3=values["c3"] * run["cap_scale"],
+        reset_s=reset_s, delay_s=delay_s,
+    )
+
+
+def model_comparison(params, times, offsets, step):
+    """Overshoot and 5% settling of the transistor run and of the model on the same step.
+
+    The model has no static offset, so its mean over the judged cycles is the part of the
+    transistor run's mean that is still the R1*C1 tail.
+    """
+    try:
+        measured = zdomain.step_metrics(times, offsets, step)
+        model_times, model_offsets = zdomain.step_response(params, step, len(times))
+        model = zdomain.step_metrics(model_times, model_offsets, step)
+    except ValueError as error:
+        raise BenchError(f"step metrics: {error}")
+    return {
+        "overshoot_error_pct": relative_error_pct(model["overshoot_pct"], measured["overshoot_pct"]),
+        "settling_error_pct": relative_error_pct(model["settling_ns"], measured["settling_ns"]),
+        "overshoot_pct": measured["overshoot_pct"],
+        "model_overshoot_pct": model["overshoot_pct"],
+        "settling_ns": measured["settling_ns"],
+        "model_settling_ns": model["settling_ns"],
+        "model_tail_offset_ps": float(np.mean(model_offsets[-JUDGED_CYCLES:])) * 1e12,
+    }
+
+
+def cpu_minutes():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (children.ru_utime + children.ru_stime) / 60
+
+
+# MAIN
+
+def main():
+    argparse.ArgumentParser(description="Settling run: transistor detector, pump and filter around a fitted oscillator.").parse_args()
+    run = spice.corner()
+    period = 1 / FREF
+    fit = oscillator_fit(run, run["dir"] / "oscillator")
+    icp = pump_current(run, fit["trim"], fit["vtune"])
+
+    # The reference edge after release leads the feedback edge by the phase error.
+    buffer_delay = reference_delay(run, fit)
+    first_reference = FIRST_EDGE + buffer_delay
+    release = FIRST_EDGE - RELEASE_LEAD
+    stop = first_reference + SETTLE_TIME
+    waves = simulate_settle(run, "settle", fit, release, FIRST_EDGE, first_reference + PHASE_ERROR, stop)
+    result = settle_figures(run, waves, release)
+    step = float(result["offsets"][0])
+    if abs(step - PHASE_ERROR) > 10e-12:
+        raise BenchError(f"the run starts {step * 1e12:.1f} ps from the feedback edge, not {PHASE_ERROR * 1e12:.0f} ps")
+
+    params = loop_params(run, fit["kvco"], icp, result["reset_s"], fit["delay"])
+    (run["dir"] / "loop_params.json").write_text(json.dumps(params.__dict__, indent=2) + "\n")
+    comparison = model_comparison(params, result["times"], result["offsets"], step)
+    figures = {name: result[name] for name in ("phase_settled_ps", "static_offset_ps", "frequency_error_ppm", "mean_offset_ps")}
+    figures.update(comparison)
+    figures["offset_less_model_tail_ps"] = figures["mean_offset_ps"] - comparison["model_tail_offset_ps"]
+    figures.update({
+        "step_ps": step * 1e12,
+        "preset_band": fit["band"],
+        "preset_vtune_v": fit["vtune"],
+        "preset_trim": fit["trim"],
+        "trim_difference": fit["d"],
+        "kvco_ghz_per_v": fit["kvco"] / 1e9,
+        "icp_ua": icp * 1e6,
+        "divider_delay_ps": fit["delay"] * 1e12,
+        "pfd_reset_ps": result["reset_s"] * 1e12,
+        "cpu_minutes": cpu_minutes(),
+    })
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        spice.fail(str(error))

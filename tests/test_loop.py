@@ -1,0 +1,155 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+import settle  # noqa: E402
+
+VDD = 0.7
+PERIOD = 4e-9
+RUN = {"vdd": VDD, "res_scale": 1.0, "cap_scale": 1.0}
+
+
+def clock(time, period, edges_at, edge=3e-12):
+    wave = np.zeros_like(time)
+    for k in range(int(time[-1] / period) + 2):
+        rise = edges_at(k)
+        wave += VDD * (np.clip((time - rise) / edge, 0, 1) - np.clip((time - rise - period / 2) / edge, 0, 1))
+    return np.clip(wave, 0, VDD)
+
+
+def ten_cycle_waves(offset_of_cycle, output_ppm=0.0, current=-8e-3, stop=46e-9, output_phase=0.3):
+    """Reference from 4 ns, feedback at the given offset, output at 16x with an optional error."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    reference = lambda k: 4e-9 + k * PERIOD  # noqa: E731
+    output_period = PERIOD / 16 / (1 + output_ppm * 1e-6)
+    both = time > 3.9e-9
+    wave = {
+        "ref_clk": clock(time, PERIOD, reference),
+        "fb_clk": clock(time, PERIOD, lambda k: reference(k) + offset_of_cycle(k)),
+        "ip": clock(time, output_period, lambda k: (k + output_phase) * output_period),
+        "up": VDD * both * ((time % PERIOD) < 0.15e-9),
+        "dn": VDD * both * ((time % PERIOD) < 0.12e-9),
+        "vtune": np.full_like(time, 0.36),
+        "supply": np.full_like(time, current),
+    }
+    return time, wave
+
+
+# COUNT
+
+def test_locked_output_counts_160():
+    time, wave = ten_cycle_waves(lambda k: 0.0)
+    result = loop.run_figures(time, wave, VDD, 1e-9)
+    assert result["count"] == 160
+
+
+def test_count_does_not_depend_on_where_output_edges_fall():
+    for phase in (0.0, 0.01, 0.5, 0.99):
+        time, wave = ten_cycle_waves(lambda k: 0.0, output_phase=phase)
+        assert loop.run_figures(time, wave, VDD, 1e-9)["count"] == 160
+
+
+def test_one_percent_fast_output_counts_two_more():
+    time, wave = ten_cycle_waves(lambda k: 0.0, output_ppm=1e4)
+    assert loop.run_figures(time, wave, VDD, 1e-9)["count"] == 162
+
+
+def test_count_error_picks_the_worst_run_either_order():
+    assert loop.count_error([160, 162]) == 2
+    assert loop.count_error([162, 160]) == 2
+    assert loop.count_error([159, 160]) == 1
+    assert loop.count_error([160, 160]) == 0
+
+
+def test_output_stopping_early_fails():
+    time, wave = ten_cycle_waves(lambda k: 0.0)
+    wave["ip"][time > 30e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        loop.run_figures(time, wave, VDD, 1e-9)
+
+
+# OFFSETS, POWER AND RESET
+
+def test_run_figures_of_a_locked_pair():
+    time, wave = ten_cycle_waves(lambda k: 60e-12 * 0.8**k)
+    result = loop.run_figures(time, wave, VDD, 1e-9)
+    assert result["offsets"].size == 11
+    assert result["offsets"][0] == pytest.approx(60e-12, abs=0.05e-12)
+    assert result["offsets"][10] == pytest.approx(60e-12 * 0.8**10, abs=0.05e-12)
+    assert result["power"] == pytest.approx(8e-3 * VDD, rel=1e-6)
+    assert np.mean(result["reset"]) == pytest.approx(0.12e-9, abs=1e-12)
+
+
+def test_too_short_a_run_fails():
+    time, wave = ten_cycle_waves(lambda k: 0.0, stop=40e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.run_figures(time, wave, VDD, 1e-9)
+
+
+def test_missing_feedback_fails():
+    time, wave = ten_cycle_waves(lambda k: 0.0)
+    wave["fb_clk"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        loop.run_figures(time, wave, VDD, 1e-9)
+
+
+def test_garbled_waveform_fails():
+    time, wave = ten_cycle_waves(lambda k: 0.0)
+    wave["ip"][10] = np.inf
+    with pytest.raises(measure.MeasureError):
+        loop.run_figures(time, wave, VDD, 1e-9)
+
+
+# CORRECTION
+
+def pair(theta, ratio, centre=0.0):
+    k = np.arange(11)
+    return centre + theta * ratio**k, centre - theta * ratio**k
+
+
+def test_correction_of_a_locked_pair():
+    plus, minus = pair(60e-12, 0.9)
+    theta, corrected = loop.correction(plus, minus)
+    assert theta == pytest.approx(60e-12)
+    assert corrected == pytest.approx(60e-12 * (1 - 0.9**10))
+
+
+def test_correction_does_not_depend_on_the_centre():
+    plus, minus = pair(60e-12, 0.9, centre=-26e-12)
+    assert loop.correction(plus, minus)[1] == pytest.approx(60e-12 * (1 - 0.9**10))
+
+
+def test_correction_doubles_with_theta():
+    assert loop.correction(*pair(120e-12, 0.9))[1] == pytest.approx(2 * loop.correction(*pair(60e-12, 0.9))[1])
+
+
+def test_wrong_sign_correction_is_negative():
+    plus, minus = pair(60e-12, 1.05)
+    assert loop.correction(plus, minus)[1] < 0
+
+
+def test_swapped_runs_fail():
+    plus, minus = pair(60e-12, 0.9)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(minus, plus)
+
+
+def test_short_offsets_fail():
+    plus, minus = pair(60e-12, 0.9)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(plus[:5], minus)
+
+
+def test_model_corrects_with_the_right_sign_and_less_than_theta():
+    params = settle.loop_params(RUN, 3.56e9, 40e-6, 70e-12, 90e-12)
+    predicted = loop.model_correction(params, 60e-12)
+    assert 0 < predicted < 60e-12
+    assert loop.model_correction(params, 120e-12) == pytest.approx(2 * predicted, rel=0.02)

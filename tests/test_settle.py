@@ -1,0 +1,300 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+import settle  # noqa: E402
+import zdomain  # noqa: E402
+
+VDD = 0.7
+RUN = {"vdd": VDD, "res_scale": 1.0, "cap_scale": 1.0}
+PERIOD = 4e-9
+
+
+def clock(time, period, edges_at):
+    """Square wave with 5 ps linear edges, rising at edges_at(k) for cycle k."""
+    wave = np.zeros_like(time)
+    for k in range(int(time[-1] / period) + 2):
+        rise = edges_at(k)
+        wave += VDD * (np.clip((time - rise) / 5e-12, 0, 1) - np.clip((time - rise - period / 2) / 5e-12, 0, 1))
+    return np.clip(wave, 0, VDD)
+
+
+def pulse(time, starts, width):
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave += VDD * (np.clip((time - start) / 2e-12, 0, 1) - np.clip((time - start - width) / 2e-12, 0, 1))
+    return wave
+
+
+def settling_waves(offset_of_cycle, ppm=0.0, stop=200e-9, reset=70e-12):
+    """Reference at 250 MHz from 2 ns, feedback at the given offset, drift for an output ppm off."""
+    time = np.arange(0.0, stop, 1e-12)
+    first = 2e-9
+    reference = lambda k: first + k * PERIOD  # noqa: E731
+    wave = {
+        "ref_clk": clock(time, PERIOD, reference),
+        "fb_clk": clock(time, PERIOD, lambda k: reference(k) + offset_of_cycle(k)),
+        "up": pulse(time, [first + k * PERIOD for k in range(60)], reset + 20e-12),
+        "dn": pulse(time, [first + k * PERIOD + 20e-12 for k in range(60)], reset),
+        "vtune": np.full_like(time, 0.35),
+        "drift": settle.TARGET * ppm * 1e-6 * time,
+        "supply": np.full_like(time, -1e-3),
+    }
+    return time, wave
+
+
+# DELAY CHAIN
+
+def test_chain_delay_adds_the_stages():
+    ring = np.arange(20) * 250e-12
+    tap = ring + 12e-12
+    stage = tap[::2] + 15e-12
+    output = stage[::4] + 60e-12
+    delays = settle.chain_delays([ring, tap, stage, output])
+    assert delays == pytest.approx([87e-12] * output.size, abs=1e-15)
+
+
+def test_chain_delay_skips_an_edge_without_a_cause():
+    ring = np.array([1e-9, 2e-9])
+    output = np.array([0.5e-9, 1.1e-9])
+    assert settle.chain_delays([ring, output]) == pytest.approx([0.1e-9])
+
+
+def test_chain_delay_without_any_cause_fails():
+    with pytest.raises(measure.MeasureError):
+        settle.chain_delays([np.array([2e-9]), np.array([1e-9])])
+
+
+# CURVE FIT
+
+def test_fit_finds_the_lock_point_and_its_slope():
+    vtunes = np.linspace(0.7 / 3, 1.4 / 3, 5)
+    frequencies = 4e9 + 3.5e9 * (vtunes - 0.36) - 2e9 * (vtunes - 0.36) ** 2
+    fit = settle.fit_curve(vtunes, frequencies, 4e9)
+    assert fit["vtune"] == pytest.approx(0.36, abs=1e-9)
+    assert fit["kvco"] == pytest.approx(3.5e9, rel=1e-9)
+    assert fit["coefficients"][0] == pytest.approx(4e9, rel=1e-12)
+    assert fit["coefficients"][2] == pytest.approx(-2e9, rel=1e-6)
+
+
+def test_fit_of_a_target_outside_the_curve_fails():
+    vtunes = np.linspace(0.23, 0.47, 5)
+    with pytest.raises(measure.MeasureError):
+        settle.fit_curve(vtunes, 3.0e9 + 1e9 * vtunes, 4e9)
+
+
+def test_fit_of_a_falling_curve_fails():
+    vtunes = np.linspace(0.23, 0.47, 5)
+    with pytest.raises(measure.MeasureError):
+        settle.fit_curve(vtunes, 4.5e9 - 1e9 * vtunes, 4.2e9)
+
+
+# SETTLING FIGURES
+
+def test_settled_loop_figures():
+    waves = settling_waves(lambda k: 250e-12 * np.exp(-k / 2) + 6e-12, ppm=40)
+    result = settle.settle_figures(RUN, waves, 1e-9)
+    assert result["offsets"][0] == pytest.approx(256e-12, abs=0.1e-12)
+    assert result["times"][0] == 0.0
+    assert result["times"][1] == pytest.approx(PERIOD, rel=1e-6)
+    assert result["static_offset_ps"] == pytest.approx(6.0, abs=0.1)
+    assert result["phase_settled_ps"] < 0.1
+    assert result["frequency_error_ppm"] == pytest.approx(40, abs=0.5)
+    assert result["reset_s"] == pytest.approx(70e-12, abs=1e-12)
+
+
+def test_static_offset_either_sign_and_frequency_either_way():
+    late = settle.settle_figures(RUN, settling_waves(lambda k: 9e-12, ppm=-80), 1e-9)
+    early = settle.settle_figures(RUN, settling_waves(lambda k: -9e-12, ppm=80), 1e-9)
+    assert late["static_offset_ps"] == pytest.approx(9.0, abs=0.1)
+    assert early["static_offset_ps"] == pytest.approx(9.0, abs=0.1)
+    assert late["mean_offset_ps"] == pytest.approx(9.0, abs=0.1)
+    assert early["mean_offset_ps"] == pytest.approx(-9.0, abs=0.1)
+    assert late["frequency_error_ppm"] == pytest.approx(80, abs=0.5)
+    assert early["frequency_error_ppm"] == pytest.approx(80, abs=0.5)
+
+
+def test_drifting_phase_shows_in_settled_phase():
+    # 0.4 ps a cycle over 20 cycles is 4 ps from the mean.
+    result = settle.settle_figures(RUN, settling_waves(lambda k: 0.4e-12 * k), 1e-9)
+    assert result["phase_settled_ps"] == pytest.approx(4.0, rel=0.05)
+
+
+def test_missing_feedback_fails():
+    time, wave = settling_waves(lambda k: 0.0)
+    wave["fb_clk"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        settle.settle_figures(RUN, (time, wave), 1e-9)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(measure.MeasureError):
+        settle.settle_figures(RUN, settling_waves(lambda k: 0.0, stop=60e-9), 1e-9)
+
+
+def test_garbled_waveform_fails():
+    time, wave = settling_waves(lambda k: 0.0)
+    wave["ref_clk"][100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        settle.settle_figures(RUN, (time, wave), 1e-9)
+
+
+def test_detector_never_resetting_fails():
+    time, wave = settling_waves(lambda k: 0.0)
+    wave["dn"] = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        settle.settle_figures(RUN, (time, wave), 1e-9)
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_relative_error_both_ways():
+    assert settle.relative_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert settle.relative_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert settle.relative_error_pct(200.0, 100.0) == pytest.approx(100.0)
+    assert settle.relative_error_pct(100.0, 200.0) == pytest.approx(50.0)
+    with pytest.raises(measure.MeasureError):
+        settle.relative_error_pct(1.0, 0.0)
+
+
+def params():
+    return settle.loop_params(RUN, 3.56e9, 40e-6, 70e-12, 90e-12)
+
+
+def test_model_against_its_own_response_agrees():
+    times, offsets = zdomain.step_response(params(), 250e-12, 105)
+    result = settle.model_comparison(params(), times, offsets, 250e-12)
+    assert result["overshoot_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["settling_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["settling_ns"] > 0
+    assert result["model_tail_offset_ps"] == pytest.approx(np.mean(offsets[-20:]) * 1e12)
+
+
+def test_a_loop_twice_as_slow_shows_in_settling():
+    # 400 cycles, so that the slow filter tail has settled in both runs.
+    times, offsets = zdomain.step_response(params(), 250e-12, 400)
+    slow_times = np.arange(2 * times.size) * PERIOD
+    slow_offsets = np.interp(slow_times / 2, times, offsets)
+    result = settle.model_comparison(params(), slow_times, slow_offsets, 250e-12)
+    assert result["settling_error_pct"] == pytest.approx(50.0, abs=3.0)
+
+
+def test_loop_params_scale_the_filter():
+    scaled = settle.loop_params({"vdd": VDD, "res_scale": 1.2, "cap_scale": 0.8}, 3e9, 40e-6, 0, 0)
+    values = settle.filter_values()
+    assert scaled.r1 == pytest.approx(values["r1"] * 1.2)
+    assert scaled.c1 == pytest.approx(values["c1"] * 0.8)
+    assert scaled.r3 == pytest.approx(values["r3"] * 1.2)
+
+
+# DECKS
+
+def test_reduced_top_keeps_only_the_named_blocks_and_their_wires():
+    text, ports = settle.reduced_top("pll_settle", settle.KEPT_BLOCKS, ["xosc vtune fb_clk vdd vss oscillator_fit k1=1"])
+    assert " qvco\n" not in text and " div16\n" not in text and " monitor\n" not in text
+    assert "cw_itap_p" not in text and "cw_vtune" in text
+    assert "up" in ports and "ref_late" in ports and "ip" not in ports and "band0" not in ports
+
+
+def test_instance_refuses_an_open_port():
+    with pytest.raises(measure.MeasureError):
+        settle.instance("x1", ["a", "b"], {"a": "n1"}, "cell")
+
+
+def test_oscillator_phase_puts_the_first_feedback_edge_where_asked():
+    line = settle.oscillator_instance({"coefficients": [4e9, 3.5e9, 0, 0], "vtune": 0.35, "delay": 0}, 2.3e-9)
+    phase = float(line.split("phase=")[1].split()[0])
+    cycles = (settle.TARGET * 2.3e-9 + phase) / 16
+    assert abs((cycles + 0.5) % 1 - 0.5) < 1e-6
+
+
+# SOLVER STALL
+
+def test_repeated_times_are_dropped():
+    time = np.array([0.0, 1.0, 2.0, 2.0, 2.0, 3.0])
+    kept, wave = settle.distinct_times(time, {"v": np.array([0.0, 1.0, 2.0, 2.1, 2.2, 3.0])})
+    assert list(kept) == [0.0, 1.0, 2.0, 3.0]
+    assert list(wave["v"]) == [0.0, 1.0, 2.0, 3.0]
+
+
+def test_time_going_back_fails():
+    with pytest.raises(measure.MeasureError):
+        settle.distinct_times(np.array([0.0, 2.0, 1.0]), {"v": np.zeros(3)})
+
+
+def stalling_runs(monkeypatch, tmp_path, first_log):
+    steps = []
+
+    def run_deck(name, text, folder):
+        steps.append(float(text.split(".tran ")[1].split()[0]))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if len(steps) == 1:
+            (Path(folder) / f"{name}.log").write_text(first_log)
+            raise measure.MeasureError("ngspice exited 1")
+        return ""
+
+    time = np.linspace(0, 10e-9, 11)
+    monkeypatch.setattr(settle.spice, "run_deck", run_deck)
+    monkeypatch.setattr(settle.spice, "read_wrdata", lambda path, columns: (time, {"v": time}))
+    monkeypatch.setattr(settle, "settle_deck", lambda *args: f".tran {args[-1]:.3e} 10e-9")
+    run = {"name": "ff", "dir": tmp_path}
+    return steps, lambda: settle.simulate_settle(run, "settle", {}, 1e-9, 2e-9, 2.25e-9, 10e-9)
+
+
+def test_a_stalled_run_is_repeated_at_the_smaller_step(monkeypatch, tmp_path):
+    steps, simulate = stalling_runs(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small")
+    simulate()
+    assert steps == [settle.SETTLE_STEP["ff"], settle.RETRY_STEP]
+
+
+def test_any_other_failure_is_not_repeated(monkeypatch, tmp_path):
+    steps, simulate = stalling_runs(monkeypatch, tmp_path, "Error: unknown subckt")
+    with pytest.raises(measure.MeasureError):
+        simulate()
+    assert steps == [settle.SETTLE_STEP["ff"]]
+
+
+# CALIBRATION ON THE TRANSISTOR OSCILLATOR
+
+def band_frequency(band, vtune):
+    return 2.0e9 * 1.08**band * (1 + 0.8 * (vtune - 0.35))
+
+
+def fake_runs(monkeypatch):
+    runs = []
+
+    def oscillator_run(run, band, vtunes, folder, name, window=None, step=None):
+        runs.append((band, len(vtunes)))
+        return {"frequencies": [band_frequency(band, v) for v in vtunes], "delays": np.array([90e-12]),
+                "feedback": np.array([4e-9])}
+
+    monkeypatch.setattr(settle, "oscillator_run", oscillator_run)
+    return runs
+
+
+def test_fit_follows_calibration_and_runs_each_band_once(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch)
+    fit = settle.oscillator_fit({"vdd": VDD}, tmp_path)
+    expected = settle.calibration.calibrate(band_frequency, settle.FREF, VDD)
+    assert (fit["band"], fit["trim"], fit["d"]) == (expected["band"], expected["trim"], expected["d"])
+    assert band_frequency(fit["band"], fit["vtune"]) == pytest.approx(4e9, rel=1e-9)
+    assert fit["kvco"] == pytest.approx(band_frequency(fit["band"], 0.35) * 0.8, rel=1e-6)
+    assert fit["delay"] == pytest.approx(90e-12)
+    curves = [band for band, points in runs if points == settle.CURVE_POINTS]
+    assert len(curves) == len(set(curves))
+    assert all(points in (1, settle.CURVE_POINTS) for _, points in runs)
+
+
+def test_calibration_error_fails_the_fit(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    monkeypatch.setattr(settle, "TARGET", 40e9)
+    monkeypatch.setattr(settle, "FREF", 2.5e9)
+    with pytest.raises(measure.MeasureError):
+        settle.oscillator_fit({"vdd": VDD}, tmp_path)
