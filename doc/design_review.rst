@@ -15,43 +15,43 @@ The plan was reviewed before design by working concrete cases through it (headro
    * - R1
      - Loop gain taken without the 2π of the pump, and the crossover taken as the bandwidth: 40 µA, 1.5 kΩ, 70 pF at 2 GHz/V give 2.4 MHz closed-loop and 42°.
      - serious
-     - Every bandwidth is the closed-loop −3 dB figure. The filter is sized by ``model/linear_loop.py`` from the measured Kvco, with the half-period sampling delay; it reproduces the failing case (2.43 MHz, 41°).
-     - ``model/linear_loop.py`` sizing run; model bench rows not built yet
+     - Every bandwidth is the closed-loop −3 dB figure. The filter is sized with the sampled loop model (``model/zdomain.py``) from the measured Kvco spread of every corner.
+     - ``model`` bench (bandwidth_low, bandwidth_high, phase_margin) at every corner
    * - R2
      - Coupling crossed on ring A's side makes Q lead in every start.
      - serious
      - Ring A takes ring B directly, ring B takes ring A crossed, both from the tap at the core input's position.
-     - ``vco`` bench prints the I-to-Q phase (+90° expected); starts bench not built yet
+     - ``starts`` bench (i_leads_q) at every corner; ``vco`` bench prints the I-to-Q phase
    * - R3
      - Binary band search keeps the band below the target, and the lock point falls outside the control window for 41% of targets.
      - serious
      - Nearest-band step over the chosen band and its upper neighbour, 35% band overlap by design, cal_error when the predicted lock point is outside the window.
-     - ``vco`` bench (overlap_pct); controller not built yet
+     - ``vco`` bench (overlap_pct); logic bench cases with targets high and low in a band step; ``model`` bench
    * - R4
      - Gain trim too coarse and tied to the reference, leaving more than ±20% loop-gain error.
      - serious
      - Trim taps at VDD/3 and 2·VDD/3, 512-cycle counts, ±10% loop-gain budget, reference dependence carried in the loop design.
-     - ``vco`` bench (Kvco at the taps, flatness); ``model/linear_loop.py`` spread; controller not built yet
+     - ``vco`` bench (Kvco at the taps, flatness); ``model`` bench; logic bench (trim rule)
    * - R5
      - Reference lost in lock leaves lock asserted while vtune runs to the rail.
      - serious
      - fb_clk watchdog clears lock asynchronously and holds the PFD; vco_bias has a floor current; loss_of_lock stays set until lock qualifies again.
-     - PFD hold in the ``pump`` bench; the floor current is in the vco_bias schematic but not benched at vtune = 0 V; controller not built yet
+     - logic bench cases with the reference stopped high and stopped low; ``starts`` bench runs bands 0 and 15 at vtune = 0 V on the floor current
    * - R6
      - A loop slipping two cycles per window never reaches the loss threshold and can requalify.
      - serious
      - Running fb_clk − ref_clk difference from lock, loss at ±2.
-     - not built yet (controller)
+     - logic bench cases ``slip_1_count_slow``, ``slip_2_counts_slow`` and their fast twins
    * - R7
      - The benched start is not the real one: at power-up the ring starts at its lowest bias.
      - serious
      - Forcing at ladder code 16 from reset release, vco_en after the bias settles; starts bench adds the reset start and bands 0 and 15 at their lowest bias.
-     - ``ladder`` bench (forcing settles the filter); starts bench not built yet
+     - ``ladder`` bench (forcing settles the filter); ``starts`` bench (reset start and bands 0 and 15 at their lowest bias)
    * - R8
      - Output-buffer first stage of 8 fins gives 1.8 to 2.6° of I/Q error alone.
      - serious
      - First stage of at least 50 fins a device, its load in the band plan.
-     - ``outbuf`` bench; iq bench not built yet
+     - ``iq`` bench at every corner
    * - R9
      - The comparator's input swap cannot cancel the XOR's own edge asymmetry (1.62°/ps at 4.5 GHz).
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design by working concrete cases through it (headro
      - The fb_clk domain has no clock during reset.
      - minor
      - Asynchronous reset in the fb_clk domain.
-     - not built yet (controller, logic_reset)
+     - logic bench reset test (logic_reset), with fb_clk running and stopped
    * - m3
      - Dynamic nodes of the PFD and divider leak most at ff, 110 °C, 0.665 V.
      - minor
@@ -81,17 +81,17 @@ The plan was reviewed before design by working concrete cases through it (headro
      - The flicker estimate has no noise parameters in the ASAP7 cards.
      - minor
      - BSIM-CMG defaults, stated, and also reported with flicker raised tenfold.
-     - not built yet (model)
+     - not built yet (model noise estimate)
    * - m5
      - The pump swings about 0.24 V from vtune during acquisition.
      - minor
      - The model clips the pump at its compliance.
-     - not built yet (model)
+     - the plant and the sampled model clip the pump at its measured compliance (``model`` bench, logic bench)
    * - L1
      - The lock flag cycles while the loop is out of range with a small frequency error: at 0.4% low, 127.5 counts in 128 cycles match within ±1, two windows assert lock, the running difference reaches −2 only after about 500 cycles, and lock requalifies 256 cycles later, high for up to two thirds of the time while the clock slips every 250 cycles.
      - serious
      - Lock also needs the reference-to-feedback edge offset within 1/16 of a reference cycle at every edge of both windows, and after a slip a slip-free interval of 1024 cycles before it can qualify again (controller notes, Lock detector).
-     - not built yet (controller; logic bench case ``drift_out_of_range``)
+     - logic bench case ``drift_out_of_range``; the planted fault that removes the phase window is caught by it
 
 Review of the first loop
 ------------------------
@@ -125,7 +125,7 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
    * - B4
      - Trim resolution is ±6.3%, not ±3%.
      - minor
-     - Carried in the loop-gain error; trim step of at most 6.25% with the re-centred law.
+     - Carried in the loop-gain error; with the 5-bit law the step at the lowest code needed is 5.1%.
      - ``model`` bench
    * - B5
      - A 64-cycle watchdog lets the pump's down current drop vtune about 0.2 V after the reference stops.
@@ -140,8 +140,8 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
    * - D1
      - The pump trim cannot reach the loop gain at ss (code 17.6 of 15 needed).
      - serious
-     - Pump law re-centred to (16 + code) × 2.0 µA at tt, covering 2.5 to 4.0 GHz/V with a code to spare at each end.
-     - ``pump`` bench at every corner; ``model`` bench (trim codes chosen)
+     - The trim is widened to 5 bits, (16 + code) × 1.6 µA at tt; the lock points of every corner and of the ff 110 °C 0.665 V crossing need codes 3.5 to 24.6 of 0 to 31.
+     - ``pump`` bench at every corner; ``model`` bench (trim codes needed, printed at every corner; crossing run outside CI)
    * - D2
      - Static phase offset of 12.5 ps at tt and 26 ps at ss from leakage of the idle force node into vcp.
      - minor

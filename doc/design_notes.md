@@ -9,7 +9,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Up current drifting 13% over the window at ss.** 84 nm up sources and 16-fin steering switches brought it to 7%, still above the ±3% line of the loop-gain budget.
 - **Up current drifting 5.5 to 7% over the window at the first cut** (`pump` bench, every corner), through the source's output conductance. A 168 nm device made it worse (6.5% at tt, 8.3% at ss), because it runs at higher inversion. The up source is now split on one gate, an 84 nm lvt bottom under a 21 nm slvt top that acts as a cascode with no bias of its own, and the drift is 1.1 to 1.8% at code 4 and at most 2.7% at any code (ss, code 15).
 - **Trim law ±4.4% off at the crossings** (`pump` bench, ss 0 °C and ff 110 °C 0.665 V). The plain 21 nm sinks of the bias block and the trim legs followed the ibias voltage by 4% per 100 mV. Split sinks (lvt bottom under an slvt top) bring the law within −1.3% to +0.9%.
-- **Trim range short at ss** (first cut needed code 17.6 of 15). The law is now (16 + code) × 2.0 µA at tt, which covers the 2.60 to 3.93 GHz/V of every corner and crossing with codes of about 2.5 to 12.8.
+- **Trim range short at ss** (first cut needed code 17.6 of 15). Re-centring the 4-bit law to (16 + code) × 2.0 µA was not enough: the `model` bench, sweeping lock points across the bands that calibration chooses, needed 15.6 to 32.5 units of 2.0 µA (ff at 4.5 GHz to ff 110 °C 0.665 V at 3.5 GHz), a ratio of 2.08 against the 1.94 that a 4-bit law spans, and no 4-bit linear law with steps under 7% spans it. The trim is now 5 bits, (16 + code) × 1.6 µA at tt, and the same bench needs codes 3.5 to 24.6 over the corners and that crossing, three codes or more to spare at each end.
+- **Pump drift over 3% at code 31** (`pump` bench, ss). With the wider law the 192-fin source and 32-fin switches ran short of headroom at VDD − 0.2 V (3.4% down, 3.2% up). The up side and its replica were scaled by 1.25 (240 and 40 fins, diode 290), and the worst drift is 2.6%.
+- **Timestep too small with a 234-fin reference diode** (`pump` bench, tt, +5 ps run). 232 and 236 fins ran clean; the final 290-fin diode runs clean at every corner.
 - **Forcing left 134 mV after 64 ns at ss.** At 0.665 V both devices of a mid-rail transmission gate have about 0.33 V of drive. The forcing switches in the filter grew from 24 fins (270 to 420 Ω each, found by the `ladder` bench) to 256-fin lvt and 192-fin slvt gates, about 45 Ω each.
 - **cp_en leaked 60 nA of down current.** A 2-fin pull-up could not lift ibias against the 40 µA sink; 8 fins bring the disabled current to 1 to 30 nA.
 - **Transient operating point failed at ff** with the PFD hold low at t = 0, because the PFD then has more than one DC solution. Every bench starts with the PFD held, as the controller does.
@@ -39,6 +41,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **XOR gain error of 5.4%.** Driving the averaging resistor straight from the XOR's stacks read ±0.55° at ±10° at tt. An XNOR core with a 4-fin output inverter and 80 kΩ into the first pole gives 1.4%. At ss it is still 4.9%, ±0.52° at ±10°, and the cause is open.
 - **Kickback on unequal sources.** On the clock's rising edge the ladder tap dipped 11 to 15 mV while the average moved 1 mV, and the decision was wrong by 2.5 mV in both swap states, because the weaker source stays on the ladder side whichever way the inputs are swapped. A 100 fF hold capacitor on vref_mon, equal to the average's, fixes it.
 - **NAND output latch favoured the previous decision** by over 2.6 mV, because its stored state loaded the two outputs unequally. A PMOS set and clear latch replaced it.
+
+## Oscillator mismatch benches
+
+- **Every seed drew the same offsets.** ngspice keeps the first seed it reads, and the corner header sets one, so a seed set later in the deck had no effect, and `set rndseed` in `.control` comes after the draws. The iq bench now writes `.option seed=N` ahead of the header, and a test runs ngspice to show that one seed gives the same draws twice and another gives different ones.
+- **Five seeds in one deck cost 8.4 times one** (`iq` bench, tt), so every deck holds one sample and steps band and vtune through the three targets in one transient.
 
 ## Reference buffer and divider
 
