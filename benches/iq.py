@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -352,11 +351,6 @@ def frequency_plan(run, folder):
 
 # MAIN
 
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (children.ru_utime + children.ru_stime) / 60
-
-
 def measure_seed(run, seed, plan, folder, first_settle=FIRST_SETTLE, settle=SETTLE, part=None):
     """Rising- and falling-edge phase of one sample at every target, from one deck that steps band and vtune."""
     settles = [first_settle] + [settle] * (len(plan) - 1)
@@ -428,7 +422,7 @@ def main():
         "samples": len(samples),
         "settling_deg": settling,
         "drift_deg": drift,
-        "cpu_minutes": cpu_minutes(),
+        "cpu_minutes": spice.cpu_minutes(),
     })
 
 

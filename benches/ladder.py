@@ -1,6 +1,5 @@
 """Ladder bench: fine-window accuracy, force buffer offset and settling, idle leakage into vcp, supply power."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -290,8 +289,7 @@ def main():
     forced = max(dc[f"{state}_supply"] for state in ("code16", "tap0", "tap1"))
     figures["power_force_on_uw"] = forced * vdd * 1e6
     figures["power_force_off_uw"] = dc["off_supply"] * vdd * 1e6
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (children.ru_utime + children.ru_stime) / 60
+    figures["cpu_minutes"] = spice.cpu_minutes()
     spice.report(figures)
 
 

@@ -1,6 +1,5 @@
 """Lock-window delay: ref_late against ref_clk behind refbuf, and the window it leaves after the detector's reset."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -137,7 +136,6 @@ def main():
     dn_end = edge_delay(time, wave["ref_clk"], wave["dn"], level, "rise", FIRST_READ, "fall")
     share_low, share_high = period_shares(delay)
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.report({
         "delay_ps": delay * 1e12,
         "delay_fall_ps": delay_fall * 1e12,
@@ -145,7 +143,7 @@ def main():
         "period_share_at_fref_max": share_high,
         "pulse_end_ps": max(up_end, dn_end) * 1e12,
         "window_ps": (delay - max(up_end, dn_end)) * 1e12,
-        "cpu_minutes": (children.ru_utime + children.ru_stime) / 60,
+        "cpu_minutes": spice.cpu_minutes(),
     })
 
 

@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import sys
 from pathlib import Path
@@ -14,47 +13,12 @@ TOP = "logic_top"
 FREF = 250e6
 
 # The simulator's Python takes its module path from this process.
-sys.path[:0] = [str(BENCH), str(ROOT / "model")]
+sys.path[:0] = [str(BENCH), str(ROOT / "model"), str(ROOT / "benches")]
 
-
-class BenchError(Exception):
-    pass
-
-
-def fail(message):
-    print(f"error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (children.ru_utime + children.ru_stime) / 60
+from spice import BenchError, cpu_minutes, fail, filter_values  # noqa: E402
 
 
 # FILTER
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def filter_from_netlist(text, res_scale=1.0, cap_scale=1.0):
-    """R1, C1, C2, R3 and C3 of the lpf cell, from the parameters on its .subckt line, at the corner's scales."""
-    line = next((line for line in text.splitlines() if re.match(r"\s*\.subckt\s+lpf\s", line, re.IGNORECASE)), None)
-    if line is None:
-        raise BenchError("the netlist has no lpf subcircuit")
-    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
-    missing = [name for name in FILTER_PARTS if name not in values]
-    if missing:
-        raise BenchError("the lpf subcircuit lacks " + ", ".join(missing))
-    return {name: spice_number(values[name]) * (res_scale if name.startswith("r") else cap_scale)
-            for name in FILTER_PARTS}
-
 
 def corner_filter():
     """The filter as signoff's netlist builds it, or None outside signoff."""
@@ -65,7 +29,7 @@ def corner_filter():
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     scales = [float(os.environ.get(name, "1")) for name in ("SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE")]
-    return filter_from_netlist(path.read_text(), *scales)
+    return filter_values(path.read_text(), *scales)
 
 
 # BUILD

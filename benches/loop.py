@@ -214,7 +214,7 @@ def main():
         "preset_vtune_v": fit["vtune"],
         "preset_trim": fit["trim"],
         "fit_error_ppm": fit_error_ppm,
-        "cpu_minutes": settle.cpu_minutes(),
+        "cpu_minutes": spice.cpu_minutes(),
     })
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -207,8 +206,7 @@ def main():
     result["preset_band"] = preset["band"]
     result["preset_vtune_v"] = preset["vtune"]
     result["preset_trim"] = preset["trim"]
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_minutes"] = (children.ru_utime + children.ru_stime) / 60
+    result["cpu_minutes"] = spice.cpu_minutes()
     spice.report(result)
 
 

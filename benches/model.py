@@ -1,6 +1,5 @@
 import json
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -56,32 +55,6 @@ def vtune_points(vdd):
 def pump_points(vdd):
     """vcp levels from rail to rail, dense where the pump leaves compliance."""
     return [0.0, 0.05, 0.1, 0.15, 0.2, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - 0.2, vdd - 0.15, vdd - 0.1, vdd - 0.05, vdd]
-
-
-# FILTER
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def filter_values(text, res_scale, cap_scale):
-    """R1, C1, C2, R3, C3 from the lpf subcircuit line, scaled to the corner."""
-    line = next((line for line in text.splitlines() if line.lower().startswith(".subckt lpf ")), None)
-    if line is None:
-        raise BenchError("no '.subckt lpf' line")
-    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
-    parts = {}
-    for key in ("r1", "c1", "c2", "r3", "c3"):
-        if key not in values:
-            raise BenchError(f"the lpf line has no {key}")
-        parts[key] = spice_number(values[key]) * (res_scale if key.startswith("r") else cap_scale)
-    return parts
 
 
 # OSCILLATOR
@@ -461,7 +434,7 @@ def main():
     vtunes = vtune_points(vdd)
     measured = measure_bands(run, FIT_BANDS, vtunes, folder / "bands")
     table = band_fit(measured, vtunes)
-    parts = filter_values((spice.SPICE / "lpf.sp").read_text(), run["res_scale"], run["cap_scale"])
+    parts = spice.filter_values((spice.SPICE / "lpf.sp").read_text(), run["res_scale"], run["cap_scale"])
     parts["c2"] += VCP_WIRE * run["cap_scale"]
     parts["c3"] += VTUNE_WIRE * run["cap_scale"]
     draft = {"vdd": vdd, "vco_vtune": vtunes, "vco_hz": table.tolist(), "filter": parts}
@@ -511,17 +484,13 @@ def main():
         print(f"{name} = {value:.6g}", file=sys.stderr)
 
     if figures["cal_errors"] or figures["trim_out_of_range_points"]:
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_minutes = {(children.ru_utime + children.ru_stime + time.process_time() - started) / 60:.6g}",
-              file=sys.stderr)
+        print(f"cpu_minutes = {spice.cpu_minutes(time.process_time() - started):.6g}", file=sys.stderr)
         raise BenchError(f"calibration fails for {figures['cal_errors']} of {len(TARGETS)} targets and "
                          f"{figures['trim_out_of_range_points']} lock points need a trim code outside 0..31 "
                          f"(up to {figures['trim_code_needed_max']:.1f}); see lock_points.csv")
 
     figures["lock_us"] = lock_time(fit_path)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = time.process_time() - started
-    figures["cpu_minutes"] = (children.ru_utime + children.ru_stime + own) / 60
+    figures["cpu_minutes"] = spice.cpu_minutes(time.process_time() - started)
     spice.report(figures)
 
 

@@ -168,7 +168,7 @@ def main():
         "duty_worst_pct": worst_from(duties, 0.5) * 100,
         "tap_rise_max_ps": max(tap_rises) * 1e12,
         "supply_mw": power * 1e3,
-        "cpu_minutes": vco.cpu_minutes(),
+        "cpu_minutes": spice.cpu_minutes(),
     })
 
 

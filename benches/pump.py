@@ -1,6 +1,5 @@
 """Detector, pump, bias and filter at one corner: reset width, pump currents, charge per cycle and power."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -349,8 +348,7 @@ def main():
     leak = spice.measures(output, names)
     figures["force_switch_leak_na"] = max(abs(value) for value in leak.values()) * 1e9
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (children.ru_utime + children.ru_stime) / 60
+    figures["cpu_minutes"] = spice.cpu_minutes()
     spice.report(figures)
     failures = []
     if figures["pfd_reset_width_ps"] < MIN_RESET_PS:

@@ -1,7 +1,6 @@
 import argparse
 import json
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -44,7 +43,6 @@ CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late"]
 CHAIN = [("ring", "rise"), ("itap_p", "rise"), ("div2", "rise"), ("div4", "rise"),
          ("div8", "rise"), ("div16", "fall"), ("fb_clk", "rise")]
 OSCILLATOR_PROBES = ["a0p", "a0n", "itap_p", "xdiv16.div2", "xdiv16.div4", "xdiv16.div8", "xdiv16.div16", "fb_clk"]
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 # OSCILLATOR FIT
@@ -465,25 +463,9 @@ def relative_error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100.0
 
 
-def filter_values():
-    """R1, C1, C2, R3 and C3 of spice/lpf.sp, unscaled."""
-    line = subckt_lines((spice.SPICE / "lpf.sp").read_text())[0]
-    values = {}
-    for name, number, suffix in re.findall(r"\b(r1|c1|c2|r3|c3)=([\d.]+)(meg|[fpnumkg])?\b", line, re.IGNORECASE):
-        values[name.lower()] = float(number) * SI.get(suffix.lower(), 1.0)
-    if set(values) != {"r1", "c1", "c2", "r3", "c3"}:
-        raise BenchError("spice/lpf.sp does not state r1, c1, c2, r3 and c3 on its .subckt line")
-    return values
-
-
 def loop_params(run, kvco, icp, reset_s, delay_s):
-    values = filter_values()
-    return zdomain.LoopParams(
-        icp=icp, kvco=kvco, n=DIVIDE, fref=FREF,
-        r1=values["r1"] * run["res_scale"], c1=values["c1"] * run["cap_scale"], c2=values["c2"] * run["cap_scale"],
-        r3=values["r3"] * run["res_scale"], c3=values["c3"] * run["cap_scale"],
-        reset_s=reset_s, delay_s=delay_s,
-    )
+    values = spice.filter_values((spice.SPICE / "lpf.sp").read_text(), run["res_scale"], run["cap_scale"])
+    return zdomain.LoopParams(icp=icp, kvco=kvco, n=DIVIDE, fref=FREF, reset_s=reset_s, delay_s=delay_s, **values)
 
 
 def model_comparison(params, times, offsets, step):
@@ -507,11 +489,6 @@ def model_comparison(params, times, offsets, step):
         "model_settling_ns": model["settling_ns"],
         "model_tail_offset_ps": float(np.mean(model_offsets[-JUDGED_CYCLES:])) * 1e12,
     }
-
-
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (children.ru_utime + children.ru_stime) / 60
 
 
 # MAIN
@@ -550,7 +527,7 @@ def main():
         "icp_ua": icp * 1e6,
         "divider_delay_ps": fit["delay"] * 1e12,
         "pfd_reset_ps": result["reset_s"] * 1e12,
-        "cpu_minutes": cpu_minutes(),
+        "cpu_minutes": spice.cpu_minutes(),
     })
     spice.report(figures)
 

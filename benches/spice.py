@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -98,7 +99,39 @@ def run_deck(name, text, folder, timeout_s=None):
     return output
 
 
+# FILTER VALUES
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FILTER_PARTS = ("r1", "c1", "c2", "r3", "c3")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def filter_values(text, res_scale=1.0, cap_scale=1.0):
+    """R1, C1, C2, R3 and C3 from the parameters on the lpf cell's .subckt line, at the corner's scales."""
+    line = next((line for line in text.splitlines() if re.match(r"\s*\.subckt\s+lpf\s", line, re.IGNORECASE)), None)
+    if line is None:
+        raise BenchError("the netlist has no lpf subcircuit")
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
+    missing = [name for name in FILTER_PARTS if name not in values]
+    if missing:
+        raise BenchError("the lpf subcircuit lacks " + ", ".join(missing))
+    return {name: spice_number(values[name]) * (res_scale if name.startswith("r") else cap_scale)
+            for name in FILTER_PARTS}
+
+
 # RESULTS
+
+def cpu_minutes(own_seconds=0.0):
+    """CPU minutes of the simulators this bench ran, plus its own seconds where given."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (children.ru_utime + children.ru_stime + own_seconds) / 60
+
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

@@ -197,7 +197,7 @@ def main():
         "band0_low_bias_ghz": low_band / 1e9,
         "band15_low_bias_ghz": high_band / 1e9,
         "reset_ghz": reset / 1e9,
-        "cpu_minutes": iq.cpu_minutes(),
+        "cpu_minutes": spice.cpu_minutes(),
     })
 
 

@@ -1,7 +1,6 @@
 """Oscillator coverage: 16 bands by five vtune points, Kvco, I/Q phase and power near 4 GHz."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -300,11 +299,6 @@ def preset(run, target):
 
 # MAIN
 
-def cpu_minutes():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (children.ru_utime + children.ru_stime) / 60
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bands", default=None, help="comma-separated bands, for a partial run while designing")
@@ -361,7 +355,7 @@ def main():
         "iq_phase_deg": point["phase"],
         "phase_point_ghz": point["frequency"] / 1e9,
         "supply_mw": point["power"] * 1e3,
-        "cpu_minutes": cpu_minutes(),
+        "cpu_minutes": spice.cpu_minutes(),
     })
 
 

@@ -221,30 +221,3 @@ def test_comparator_is_silent_when_disabled():
 
 
 # FILTER FROM THE NETLIST
-
-LPF = """* lpf
-.subckt lpf vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p
-R1 vcp c1top {r1*res_scale}
-.ends lpf
-"""
-
-
-def test_filter_parts_come_from_the_subckt_line_at_the_corner_scales():
-    parts = bench.filter_from_netlist(LPF, res_scale=1.2, cap_scale=0.8)
-    assert parts["r1"] == pytest.approx(4.2e3)
-    assert parts["c1"] == pytest.approx(40.8e-12)
-    assert parts["c2"] == pytest.approx(0.512e-12)
-    assert parts["r3"] == pytest.approx(1.44e3)
-    assert parts["c3"] == pytest.approx(0.72e-12)
-
-
-@pytest.mark.parametrize("text, value", [("3.5k", 3.5e3), ("51p", 51e-12), ("2meg", 2e6), ("4m", 4e-3), ("1e-9", 1e-9),
-                                         ("10pF", 10e-12)])
-def test_spice_numbers_take_their_suffix(text, value):
-    assert bench.spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", [LPF.replace(" c3=0.9p", ""), LPF.replace("lpf", "filter"), LPF.replace("3.5k", "k3")])
-def test_a_netlist_without_the_filter_parts_fails(text):
-    with pytest.raises(bench.BenchError):
-        bench.filter_from_netlist(text)

@@ -17,34 +17,6 @@ from spice import BenchError  # noqa: E402
 VDD = 0.7
 
 
-# FILTER LINE
-
-def test_spice_numbers():
-    assert model.spice_number("3.5k") == pytest.approx(3.5e3)
-    assert model.spice_number("51p") == pytest.approx(51e-12)
-    assert model.spice_number("0.64pF") == pytest.approx(0.64e-12)
-    assert model.spice_number("2meg") == pytest.approx(2e6)
-    assert model.spice_number("1e-12") == pytest.approx(1e-12)
-    with pytest.raises(BenchError):
-        model.spice_number("k3")
-
-
-def test_filter_values_are_scaled_to_the_corner():
-    line = ".subckt lpf vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p\n"
-    parts = model.filter_values("* filter\n" + line, 1.2, 0.8)
-    assert parts == pytest.approx({"r1": 4.2e3, "c1": 40.8e-12, "c2": 0.512e-12, "r3": 1.44e3, "c3": 0.72e-12})
-    with pytest.raises(BenchError):
-        model.filter_values(line.replace(" c2=0.64p", ""), 1, 1)
-    with pytest.raises(BenchError):
-        model.filter_values(".subckt other a b\n", 1, 1)
-
-
-def test_the_filter_cell_parses():
-    parts = model.filter_values((ROOT / "spice" / "lpf.sp").read_text(), 1, 1)
-    assert set(parts) == {"r1", "c1", "c2", "r3", "c3"}
-    assert all(value > 0 for value in parts.values())
-
-
 # BAND FIT
 
 def test_band_fit_reproduces_an_exact_capacitance_law():

@@ -49,3 +49,35 @@ def test_corner_needs_signoff(monkeypatch):
 def test_run_deck_fails_on_an_ngspice_error(tmp_path):
     with pytest.raises(spice.BenchError):
         spice.run_deck("broken", "broken deck\nr1 a 0 1k\n.tran 1p 1n\n.include nowhere.sp\n.end\n", tmp_path)
+
+
+# FILTER VALUES
+
+LPF = """* lpf
+.subckt lpf vcp vtune vforce force vdd vss r1=3.5k c1=51p c2=0.64p r3=1.2k c3=0.9p
+R1 vcp c1top {r1*res_scale}
+.ends lpf
+"""
+
+
+def test_filter_parts_come_from_the_subckt_line_at_the_corner_scales():
+    parts = spice.filter_values(LPF, res_scale=1.2, cap_scale=0.8)
+    assert parts == pytest.approx({"r1": 4.2e3, "c1": 40.8e-12, "c2": 0.512e-12, "r3": 1.44e3, "c3": 0.72e-12})
+
+
+@pytest.mark.parametrize("text, value", [("3.5k", 3.5e3), ("51p", 51e-12), ("2meg", 2e6), ("4m", 4e-3), ("1e-9", 1e-9),
+                                         ("10pF", 10e-12)])
+def test_spice_numbers_take_their_suffix(text, value):
+    assert spice.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", [LPF.replace(" c3=0.9p", ""), LPF.replace("lpf", "filter"), LPF.replace("3.5k", "k3")])
+def test_a_netlist_without_the_filter_parts_fails(text):
+    with pytest.raises(spice.BenchError):
+        spice.filter_values(text)
+
+
+def test_the_filter_cell_parses():
+    parts = spice.filter_values((spice.SPICE / "lpf.sp").read_text())
+    assert set(parts) == set(spice.FILTER_PARTS)
+    assert all(value > 0 for value in parts.values())
