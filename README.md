@@ -1,82 +1,145 @@
 # agoquadringpll
 
-agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.25 MHz reference by 16 and drives differential I and Q at 3.5 to 4.5 GHz into four lane buffers each, for a four-lane receiver. It is a pre-layout design on ASAP7 at 0.7 V. The oscillator is two identical three-stage differential inverter rings coupled as in the Rofougaran QVCO: ring A takes ring B directly and ring B takes ring A crossed, so I leads Q. Sixteen switched-capacitor bands set the coarse frequency and current starving tunes within a band. An XOR monitor reads the I/Q phase error against a resistor ladder.
+agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.25 MHz reference by 16 and drives differential I and Q at 3.5 to 4.5 GHz into four lane buffers each, for a four-lane receiver. It is a pre-layout design on ASAP7 at 0.7 V. The oscillator is two identical three-stage differential inverter rings coupled as in the Rofougaran QVCO: ring A takes ring B directly and ring B takes ring A crossed, so I leads Q. Sixteen switched-capacitor bands set the coarse frequency and current starving tunes within a band. The controller `pll_ctrl` brings the loop up by itself: it picks the band by counting, trims the pump current to hold the loop gain, flags lock and loss of lock, and reads the I/Q error through an XOR monitor against a resistor ladder.
 
 ```
- ref_in ──► refbuf ──► ref_clk ────────────────────────────────────────► controller (stand-in)
-   (50 Ω source)          │                                                 band, trim, force, codes
-                          ▼
+ ref_in ──► refbuf ──► ref_clk ─────────────────────────────────────────► pll_ctrl ◄── rst_n, register port
+   (50 Ω source)          │ └──► lock_delay ──► ref_late ─────────────────►   │  band, cp_trim[4:0], cp_en, pfd_hold,
+                          ▼                                                   │  force, ladder_code, trim_tap, vco_en, mon_*
                          pfd ──up/dn──► cp ──► lpf ──vtune──► vco_bias ──► qvco ──► outbuf ×2 ──► ip in qp qn
-                          ▲             ▲       ▲ forcing                   ring A (I)   │           (four lane buffers each)
+                          ▲  └── up, dn to pll_ctrl ▲ forcing                ring A (I)   │           (four lane buffers each)
                           │            bias   ladder ◄── codes              ring B (Q)   │
                           └──── fb_clk ◄── div16 ◄──── I tap (Q tap: equal dummy) ───────┤
                                                    monitor: chopper ─► XOR ─► RC average ─► StrongARM ◄── ladder ──► mon_out
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device; `doc/blocks.md` lists the ports and the wire-load and mismatch conventions. The controller is not built yet, and the closed-loop bench stands in for it with fixed codes and a release of the PFD hold.
+Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device; `doc/blocks.md` lists the ports and the wire-load and mismatch conventions. The controller is synthesisable SystemVerilog in `rtl/`, described in `doc/controller.md`. The loop model in `model/` is a sampled (per reference cycle) model of the loop, fitted at each corner to the block benches.
 
 ## Results
 
-Every figure here is from the schematic, made in the sign-off run on a clean clone (`signoff run signoff/agoquadringpll.toml`, as CI runs it): the `vco` bench for the oscillator rows and the `loop` bench for the closed loop. No figure comes from the model yet.
+Every figure below comes from one run of CI on a clean clone (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF OPEN with every failed item on the pending list. The source column says whether a row is judged on the schematic (transistor benches) or on the model fitted to them, and which bench made it.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| coverage_low, fmin | at most 3.5 GHz | 1.98 | 1.31 | 3.20 | met |
-| coverage_high, fmax | at least 4.5 GHz | 7.61 | 4.85 | 11.62 | met |
-| band_overlap | at least 15% | 56.8 | 36.5 | 64.8 | met |
-| lock_typical_phase, lock_phase | at most 5 ps | 1.61 | 1.12 | 1.32 | met at every corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 40.7 | 28.1 | 29.4 | met at every corner |
-| static_phase_offset (stretch) | at most 10 ps | 12.5 | 26.3 | 6.81 | met at ff only |
-| power, locked at 4 GHz, monitor running | at most 35 mW at tt | 4.47 | 3.13 | 6.30 | met |
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| coverage_low | at most 3.5 GHz | 1.977 | 1.303 | 3.190 | schematic, `vco` | met |
+| coverage_high | at least 4.5 GHz | 7.620 | 4.847 | 11.669 | schematic, `vco` | met |
+| band_overlap | at least 15% | 57.6 | 37.8 | 65.9 | schematic, `vco` | met |
+| iq_phase_error | at most 2.5° | 2.10 | 2.50 (2.496) | 1.84 | schematic, `iq` | met, no margin at ss |
+| i_leads_q | 20 of 20 | 20 | 20 | 20 | schematic, `starts` | met |
+| monitor_error | at most 2° | | | | schematic, `monitor` | not built, pending |
+| bandwidth_low | at least 5.5 MHz | 7.19 | 7.19 | 7.45 | model, `model` | met |
+| bandwidth_high | at most 11 MHz | 9.01 | 8.96 | 9.32 | model, `model` | met |
+| phase_margin | at least 55° | 63.9 | 63.5 | 60.0 | model, `model` | met |
+| lock_time | at most 12 µs | 8.69 | 9.47 | 8.53 | model and RTL, `model` | met |
+| jitter | at most 3 ps | | | | model estimate | not built, pending |
+| jitter_stretch, reference_spur (stretch) | 2.5 ps, −35 dBc | | | | model | not built |
+| lock_typical_phase, lock_phase | at most 5 ps | 1.04 | 1.60 | 0.17 | settling run, `settle` | met |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 27.4 | 39.7 | 2.7 | settling run, `settle` | met |
+| static_phase_offset (stretch) | at most 10 ps | 6.15 | 12.49 | 3.13 | settling run, `settle` | met at tt and ff |
+| lock_count | at most 0 cycles | 0 | 0 | 0 | schematic, `loop` | met |
+| lock_correction | at least 1 ps | 54.1 | 51.8 | 57.5 | schematic, `loop` | met |
+| model_overshoot | at most 20% | 2.15 | 3.55 | 4.04 | model against the settling run, `settle` | met |
+| model_settling | at most 10% | 0.89 | 2.86 | 2.55 | model against the settling run, `settle` | met |
+| power | at most 35 mW at tt | 4.46 | (3.13) | (6.29) | schematic, `loop` | met |
+| logic_bench | 0 failed cases | 0 of 82 | | | RTL, `logic` | met |
+| logic_reset | 0 unknown outputs | 0 | | | RTL, `logic` | met |
+| flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, no negative slack | | | | flow | not built, pending |
 
-The other rows (I/Q phase error, I-leads-Q starts, monitor error, bandwidth, phase margin, lock time, jitter, the model's agreement, the controller's bench, reset test and flow) have no bench yet and stand in `signoff/pending`.
+Power is judged at tt; the ss and ff figures in brackets are printed by the same bench. The planted logic fault (`tests/faults/lock_phase_window.patch`, the lock detector without its phase window) is caught by the logic bench's `drift_out_of_range` case in the same run.
 
-## Oscillator spread
+## Oscillator
 
-All figures below are from the schematic, made by the `vco` bench in the sign-off run on a clean clone (`signoff run signoff/agoquadringpll.toml`, the run that CI makes).
+The figures are from the `vco` bench in the CI run above: 16 bands at five vtune points inside the control window (0.20 V to VDD − 0.20 V), each band in one transient, with the taps loaded by the divider and by the monitor's chopper and XOR.
 
-| Corner | fmin (band 0, 0.20 V) | fmax (band 15, VDD − 0.20 V) | least overlap | band for 4 GHz | Kvco between the trim taps | Kvco low / high half | flatness | I to Q | qvco, bias and buffers |
+| Corner | fmin (band 0) | fmax (band 15) | least overlap | band for 4 GHz | Kvco between the taps | inner segments against the secant | outer halves against the secant | I to Q | qvco, bias and buffers |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.98 GHz | 7.61 GHz | 56.8% | 9 | 3.56 GHz/V | 3.79 / 3.03 GHz/V | 0.85 | +90.09° | 4.25 mW |
-| ss | 1.31 GHz | 4.85 GHz | 36.5% | 14 | 2.54 GHz/V | 2.76 / 2.20 GHz/V | 0.87 | +90.23° | 3.14 mW |
-| ff | 3.20 GHz | 11.62 GHz | 64.8% | 1 | 3.50 GHz/V | 3.81 / 2.83 GHz/V | 0.81 | +90.00° | 6.05 mW |
+| tt | 1.977 GHz | 7.620 GHz | 57.6% | 9 | 3.65 GHz/V | 0.99 / 1.01 | 0.94 | +90.09° | 4.16 mW |
+| ss | 1.303 GHz | 4.847 GHz | 37.8% | 14 | 2.60 GHz/V | 1.02 / 0.98 | 0.95 | +90.25° | 3.10 mW |
+| ff | 3.190 GHz | 11.669 GHz | 65.9% | 1 | 3.66 GHz/V | 1.02 / 0.98 | 0.91 | +90.00° | 5.91 mW |
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The spread is far wider than the ±30% that the plan assumed: band 15 at the top of the window runs at 0.63 of tt at ss and 1.53 at ff. The band plan therefore spans 2 to 7.6 GHz at tt, each band tunes about 25%, and Kvco is about 3.5 GHz/V rather than 2 GHz/V. We sized the loop filter from the tt value with `model/linear_loop.py`: R1 = 3.5 kΩ, C1 = 51 pF, C2 = 0.64 pF, R3 = 1.2 kΩ and C3 = 0.9 pF give 7.5 MHz of closed-loop bandwidth and 65° of margin with the half-period sampling delay (linear model, tt values). The pump trim holds Icp·Kvco at the other corners, except that ss would need code 17.6 of 15; at code 15 the loop gain there is 8% low.
+vco_bias now has a second, rvt branch that turns on near VDD/3, which holds the slope between the trim taps within 2% of the tap secant at every corner (it was 0.86 to 1.14). The margins at the ends of the range are still thin: the top of band 15 at ss is 7.7% above 4.5 GHz and the bottom of band 0 at ff 8.9% below 3.5 GHz.
+
+The I/Q error over 30 mismatch seeds (`iq` bench, |mean| + 3σ, rising and falling output edges judged apart) is 2.10° at tt, 2.50° at ss and 1.84° at ff against 2.5°, above the plan's 1.9° budget at tt and ss. The ring dominates it: seeding the ring alone at ss gave σ of 0.57 to 0.73°, against about 0.25° for the buffers and loads. Every one of the 20 seeded starts settled with I leading at 3.5, 4.0 and 4.5 GHz, at the reset start and in bands 0 and 15 at vtune = 0 V, at every corner (`starts` bench).
+
+## Loop gain, calibration and the model
+
+The pump gives (16 + code) × 1.6 µA at tt with a 5-bit trim, from a k·VDD/R bias, so Icp·R1 does not move with res_scale. The filter (R1 3.9 kΩ, C1 30 pF, C2 0.37 pF, R3 1.2 kΩ, C3 0.9 pF) was sized with the sampled model across the three corners' fits, for 8.0 MHz and 64° at 40 µA and 3.56 GHz/V. The controller counts fb_clk over 512 reference cycles at the VDD/3 and 2·VDD/3 taps and picks the code that holds (16 + code)·D at 16·TRIM_TARGET, where TRIM_TARGET is written for the reference (166 at 250 MHz); this holds Icp·Kvco whatever the reference. A band is accepted only when the target lies between its counts at the two taps, with a guard.
+
+The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 and the bands calibration uses at seven vtune points, the pump's up and down currents against vtune at the codes used, the PFD reset and the divider delay), runs calibration in Python with the controller's rules, sweeps targets across the band chosen for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and computes bandwidth and margin at each lock point with the local Kvco. It then runs `pll_ctrl` in Icarus around the fitted plant from reset to the lock flag. All figures are from the CI run.
+
+| Corner | bands at 3.5 / 4.0 / 4.5 GHz | trim codes | codes needed over the sweep | loop gain against design | bandwidth | margin | lock |
+|---|---|---|---|---|---|---|---|
+| tt | 7 / 9 / 10 | 13 / 8 / 7 | 6.1 to 13.0 | 0.89 to 1.12 | 7.19 to 9.01 MHz | 63.9° | 8.69 µs |
+| ss | 13 / 14 / 15 | 22 / 20 / 20 | 19.0 to 22.2 | 0.90 to 1.11 | 7.19 to 8.96 MHz | 63.5° | 9.47 µs |
+| ff | 0 / 1 / 4 | 8 / 7 / 4 | 3.5 to 8.7 | 0.88 to 1.13 | 7.45 to 9.32 MHz | 60.0° | 8.53 µs |
+
+Outside CI, the same bench at the ff 110 °C 0.665 V crossing needed codes 14.8 to 24.6 and gave 7.35 to 9.22 MHz, 59.7° and 8.55 µs; with the 4-bit trim of the first cut it could not calibrate there. The oscillator fit's error against a directly measured band is 3.0% in frequency and −7.6% in slope at tt; the lock points use directly measured bands.
 
 ## Closed loop
 
-The `loop` bench builds the whole transistor deck from the corner's header and cells: every analog block as transistors, the supply, the reference from a 0 to VDD pulse with 50 ps edges behind 50 Ω, and, standing in for the controller, DC levels for the codes, a step on the PFD hold and a 31.25 MHz clock with real edges for the monitor's comparator. The monitor runs, so it loads I and Q and counts in the power. Each output drives 50 fF of wire and four lane-buffer inputs.
+The closed loop runs in two forms in CI, because the whole transistor loop takes 42 to 51 CPU minutes at tt.
 
-The bench first picks the band and vtune for 4.0 GHz at a 250 MHz reference from a short oscillator measurement (a four-step band search at mid-window, then three points in the nearest band), and the pump trim from the measured Kvco. It then runs the loop with the PFD held for 16 ns to find the feedback edges, and again with the reference placed 250 ps ahead of a feedback edge and the hold released just before it. The settling run lasts 420 ns after that edge. Over the last 20 reference cycles it reports the largest deviation of the ref_clk-to-fb_clk edge offset from its mean, the absolute mean, the output frequency against 16 times the reference, and the mean supply power.
+- `settle`: refbuf, pfd, cp, bias, lpf and ladder as transistors, with the reference through 50 Ω, and the oscillator and divider as B-sources fitted at the corner to the bench's own transistor measurement of the chosen band (frequency against vtune through vco_bias, ring-to-fb_clk delay). It starts from the calibrated preset with a 250 ps phase error, runs 420 ns, and judges the last 20 reference cycles. The sampled model runs the same step with the bench's own fits.
+- `loop`: every block as transistors, the monitor running and the lane loads on the outputs, two ten-cycle runs started in lock with the reference at +60 ps and −60 ps from the feedback edge.
 
-| Corner | band, vtune, trim | settled phase | static offset | frequency error | I to Q | power | CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 9, 0.362 V, 8 | 1.61 ps | 12.5 ps | 40.7 ppm | +90.00° | 4.47 mW | 51.2 min |
-| ss | 14, 0.284 V, 15 | 1.12 ps | 26.3 ps | 28.1 ppm | +90.00° | 3.13 mW | 49.8 min |
-| ff | 1, 0.374 V, 8 | 1.32 ps | 6.81 ps | 29.4 ppm | +89.99° | 6.30 mW | 68.8 min |
+| Corner | band, vtune, trim | settled phase | static offset | frequency error | overshoot, settling (transistors) | overshoot, settling (model) | count error | correction (model) | power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9, 0.376 V, 8 | 1.04 ps | 6.15 ps | 27.4 ppm | 15.6%, 215 ns | 15.2%, 213 ns | 0 | 54.1 ps (54.4) | 4.46 mW |
+| ss | 14, 0.297 V, 20 | 1.60 ps | 12.49 ps | 39.7 ppm | 12.0%, 211 ns | 11.6%, 205 ns | 0 | 51.8 ps (52.2) | 3.13 mW |
+| ff | 1, 0.388 V, 7 | 0.17 ps | 3.13 ps | 2.7 ppm | 21.0%, 191 ns | 20.1%, 186 ns | 0 | 57.5 ps (57.9) | 6.29 mW |
 
-The CPU time of the loop at tt is 51 minutes, over the 30 minutes a corner that the specification allows for the whole transistor loop, so the plan needs its two-run form (a settling run with behavioural oscillator and divider fitted at each corner, and ten reference cycles on transistors started in lock). That form is not built yet and is on the pending list. ff runs at a 2 ps step, because the solver stalls on the ring's bias there with larger steps.
+Settling is taken to 5% of the step about each run's own final value. The idle force node is now held at a buffered copy of vcp, which removed its leakage into vcp (about 110 nA at ss before, under 1 nA after, `ladder` bench). The static offset that remains grows with the PFD's reset pulse (140, 229 and 90 ps at tt, ss and ff) and part of it is the R1·C1 tail still settling in the judged window; at ss it misses the 10 ps stretch row.
 
-The static offset comes from leakage into the filter node and from the slow tail of the settling, whose time constant is R1·C1 (178 ns). In the first loop run at ss (`signoff sim`, 500 ns of settling) it was 76.6 ps with lvt forcing gates, whose leakage from the floating force node into vcp the pump had to cancel; rvt gates brought it to 26.3 ps. It is a stretch row and gates nothing.
-
-We closed the loop on the behavioural twins first and then swapped blocks to transistors in groups, with the qvco, its bias and the output buffers last: refbuf and pfd; then the pump, bias and filter; then the ladder and monitor; then the divider. Each of these runs (250 ns at tt, run outside signoff with `benches/loop.py --behavioural ...`) pulled the 250 ps error to within 32 ps and held the output within 150 ppm of 4 GHz; the whole transistor loop above then replaced them.
+The whole transistor loop (`make loop-full`, outside CI) ran once at tt before the trim went to five bits, on the present filter, vco_bias, pump cascode and force-node hold, with the 4-bit pump at code 4 (40 µA): 0.72 ps settled phase, 6.42 ps static offset, 14.8 ppm, +90.00° I to Q, 4.47 mW, 42.3 CPU minutes. The settling run gives 1.04 ps and 6.15 ps at tt, and the model overshoot and settling for the same step are in the table above.
 
 ![Lock transient](doc/lock_transient.png)
 
+## Controller
+
+`pll_ctrl` runs on ref_clk, with a small fb_clk domain for the Gray-coded feedback counter and the reference watchdog. From reset it forces the filter to mid-window, starts the ring, searches the band (four binary steps), accepts the nearest band whose tap counts bracket the target, trims the pump, and releases the loop with the pump enabled at least 100 ns before the PFD hold falls. Lock needs two 128-cycle windows with the count within ±1 and the PFD quiet on both edges of ref_late at every reference edge; after a loss it also needs 1024 slip-free cycles. The watchdog clears lock and holds the PFD within 4 feedback cycles of a lost reference. Yosys maps it to 1976 generic cells, 319 of them flops, all with asynchronous reset. Its ports, registers and rules are in `doc/controller.md`.
+
+The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 82 scenarios: every start band, targets high and low in a band step and at the tap guard, calibration that can't succeed above band 15 and below band 0, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, register writes in lock and monitor readings. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
+
+## CI time
+
+The CI run above took 42 minutes on 8 cores: about a minute for the Python set-up and unit tests, 37 minutes of bench jobs and 3.7 minutes for the fault. That is over the 30 minutes the project aims at; the bench jobs add to 229 CPU minutes, so even perfectly packed on 8 cores they need 29 minutes. The bench jobs now start longest first.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 9.3 | 11.0 | 9.0 |
+| iq | 16.9 | 16.3 | 17.2 |
+| starts | 18.4 | 20.8 | 16.6 |
+| model | 7.3 | 6.5 | 6.9 |
+| settle | 8.7 | 9.2 | 12.5 |
+| loop | 11.6 | 11.6 | 16.1 |
+| logic | 3.5 | | |
+
+CPU minutes a corner, as each bench printed them in the CI run.
+
 ## Running it
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 or newer, GNU make, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. Python packages (numpy, pytest, matplotlib) are installed from PyPI into `build/venv` by the Makefile.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 or newer, Icarus Verilog 13, Yosys with its built-in slang front end, GNU make, and the sign-off command `signoff`, which judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. Python packages (numpy, pytest, matplotlib, cocotb) are installed from PyPI into `build/venv` by the Makefile.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: the closed loop on transistors at tt, with its figures, and the plots in `doc/` |
-| `make test` | what CI runs: the measurement code's tests, then `signoff run signoff/agoquadringpll.toml` whole, and the pending list; the sign-off run above took 71 minutes on 8 cores, most of it the ff loop |
+| `make` | the main job, about 15 minutes on three cores: calibration and lock at tt through the RTL and the model (`model` bench), the settling run and the ten-cycle runs at tt, and the lock transient plot |
+| `make test` | what CI runs: the unit tests, then `signoff run signoff/agoquadringpll.toml` whole, and the pending list |
+| `make vco` | the tuning curves at the three corners and their plot |
+| `make logic` | the controller's bench alone |
+| `make loop-full` | the whole transistor loop at tt, outside CI |
 | `signoff sim signoff/agoquadringpll.toml BENCH --corner tt` | one bench at one corner while designing |
 
-The benches are Python scripts in `benches/` that build their decks from the corner header and the cells that signoff hands them. `doc/lock_transient.png` and `doc/tuning_curves.png` are generated by `doc/plots.py`, from the tt loop run and the vco runs of the sign-off run described above. `benches/behavioural.sp` holds behavioural twins of the blocks, port for port; the `loop_behavioural` bench closes the loop on them and is a bench aid only.
+The benches are Python scripts in `benches/` that build their decks from the corner header and the cells that signoff hands them. `doc/lock_transient.png` and `doc/tuning_curves.png` are generated by `doc/plots.py` from the settle run at tt and from the vco runs. `benches/behavioural.sp` holds the behavioural twins; the settling run uses its fitted oscillator and divider, and the others are a bench aid.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason; CI prints it. The design review's findings and what covers each are in `doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.md`.
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason; CI prints it. Beyond it:
+
+- iq_phase_error stands at 2.496° against 2.5° at ss, with no margin, and above the 1.9° design budget at tt and ss. Any change of a device in vco_bias, qvco, outbuf or the tap cells re-draws every mismatch sample, so the row can move by about the 13% uncertainty of σ from 30 seeds. The levers are the ring's core and coupling sizes and the coupling ratio.
+- CI takes 42 minutes against the 30 aimed at; the iq and starts benches take about twice their planned CPU.
+- The lock-window delay runs 215 to 311 ps over the corners, 1/21 to 1/11 of the reference period, and with the PFD's 229 ps reset pulse at ss only about ±40 ps of edge offset passes the phase window there.
+- The static phase offset misses its 10 ps stretch row at ss.
+
+The design review's findings and what covers each are in `doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.md`.
