@@ -104,7 +104,7 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## CI time
 
-The CI run above took 42 minutes on 8 cores: about a minute for the Python set-up and unit tests, 37 minutes of bench jobs and 3.7 minutes for the fault. That is over the 30 minutes the project aims at; the bench jobs add to 229 CPU minutes, so even perfectly packed on 8 cores they need 29 minutes. The bench jobs now start longest first.
+The CI run above took 42 minutes on 8 cores: about a minute for the Python set-up and unit tests, 37 minutes of bench jobs and 3.7 minutes for the fault. That is over the 30 minutes the project aims at; the bench jobs add to 229 CPU minutes, so even perfectly packed on 8 cores they need 29 minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
