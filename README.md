@@ -104,7 +104,7 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## CI time
 
-The CI run above took 42 minutes on 8 cores: about a minute for the Python set-up and unit tests, 37 minutes of bench jobs and 3.7 minutes for the fault. That is over the 30 minutes the project aims at; the bench jobs add to 229 CPU minutes, so even perfectly packed on 8 cores they need 29 minutes.
+The CI run above took 42 minutes on 8 cores: about a minute for the Python set-up and unit tests, 37 minutes of bench jobs and 3.7 minutes for the fault. A second run on a clean clone, after the benches' filter and CPU-time helpers moved into `benches/spice.py`, gave every figure to the last digit but took 52 minutes, with each bench's CPU minutes about 25% higher on the same machine. Both are over the 30 minutes the project aims at; the bench jobs add to 229 CPU minutes in the first run, so even perfectly packed on 8 cores they need 29 minutes, and signoff starts them in the order of the locked rows, which puts the long `loop` jobs last.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -116,7 +116,7 @@ The CI run above took 42 minutes on 8 cores: about a minute for the Python set-u
 | loop | 11.6 | 11.6 | 16.1 |
 | logic | 3.5 | | |
 
-CPU minutes a corner, as each bench printed them in the CI run.
+CPU minutes a corner, as each bench printed them in the first CI run.
 
 ## Running it
 
@@ -138,7 +138,7 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason; CI prints it. Beyond it:
 
 - iq_phase_error stands at 2.496° against 2.5° at ss, with no margin, and above the 1.9° design budget at tt and ss. Any change of a device in vco_bias, qvco, outbuf or the tap cells re-draws every mismatch sample, so the row can move by about the 13% uncertainty of σ from 30 seeds. The levers are the ring's core and coupling sizes and the coupling ratio.
-- CI takes 42 minutes against the 30 aimed at; the iq and starts benches take about twice their planned CPU.
+- CI takes 42 to 52 minutes against the 30 aimed at; the iq and starts benches take about twice their planned CPU.
 - The lock-window delay runs 215 to 311 ps over the corners, 1/21 to 1/11 of the reference period, and with the PFD's 229 ps reset pulse at ss only about ±40 ps of edge offset passes the phase window there.
 - The static phase offset misses its 10 ps stretch row at ss.
 
