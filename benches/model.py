@@ -434,7 +434,7 @@ def main():
     vtunes = vtune_points(vdd)
     measured = measure_bands(run, FIT_BANDS, vtunes, folder / "bands")
     table = band_fit(measured, vtunes)
-    parts = spice.filter_values((spice.SPICE / "lpf.sp").read_text(), run["res_scale"], run["cap_scale"])
+    parts = spice.filter_values(run["netlist"].read_text(), run["res_scale"], run["cap_scale"])
     parts["c2"] += VCP_WIRE * run["cap_scale"]
     parts["c3"] += VTUNE_WIRE * run["cap_scale"]
     draft = {"vdd": vdd, "vco_vtune": vtunes, "vco_hz": table.tolist(), "filter": parts}

@@ -464,7 +464,7 @@ def relative_error_pct(model, transistors):
 
 
 def loop_params(run, kvco, icp, reset_s, delay_s):
-    values = spice.filter_values((spice.SPICE / "lpf.sp").read_text(), run["res_scale"], run["cap_scale"])
+    values = spice.filter_values(run["netlist"].read_text(), run["res_scale"], run["cap_scale"])
     return zdomain.LoopParams(icp=icp, kvco=kvco, n=DIVIDE, fref=FREF, reset_s=reset_s, delay_s=delay_s, **values)
 
 

@@ -14,7 +14,7 @@ import settle  # noqa: E402
 
 VDD = 0.7
 PERIOD = 4e-9
-RUN = {"vdd": VDD, "res_scale": 1.0, "cap_scale": 1.0}
+RUN = {"vdd": VDD, "res_scale": 1.0, "cap_scale": 1.0, "netlist": ROOT / "spice" / "lpf.sp"}
 
 
 def clock(time, period, edges_at, edge=3e-12):

@@ -13,7 +13,7 @@ import settle  # noqa: E402
 import zdomain  # noqa: E402
 
 VDD = 0.7
-RUN = {"vdd": VDD, "res_scale": 1.0, "cap_scale": 1.0}
+RUN = {"vdd": VDD, "res_scale": 1.0, "cap_scale": 1.0, "netlist": ROOT / "spice" / "lpf.sp"}
 PERIOD = 4e-9
 
 
@@ -187,8 +187,8 @@ def test_a_loop_twice_as_slow_shows_in_settling():
 
 
 def test_loop_params_scale_the_filter():
-    scaled = settle.loop_params({"vdd": VDD, "res_scale": 1.2, "cap_scale": 0.8}, 3e9, 40e-6, 0, 0)
-    values = settle.spice.filter_values((settle.spice.SPICE / "lpf.sp").read_text())
+    scaled = settle.loop_params(dict(RUN, res_scale=1.2, cap_scale=0.8), 3e9, 40e-6, 0, 0)
+    values = settle.spice.filter_values(RUN["netlist"].read_text())
     assert scaled.r1 == pytest.approx(values["r1"] * 1.2)
     assert scaled.c1 == pytest.approx(values["c1"] * 0.8)
     assert scaled.r3 == pytest.approx(values["r3"] * 1.2)
