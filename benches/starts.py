@@ -1,4 +1,12 @@
-"""Quadrature mode from seeded starts: how many of 20 starts end with I leading Q, in every start set."""
+"""Quadrature mode from seeded starts: how many of 20 starts end with I leading Q, in every start set.
+
+The starts run on the ring alone, vco_bias and qvco, with 6.5 fF on each stage-0 node in place
+of the output buffers' first stages, and I and Q are judged on the differential ring nodes
+a0p-a0n and b0p-b0n. Nothing behind a stage-0 node (output buffer, tap or lane load) reaches
+back into the ring except through the buffer's input charge, so the ring alone decides which
+mode grows. Band and vtune for 3.5, 4.0 and 4.5 GHz come from the whole output sample,
+so each start runs where the loaded oscillator sits at its target.
+"""
 
 import argparse
 import re
@@ -15,6 +23,11 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
+# At ff the solver stalls on the ring's bias with steps over 2.5 ps.
+STEP = {"ff": 2e-12}
+STEP_DEFAULT = 3e-12
+RAMP = 20e-12
+TAIL = 50e-12
 RING_NODES = tuple(f"{ring}{stage}{side}" for ring in "ab" for stage in "012" for side in "pn")
 # The controller's first search band, ladder code 16, which forces vtune to VDD/2, and its
 # reset pump trim
@@ -33,6 +46,13 @@ QUADRATURE_LIMIT = 10.0
 # Frequency of the low-bias and reset points, from one run; each window holds three periods at ss
 PROBE_SETTLE = 0.35e-9
 PROBE_WINDOWS = (4.0e-9, 1.6e-9, 1.6e-9)
+# I and Q from the stage-0 ring nodes, read under the output pins' names so that the iq
+# bench's measurements apply
+PROBES = {"ip": "a0p", "in": "a0n", "qp": "b0p", "qn": "b0n"}
+# An output buffer's first stage draws 6.5 fF of charge over a swing, as qvco's dummies on
+# stages 1 and 2 assume
+BUFFER_STAND_IN = "6.5f"
+RING_PORTS = "vtune band0 band1 band2 band3 vco_en vdd_osc"
 
 
 # JUDGEMENT
@@ -116,7 +136,7 @@ def reset_controls(run):
     """
     vdd = run["vdd"]
     trims = [port for port in subcircuit_ports(run, "cp") if re.fullmatch(r"trim\d+", port)]
-    enable = iq.pwl([(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + iq.RAMP, vdd)])
+    enable = iq.pwl([(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + RAMP, vdd)])
     wires = "\n".join(
         f"Cwire_{net} {net} 0 {{1f*cap_scale*wire_scale}}" for net in ("ibias", "ncomp", "vcp", "vforce", "vref_mon")
     )
@@ -140,33 +160,157 @@ Ven vco_en 0 {enable}
 {wires}"""
 
 
+# RING
+
+def ring_subcircuit():
+    """vco_bias and qvco with the buffer stand-ins on the stage-0 nodes and the wire loads of the bias nets."""
+    # Only the buffers' input charge reaches back into the ring, so the stand-ins keep its mode
+    stand_ins = "\n".join(f"Cbuffer_{node} {node} 0 {{{BUFFER_STAND_IN}*cap_scale}}" for node in PROBES.values())
+    wires = "\n".join(
+        f"Cwire_{net} {net} 0 {{{load}*cap_scale*wire_scale}}"
+        for net, load in [("vtune", "2f"), ("nbias", "1f"), ("pbias", "1f")]
+    )
+    return f"""
+.subckt ring_sample {RING_PORTS}
+Xbias vtune nbias pbias vdd_osc 0 vco_bias
+Xqvco nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd_osc 0 qvco
+* OUTPUT BUFFER STAND-INS
+{stand_ins}
+{wires}
+.ends ring_sample
+"""
+
+
+def ring_body(run, controls):
+    """Supply, controls and the ring instance of a ring deck."""
+    return f"""
+* SUPPLY
+Vosc vdd_osc 0 {run["vdd"]}
+
+* CONTROLS
+{controls}
+
+* RING
+{ring_subcircuit()}
+Xsample {RING_PORTS} ring_sample
+"""
+
+
+def ring_deck(run, title, controls, stop, waves, start, guess=None):
+    """The ring on the given controls from the given initial ring node voltages, with guess as a nodeset."""
+    condition = ".ic " + " ".join(f"v(xsample.{node})={level:.4g}" for node, level in start.items())
+    if guess:
+        entries = [f"v({node})={level:.6g}" for node, level in guess.items()]
+        condition += "\n.nodeset " + "\n+ ".join(" ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
+    probes = " ".join(f"v(xsample.{node})" for node in PROBES.values())
+    step = step_for(run)
+    body = f"""{ring_body(run, controls)}
+* START
+{condition}
+
+.options method=trap
+.tran {step:.4g} {stop:.9g} 0 {step:.4g}
+.control
+run
+wrdata {waves} {probes}
+.endc
+"""
+    return spice.deck_text(title, body, run, levels=["qvco"])
+
+
+def guess_deck(run, title, controls, values):
+    """The ring on the given controls at its operating point, every node voltage printed to values."""
+    body = f"""{ring_body(run, controls)}
+.control
+op
+print all > {values}
+.endc
+"""
+    return spice.deck_text(title, body, run, levels=["qvco"])
+
+
+def read_guess(path, controls):
+    """Node voltages from 'print all', less the seeded ring nodes and the nets that controls drive."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    driven = {line.split()[1].lower() for line in controls.splitlines() if line[:1] in "Vv" and len(line.split()) > 2}
+    seeded = {f"xsample.{node}" for node in RING_NODES}
+    guess = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(rf"\s*(\S+)\s*=\s*({spice.NUMBER})\s*", line)
+        if not match:
+            if line.strip():
+                raise BenchError(f"{path} holds '{line.strip()}'")
+            continue
+        node = match.group(1).lower()
+        if "#" not in node and node not in seeded and node not in driven:
+            guess[node] = float(match.group(2))
+    if "vtune" not in guess or "xsample.pbias" not in guess:
+        raise BenchError(f"{path} lacks vtune or the ring's bias")
+    return guess
+
+
+def operating_point(run, name, folder, controls):
+    """Node voltages at the operating point on controls, with the ring nodes free."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    values = f"{name}.txt"
+    spice.run_deck(name, guess_deck(run, name, controls, values), folder)
+    return read_guess(folder / values, controls)
+
+
+def run_ring(run, name, folder, controls, stop, start, guess=None):
+    """Run one ring deck and return the time axis and the stage-0 waveforms under the pin names."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    waves = f"{name}.dat"
+    spice.run_deck(name, ring_deck(run, name, controls, stop, waves, start, guess), folder)
+    time, wave = spice.read_wrdata(folder / waves, list(PROBES))
+    if time[-1] < stop * 0.999:
+        raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
+    return time, wave
+
+
+def step_for(run):
+    return STEP.get(run["name"], STEP_DEFAULT)
+
+
+def stop_time(end, step):
+    """A whole number of steps a little past end, because the solver stalls on a last sliver of a step."""
+    return float(np.ceil((end + TAIL) / step - 1e-6) * step)
+
+
 # RUNS
 
 def probe_frequencies(run, folder):
-    """Frequency of bands 0 and 15 at vtune 0 V and of the reset band at VDD/2, from one stepped run."""
+    """Ring frequency of bands 0 and 15 at vtune 0 V and of the reset band at VDD/2, from one stepped run."""
     vdd = run["vdd"]
     points = [(LOW_BIAS_BANDS[0], 0.0), (LOW_BIAS_BANDS[1], 0.0), (RESET_BAND, vdd / 2)]
     settles = [PROBE_SETTLE] * len(points)
     segments, end = iq.stepped_segments(points, settles, PROBE_WINDOWS)
     controls = iq.stepped_controls(vdd, segments)
-    time, wave = iq.run_sample(run, "probe", folder, controls, iq.stop_time(end), iq.ring_start(vdd))
+    time, wave = run_ring(run, "probe", folder, controls, stop_time(end, step_for(run)), iq.ring_start(vdd))
     spans = iq.windows_after(segments, settles, PROBE_WINDOWS)
     return [iq.window_frequency(time, wave, span) for span in spans]
 
 
-def run_set(run, name, controls, frequency, delay, folder):
+def run_set(run, name, controls, frequency, delay, folder, guess=None):
     """Judge every seeded start of one set and return the number in which I leads."""
     leads = 0
+    step = step_for(run)
     for seed in SEEDS:
         start = random_start(seed, run["vdd"])
-        stop = iq.stop_time(delay + (SETTLE_PERIODS + JUDGE_PERIODS) / frequency)
-        for _ in range(2):
-            time, wave = iq.run_sample(run, f"{name}_{seed:02d}", folder, controls, stop, start)
-            verdict = judge(tail_lags(time, wave, JUDGE_PERIODS))
+        stop = stop_time(delay + (SETTLE_PERIODS + JUDGE_PERIODS) / frequency, step)
+        for attempt in range(2):
+            if attempt:
+                stop = stop_time(RETRY_FACTOR * stop, step)
+            time, wave = run_ring(run, f"{name}_{seed:02d}", folder, controls, stop, start, guess)
+            lags = tail_lags(time, wave, JUDGE_PERIODS)
+            verdict = judge(lags)
             if verdict != "unsettled":
                 break
-            stop = iq.stop_time(RETRY_FACTOR * stop)
-        print(f"{name} start {seed:2d}: {verdict}", file=sys.stderr)
+        print(f"{name} start {seed:2d}: {verdict} ({np.mean(lags):+.3f} deg at {stop * 1e9:.3f} ns)", file=sys.stderr)
         leads += verdict == "lead"
     return leads
 
@@ -179,16 +323,22 @@ def main():
     plan = iq.frequency_plan(run, folder / "plan")
     low_band, high_band, reset = probe_frequencies(run, folder / "plan")
 
+    # The forcing blocks reach their operating point only through gmin stepping, about 4 s of
+    # CPU a deck. Their operating point with the ring free is found once and given to each
+    # start as a nodeset, which moves where the solver begins and not where it ends.
+    forcing = reset_controls(run)
+    reset_guess = operating_point(run, "reset_op", folder / "i_leads_q_reset", forcing)
+
     sets = [(f"i_leads_q_{iq.label(point['target'])}", held_controls(vdd, point["band"], point["vtune"]),
-             point["target"], 0.0) for point in plan]
+             point["target"], 0.0, None) for point in plan]
     sets += [
-        ("i_leads_q_reset", reset_controls(run), reset, ENABLE_AT),
-        (f"i_leads_q_band{LOW_BIAS_BANDS[0]}", held_controls(vdd, LOW_BIAS_BANDS[0], 0.0), low_band, 0.0),
-        (f"i_leads_q_band{LOW_BIAS_BANDS[1]}", held_controls(vdd, LOW_BIAS_BANDS[1], 0.0), high_band, 0.0),
+        ("i_leads_q_reset", forcing, reset, ENABLE_AT, reset_guess),
+        (f"i_leads_q_band{LOW_BIAS_BANDS[0]}", held_controls(vdd, LOW_BIAS_BANDS[0], 0.0), low_band, 0.0, None),
+        (f"i_leads_q_band{LOW_BIAS_BANDS[1]}", held_controls(vdd, LOW_BIAS_BANDS[1], 0.0), high_band, 0.0, None),
     ]
     counts = {}
-    for name, controls, frequency, delay in sets:
-        counts[name] = run_set(run, name, controls, frequency, delay, folder / name)
+    for name, controls, frequency, delay, guess in sets:
+        counts[name] = run_set(run, name, controls, frequency, delay, folder / name, guess)
     worst_set, figure = least(counts)
     print(f"least: {worst_set}", file=sys.stderr)
     spice.report({

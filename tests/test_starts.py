@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,8 +7,21 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import spice  # noqa: E402
 import starts  # noqa: E402
 from spice import BenchError  # noqa: E402
+
+FORCING_CELLS = "\n".join([
+    ".subckt bias ibias ncomp vdd vss",
+    ".ends bias",
+    ".subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias",
+    "+ ncomp vcp vdd vss",
+    ".ends cp",
+    ".subckt lpf vcp vtune vforce force vdd vss r1=3.9k c1=30p",
+    ".ends lpf",
+    ".subckt ladder code0 code1 code2 code3 code4 tap0 tap1 force ncomp vref_mon vforce vdd vss",
+    ".ends ladder",
+]) + "\n"
 
 
 def pins(frequency, lag_deg, stop, step=0.5e-12, vdd=0.7):
@@ -103,17 +117,7 @@ def test_random_starts_repeat_for_a_seed_and_differ_between_seeds():
 
 def test_reset_controls_force_code_16_in_band_8_and_raise_vco_en_late(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n".join([
-        ".subckt bias ibias ncomp vdd vss",
-        ".ends bias",
-        ".subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias",
-        "+ ncomp vcp vdd vss",
-        ".ends cp",
-        ".subckt lpf vcp vtune vforce force vdd vss r1=3.9k c1=30p",
-        ".ends lpf",
-        ".subckt ladder code0 code1 code2 code3 code4 tap0 tap1 force ncomp vref_mon vforce vdd vss",
-        ".ends ladder",
-    ]) + "\n")
+    netlist.write_text(FORCING_CELLS)
     text = starts.reset_controls({"netlist": netlist, "vdd": 0.7})
     lines = {line.split()[0]: line for line in text.splitlines() if line and line[0] in "VX"}
     assert lines["Vcode4"].endswith(" 0.7")
@@ -133,3 +137,144 @@ def test_reset_controls_fail_without_the_pump(tmp_path):
     netlist.write_text(".subckt bias ibias ncomp vdd vss\n.ends bias\n")
     with pytest.raises(BenchError):
         starts.reset_controls({"netlist": netlist, "vdd": 0.7})
+
+
+# RING DECK
+
+def ring_run(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FORCING_CELLS)
+    return {"name": "tt", "header": tmp_path / "header.spice", "netlist": netlist, "vdd": 0.7}
+
+
+def elements(text):
+    return [line.split() for line in text.splitlines() if line.strip() and line.strip()[0] not in "*.+"]
+
+
+def test_the_ring_deck_holds_the_ring_with_buffer_stand_ins_on_stage_0_alone(tmp_path):
+    run = ring_run(tmp_path)
+    ring = ["ring_sample", "vco_bias", "qvco"]
+    forcing = ["bias", "cp", "lpf", "ladder"]
+    for controls, blocks in ((starts.held_controls(0.7, 9, 0.38), ring), (starts.reset_controls(run), ring + forcing)):
+        text = starts.ring_deck(run, "ring", controls, 1.3e-9, "ring.dat", starts.random_start(1, 0.7))
+        cells = [words[-1].lower() for words in elements(text) if words[0][0] in "Xx"]
+        assert sorted(cells) == sorted(blocks)
+        for absent in ("outbuf", "div16", "mon_chop", "iq_xor", "mon_comparator", "monitor", "lane_load"):
+            assert absent not in cells
+            assert not re.search(rf"\b{absent}\b", text, re.IGNORECASE)
+        includes = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".include")]
+        assert [Path(name).name for name in includes[2:]] == ["cells.spice", "qvco.sp"]
+
+        body = text[text.index(".subckt ring_sample"):text.index(".ends ring_sample")]
+        capacitors = {words[1]: words[3] for words in elements(body) if words[0][0] in "Cc"}
+        stand_ins = {node for node, value in capacitors.items() if value == "{6.5f*cap_scale}"}
+        assert stand_ins == {"a0p", "a0n", "b0p", "b0n"}
+        assert len([words for words in elements(body) if words[0][0] in "Cc"]) == 7
+        assert capacitors["vtune"] == "{2f*cap_scale*wire_scale}"
+        assert capacitors["nbias"] == capacitors["pbias"] == "{1f*cap_scale*wire_scale}"
+
+
+def test_the_ring_deck_starts_every_ring_node_and_probes_stage_0(tmp_path):
+    start = starts.random_start(2, 0.7)
+    text = starts.ring_deck(ring_run(tmp_path), "ring", starts.held_controls(0.7, 9, 0.38), 1.3e-9, "ring.dat", start)
+    condition = next(line for line in text.splitlines() if line.startswith(".ic"))
+    values = dict(re.findall(r"v\(xsample\.(\w+)\)=(\S+)", condition))
+    assert set(values) == set(starts.RING_NODES)
+    assert all(abs(float(values[node]) - start[node]) < 1e-3 for node in start)
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata")).split()
+    assert wrdata[2:] == ["v(xsample.a0p)", "v(xsample.a0n)", "v(xsample.b0p)", "v(xsample.b0n)"]
+    assert ".tran 3e-12 1.3e-09 0 3e-12" in text
+    fast = starts.ring_deck({**ring_run(tmp_path), "name": "ff"}, "ring", "", 1.3e-9, "ring.dat", start)
+    assert ".tran 2e-12 1.3e-09 0 2e-12" in fast
+
+
+def test_stop_times_fall_on_whole_steps_past_the_end():
+    assert starts.stop_time(1.0e-9, 3e-12) == pytest.approx(1.05e-9, abs=3e-12)
+    assert starts.stop_time(1.0e-9, 3e-12) / 3e-12 == pytest.approx(round(starts.stop_time(1.0e-9, 3e-12) / 3e-12))
+    assert starts.stop_time(1.0e-9, 2e-12) == pytest.approx(1.05e-9, rel=1e-9)
+
+
+def fake_ngspice(lag_deg, frequency=4e9, stop_share=1.0):
+    """A stand-in for run_deck that writes ring waveforms with ring B lagging ring A by lag_deg."""
+    def run_deck(name, text, folder):
+        stop = float(re.search(r"^\.tran \S+ (\S+)", text, re.MULTILINE).group(1))
+        wrdata = next(line for line in text.splitlines() if line.startswith("wrdata"))
+        nodes = re.findall(r"v\(xsample\.(\w+)\)", wrdata)
+        time = np.arange(0.0, stop * stop_share, 0.5e-12)
+        angle = 2 * np.pi * frequency * time
+        lag = np.radians(lag_deg)
+        signals = {
+            "a0p": 0.35 * (1 + np.sin(angle)), "a0n": 0.35 * (1 - np.sin(angle)),
+            "b0p": 0.35 * (1 + np.sin(angle - lag)), "b0n": 0.35 * (1 - np.sin(angle - lag)),
+        }
+        columns = [column for node in nodes for column in (time, signals[node])]
+        np.savetxt(Path(folder) / wrdata.split()[1], np.column_stack(columns))
+        return ""
+    return run_deck
+
+
+def test_ring_runs_read_ring_a_as_i_and_ring_b_as_q(tmp_path, monkeypatch):
+    run = ring_run(tmp_path)
+    controls = starts.held_controls(0.7, 9, 0.38)
+    for lag, verdict in ((90.0, "lead"), (-90.0, "lag")):
+        monkeypatch.setattr(spice, "run_deck", fake_ngspice(lag))
+        time, wave = starts.run_ring(run, "ring", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7))
+        lags = starts.tail_lags(time, wave, 2)
+        assert np.allclose(lags, lag, atol=0.05)
+        assert starts.judge(lags) == verdict
+
+
+def test_ring_runs_fail_when_stopped_early_or_without_waveforms(tmp_path, monkeypatch):
+    run = ring_run(tmp_path)
+    controls = starts.held_controls(0.7, 9, 0.38)
+    monkeypatch.setattr(spice, "run_deck", fake_ngspice(90.0, stop_share=0.8))
+    with pytest.raises(BenchError):
+        starts.run_ring(run, "short", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7))
+    monkeypatch.setattr(spice, "run_deck", lambda name, text, folder: "")
+    with pytest.raises(BenchError):
+        starts.run_ring(run, "silent", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7))
+
+
+# OPERATING POINT GUESS
+
+OPERATING_POINT = """vtune = 3.4966821033e-01
+xsample.pbias = 5.4006231880e-01
+xsample.a0p = 3.5000000000e-01
+vco_en = 0.0000000000e+00
+vdd_osc = 7.0000000000e-01
+n.xsample.xbias.nntune#di = 1.0000000000e-02
+vosc#branch = -5.0000000000e-03
+xladder.tap_mid = -1.5e-3
+"""
+
+
+def test_the_guess_keeps_free_nodes_and_drops_seeded_driven_and_internal_ones(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(OPERATING_POINT)
+    guess = starts.read_guess(path, "Ven vco_en 0 PWL(0 0 1e-10 0 1.2e-10 0.7)\nVband0 band0 0 0")
+    assert guess == {"vtune": 0.34966821033, "xsample.pbias": 0.5400623188, "vdd_osc": 0.7, "xladder.tap_mid": -1.5e-3}
+
+
+def test_the_guess_fails_on_a_missing_garbled_or_incomplete_file(tmp_path):
+    path = tmp_path / "op.txt"
+    with pytest.raises(BenchError):
+        starts.read_guess(path, "")
+    path.write_text(OPERATING_POINT + "xcp.dump = nan\n")
+    with pytest.raises(BenchError):
+        starts.read_guess(path, "")
+    path.write_text(OPERATING_POINT.replace("vtune =", "vtune_other ="))
+    with pytest.raises(BenchError):
+        starts.read_guess(path, "")
+
+
+def test_the_guess_goes_in_as_a_nodeset_beside_the_seeded_start(tmp_path):
+    guess = {f"xladder.node{k}": 0.01 * k for k in range(20)}
+    guess["vtune"] = 0.35
+    text = starts.ring_deck(ring_run(tmp_path), "ring", "", 1.3e-9, "ring.dat", starts.random_start(1, 0.7), guess)
+    joined = re.sub(r"\n\+", " ", text)
+    nodeset = next(line for line in joined.splitlines() if line.startswith(".nodeset"))
+    values = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", nodeset))
+    assert {node: float(value) for node, value in values.items()} == pytest.approx(guess)
+    assert ".ic " in text
+    plain = starts.ring_deck(ring_run(tmp_path), "ring", "", 1.3e-9, "ring.dat", starts.random_start(1, 0.7))
+    assert ".nodeset" not in plain
