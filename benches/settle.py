@@ -31,11 +31,24 @@ RELEASE_LEAD = 1e-9
 SOURCE_EDGE = 50e-12
 # Behavioural fb_clk edge, 10 to 90%, near the divider's 4-fin output inverter into its load.
 FEEDBACK_EDGE = 15e-12
-# The solver stalls now and then at a reference edge, naming the 50 ohm input: at 10 ps
-# steps at tt and ss, and at 5 and 4 ps at ff. A stalled run is repeated once at RETRY_STEP.
+# A long step across a switching edge can give a Newton iterate at which a PMOS's BSIM-CMG
+# evaluation divides by a term that is exactly zero. The NaN stays in the iterate, so every
+# shorter retry of that step fails too, and ngspice names the first node of its matrix,
+# ref_in. The step is therefore held at SETTLE_STEP in windows around the reference edges,
+# the feedback edges and the hold release, and may grow to QUIET_STEP between them.
+# At ff a 5 ps window step still stalls at the hold release. A stalled run is repeated
+# once at RETRY_STEP.
 SETTLE_STEP = {"ff": 3e-12}
 SETTLE_STEP_DEFAULT = 5e-12
 RETRY_STEP = 2e-12
+QUIET_STEP = 100e-12
+# A window opens more than one quiet step ahead of its edge and stays open past the slowest
+# event that the edge starts: lock_delay's output after a reference edge, and the detector's
+# reset after a feedback edge.
+WINDOW_LEAD = 150e-12
+WINDOW_AFTER_REFERENCE = 400e-12
+WINDOW_AFTER_FEEDBACK = 450e-12
+WINDOW_MARGIN = 50e-12
 KEPT_BLOCKS = ["refbuf", "pfd", "lock_delay", "bias", "cp", "lpf", "ladder"]
 CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late"]
 # The fb_clk edge goes back through the divider's ripple to the ring edge that caused it;
@@ -275,7 +288,12 @@ def wired_in_pll(net):
 
 
 def pin_loads(nets):
-    """Each net into a 2-fin inverter at the controller, with 1 fF of wire where pll.sp carries none."""
+    """Each net into a 2-fin inverter at the controller, with 1 fF of wire where pll.sp carries none.
+
+    The inverter drives the controller's next cell, taken as 0.85 fF of input. Left without it,
+    the inverter's output was the lightest node of the settling deck, and its PMOS stalled the
+    solver at feedback edges even at 3 ps steps (see SETTLE_STEP).
+    """
     lines = ["* CONTROLLER PINS"]
     for net in nets:
         if not wired_in_pll(net):
@@ -284,6 +302,7 @@ def pin_loads(nets):
             f"Npin_{net}_p pin_{net} {net} high high pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
             f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
             f"cw_pin_{net} pin_{net} 0 {{0.15f*cap_scale*wire_scale}}",
+            f"cnext_{net} pin_{net} 0 {{0.85f*cap_scale}}",
         ]
     return "\n".join(lines)
 
@@ -311,15 +330,80 @@ rsource ref_source ref_in 50"""
 
 # SETTLING DECK
 
+def feedback_phase(first_feedback):
+    """Phase in output cycles that puts fb_clk's first rising edge at first_feedback.
+
+    fb_clk rises where f_nominal*time + phase is a multiple of 16 output cycles.
+    """
+    return (-TARGET * first_feedback) % DIVIDE
+
+
 def oscillator_instance(fit, first_feedback):
     """The fitted oscillator and divider, with fb_clk's first rising edge at first_feedback."""
     a0, a1, a2, a3 = fit["coefficients"]
-    # fb_clk rises where f_nominal*time + phase is a multiple of 16 output cycles.
-    phase = (-TARGET * first_feedback) % DIVIDE
+    phase = feedback_phase(first_feedback)
     sharpness = 2 * np.arctanh(0.8) / (FEEDBACK_EDGE * 2 * np.pi * FREF)
     return (f"xoscillator vtune fb_clk vdd vss oscillator_fit v_lock={fit['vtune']:.6f} f_lock={a0:.6e} "
             f"k1={a1:.6e} k2={a2:.6e} k3={a3:.6e} f_nominal={TARGET:.6e} delay={fit['delay']:.4e} "
             f"phase={phase:.9f} sharpness={sharpness:.4f}")
+
+
+def window_expression(phase, lead, after, half_period):
+    """1 where phase, counted in half periods from an edge, lies from lead before an edge to after it."""
+    fraction = f"(({phase}) - floor({phase}))"
+    return f"(({fraction} < {after / half_period:.6g}) + ({fraction} > {1 - lead / half_period:.6g}))"
+
+
+def pacing(fit, release, source_edge, first_feedback, step):
+    """Step pacing: a square wave that sets a breakpoint every step inside the windows and idles outside.
+
+    ngspice has no maximum step that changes with time, so the square source's breakpoints
+    stand in for one. Its node joins nothing else.
+    """
+    half = 0.5 / FREF
+    reference = f"(time - {source_edge:.6e})/{half:.6e}"
+    feedback = (f"({TARGET:.6e}*time + v(xpll.xoscillator.drift) - {fit['delay']:.4e}*1e9*v(xpll.xoscillator.excess)"
+                f" + {feedback_phase(first_feedback):.9f})/{DIVIDE // 2}")
+    windows = [
+        window_expression(reference, WINDOW_LEAD, WINDOW_AFTER_REFERENCE, half),
+        window_expression(feedback, WINDOW_LEAD, WINDOW_AFTER_FEEDBACK, half),
+        f"((time > {release - WINDOW_LEAD:.6e})*(time < {release + 20e-12 + WINDOW_AFTER_REFERENCE:.6e}))",
+    ]
+    return f"""* STEP PACING
+bwindow pace_window 0 v = min(1, {" + ".join(windows)})
+apace pace_window pace pacer
+.model pacer square(cntl_array=[0 1] freq_array=[1e6 {1 / (4 * step):.6e}] out_low=0 out_high=1
++ duty_cycle=0.5 rise_time={step:.3e} fall_time={step:.3e})"""
+
+
+def pacing_windows(release, source_edge, feedback_edges, stop):
+    """The windows of the pacing source as (start, end) pairs, the feedback ones from the measured edges."""
+    half = 0.5 / FREF
+    count = int(np.ceil((stop - source_edge) / half)) + 1
+    centres = source_edge + half * np.arange(-int(np.ceil(source_edge / half)), count)
+    windows = [(centre - WINDOW_LEAD, centre + WINDOW_AFTER_REFERENCE) for centre in centres]
+    windows += [(edge - WINDOW_LEAD, edge + WINDOW_AFTER_FEEDBACK) for edge in feedback_edges]
+    windows.append((release - WINDOW_LEAD, release + 20e-12 + WINDOW_AFTER_REFERENCE))
+    return windows
+
+
+def window_clearance(events, windows):
+    """Least time from an event to the nearer end of the window that clears it best.
+
+    An event outside every window is an error: the solver may have crossed it at a long step.
+    """
+    events = np.asarray(events, dtype=float)
+    if events.size == 0:
+        raise BenchError("no events to check against the pacing windows")
+    starts = np.array([start for start, _ in windows])
+    ends = np.array([end for _, end in windows])
+    clearances = []
+    for event in events:
+        inside = (starts <= event) & (event <= ends)
+        if not inside.any():
+            raise BenchError(f"an edge at {event * 1e9:.4f} ns lies outside every pacing window")
+        clearances.append(np.max(np.minimum(event - starts[inside], ends[inside] - event)))
+    return float(np.min(clearances))
 
 
 def settle_deck(run, fit, release, source_edge, first_feedback, stop, step):
@@ -343,21 +427,23 @@ vcontrol high 0 {{vdd}}
 {instance("xpll", ports, connections, "pll_settle")}
 {pin_loads([net for net in CONTROLLER_PINS if net in ports])}
 
+{pacing(fit, release, source_edge, first_feedback, step)}
+
 * PRESET
 .ic v(xpll.vcp)={v0:.5f} v(xpll.vtune)={v0:.5f} v(xpll.xlpf.c1top)={v0:.5f}
 
 .options method=trap abstol=1e-9
-.save v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply)
-.tran {step:.3e} {stop:.6e} 0 {step:.3e}
+.save v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply) v(ref_late)
+.tran {step:.3e} {stop:.6e} 0 {QUIET_STEP:.3e}
 .control
 run
-wrdata settle.dat v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply)
+wrdata settle.dat v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply) v(ref_late)
 .endc
 """
     return spice.deck_text("settling run", body, run)
 
 
-SETTLE_COLUMNS = ["ref_clk", "fb_clk", "up", "dn", "vtune", "drift", "supply"]
+SETTLE_COLUMNS = ["ref_clk", "fb_clk", "up", "dn", "vtune", "drift", "supply", "ref_late"]
 
 
 def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop):
@@ -374,7 +460,20 @@ def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop):
     time, wave = distinct_times(*spice.read_wrdata(folder / "settle.dat", SETTLE_COLUMNS))
     if time[-1] < stop * 0.999:
         raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+    clearance = pacing_clearance(run, (time, wave), release, source_edge, stop)
+    if clearance < WINDOW_MARGIN:
+        raise BenchError(f"{name} has an edge {clearance * 1e12:.0f} ps from an end of its pacing window")
     return time, wave
+
+
+def pacing_clearance(run, waves, release, source_edge, stop):
+    """Least clearance of the run's edges (ref_clk, fb_clk, up, dn, ref_late) inside the pacing windows."""
+    time, wave = waves
+    level = run["vdd"] / 2
+    feedback = np.sort(np.concatenate([measure.crossings(time, wave["fb_clk"], level, edge) for edge in ("rise", "fall")]))
+    events = [measure.crossings(time, wave[node], level, edge)
+              for node in ("ref_clk", "fb_clk", "up", "dn", "ref_late") for edge in ("rise", "fall")]
+    return window_clearance(np.concatenate(events), pacing_windows(release, source_edge, feedback, stop))
 
 
 def distinct_times(time, wave):
@@ -527,6 +626,7 @@ def main():
         "icp_ua": icp * 1e6,
         "divider_delay_ps": fit["delay"] * 1e12,
         "pfd_reset_ps": result["reset_s"] * 1e12,
+        "window_clearance_ps": pacing_clearance(run, waves, release, FIRST_EDGE, stop) * 1e12,
         "cpu_minutes": spice.cpu_minutes(),
     })
     spice.report(figures)

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -203,6 +204,14 @@ def test_reduced_top_keeps_only_the_named_blocks_and_their_wires():
     assert "up" in ports and "ref_late" in ports and "ip" not in ports and "band0" not in ports
 
 
+def test_each_pin_inverter_drives_a_next_stage():
+    lines = settle.pin_loads(["fb_clk", "ref_late"]).splitlines()
+    for net in ("fb_clk", "ref_late"):
+        loads = [line for line in lines if line.split()[1:3] == [f"pin_{net}", "0"] and line[0] == "c"]
+        assert len(loads) == 2
+        assert any(line.startswith(f"Npin_{net}_p pin_{net} {net} ") for line in lines)
+
+
 def test_instance_refuses_an_open_port():
     with pytest.raises(measure.MeasureError):
         settle.instance("x1", ["a", "b"], {"a": "n1"}, "cell")
@@ -229,13 +238,13 @@ def test_time_going_back_fails():
         settle.distinct_times(np.array([0.0, 2.0, 1.0]), {"v": np.zeros(3)})
 
 
-def stalling_runs(monkeypatch, tmp_path, first_log):
+def stalling_runs(monkeypatch, tmp_path, first_log, clearance=100e-12):
     steps = []
 
     def run_deck(name, text, folder):
         steps.append(float(text.split(".tran ")[1].split()[0]))
         Path(folder).mkdir(parents=True, exist_ok=True)
-        if len(steps) == 1:
+        if first_log and len(steps) == 1:
             (Path(folder) / f"{name}.log").write_text(first_log)
             raise measure.MeasureError("ngspice exited 1")
         return ""
@@ -244,6 +253,7 @@ def stalling_runs(monkeypatch, tmp_path, first_log):
     monkeypatch.setattr(settle.spice, "run_deck", run_deck)
     monkeypatch.setattr(settle.spice, "read_wrdata", lambda path, columns: (time, {"v": time}))
     monkeypatch.setattr(settle, "settle_deck", lambda *args: f".tran {args[-1]:.3e} 10e-9")
+    monkeypatch.setattr(settle, "pacing_clearance", lambda *args: clearance)
     run = {"name": "ff", "dir": tmp_path}
     return steps, lambda: settle.simulate_settle(run, "settle", {}, 1e-9, 2e-9, 2.25e-9, 10e-9)
 
@@ -259,6 +269,94 @@ def test_any_other_failure_is_not_repeated(monkeypatch, tmp_path):
     with pytest.raises(measure.MeasureError):
         simulate()
     assert steps == [settle.SETTLE_STEP["ff"]]
+
+
+def test_an_edge_near_the_end_of_its_window_fails_the_run(monkeypatch, tmp_path):
+    steps, simulate = stalling_runs(monkeypatch, tmp_path, "", clearance=settle.WINDOW_MARGIN / 2)
+    with pytest.raises(measure.MeasureError):
+        simulate()
+    assert steps == [settle.SETTLE_STEP["ff"]]
+
+
+# STEP PACING
+
+def window_at(expression, time, drift=0.0):
+    """The pacing source's window expression evaluated as ngspice would, with the integrator at drift cycles."""
+    text = expression.replace("v(xpll.xoscillator.drift)", repr(drift)).replace("v(xpll.xoscillator.excess)", "0.0")
+    return eval(text, {"floor": math.floor, "min": min, "time": time})
+
+
+def pacing_expression(first_feedback=3e-9, release=0.6e-9):
+    fit = {"delay": 90e-12}
+    text = settle.pacing(fit, release, 2e-9, first_feedback, 5e-12)
+    line = next(line for line in text.splitlines() if line.startswith("bwindow"))
+    return line.split(" v = ", 1)[1]
+
+
+def test_windows_open_ahead_of_each_edge_and_close_after_it():
+    expression = pacing_expression()
+    lead, after_ref, after_fb = settle.WINDOW_LEAD, settle.WINDOW_AFTER_REFERENCE, settle.WINDOW_AFTER_FEEDBACK
+    # reference edges at 2 and 4 ns, feedback edges at 3 and 5 ns
+    for edge, after in ((4e-9, after_ref), (3e-9, after_fb), (5e-9, after_fb)):
+        assert window_at(expression, edge - lead + 10e-12) == 1
+        assert window_at(expression, edge - lead - 10e-12) == 0
+        assert window_at(expression, edge + after - 10e-12) == 1
+        assert window_at(expression, edge + after + 10e-12) == 0
+
+
+def test_hold_release_has_a_window():
+    expression = pacing_expression(release=0.6e-9)
+    assert window_at(expression, 0.5e-9) == 1
+    assert window_at(expression, 0.6e-9 + 20e-12 + settle.WINDOW_AFTER_REFERENCE - 10e-12) == 1
+    assert window_at(expression, 0.42e-9) == 0
+
+
+def test_feedback_windows_follow_the_phase_integrator():
+    expression = pacing_expression()
+    # one output cycle of drift brings the feedback edge 250 ps earlier
+    assert window_at(expression, 2.65e-9, drift=0.0) == 0
+    assert window_at(expression, 2.65e-9, drift=1.0) == 1
+
+
+def test_pacing_steps_at_the_window_step():
+    text = settle.pacing({"delay": 0}, 1e-9, 2e-9, 2.25e-9, 3e-12)
+    assert "rise_time=3.000e-12" in text and "fall_time=3.000e-12" in text
+    assert f"{1 / 12e-12:.6e}" in text
+
+
+def test_clearance_is_the_least_over_events_and_the_best_over_windows():
+    windows = [(0.0, 10.0), (5.0, 20.0)]
+    assert settle.window_clearance([6.0, 15.0], windows) == pytest.approx(4.0)
+    assert settle.window_clearance([15.0, 6.0], windows[::-1]) == pytest.approx(4.0)
+    assert settle.window_clearance([19.0, 6.0], windows) == pytest.approx(1.0)
+
+
+def test_an_edge_outside_every_window_fails():
+    with pytest.raises(measure.MeasureError):
+        settle.window_clearance([6.0, 25.0], [(0.0, 10.0), (5.0, 20.0)])
+    with pytest.raises(measure.MeasureError):
+        settle.window_clearance([], [(0.0, 10.0)])
+
+
+def test_windows_cover_the_reference_grid_the_feedback_edges_and_the_release():
+    windows = settle.pacing_windows(1e-9, 2e-9, np.array([2.25e-9, 4.25e-9]), 10e-9)
+    starts = {round(start * 1e12) for start, _ in windows}
+    ends = {round(end * 1e12) for _, end in windows}
+    lead = round(settle.WINDOW_LEAD * 1e12)
+    for centre in (0, 2000, 4000, 6000, 8000, 10000):
+        assert centre - lead in starts
+    assert 2250 + round(settle.WINDOW_AFTER_FEEDBACK * 1e12) in ends
+    assert 1000 + 20 + round(settle.WINDOW_AFTER_REFERENCE * 1e12) in ends
+
+
+def test_settling_run_clears_its_windows():
+    waves = settling_waves(lambda k: 250e-12 * np.exp(-k / 2))
+    time, wave = waves
+    wave["ref_late"] = np.interp(time - 380e-12, time, wave["ref_clk"])
+    clearance = settle.pacing_clearance({"vdd": VDD}, waves, 1e-9, 2e-9, 200e-9)
+    # Once fb_clk has settled onto ref_clk, ref_late 380 ps later is cleared best by the
+    # feedback window, which runs longer than the reference one.
+    assert clearance == pytest.approx(settle.WINDOW_AFTER_FEEDBACK - 380e-12, abs=2e-12)
 
 
 # CALIBRATION ON THE TRANSISTOR OSCILLATOR
