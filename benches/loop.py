@@ -20,12 +20,21 @@ DIVIDE = settle.DIVIDE
 THETA = 60e-12
 THETA_MIN = 50e-12
 CYCLES = 10
-# At ff the solver stalls on the ring's bias with steps over 2.5 ps.
-STEP = {"ff": 2e-12}
-STEP_DEFAULT = 3e-12
+# Maximum steps, the coarsest first. A run that stalls is repeated at the next step, and
+# the runs after it start there. With the lane buffers' next stage in place (see the deck)
+# 5 ps runs through at tt and ss and 3 ps at ff. At ff 3.5 ps still stalls, with the 50 ohm
+# reference input and its 5 fF ringing under trap.
+STEPS = {"ff": (3e-12, 2e-12)}
+STEPS_DEFAULT = (5e-12, 3e-12)
+STALL = "Timestep too small"
 # The edge run holds vtune at the lock point long enough for the ring to settle and fb_clk to rise.
 EDGE_WINDOW = 4.5e-9
 ANCHOR_AFTER = 2e-9
+# The ten-cycle decks start the divider seven counts down, so fb_clk first rises on the eighth
+# ring edge (near 1.8 ns) and not on the seventeenth as in the edge run, which takes about
+# 2.2 ns off each run. Each stage is a TSPC toggle with its output high and hold low.
+DIVIDER_STATE = dict(vco.DIVIDER_STATE, hold1=0, eval1=0, hold2=0, eval2=0, hold3=0, eval3=0, hold4=0, eval4=0,
+                     div2=1, div4=1, div8=1, div16=1)
 RELEASE_LEAD = 1e-9
 TAIL = 0.8e-9
 WAVES = ["ref_clk", "fb_clk", "ip", "up", "dn", "vtune", "supply"]
@@ -43,7 +52,7 @@ def pll_deck(run, fit, release, source_edge, stop, step):
     connections.update({f"band{k}": level[(fit["band"] >> k) & 1] for k in range(4)})
     connections.update(vco_en="high", mon_en="high", mon_chop0="0", mon_chop1="0", mon_swap="0", vdd="vdd", vss="0")
     v0 = fit["vtune"]
-    divider = " ".join(f"v(xpll.xdiv16.{node})={state * vdd:.4g}" for node, state in vco.DIVIDER_STATE.items())
+    divider = " ".join(f"v(xpll.xdiv16.{node})={state * vdd:.4g}" for node, state in DIVIDER_STATE.items())
     period = 1 / FREF
     body = f"""
 {(ROOT / "benches" / "lane_load.sp").read_text()}
@@ -63,13 +72,21 @@ rmon_clk mon_source mon_clk 50
 {settle.pin_loads(settle.CONTROLLER_PINS)}
 
 * LANE LOADS
+* Each merged lane buffer drives the next stage of its four lanes, 0.85 fF each. Left bare,
+* its output is light enough for a Newton iterate to put a PMOS drain exactly on its source,
+* where BSIM-CMG returns NaN, and the run stalled at 4 ps (tt) and 2.5 ps (ff).
 xlane_ip ip vdd_lanes 0 lane_load
 xlane_in in vdd_lanes 0 lane_load
 xlane_qp qp vdd_lanes 0 lane_load
 xlane_qn qn vdd_lanes 0 lane_load
+cnext_ip xlane_ip.lane 0 {{3.4f*cap_scale}}
+cnext_in xlane_in.lane 0 {{3.4f*cap_scale}}
+cnext_qp xlane_qp.lane 0 {{3.4f*cap_scale}}
+cnext_qn xlane_qn.lane 0 {{3.4f*cap_scale}}
 
 * PRESET
-* The ring and the divider start as in the edge run, so fb_clk rises where that run found it.
+* The ring starts as in the edge run and the divider further on in its count, so fb_clk
+* rises a known number of ring periods before that run's anchor edge.
 .ic v(xpll.vcp)={v0:.5f} v(xpll.vtune)={v0:.5f} v(xpll.xlpf.c1top)={v0:.5f}
 .ic v(xpll.a0p)=0 v(xpll.a0n)={vdd:.4g} v(xpll.a1p)={vdd:.4g} v(xpll.a1n)=0
 .ic v(xpll.b0p)={vdd / 2:.4g} v(xpll.b0n)={vdd / 2:.4g} v(xpll.b1p)={vdd:.4g} v(xpll.b1n)=0
@@ -86,13 +103,86 @@ wrdata loop.dat v(ref_clk) v(fb_clk) v(ip) v(up) v(dn) v(xpll.vtune) i(vsupply)
     return spice.deck_text("ten cycles in lock", body, run, levels=["qvco", "monitor", "pll"])
 
 
-def simulate(run, name, fit, release, source_edge, stop, step):
+class StepLadder:
+    """Maximum steps tried in order; a stall moves every later run to the next step."""
+
+    def __init__(self, steps):
+        steps = tuple(float(step) for step in steps)
+        if not steps or any(step <= 0 for step in steps) or any(b >= a for a, b in zip(steps, steps[1:])):
+            raise BenchError("a step ladder needs positive steps in falling order")
+        self.steps = steps
+        self.level = 0
+        self.stalls = 0
+        self.used = []
+
+    def run(self, name, folder, attempt):
+        """attempt(step) runs deck name in folder; a stalled log is kept as NAME.stalled.log."""
+        while True:
+            step = self.steps[self.level]
+            try:
+                result = attempt(step)
+            except BenchError:
+                log = Path(folder) / f"{name}.log"
+                if self.level + 1 == len(self.steps) or not (log.is_file() and STALL in log.read_text()):
+                    raise
+                log.replace(log.with_name(f"{name}.stalled.log"))
+                print(f"{name} stalled at a {step * 1e12:.3g} ps step; repeating at "
+                      f"{self.steps[self.level + 1] * 1e12:.3g} ps", file=sys.stderr)
+                self.stalls += 1
+                self.level += 1
+                continue
+            self.used.append(step)
+            return result
+
+
+def simulate(run, name, fit, release, source_edge, stop, ladder):
     folder = run["dir"] / name
-    spice.run_deck(name, pll_deck(run, fit, release, source_edge, stop, step), folder)
-    time, wave = settle.distinct_times(*spice.read_wrdata(folder / "loop.dat", WAVES))
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    return time, wave
+
+    def attempt(step):
+        spice.run_deck(name, pll_deck(run, fit, release, source_edge, stop, step), folder)
+        time, wave = settle.distinct_times(*spice.read_wrdata(folder / "loop.dat", WAVES))
+        if time[-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
+        return time, wave
+
+    return ladder.run(name, folder, attempt)
+
+
+# ANCHOR
+
+def edges_to_feedback(state):
+    """Rising ring edges from a divider state until fb_clk first rises.
+
+    The four stages ripple down: each toggles on the rising edge of the one before, and
+    fb_clk, the inverse of div16, rises when div16 falls.
+    """
+    try:
+        count = state["div2"] + 2 * state["div4"] + 4 * state["div8"]
+        div16 = state["div16"]
+    except KeyError as error:
+        raise BenchError(f"divider state lacks {error}")
+    if any(level not in (0, 1) for level in (state["div2"], state["div4"], state["div8"], div16)):
+        raise BenchError("divider outputs must be 0 or 1")
+    return count + 1 if div16 else count + 1 + DIVIDE // 2
+
+
+def anchor_time(feedback, frequency, after, edge_state, deck_state):
+    """First fb_clk rise of the deck, from the edge run's first fb_clk rise after a given time.
+
+    The edge run's k-th fb_clk edge (from 0) comes on ring edge edges_to_feedback(edge_state) + 16 k,
+    the deck's first on edges_to_feedback(deck_state); the ring runs alike in both.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    if not frequency > 0:
+        raise BenchError(f"ring frequency {frequency} is not positive")
+    later = np.nonzero(feedback >= after)[0]
+    if later.size == 0:
+        raise BenchError(f"no fb_clk edge after {after * 1e9:.1f} ns in the edge run")
+    index = int(later[0])
+    lead = edges_to_feedback(edge_state) + DIVIDE * index - edges_to_feedback(deck_state)
+    if lead < 0:
+        raise BenchError("the deck's divider would rise after the anchor edge")
+    return float(feedback[index] - lead / frequency)
 
 
 # FIGURES
@@ -177,25 +267,24 @@ def main():
     run = spice.corner()
     vdd = run["vdd"]
     period = 1 / FREF
-    step = STEP.get(run["name"], STEP_DEFAULT)
+    ladder = StepLadder(STEPS.get(run["name"], STEPS_DEFAULT))
     fit = settle.oscillator_fit(run, run["dir"] / "oscillator")
     icp = settle.pump_current(run, fit["trim"], fit["vtune"])
 
-    # Edge run: the oscillator alone at the lock point, from the deck's own starting state.
+    # Edge run: the oscillator alone at the lock point, its ring started as in the decks.
     edges = settle.oscillator_run(run, fit["band"], [fit["vtune"]], run["dir"] / "edges", "edges", window=EDGE_WINDOW)
     fit_error_ppm = (edges["frequencies"][0] / settle.TARGET - 1) * 1e6
-    anchors = edges["feedback"][edges["feedback"] >= ANCHOR_AFTER]
-    if anchors.size == 0:
-        raise BenchError(f"no fb_clk edge after {ANCHOR_AFTER * 1e9:.1f} ns in the edge run")
-    anchor = float(anchors[0])
+    anchor = anchor_time(edges["feedback"], edges["frequencies"][0], ANCHOR_AFTER, vco.DIVIDER_STATE, DIVIDER_STATE)
     buffer_delay = settle.reference_delay(run, fit)
 
     runs = {}
     release = anchor - THETA - RELEASE_LEAD
+    if release <= 0:
+        raise BenchError(f"the detector would be released at {release * 1e9:.2f} ns, before the run starts")
     stop = anchor + THETA + CYCLES * period + TAIL
     for name, offset in (("plus", THETA), ("minus", -THETA)):
         reference_edge = anchor - offset
-        waves = simulate(run, name, fit, release, reference_edge - buffer_delay, stop, step)
+        waves = simulate(run, name, fit, release, reference_edge - buffer_delay, stop, ladder)
         runs[name] = run_figures(*waves, vdd, release)
 
     theta, corrected = correction(runs["plus"]["offsets"], runs["minus"]["offsets"])
@@ -214,6 +303,8 @@ def main():
         "preset_vtune_v": fit["vtune"],
         "preset_trim": fit["trim"],
         "fit_error_ppm": fit_error_ppm,
+        "step_ps": max(ladder.used) * 1e12,
+        "stalls": ladder.stalls,
         "cpu_minutes": spice.cpu_minutes(),
     })
 

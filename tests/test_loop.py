@@ -153,3 +153,120 @@ def test_model_corrects_with_the_right_sign_and_less_than_theta():
     predicted = loop.model_correction(params, 60e-12)
     assert 0 < predicted < 60e-12
     assert loop.model_correction(params, 120e-12) == pytest.approx(2 * predicted, rel=0.02)
+
+
+# ANCHOR
+
+def test_divider_presets_count_to_their_first_feedback_edge():
+    assert loop.edges_to_feedback(loop.vco.DIVIDER_STATE) == 1
+    assert loop.edges_to_feedback(loop.DIVIDER_STATE) == 8
+    assert loop.edges_to_feedback({"div2": 0, "div4": 0, "div8": 0, "div16": 0}) == 9
+    assert loop.edges_to_feedback({"div2": 1, "div4": 0, "div8": 1, "div16": 1}) == 6
+
+
+def test_garbled_divider_state_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.edges_to_feedback({"div2": 1, "div4": 1, "div16": 1})
+    with pytest.raises(measure.MeasureError):
+        loop.edges_to_feedback({"div2": 0.7, "div4": 1, "div8": 1, "div16": 1})
+
+
+def test_anchor_is_nine_ring_periods_before_the_second_edge_run_edge():
+    frequency = 4e9
+    feedback = np.array([0.095e-9, 0.095e-9 + 16 / frequency])
+    anchor = loop.anchor_time(feedback, frequency, 2e-9, loop.vco.DIVIDER_STATE, loop.DIVIDER_STATE)
+    assert anchor == pytest.approx(feedback[1] - 9 / frequency, abs=1e-15)
+
+
+def test_anchor_scales_with_the_ring_period():
+    feedback = np.array([0.1e-9, 4.1e-9])
+    fast = loop.anchor_time(feedback, 4e9, 2e-9, loop.vco.DIVIDER_STATE, loop.DIVIDER_STATE)
+    slow = loop.anchor_time(feedback, 2e9, 2e-9, loop.vco.DIVIDER_STATE, loop.DIVIDER_STATE)
+    assert feedback[1] - slow == pytest.approx(2 * (feedback[1] - fast))
+
+
+def test_anchor_with_the_same_preset_is_the_first_edge_run_edge():
+    feedback = np.array([0.1e-9, 0.1e-9 + 16 / 4e9])
+    assert loop.anchor_time(feedback, 4e9, 2e-9, loop.DIVIDER_STATE, loop.DIVIDER_STATE) == pytest.approx(0.1e-9)
+
+
+def test_anchor_without_a_late_edge_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.anchor_time(np.array([0.1e-9]), 4e9, 2e-9, loop.vco.DIVIDER_STATE, loop.DIVIDER_STATE)
+
+
+def test_anchor_after_the_edge_fails():
+    # The edge run's divider would rise first on ring edge 1, the deck's on edge 8: no lead left.
+    with pytest.raises(measure.MeasureError):
+        loop.anchor_time(np.array([4.1e-9]), 4e9, 2e-9, loop.vco.DIVIDER_STATE, loop.DIVIDER_STATE)
+
+
+def test_anchor_with_no_frequency_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.anchor_time(np.array([0.1e-9, 4.1e-9]), 0.0, 2e-9, loop.vco.DIVIDER_STATE, loop.DIVIDER_STATE)
+
+
+# STEP LADDER
+
+def stalling_attempt(folder, name, stall_above):
+    """An attempt that writes a stalled log above a given step and returns the step otherwise."""
+    def attempt(step):
+        log = folder / f"{name}.log"
+        if step > stall_above:
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+            raise measure.MeasureError("stalled")
+        log.write_text("ok\n")
+        return step
+    return attempt
+
+
+def test_ladder_runs_at_the_coarsest_step(tmp_path):
+    ladder = loop.StepLadder((5e-12, 3e-12))
+    assert ladder.run("plus", tmp_path, stalling_attempt(tmp_path, "plus", 10e-12)) == 5e-12
+    assert ladder.stalls == 0 and ladder.used == [5e-12]
+
+
+def test_ladder_repeats_a_stalled_run_and_keeps_the_finer_step(tmp_path):
+    ladder = loop.StepLadder((5e-12, 3e-12))
+    assert ladder.run("plus", tmp_path, stalling_attempt(tmp_path, "plus", 4e-12)) == 3e-12
+    assert (tmp_path / "plus.stalled.log").is_file()
+    assert ladder.run("minus", tmp_path, stalling_attempt(tmp_path, "minus", 10e-12)) == 3e-12
+    assert ladder.stalls == 1 and ladder.used == [3e-12, 3e-12]
+
+
+def test_ladder_fails_when_the_finest_step_stalls(tmp_path):
+    ladder = loop.StepLadder((5e-12, 3e-12))
+    with pytest.raises(measure.MeasureError):
+        ladder.run("plus", tmp_path, stalling_attempt(tmp_path, "plus", 1e-12))
+
+
+def test_ladder_does_not_repeat_other_failures(tmp_path):
+    calls = []
+
+    def attempt(step):
+        calls.append(step)
+        (tmp_path / "plus.log").write_text("Error: unknown subckt\n")
+        raise measure.MeasureError("failed")
+
+    with pytest.raises(measure.MeasureError):
+        loop.StepLadder((5e-12, 3e-12)).run("plus", tmp_path, attempt)
+    assert calls == [5e-12]
+
+
+def test_ladder_needs_falling_steps():
+    with pytest.raises(measure.MeasureError):
+        loop.StepLadder((3e-12, 5e-12))
+    with pytest.raises(measure.MeasureError):
+        loop.StepLadder(())
+
+
+# DECK
+
+def test_deck_loads_every_lane_output_and_starts_the_divider_seven_counts_down(monkeypatch):
+    monkeypatch.setattr(loop.spice, "deck_text", lambda title, body, run, levels=(): body)
+    fit = {"vtune": 0.36, "band": 9, "trim": 8}
+    deck = loop.pll_deck({"vdd": VDD}, fit, 0.8e-9, 1.7e-9, 43e-9, 5e-12)
+    for pin in ("ip", "in", "qp", "qn"):
+        assert f"cnext_{pin} xlane_{pin}.lane 0 " in deck
+    assert "v(xpll.xdiv16.div8)=0.7" in deck and "v(xpll.xdiv16.div16)=0.7" in deck
+    assert ".tran 5.000e-12 4.300000e-08 0 5.000e-12" in deck
