@@ -21,15 +21,23 @@ SEEDS = tuple(range(1, 31))
 EDGES = ("rise", "fall")
 NOMINAL = 90.0
 STEP = 2e-12
+# Decks run at 3 ps where the solver allows it and fall back to STEP for the rest of the run
+# after a stall (see StepLadder in the oscillator bench). Run ends lie on a grid that is a
+# whole number of either step.
+GRID = 6e-12
 RAMP = 20e-12
 TAIL = 50e-12
 # From the good quadrature start the phase settles in about 1 ns, and after a band and vtune
 # step in less, but at ss a tail of several ns follows (0.2 deg from 1.5 ns to 7 ns in the
-# first window of seed 1). The first seed is run again with long settling, and its phases and
+# first window of seed 1). The first seed also runs with long settling, and its phases and
 # the drift within every window must stay inside SETTLING_LIMIT, which lies below the 13%
-# uncertainty of 3 sigma from 30 seeds.
+# uncertainty of 3 sigma from 30 seeds. The seeds wait SHORT_FIRST_SETTLE and SHORT_SETTLE
+# where the first seed then lies within half of SETTLING_LIMIT of its long run (tt and ff),
+# and FIRST_SETTLE and SETTLE otherwise.
 FIRST_SETTLE = 1.5e-9
 SETTLE = 1.0e-9
+SHORT_FIRST_SETTLE = 1.0e-9
+SHORT_SETTLE = 0.6e-9
 WINDOW = 1.2e-9
 REFERENCE_FIRST_SETTLE = 6.0e-9
 REFERENCE_SETTLE = 4.0e-9
@@ -107,7 +115,7 @@ def stepped_controls(vdd, segments):
     return "\n".join(lines)
 
 
-def sample_deck(run, title, controls, stop, waves, start, seed=None, mismatch=False):
+def sample_deck(run, title, controls, stop, waves, start, seed=None, mismatch=False, step=STEP):
     """One sample on the given controls, from the given initial ring node voltages.
 
     The deck seed must come before the header, because ngspice keeps the first seed option it reads.
@@ -135,7 +143,7 @@ Xsample {SAMPLE_PORTS} iq_sample
 {condition}
 
 .options method=trap
-.tran {STEP:.4g} {stop:.9g} 0 {STEP:.4g}
+.tran {step:.4g} {stop:.9g} 0 {step:.4g}
 .control
 run
 wrdata {waves} {probes}
@@ -177,24 +185,34 @@ def one_part(run, text, part, folder):
     return offsets_only_in(text, cells)
 
 
-def run_sample(run, name, folder, controls, stop, start, seed=None, mismatch=False, part=None):
-    """Run one deck and return the time axis and the four pin waveforms."""
+def run_sample(run, name, folder, controls, stop, start, seed=None, mismatch=False, part=None, step=None):
+    """Run one deck and return the time axis and the four pin waveforms.
+
+    The deck runs on the module's step ladder, from step when given.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     waves = f"{name}.dat"
-    text = sample_deck(run, name, controls, stop, waves, start, seed, mismatch)
-    if part is not None:
-        text = one_part(run, text, part, folder)
-    spice.run_deck(name, text, folder)
-    time, wave = spice.read_wrdata(folder / waves, list(PINS))
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
-    return time, wave
+
+    def attempt(size):
+        text = sample_deck(run, name, controls, stop, waves, start, seed, mismatch, size)
+        if part is not None:
+            text = one_part(run, text, part, folder)
+        spice.run_deck(name, text, folder)
+        time, wave = spice.read_wrdata(folder / waves, list(PINS))
+        if time[-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
+        return time, wave
+
+    return LADDER.run(name, folder, attempt, first=step)
 
 
-def stop_time(end):
+LADDER = vco.StepLadder()
+
+
+def stop_time(end, step=STEP):
     """A whole number of steps a little past end, because the solver stalls on a last sliver of a step."""
-    return float(np.ceil((end + TAIL) / STEP - 1e-6) * STEP)
+    return float(np.ceil((end + TAIL) / step - 1e-6) * step)
 
 
 def windows_after(segments, settles, windows):
@@ -270,6 +288,13 @@ def settled_phase(time, wave, window, edge="rise"):
     return {"frequency": frequency, "phase": float(np.mean(lags)), "drift": drift}
 
 
+def settling_from(reference, sample):
+    """Largest phase difference over every target and edge between a sample and its long run."""
+    if not reference or set(reference) != set(sample):
+        raise BenchError("the sample and its long run hold different points")
+    return max(abs(reference[key]["phase"] - sample[key]["phase"]) for key in reference)
+
+
 def mismatch_statistic(phases, nominal=NOMINAL):
     """Mean and sample sigma of the phase error about nominal, and |mean| + 3 sigma."""
     values = np.asarray(phases, dtype=float)
@@ -329,7 +354,7 @@ def frequency_plan(run, folder):
     points = [(band, vdd / 2) for band in SEARCH_BANDS]
     settles = [SEARCH_SETTLE] * len(points)
     segments, end = stepped_segments(points, settles, SEARCH_WINDOWS)
-    time, wave = run_sample(run, "search", folder, stepped_controls(vdd, segments), stop_time(end), start)
+    time, wave = run_sample(run, "search", folder, stepped_controls(vdd, segments), stop_time(end, GRID), start)
     spans = windows_after(segments, settles, SEARCH_WINDOWS)
     search = [window_frequency(time, wave, span) for span in spans]
     bands = [band_for(target, SEARCH_BANDS, search) for target in TARGETS]
@@ -338,7 +363,7 @@ def frequency_plan(run, folder):
     points = [(band, vtune) for band in bands for vtune in vtunes]
     count = len(points)
     segments, end = stepped_segments(points, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
-    time, wave = run_sample(run, "curves", folder, stepped_controls(vdd, segments), stop_time(end), start)
+    time, wave = run_sample(run, "curves", folder, stepped_controls(vdd, segments), stop_time(end, GRID), start)
     spans = windows_after(segments, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
     curve = [window_frequency(time, wave, span) for span in spans]
 
@@ -351,15 +376,18 @@ def frequency_plan(run, folder):
 
 # MAIN
 
-def measure_seed(run, seed, plan, folder, first_settle=FIRST_SETTLE, settle=SETTLE, part=None):
-    """Rising- and falling-edge phase of one sample at every target, from one deck that steps band and vtune."""
+def measure_seed(run, seed, plan, folder, first_settle=FIRST_SETTLE, settle=SETTLE, part=None, step=None):
+    """Rising- and falling-edge phase of one sample at every target, from one deck that steps band and vtune.
+
+    The result's "step" holds the time step the deck ran at.
+    """
     settles = [first_settle] + [settle] * (len(plan) - 1)
     windows = [WINDOW] * len(plan)
     segments, end = stepped_segments([(point["band"], point["vtune"]) for point in plan], settles, windows)
     controls = stepped_controls(run["vdd"], segments)
     start = ring_start(run["vdd"])
-    time, wave = run_sample(run, f"seed{seed}", folder, controls, stop_time(end), start, seed, True, part)
-    result = {}
+    time, wave = run_sample(run, f"seed{seed}", folder, controls, stop_time(end, GRID), start, seed, True, part, step)
+    result = {"step": LADDER.last}
     for point, span in zip(plan, windows_after(segments, settles, windows)):
         for edge in EDGES:
             try:
@@ -383,17 +411,33 @@ def main():
     for point in plan:
         print(f"{point['target'] / 1e9:.1f} GHz: band {point['band']}, vtune {point['vtune']:.4f} V", file=sys.stderr)
 
-    samples = []
-    for seed in SEEDS:
-        samples.append(measure_seed(run, seed, plan, folder / "seeds", part=arguments.part))
-        cells = " ".join(f"{value['phase']:8.3f}" for value in samples[-1].values())
-        print(f"seed {seed:2d}: {cells}", file=sys.stderr)
-
-    # Settling check
+    # Settling
+    # The long run comes first, and the first seed runs at its step, so that the two differ only
+    # in their settling.
     reference = measure_seed(
         run, SEEDS[0], plan, folder / "reference", REFERENCE_FIRST_SETTLE, REFERENCE_SETTLE, arguments.part
     )
-    settling = max(abs(reference[key]["phase"] - samples[0][key]["phase"]) for key in reference)
+    step = reference.pop("step")
+    for name, first_settle, settle in (("short", SHORT_FIRST_SETTLE, SHORT_SETTLE), ("seeds", FIRST_SETTLE, SETTLE)):
+        first = measure_seed(run, SEEDS[0], plan, folder / name, first_settle, settle, arguments.part, step)
+        first.pop("step")
+        settling = settling_from(reference, first)
+        print(f"waits of {first_settle * 1e9:.2g} and {settle * 1e9:.2g} ns: {settling:.3f} deg from the long run, "
+              f"{step * 1e12:.3g} ps", file=sys.stderr)
+        if settling <= SETTLING_LIMIT / 2:
+            break
+
+    samples = []
+    for seed in SEEDS:
+        sample = first if seed == SEEDS[0] else measure_seed(
+            run, seed, plan, folder / name, first_settle, settle, arguments.part
+        )
+        used = step if seed == SEEDS[0] else sample.pop("step")
+        samples.append(sample)
+        cells = " ".join(f"{value['phase']:8.3f}" for value in sample.values())
+        print(f"seed {seed:2d}: {cells}  ({used * 1e12:.3g} ps)", file=sys.stderr)
+    for stall in LADDER.stalls:
+        print(f"stalled: {stall}", file=sys.stderr)
     drift = max(abs(value["drift"]) for sample in samples for value in sample.values())
     if settling > SETTLING_LIMIT or drift > SETTLING_LIMIT:
         raise BenchError(f"the phase had not settled: {settling:.3g} deg from the long run, {drift:.3g} deg of drift")
@@ -422,6 +466,10 @@ def main():
         "samples": len(samples),
         "settling_deg": settling,
         "drift_deg": drift,
+        "first_settle_ns": first_settle * 1e9,
+        "settle_ns": settle * 1e9,
+        "coarse_decks": LADDER.runs[LADDER.steps[0]],
+        "stalled_decks": len(LADDER.stalls),
         "cpu_minutes": spice.cpu_minutes(),
     })
 

@@ -272,3 +272,69 @@ def test_one_part_swaps_in_netlists_with_the_other_offsets_removed(tmp_path):
     assert "{dvt(700)}" in (tmp_path / "qvco_ring.sp").read_text()
     with pytest.raises(BenchError):
         iq.one_part(run, text.replace(f".include {netlist}\n", ""), "ring", tmp_path)
+
+
+# STEPS
+
+def test_run_ends_lie_on_both_steps_of_the_ladder():
+    stop = iq.stop_time(7.1e-9, iq.GRID)
+    assert stop == pytest.approx(7.152e-9)
+    for step in iq.LADDER.steps:
+        assert stop / step == pytest.approx(round(stop / step), abs=1e-6)
+    assert iq.stop_time(7.1e-9) == pytest.approx(7.15e-9)
+
+
+def test_deck_runs_at_the_step_it_is_given(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    run = {"header": header, "netlist": netlist, "vdd": 0.7}
+    coarse = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7), step=3e-12)
+    assert ".tran 3e-12 1e-09 0 3e-12" in coarse.splitlines()
+    fine = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7))
+    assert ".tran 2e-12 1e-09 0 2e-12" in fine.splitlines()
+
+
+def test_a_stalled_sample_runs_again_at_the_finer_step(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    run = {"header": header, "netlist": netlist, "vdd": 0.7}
+    steps = []
+
+    def fake_run_deck(name, text, folder):
+        tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+        step = float(tran.split()[1])
+        steps.append(step)
+        log = folder / f"{name}.log"
+        if step > 2.5e-12:
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n")
+            raise BenchError("ngspice exited 1")
+        log.write_text("done\n")
+        time, wave = pins(4e9, 90.0, 1.2e-9, step=step)
+        columns = [np.column_stack([time, wave[pin]]) for pin in iq.PINS]
+        np.savetxt(folder / f"{name}.dat", np.hstack(columns))
+        return ""
+
+    monkeypatch.setattr(iq.spice, "run_deck", fake_run_deck)
+    monkeypatch.setattr(iq, "LADDER", iq.vco.StepLadder((3e-12, 2e-12)))
+    time, wave = iq.run_sample(run, "sample", tmp_path, "Vtune vtune 0 0.35", 1.2e-9 - 2e-12, iq.ring_start(0.7))
+    assert steps == [3e-12, 2e-12]
+    assert (tmp_path / "sample.stalled.log").is_file()
+    assert np.diff(time)[0] == pytest.approx(2e-12)
+    assert set(wave) == set(iq.PINS)
+    iq.run_sample(run, "again", tmp_path, "Vtune vtune 0 0.35", 1.2e-9 - 2e-12, iq.ring_start(0.7))
+    assert steps == [3e-12, 2e-12, 2e-12]
+
+
+def test_settling_takes_the_largest_difference_from_the_long_run_in_either_order():
+    reference = {(3.5e9, "rise"): {"phase": 90.0}, (3.5e9, "fall"): {"phase": 90.5}}
+    sample = {(3.5e9, "rise"): {"phase": 90.1}, (3.5e9, "fall"): {"phase": 90.2}}
+    assert iq.settling_from(reference, sample) == pytest.approx(0.3)
+    assert iq.settling_from(sample, reference) == pytest.approx(0.3)
+    with pytest.raises(BenchError):
+        iq.settling_from(reference, {(3.5e9, "rise"): {"phase": 90.1}})
+    with pytest.raises(BenchError):
+        iq.settling_from({}, {})
