@@ -207,7 +207,10 @@ def run_sample(run, name, folder, controls, stop, start, seed=None, mismatch=Fal
     return LADDER.run(name, folder, attempt, first=step)
 
 
-LADDER = vco.StepLadder()
+LADDER = spice.StepLadder((3e-12, STEP))
+# At ff a 3 ps grid adds up to 0.23 deg of drift within a window at 4.5 GHz, from edge-time
+# error, over SETTLING_LIMIT, so the phase runs there go at STEP from the start.
+FINE_CORNERS = ("ff",)
 
 
 def stop_time(end, step=STEP):
@@ -410,6 +413,8 @@ def main():
     plan = frequency_plan(run, folder / "plan")
     for point in plan:
         print(f"{point['target'] / 1e9:.1f} GHz: band {point['band']}, vtune {point['vtune']:.4f} V", file=sys.stderr)
+    if run["name"] in FINE_CORNERS:
+        LADDER.level = len(LADDER.steps) - 1
 
     # Settling
     # The long run comes first, and the first seed runs at its step, so that the two differ only

@@ -26,7 +26,6 @@ CYCLES = 10
 # reference input and its 5 fF ringing under trap.
 STEPS = {"ff": (3e-12, 2e-12)}
 STEPS_DEFAULT = (5e-12, 3e-12)
-STALL = "Timestep too small"
 # The edge run holds vtune at the lock point long enough for the ring to settle and fb_clk to rise.
 EDGE_WINDOW = 4.5e-9
 ANCHOR_AFTER = 2e-9
@@ -72,17 +71,10 @@ rmon_clk mon_source mon_clk 50
 {settle.pin_loads(settle.CONTROLLER_PINS)}
 
 * LANE LOADS
-* Each merged lane buffer drives the next stage of its four lanes, 0.85 fF each. Left bare,
-* its output is light enough for a Newton iterate to put a PMOS drain exactly on its source,
-* where BSIM-CMG returns NaN, and the run stalled at 4 ps (tt) and 2.5 ps (ff).
 xlane_ip ip vdd_lanes 0 lane_load
 xlane_in in vdd_lanes 0 lane_load
 xlane_qp qp vdd_lanes 0 lane_load
 xlane_qn qn vdd_lanes 0 lane_load
-cnext_ip xlane_ip.lane 0 {{3.4f*cap_scale}}
-cnext_in xlane_in.lane 0 {{3.4f*cap_scale}}
-cnext_qp xlane_qp.lane 0 {{3.4f*cap_scale}}
-cnext_qn xlane_qn.lane 0 {{3.4f*cap_scale}}
 
 * PRESET
 * The ring starts as in the edge run and the divider further on in its count, so fb_clk
@@ -101,38 +93,6 @@ wrdata loop.dat v(ref_clk) v(fb_clk) v(ip) v(up) v(dn) v(xpll.vtune) i(vsupply)
 .endc
 """
     return spice.deck_text("ten cycles in lock", body, run, levels=["qvco", "monitor", "pll"])
-
-
-class StepLadder:
-    """Maximum steps tried in order; a stall moves every later run to the next step."""
-
-    def __init__(self, steps):
-        steps = tuple(float(step) for step in steps)
-        if not steps or any(step <= 0 for step in steps) or any(b >= a for a, b in zip(steps, steps[1:])):
-            raise BenchError("a step ladder needs positive steps in falling order")
-        self.steps = steps
-        self.level = 0
-        self.stalls = 0
-        self.used = []
-
-    def run(self, name, folder, attempt):
-        """attempt(step) runs deck name in folder; a stalled log is kept as NAME.stalled.log."""
-        while True:
-            step = self.steps[self.level]
-            try:
-                result = attempt(step)
-            except BenchError:
-                log = Path(folder) / f"{name}.log"
-                if self.level + 1 == len(self.steps) or not (log.is_file() and STALL in log.read_text()):
-                    raise
-                log.replace(log.with_name(f"{name}.stalled.log"))
-                print(f"{name} stalled at a {step * 1e12:.3g} ps step; repeating at "
-                      f"{self.steps[self.level + 1] * 1e12:.3g} ps", file=sys.stderr)
-                self.stalls += 1
-                self.level += 1
-                continue
-            self.used.append(step)
-            return result
 
 
 def simulate(run, name, fit, release, source_edge, stop, ladder):
@@ -267,7 +227,7 @@ def main():
     run = spice.corner()
     vdd = run["vdd"]
     period = 1 / FREF
-    ladder = StepLadder(STEPS.get(run["name"], STEPS_DEFAULT))
+    ladder = spice.StepLadder(STEPS.get(run["name"], STEPS_DEFAULT))
     fit = settle.oscillator_fit(run, run["dir"] / "oscillator")
     icp = settle.pump_current(run, fit["trim"], fit["vtune"])
 
@@ -292,6 +252,8 @@ def main():
         raise BenchError(f"the runs start {theta * 1e12:.1f} ps either side, under {THETA_MIN * 1e12:.0f} ps")
     reset = float(np.mean(np.concatenate([runs[name]["reset"] for name in runs])))
     params = settle.loop_params(run, fit["kvco"], icp, reset, float(np.median(edges["delays"])))
+    for stall in ladder.stalls:
+        print(f"stalled: {stall}", file=sys.stderr)
     spice.report({
         "count_error_cycles": count_error([runs[name]["count"] for name in runs]),
         "correction_ps": corrected * 1e12,
@@ -303,8 +265,8 @@ def main():
         "preset_vtune_v": fit["vtune"],
         "preset_trim": fit["trim"],
         "fit_error_ppm": fit_error_ppm,
-        "step_ps": max(ladder.used) * 1e12,
-        "stalls": ladder.stalls,
+        "step_ps": max(step for step, count in ladder.runs.items() if count) * 1e12,
+        "stalls": len(ladder.stalls),
         "cpu_minutes": spice.cpu_minutes(),
     })
 

@@ -90,6 +90,9 @@ def fit_errors(fitted, measured, vtunes, vdd):
     return frequency, float((secant_fit / secant - 1) * 100)
 
 
+LADDER = spice.StepLadder(vco.STEPS)
+
+
 def measure_bands(run, bands, vtunes, folder, expected=None):
     """Frequencies of each band at vtunes, fastest band first.
 
@@ -102,7 +105,8 @@ def measure_bands(run, bands, vtunes, folder, expected=None):
         if expected is not None:
             hint = 0.8 * min(expected[band])
         window = vco.window_for(hint) if hint else vco.WINDOW
-        points = vco.measure_band(run, band, vtunes, folder, window)
+        points = LADDER.run(f"band{band:02d}", folder,
+                            lambda step: vco.measure_band(run, band, vtunes, folder, window, step))
         results[band] = [point["frequency"] for point in points]
         if np.any(np.diff(results[band]) <= 0):
             raise BenchError(f"band {band} does not rise with vtune: {results[band]}")

@@ -96,10 +96,14 @@ def chain_delays(edges):
     return np.asarray(delays)
 
 
-def oscillator_run(run, band, vtunes, folder, name, window=vco.WINDOW, step=vco.STEP):
+OSCILLATOR_LADDER = spice.StepLadder(vco.STEPS)
+
+
+def oscillator_run(run, band, vtunes, folder, name, window=vco.WINDOW):
     """Frequency at each vtune of one band, the ring-to-fb_clk delays and the fb_clk rising edges."""
     folder = Path(folder)
-    spice.run_deck(name, oscillator_deck(run, band, vtunes, f"{name}.dat", window, step), folder)
+    OSCILLATOR_LADDER.run(name, folder, lambda step: spice.run_deck(
+        name, oscillator_deck(run, band, vtunes, f"{name}.dat", window, step), folder))
     columns = ["ip", "in", "qp", "qn", "supply"] + [probe.split(".")[-1] for probe in OSCILLATOR_PROBES]
     time, wave = spice.read_wrdata(folder / f"{name}.dat", columns)
     windows = vco.schedule(len(vtunes), window)

@@ -18,6 +18,7 @@ SPICE = ROOT / "spice"
 
 # One error for a failed simulation and a failed measurement, so every bench stops the same way.
 BenchError = MeasureError
+STALL = "Timestep too small"
 
 
 def fail(message):
@@ -94,9 +95,67 @@ def run_deck(name, text, folder, timeout_s=None):
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
     for line in output.splitlines():
-        if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line or "Timestep too small" in line:
+        if re.match(r"\s*(Error|ERROR)\b", line) or "simulation(s) aborted" in line or STALL in line:
             raise BenchError(f"ngspice reported '{line.strip()}' on {deck}")
     return output
+
+
+# STEP LADDER
+
+def stalled(log):
+    """True when an ngspice log shows the solver giving up on a time point."""
+    log = Path(log)
+    return log.is_file() and STALL in log.read_text()
+
+
+class StepLadder:
+    """Maximum time steps tried in order, the coarsest first.
+
+    A deck that stalls runs again at the next step, and that step then holds for every later deck
+    of the run: a corner that stalls once tends to stall again, and a stall can come late in a deck.
+    The stalled log is kept beside the deck as NAME.stalled.log.
+    """
+
+    def __init__(self, steps):
+        steps = tuple(float(step) for step in steps)
+        if not steps or any(step <= 0 for step in steps) or any(b >= a for a, b in zip(steps, steps[1:])):
+            raise BenchError("a step ladder needs positive steps in falling order")
+        self.steps = steps
+        self.level = 0
+        self.stalls = []
+        self.runs = {step: 0 for step in steps}
+        self.last = None
+
+    @property
+    def step(self):
+        return self.steps[self.level]
+
+    def run(self, name, folder, attempt, first=None):
+        """attempt(step) runs deck name in folder; on a stall the next step is tried.
+
+        first, one of the ladder's steps, starts this deck there even when the ladder has fallen below.
+        """
+        level = self.level
+        if first is not None:
+            if first not in self.steps:
+                raise BenchError(f"step {first:.3g} s is not on the ladder")
+            level = self.steps.index(first)
+        while True:
+            step = self.steps[level]
+            try:
+                result = attempt(step)
+            except BenchError:
+                log = Path(folder) / f"{name}.log"
+                if level + 1 == len(self.steps) or not stalled(log):
+                    raise
+                log.replace(log.with_name(f"{name}.stalled.log"))
+                self.stalls.append(f"{name} at {step * 1e12:.3g} ps")
+                level += 1
+                self.level = max(self.level, level)
+                continue
+            self.runs[step] += 1
+            self.last = step
+            return result
 
 
 # FILTER VALUES

@@ -23,9 +23,10 @@ import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
-# At ff the solver stalls on the ring's bias with steps over 2.5 ps.
-STEP = {"ff": 2e-12}
-STEP_DEFAULT = 3e-12
+# The ring alone runs at 5 ps at every corner; a deck that stalls drops to the next step for
+# the rest of the run. Run ends lie on a grid that is a whole number of every step.
+LADDER = spice.StepLadder((5e-12, 3e-12, 2e-12))
+GRID = 30e-12
 RAMP = 20e-12
 TAIL = 50e-12
 RING_NODES = tuple(f"{ring}{stage}{side}" for ring in "ab" for stage in "012" for side in "pn")
@@ -196,14 +197,13 @@ Xsample {RING_PORTS} ring_sample
 """
 
 
-def ring_deck(run, title, controls, stop, waves, start, guess=None):
+def ring_deck(run, title, controls, stop, waves, start, guess=None, step=5e-12):
     """The ring on the given controls from the given initial ring node voltages, with guess as a nodeset."""
     condition = ".ic " + " ".join(f"v(xsample.{node})={level:.4g}" for node, level in start.items())
     if guess:
         entries = [f"v({node})={level:.6g}" for node, level in guess.items()]
         condition += "\n.nodeset " + "\n+ ".join(" ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
     probes = " ".join(f"v(xsample.{node})" for node in PROBES.values())
-    step = step_for(run)
     body = f"""{ring_body(run, controls)}
 * START
 {condition}
@@ -265,18 +265,18 @@ def run_ring(run, name, folder, controls, stop, start, guess=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     waves = f"{name}.dat"
-    spice.run_deck(name, ring_deck(run, name, controls, stop, waves, start, guess), folder)
-    time, wave = spice.read_wrdata(folder / waves, list(PROBES))
-    if time[-1] < stop * 0.999:
-        raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
-    return time, wave
+
+    def attempt(step):
+        spice.run_deck(name, ring_deck(run, name, controls, stop, waves, start, guess, step), folder)
+        time, wave = spice.read_wrdata(folder / waves, list(PROBES))
+        if time[-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
+        return time, wave
+
+    return LADDER.run(name, folder, attempt)
 
 
-def step_for(run):
-    return STEP.get(run["name"], STEP_DEFAULT)
-
-
-def stop_time(end, step):
+def stop_time(end, step=GRID):
     """A whole number of steps a little past end, because the solver stalls on a last sliver of a step."""
     return float(np.ceil((end + TAIL) / step - 1e-6) * step)
 
@@ -290,7 +290,7 @@ def probe_frequencies(run, folder):
     settles = [PROBE_SETTLE] * len(points)
     segments, end = iq.stepped_segments(points, settles, PROBE_WINDOWS)
     controls = iq.stepped_controls(vdd, segments)
-    time, wave = run_ring(run, "probe", folder, controls, stop_time(end, step_for(run)), iq.ring_start(vdd))
+    time, wave = run_ring(run, "probe", folder, controls, stop_time(end), iq.ring_start(vdd))
     spans = iq.windows_after(segments, settles, PROBE_WINDOWS)
     return [iq.window_frequency(time, wave, span) for span in spans]
 
@@ -298,13 +298,12 @@ def probe_frequencies(run, folder):
 def run_set(run, name, controls, frequency, delay, folder, guess=None):
     """Judge every seeded start of one set and return the number in which I leads."""
     leads = 0
-    step = step_for(run)
     for seed in SEEDS:
         start = random_start(seed, run["vdd"])
-        stop = stop_time(delay + (SETTLE_PERIODS + JUDGE_PERIODS) / frequency, step)
+        stop = stop_time(delay + (SETTLE_PERIODS + JUDGE_PERIODS) / frequency)
         for attempt in range(2):
             if attempt:
-                stop = stop_time(RETRY_FACTOR * stop, step)
+                stop = stop_time(RETRY_FACTOR * stop)
             time, wave = run_ring(run, f"{name}_{seed:02d}", folder, controls, stop, start, guess)
             lags = tail_lags(time, wave, JUDGE_PERIODS)
             verdict = judge(lags)
@@ -341,12 +340,15 @@ def main():
         counts[name] = run_set(run, name, controls, frequency, delay, folder / name, guess)
     worst_set, figure = least(counts)
     print(f"least: {worst_set}", file=sys.stderr)
+    for stall in LADDER.stalls:
+        print(f"stalled: {stall}", file=sys.stderr)
     spice.report({
         "i_leads_q": figure,
         **counts,
         "band0_low_bias_ghz": low_band / 1e9,
         "band15_low_bias_ghz": high_band / 1e9,
         "reset_ghz": reset / 1e9,
+        "stalled_decks": len(LADDER.stalls),
         "cpu_minutes": spice.cpu_minutes(),
     })
 

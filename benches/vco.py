@@ -15,12 +15,10 @@ from spice import BenchError  # noqa: E402
 BANDS = range(16)
 TARGET = 4.0e9
 EDGE_MARGIN = 0.20
-# At ff the solver gives up ("trouble with node pbias") with steps of 2.5 ps and over, in the
-# slowest band and the fastest.
+# Decks run at the coarsest step the solver allows, and drop to the next for the rest of the
+# run after a stall: 4 ps runs at tt and ss, 3 ps at ff.
 STEP = 2e-12
-# At tt and ss a 3 ps step runs through and cuts a deck's CPU by a fifth to a quarter.
-STEPS = (3e-12, STEP)
-STALL = "Timestep too small"
+STEPS = (4e-12, 3e-12, STEP)
 START = 0.5e-9
 SETTLE = 0.35e-9
 WINDOW = 1.0e-9
@@ -68,64 +66,6 @@ def vtune_source(vtunes, window=WINDOW):
         change = START + k * (SETTLE + window)
         points += [(change, vtunes[k - 1]), (change + RAMP, value)]
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
-
-
-# STEP LADDER
-
-def stalled(log):
-    """True when an ngspice log shows the solver giving up on a time point."""
-    log = Path(log)
-    return log.is_file() and STALL in log.read_text()
-
-
-class StepLadder:
-    """Maximum time steps tried in order, the coarsest first.
-
-    A deck that stalls runs again at the next step, and that step then holds for every later deck
-    of the run: a corner that stalls once tends to stall again, and a stall can come late in a deck.
-    The stalled log is kept beside the deck as NAME.stalled.log.
-    """
-
-    def __init__(self, steps=STEPS):
-        steps = tuple(float(step) for step in steps)
-        if not steps or any(step <= 0 for step in steps) or any(b >= a for a, b in zip(steps, steps[1:])):
-            raise BenchError("a step ladder needs positive steps in falling order")
-        self.steps = steps
-        self.level = 0
-        self.stalls = []
-        self.runs = {step: 0 for step in steps}
-        self.last = None
-
-    @property
-    def step(self):
-        return self.steps[self.level]
-
-    def run(self, name, folder, attempt, first=None):
-        """attempt(step) runs deck name in folder; on a stall the next step is tried.
-
-        first, one of the ladder's steps, starts this deck there even when the ladder has fallen below.
-        """
-        level = self.level
-        if first is not None:
-            if first not in self.steps:
-                raise BenchError(f"step {first:.3g} s is not on the ladder")
-            level = self.steps.index(first)
-        while True:
-            step = self.steps[level]
-            try:
-                result = attempt(step)
-            except BenchError:
-                log = Path(folder) / f"{name}.log"
-                if level + 1 == len(self.steps) or not stalled(log):
-                    raise
-                log.replace(log.with_name(f"{name}.stalled.log"))
-                self.stalls.append(f"{name} at {step * 1e12:.3g} ps")
-                level += 1
-                self.level = max(self.level, level)
-                continue
-            self.runs[step] += 1
-            self.last = step
-            return result
 
 
 # DECK
@@ -374,7 +314,7 @@ def main():
     # lowest frequency less a step, so the slow bands still see whole periods.
     table = {}
     window = WINDOW
-    ladder = StepLadder()
+    ladder = spice.StepLadder(STEPS)
     folder = run["dir"] / "bands"
     for band in sorted(bands, reverse=True):
         table[band] = ladder.run(

@@ -319,7 +319,7 @@ def test_a_stalled_sample_runs_again_at_the_finer_step(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(iq.spice, "run_deck", fake_run_deck)
-    monkeypatch.setattr(iq, "LADDER", iq.vco.StepLadder((3e-12, 2e-12)))
+    monkeypatch.setattr(iq, "LADDER", iq.spice.StepLadder((3e-12, 2e-12)))
     time, wave = iq.run_sample(run, "sample", tmp_path, "Vtune vtune 0 0.35", 1.2e-9 - 2e-12, iq.ring_start(0.7))
     assert steps == [3e-12, 2e-12]
     assert (tmp_path / "sample.stalled.log").is_file()

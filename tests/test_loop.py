@@ -206,67 +206,14 @@ def test_anchor_with_no_frequency_fails():
         loop.anchor_time(np.array([0.1e-9, 4.1e-9]), 0.0, 2e-9, loop.vco.DIVIDER_STATE, loop.DIVIDER_STATE)
 
 
-# STEP LADDER
-
-def stalling_attempt(folder, name, stall_above):
-    """An attempt that writes a stalled log above a given step and returns the step otherwise."""
-    def attempt(step):
-        log = folder / f"{name}.log"
-        if step > stall_above:
-            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
-            raise measure.MeasureError("stalled")
-        log.write_text("ok\n")
-        return step
-    return attempt
-
-
-def test_ladder_runs_at_the_coarsest_step(tmp_path):
-    ladder = loop.StepLadder((5e-12, 3e-12))
-    assert ladder.run("plus", tmp_path, stalling_attempt(tmp_path, "plus", 10e-12)) == 5e-12
-    assert ladder.stalls == 0 and ladder.used == [5e-12]
-
-
-def test_ladder_repeats_a_stalled_run_and_keeps_the_finer_step(tmp_path):
-    ladder = loop.StepLadder((5e-12, 3e-12))
-    assert ladder.run("plus", tmp_path, stalling_attempt(tmp_path, "plus", 4e-12)) == 3e-12
-    assert (tmp_path / "plus.stalled.log").is_file()
-    assert ladder.run("minus", tmp_path, stalling_attempt(tmp_path, "minus", 10e-12)) == 3e-12
-    assert ladder.stalls == 1 and ladder.used == [3e-12, 3e-12]
-
-
-def test_ladder_fails_when_the_finest_step_stalls(tmp_path):
-    ladder = loop.StepLadder((5e-12, 3e-12))
-    with pytest.raises(measure.MeasureError):
-        ladder.run("plus", tmp_path, stalling_attempt(tmp_path, "plus", 1e-12))
-
-
-def test_ladder_does_not_repeat_other_failures(tmp_path):
-    calls = []
-
-    def attempt(step):
-        calls.append(step)
-        (tmp_path / "plus.log").write_text("Error: unknown subckt\n")
-        raise measure.MeasureError("failed")
-
-    with pytest.raises(measure.MeasureError):
-        loop.StepLadder((5e-12, 3e-12)).run("plus", tmp_path, attempt)
-    assert calls == [5e-12]
-
-
-def test_ladder_needs_falling_steps():
-    with pytest.raises(measure.MeasureError):
-        loop.StepLadder((3e-12, 5e-12))
-    with pytest.raises(measure.MeasureError):
-        loop.StepLadder(())
-
-
 # DECK
 
-def test_deck_loads_every_lane_output_and_starts_the_divider_seven_counts_down(monkeypatch):
+def test_deck_loads_every_output_with_its_lanes_and_starts_the_divider_seven_counts_down(monkeypatch):
     monkeypatch.setattr(loop.spice, "deck_text", lambda title, body, run, levels=(): body)
     fit = {"vtune": 0.36, "band": 9, "trim": 8}
     deck = loop.pll_deck({"vdd": VDD}, fit, 0.8e-9, 1.7e-9, 43e-9, 5e-12)
     for pin in ("ip", "in", "qp", "qn"):
-        assert f"cnext_{pin} xlane_{pin}.lane 0 " in deck
+        assert f"xlane_{pin} {pin} vdd_lanes 0 lane_load" in deck
+    assert deck.count("Cnext lane vss") == 1
     assert "v(xpll.xdiv16.div8)=0.7" in deck and "v(xpll.xdiv16.div16)=0.7" in deck
     assert ".tran 5.000e-12 4.300000e-08 0 5.000e-12" in deck

@@ -81,3 +81,85 @@ def test_the_filter_cell_parses():
     parts = spice.filter_values((spice.SPICE / "lpf.sp").read_text())
     assert set(parts) == set(spice.FILTER_PARTS)
     assert all(value > 0 for value in parts.values())
+
+
+# STEP LADDER
+
+def stall_at(steps, folder, name="deck", message="doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"):
+    """An attempt that writes the deck's log, stalls at the given steps and returns the step otherwise."""
+    calls = []
+
+    def attempt(step):
+        calls.append(step)
+        log = folder / f"{name}.log"
+        if step in steps:
+            log.write_text(message + "\n")
+            raise spice.BenchError(f"ngspice exited 1 on {name}.sp; see {log}")
+        log.write_text("run finished\n")
+        return step
+
+    return attempt, calls
+
+
+def test_ladder_runs_at_the_coarse_step_when_the_solver_allows(tmp_path):
+    ladder = spice.StepLadder((3e-12, 2e-12))
+    attempt, calls = stall_at(set(), tmp_path)
+    assert ladder.run("deck", tmp_path, attempt) == 3e-12
+    assert calls == [3e-12]
+    assert ladder.last == 3e-12 and ladder.runs == {3e-12: 1, 2e-12: 0} and not ladder.stalls
+
+
+def test_ladder_repeats_a_stalled_deck_finer_and_keeps_the_finer_step(tmp_path):
+    ladder = spice.StepLadder((3e-12, 2e-12))
+    attempt, calls = stall_at({3e-12}, tmp_path)
+    assert ladder.run("deck", tmp_path, attempt) == 2e-12
+    assert calls == [3e-12, 2e-12]
+    assert "Timestep too small" in (tmp_path / "deck.stalled.log").read_text()
+    assert ladder.stalls == ["deck at 3 ps"] and ladder.step == 2e-12
+    attempt, calls = stall_at(set(), tmp_path)
+    assert ladder.run("deck", tmp_path, attempt) == 2e-12
+    assert calls == [2e-12]
+    assert ladder.runs == {3e-12: 0, 2e-12: 2}
+
+
+def test_ladder_tries_a_given_first_step_after_it_has_fallen(tmp_path):
+    ladder = spice.StepLadder((3e-12, 2e-12))
+    ladder.run("deck", tmp_path, stall_at({3e-12}, tmp_path)[0])
+    attempt, calls = stall_at(set(), tmp_path)
+    assert ladder.run("deck", tmp_path, attempt, first=3e-12) == 3e-12
+    assert calls == [3e-12]
+    with pytest.raises(spice.BenchError):
+        ladder.run("deck", tmp_path, attempt, first=2.5e-12)
+
+
+def test_ladder_raises_a_failure_that_is_not_a_stall(tmp_path):
+    ladder = spice.StepLadder((3e-12, 2e-12))
+    attempt, calls = stall_at({3e-12}, tmp_path, message="Error: unknown subckt: qvco")
+    with pytest.raises(spice.BenchError):
+        ladder.run("deck", tmp_path, attempt)
+    assert calls == [3e-12] and ladder.step == 3e-12
+
+
+def test_ladder_raises_when_the_log_is_missing(tmp_path):
+    ladder = spice.StepLadder((3e-12, 2e-12))
+
+    def attempt(step):
+        raise spice.BenchError("ngspice is not on PATH")
+
+    with pytest.raises(spice.BenchError):
+        ladder.run("deck", tmp_path, attempt)
+    assert not ladder.stalls
+
+
+def test_ladder_raises_a_stall_at_its_finest_step(tmp_path):
+    ladder = spice.StepLadder((3e-12, 2e-12))
+    attempt, calls = stall_at({3e-12, 2e-12}, tmp_path)
+    with pytest.raises(spice.BenchError):
+        ladder.run("deck", tmp_path, attempt)
+    assert calls == [3e-12, 2e-12]
+
+
+def test_ladder_needs_falling_positive_steps():
+    for steps in [(), (2e-12, 3e-12), (3e-12, 3e-12), (3e-12, 0.0)]:
+        with pytest.raises(spice.BenchError):
+            spice.StepLadder(steps)

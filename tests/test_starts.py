@@ -183,12 +183,14 @@ def test_the_ring_deck_starts_every_ring_node_and_probes_stage_0(tmp_path):
     assert all(abs(float(values[node]) - start[node]) < 1e-3 for node in start)
     wrdata = next(line for line in text.splitlines() if line.startswith("wrdata")).split()
     assert wrdata[2:] == ["v(xsample.a0p)", "v(xsample.a0n)", "v(xsample.b0p)", "v(xsample.b0n)"]
-    assert ".tran 3e-12 1.3e-09 0 3e-12" in text
-    fast = starts.ring_deck({**ring_run(tmp_path), "name": "ff"}, "ring", "", 1.3e-9, "ring.dat", start)
-    assert ".tran 2e-12 1.3e-09 0 2e-12" in fast
+    assert ".tran 5e-12 1.3e-09 0 5e-12" in text
+    finer = starts.ring_deck(ring_run(tmp_path), "ring", "", 1.3e-9, "ring.dat", start, step=3e-12)
+    assert ".tran 3e-12 1.3e-09 0 3e-12" in finer
 
 
 def test_stop_times_fall_on_whole_steps_past_the_end():
+    for step in starts.LADDER.steps:
+        assert starts.stop_time(1.0e-9) / step == pytest.approx(round(starts.stop_time(1.0e-9) / step))
     assert starts.stop_time(1.0e-9, 3e-12) == pytest.approx(1.05e-9, abs=3e-12)
     assert starts.stop_time(1.0e-9, 3e-12) / 3e-12 == pytest.approx(round(starts.stop_time(1.0e-9, 3e-12) / 3e-12))
     assert starts.stop_time(1.0e-9, 2e-12) == pytest.approx(1.05e-9, rel=1e-9)

@@ -46,11 +46,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Every seed drew the same offsets.** ngspice keeps the first seed it reads, and the corner header sets one, so a seed set later in the deck had no effect, and `set rndseed` in `.control` comes after the draws. The iq bench now writes `.option seed=N` ahead of the header, and a test runs ngspice to show that one seed gives the same draws twice and another gives different ones.
 - **Five seeds in one deck cost 8.4 times one** (`iq` bench, tt), so every deck holds one sample and steps band and vtune through the three targets in one transient.
+- **Decks stalled over 2 to 3 ps, naming pbias** (`iq`, `vco` and `starts` benches; ff at 2.5 ps, tt at 4 ps). The named node is only the first to fail the convergence test: a Newton iterate put a lane buffer's PMOS drain exactly on its source, where BSIM-CMG returns NaN, and every shorter retry of that step kept the NaN. The merged lane inverter drove only 0.15 fF; it now drives the next stage of its four lanes, 3.4 fF, and the oscillator decks run at 4 ps at tt and ss and 3 ps at ff, with a finer retry on a stall.
+- **The starts bench took 17 to 21 CPU minutes a corner.** The mode is the ring's: nothing behind a stage-0 node feeds back into the ring except through the buffer's input charge. The seeded starts run on vco_bias and qvco alone, with the same 6.5 fF stand-ins on the stage-0 nodes that qvco places on stages 1 and 2, at the band and vtune that the whole output sample needs for each target. Against the whole sample the per-start lag moved by 0.4° at most (tt, 18 starts), inside the 10° judging window.
+- **The reset start's operating point took 962 iterations** of gmin stepping a deck, in the forcing blocks. It is solved once a corner and given to each reset start as a `.nodeset`; the lag moved by under 0.001°.
+- **A 3 ps step raised the iq bench's drift** from 0.04 to 0.14° at tt (limit 0.2°), from the edge-time error on the coarser grid at 4.5 GHz; the figure moved by 0.004°. A 4 ps step moved single lags by up to 0.18°, so the iq decks stay at 3 ps.
 
 ## Reference buffer and divider
 
 - **Random start states would not converge** when an operating point was held at them, because the held voltages on the dynamic nodes conflict. The divider bench starts with `uic` from its storage nodes only, and the loop bench gives the divider's storage nodes a consistent state.
-- **A 13 ps maximum step stalled trap** at the 50 Ω node of each tap driver. Every bench keeps the maximum step at 3 ps or less.
+- **A 13 ps maximum step stalled trap** at the 50 Ω node of each tap driver. Every transistor deck that switches keeps its maximum step at 5 ps or less.
 - **28 ps rise at ss** from a 4-fin refbuf output stage. 3-fin and 8-fin stages give 16 ps and 22 ps of delay at ss.
 
 ## Closed loop
@@ -59,6 +63,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **A 5 ps maximum step fails at the first nanosecond** of the transistor loop, while 3 ps runs through, so the loop runs at 3 ps.
 - **76.6 ps of static phase offset at ss** in the first closed loop (`loop` bench, ss), against 12.2 ps at tt. With forcing off the force buffer's output floats near VDD, and the 256-fin lvt forcing gates leaked 0.63 µA from it into vcp at 110 °C, which the pump cancels with a standing phase error of 0.63 µA / Icp of the reference period. rvt forcing gates leak 0.11 µA at 87 Ω each (DC run at ss), and the filter still follows a new code in 43 ns (`ladder` bench, ss). Tying the floating force node to a buffered copy of vcp would remove the rest and is not done yet.
 - **The operating point of the whole loop failed** at the divider's dynamic nodes. The loop deck sets them to one consistent divider state with `.ic`, and the ring nodes to a fixed start.
+- **The settling run stalled over 5 ps** (3 ps at ff), naming ref_in. Run under a floating-point trap, the first invalid operation lies inside the BSIM-CMG model, an infinity from a division by an exact zero in a PMOS, reached by a Newton iterate on a long step across a switching edge; ref_in is only the first node of the matrix. The run now paces its step with an isolated square source that sets a breakpoint every 5 ps (3 ps at ff) in windows around the reference edges, the feedback edges and the hold release, and lets it grow to 100 ps between them; the bench fails if any edge falls less than 50 ps inside a window.
+- **The paced settling run still stalled at feedback edges** at 2 to 3 ps: the controller pin inverters' outputs, with 0.15 fF, were the lightest nodes of the deck. They now drive the controller's next cell, 0.85 fF.
+- **The ten-cycle runs stalled at 4 ps (tt) and 2.5 ps (ff)** at the lane buffers' outputs, for the same reason as the oscillator decks. With the lanes' next stage in place they run at 5 ps at tt and ss and 3 ps at ff; 3.5 ps at ff still stalls, at the 50 Ω reference input. The runs also start the divider seven counts down, so fb_clk first rises about 2 ns earlier.
 
 ## Lock-window delay
 
