@@ -22,7 +22,7 @@ EDGES = ("rise", "fall")
 NOMINAL = 90.0
 STEP = 2e-12
 # Decks run at 3 ps where the solver allows it and fall back to STEP for the rest of the run
-# after a stall (see StepLadder in the oscillator bench). Run ends lie on a grid that is a
+# after a stall (see StepLadder in benches/spice.py). Run ends lie on a grid that is a
 # whole number of either step.
 GRID = 6e-12
 RAMP = 20e-12
