@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +12,9 @@ BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
 TOP = "logic_top"
 FREF = 250e6
+# The scenarios share nothing, so the whole list runs as this many simulations side by side,
+# each with its own build and a share of the scenarios taken in turn.
+SHARES = 4
 
 # The simulator's Python takes its module path from this process.
 sys.path[:0] = [str(BENCH), str(ROOT / "model"), str(ROOT / "benches")]
@@ -169,19 +173,63 @@ def lock_time(fit, fref):
     return record["lock_us"]
 
 
+def scenario_names():
+    """Every scenario of the logic bench, in the order that it lists them."""
+    try:
+        import scenarios
+    except ImportError as error:
+        raise BenchError(f"the scenario list can't be read: {error}")
+    names = [name for name, _, _ in scenarios.SCENARIOS]
+    if not names or len(set(names)) != len(names):
+        raise BenchError("the scenario list is empty or names a scenario twice")
+    return names
+
+
+def shares(names, count):
+    """names dealt in turn into count lists, none empty."""
+    if not names or count < 1:
+        raise BenchError("nothing to share")
+    return [share for share in (names[k::count] for k in range(count)) if share]
+
+
+def merged(summaries, names):
+    """One summary from the shares' summaries, in the order of names; each name exactly once."""
+    records = {}
+    for summary in summaries:
+        for record in summary["records"]:
+            if record["name"] in records:
+                raise BenchError(f"scenario {record['name']} ran twice")
+            records[record["name"]] = record
+    missing = [name for name in names if name not in records]
+    if missing or len(records) != len(names):
+        raise BenchError("scenarios did not run: " + ", ".join(missing[:5]))
+    ordered = [records[name] for name in names]
+    failed = [record for record in ordered if not record["passed"]]
+    return {"failures": len(failed), "scenarios": len(ordered), "failed": failed, "records": ordered}
+
+
+def run_share(folder, share, shared):
+    runner = build(rtl_sources(), folder)
+    environment = {**shared, "LOGIC_SCENARIOS": ",".join(share)}
+    return scenario_summary(simulate(runner, folder, "scenarios", "scenarios", environment))
+
+
 def bench(names=()):
     folder = work_folder()
-    runner = build(rtl_sources(), folder / "sim")
     filter_parts = corner_filter()
     shared = {"LOGIC_FILTER": json.dumps(filter_parts)} if filter_parts else {}
-    environment = {**shared, "LOGIC_SCENARIOS": ",".join(names)} if names else shared
-    scenarios = scenario_summary(simulate(runner, folder / "sim", "scenarios", "scenarios", environment))
+    chosen = list(names) or scenario_names()
+    groups = shares(chosen, 1 if names else SHARES)
+    with ThreadPoolExecutor(len(groups)) as pool:
+        futures = [pool.submit(run_share, folder / f"sim{k}", group, shared) for k, group in enumerate(groups)]
+    scenarios = merged([future.result() for future in futures], chosen)
     for record in scenarios["failed"]:
         print(f"failed: {record['name']}: {record['detail']}", file=sys.stderr)
     write_table(scenarios["records"], folder / "scenarios.md")
     figures = {"failures": scenarios["failures"], "scenarios": scenarios["scenarios"]}
     if names:
         return figures
+    runner = build(rtl_sources(), folder / "sim")
     resets = []
     for feedback in ("running", "stopped"):
         environment = {**shared, "LOGIC_FEEDBACK": feedback}

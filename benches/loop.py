@@ -1,5 +1,6 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -227,7 +228,7 @@ def main():
     run = spice.corner()
     vdd = run["vdd"]
     period = 1 / FREF
-    ladder = spice.StepLadder(STEPS.get(run["name"], STEPS_DEFAULT))
+    steps = STEPS.get(run["name"], STEPS_DEFAULT)
     fit = settle.oscillator_fit(run, run["dir"] / "oscillator")
     icp = settle.pump_current(run, fit["trim"], fit["vtune"])
 
@@ -237,22 +238,26 @@ def main():
     anchor = anchor_time(edges["feedback"], edges["frequencies"][0], ANCHOR_AFTER, vco.DIVIDER_STATE, DIVIDER_STATE)
     buffer_delay = settle.reference_delay(run, fit)
 
-    runs = {}
     release = anchor - THETA - RELEASE_LEAD
     if release <= 0:
         raise BenchError(f"the detector would be released at {release * 1e9:.2f} ns, before the run starts")
     stop = anchor + THETA + CYCLES * period + TAIL
-    for name, offset in (("plus", THETA), ("minus", -THETA)):
-        reference_edge = anchor - offset
-        waves = simulate(run, name, fit, release, reference_edge - buffer_delay, stop, ladder)
-        runs[name] = run_figures(*waves, vdd, release)
+    # The two runs share nothing, so they run side by side, one single-threaded ngspice each,
+    # each on its own step ladder.
+    offsets = {"plus": THETA, "minus": -THETA}
+    ladders = {name: spice.StepLadder(steps) for name in offsets}
+    with ThreadPoolExecutor(len(offsets)) as pool:
+        futures = {name: pool.submit(simulate, run, name, fit, release, anchor - offset - buffer_delay, stop, ladders[name])
+                   for name, offset in offsets.items()}
+    runs = {name: run_figures(*future.result(), vdd, release) for name, future in futures.items()}
 
     theta, corrected = correction(runs["plus"]["offsets"], runs["minus"]["offsets"])
     if theta < THETA_MIN:
         raise BenchError(f"the runs start {theta * 1e12:.1f} ps either side, under {THETA_MIN * 1e12:.0f} ps")
     reset = float(np.mean(np.concatenate([runs[name]["reset"] for name in runs])))
     params = settle.loop_params(run, fit["kvco"], icp, reset, float(np.median(edges["delays"])))
-    for stall in ladder.stalls:
+    stalls = [stall for ladder in ladders.values() for stall in ladder.stalls]
+    for stall in stalls:
         print(f"stalled: {stall}", file=sys.stderr)
     spice.report({
         "count_error_cycles": count_error([runs[name]["count"] for name in runs]),
@@ -265,8 +270,8 @@ def main():
         "preset_vtune_v": fit["vtune"],
         "preset_trim": fit["trim"],
         "fit_error_ppm": fit_error_ppm,
-        "step_ps": max(step for step, count in ladder.runs.items() if count) * 1e12,
-        "stalls": len(ladder.stalls),
+        "step_ps": max(ladder.last for ladder in ladders.values()) * 1e12,
+        "stalls": len(stalls),
         "cpu_minutes": spice.cpu_minutes(),
     })
 

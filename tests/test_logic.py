@@ -97,6 +97,41 @@ def test_summary_refuses_an_unfinished_or_crashed_run(records):
         bench.scenario_summary(records)
 
 
+# SHARES
+
+def test_shares_deal_the_scenarios_in_turn():
+    assert bench.shares(list("abcdefg"), 3) == [["a", "d", "g"], ["b", "e"], ["c", "f"]]
+    assert bench.shares(["a", "b"], 4) == [["a"], ["b"]]
+    assert bench.shares(["a", "b"], 1) == [["a", "b"]]
+    with pytest.raises(bench.BenchError):
+        bench.shares([], 4)
+
+
+def test_merged_shares_keep_the_list_order_whichever_share_ends_first():
+    first = bench.scenario_summary([plan("a", "c"), outcome("a", True), outcome("c", False)])
+    second = bench.scenario_summary([plan("b"), outcome("b", False)])
+    for summaries in ([first, second], [second, first]):
+        summary = bench.merged(summaries, ["a", "b", "c"])
+        assert summary["failures"] == 2 and summary["scenarios"] == 3
+        assert [record["name"] for record in summary["records"]] == ["a", "b", "c"]
+        assert [record["name"] for record in summary["failed"]] == ["b", "c"]
+
+
+def test_merged_shares_refuse_a_missing_or_repeated_scenario():
+    first = bench.scenario_summary([plan("a"), outcome("a", True)])
+    second = bench.scenario_summary([plan("b"), outcome("b", True)])
+    with pytest.raises(bench.BenchError):
+        bench.merged([first], ["a", "b"])
+    with pytest.raises(bench.BenchError):
+        bench.merged([first, first, second], ["a", "b"])
+
+
+def test_the_scenario_list_is_read_whole():
+    names = bench.scenario_names()
+    assert len(names) >= 60 and len(set(names)) == len(names)
+    assert "drift_out_of_range" in names
+
+
 def test_unknown_summary_joins_both_reset_runs():
     runs = [{"kind": "reset", "name": "running", "samples_taken": 10, "unknown": ["lock"]},
             {"kind": "reset", "name": "stopped", "samples_taken": 10, "unknown": ["band", "lock"]}]

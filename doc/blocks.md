@@ -18,7 +18,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one subcircui
 | coupling net between the rings | 0.5 fF |
 | vtune | 2 fF |
 | reference input | 5 fF |
-| each output (ip, in, qp, qn) to the four lanes | 50 fF, plus four lane-buffer inputs of 4 n-fins and 4 p-fins |
+| each output (ip, in, qp, qn) to the four lanes | 50 fF, plus four lane-buffer inputs of 4 n-fins and 4 p-fins, each driving 0.85 fF of its next stage |
 
 ## Ports
 

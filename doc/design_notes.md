@@ -65,7 +65,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The operating point of the whole loop failed** at the divider's dynamic nodes. The loop deck sets them to one consistent divider state with `.ic`, and the ring nodes to a fixed start.
 - **The settling run stalled over 5 ps** (3 ps at ff), naming ref_in. Run under a floating-point trap, the first invalid operation lies inside the BSIM-CMG model, an infinity from a division by an exact zero in a PMOS, reached by a Newton iterate on a long step across a switching edge; ref_in is only the first node of the matrix. The run now paces its step with an isolated square source that sets a breakpoint every 5 ps (3 ps at ff) in windows around the reference edges, the feedback edges and the hold release, and lets it grow to 100 ps between them; the bench fails if any edge falls less than 50 ps inside a window.
 - **The paced settling run still stalled at feedback edges** at 2 to 3 ps: the controller pin inverters' outputs, with 0.15 fF, were the lightest nodes of the deck. They now drive the controller's next cell, 0.85 fF.
-- **The ten-cycle runs stalled at 4 ps (tt) and 2.5 ps (ff)** at the lane buffers' outputs, for the same reason as the oscillator decks. With the lanes' next stage in place they run at 5 ps at tt and ss and 3 ps at ff; 3.5 ps at ff still stalls, at the 50 Ω reference input. The runs also start the divider seven counts down, so fb_clk first rises about 2 ns earlier.
+- **The ten-cycle runs stalled at 4 ps (tt) and 2.5 ps (ff)** at the lane buffers' outputs, for the same reason as the oscillator decks. With the lanes' next stage in place they run at 5 ps at tt and ss and 3 ps at ff. The runs also start the divider seven counts down, so fb_clk first rises about 2 ns earlier.
+- **At ff the ten-cycle runs still stall at 3.5 ps and over.** Raising every wire load inside mon_chop, iq_xor and mon_comparator fourfold lets a 4 ps run through, and raising them in any other group of cells does not, so the light nodes are the monitor's 0.15 fF stack and local nets. Those loads are the plan's and stay; ff runs at 3 ps.
+- **The ten-cycle runs set CI's wall time**, because signoff starts the loop jobs last. The two runs share nothing, so the bench runs them side by side, one single-threaded ngspice each; at ff the bench went from 13 to 8.3 minutes of wall time with the same figures.
 
 ## Lock-window delay
 
@@ -77,3 +79,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Phase window blind to a leading feedback edge** (logic bench, `drift_small_error_high_from_release`). A leading feedback edge's down pulse ends a reset time after the reference edge, before ref_late samples it, so a loop 0.25% fast qualified lock. The PFD outputs are now sampled on both edges of ref_late.
 - **code_manual skipped the trim.** Setting it during calibration bypassed the trim search and left cp_trim at its reset value. The sequencer now always passes through the 32-cycle return.
 - **Feedback-stop loss at its limit** (logic bench, `feedback_stopped`). An extra register in the count sampler put the loss at 5 cycles; without it, 4.
+- **The logic bench ran 4 minutes in one simulation**, and its planted fault reruns it alone after every other check. Its scenarios share nothing, so they run as four simulations side by side, each with its own build and every fourth scenario; the bench takes 1.3 minutes and gives the same verdicts.
