@@ -120,8 +120,8 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
    * - B3
      - The CI budget does not close when benches share a fit or run one point a transient.
      - serious
-     - Benches share no results; the settling run and the ten-cycle runs are two benches; the oscillator benches step band and vtune in one transient.
-     - CI wall time and each bench's CPU minutes in the README
+     - Benches share no results; the settling run and the ten-cycle runs are two benches; the oscillator benches step band and vtune in one transient. Later, after CI ran 42 and 52 minutes: the seeded starts run on the ring alone, every transient takes the coarsest step that the solver allows, the settling run paces its step, and the two ten-cycle runs and the logic scenarios run side by side.
+     - CI wall time (24 minutes) and each bench's CPU minutes in the README
    * - B4
      - Trim resolution is ±6.3%, not ±3%.
      - minor

@@ -21,26 +21,26 @@ Every figure below comes from one run of CI on a clean clone (`signoff run signo
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 3.5 GHz | 1.977 | 1.303 | 3.190 | schematic, `vco` | met |
-| coverage_high | at least 4.5 GHz | 7.620 | 4.847 | 11.669 | schematic, `vco` | met |
-| band_overlap | at least 15% | 57.6 | 37.8 | 65.9 | schematic, `vco` | met |
-| iq_phase_error | at most 2.5° | 2.10 | 2.50 (2.496) | 1.84 | schematic, `iq` | met, no margin at ss |
+| coverage_low | at most 3.5 GHz | 1.976 | 1.303 | 3.189 | schematic, `vco` | met |
+| coverage_high | at least 4.5 GHz | 7.600 | 4.842 | 11.637 | schematic, `vco` | met |
+| band_overlap | at least 15% | 57.6 | 37.8 | 65.8 | schematic, `vco` | met |
+| iq_phase_error | at most 2.5° | 2.13 | 2.49 (2.4895) | 1.84 | schematic, `iq` | met, 0.4% margin at ss |
 | i_leads_q | 20 of 20 | 20 | 20 | 20 | schematic, `starts` | met |
 | monitor_error | at most 2° | | | | schematic, `monitor` | not built, pending |
-| bandwidth_low | at least 5.5 MHz | 7.19 | 7.19 | 7.45 | model, `model` | met |
-| bandwidth_high | at most 11 MHz | 9.01 | 8.96 | 9.32 | model, `model` | met |
-| phase_margin | at least 55° | 63.9 | 63.5 | 60.0 | model, `model` | met |
-| lock_time | at most 12 µs | 8.69 | 9.47 | 8.53 | model and RTL, `model` | met |
+| bandwidth_low | at least 5.5 MHz | 7.15 | 7.18 | 7.46 | model, `model` | met |
+| bandwidth_high | at most 11 MHz | 9.02 | 8.94 | 9.31 | model, `model` | met |
+| phase_margin | at least 55° | 63.8 | 63.5 | 60.0 | model, `model` | met |
+| lock_time | at most 12 µs | 8.67 | 9.51 | 8.55 | model and RTL, `model` | met |
 | jitter | at most 3 ps | | | | model estimate | not built, pending |
 | jitter_stretch, reference_spur (stretch) | 2.5 ps, −35 dBc | | | | model | not built |
-| lock_typical_phase, lock_phase | at most 5 ps | 1.04 | 1.60 | 0.17 | settling run, `settle` | met |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 27.4 | 39.7 | 2.7 | settling run, `settle` | met |
-| static_phase_offset (stretch) | at most 10 ps | 6.15 | 12.49 | 3.13 | settling run, `settle` | met at tt and ff |
+| lock_typical_phase, lock_phase | at most 5 ps | 1.13 | 1.66 | 0.76 | settling run, `settle` | met |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 28.7 | 40.1 | 0.8 | settling run, `settle` | met |
+| static_phase_offset (stretch) | at most 10 ps | 5.75 | 12.21 | 3.32 | settling run, `settle` | met at tt and ff |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | schematic, `loop` | met |
-| lock_correction | at least 1 ps | 54.1 | 51.8 | 57.5 | schematic, `loop` | met |
-| model_overshoot | at most 20% | 2.15 | 3.55 | 4.04 | model against the settling run, `settle` | met |
-| model_settling | at most 10% | 0.89 | 2.86 | 2.55 | model against the settling run, `settle` | met |
-| power | at most 35 mW at tt | 4.46 | (3.13) | (6.29) | schematic, `loop` | met |
+| lock_correction | at least 1 ps | 53.6 | 51.5 | 57.5 | schematic, `loop` | met |
+| model_overshoot | at most 20% | 2.79 | 3.38 | 1.92 | model against the settling run, `settle` | met |
+| model_settling | at most 10% | 1.75 | 1.95 | 1.24 | model against the settling run, `settle` | met |
+| power | at most 35 mW at tt | 4.47 | (3.13) | (6.29) | schematic, `loop` | met |
 | logic_bench | 0 failed cases | 0 of 82 | | | RTL, `logic` | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, `logic` | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, no negative slack | | | | flow | not built, pending |
@@ -49,19 +49,19 @@ Power is judged at tt; the ss and ff figures in brackets are printed by the same
 
 ## Oscillator
 
-The figures are from the `vco` bench in the CI run above: 16 bands at five vtune points inside the control window (0.20 V to VDD − 0.20 V), each band in one transient, with the taps loaded by the divider and by the monitor's chopper and XOR.
+The figures are from the `vco` bench in the CI run above: 16 bands at five vtune points inside the control window (0.20 V to VDD − 0.20 V), each band in one transient, with the taps loaded by the divider and by the monitor's chopper and XOR, and each output by its four lanes and their next stage.
 
 | Corner | fmin (band 0) | fmax (band 15) | least overlap | band for 4 GHz | Kvco between the taps | inner segments against the secant | outer halves against the secant | I to Q | qvco, bias and buffers |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.977 GHz | 7.620 GHz | 57.6% | 9 | 3.65 GHz/V | 0.99 / 1.01 | 0.94 | +90.09° | 4.16 mW |
-| ss | 1.303 GHz | 4.847 GHz | 37.8% | 14 | 2.60 GHz/V | 1.02 / 0.98 | 0.95 | +90.25° | 3.10 mW |
-| ff | 3.190 GHz | 11.669 GHz | 65.9% | 1 | 3.66 GHz/V | 1.02 / 0.98 | 0.91 | +90.00° | 5.91 mW |
+| tt | 1.976 GHz | 7.600 GHz | 57.6% | 9 | 3.64 GHz/V | 0.99 / 1.01 | 0.94 | +90.10° | 4.16 mW |
+| ss | 1.303 GHz | 4.842 GHz | 37.8% | 14 | 2.59 GHz/V | 1.02 / 0.98 | 0.95 | +90.24° | 3.09 mW |
+| ff | 3.189 GHz | 11.637 GHz | 65.8% | 1 | 3.65 GHz/V | 1.02 / 0.98 | 0.91 | +89.95° | 5.89 mW |
 
 ![Tuning curves](doc/tuning_curves.png)
 
-vco_bias now has a second, rvt branch that turns on near VDD/3, which holds the slope between the trim taps within 2% of the tap secant at every corner (it was 0.86 to 1.14). The margins at the ends of the range are still thin: the top of band 15 at ss is 7.7% above 4.5 GHz and the bottom of band 0 at ff 8.9% below 3.5 GHz.
+vco_bias now has a second, rvt branch that turns on near VDD/3, which holds the slope between the trim taps within 2% of the tap secant at every corner (it was 0.86 to 1.14). The margins at the ends of the range are still thin: the top of band 15 at ss is 7.6% above 4.5 GHz and the bottom of band 0 at ff 8.9% below 3.5 GHz.
 
-The I/Q error over 30 mismatch seeds (`iq` bench, |mean| + 3σ, rising and falling output edges judged apart) is 2.10° at tt, 2.50° at ss and 1.84° at ff against 2.5°, above the plan's 1.9° budget at tt and ss. The ring dominates it: seeding the ring alone at ss gave σ of 0.57 to 0.73°, against about 0.25° for the buffers and loads. Every one of the 20 seeded starts settled with I leading at 3.5, 4.0 and 4.5 GHz, at the reset start and in bands 0 and 15 at vtune = 0 V, at every corner (`starts` bench).
+The I/Q error over 30 mismatch seeds (`iq` bench, |mean| + 3σ, rising and falling output edges judged apart) is 2.13° at tt, 2.49° at ss and 1.84° at ff against 2.5°, above the plan's 1.9° budget at tt and ss. The ring dominates it: seeding the ring alone at ss gave σ of 0.57 to 0.73°, against about 0.25° for the buffers and loads. Every one of the 20 seeded starts settled with I leading at 3.5, 4.0 and 4.5 GHz, at the reset start and in bands 0 and 15 at vtune = 0 V, at every corner (`starts` bench). The starts run on the ring alone, vco_bias and qvco with the 6.5 fF stand-ins for the output buffers' first stages on the stage-0 nodes, at the band and vtune that the whole output sample needs for each target: nothing behind a stage-0 node feeds back into the ring except through that charge. Against the whole sample, the lag of a start moved by 0.4° at most (tt, 18 starts).
 
 ## Loop gain, calibration and the model
 
@@ -71,28 +71,28 @@ The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 and 
 
 | Corner | bands at 3.5 / 4.0 / 4.5 GHz | trim codes | codes needed over the sweep | loop gain against design | bandwidth | margin | lock |
 |---|---|---|---|---|---|---|---|
-| tt | 7 / 9 / 10 | 13 / 8 / 7 | 6.1 to 13.0 | 0.89 to 1.12 | 7.19 to 9.01 MHz | 63.9° | 8.69 µs |
-| ss | 13 / 14 / 15 | 22 / 20 / 20 | 19.0 to 22.2 | 0.90 to 1.11 | 7.19 to 8.96 MHz | 63.5° | 9.47 µs |
-| ff | 0 / 1 / 4 | 8 / 7 / 4 | 3.5 to 8.7 | 0.88 to 1.13 | 7.45 to 9.32 MHz | 60.0° | 8.53 µs |
+| tt | 7 / 9 / 10 | 13 / 9 / 7 | 6.2 to 13.0 | 0.89 to 1.13 | 7.15 to 9.02 MHz | 63.8° | 8.67 µs |
+| ss | 13 / 14 / 15 | 22 / 20 / 20 | 19.0 to 22.2 | 0.90 to 1.11 | 7.18 to 8.94 MHz | 63.5° | 9.51 µs |
+| ff | 0 / 1 / 4 | 8 / 7 / 4 | 3.5 to 8.7 | 0.88 to 1.13 | 7.46 to 9.31 MHz | 60.0° | 8.55 µs |
 
-Outside CI, the same bench at the ff 110 °C 0.665 V crossing needed codes 14.8 to 24.6 and gave 7.35 to 9.22 MHz, 59.7° and 8.55 µs; with the 4-bit trim of the first cut it could not calibrate there. The oscillator fit's error against a directly measured band is 3.0% in frequency and −7.6% in slope at tt; the lock points use directly measured bands.
+Outside CI, the same bench at the ff 110 °C 0.665 V crossing, run before the lane outputs carried their next stage, needed codes 14.8 to 24.6 and gave 7.35 to 9.22 MHz, 59.7° and 8.55 µs; with the 4-bit trim of the first cut it could not calibrate there. The oscillator fit's error against a directly measured band is 3.0% in frequency and −7.7% in slope at tt; the lock points use directly measured bands.
 
 ## Closed loop
 
 The closed loop runs in two forms in CI, because the whole transistor loop takes 42 to 51 CPU minutes at tt.
 
-- `settle`: refbuf, pfd, cp, bias, lpf and ladder as transistors, with the reference through 50 Ω, and the oscillator and divider as B-sources fitted at the corner to the bench's own transistor measurement of the chosen band (frequency against vtune through vco_bias, ring-to-fb_clk delay). It starts from the calibrated preset with a 250 ps phase error, runs 420 ns, and judges the last 20 reference cycles. The sampled model runs the same step with the bench's own fits.
-- `loop`: every block as transistors, the monitor running and the lane loads on the outputs, two ten-cycle runs started in lock with the reference at +60 ps and −60 ps from the feedback edge.
+- `settle`: refbuf, pfd, cp, bias, lpf and ladder as transistors, with the reference through 50 Ω, and the oscillator and divider as B-sources fitted at the corner to the bench's own transistor measurement of the chosen band (frequency against vtune through vco_bias, ring-to-fb_clk delay). It starts from the calibrated preset with a 250 ps phase error, runs 420 ns, and judges the last 20 reference cycles. The sampled model runs the same step with the bench's own fits. The run paces its step: 5 ps (3 ps at ff) in windows around every reference edge, feedback edge and the hold release, and up to 100 ps between them; the bench fails if an edge falls less than 50 ps inside a window (the least clearance was 93 ps, at ss).
+- `loop`: every block as transistors, the monitor running and the lane loads on the outputs, two ten-cycle runs started in lock with the reference at +60 ps and −60 ps from the feedback edge, side by side, at 5 ps steps at tt and ss and 3 ps at ff.
 
 | Corner | band, vtune, trim | settled phase | static offset | frequency error | overshoot, settling (transistors) | overshoot, settling (model) | count error | correction (model) | power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 0.376 V, 8 | 1.04 ps | 6.15 ps | 27.4 ppm | 15.6%, 215 ns | 15.2%, 213 ns | 0 | 54.1 ps (54.4) | 4.46 mW |
-| ss | 14, 0.297 V, 20 | 1.60 ps | 12.49 ps | 39.7 ppm | 12.0%, 211 ns | 11.6%, 205 ns | 0 | 51.8 ps (52.2) | 3.13 mW |
-| ff | 1, 0.388 V, 7 | 0.17 ps | 3.13 ps | 2.7 ppm | 21.0%, 191 ns | 20.1%, 186 ns | 0 | 57.5 ps (57.9) | 6.29 mW |
+| tt | 9, 0.377 V, 8 | 1.13 ps | 5.75 ps | 28.7 ppm | 15.7%, 217 ns | 15.3%, 213 ns | 0 | 53.6 ps (54.1) | 4.47 mW |
+| ss | 14, 0.298 V, 20 | 1.66 ps | 12.21 ps | 40.1 ppm | 12.0%, 209 ns | 11.6%, 204 ns | 0 | 51.5 ps (52.0) | 3.13 mW |
+| ff | 1, 0.389 V, 7 | 0.76 ps | 3.32 ps | 0.8 ppm | 20.5%, 188 ns | 20.1%, 186 ns | 0 | 57.5 ps (58.0) | 6.29 mW |
 
-Settling is taken to 5% of the step about each run's own final value. The idle force node is now held at a buffered copy of vcp, which removed its leakage into vcp (about 110 nA at ss before, under 1 nA after, `ladder` bench). The static offset that remains grows with the PFD's reset pulse (140, 229 and 90 ps at tt, ss and ff) and part of it is the R1·C1 tail still settling in the judged window; at ss it misses the 10 ps stretch row.
+Settling is taken to 5% of the step about each run's own final value. The idle force node is now held at a buffered copy of vcp, which removed its leakage into vcp (about 110 nA at ss before, under 1 nA after, `ladder` bench). The static offset that remains grows with the PFD's reset pulse (134, 222 and 86 ps at tt, ss and ff) and part of it is the R1·C1 tail still settling in the judged window; at ss it misses the 10 ps stretch row. The paced step adds 0.1 to 0.2 ps rms of cycle-to-cycle scatter to the edge offset, against 0.04 ps at a fixed step; at ff it sets the settled phase (0.76 ps, against 0.17 ps at a fixed 3 ps step).
 
-The whole transistor loop (`make loop-full`, outside CI) ran once at tt before the trim went to five bits, on the present filter, vco_bias, pump cascode and force-node hold, with the 4-bit pump at code 4 (40 µA): 0.72 ps settled phase, 6.42 ps static offset, 14.8 ppm, +90.00° I to Q, 4.47 mW, 42.3 CPU minutes. The settling run gives 1.04 ps and 6.15 ps at tt, and the model overshoot and settling for the same step are in the table above.
+The whole transistor loop (`make loop-full`, outside CI) ran once at tt before the trim went to five bits and before the lane outputs and controller pins carried their next stage, on the present filter, vco_bias, pump cascode and force-node hold, with the 4-bit pump at code 4 (40 µA): 0.72 ps settled phase, 6.42 ps static offset, 14.8 ppm, +90.00° I to Q, 4.47 mW, 42.3 CPU minutes. The settling run gives 1.13 ps and 5.75 ps at tt, and the model overshoot and settling for the same step are in the table above.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -104,19 +104,24 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## CI time
 
-The CI run above took 42 minutes on 8 cores: about a minute for the Python set-up and unit tests, 37 minutes of bench jobs and 3.7 minutes for the fault. A second run on a clean clone, after the benches' filter and CPU-time helpers moved into `benches/spice.py`, gave every figure to the last digit but took 52 minutes, with each bench's CPU minutes about 25% higher on the same machine. Both are over the 30 minutes the project aims at; the bench jobs add to 229 CPU minutes in the first run, so even perfectly packed on 8 cores they need 29 minutes, and signoff starts them in the order of the locked rows, which puts the long `loop` jobs last.
+The CI run above took 24 minutes on 8 cores of this machine: about a minute for the Python set-up and 359 unit tests, 21.6 minutes of bench jobs and 1.3 minutes for the planted fault. The bench jobs add to 154 CPU minutes. signoff starts them in the order of the locked rows, so the `loop` jobs start last, 13.5 to 15 minutes in, and the one at ff ended the bench jobs at 22.6 minutes; the bench therefore runs its two ten-cycle runs side by side, one single-threaded ngspice each, and the logic bench runs its 82 scenarios as four simulations side by side. Both take more cores than the one that signoff counts for them, for a few minutes each.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 9.3 | 11.0 | 9.0 |
-| iq | 16.9 | 16.3 | 17.2 |
-| starts | 18.4 | 20.8 | 16.6 |
-| model | 7.3 | 6.5 | 6.9 |
-| settle | 8.7 | 9.2 | 12.5 |
-| loop | 11.6 | 11.6 | 16.1 |
-| logic | 3.5 | | |
+| vco | 5.9 | 8.3 | 7.2 |
+| iq | 12.6 | 14.5 | 16.6 |
+| starts | 4.4 | 5.0 | 4.4 |
+| model | 7.4 | 6.0 | 6.8 |
+| settle | 7.1 | 7.3 | 8.3 |
+| loop | 8.9 | 8.3 | 11.4 |
+| logic | 4.0 | | |
 
-CPU minutes a corner, as each bench printed them in the first CI run.
+CPU minutes a corner, as each bench printed them in the CI run. The cuts from the two earlier clean-clone runs (42 and 52 minutes, 229 CPU minutes in the first):
+
+- Every oscillator deck takes the coarsest step that the solver allows and drops to a finer one for the rest of the run after a stall: 4 ps at tt and ss and 3 ps at ff in the vco and model benches, 3 ps in the iq bench (2 ps at ff, where 3 ps leaves 0.23° of grid error in the settling check), 5 ps in the ten-cycle runs at tt and ss. The stalls that held them at 2 ps were NaN from BSIM-CMG at nodes with almost no capacitance; the lane outputs now carry their next stage (design notes, "Oscillator mismatch benches").
+- The seeded starts run on the ring alone, and the reset start's operating point is solved once a corner.
+- The settling run paces its step around the edges.
+- The iq bench waits 1.0 and 0.6 ns instead of 1.5 and 1.0 ns where its first seed shows that this settles within half of its settling limit (tt and ff).
 
 ## Running it
 
@@ -137,8 +142,8 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason; CI prints it. Beyond it:
 
-- iq_phase_error stands at 2.496° against 2.5° at ss, with no margin, and above the 1.9° design budget at tt and ss. Any change of a device in vco_bias, qvco, outbuf or the tap cells re-draws every mismatch sample, so the row can move by about the 13% uncertainty of σ from 30 seeds. The levers are the ring's core and coupling sizes and the coupling ratio.
-- CI takes 42 to 52 minutes against the 30 aimed at; the iq and starts benches take about twice their planned CPU.
+- iq_phase_error stands at 2.4895° against 2.5° at ss, a 0.4% margin, and above the 1.9° design budget at tt and ss. Any change of a device in vco_bias, qvco, outbuf or the tap cells re-draws every mismatch sample, so the row can move by about the 13% uncertainty of σ from 30 seeds. The levers are the ring's core and coupling sizes and the coupling ratio.
+- CI has 6 minutes in hand against its 30. The iq bench at ff (16.6 CPU minutes) and the loop bench are the long jobs; the monitor bench, the flow and three more faults are still to come.
 - The lock-window delay runs 215 to 311 ps over the corners, 1/21 to 1/11 of the reference period, and with the PFD's 229 ps reset pulse at ss only about ±40 ps of edge offset passes the phase window there.
 - The static phase offset misses its 10 ps stretch row at ss.
 
