@@ -142,12 +142,7 @@ Xsample {SAMPLE_PORTS} iq_sample
 * START
 {condition}
 
-.options method=trap
-.tran {step:.4g} {stop:.9g} 0 {step:.4g}
-.control
-run
-wrdata {waves} {probes}
-.endc
+{spice.transient(step, stop, waves, probes)}
 """
     text = spice.deck_text(title, body, run, levels=vco.tap_levels(run) + ["qvco"])
     if seed is not None:

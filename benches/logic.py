@@ -209,9 +209,10 @@ def merged(summaries, names):
 
 
 def run_share(folder, share, shared):
+    """The share's build and the summary of its scenarios."""
     runner = build(rtl_sources(), folder)
     environment = {**shared, "LOGIC_SCENARIOS": ",".join(share)}
-    return scenario_summary(simulate(runner, folder, "scenarios", "scenarios", environment))
+    return runner, scenario_summary(simulate(runner, folder, "scenarios", "scenarios", environment))
 
 
 def bench(names=()):
@@ -222,18 +223,20 @@ def bench(names=()):
     groups = shares(chosen, 1 if names else SHARES)
     with ThreadPoolExecutor(len(groups)) as pool:
         futures = [pool.submit(run_share, folder / f"sim{k}", group, shared) for k, group in enumerate(groups)]
-    scenarios = merged([future.result() for future in futures], chosen)
+    runs = [future.result() for future in futures]
+    scenarios = merged([summary for _, summary in runs], chosen)
     for record in scenarios["failed"]:
         print(f"failed: {record['name']}: {record['detail']}", file=sys.stderr)
     write_table(scenarios["records"], folder / "scenarios.md")
     figures = {"failures": scenarios["failures"], "scenarios": scenarios["scenarios"]}
     if names:
         return figures
-    runner = build(rtl_sources(), folder / "sim")
+    # The reset test runs on the first share's build.
+    runner = runs[0][0]
     resets = []
     for feedback in ("running", "stopped"):
         environment = {**shared, "LOGIC_FEEDBACK": feedback}
-        resets += simulate(runner, folder / "sim", "reset_test", f"reset_{feedback}", environment)
+        resets += simulate(runner, folder / "sim0", "reset_test", f"reset_{feedback}", environment)
     unknown = unknown_summary(resets)
     for name in unknown:
         print(f"unknown after reset: {name}", file=sys.stderr)

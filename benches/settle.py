@@ -451,23 +451,20 @@ SETTLE_COLUMNS = ["ref_clk", "fb_clk", "up", "dn", "vtune", "drift", "supply", "
 
 
 def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop):
+    """The run's time axis and waveforms, and the least clearance of its edges inside the pacing windows."""
     folder = run["dir"] / name
-    step = SETTLE_STEP.get(run["name"], SETTLE_STEP_DEFAULT)
-    try:
-        spice.run_deck(name, settle_deck(run, fit, release, source_edge, first_feedback, stop, step), folder)
-    except BenchError:
-        log = folder / f"{name}.log"
-        if not (log.is_file() and "Timestep too small" in log.read_text()):
-            raise
-        print(f"{name} stalled at a {step * 1e12:.0f} ps step; repeating at {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
-        spice.run_deck(name, settle_deck(run, fit, release, source_edge, first_feedback, stop, RETRY_STEP), folder)
+    ladder = spice.StepLadder((SETTLE_STEP.get(run["name"], SETTLE_STEP_DEFAULT), RETRY_STEP))
+    ladder.run(name, folder, lambda step: spice.run_deck(
+        name, settle_deck(run, fit, release, source_edge, first_feedback, stop, step), folder))
+    for stall in ladder.stalls:
+        print(f"stalled: {stall}; repeated at {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
     time, wave = distinct_times(*spice.read_wrdata(folder / "settle.dat", SETTLE_COLUMNS))
     if time[-1] < stop * 0.999:
         raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
     clearance = pacing_clearance(run, (time, wave), release, source_edge, stop)
     if clearance < WINDOW_MARGIN:
         raise BenchError(f"{name} has an edge {clearance * 1e12:.0f} ps from an end of its pacing window")
-    return time, wave
+    return time, wave, clearance
 
 
 def pacing_clearance(run, waves, release, source_edge, stop):
@@ -497,7 +494,7 @@ def reference_delay(run, fit, folder_name="reference"):
     """Source 50% point to ref_clk rising edge, in the settling deck with the detector held."""
     period = 1 / FREF
     stop = FIRST_EDGE + 2 * period + 0.5e-9
-    time, wave = simulate_settle(run, folder_name, fit, stop + 1e-9, FIRST_EDGE, FIRST_EDGE + period / 2, stop)
+    time, wave, _ = simulate_settle(run, folder_name, fit, stop + 1e-9, FIRST_EDGE, FIRST_EDGE + period / 2, stop)
     edges = measure.crossings(time, wave["ref_clk"], run["vdd"] / 2, "rise")
     source = FIRST_EDGE + period * np.arange(3)
     if edges.size != 3:
@@ -608,7 +605,8 @@ def main():
     first_reference = FIRST_EDGE + buffer_delay
     release = FIRST_EDGE - RELEASE_LEAD
     stop = first_reference + SETTLE_TIME
-    waves = simulate_settle(run, "settle", fit, release, FIRST_EDGE, first_reference + PHASE_ERROR, stop)
+    time, wave, clearance = simulate_settle(run, "settle", fit, release, FIRST_EDGE, first_reference + PHASE_ERROR, stop)
+    waves = (time, wave)
     result = settle_figures(run, waves, release)
     step = float(result["offsets"][0])
     if abs(step - PHASE_ERROR) > 10e-12:
@@ -630,7 +628,7 @@ def main():
         "icp_ua": icp * 1e6,
         "divider_delay_ps": fit["delay"] * 1e12,
         "pfd_reset_ps": result["reset_s"] * 1e12,
-        "window_clearance_ps": pacing_clearance(run, waves, release, FIRST_EDGE, stop) * 1e12,
+        "window_clearance_ps": clearance * 1e12,
         "cpu_minutes": spice.cpu_minutes(),
     })
     spice.report(figures)

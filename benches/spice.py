@@ -100,6 +100,16 @@ def run_deck(name, text, folder, timeout_s=None):
     return output
 
 
+def transient(step, stop, waves, probes):
+    """Deck lines for a trapezoidal transient held to a maximum step, writing probes to waves."""
+    return f""".options method=trap
+.tran {step:.4g} {stop:.9g} 0 {step:.4g}
+.control
+run
+wrdata {waves} {probes}
+.endc"""
+
+
 # STEP LADDER
 
 def stalled(log):

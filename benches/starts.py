@@ -27,8 +27,6 @@ SEEDS = tuple(range(1, 21))
 # the rest of the run. Run ends lie on a grid that is a whole number of every step.
 LADDER = spice.StepLadder((5e-12, 3e-12, 2e-12))
 GRID = 30e-12
-RAMP = 20e-12
-TAIL = 50e-12
 RING_NODES = tuple(f"{ring}{stage}{side}" for ring in "ab" for stage in "012" for side in "pn")
 # The controller's first search band, ladder code 16, which forces vtune to VDD/2, and its
 # reset pump trim
@@ -137,7 +135,7 @@ def reset_controls(run):
     """
     vdd = run["vdd"]
     trims = [port for port in subcircuit_ports(run, "cp") if re.fullmatch(r"trim\d+", port)]
-    enable = iq.pwl([(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + RAMP, vdd)])
+    enable = iq.pwl([(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + iq.RAMP, vdd)])
     wires = "\n".join(
         f"Cwire_{net} {net} 0 {{1f*cap_scale*wire_scale}}" for net in ("ibias", "ncomp", "vcp", "vforce", "vref_mon")
     )
@@ -208,12 +206,7 @@ def ring_deck(run, title, controls, stop, waves, start, guess=None, step=5e-12):
 * START
 {condition}
 
-.options method=trap
-.tran {step:.4g} {stop:.9g} 0 {step:.4g}
-.control
-run
-wrdata {waves} {probes}
-.endc
+{spice.transient(step, stop, waves, probes)}
 """
     return spice.deck_text(title, body, run, levels=["qvco"])
 
@@ -276,9 +269,9 @@ def run_ring(run, name, folder, controls, stop, start, guess=None):
     return LADDER.run(name, folder, attempt)
 
 
-def stop_time(end, step=GRID):
-    """A whole number of steps a little past end, because the solver stalls on a last sliver of a step."""
-    return float(np.ceil((end + TAIL) / step - 1e-6) * step)
+def stop_time(end):
+    """A run end a little past end on the grid of every step of the ladder."""
+    return iq.stop_time(end, GRID)
 
 
 # RUNS

@@ -173,12 +173,18 @@ def test_stepped_controls_switch_band_bits_and_vtune():
     assert lines["Ven"].endswith("0.7")
 
 
-def test_deck_puts_its_seed_before_the_header(tmp_path):
+def bare_run(tmp_path, header_text="* header\n"):
+    """A run whose header holds header_text and whose netlist holds no cells."""
     header = tmp_path / "header.spice"
-    header.write_text(".option seed=1\n")
+    header.write_text(header_text)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    run = {"header": header, "netlist": netlist, "vdd": 0.7}
+    return {"header": header, "netlist": netlist, "vdd": 0.7}
+
+
+def test_deck_puts_its_seed_before_the_header(tmp_path):
+    run = bare_run(tmp_path, ".option seed=1\n")
+    header = run["header"]
     text = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7), 17, True)
     lines = text.splitlines()
     assert lines[1] == ".option seed=17"
@@ -285,11 +291,7 @@ def test_run_ends_lie_on_both_steps_of_the_ladder():
 
 
 def test_deck_runs_at_the_step_it_is_given(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    run = {"header": header, "netlist": netlist, "vdd": 0.7}
+    run = bare_run(tmp_path)
     coarse = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7), step=3e-12)
     assert ".tran 3e-12 1e-09 0 3e-12" in coarse.splitlines()
     fine = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7))
@@ -297,11 +299,7 @@ def test_deck_runs_at_the_step_it_is_given(tmp_path):
 
 
 def test_a_stalled_sample_runs_again_at_the_finer_step(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    run = {"header": header, "netlist": netlist, "vdd": 0.7}
+    run = bare_run(tmp_path)
     steps = []
 
     def fake_run_deck(name, text, folder):

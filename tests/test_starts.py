@@ -191,9 +191,8 @@ def test_the_ring_deck_starts_every_ring_node_and_probes_stage_0(tmp_path):
 def test_stop_times_fall_on_whole_steps_past_the_end():
     for step in starts.LADDER.steps:
         assert starts.stop_time(1.0e-9) / step == pytest.approx(round(starts.stop_time(1.0e-9) / step))
-    assert starts.stop_time(1.0e-9, 3e-12) == pytest.approx(1.05e-9, abs=3e-12)
-    assert starts.stop_time(1.0e-9, 3e-12) / 3e-12 == pytest.approx(round(starts.stop_time(1.0e-9, 3e-12) / 3e-12))
-    assert starts.stop_time(1.0e-9, 2e-12) == pytest.approx(1.05e-9, rel=1e-9)
+    assert starts.stop_time(1.0e-9) == pytest.approx(1.05e-9, rel=1e-9)
+    assert starts.stop_time(1.01e-9) == pytest.approx(1.08e-9, rel=1e-9)
 
 
 def fake_ngspice(lag_deg, frequency=4e9, stop_share=1.0):
