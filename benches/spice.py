@@ -59,11 +59,15 @@ def osdi_path():
 # DECKS
 
 def deck_text(title, body, run, levels=()):
-    """A whole deck: header, globals, cells, the levels above, then the bench body."""
+    """A whole deck: globals, header, cells, the levels above, then the bench body.
+
+    The globals come first because a later .param wins in ngspice: a wire_scale that signoff
+    writes into the header must override the default of 1.
+    """
     lines = [
         title,
-        f".include {run['header']}",
         f".include {SPICE / 'globals.sp'}",
+        f".include {run['header']}",
         f".include {run['netlist']}",
     ]
     lines += [f".include {SPICE / (level + '.sp')}" for level in levels]

@@ -222,8 +222,8 @@ def offsets_drawn(folder, seed):
     deck.write_text("\n".join([
         "draws",
         f".option seed={seed}",
-        f".include {header}",
         f".include {iq.spice.SPICE / 'globals.sp'}",
+        f".include {header}",
         ".param mismatch=1",
         ".subckt leg top",
         "R1 top 0 {1k*(1+dvt(1))}",

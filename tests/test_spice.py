@@ -51,6 +51,16 @@ def test_run_deck_fails_on_an_ngspice_error(tmp_path):
         spice.run_deck("broken", "broken deck\nr1 a 0 1k\n.tran 1p 1n\n.include nowhere.sp\n.end\n", tmp_path)
 
 
+@pytest.mark.parametrize("header, scale", [("", 1.0), (".param wire_scale=2.0\n", 2.0), (".param wire_scale=0.5\n", 0.5)])
+def test_a_wire_scale_in_the_header_overrides_the_default(tmp_path, header, scale):
+    (tmp_path / "header.spice").write_text(".param res_scale=1\n.param cap_scale=1\n" + header)
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    run = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    body = "v1 a 0 1\nr1 a 0 {1k*wire_scale}\n.control\nop\nlet load = -1/i(v1)\nprint load\n.endc"
+    output = spice.run_deck("scale", spice.deck_text("* wire scale", body, run), tmp_path / "run")
+    assert spice.measures(output, ["load"])["load"] == pytest.approx(1e3 * scale, rel=1e-6)
+
+
 # FILTER VALUES
 
 LPF = """* lpf
