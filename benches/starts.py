@@ -10,6 +10,7 @@ so each start runs where the loaded oscillator sits at its target.
 
 import argparse
 import re
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -26,6 +27,9 @@ SEEDS = tuple(range(1, 21))
 # The ring alone runs at 5 ps at every corner; a deck that stalls drops to the next step for
 # the rest of the run. Run ends lie on a grid that is a whole number of every step.
 LADDER = spice.StepLadder((5e-12, 3e-12, 2e-12))
+# Sets run side by side, each one ngspice at a time, with a ladder of its own so that a
+# stall in one set never changes the step of another and the figures do not hang on timing.
+PARALLEL_SETS = 3
 GRID = 30e-12
 RING_NODES = tuple(f"{ring}{stage}{side}" for ring in "ab" for stage in "012" for side in "pn")
 # The controller's first search band, ladder code 16, which forces vtune to VDD/2, and its
@@ -253,7 +257,7 @@ def operating_point(run, name, folder, controls):
     return read_guess(folder / values, controls)
 
 
-def run_ring(run, name, folder, controls, stop, start, guess=None):
+def run_ring(run, name, folder, controls, stop, start, guess=None, ladder=LADDER):
     """Run one ring deck and return the time axis and the stage-0 waveforms under the pin names."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -266,7 +270,7 @@ def run_ring(run, name, folder, controls, stop, start, guess=None):
             raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
         return time, wave
 
-    return LADDER.run(name, folder, attempt)
+    return ladder.run(name, folder, attempt)
 
 
 def stop_time(end):
@@ -288,7 +292,7 @@ def probe_frequencies(run, folder):
     return [iq.window_frequency(time, wave, span) for span in spans]
 
 
-def run_set(run, name, controls, frequency, delay, folder, guess=None):
+def run_set(run, name, controls, frequency, delay, folder, guess=None, ladder=LADDER):
     """Judge every seeded start of one set and return the number in which I leads."""
     leads = 0
     for seed in SEEDS:
@@ -297,7 +301,7 @@ def run_set(run, name, controls, frequency, delay, folder, guess=None):
         for attempt in range(2):
             if attempt:
                 stop = stop_time(RETRY_FACTOR * stop)
-            time, wave = run_ring(run, f"{name}_{seed:02d}", folder, controls, stop, start, guess)
+            time, wave = run_ring(run, f"{name}_{seed:02d}", folder, controls, stop, start, guess, ladder)
             lags = tail_lags(time, wave, JUDGE_PERIODS)
             verdict = judge(lags)
             if verdict != "unsettled":
@@ -328,12 +332,15 @@ def main():
         (f"i_leads_q_band{LOW_BIAS_BANDS[0]}", held_controls(vdd, LOW_BIAS_BANDS[0], 0.0), low_band, 0.0, None),
         (f"i_leads_q_band{LOW_BIAS_BANDS[1]}", held_controls(vdd, LOW_BIAS_BANDS[1], 0.0), high_band, 0.0, None),
     ]
-    counts = {}
-    for name, controls, frequency, delay, guess in sets:
-        counts[name] = run_set(run, name, controls, frequency, delay, folder / name, guess)
+    ladders = [spice.StepLadder(LADDER.steps[LADDER.level:]) for _ in sets]
+    with ThreadPoolExecutor(PARALLEL_SETS) as pool:
+        jobs = [pool.submit(run_set, run, name, controls, frequency, delay, folder / name, guess, ladder)
+                for (name, controls, frequency, delay, guess), ladder in zip(sets, ladders)]
+        counts = {name: job.result() for (name, *_), job in zip(sets, jobs)}
     worst_set, figure = least(counts)
     print(f"least: {worst_set}", file=sys.stderr)
-    for stall in LADDER.stalls:
+    stalls = LADDER.stalls + [stall for ladder in ladders for stall in ladder.stalls]
+    for stall in stalls:
         print(f"stalled: {stall}", file=sys.stderr)
     spice.report({
         "i_leads_q": figure,
@@ -341,7 +348,7 @@ def main():
         "band0_low_bias_ghz": low_band / 1e9,
         "band15_low_bias_ghz": high_band / 1e9,
         "reset_ghz": reset / 1e9,
-        "stalled_decks": len(LADDER.stalls),
+        "stalled_decks": len(stalls),
         "cpu_minutes": spice.cpu_minutes(),
     })
 
