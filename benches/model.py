@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import calibration  # noqa: E402
 import divider  # noqa: E402
+import loop_noise  # noqa: E402
 import measure  # noqa: E402
+import noise  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
@@ -38,6 +41,12 @@ FORCE_PROBE = 20e-6
 FORCE_STEP_AT = 2e-9
 FORCE_STOP = 80e-9
 LOGIC = spice.ROOT / "benches" / "logic.py"
+# Independent simulations run side by side, one single-threaded ngspice each.
+WORKERS = 3
+FLICKER_FACTOR = loop_noise.FLICKER_FACTOR
+PHASE_NOISE_TARGET = 4.0e9
+PHASE_NOISE_OFFSET = 1e6
+SOURCES = ("ring", "bias", "pump", "filter", "reference")
 
 
 def fail(message):
@@ -147,6 +156,28 @@ def pump_tables(run, codes, folder):
     # vsense carries current from the pump into vcp; a reverse current at a rail reads as none.
     up = [[max(values[f"up{code}_p{k}"], 0.0) for k in range(len(levels))] for code in codes]
     down = [[max(-values[f"dn{code}_p{k}"], 0.0) for k in range(len(levels))] for code in codes]
+    return levels, up, down
+
+
+def pump_jobs(pool, run, codes, folder, parts=WORKERS):
+    """pump_tables over runs of neighbouring codes side by side.
+
+    Every instance has its own bias, so the parts share nothing.
+    """
+    groups = [[int(code) for code in group] for group in np.array_split(codes, min(parts, len(codes)))]
+    return [pool.submit(pump_tables, run, group, Path(folder) / f"part{k}") for k, group in enumerate(groups) if group]
+
+
+def merged_pump_tables(jobs):
+    """The parts' tables joined in code order; every part must sweep the same vcp levels."""
+    levels, up, down = None, [], []
+    for job in jobs:
+        part_levels, part_up, part_down = job.result()
+        if levels is not None and list(part_levels) != list(levels):
+            raise BenchError("the pump table parts sweep different vcp levels")
+        levels = part_levels
+        up += part_up
+        down += part_down
     return levels, up, down
 
 
@@ -354,7 +385,8 @@ def codes_needed(fit):
     """Trim codes of every lock point, with both ends of the trim as anchors."""
     codes = {0, max(calibration.TRIM_CODES)}
     for target, fref in TARGETS:
-        codes |= {point["trim"] for point in lock_points(fit, target, fref)[1]}
+        result, points = lock_points(fit, target, fref)
+        codes |= {point["trim"] for point in points} | {result["trim"]}
     return sorted(codes)
 
 
@@ -425,28 +457,181 @@ def write_rows(path, rows):
             handle.write(",".join(str(cell(row)) for _, cell in columns) + "\n")
 
 
+# NOISE AND SPUR
+
+def tag(target):
+    return f"{target / 1e9:.1f}".replace(".", "p") + "ghz"
+
+
+def noise_points(fit):
+    """The lock point that calibration chooses for each target at its reference.
+
+    The band and trim are calibration's, and vtune is where that band gives the target.
+    """
+    vdd = fit["vdd"]
+    points = []
+    for target, fref in TARGETS:
+        result, _ = lock_points(fit, target, fref)
+        curve = Curve(fit["vco_vtune"], fit["vco_hz"][result["band"]])
+        vtune = invert(curve, target, vdd)
+        points.append({
+            "label": tag(target), "target": target, "fref": fref, "band": result["band"], "trim": result["trim"],
+            "vtune": vtune, "kvco": curve.slope(vtune),
+        })
+    return points
+
+
+def with_pump(fit, points):
+    """The lock points with the pump's up and down currents there, and Icp their mean."""
+    pump_up = pump_lookup(fit, "pump_up_a")
+    pump_down = pump_lookup(fit, "pump_down_a")
+    result = []
+    for point in points:
+        up, down = pump_up(point["trim"], point["vtune"]), pump_down(point["trim"], point["vtune"])
+        result.append({**point, "up": up, "down": down, "icp": 0.5 * (up + down)})
+    return result
+
+
+def oscillator_run(run, point, folder, offsets):
+    try:
+        import oscillator_noise
+    except ImportError as error:
+        raise BenchError(f"the oscillator noise bench can't be loaded: {error}")
+    return oscillator_noise.oscillator_noise(run, point["band"], point["vtune"], folder, offsets)
+
+
+def flicker_raised(offsets, density, factor):
+    white, flicker = noise.flicker_fit(offsets, density)
+    return noise.flicker_scaled(offsets, density, factor, white, flicker)
+
+
+def point_spectra(fit, run, point, offsets, oscillator, pump_noise, edge, factor=1.0):
+    """Each source's output PSD at one lock point, with every flicker term raised by factor (1 or FLICKER_FACTOR).
+
+    The reference side is refbuf's edge alone. The detector's and the divider's dynamic nodes
+    have no static switching point for .noise: the detector's transfer snaps through its keeper,
+    and the divider has no operating point with its input at mid-rail.
+    """
+    params = zdomain.LoopParams(
+        icp=point["icp"], kvco=point["kvco"], n=16, fref=point["fref"], reset_s=fit["reset_s"],
+        delay_s=fit["divider_delay_s"], **fit["filter"])
+    missing = [key for key in ("ring_white", "ring_flicker", "bias_white", "bias_flicker", "offsets_hz")
+               if key not in oscillator]
+    if missing:
+        raise BenchError("the oscillator noise lacks " + ", ".join(missing))
+    grid = np.asarray(oscillator["offsets_hz"], dtype=float)
+    if grid.shape != np.shape(offsets) or not np.allclose(grid, offsets, rtol=1e-9):
+        raise BenchError("the oscillator noise is on another offset grid")
+    free = {key: np.asarray(oscillator[key], dtype=float) for key in ("ring_white", "bias_white")}
+    for key in ("ring_flicker", "bias_flicker"):
+        free[key] = factor * np.asarray(oscillator[key], dtype=float)
+    pump_states = pump_noise[point["label"]]
+    on, off = pump_states["on"], pump_states["off"]
+    sigma = edge["sigma_s"]
+    if factor not in (1.0, FLICKER_FACTOR):
+        raise BenchError(f"the receiver's edge jitter is known with its flicker raised by {FLICKER_FACTOR:g} only")
+    if factor != 1.0:
+        on, off = flicker_raised(offsets, on, factor), flicker_raised(offsets, off, factor)
+        sigma = edge["sigma_raised_s"]
+    return noise.lock_point_spectra(params, offsets, free, on, off, {"refbuf": sigma}, run["temp"])
+
+
+def free_running_dbc(oscillator, offset, keys=("ring_white", "ring_flicker", "bias_white", "bias_flicker")):
+    """L(offset) = S_phi / 2 of the free-running oscillator, in dBc/Hz, log-log between grid points."""
+    grid = noise.offsets(oscillator["offsets_hz"])
+    total = sum(noise.spectrum(oscillator[key], key, grid.size) for key in keys)
+    if not grid[0] <= offset <= grid[-1] or np.any(total <= 0):
+        raise BenchError("the free-running noise does not reach the offset")
+    density = np.exp(np.interp(np.log(offset), np.log(grid), np.log(total)))
+    return float(10 * np.log10(density / 2))
+
+
+def noise_figures(fit, run, points, offsets, oscillators, pump_noise, edge, spurs):
+    """Jitter, its parts at the worst target, the tenfold-flicker jitter and the worst spur."""
+    figures = {}
+    spectra = {}
+    jitters = {}
+    raised = {}
+    for point in points:
+        label = point["label"]
+        spectra[label] = point_spectra(fit, run, point, offsets, oscillators[label], pump_noise, edge)
+        total = sum(spectra[label].values())
+        jitters[label] = noise.jitter_s(offsets, total, point["target"]) * 1e12
+        flicker = point_spectra(fit, run, point, offsets, oscillators[label], pump_noise, edge, FLICKER_FACTOR)
+        raised[label] = noise.jitter_s(offsets, sum(flicker.values()), point["target"]) * 1e12
+        figures[f"jitter_{label}_ps"] = jitters[label]
+    worst_label, figures["jitter_ps"] = noise.worst(jitters)
+    _, figures["jitter_flicker10_ps"] = noise.worst(raised)
+    worst_point = next(point for point in points if point["label"] == worst_label)
+    figures["jitter_worst_ghz"] = worst_point["target"] / 1e9
+    for source in SOURCES:
+        part = noise.jitter_s(offsets, spectra[worst_label][source], worst_point["target"])
+        figures[f"jitter_{source}_ps"] = part * 1e12
+    for point in points:
+        figures[f"spur_{point['label']}_dbc"] = spurs[point["label"]]["spur_dbc"]
+    _, figures["spur_dbc"] = noise.worst({label: spur["spur_dbc"] for label, spur in spurs.items()})
+    reference = next(point for point in points if point["target"] == PHASE_NOISE_TARGET)
+    figures["l_1mhz_dbc"] = free_running_dbc(oscillators[reference["label"]], PHASE_NOISE_OFFSET)
+    figures["l_1mhz_ring_dbc"] = free_running_dbc(oscillators[reference["label"]], PHASE_NOISE_OFFSET,
+                                                  ("ring_white", "ring_flicker"))
+    figures["refbuf_edge_fs"] = edge["sigma_s"] * 1e15
+    figures["pump_noise_check_error_pct"] = pump_noise["check_error"] * 100
+    return figures, spectra
+
+
+def write_spectra(path, points, offsets, spectra):
+    with Path(path).open("w") as handle:
+        handle.write("target_ghz,offset_hz," + ",".join(SOURCES) + ",total\n")
+        for point in points:
+            parts = spectra[point["label"]]
+            total = sum(parts.values())
+            for k, offset in enumerate(offsets):
+                cells = [f"{point['target'] / 1e9:.2f}", f"{offset:.6e}"]
+                cells += [f"{parts[source][k]:.6e}" for source in SOURCES] + [f"{total[k]:.6e}"]
+                handle.write(",".join(cells) + "\n")
+
+
 # MAIN
 
 def main():
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        bench(pool)
+    finally:
+        # A failure drops the queued runs; those already started finish before the exit.
+        pool.shutdown(wait=False, cancel_futures=True)
+
+
+def bench(pool):
     started = time.process_time()
     run = spice.corner()
     vdd = run["vdd"]
     folder = run["dir"]
     figures = {}
 
-    # oscillator: fitted bands, then the bands calibration uses, measured directly
+    # oscillator: fitted bands beside the forcing, detector, divider and receiver runs
     vtunes = vtune_points(vdd)
-    measured = measure_bands(run, FIT_BANDS, vtunes, folder / "bands")
-    table = band_fit(measured, vtunes)
     parts = spice.filter_values(run["netlist"].read_text(), run["res_scale"], run["cap_scale"])
     parts["c2"] += VCP_WIRE * run["cap_scale"]
     parts["c3"] += VTUNE_WIRE * run["cap_scale"]
+    fitted = pool.submit(measure_bands, run, FIT_BANDS, vtunes, folder / "bands")
+    forcing = pool.submit(forcing_resistances, run, folder / "forcing", parts)
+    resetting = pool.submit(reset_pulse, run)
+    dividing = pool.submit(divider_delay, run)
+    receiving = pool.submit(loop_noise.refbuf_edge, run, folder / "refbuf_noise")
+    measured = fitted.result()
+    table = band_fit(measured, vtunes)
+
+    # the bands calibration uses, measured directly
     draft = {"vdd": vdd, "vco_vtune": vtunes, "vco_hz": table.tolist(), "filter": parts}
     used = {lock_points(draft, target, fref)[0]["band"] for target, fref in TARGETS}
     checked = sorted(used - set(FIT_BANDS))
     if not checked:
         checked = [min(set(range(16)) - set(FIT_BANDS), key=lambda band: abs(band - 8))]
-    direct = measure_bands(run, checked, vtunes, folder / "bands", table)
+    checks = [pool.submit(measure_bands, run, [band], vtunes, folder / "bands", table) for band in checked]
+    direct = {}
+    for job in checks:
+        direct.update(job.result())
     errors = [fit_errors(table[band], direct[band], vtunes, vdd) for band in checked]
     worst = max(range(len(errors)), key=lambda k: abs(errors[k][0]))
     figures["vco_fit_error_pct"] = errors[worst][0]
@@ -455,10 +640,9 @@ def main():
     for band, row in {**measured, **direct}.items():
         table[band] = row
 
-    # filter forcing, detector and divider
-    force, shunt, _ = forcing_resistances(run, folder / "forcing", parts)
-    reset = reset_pulse(run)
-    delay = divider_delay(run)
+    force, shunt, _ = forcing.result()
+    reset = resetting.result()
+    delay = dividing.result()
     fit = {
         "corner": run["name"], "vdd": vdd, "res_scale": run["res_scale"], "cap_scale": run["cap_scale"],
         "filter": parts, "force_ohm": force, "shunt_ohm": shunt,
@@ -466,9 +650,14 @@ def main():
         "reset_s": reset, "divider_delay_s": delay,
     }
 
-    # pump at the codes the lock points need
+    # pump at the codes the lock points need, beside the oscillator noise at each lock point
     codes = codes_needed(fit)
-    levels, up, down = pump_tables(run, codes, folder / "pump")
+    offsets = loop_noise.grid()
+    points = noise_points(fit)
+    pumping = pump_jobs(pool, run, codes, folder / "pump")
+    rings = {point["label"]: pool.submit(oscillator_run, run, point, folder / f"oscillator_{point['label']}", offsets)
+             for point in points}
+    levels, up, down = merged_pump_tables(pumping)
     fit.update(pump_vtune=levels, pump_codes=codes, pump_up_a=up, pump_down_a=down)
     try:
         check_fit(fit)
@@ -493,7 +682,20 @@ def main():
                          f"{figures['trim_out_of_range_points']} lock points need a trim code outside 0..31 "
                          f"(up to {figures['trim_code_needed_max']:.1f}); see lock_points.csv")
 
-    figures["lock_us"] = lock_time(fit_path)
+    # lock time, pump noise and spur at the lock points calibration chooses
+    points = with_pump(fit, points)
+    spurring = {point["label"]: pool.submit(
+        loop_noise.spur, run, point, loop_noise.lock_offset(point["up"], point["down"], reset),
+        folder / f"spur_{point['label']}") for point in points}
+    pump_noise = pool.submit(loop_noise.pump_noise, run, points, folder / "pump_noise")
+    locking = pool.submit(lock_time, fit_path)
+    figures["lock_us"] = locking.result()
+    oscillators = {label: job.result() for label, job in rings.items()}
+    spurs = {label: job.result() for label, job in spurring.items()}
+    noise_part, spectra = noise_figures(fit, run, points, offsets, oscillators, pump_noise.result(),
+                                        receiving.result(), spurs)
+    write_spectra(folder / "noise_spectra.csv", points, offsets, spectra)
+    figures.update(noise_part)
     figures["cpu_minutes"] = spice.cpu_minutes(time.process_time() - started)
     spice.report(figures)
 

@@ -37,6 +37,32 @@ def lock_transient(run_folder, output):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise(run_folder, output, target_ghz=4.0):
+    """L(f) = S_out / 2 by source and in total at one target, from the model bench's spectra."""
+    path = Path(run_folder) / "noise_spectra.csv"
+    if not path.is_file():
+        raise spice.BenchError(f"{path} is missing")
+    with path.open() as handle:
+        rows = [row for row in csv.DictReader(handle) if abs(float(row["target_ghz"]) - target_ghz) < 1e-6]
+    if not rows:
+        raise spice.BenchError(f"{path} has no spectra at {target_ghz:g} GHz")
+    offsets = np.array([float(row["offset_hz"]) for row in rows])
+    figure, axis = plt.subplots(figsize=(7, 5))
+    for source in [name for name in rows[0] if name not in ("target_ghz", "offset_hz")]:
+        density = np.array([float(row[source]) for row in rows])
+        if np.any(density <= 0):
+            continue
+        style = {"color": "black", "linewidth": 1.6} if source == "total" else {"linewidth": 0.9}
+        axis.semilogx(offsets, 10 * np.log10(density / 2), label=source, **style)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Locked phase noise at {target_ghz:g} GHz, tt, model estimate")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def tuning_curves(vco_folders, output):
     figure, axis = plt.subplots(figsize=(7, 5))
     for corner, folder in vco_folders.items():
@@ -64,12 +90,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=Path, help="signoff output folder of a settle run at tt")
     parser.add_argument("--vco", type=Path, help="signoff output folder of a vco run at tt, ss and ff")
+    parser.add_argument("--model", type=Path, help="signoff output folder of a model run at tt")
     args = parser.parse_args()
     if args.settle:
         lock_transient(args.settle / "spec" / "settle" / "tt", ROOT / "doc" / "lock_transient.png")
     if args.vco:
         folders = {corner: args.vco / "spec" / "vco" / corner for corner in ("tt", "ss", "ff")}
         tuning_curves(folders, ROOT / "doc" / "tuning_curves.png")
+    if args.model:
+        phase_noise(args.model / "spec" / "model" / "tt", ROOT / "doc" / "phase_noise.png")
 
 
 if __name__ == "__main__":

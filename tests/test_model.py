@@ -142,3 +142,140 @@ def test_lock_time_fails_when_the_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "LOGIC", tmp_path / "missing.py")
     with pytest.raises(BenchError):
         model.lock_time(tmp_path / "fit.json")
+
+
+# NOISE AND SPUR
+
+GRID = np.logspace(4, 8, 81)
+
+
+def oscillator_stub(white=1e-13, flicker=1e-13):
+    """Free-running S_phi of a ring, white falling as 1/f^2 and flicker as 1/f^3, given at 1 MHz."""
+    return {"offsets_hz": GRID, "ring_white": white * (1e6 / GRID) ** 2, "ring_flicker": flicker * (1e6 / GRID) ** 3,
+            "bias_white": 0.1 * white * (1e6 / GRID) ** 2, "bias_flicker": np.zeros(GRID.size)}
+
+
+def noise_inputs(fit):
+    points = model.with_pump(fit, model.noise_points(fit))
+    oscillators = {point["label"]: oscillator_stub() for point in points}
+    pump_noise = {"offsets_hz": GRID, "check_error": 1e-6}
+    for point in points:
+        pump_noise[point["label"]] = {"on": np.full(GRID.size, 1e-22), "off": np.full(GRID.size, 1e-30)}
+    edge = {"sigma_s": 200e-15, "sigma_raised_s": 210e-15}
+    spurs = {point["label"]: {"spur_dbc": -80.0 + k} for k, point in enumerate(points)}
+    return points, oscillators, pump_noise, edge, spurs
+
+
+def test_noise_points_are_calibration_lock_points():
+    fit = straight_fit()
+    points = model.with_pump(fit, model.noise_points(fit))
+    assert [point["label"] for point in points] == ["3p5ghz", "4p0ghz", "4p5ghz"]
+    for point, (target, fref) in zip(points, model.TARGETS):
+        result, _ = model.lock_points(fit, target, fref)
+        curve = plant.Curve(fit["vco_vtune"], fit["vco_hz"][point["band"]])
+        assert (point["band"], point["trim"], point["fref"]) == (result["band"], result["trim"], fref)
+        assert curve(point["vtune"]) == pytest.approx(target, rel=1e-9)
+        assert point["icp"] == pytest.approx((16 + point["trim"]) * 1.6e-6)
+
+
+def test_noise_figures_take_the_worst_target_and_its_sources():
+    fit = straight_fit()
+    points, oscillators, pump_noise, edge, spurs = noise_inputs(fit)
+    run = {"temp": 25.0}
+    figures, spectra = model.noise_figures(fit, run, points, GRID, oscillators, pump_noise, edge, spurs)
+    per_target = {point["label"]: figures[f"jitter_{point['label']}_ps"] for point in points}
+    assert figures["jitter_ps"] == max(per_target.values())
+    worst = max(per_target, key=per_target.get)
+    parts = [figures[f"jitter_{source}_ps"] ** 2 for source in model.SOURCES]
+    assert figures["jitter_ps"] ** 2 == pytest.approx(sum(parts), rel=1e-3)
+    assert figures["jitter_worst_ghz"] == pytest.approx(float(worst[:3].replace("p", ".")))
+    assert figures["jitter_flicker10_ps"] > figures["jitter_ps"]
+    assert figures["spur_dbc"] == -78.0
+    # 1 MHz: ring 1e-13 + flicker 1e-13 + bias 1e-14 rad^2/Hz, halved
+    assert figures["l_1mhz_dbc"] == pytest.approx(10 * np.log10(2.1e-13 / 2), abs=1e-6)
+    assert figures["l_1mhz_ring_dbc"] == pytest.approx(10 * np.log10(2e-13 / 2), abs=1e-6)
+
+
+def test_noise_figures_worst_in_either_order():
+    fit = straight_fit()
+    points, oscillators, pump_noise, edge, spurs = noise_inputs(fit)
+    run = {"temp": 25.0}
+    for loud in ("3p5ghz", "4p5ghz"):
+        louder = dict(oscillators)
+        louder[loud] = oscillator_stub(white=1e-8)
+        figures, _ = model.noise_figures(fit, run, points, GRID, louder, pump_noise, edge, spurs)
+        assert figures["jitter_ps"] == figures[f"jitter_{loud}_ps"]
+        assert figures["jitter_worst_ghz"] == pytest.approx(float(loud[:3].replace("p", ".")))
+
+
+def test_doubled_oscillator_noise_raises_its_jitter_by_root_two():
+    fit = straight_fit()
+    points, oscillators, pump_noise, edge, spurs = noise_inputs(fit)
+    run = {"temp": 25.0}
+    base, _ = model.noise_figures(fit, run, points, GRID, oscillators, pump_noise, edge, spurs)
+    doubled = {label: {key: 2 * value if key != "offsets_hz" else value for key, value in entry.items()}
+               for label, entry in oscillators.items()}
+    more, _ = model.noise_figures(fit, run, points, GRID, doubled, pump_noise, edge, spurs)
+    assert more["jitter_ring_ps"] == pytest.approx(np.sqrt(2) * base["jitter_ring_ps"], rel=1e-9)
+    assert more["jitter_pump_ps"] == pytest.approx(base["jitter_pump_ps"], rel=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["drop", "grid", "nan"])
+def test_broken_oscillator_noise_fails(damage):
+    fit = straight_fit()
+    points, oscillators, pump_noise, edge, spurs = noise_inputs(fit)
+    broken = dict(oscillators["4p0ghz"])
+    if damage == "drop":
+        del broken["bias_white"]
+    elif damage == "grid":
+        broken["offsets_hz"] = GRID * 1.1
+    else:
+        broken["ring_white"] = broken["ring_white"].copy()
+        broken["ring_white"][3] = np.nan
+    oscillators["4p0ghz"] = broken
+    with pytest.raises((BenchError, ValueError)):
+        model.noise_figures(fit, {"temp": 25.0}, points, GRID, oscillators, pump_noise, edge, spurs)
+
+
+def test_spectra_file_holds_every_source_at_every_target(tmp_path):
+    fit = straight_fit()
+    points, oscillators, pump_noise, edge, spurs = noise_inputs(fit)
+    _, spectra = model.noise_figures(fit, {"temp": 25.0}, points, GRID, oscillators, pump_noise, edge, spurs)
+    path = tmp_path / "noise_spectra.csv"
+    model.write_spectra(path, points, GRID, spectra)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "target_ghz,offset_hz,ring,bias,pump,filter,reference,total"
+    assert len(lines) == 1 + 3 * GRID.size
+    cells = [float(cell) for cell in lines[1].split(",")]
+    assert cells[-1] == pytest.approx(sum(cells[2:-1]), rel=1e-5)
+
+
+def test_pump_table_parts_join_in_code_order(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    levels = model.pump_points(VDD)
+
+    def table(run, codes, folder):
+        return levels, [[code * 1e-6] * len(levels) for code in codes], [[code * 2e-6] * len(levels) for code in codes]
+
+    monkeypatch.setattr(model, "pump_tables", table)
+    codes = [0, 3, 7, 9, 12, 31]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        joined_levels, up, down = model.merged_pump_tables(model.pump_jobs(pool, {}, codes, tmp_path))
+    assert joined_levels == levels
+    assert [row[0] for row in up] == pytest.approx([code * 1e-6 for code in codes])
+    assert [row[0] for row in down] == pytest.approx([code * 2e-6 for code in codes])
+
+
+def test_pump_table_parts_on_different_levels_fail(monkeypatch, tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    def table(run, codes, folder):
+        levels = model.pump_points(VDD) if codes[0] == 0 else model.pump_points(0.65)
+        return levels, [[1e-6] * 13 for _ in codes], [[1e-6] * 13 for _ in codes]
+
+    monkeypatch.setattr(model, "pump_tables", table)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = model.pump_jobs(pool, {}, [0, 9, 31], tmp_path)
+        with pytest.raises(BenchError):
+            model.merged_pump_tables(jobs)
