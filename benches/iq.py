@@ -44,9 +44,10 @@ REFERENCE_SETTLE = 4.0e-9
 SETTLING_LIMIT = 0.2
 MIN_EDGES = 4
 # Frequency search at mid-window over these bands, then three vtunes in each chosen band.
-# Each window holds at least three periods of the band's frequency at ss.
+# Each window holds at least three periods of the band's frequency at ss and at the
+# ss 0 C crossing, where band 5 ran at 1.83 GHz.
 SEARCH_BANDS = (15, 10, 5, 0)
-SEARCH_WINDOWS = (1.0e-9, 1.2e-9, 1.6e-9, 2.4e-9)
+SEARCH_WINDOWS = (1.0e-9, 1.2e-9, 2.0e-9, 2.4e-9)
 SEARCH_SETTLE = 0.35e-9
 CURVE_WINDOW = 1.2e-9
 FREQUENCY_TOLERANCE = 0.03
@@ -358,12 +359,26 @@ def frequency_plan(run, folder):
     bands = [band_for(target, SEARCH_BANDS, search) for target in TARGETS]
 
     vtunes = [vco.EDGE_MARGIN, vdd / 2, vdd - vco.EDGE_MARGIN]
-    points = [(band, vtune) for band in bands for vtune in vtunes]
-    count = len(points)
-    segments, end = stepped_segments(points, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
-    time, wave = run_sample(run, "curves", folder, stepped_controls(vdd, segments), stop_time(end, GRID), start)
-    spans = windows_after(segments, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
-    curve = [window_frequency(time, wave, span) for span in spans]
+
+    def curves(name):
+        points = [(band, vtune) for band in bands for vtune in vtunes]
+        count = len(points)
+        segments, end = stepped_segments(points, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
+        time, wave = run_sample(run, name, folder, stepped_controls(vdd, segments), stop_time(end, GRID), start)
+        spans = windows_after(segments, [SEARCH_SETTLE] * count, [CURVE_WINDOW] * count)
+        return [window_frequency(time, wave, span) for span in spans]
+
+    curve = curves("curves")
+    moved = False
+    for k, target in enumerate(TARGETS):
+        if target < curve[3 * k] and bands[k] > 0:
+            bands[k] -= 1
+            moved = True
+        elif target > curve[3 * k + 2] and bands[k] < 15:
+            bands[k] += 1
+            moved = True
+    if moved:
+        curve = curves("curves_moved")
 
     plan = []
     for k, (target, band) in enumerate(zip(TARGETS, bands)):

@@ -31,6 +31,8 @@ MAX_DRIFT_PCT = 3
 # Forcing must settle the filter within 2 mV in 16 reference cycles.
 FORCE_TIME = 64e-9
 MAX_FORCE_ERROR_MV = 2
+# At ff with passives at 1.2 the feedback edge of the -5 ps run stalls trap at 2 ps.
+LADDER = spice.StepLadder((2e-12, 1e-12))
 
 
 # DRIVERS
@@ -181,7 +183,7 @@ def current_figures(run, current):
 
 # CHARGE PER CYCLE
 
-def transient_deck(run, period, offset):
+def transient_deck(run, period, offset, step=2e-12):
     """One detector, pump and bias into the filter started at VDD/2, with the feedback edge offset.
 
     The filter is left free: a charge of a few fC moves its 36 pF by well under a millivolt.
@@ -228,7 +230,7 @@ cw_vforce vforce 0 {{1f*cap_scale*wire_scale}}
 * noise in the supply currents fails the default 1 pA abstol. 1 nA over a
 * cycle is a few aC, against charges of a fC.
 .options method=trap abstol=1e-9
-.tran 2p {stop + 0.25 * period:.6e}
+.tran {step:.3g} {stop + 0.25 * period:.6e} 0 {step:.3g}
 .meas tran charge integ i(vsense) from={start:.6e} to={stop:.6e}
 .meas tran ref_rise when v(ref_clk)={{vdd/2}} rise={EDGE}
 .meas tran fb_rise when v(fb_clk)={{vdd/2}} rise={EDGE}
@@ -245,10 +247,12 @@ cw_vforce vforce 0 {{1f*cap_scale*wire_scale}}
 
 
 def run_transient(run, label, period, offset):
-    body, names = transient_deck(run, period, offset)
-    text = spice.deck_text(f"* pump {label}", body, run)
-    output = spice.run_deck(label, text, run["dir"] / label)
-    values = spice.measures(output, names)
+    def attempt(step):
+        body, names = transient_deck(run, period, offset, step)
+        text = spice.deck_text(f"* pump {label}", body, run)
+        return spice.measures(spice.run_deck(label, text, run["dir"] / label), names)
+
+    values = LADDER.run(label, run["dir"] / label, attempt)
     values["charge"] /= 2
     values["offset"] = values["fb_rise"] - values["ref_rise"]
     return values
@@ -348,6 +352,7 @@ def main():
     leak = spice.measures(output, names)
     figures["force_switch_leak_na"] = max(abs(value) for value in leak.values()) * 1e9
 
+    figures["stalled_decks"] = len(LADDER.stalls)
     figures["cpu_minutes"] = spice.cpu_minutes()
     spice.report(figures)
     failures = []

@@ -1,6 +1,6 @@
 """Quadrature mode from seeded starts: how many of 20 starts end with I leading Q, in every start set.
 
-The starts run on the ring alone, vco_bias and qvco, with 6.5 fF on each stage-0 node in place
+The starts run on the ring alone, vco_bias and qvco, with 13 fF on each stage-0 node in place
 of the output buffers' first stages, and I and Q are judged on the differential ring nodes
 a0p-a0n and b0p-b0n. Nothing behind a stage-0 node (output buffer, tap or lane load) reaches
 back into the ring except through the buffer's input charge, so the ring alone decides which
@@ -52,9 +52,9 @@ PROBE_WINDOWS = (4.0e-9, 1.6e-9, 1.6e-9)
 # I and Q from the stage-0 ring nodes, read under the output pins' names so that the iq
 # bench's measurements apply
 PROBES = {"ip": "a0p", "in": "a0n", "qp": "b0p", "qn": "b0n"}
-# An output buffer's first stage draws 6.5 fF of charge over a swing, as qvco's dummies on
+# An output buffer's first stage draws 13 fF of charge over a swing, as qvco's dummies on
 # stages 1 and 2 assume
-BUFFER_STAND_IN = "6.5f"
+BUFFER_STAND_IN = "13f"
 RING_PORTS = "vtune band0 band1 band2 band3 vco_en vdd_osc"
 
 

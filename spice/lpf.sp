@@ -1,4 +1,6 @@
-.subckt lpf vcp vtune vforce force vdd vss r1=3.9k c1=30p c2=0.37p r3=1.2k c3=0.9p
+.subckt lpf vcp vtune vforce force vdd vss r1=3.9k c1=36p c2=0.37p r3=1.2k c3=0.9p
+* C1 36 pF: at ff the corner's scales lift the zero toward crossover, and 30 pF left the
+* least phase margin at 60.0 deg; 36 pF gives 63 deg there for 0.3 MHz less bandwidth.
 
 * FILTER
 R1 vcp c1top {r1*res_scale}
@@ -11,8 +13,8 @@ C3 vtune vss {c3*cap_scale}
 * Transmission gates, because forcing happens anywhere from VDD/3 to 2*VDD/3. At ss
 * (0.665 V, 110 C) both devices of a gate see only about 0.33 V of drive at mid-rail,
 * so the fin counts are large: 87 ohm for the rvt gate and about 45 ohm for the slvt
-* gate there. Behind the force buffer's 150 ohm the filter settles from 0.2 V to within
-* 2 mV of VDD - 0.2 V in 52 ns at ss, C1 last.
+* gate there. Behind the force buffer's 150 ohm the filter follows a step between the trim
+* taps to within 2 mV in 33 ns at ss, C1 last.
 * 4 fins: forceb drives about 25 fF of switch gates
 Ninvp forceb force vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ninvn forceb force vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}

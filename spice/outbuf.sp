@@ -1,12 +1,13 @@
 .subckt outbuf in_p in_n out_p out_n tap_p tap_n vdd vss
 
 * FIRST STAGE
-* 50 fins a device: its threshold offset sets the buffer's share of the I/Q error,
-* because it sees the ring's slow edge.
-Nfirst_np mid_n in_p vss vss nmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
-Nfirst_pp mid_n in_p vdd vdd pmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
-Nfirst_nn mid_p in_n vss vss nmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
-Nfirst_pn mid_p in_n vdd vdd pmos_lvt l=21n nfin=50 delvtrand={dvt(50)}
+* 100 fins a device: its threshold offset sets the buffer's share of the I/Q error,
+* because it sees the ring's slow edge. Twice the first size, as the ring is, so the
+* buffer keeps its share of a stage-0 node's load.
+Nfirst_np mid_n in_p vss vss nmos_lvt l=21n nfin=100 delvtrand={dvt(100)}
+Nfirst_pp mid_n in_p vdd vdd pmos_lvt l=21n nfin=100 delvtrand={dvt(100)}
+Nfirst_nn mid_p in_n vss vss nmos_lvt l=21n nfin=100 delvtrand={dvt(100)}
+Nfirst_pn mid_p in_n vdd vdd pmos_lvt l=21n nfin=100 delvtrand={dvt(100)}
 
 * CROSS-COUPLED PAIR
 * 8 fins: pulls the two halves' crossings together without slowing them

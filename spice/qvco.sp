@@ -13,17 +13,17 @@ Xb1 b0p b0n a0n a0p b1p b1n band0 band1 band2 band3 rail_pb rail_nb vdd vss qvco
 Xb2 b1p b1n a1n a1p b2p b2n band0 band1 band2 band3 rail_pb rail_nb vdd vss qvco_stage
 
 * STARVED RAILS
-* 700 fins: 14.6 times the bias diodes, about 2.3 mA a ring at mid-window at tt.
-* The 2 pF rail capacitors carry the ring's switching current, so the rail devices
-* see a steady load.
-Nstarve_pa rail_pa pbias vdd vdd pmos_lvt l=21n nfin=700 delvtrand={dvt(700)}
-Nstarve_na rail_na nbias vss vss nmos_lvt l=21n nfin=700 delvtrand={dvt(700)}
-Nstarve_pb rail_pb pbias vdd vdd pmos_lvt l=21n nfin=700 delvtrand={dvt(700)}
-Nstarve_nb rail_nb nbias vss vss nmos_lvt l=21n nfin=700 delvtrand={dvt(700)}
-Crail_pa rail_pa vss {2p*cap_scale}
-Crail_na rail_na vss {2p*cap_scale}
-Crail_pb rail_pb vss {2p*cap_scale}
-Crail_nb rail_nb vss {2p*cap_scale}
+* 1400 fins: 29 times the bias diodes, about 4.6 mA a ring at mid-window at tt, twice
+* the first size with the ring. The 4 pF rail capacitors carry the ring's switching
+* current, so the rail devices see a steady load.
+Nstarve_pa rail_pa pbias vdd vdd pmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
+Nstarve_na rail_na nbias vss vss nmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
+Nstarve_pb rail_pb pbias vdd vdd pmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
+Nstarve_nb rail_nb nbias vss vss nmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
+Crail_pa rail_pa vss {4p*cap_scale}
+Crail_na rail_na vss {4p*cap_scale}
+Crail_pb rail_pb vss {4p*cap_scale}
+Crail_nb rail_nb vss {4p*cap_scale}
 
 * ENABLE
 * vco_en = 0 lifts pbias to 0.53 V at tt, above the starving devices' threshold, and the
@@ -32,17 +32,17 @@ Crail_nb rail_nb vss {2p*cap_scale}
 Nenable pbias vco_en vdd vdd pmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
 
 * DUMMY LOADS
-* Stages 1 and 2 carry no output buffer. Each of their nodes gets 6.5 fF, the charge
+* Stages 1 and 2 carry no output buffer. Each of their nodes gets 13 fF, the charge
 * that an output buffer's first stage draws over a swing, so all six stages run with
 * equal delay.
-Cdummy_a1p a1p vss {6.5f*cap_scale}
-Cdummy_a1n a1n vss {6.5f*cap_scale}
-Cdummy_a2p a2p vss {6.5f*cap_scale}
-Cdummy_a2n a2n vss {6.5f*cap_scale}
-Cdummy_b1p b1p vss {6.5f*cap_scale}
-Cdummy_b1n b1n vss {6.5f*cap_scale}
-Cdummy_b2p b2p vss {6.5f*cap_scale}
-Cdummy_b2n b2n vss {6.5f*cap_scale}
+Cdummy_a1p a1p vss {13f*cap_scale}
+Cdummy_a1n a1n vss {13f*cap_scale}
+Cdummy_a2p a2p vss {13f*cap_scale}
+Cdummy_a2n a2n vss {13f*cap_scale}
+Cdummy_b1p b1p vss {13f*cap_scale}
+Cdummy_b1n b1n vss {13f*cap_scale}
+Cdummy_b2p b2p vss {13f*cap_scale}
+Cdummy_b2n b2n vss {13f*cap_scale}
 
 * COUPLING WIRES
 Cwire_a0p a0p vss {0.5f*cap_scale*wire_scale}

@@ -22,7 +22,7 @@ Rkick kick_source vss {1.5k*res_scale}
 Rfloor pbias vss {2.5k*res_scale}
 
 * MIRRORS
-* 48 fins: the ring's starving devices are 700 fins, a ratio of 14.6
+* 48 fins: the ring's starving devices are 1400 fins, a ratio of 29
 Npdiode pbias pbias vdd vdd pmos_lvt l=21n nfin=48 delvtrand={dvt(48)}
 Npmirror nbias pbias vdd vdd pmos_lvt l=21n nfin=48 delvtrand={dvt(48)}
 Nndiode nbias nbias vss vss nmos_lvt l=21n nfin=48 delvtrand={dvt(48)}

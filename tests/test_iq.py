@@ -275,7 +275,7 @@ def test_one_part_swaps_in_netlists_with_the_other_offsets_removed(tmp_path):
     assert f".include {netlist}\n" not in swapped
     assert "{0*dvt(50)}" in (tmp_path / "cells_ring.spice").read_text()
     assert "{0*dvt(16)}" in swapped
-    assert "{dvt(700)}" in (tmp_path / "qvco_ring.sp").read_text()
+    assert "{dvt(1400)}" in (tmp_path / "qvco_ring.sp").read_text()
     with pytest.raises(BenchError):
         iq.one_part(run, text.replace(f".include {netlist}\n", ""), "ring", tmp_path)
 

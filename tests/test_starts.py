@@ -167,7 +167,10 @@ def test_the_ring_deck_holds_the_ring_with_buffer_stand_ins_on_stage_0_alone(tmp
 
         body = text[text.index(".subckt ring_sample"):text.index(".ends ring_sample")]
         capacitors = {words[1]: words[3] for words in elements(body) if words[0][0] in "Cc"}
-        stand_ins = {node for node, value in capacitors.items() if value == "{6.5f*cap_scale}"}
+        dummies = {words[3] for words in elements((starts.spice.SPICE / "qvco.sp").read_text())
+                   if words[0].lower().startswith("cdummy")}
+        assert len(dummies) == 1
+        stand_ins = {node for node, value in capacitors.items() if value in dummies}
         assert stand_ins == {"a0p", "a0n", "b0p", "b0n"}
         assert len([words for words in elements(body) if words[0][0] in "Cc"]) == 7
         assert capacitors["vtune"] == "{2f*cap_scale*wire_scale}"
