@@ -508,9 +508,11 @@ def flicker_raised(offsets, density, factor):
 def point_spectra(fit, run, point, offsets, oscillator, pump_noise, edge, factor=1.0):
     """Each source's output PSD at one lock point, with every flicker term raised by factor (1 or FLICKER_FACTOR).
 
-    The reference side is refbuf's edge alone. The detector's and the divider's dynamic nodes
-    have no static switching point for .noise: the detector's transfer snaps through its keeper,
-    and the divider has no operating point with its input at mid-rail.
+    The reference side is refbuf's edge from .noise, the detector's edge on each of its two
+    inputs and the divider's edge, each once a reference cycle. The detector and the divider
+    have no static switching point for .noise (the detector's transfer snaps through its
+    keeper, and the divider has no operating point with its input at mid-rail), so theirs is
+    the kT/C estimate, which is white and stays the same with the flicker raised.
     """
     params = zdomain.LoopParams(
         icp=point["icp"], kvco=point["kvco"], n=16, fref=point["fref"], reset_s=fit["reset_s"],
@@ -533,7 +535,19 @@ def point_spectra(fit, run, point, offsets, oscillator, pump_noise, edge, factor
     if factor != 1.0:
         on, off = flicker_raised(offsets, on, factor), flicker_raised(offsets, off, factor)
         sigma = edge["sigma_raised_s"]
-    return noise.lock_point_spectra(params, offsets, free, on, off, {"refbuf": sigma}, run["temp"])
+    return noise.lock_point_spectra(params, offsets, free, on, off, reference_sigmas(edge, sigma), run["temp"])
+
+
+def reference_sigmas(edge, refbuf_sigma):
+    """Edge jitter of each reference-side source: refbuf, the detector's two inputs, the divider."""
+    nodes = edge.get("nodes")
+    if nodes is None:
+        raise BenchError("the detector's and the divider's edge jitter are missing")
+    missing = [key for key in ("detector_reference_s", "detector_feedback_s", "divider_s") if key not in nodes]
+    if missing:
+        raise BenchError("the node edge jitter lacks " + ", ".join(missing))
+    return {"refbuf": refbuf_sigma, "pfd_reference": nodes["detector_reference_s"],
+            "pfd_feedback": nodes["detector_feedback_s"], "divider": nodes["divider_s"]}
 
 
 def free_running_dbc(oscillator, offset, keys=("ring_white", "ring_flicker", "bias_white", "bias_flicker")):
@@ -570,11 +584,15 @@ def noise_figures(fit, run, points, offsets, oscillators, pump_noise, edge, spur
     for point in points:
         figures[f"spur_{point['label']}_dbc"] = spurs[point["label"]]["spur_dbc"]
     _, figures["spur_dbc"] = noise.worst({label: spur["spur_dbc"] for label, spur in spurs.items()})
+    figures["spur_step_ps"] = loop_noise.SPUR_LADDER.step * 1e12
     reference = next(point for point in points if point["target"] == PHASE_NOISE_TARGET)
     figures["l_1mhz_dbc"] = free_running_dbc(oscillators[reference["label"]], PHASE_NOISE_OFFSET)
     figures["l_1mhz_ring_dbc"] = free_running_dbc(oscillators[reference["label"]], PHASE_NOISE_OFFSET,
                                                   ("ring_white", "ring_flicker"))
     figures["refbuf_edge_fs"] = edge["sigma_s"] * 1e15
+    figures["refbuf_node_edge_fs"] = edge["nodes"]["receiver_s"] * 1e15
+    figures["pfd_edge_fs"] = edge["nodes"]["detector_s"] * 1e15
+    figures["divider_edge_fs"] = edge["nodes"]["divider_s"] * 1e15
     figures["pump_noise_check_error_pct"] = pump_noise["check_error"] * 100
     return figures, spectra
 
@@ -619,12 +637,22 @@ def bench(pool):
     resetting = pool.submit(reset_pulse, run)
     dividing = pool.submit(divider_delay, run)
     receiving = pool.submit(loop_noise.refbuf_edge, run, folder / "refbuf_noise")
+    switching = pool.submit(loop_noise.node_edges, run, folder / "node_edges")
     measured = fitted.result()
     table = band_fit(measured, vtunes)
 
     # the bands calibration uses, measured directly
     draft = {"vdd": vdd, "vco_vtune": vtunes, "vco_hz": table.tolist(), "filter": parts}
-    used = {lock_points(draft, target, fref)[0]["band"] for target, fref in TARGETS}
+    used = set()
+    for target, fref in TARGETS:
+        try:
+            used.add(lock_points(draft, target, fref)[0]["band"])
+        except BenchError:
+            # The fit can leave a gap between adjacent bands that their measured curves close,
+            # so the two bands either side of the target at mid-window are measured instead.
+            middle = table[:, len(vtunes) // 2]
+            below = max([band for band in range(16) if middle[band] <= target], default=0)
+            used |= {below, min(below + 1, 15)}
     checked = sorted(used - set(FIT_BANDS))
     if not checked:
         checked = [min(set(range(16)) - set(FIT_BANDS), key=lambda band: abs(band - 8))]
@@ -692,8 +720,8 @@ def bench(pool):
     figures["lock_us"] = locking.result()
     oscillators = {label: job.result() for label, job in rings.items()}
     spurs = {label: job.result() for label, job in spurring.items()}
-    noise_part, spectra = noise_figures(fit, run, points, offsets, oscillators, pump_noise.result(),
-                                        receiving.result(), spurs)
+    edge = {**receiving.result(), "nodes": switching.result()}
+    noise_part, spectra = noise_figures(fit, run, points, offsets, oscillators, pump_noise.result(), edge, spurs)
     write_spectra(folder / "noise_spectra.csv", points, offsets, spectra)
     figures.update(noise_part)
     figures["cpu_minutes"] = spice.cpu_minutes(time.process_time() - started)

@@ -21,7 +21,7 @@ Nf6 fb1 fa vss vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
 Nf7 fb dn vdd vdd pmos_rvt l=42n nfin=1 delvtrand={dvt(1)}
 
 * UP OUTPUTS
-* 4-fin drivers: each output drives a 16-fin steering gate and 1 fF of wire.
+* 4-fin drivers: each output drives a steering gate (40 p-fins on up, 16 n-fins on dn) and 1 fF of wire.
 * up takes one inverter and upb two, so up is slowed by its extra load to stay aligned.
 Nu1 up rb vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Nu2 up rb vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}

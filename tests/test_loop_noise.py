@@ -167,3 +167,175 @@ def test_lock_offset_has_feedback_lead_a_stronger_up_current():
     assert loop_noise.lock_offset(40e-6, 41e-6, 140e-12) == pytest.approx(1e-6 * 140e-12 / 40.5e-6)
     with pytest.raises(BenchError):
         loop_noise.lock_offset(0.0, 40e-6, 140e-12)
+
+
+# NODE CAPACITANCE
+
+CELLS = """
+.subckt inv a y vdd vss
+* one stage
+Np y a vdd vdd pmos_lvt l=21n nfin=3 delvtrand={dvt(3)}
+Nn y a vss vss nmos_lvt
++ l=21n nfin=2 delvtrand={dvt(2)}
+Cw_y y vss {0.15f*cap_scale*wire_scale}
+.ends inv
+.subckt chain a z vdd vss
+xone a mid vdd vss inv
+xtwo mid z vdd vss inv
+.ends chain
+"""
+TOP = """
+xchain in out vdd 0 chain
+cw_out out 0 {1f*cap_scale*wire_scale}
+Nload q out vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+.control
+run
+.endc
+"""
+PARAMETERS = {"cap_scale": 1.0, "wire_scale": 2.0}
+PER_FIN = {("pmos_lvt", 21e-9): {"gate": 40e-18, "drain": 10e-18},
+           ("nmos_lvt", 21e-9): {"gate": 30e-18, "drain": 12e-18}}
+
+
+def chain_load(node, parameters=PARAMETERS):
+    transistors, capacitors = loop_noise.circuit(TOP, CELLS)
+    return loop_noise.node_load(transistors, capacitors, node, parameters)
+
+
+def test_parser_counts_fins_and_capacitors_on_an_inner_node():
+    fins, fixed = chain_load("xchain.mid")
+    assert dict(fins) == {("pmos_lvt", 21e-9, "drain"): 3, ("nmos_lvt", 21e-9, "drain"): 2,
+                          ("pmos_lvt", 21e-9, "gate"): 3, ("nmos_lvt", 21e-9, "gate"): 2}
+    assert fixed == pytest.approx(0.3e-15)
+    _, single = chain_load("xchain.mid", {"cap_scale": 1.0, "wire_scale": 1.0})
+    assert single == pytest.approx(0.15e-15)
+
+
+def test_parser_follows_a_port_to_the_top_level_node():
+    fins, fixed = chain_load("out")
+    assert fins[("pmos_lvt", 21e-9, "gate")] == 4
+    assert fins[("pmos_lvt", 21e-9, "drain")] == 3
+    assert fins[("nmos_lvt", 21e-9, "drain")] == 2
+    assert fixed == pytest.approx(2.3e-15)
+    expected = 2.3e-15 + 4 * 40e-18 + 3 * 10e-18 + 2 * 12e-18
+    assert loop_noise.node_capacitance((fins, fixed), PER_FIN) == pytest.approx(expected)
+    doubled = {flavour: {terminal: 2 * value for terminal, value in values.items()}
+               for flavour, values in PER_FIN.items()}
+    assert loop_noise.node_capacitance((fins, fixed), doubled) == pytest.approx(expected + 214e-18)
+
+
+@pytest.mark.parametrize("cells", [
+    "",
+    CELLS.replace(".ends chain", ""),
+    CELLS.replace("xtwo mid z vdd vss inv", "xtwo mid z vdd vss buffer"),
+    CELLS.replace("xtwo mid z vdd vss inv", "xtwo mid z vss inv"),
+    CELLS.replace("nfin=3 delvtrand", "delvtrand"),
+    CELLS.replace("Nn y a vss vss nmos_lvt", "+ Nn y a vss vss nmos_lvt").replace(".subckt inv a y vdd vss\n", ""),
+])
+def test_missing_or_garbled_netlist_fails(cells):
+    with pytest.raises(BenchError):
+        transistors, capacitors = loop_noise.circuit(TOP, cells)
+        loop_noise.node_load(transistors, capacitors, "out", PARAMETERS)
+
+
+def test_node_without_a_transistor_or_with_an_unknown_value_fails():
+    with pytest.raises(BenchError):
+        chain_load("nowhere")
+    with pytest.raises(BenchError):
+        chain_load("out", {"cap_scale": 1.0})
+    load = chain_load("out")
+    with pytest.raises(BenchError):
+        loop_noise.node_capacitance(load, {})
+
+
+def test_capacitance_deck_drives_one_terminal_of_each_device():
+    body, names = loop_noise.capacitance_deck([("nmos_lvt", 21e-9), ("pmos_rvt", 42e-9)])
+    assert names == ["c_check", "c_gate_0", "c_drain_0", "c_gate_1", "c_drain_1"]
+    assert "ngate_0 gate_drain_0 gate_0 0 0 nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}" in body
+    assert "ndrain_1 drain_1 drain_gate_1 vdd vdd pmos_rvt l=42n nfin=1" in body
+    assert body.count("ac 1") == 5
+    assert "let c_drain_1 = -imag(i(vdrain_1))" in body
+    with pytest.raises(BenchError):
+        loop_noise.capacitance_deck([("resistor", 21e-9)])
+
+
+# EDGE JITTER BY NODE CAPACITANCE
+
+def test_sampled_sigma_of_a_known_node():
+    # sqrt(k x 298.15 K / 1 fF) = 2.029 mV, over 50 V/ns
+    sigma = loop_noise.sampled_sigma(1e-15, 50e9, 25.0)
+    assert sigma == pytest.approx(2.0289e-3 / 50e9, rel=1e-4)
+    assert loop_noise.sampled_sigma(2e-15, 50e9, 25.0) == pytest.approx(sigma / np.sqrt(2), rel=1e-12)
+    assert loop_noise.sampled_sigma(1e-15, 100e9, 25.0) == pytest.approx(sigma / 2, rel=1e-12)
+    for capacitance, slope in ((0.0, 50e9), (1e-15, 0.0), (-1e-15, 50e9)):
+        with pytest.raises(BenchError):
+            loop_noise.sampled_sigma(capacitance, slope, 25.0)
+
+
+def test_root_sum_square_over_a_path():
+    assert loop_noise.root_sum_square([30e-15, 40e-15]) == pytest.approx(50e-15)
+    assert loop_noise.root_sum_square([40e-15, 30e-15, 0.0]) == pytest.approx(50e-15)
+    for values in ([], [np.nan], [-1e-15]):
+        with pytest.raises(BenchError):
+            loop_noise.root_sum_square(values)
+
+
+def ramps():
+    """first falls at 20 V/ns through 0.35 V at 100 ps, second rises at 35 V/ns through it at 130 ps."""
+    time_axis = np.linspace(0, 200e-12, 401)
+    first = np.clip(VDD / 2 - 20e9 * (time_axis - 100e-12), 0, VDD)
+    second = np.clip(VDD / 2 + 35e9 * (time_axis - 130e-12), 0, VDD)
+    return time_axis, {"first": first, "second": second}
+
+
+def test_path_slopes_read_each_node_at_its_crossing():
+    time_axis, waves = ramps()
+    rows = loop_noise.path_slopes(time_axis, waves, (("first", "fall"), ("second", "rise")), 130e-12, VDD / 2)
+    assert [row[0] for row in rows] == ["first", "second"]
+    assert rows[0][2] == pytest.approx(100e-12) and rows[1][2] == pytest.approx(130e-12)
+    assert rows[0][3] == pytest.approx(20e9, rel=1e-6) and rows[1][3] == pytest.approx(35e9, rel=1e-6)
+
+
+def test_path_slopes_with_a_swapped_edge_or_order_fail():
+    time_axis, waves = ramps()
+    with pytest.raises(BenchError):
+        loop_noise.path_slopes(time_axis, waves, (("first", "rise"), ("second", "rise")), 130e-12, VDD / 2)
+    with pytest.raises(BenchError):
+        loop_noise.path_slopes(time_axis, waves, (("second", "rise"), ("first", "fall")), 130e-12, VDD / 2)
+    with pytest.raises(BenchError):
+        loop_noise.path_slopes(time_axis, waves, (("first", "fall"), ("second", "rise")), 90e-12, VDD / 2)
+
+
+def test_path_jitter_adds_the_nodes_in_quadrature(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    header = tmp_path / "header.spice"
+    header.write_text(".param cap_scale=1.0\n.param wire_scale=2\n")
+    run = {**RUN, "netlist": netlist, "header": header}
+    body = "xone a first vdd 0 inv\nxtwo first second vdd 0 inv\nNload q second vdd vdd pmos_lvt l=21n nfin=4\n"
+    time_axis, waves = ramps()
+    total, rows = loop_noise.path_jitter(run, body, (("first", "fall"), ("second", "rise")), waves, time_axis,
+                                         130e-12, PER_FIN)
+    first = 0.3e-15 + 3 * 10e-18 + 2 * 12e-18 + 3 * 40e-18 + 2 * 30e-18
+    second = 0.3e-15 + 3 * 10e-18 + 2 * 12e-18 + 4 * 40e-18
+    assert rows[0]["capacitance_f"] == pytest.approx(first) and rows[1]["capacitance_f"] == pytest.approx(second)
+    expected = np.hypot(loop_noise.sampled_sigma(first, 20e9, RUN["temp"]),
+                        loop_noise.sampled_sigma(second, 35e9, RUN["temp"]))
+    assert total == pytest.approx(expected, rel=1e-5)
+
+
+def test_divider_deck_saves_every_stage_on_the_path():
+    body, probes = loop_noise.divider_deck(RUN)
+    assert probes[0] == "i_tap" and probes[-1] == "fb_clk" and len(probes) == 9
+    assert ".save v(i_tap) v(xdiv16.eval1)" in body
+    assert "wrdata divider_edges.dat v(i_tap) v(xdiv16.eval1)" in body
+    assert f".tran {loop_noise.EDGE_STEP:.3e}" in body
+
+
+def test_spur_deck_runs_at_the_step_given(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt refbuf ref_in ref_clk vdd vss\n.ends refbuf\n")
+    point = {"fref": 250e6, "vtune": 0.38, "trim": 9, "label": "4p0ghz"}
+    body = loop_noise.spur_deck({**RUN, "netlist": netlist}, point, 0.0, 4e-12)
+    assert ".tran 4e-12 " in body and " 0 4e-12\n" in body
+    assert loop_noise.SPUR_STEPS[0] == 4e-12 and loop_noise.SPUR_STEPS[-1] == 2e-12

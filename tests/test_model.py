@@ -161,7 +161,9 @@ def noise_inputs(fit):
     pump_noise = {"offsets_hz": GRID, "check_error": 1e-6}
     for point in points:
         pump_noise[point["label"]] = {"on": np.full(GRID.size, 1e-22), "off": np.full(GRID.size, 1e-30)}
-    edge = {"sigma_s": 200e-15, "sigma_raised_s": 210e-15}
+    nodes = {"detector_reference_s": 80e-15, "detector_feedback_s": 90e-15, "detector_s": np.hypot(80e-15, 90e-15),
+             "divider_s": 170e-15, "receiver_s": 50e-15}
+    edge = {"sigma_s": 200e-15, "sigma_raised_s": 210e-15, "nodes": nodes}
     spurs = {point["label"]: {"spur_dbc": -80.0 + k} for k, point in enumerate(points)}
     return points, oscillators, pump_noise, edge, spurs
 
@@ -194,6 +196,37 @@ def test_noise_figures_take_the_worst_target_and_its_sources():
     # 1 MHz: ring 1e-13 + flicker 1e-13 + bias 1e-14 rad^2/Hz, halved
     assert figures["l_1mhz_dbc"] == pytest.approx(10 * np.log10(2.1e-13 / 2), abs=1e-6)
     assert figures["l_1mhz_ring_dbc"] == pytest.approx(10 * np.log10(2e-13 / 2), abs=1e-6)
+
+
+def test_reference_jitter_adds_the_detector_and_divider_edges():
+    fit = straight_fit()
+    points, oscillators, pump_noise, edge, spurs = noise_inputs(fit)
+    run = {"temp": 25.0}
+    figures, _ = model.noise_figures(fit, run, points, GRID, oscillators, pump_noise, edge, spurs)
+    assert figures["pfd_edge_fs"] == pytest.approx(np.hypot(80, 90))
+    assert figures["divider_edge_fs"] == pytest.approx(170)
+    assert figures["refbuf_edge_fs"] == pytest.approx(200) and figures["refbuf_node_edge_fs"] == pytest.approx(50)
+    quiet = {**edge, "nodes": {**edge["nodes"], "detector_reference_s": 0.0, "detector_feedback_s": 0.0,
+                               "divider_s": 0.0}}
+    alone, _ = model.noise_figures(fit, run, points, GRID, oscillators, pump_noise, quiet, spurs)
+    # Every reference-side edge takes the same path to the output, so the jitter scales as the RSS of the edges.
+    ratio = np.sqrt(200**2 + 80**2 + 90**2 + 170**2) / 200
+    assert figures["jitter_reference_ps"] == pytest.approx(alone["jitter_reference_ps"] * ratio, rel=1e-9)
+    louder = {**edge, "nodes": {**edge["nodes"], "divider_s": 340e-15}}
+    raised, _ = model.noise_figures(fit, run, points, GRID, oscillators, pump_noise, louder, spurs)
+    assert raised["jitter_reference_ps"] > figures["jitter_reference_ps"] * 1.3
+
+
+@pytest.mark.parametrize("key", [None, "detector_feedback_s", "divider_s"])
+def test_missing_detector_or_divider_edge_fails(key):
+    fit = straight_fit()
+    points, oscillators, pump_noise, edge, spurs = noise_inputs(fit)
+    if key is None:
+        edge = {key: value for key, value in edge.items() if key != "nodes"}
+    else:
+        edge = {**edge, "nodes": {name: value for name, value in edge["nodes"].items() if name != key}}
+    with pytest.raises(BenchError):
+        model.noise_figures(fit, {"temp": 25.0}, points, GRID, oscillators, pump_noise, edge, spurs)
 
 
 def test_noise_figures_worst_in_either_order():
