@@ -630,8 +630,8 @@ def bench(pool):
     # oscillator: fitted bands beside the forcing, detector, divider and receiver runs
     vtunes = vtune_points(vdd)
     parts = spice.filter_values(run["netlist"].read_text(), run["res_scale"], run["cap_scale"])
-    parts["c2"] += VCP_WIRE * run["cap_scale"]
-    parts["c3"] += VTUNE_WIRE * run["cap_scale"]
+    parts["c2"] += VCP_WIRE * run["cap_scale"] * run.get("wire_scale", 1.0)
+    parts["c3"] += VTUNE_WIRE * run["cap_scale"] * run.get("wire_scale", 1.0)
     fitted = pool.submit(measure_bands, run, FIT_BANDS, vtunes, folder / "bands")
     forcing = pool.submit(forcing_resistances, run, folder / "forcing", parts)
     resetting = pool.submit(reset_pulse, run)

@@ -100,7 +100,27 @@ OSCILLATOR_LADDER = spice.StepLadder(vco.STEPS)
 
 
 def oscillator_run(run, band, vtunes, folder, name, window=vco.WINDOW):
-    """Frequency at each vtune of one band, the ring-to-fb_clk delays and the fb_clk rising edges."""
+    """Frequency at each vtune of one band, the ring-to-fb_clk delays and the fb_clk rising edges.
+
+    A band slower than the window allows (the low bands that the band search visits at ss) runs
+    again with a window of WINDOW_PERIODS of its measured frequency.
+    """
+    try:
+        return oscillator_window_run(run, band, vtunes, folder, name, window)
+    except SlowBand as slow:
+        longer = vco.window_for(slow.frequency)
+        if longer <= window:
+            raise BenchError(str(slow))
+        return oscillator_window_run(run, band, vtunes, folder, f"{name}_long", longer)
+
+
+class SlowBand(BenchError):
+    def __init__(self, message, frequency):
+        super().__init__(message)
+        self.frequency = frequency
+
+
+def oscillator_window_run(run, band, vtunes, folder, name, window):
     folder = Path(folder)
     OSCILLATOR_LADDER.run(name, folder, lambda step: spice.run_deck(
         name, oscillator_deck(run, band, vtunes, f"{name}.dat", window, step), folder))
@@ -110,7 +130,14 @@ def oscillator_run(run, band, vtunes, folder, name, window=vco.WINDOW):
     if time[-1] < windows[-1][1] * 0.999:
         raise BenchError(f"{name} stopped at {time[-1]:.3g} s")
     vdd = run["vdd"]
-    frequencies = [vco.window_figures(time, wave, span, vdd)["frequency"] for span in windows]
+    try:
+        frequencies = [vco.window_figures(time, wave, span, vdd)["frequency"] for span in windows]
+    except BenchError as error:
+        begin = windows[0][0]
+        edges = measure.crossings(time[time >= begin], (wave["ip"] - wave["in"])[time >= begin], 0.0, "rise")
+        if edges.size < 2:
+            raise
+        raise SlowBand(str(error), 1.0 / float(np.max(np.diff(edges))))
     signals = dict(wave, ring=wave["a0p"] - wave["a0n"] + vdd / 2)
     edges = [measure.crossings(time, signals[node], vdd / 2, edge) for node, edge in CHAIN]
     return {"frequencies": frequencies, "delays": chain_delays(edges), "feedback": edges[-1]}

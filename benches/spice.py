@@ -43,6 +43,7 @@ def corner():
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "res_scale": float(os.environ.get("SIGNOFF_RES_SCALE", "1")),
         "cap_scale": float(os.environ.get("SIGNOFF_CAP_SCALE", "1")),
+        "wire_scale": float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")),
     }
 
 

@@ -17,12 +17,14 @@ Nlatch_nn mid_n mid_p vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
 Nlatch_pn mid_n mid_p vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
 
 * OUTPUT DRIVERS
-* 32 n-fins into 50 fF of wire and four lane inputs: edges near 20 ps.
-* 40 p-fins: the p device is weaker, and equal edges keep the duty cycle.
-Nout_np out_p mid_n vss vss nmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
-Nout_pp out_p mid_n vdd vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
-Nout_nn out_n mid_p vss vss nmos_lvt l=21n nfin=32 delvtrand={dvt(32)}
-Nout_pn out_n mid_p vdd vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
+* 64 n-fins into 50 fF of wire and four lane inputs. 32 fins gave 20 ps edges, but with the
+* wire doubled the output swung only 0.04 to 0.59 V at 4.5 GHz at ss, and the I/Q error
+* rose to 2.93 deg; 64 fins hold 20 ps edges into 100 fF.
+* 80 p-fins: the p device is weaker, and equal edges keep the duty cycle.
+Nout_np out_p mid_n vss vss nmos_lvt l=21n nfin=64 delvtrand={dvt(64)}
+Nout_pp out_p mid_n vdd vdd pmos_lvt l=21n nfin=80 delvtrand={dvt(80)}
+Nout_nn out_n mid_p vss vss nmos_lvt l=21n nfin=64 delvtrand={dvt(64)}
+Nout_pn out_n mid_p vdd vdd pmos_lvt l=21n nfin=80 delvtrand={dvt(80)}
 
 * TAP DRIVERS
 * 8 fins: the divider's first stage and the monitor chopper, a few fF

@@ -396,3 +396,29 @@ def test_calibration_error_fails_the_fit(monkeypatch, tmp_path):
     monkeypatch.setattr(settle, "FREF", 2.5e9)
     with pytest.raises(measure.MeasureError):
         settle.oscillator_fit({"vdd": VDD}, tmp_path)
+
+
+def test_a_slow_band_runs_again_with_a_window_for_its_frequency(monkeypatch, tmp_path):
+    windows = []
+
+    def window_run(run, band, vtunes, folder, name, window):
+        windows.append((name, window))
+        if len(windows) == 1:
+            raise settle.SlowBand("fewer than 3 output edges", 1.2e9)
+        return {"frequencies": [1.2e9]}
+
+    monkeypatch.setattr(settle, "oscillator_window_run", window_run)
+    result = settle.oscillator_run({}, 3, [0.35], tmp_path, "point03")
+    assert result["frequencies"] == [1.2e9]
+    assert windows[0] == ("point03", settle.vco.WINDOW)
+    assert windows[1][0] == "point03_long"
+    assert windows[1][1] == pytest.approx(settle.vco.WINDOW_PERIODS / 1.2e9, abs=10e-12)
+
+
+def test_a_band_too_slow_for_the_longest_window_fails(monkeypatch, tmp_path):
+    def window_run(run, band, vtunes, folder, name, window):
+        raise settle.SlowBand("fewer than 3 output edges", 5e9)
+
+    monkeypatch.setattr(settle, "oscillator_window_run", window_run)
+    with pytest.raises(settle.BenchError):
+        settle.oscillator_run({}, 3, [0.35], tmp_path, "point03")
