@@ -6,7 +6,7 @@ RUNS := build/signoff
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 
-.PHONY: all venv model settle loop plots vco logic loop-full test unit signoff clean
+.PHONY: all venv model settle loop plots vco logic loop-full wireload test unit signoff clean
 
 all:
 	$(MAKE) -j3 plots
@@ -49,6 +49,32 @@ logic: venv
 # The whole transistor loop, about an hour of CPU at tt; outside CI.
 loop-full: venv
 	signoff sim $(CONFIG) loop_full --corner tt --out $(RUNS)/loop_full
+
+# WIRE LOADS
+# Every row bench at every corner with each wire load doubled, one bench after another, then the
+# tables against the wire_scale 1 run. A bench that fails is a result, so the sweep goes on past it
+# and the generator prints its error. About 150 CPU minutes; outside CI. The logic bench has no
+# corner and no wire load and is not run here.
+WIRELOAD := build/wireload
+BENCHES ?= vco iq starts model settle loop
+WIRELOAD_BASE ?= $(RUNS)/agoquadringpll/spec/values.csv
+# The default base is a signoff run of the tree as it stands; a build/ci_COMMIT folder names its own.
+WIRELOAD_BASE_COMMIT ?= $(if $(filter $(RUNS)/agoquadringpll/spec/values.csv,$(WIRELOAD_BASE)),$(shell git describe --always --dirty))
+# The model, starts and loop benches run two or three simulations each; on a shared machine give
+# them WIRELOAD_JOBS=1.
+WIRELOAD_JOBS ?= 3
+
+wireload: venv
+	@mkdir -p $(WIRELOAD)
+	@for bench in $(BENCHES); do \
+	    echo "wireload: $$bench"; \
+	    git describe --always --dirty > $(WIRELOAD)/$$bench.commit; \
+	    signoff sim $(CONFIG) $$bench --at wire_scale=2 -j $(WIRELOAD_JOBS) --out $(WIRELOAD)/$$bench \
+	        > $(WIRELOAD)/$$bench.log 2>&1; \
+	    echo "wireload: $$bench ended with exit $$?, log in $(WIRELOAD)/$$bench.log"; \
+	done
+	$(PY) doc/wire_loads.py $(WIRELOAD_BASE) --wireload $(WIRELOAD) \
+	    $(if $(WIRELOAD_BASE_COMMIT),--base-commit $(WIRELOAD_BASE_COMMIT))
 
 # CI
 test: unit signoff
