@@ -16,6 +16,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **cp_en leaked 60 nA of down current.** A 2-fin pull-up could not lift ibias against the 40 µA sink; 8 fins bring the disabled current to 1 to 30 nA.
 - **Transient operating point failed at ff** with the PFD hold low at t = 0, because the PFD then has more than one DC solution. Every bench starts with the PFD held, as the controller does.
 - **Timestep too small with reference and feedback edges 5 ps apart.** Gate-charge noise on the source currents failed the default 1 pA abstol. The pump and loop benches run with abstol = 1 nA.
+- **Pump bench stalled at ff with passives at 1.2** (crossing run): trap stalled at 2 ps on the feedback edge of the −5 ps run, and ran through at 1 ps. The detector runs now retry at 1 ps after a stall.
+- **Up current drifting 4.84% over the window at ss with passives at 0.8** (crossing run, code 31). At 0.8 of the nominal resistance k·VDD/R gives 85 µA at code 31, and the self-cascoded up source's top device keeps only 54 mV at vcp = VDD − 0.2 V. Scaling the up side, its switches and the replica by 1.5 brings it to 2.73%, but cuts the detector's gain near zero offset at ff by 12%, so it was not taken; the case is listed with the crossings in the README.
 
 ## Ladder and force buffer
 
@@ -35,6 +37,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Kvco 10 to 12% off the tap secant on either side of mid-window** (`vco` bench, every band and corner). A 6-fin rvt branch into 1.5 kΩ that turns on near VDD/3, beside a 27-fin main device into 1.5 kΩ, brings the inner segments within 0.96 to 1.04 of the secant in every band at every corner, with coverage and overlap kept.
 - **Last step off the grid.** A stop time printed to four figures left a tiny final step, which stalled. Stop times now fall on whole steps.
 - **Output duty cycle 47.1%.** Equal n and p driver fins gave 25.7 ps rise against 20.3 ps fall; 40 p-fins against 32 n-fins give 48.5%.
+- **Coverage margins of 7.6% (ss top) and 8.9% (ff bottom)** (`vco` bench). Band 15 is set by the fixed load and band 0 by the fixed load plus every band capacitor, so only a wider ratio widens both ends. With 72 fF fixed and 23 fF units on the doubled ring the margins are 16.0% and 15.1% (14.8% and 15.2% with the wire loads doubled), and band overlap stays at 36.5% or more.
+- **I/Q error of 2.49° at ss, 0.4% inside its row** (`iq` bench), and 2.93° with the wire loads doubled. Seeding the ring alone gave σ of 0.57 to 0.73° at ss against about 0.25° for the buffers. Doubling every ring device, capacitor and starving device cut σ on rising edges by 1/√2 but on falling edges only to 0.82 of before, because about 0.4° of the falling-edge σ sat in the output buffers' first stage; doubling that stage to 100 fins as well gives 1.91° at ss, 1.64° at tt and 1.37° at ff (design runs, wire_scale 1). The oscillator's power rose from 4.16 to 7.50 mW at tt.
+- **The iq plan picked a band whose floor lay above its target** (`iq` bench, ss, doubled ring): interpolating over bands 15, 10, 5 and 0 put 4 GHz in band 14, whose lowest frequency is 4.02 GHz. The plan now measures its three-point curves, steps any target that lies outside its band to the neighbouring band and measures again.
+- **Two edges in the band-5 search window at ss 0 °C** (`starts` bench, crossing run): band 5 ran at 1.83 GHz and the 1.6 ns window held only two rising edges. The window is 2.0 ns.
 
 ## Monitor
 
@@ -68,6 +74,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The ten-cycle runs stalled at 4 ps (tt) and 2.5 ps (ff)** at the lane buffers' outputs, for the same reason as the oscillator decks. With the lanes' next stage in place they run at 5 ps at tt and ss and 3 ps at ff. The runs also start the divider seven counts down, so fb_clk first rises about 2 ns earlier.
 - **At ff the ten-cycle runs still stall at 3.5 ps and over.** Raising every wire load inside mon_chop, iq_xor and mon_comparator fourfold lets a 4 ps run through, and raising them in any other group of cells does not, so the light nodes are the monitor's 0.15 fF stack and local nets. Those loads are the plan's and stay; ff runs at 3 ps.
 - **The ten-cycle runs set CI's wall time**, because signoff starts the loop jobs last. The two runs share nothing, so the bench runs them side by side, one single-threaded ngspice each; at ff the bench went from 13 to 8.3 minutes of wall time with the same figures.
+- **Least phase margin of 60.0° at ff** (`model` bench), 9% inside its row. At ff the corner's scales lift the R1·C1 zero toward crossover. C1 of 36 pF instead of 30 pF gives 63.3° at ff and 64.9° at ss from the same fits, for 0.3 MHz less bandwidth, and the filter still follows a tap step in 33 ns at ss (`ladder` bench). In the settling run at ss the static offset grew from 12.2 to 13.6 ps (design run).
 
 ## Lock-window delay
 
@@ -80,3 +87,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **code_manual skipped the trim.** Setting it during calibration bypassed the trim search and left cp_trim at its reset value. The sequencer now always passes through the 32-cycle return.
 - **Feedback-stop loss at its limit** (logic bench, `feedback_stopped`). An extra register in the count sampler put the loss at 5 cycles; without it, 4.
 - **The logic bench ran 4 minutes in one simulation**, and its planted fault reruns it alone after every other check. Its scenarios share nothing, so they run as four simulations side by side, each with its own build and every fourth scenario; the bench takes 1.3 minutes and gives the same verdicts.
+
+## Noise estimate
+
+- **Kick shifts read wrong against one fitted period** (`oscillator_noise`, tt, 4 GHz). The free-running frequency creeps by about 0.15% over the 36 ns of kicks, and the per-kick steps absorbed the creep. Each kicked run is now compared edge for edge with a twin that carries the same kick sources at zero charge; the scatter about the fitted ISF fell to 0.5 to 5 fs.
+- **The kick sources moved the phase at zero charge** by 0.01 to 0.025 ps each at a 5 ps step, so both runs carry them.
+- **A 74° gap in the folded kick phases** when the kicks were planned from a short first run, for the same creep. Each kick's node is now picked from the twin's measured node phases, and the largest gap is about 20°.
+- **Kvco off by 2% from a centred difference** over the creeping run. It is taken from three equally spaced windows, which cancels a linear creep.
+- **`.noise` stopped with "ac input not found"** until the input source carried `ac 1`.
+- **No static switching point for the PFD and divider.** The PFD's DC transfer from ref_clk to up snaps through its keeper, and the divider's operating point fails with i_tap at mid-rail, so `.noise` at a trip point covers the reference buffer alone.
+
+## Benches
+
+- **A wire_scale given to signoff had no effect.** ngspice keeps the last `.param` of a name, and the decks included the globals, with wire_scale = 1, after the corner header. The globals now come first, and a test runs ngspice with a header at 0.5, 1 and 2.
