@@ -19,14 +19,11 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-# Calibration and lock at tt through the controller RTL and the fitted model, the
-# settling run and the ten-cycle runs at tt, side by side, then the plots.
-# signoff sim ends in a miss while the model bench's noise rows are unbuilt (signoff/pending),
-# so this target requires its four built rows to be met instead.
+# Calibration, lock and the noise estimate at tt through the controller RTL and the fitted
+# model, the settling run and the ten-cycle runs at tt, side by side, then the plots.
 model: venv
 	@mkdir -p $(RUNS)
-	signoff sim $(CONFIG) model --corner tt --out $(RUNS)/model 2>&1 | tee $(RUNS)/model.log; \
-	test $$(grep -cE "^row (bandwidth_low|bandwidth_high|phase_margin|lock_time), met" $(RUNS)/model.log) -eq 4
+	signoff sim $(CONFIG) model --corner tt --out $(RUNS)/model
 
 settle: venv
 	signoff sim $(CONFIG) settle --corner tt --out $(RUNS)/settle
@@ -35,7 +32,7 @@ loop: venv
 	signoff sim $(CONFIG) loop --corner tt --out $(RUNS)/loop
 
 plots: model settle loop
-	$(PY) doc/plots.py --settle $(RUNS)/settle
+	$(PY) doc/plots.py --settle $(RUNS)/settle --model $(RUNS)/model
 
 # DESIGN RUNS
 # Tuning curves over the three corners.

@@ -31,6 +31,8 @@ DESIGN_ICP = 40e-6
 DESIGN_KVCO = 3.56e9
 LOCK_FREF = 250e6
 FIT_BANDS = (15, 10, 5, 0)
+# Rounds of measuring the bands that calibration lands on over the partly measured table
+MEASURE_ROUNDS = 3
 SWEEP_POINTS = 9
 WINDOW_SHRINK = 0.55
 DIVIDER_INPUT = 1.5e9
@@ -329,6 +331,26 @@ def lock_points(fit, target, fref, guard=calibration.BAND_GUARD_RESET):
                 "secant": secant, "trim_target": trim_target,
             })
     return result, points
+
+
+def bands_wanted(table, vtunes, vdd):
+    """Bands that calibration lands on for each target over the table, and their neighbours
+    where it fails there.
+
+    The band fit can misplace a band by a few percent, enough to open a gap between two
+    bands that their measured curves close, so the bench measures these bands and asks again.
+    """
+    curves = [Curve(np.asarray(vtunes), row) for row in np.asarray(table)]
+    wanted = set()
+    for target, fref in TARGETS:
+        result = calibration.calibrate(lambda band, v: curves[band](v), fref, vdd,
+                                       calibration.trim_target_for(fref), calibration.BAND_GUARD_RESET)
+        if not result["error"] & ~calibration.TRIM_OUT_OF_RANGE:
+            wanted.add(result["band"])
+            continue
+        tried = {band for band, _, cycles, _ in result["counts"] if cycles == calibration.BAND_CYCLES}
+        wanted |= {band + step for band in tried for step in (-1, 0, 1) if 0 <= band + step <= 15}
+    return wanted
 
 
 def invert(curve, frequency, vdd):
@@ -642,31 +664,28 @@ def bench(pool):
     table = band_fit(measured, vtunes)
 
     # the bands calibration uses, measured directly
-    draft = {"vdd": vdd, "vco_vtune": vtunes, "vco_hz": table.tolist(), "filter": parts}
-    used = set()
-    for target, fref in TARGETS:
-        try:
-            used.add(lock_points(draft, target, fref)[0]["band"])
-        except BenchError:
-            # The fit can leave a gap between adjacent bands that their measured curves close,
-            # so the two bands either side of the target at mid-window are measured instead.
-            middle = table[:, len(vtunes) // 2]
-            below = max([band for band in range(16) if middle[band] <= target], default=0)
-            used |= {below, min(below + 1, 15)}
-    checked = sorted(used - set(FIT_BANDS))
-    if not checked:
-        checked = [min(set(range(16)) - set(FIT_BANDS), key=lambda band: abs(band - 8))]
-    checks = [pool.submit(measure_bands, run, [band], vtunes, folder / "bands", table) for band in checked]
+    fitted_table = table.copy()
     direct = {}
-    for job in checks:
-        direct.update(job.result())
-    errors = [fit_errors(table[band], direct[band], vtunes, vdd) for band in checked]
+    for _ in range(MEASURE_ROUNDS):
+        wanted = sorted(bands_wanted(table, vtunes, vdd) - set(measured) - set(direct))
+        if not wanted:
+            break
+        checks = [pool.submit(measure_bands, run, [band], vtunes, folder / "bands", fitted_table) for band in wanted]
+        for job in checks:
+            direct.update(job.result())
+        for band, row in direct.items():
+            table[band] = row
+    if not direct:
+        band = min(set(range(16)) - set(FIT_BANDS), key=lambda band: abs(band - 8))
+        direct = measure_bands(run, [band], vtunes, folder / "bands", fitted_table)
+        table[band] = direct[band]
+    checked = sorted(direct)
+    errors = [fit_errors(fitted_table[band], direct[band], vtunes, vdd) for band in checked]
     worst = max(range(len(errors)), key=lambda k: abs(errors[k][0]))
     figures["vco_fit_error_pct"] = errors[worst][0]
     figures["vco_fit_kvco_error_pct"] = max((error[1] for error in errors), key=abs)
     figures["vco_fit_check_band"] = checked[worst]
-    for band, row in {**measured, **direct}.items():
-        table[band] = row
+    figures["vco_measured_bands"] = len(measured) + len(direct)
 
     force, shunt, _ = forcing.result()
     reset = resetting.result()

@@ -165,13 +165,13 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
    * - D6
      - Coverage margins near 8% at both ends before the wire loads double.
      - minor
-     - Comes with the wire-load target.
-     - not built yet (wire-load target)
+     - A wider band-capacitor ratio (72 fF fixed, 23 fF units) on a doubled ring. Every binding row's margin is reported at wire_scale 1 and 2, and margins under 10% were widened where nothing else eased.
+     - ``make wireload`` (``doc/wire_loads.md``); ``vco`` bench at every corner
    * - D7
      - Mismatch is tight against the I/Q row (six seeds gave about 2.1° against 2.5°).
      - serious
-     - The iq bench with 30 seeds at every corner decides.
-     - ``iq`` bench at every corner
+     - The iq bench with 30 seeds at every corner decides. It gave 2.49° at ss, so the ring, the output buffers' first stage and their drivers were doubled.
+     - ``iq`` bench at every corner, at wire_scale 1 and 2
    * - D8
      - The quadrature phase settles slowly from an arbitrary start.
      - minor

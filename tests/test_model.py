@@ -312,3 +312,39 @@ def test_pump_table_parts_on_different_levels_fail(monkeypatch, tmp_path):
         jobs = model.pump_jobs(pool, {}, [0, 9, 31], tmp_path)
         with pytest.raises(BenchError):
             model.merged_pump_tables(jobs)
+
+
+# BANDS TO MEASURE
+
+def band_table(vtunes, shift=None):
+    """Sixteen bands 9% apart that tune 25% over the window, band shift scaled by its factor."""
+    v = np.asarray(vtunes)
+    table = np.array([1.5e9 * 1.09 ** band * (1 + 0.25 * (v - v[0]) / (v[-1] - v[0])) for band in range(16)])
+    if shift:
+        band, factor = shift
+        table[band] *= factor
+    return table
+
+
+def test_bands_wanted_are_those_calibration_lands_on():
+    vtunes = model.vtune_points(0.7)
+    table = band_table(vtunes)
+    wanted = model.bands_wanted(table, vtunes, 0.7)
+    for target, fref in model.TARGETS:
+        curves = [model.Curve(np.asarray(vtunes), row) for row in table]
+        result = model.calibration.calibrate(lambda band, v: curves[band](v), fref, 0.7)
+        assert result["band"] in wanted
+    assert len(wanted) <= 3
+
+
+def test_a_gap_in_the_table_asks_for_the_bands_around_it():
+    vtunes = model.vtune_points(0.7)
+    table = band_table(vtunes)
+    curves = [model.Curve(np.asarray(vtunes), row) for row in table]
+    target, fref = model.TARGETS[1]
+    band = model.calibration.calibrate(lambda b, v: curves[b](v), fref, 0.7)["band"]
+    low, high = model.calibration.accepted_span_hz(curves[band](0.7 / 3), curves[band](1.4 / 3), fref)
+    # Pull the band down until the target lies above its span and below the next band's.
+    gapped = band_table(vtunes, (band, 0.97 * target / high))
+    wanted = model.bands_wanted(gapped, vtunes, 0.7)
+    assert {band - 1, band, band + 1} <= wanted
