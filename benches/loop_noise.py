@@ -77,20 +77,23 @@ def on_grid(frequency, density, offsets):
 
 # PUMP
 
-def pump_noise_deck(run, points):
-    """The pump with its bias into vcp held at each lock point's vtune, both currents on and both off.
+def pump_noise_decks(run, points):
+    """One deck a case: the pump with its bias into vcp held at a lock point's vtune, both currents
+    on or both off, and one deck of the check resistor.
 
     A CCVS reads the holding source's current, so the noise voltage of meter_NAME is the noise
     current into vcp in A/sqrt(Hz). A resistor to a held node checks the reading against 4kT/R.
+    Each case has a deck of its own because six pumps in one deck left ngspice without an
+    operating point (tt, the doubled ring's lock points), though each one alone converges.
     """
     steering = {"on": "high 0 high 0", "off": "0 high 0 high"}
-    body = ["vsupply vdd 0 {vdd}", "vcontrol high 0 {vdd}"]
-    cases = []
+    decks = {}
     for point in points:
         for state, levels in steering.items():
             name = f"{point['label']}_{state}"
-            cases.append(name)
-            body += [
+            decks[name] = [
+                "vsupply vdd 0 {vdd}",
+                "vcontrol high 0 {vdd}",
                 f"xbias_{name} ibias_{name} ncomp_{name} vdd 0 bias",
                 f"xcp_{name} {levels} {pump.trim_levels(point['trim'])} high ibias_{name} ncomp_{name} pump_{name} "
                 "vdd 0 cp",
@@ -101,22 +104,22 @@ def pump_noise_deck(run, points):
                 f"vhold_{name} hold_{name} 0 dc {point['vtune']:.6f} ac 1",
                 f"hmeter_{name} meter_{name} 0 vsense_{name} 1",
             ]
-    body += [
+    decks["check"] = [
         "vhold_check hold_check 0 dc 0.3 ac 1",
         "vsense_check hold_check check 0",
         f"rcheck check 0 {{{CHECK_RESISTOR:g}*res_scale}}",
         "hmeter_check meter_check 0 vsense_check 1",
     ]
-    cases.append("check")
-    control = [".control"]
-    for k, name in enumerate(cases):
-        control += [
+    for name, body in decks.items():
+        body += [
+            ".control",
             f"noise v(meter_{name}) vhold_{name} dec {POINTS_PER_DECADE} {BAND[0]:.6g} {BAND[1]:.6g}",
-            f"setplot noise{2 * k + 1}",
+            "setplot noise1",
             f"wrdata {name}.dat onoise_spectrum",
+            ".endc",
         ]
-    control.append(".endc")
-    return "\n".join(body + control), cases
+        decks[name] = "\n".join(body)
+    return decks
 
 
 def resistor_check(run, frequency, density):
@@ -131,8 +134,8 @@ def resistor_check(run, frequency, density):
 
 def pump_noise(run, points, folder):
     """Noise current into vcp (A^2/Hz on the offset grid) at each lock point, both on and both off."""
-    body, cases = pump_noise_deck(run, points)
-    spice.run_deck("pump_noise", spice.deck_text("* pump noise current into vcp", body, run), folder)
+    for name, body in pump_noise_decks(run, points).items():
+        spice.run_deck(f"pump_noise_{name}", spice.deck_text("* pump noise current into vcp", body, run), folder)
     offsets = grid()
     frequency, density = read_spectrum(Path(folder) / "check.dat")
     check = resistor_check(run, frequency, density)

@@ -243,7 +243,8 @@ def read_guess(path, controls):
         node = match.group(1).lower()
         if "#" not in node and node not in seeded and node not in driven:
             guess[node] = float(match.group(2))
-    if "vtune" not in guess or "xsample.pbias" not in guess:
+    free_vtune = "vtune" not in driven
+    if (free_vtune and "vtune" not in guess) or "xsample.pbias" not in guess:
         raise BenchError(f"{path} lacks vtune or the ring's bias")
     return guess
 
@@ -325,13 +326,17 @@ def main():
     forcing = reset_controls(run)
     reset_guess = operating_point(run, "reset_op", folder / "i_leads_q_reset", forcing)
 
-    sets = [(f"i_leads_q_{iq.label(point['target'])}", held_controls(vdd, point["band"], point["vtune"]),
-             point["target"], 0.0, None) for point in plan]
-    sets += [
-        ("i_leads_q_reset", forcing, reset, ENABLE_AT, reset_guess),
-        (f"i_leads_q_band{LOW_BIAS_BANDS[0]}", held_controls(vdd, LOW_BIAS_BANDS[0], 0.0), low_band, 0.0, None),
-        (f"i_leads_q_band{LOW_BIAS_BANDS[1]}", held_controls(vdd, LOW_BIAS_BANDS[1], 0.0), high_band, 0.0, None),
+    # The held sets get the bias nodes' operating point as a nodeset too: with the doubled ring,
+    # seed 16 at 4 GHz (tt) found no initial point at any step without one.
+    held = [(f"i_leads_q_{iq.label(point['target'])}", held_controls(vdd, point["band"], point["vtune"]),
+             point["target"]) for point in plan]
+    held += [
+        (f"i_leads_q_band{LOW_BIAS_BANDS[0]}", held_controls(vdd, LOW_BIAS_BANDS[0], 0.0), low_band),
+        (f"i_leads_q_band{LOW_BIAS_BANDS[1]}", held_controls(vdd, LOW_BIAS_BANDS[1], 0.0), high_band),
     ]
+    sets = [(name, controls, frequency, 0.0, operating_point(run, f"{name}_op", folder / name, controls))
+            for name, controls, frequency in held]
+    sets.insert(len(plan), ("i_leads_q_reset", forcing, reset, ENABLE_AT, reset_guess))
     ladders = [spice.StepLadder(LADDER.steps[LADDER.level:]) for _ in sets]
     with ThreadPoolExecutor(PARALLEL_SETS) as pool:
         jobs = [pool.submit(run_set, run, name, controls, frequency, delay, folder / name, guess, ladder)

@@ -55,17 +55,19 @@ def test_resistor_check_holds_4kt_over_r_at_the_scaled_resistor():
         loop_noise.resistor_check(RUN, np.array([1e4, 1e5]), np.full(2, 2 * expected))
 
 
-def test_pump_deck_reads_each_state_through_its_own_meter():
+def test_pump_decks_read_each_state_through_its_own_meter():
     points = [{"label": "4p0ghz", "trim": 7, "vtune": 0.38}, {"label": "4p5ghz", "trim": 4, "vtune": 0.41}]
-    body, cases = loop_noise.pump_noise_deck(RUN, points)
-    assert cases == ["4p0ghz_on", "4p0ghz_off", "4p5ghz_on", "4p5ghz_off", "check"]
-    for k, name in enumerate(cases):
+    decks = loop_noise.pump_noise_decks(RUN, points)
+    assert list(decks) == ["4p0ghz_on", "4p0ghz_off", "4p5ghz_on", "4p5ghz_off", "check"]
+    for name, body in decks.items():
         assert f"noise v(meter_{name}) vhold_{name} dec" in body
-        assert f"setplot noise{2 * k + 1}\nwrdata {name}.dat" in body
+        assert f"setplot noise1\nwrdata {name}.dat" in body
         assert f"hmeter_{name} meter_{name} 0 vsense_{name} 1" in body
-    assert "xcp_4p0ghz_on high 0 high 0 " in body and "xcp_4p0ghz_off 0 high 0 high " in body
-    assert "vhold_4p5ghz_on hold_4p5ghz_on 0 dc 0.410000 ac 1" in body
-    assert "klu" not in body.lower()
+        assert body.count("hmeter_") == 1
+    assert "xcp_4p0ghz_on high 0 high 0 " in decks["4p0ghz_on"]
+    assert "xcp_4p0ghz_off 0 high 0 high " in decks["4p0ghz_off"]
+    assert "vhold_4p5ghz_on hold_4p5ghz_on 0 dc 0.410000 ac 1" in decks["4p5ghz_on"]
+    assert all("klu" not in body.lower() for body in decks.values())
 
 
 # EDGE JITTER

@@ -282,3 +282,14 @@ def test_the_guess_goes_in_as_a_nodeset_beside_the_seeded_start(tmp_path):
     assert ".ic " in text
     plain = starts.ring_deck(ring_run(tmp_path), "ring", "", 1.3e-9, "ring.dat", starts.random_start(1, 0.7))
     assert ".nodeset" not in plain
+
+
+def test_a_guess_on_held_controls_drops_the_driven_vtune_and_keeps_the_bias(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(OPERATING_POINT)
+    controls = starts.held_controls(0.7, 9, 0.38)
+    guess = starts.read_guess(path, controls)
+    assert "vtune" not in guess and guess["xsample.pbias"] == pytest.approx(0.5400623188)
+    path.write_text(OPERATING_POINT.replace("xsample.pbias =", "xsample.other ="))
+    with pytest.raises(BenchError):
+        starts.read_guess(path, controls)
