@@ -41,6 +41,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **I/Q error of 2.49° at ss, 0.4% inside its row** (`iq` bench), and 2.93° with the wire loads doubled. Seeding the ring alone gave σ of 0.57 to 0.73° at ss against about 0.25° for the buffers. Doubling every ring device, capacitor and starving device cut σ on rising edges by 1/√2 but on falling edges only to 0.82 of before, because about 0.4° of the falling-edge σ sat in the output buffers' first stage; doubling that stage to 100 fins as well gives 1.91° at ss, 1.64° at tt and 1.37° at ff (design runs, wire_scale 1). The oscillator's power rose from 4.16 to 7.50 mW at tt.
 - **The iq plan picked a band whose floor lay above its target** (`iq` bench, ss, doubled ring): interpolating over bands 15, 10, 5 and 0 put 4 GHz in band 14, whose lowest frequency is 4.02 GHz. The plan now measures its three-point curves, steps any target that lies outside its band to the neighbouring band and measures again.
 - **Two edges in the band-5 search window at ss 0 °C** (`starts` bench, crossing run): band 5 ran at 1.83 GHz and the 1.6 ns window held only two rising edges. The window is 2.0 ns.
+- **No initial point for one seeded start** (`starts` bench, tt, doubled ring, seed 16 at 4 GHz): the operating point with the ring nodes held at the seed's voltages failed at 5, 3 and 2 ps alike, naming pbias. Every held set now gets the bias nodes' operating point, solved once with the ring free, as a `.nodeset`, as the reset start already did.
+- **The band fit misplaced bands by up to 6%** (`model` bench, ss, doubled ring; 5.4% at ss with passives at 0.8), enough to open a gap between bands 11 and 12 that their measured curves close, and calibration of 3.5 GHz stopped there. The bench now measures the bands that calibration lands on over the partly measured table, and their neighbours where it fails, until no band is new (at most three rounds).
+- **The lanes stopped swinging with the wire doubled** (`iq` bench, ss, wire_scale 2): 32n/40p output drivers into 100 fF swung only 0.04 to 0.59 V at 4.5 GHz with 72 ps edges, and seeding the buffers alone showed that this raised the I/Q error from 2.49 to 2.93°. The drivers are 64n/80p.
 
 ## Monitor
 
@@ -75,6 +78,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **At ff the ten-cycle runs still stall at 3.5 ps and over.** Raising every wire load inside mon_chop, iq_xor and mon_comparator fourfold lets a 4 ps run through, and raising them in any other group of cells does not, so the light nodes are the monitor's 0.15 fF stack and local nets. Those loads are the plan's and stay; ff runs at 3 ps.
 - **The ten-cycle runs set CI's wall time**, because signoff starts the loop jobs last. The two runs share nothing, so the bench runs them side by side, one single-threaded ngspice each; at ff the bench went from 13 to 8.3 minutes of wall time with the same figures.
 - **Least phase margin of 60.0° at ff** (`model` bench), 9% inside its row. At ff the corner's scales lift the R1·C1 zero toward crossover. C1 of 36 pF instead of 30 pF gives 63.3° at ff and 64.9° at ss from the same fits, for 0.3 MHz less bandwidth, and the filter still follows a tap step in 33 ns at ss (`ladder` bench). In the settling run at ss the static offset grew from 12.2 to 13.6 ps (design run).
+- **The settling run's band search found two edges in its 1 ns window** (`settle` and `loop` benches, ss): the search visits band 8 at mid-window, 2.31 GHz with the wire doubled, and the doubled ring's low bands at ss run slower still. A point whose window holds too few edges runs again with a window of three periods of its measured frequency.
+- **The settling run stalls at ss with the wire doubled**, at 5 ps and again at the 2 ps retry, naming ref_in (`settle` bench, ss, wire_scale 2, design run). Not mended; the wire-load table lists it.
 
 ## Lock-window delay
 
@@ -96,7 +101,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Kvco off by 2% from a centred difference** over the creeping run. It is taken from three equally spaced windows, which cancels a linear creep.
 - **`.noise` stopped with "ac input not found"** until the input source carried `ac 1`.
 - **No static switching point for the PFD and divider.** The PFD's DC transfer from ref_clk to up snaps through its keeper, and the divider's operating point fails with i_tap at mid-rail, so `.noise` at a trip point covers the reference buffer alone.
+- **Six pumps in one `.noise` deck found no operating point** (`model` bench, tt, CI run), though each converges alone. Each case has a deck of its own.
 
 ## Benches
 
 - **A wire_scale given to signoff had no effect.** ngspice keeps the last `.param` of a name, and the decks included the globals, with wire_scale = 1, after the corner header. The globals now come first, and a test runs ngspice with a header at 0.5, 1 and 2.
+- **Benches that start several simulations ran past their 30-minute limit** when the machine carried about three times as many simulations as cores (`iq` at wire_scale 2). The wire-load sweep runs one bench's three corners at a time on an otherwise quiet machine.
+- **A mid-run change of a shared level file mixed two netlists** (`model` bench at wire_scale 2): the cells are copied into the run folder, but qvco.sp is included from the tree. Runs are made on a tree that does not change under them.
