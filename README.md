@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reas
 
 ## Results
 
-Every figure below comes from one run of CI on a clean clone (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF OPEN with every failed item on the pending list. The source column says whether a row is judged on the schematic (transistor benches) or on the model fitted to them, and which bench made it.
+Every figure below comes from one run of CI on a clean clone of commit ed7f22c (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF OPEN with every failed item on the pending list. The source column says whether a row is judged on the schematic (transistor benches) or on the model fitted to them, and which bench made it.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -123,7 +123,38 @@ The whole transistor loop (`make loop-full`, outside CI) was last run at tt befo
 
 On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (the CI run above) and 2, and the change. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit.
 
-@margins
+Margins at wire_scale 1 (CI run of ed7f22c) and 2 (`make wireload` on the same circuits, the vco, starts, settle and loop benches from commit 7489aba and iq and model from ed7f22c), from `doc/wire_loads.py --margins`:
+
+| Row | Limit | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 | Least at ×2 | Under 10% |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| coverage_low | at most 3.5 GHz | 47.5% | 47.6% | 65.3% | 65.4% | 15.1% | 15.2% | 15.2% at ff |  |
+| coverage_high | at least 4.5 GHz | 80.8% | 79.1% | 16.0% | 14.9% | 174.3% | 170.9% | 14.9% at ss |  |
+| band_overlap | at least 15 % | 261.1% | 265.1% | 143.2% | 147.6% | 311.6% | 315.9% | 147.6% at ss |  |
+| iq_phase_error | at most 2.5 deg | 33.3% | 33.6% | 22.0% | 23.4% | 43.0% | 45.8% | 23.4% at ss |  |
+| i_leads_q | at least 20 starts | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% at tt | tt ×1, tt ×2, ss ×1, ss ×2, ff ×1, ff ×2 |
+| monitor_error | at most 2 deg | not built | not built | not built | not built | not built | not built |  |  |
+| bandwidth_low | at least 5.5 MHz | 28.1% | 27.0% | 30.4% | failed [1] | 28.7% | 32.6% | failed at ss |  |
+| bandwidth_high | at most 11 MHz | 19.2% | 19.6% | 20.1% | failed [1] | 18.5% | 17.1% | failed at ss |  |
+| phase_margin | at least 55 deg | 20.5% | 20.5% | 18.0% | failed [1] | 14.8% | 15.3% | failed at ss |  |
+| lock_time | at most 12 us | 27.1% | 26.8% | 25.1% | failed [1] | 28.5% | 28.3% | failed at ss |  |
+| jitter | at most 3 ps | 31.1% | 31.3% | 32.2% | failed [1] | 50.6% | 47.5% | failed at ss |  |
+| lock_typical_phase | at most 5 ps | 72.9% | 71.5% | — | — | — | — | 71.5% at tt |  |
+| lock_typical_frequency | at most 100 ppm | 68.0% | 69.3% | — | — | — | — | 69.3% at tt |  |
+| lock_phase | at most 5 ps | 72.9% | 71.5% | 68.0% | failed [2] | 88.9% | 91.2% | failed at ss |  |
+| lock_frequency | at most 100 ppm | 68.0% | 69.3% | 59.1% | failed [2] | 96.6% | 91.4% | failed at ss |  |
+| lock_count | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles at tt |  |
+| lock_correction | at least 1 ps | 5217.9% | 5262.2% | 5034.4% | 4971.9% | 5525.1% | 5487.2% | 4971.9% at ss |  |
+| model_overshoot | at most 20 % | 86.2% | 80.4% | 87.0% | failed [2] | 86.8% | 83.4% | failed at ss |  |
+| model_settling | at most 10 % | 85.2% | 74.3% | 70.8% | failed [2] | 86.1% | 80.1% | failed at ss |  |
+| power | at most 35 mW | 76.8% | 75.5% | — | — | — | — | 75.5% at tt |  |
+| logic_bench | at most 0 cases | 0 cases | not run | — | — | — | — |  |  |
+| logic_reset | at most 0 outputs | 0 outputs | not run | — | — | — | — |  |  |
+| flow_routing | at most 0 violations | not built | not built | — | — | — | — |  |  |
+| flow_slack_slow | at least 0 ns | not built | not built | — | — | — | — |  |  |
+| flow_slack_fast | at least 0 ns | not built | not built | — | — | — | — |  |  |
+
+- [1] model at ss: error: the lock-time run exited 1; see /work/main/build/wireload/model/spec/model/ss_wire_scale_2.0/lock_time.log
+- [2] settle at ss: error: ngspice exited 1 on /work/main/build/wireload/settle/spec/settle/ss_wire_scale_2.0/settle/settle.sp; see /work/main/build/wireload/settle/spec/settle/ss_wire_scale_2.0/settle/settle.log
 
 Three margins were under 10% before this work: coverage_high at ss (7.6%, 5.6% with the wire doubled), coverage_low at ff (8.9%) and iq_phase_error at ss (0.4%, and 2.93° against 2.5° with the wire doubled). phase_margin at ff stood at 9.1%. We widened each where nothing else eased:
 - a wider band-capacitor ratio (72 fF fixed, 23 fF units), which costs band overlap at ss (37.8% to 36.5%);
@@ -131,7 +162,9 @@ Three margins were under 10% before this work: coverage_high at ss (7.6%, 5.6% w
 - 64n/80p output drivers, so the lanes swing rail to rail with their wire doubled;
 - C1 of 36 pF instead of 30 pF, which costs 0.3 MHz of bandwidth and 20% more filter capacitance.
 
-@wire_failures
+With every wire load doubled each margin moves by 11 points at most (model_settling at tt, still 74% inside its row), and iq_phase_error at ss now improves (1.95 to 1.91°) where it rose from 2.49 to 2.93° before the output drivers were doubled. Two benches do not finish at ss, and both are on the pending list:
+- `model`: the lock-time run finds no lock. The PFD's reset pulse grows from 228 to 264 ps, longer than the 250 ps (1/16 of the period) that the lock-time run's plant takes for ref_late, so the phase window never sees a quiet detector. The transistor lock_delay runs about 280 to 300 ps at ss, so it is the plant's fixed ref_late that fails; the plant should take the measured lock_delay. Bandwidth and margin printed before the lock-time run were 7.33 MHz at least and 64.8°.
+- `settle`: the settling run stalls at 5 ps and again at the 2 ps retry, naming ref_in, the NaN of BSIM-CMG at a light node met before (design notes, "Closed loop"). Not mended.
 
 ## Crossings
 
