@@ -82,7 +82,7 @@ The band fit (1/f linear in the switched capacitance, from bands 0, 5, 10 and 15
 
 ngspice's devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise, and it says so. The `model` bench makes it at every corner, at the lock point that calibration chooses for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and `jitter_ps` is the worst of the three, integrated from 10 kHz to 100 MHz.
 
-- **Ring nodes** (`benches/oscillator_noise.py`). The ring alone (vco_bias and qvco with the buffer stand-ins) runs at the lock point's band and vtune with 36 charge kicks of 2% of q_max spread over the twelve ring nodes, three to six a node, against a twin run that carries the same sources at zero charge. Each kick's shift of the common I/Q edge, folded onto its node's own phase, gives one impulse sensitivity function for every node by symmetry, and the scatter about its fitted Fourier series checks that symmetry. `.noise` at 16 instants of one cycle, with every ring node and rail held at its instantaneous voltage, gives each device's noise current into its node. White noise goes through the rms of h·α, flicker through its DC part, device by device.
+- **Ring nodes** (`benches/oscillator_noise.py`). The ring alone (vco_bias and qvco with the buffer stand-ins) runs at the lock point's band and vtune with 36 charge kicks of 2% of q_max spread over the twelve ring nodes, two to six a node, against a twin run that carries the same sources at zero charge. Each kick's shift of the common I/Q edge, folded onto its node's own phase, gives one impulse sensitivity function for every node by symmetry, and the scatter about its fitted Fourier series checks that symmetry. `.noise` at 16 instants of one cycle, with every ring node and rail held at its instantaneous voltage, gives each device's noise current into its node. White noise goes through the rms of h·α, flicker through its DC part, device by device.
 - **vco_bias and the starving devices** are referred to vtune by `.noise` with the rails held, and go through the local Kvco.
 - **Pump**: `.noise` of the pump into vcp held at the lock vtune, with both currents on and both off, weighted by the reset pulse's share of the cycle. The flicker part is weighted the same way, which reads high.
 - **Filter**: 4kTR of R1 and R3 through the filter to vtune.
@@ -235,7 +235,7 @@ The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/agoquadringpll.toml` whole, and the pending list |
 | `make vco` | the tuning curves at the three corners and their plot |
 | `make logic` | the controller's bench alone |
-| `make wireload` | every row bench at every corner with each wire load doubled, and `doc/wire_loads.md`, outside CI (about 180 CPU minutes) |
+| `make wireload` | every row bench at every corner with each wire load doubled, and `doc/wire_loads.md`, outside CI (about 165 CPU minutes) |
 | `make loop-full` | the whole transistor loop at tt, outside CI |
 | `signoff sim signoff/agoquadringpll.toml BENCH --corner tt` | one bench at one corner while designing |
 
