@@ -678,18 +678,7 @@ xlpf vcp vtune vforce 0 vdd 0 lpf
 .ic v(vcp)={vtune:.6f} v(xlpf.c1top)={vtune:.6f} v(vtune)={vtune:.6f}
 
 * WIRE LOADS
-cw_ref_clk ref_clk 0 {{1f*cap_scale*wire_scale}}
-cw_fb_clk fb_clk 0 {{1f*cap_scale*wire_scale}}
-cw_pfd_hold pfd_hold 0 {{1f*cap_scale*wire_scale}}
-cw_up up 0 {{1f*cap_scale*wire_scale}}
-cw_upb upb 0 {{1f*cap_scale*wire_scale}}
-cw_dn dn 0 {{1f*cap_scale*wire_scale}}
-cw_dnb dnb 0 {{1f*cap_scale*wire_scale}}
-cw_ibias ibias 0 {{1f*cap_scale*wire_scale}}
-cw_ncomp ncomp 0 {{1f*cap_scale*wire_scale}}
-cw_vcp vcp 0 {{1f*cap_scale*wire_scale}}
-cw_vtune vtune 0 {{2f*cap_scale*wire_scale}}
-cw_vforce vforce 0 {{1f*cap_scale*wire_scale}}
+{pump.detector_wire_loads()}
 
 * The same abstol as the pump bench's detector run, for the same gate-charge noise.
 .options abstol=1e-9

@@ -16,6 +16,7 @@ import divider  # noqa: E402
 import loop_noise  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
+import oscillator_noise  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
@@ -515,10 +516,6 @@ def with_pump(fit, points):
 
 
 def oscillator_run(run, point, folder, offsets):
-    try:
-        import oscillator_noise
-    except ImportError as error:
-        raise BenchError(f"the oscillator noise bench can't be loaded: {error}")
     return oscillator_noise.oscillator_noise(run, point["band"], point["vtune"], folder, offsets)
 
 
@@ -652,8 +649,8 @@ def bench(pool):
     # oscillator: fitted bands beside the forcing, detector, divider and receiver runs
     vtunes = vtune_points(vdd)
     parts = spice.filter_values(run["netlist"].read_text(), run["res_scale"], run["cap_scale"])
-    parts["c2"] += VCP_WIRE * run["cap_scale"] * run.get("wire_scale", 1.0)
-    parts["c3"] += VTUNE_WIRE * run["cap_scale"] * run.get("wire_scale", 1.0)
+    parts["c2"] += VCP_WIRE * run["cap_scale"] * run["wire_scale"]
+    parts["c3"] += VTUNE_WIRE * run["cap_scale"] * run["wire_scale"]
     fitted = pool.submit(measure_bands, run, FIT_BANDS, vtunes, folder / "bands")
     forcing = pool.submit(forcing_resistances, run, folder / "forcing", parts)
     resetting = pool.submit(reset_pulse, run)

@@ -183,6 +183,15 @@ def current_figures(run, current):
 
 # CHARGE PER CYCLE
 
+def detector_wire_loads(vcp_node="vcp"):
+    """Wire loads of the detector, pump and filter nets, with the pump's output on vcp_node."""
+    loads = [("ref_clk", "ref_clk", "1f"), ("fb_clk", "fb_clk", "1f"), ("pfd_hold", "pfd_hold", "1f"),
+             ("up", "up", "1f"), ("upb", "upb", "1f"), ("dn", "dn", "1f"), ("dnb", "dnb", "1f"),
+             ("ibias", "ibias", "1f"), ("ncomp", "ncomp", "1f"), ("vcp", vcp_node, "1f"),
+             ("vtune", "vtune", "2f"), ("vforce", "vforce", "1f")]
+    return "\n".join(f"cw_{name} {node} 0 {{{load}*cap_scale*wire_scale}}" for name, node, load in loads)
+
+
 def transient_deck(run, period, offset, step=2e-12):
     """One detector, pump and bias into the filter started at VDD/2, with the feedback edge offset.
 
@@ -213,18 +222,7 @@ xlpf vcp vtune vforce 0 vdd 0 lpf
 .ic v(vcp)={{vdd/2}} v(xlpf.c1top)={{vdd/2}} v(vtune)={{vdd/2}}
 
 * WIRE LOADS
-cw_ref_clk ref_clk 0 {{1f*cap_scale*wire_scale}}
-cw_fb_clk fb_clk 0 {{1f*cap_scale*wire_scale}}
-cw_pfd_hold pfd_hold 0 {{1f*cap_scale*wire_scale}}
-cw_up up 0 {{1f*cap_scale*wire_scale}}
-cw_upb upb 0 {{1f*cap_scale*wire_scale}}
-cw_dn dn 0 {{1f*cap_scale*wire_scale}}
-cw_dnb dnb 0 {{1f*cap_scale*wire_scale}}
-cw_ibias ibias 0 {{1f*cap_scale*wire_scale}}
-cw_ncomp ncomp 0 {{1f*cap_scale*wire_scale}}
-cw_vcp vcp_pump 0 {{1f*cap_scale*wire_scale}}
-cw_vtune vtune 0 {{2f*cap_scale*wire_scale}}
-cw_vforce vforce 0 {{1f*cap_scale*wire_scale}}
+{detector_wire_loads("vcp_pump")}
 
 * With source edges 5 ps apart, ngspice takes steps so short that gate charge
 * noise in the supply currents fails the default 1 pA abstol. 1 nA over a
