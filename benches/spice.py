@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -77,13 +78,28 @@ def deck_text(title, body, run, levels=()):
     return "\n".join(lines) + "\n"
 
 
+def write_spiceinit(folder):
+    """The folder's .spiceinit, replaced whole.
+
+    Threads of one bench run decks in one folder side by side. Writing the file in place lets an
+    ngspice starting meanwhile read it empty and run without the OSDI models, so the text goes to
+    a file of the thread's own and is renamed over the old one.
+    """
+    text = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" f"osdi {osdi_path()}\n"
+    target = Path(folder) / ".spiceinit"
+    if target.is_file() and target.read_text() == text:
+        return target
+    staged = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    staged.write_text(text)
+    os.replace(staged, target)
+    return target
+
+
 def run_deck(name, text, folder, timeout_s=None):
     """Run one deck in its own folder with one ngspice thread and return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" f"osdi {osdi_path()}\n"
-    )
+    write_spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"

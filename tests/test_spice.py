@@ -1,4 +1,5 @@
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -173,3 +174,31 @@ def test_ladder_needs_falling_positive_steps():
     for steps in [(), (2e-12, 3e-12), (3e-12, 3e-12), (3e-12, 0.0)]:
         with pytest.raises(spice.BenchError):
             spice.StepLadder(steps)
+
+
+def test_spiceinit_is_whole_while_threads_rewrite_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "osdi_path", lambda: "/models/bsimcmg.osdi")
+    target = spice.write_spiceinit(tmp_path)
+    expected = target.read_text()
+    assert expected.endswith("osdi /models/bsimcmg.osdi\n")
+    seen = set()
+
+    def rewrite():
+        for _ in range(200):
+            target.unlink(missing_ok=True)
+            spice.write_spiceinit(tmp_path)
+
+    def read():
+        for _ in range(2000):
+            try:
+                seen.add(target.read_text())
+            except FileNotFoundError:
+                pass
+
+    threads = [threading.Thread(target=rewrite) for _ in range(3)] + [threading.Thread(target=read)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert seen <= {expected}
+    assert [path.name for path in tmp_path.iterdir()] == [".spiceinit"]

@@ -109,3 +109,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **A wire_scale given to signoff had no effect.** ngspice keeps the last `.param` of a name, and the decks included the globals, with wire_scale = 1, after the corner header. The globals now come first, and a test runs ngspice with a header at 0.5, 1 and 2.
 - **Benches that start several simulations ran past their 30-minute limit** when the machine carried about three times as many simulations as cores (`iq` at wire_scale 2). The wire-load sweep runs one bench's three corners at a time on an otherwise quiet machine.
 - **A mid-run change of a shared level file mixed two netlists** (`model` bench at wire_scale 2): the cells are copied into the run folder, but qvco.sp is included from the tree. Runs are made on a tree that does not change under them.
+- **A band deck of the model bench exited 1 in one fault run and passed in the next.** The model bench measures several bands side by side in one folder, and every deck rewrote the folder's `.spiceinit` in place, so an ngspice that started at the wrong moment could read it empty and run without the BSIM-CMG models. `.spiceinit` is now written to a file of the thread's own and renamed over the old one, and it is left alone when its text is already right.
