@@ -50,7 +50,7 @@ def pll_deck(run, fit, release, source_edge, stop, step):
     connections = {port: port for port in ports}
     connections.update(settle.controls(fit["trim"], "pfd_hold"))
     connections.update({f"band{k}": level[(fit["band"] >> k) & 1] for k in range(4)})
-    connections.update(vco_en="high", mon_en="high", mon_chop0="0", mon_chop1="0", mon_swap="0", vdd="vdd", vss="0")
+    connections.update(vco_en="high", mon_en="high", mon_chop0="0", mon_chop1="0", mon_test="0", mon_swap="0", vdd="vdd", vss="0")
     v0 = fit["vtune"]
     divider = " ".join(f"v(xpll.xdiv16.{node})={state * vdd:.4g}" for node, state in DIVIDER_STATE.items())
     period = 1 / FREF

@@ -49,7 +49,7 @@ def stimulus(run, behavioural, preset, release, reference_delay, stop, step):
     connections = {port: port for port in ports}
     connections.update(settle.controls(preset["trim"], "pfd_hold"))
     connections.update({f"band{k}": level[b] for k, b in enumerate(bits(preset["band"], 4))})
-    connections.update(vco_en="high", mon_en="high", mon_chop0="0", mon_chop1="0", mon_swap="0", vdd="vdd", vss="0")
+    connections.update(vco_en="high", mon_en="high", mon_chop0="0", mon_chop1="0", mon_test="0", mon_swap="0", vdd="vdd", vss="0")
     if release is None:
         hold = "vhold pfd_hold 0 {vdd}"
     else:

@@ -118,6 +118,8 @@ Vc0 chop0_drive 0 {level(chop0)}
 Rc0 chop0_drive mon_chop0 50
 Vc1 chop1_drive 0 {level(chop1)}
 Rc1 chop1_drive mon_chop1 50
+Vtest test_drive 0 0
+Rtest test_drive mon_test 50
 Vsw swap_drive 0 {level(swap)}
 Rsw swap_drive mon_swap 50
 Xload mon_out mon_out_b vdd 0 logic_driver
@@ -138,7 +140,7 @@ Cw_en mon_en 0 {{1f*cap_scale*wire_scale}}
 Cw_out mon_out 0 {{1f*cap_scale*wire_scale}}
 
 * MONITOR
-Xmon ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_swap mon_clk mon_out vmon 0 monitor
+Xmon ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out vmon 0 monitor
 .ic v(xmon.average_mid)={preset} v(xmon.average)={preset}
 
 * ANALYSIS

@@ -1,7 +1,7 @@
-.subckt monitor ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_swap mon_clk mon_out vdd vss
+.subckt monitor ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out vdd vss
 
 * CHOPPER AND XOR
-Xchop ip in qp qn mon_chop0 mon_chop1 port_a port_b vdd vss mon_chop
+Xchop ip in qp qn mon_chop0 mon_chop1 mon_test port_a port_b vdd vss mon_chop
 Xxor port_a port_b mon_en xor_out vdd vss iq_xor
 
 * TWO-POLE AVERAGE

@@ -1,5 +1,5 @@
 .subckt pll ref_in ref_clk fb_clk band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 cp_en pfd_hold force
-+ code0 code1 code2 code3 code4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_swap mon_clk
++ code0 code1 code2 code3 code4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk
 + mon_out ip in qp qn up dn ref_late vdd vss
 
 * REFERENCE AND DETECTOR
@@ -22,7 +22,7 @@ xoutbuf_q b0p b0n qp qn qtap_p qtap_n vdd vss outbuf
 
 * DIVIDER AND MONITOR
 xdiv16 itap_p qtap_p fb_clk vdd vss div16
-xmonitor itap_p itap_n qtap_p qtap_n vref_mon mon_en mon_chop0 mon_chop1 mon_swap mon_clk mon_out vdd vss monitor
+xmonitor itap_p itap_n qtap_p qtap_n vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out vdd vss monitor
 
 * WIRE LOADS
 * Nets between blocks carry 1 fF, vtune 2 fF and the reference input 5 fF.
