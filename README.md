@@ -19,32 +19,38 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reas
 
 Every figure below comes from one run of CI on a clean clone of commit ed7f22c (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF OPEN with every failed item on the pending list. The source column says whether a row is judged on the schematic (transistor benches) or on the model fitted to them, and which bench made it.
 
+<!-- results begin: written by doc/datasheet.py, do not edit -->
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 3.5 GHz | 1.838 | 1.213 | 2.972 | schematic, `vco` | met |
-| coverage_high | at least 4.5 GHz | 8.137 | 5.222 | 12.344 | schematic, `vco` | met |
-| band_overlap | at least 15% | 54.2 | 36.5 | 61.7 | schematic, `vco` | met |
-| iq_phase_error | at most 2.5° | 1.67 | 1.95 | 1.42 | schematic, `iq` | met |
-| i_leads_q | 20 of 20 | 20 | 20 | 20 | schematic, `starts` | met |
-| monitor_error | at most 2° | | | | schematic, `monitor` | not built, pending |
+| coverage_low | at most 3.5 GHz | 1.84 | 1.21 | 2.97 | schematic, `vco` | met |
+| coverage_high | at least 4.5 GHz | 8.14 | 5.22 | 12.3 | schematic, `vco` | met |
+| band_overlap | at least 15 % | 54.2 | 36.5 | 61.7 | schematic, `vco` | met |
+| iq_phase_error | at most 2.5 deg | 1.67 | 1.95 | 1.42 | schematic, `iq` | met |
+| i_leads_q | at least 20 starts | 20 | 20 | 20 | schematic, `starts` | met |
+| monitor_error | at most 2 deg | no figure | no figure | no figure | schematic, `monitor` | not measured, pending: the monitor mismatch bench over skews of -10 to +10 deg is not built yet |
 | bandwidth_low | at least 5.5 MHz | 7.05 | 7.17 | 7.08 | model, `model` | met |
 | bandwidth_high | at most 11 MHz | 8.89 | 8.79 | 8.97 | model, `model` | met |
-| phase_margin | at least 55° | 66.3 | 64.9 | 63.1 | model, `model` | met |
-| lock_time | at most 12 µs | 8.75 | 8.99 | 8.57 | model and RTL, `model` | met |
-| jitter | at most 3 ps | 2.07 | 2.03 | 1.48 | model estimate, `model` | met |
-| jitter_stretch (stretch) | at most 2.5 ps | 2.07 | 2.03 | 1.48 | model estimate, `model` | met |
-| reference_spur (stretch) | at most −35 dBc | −72.3 | −72.3 | −70.6 | model with the detector and pump, `model` | met |
-| lock_typical_phase, lock_phase | at most 5 ps | 1.35 | 1.60 | 0.55 | settling run, `settle` | met |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 32.0 | 40.9 | 3.4 | settling run, `settle` | met |
-| static_phase_offset (stretch) | at most 10 ps | 7.08 | 12.44 | 3.52 | settling run, `settle` | met at tt and ff |
+| phase_margin | at least 55 deg | 66.3 | 64.9 | 63.1 | model, `model` | met |
+| lock_time | at most 12 us | 8.75 | 8.99 | 8.57 | model, with the controller RTL, `model` | met |
+| jitter | at most 3 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `model` | met |
+| jitter_stretch (stretch) | at most 2.5 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `model` | met (stretch) |
+| reference_spur (stretch) | at most −35 dBc | −72.3 | −72.3 | −70.6 | model, with the detector and pump on the schematic, `model` | met (stretch) |
+| lock_typical_phase | at most 5 ps | 1.35 |  |  | schematic, settling run, `settle` | met |
+| lock_typical_frequency | at most 100 ppm | 32.0 |  |  | schematic, settling run, `settle` | met |
+| lock_phase | at most 5 ps | 1.35 | 1.60 | 0.553 | schematic, settling run, `settle` | met |
+| static_phase_offset (stretch) | at most 10 ps | 7.08 | 12.4 | 3.52 | schematic, settling run, `settle` | missed (stretch) |
+| lock_frequency | at most 100 ppm | 32.0 | 40.9 | 3.41 | schematic, settling run, `settle` | met |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | schematic, `loop` | met |
 | lock_correction | at least 1 ps | 53.2 | 51.3 | 56.3 | schematic, `loop` | met |
-| model_overshoot | at most 20% | 2.76 | 2.60 | 2.64 | model against the settling run, `settle` | met |
-| model_settling | at most 10% | 1.48 | 2.92 | 1.39 | model against the settling run, `settle` | met |
-| power | at most 35 mW at tt | 8.13 | (5.75) | (11.69) | schematic, `loop` | met |
-| logic_bench | 0 failed cases | 0 of 82 | | | RTL, `logic` | met |
-| logic_reset | 0 unknown outputs | 0 | | | RTL, `logic` | met |
-| flow_routing, flow_slack_slow, flow_slack_fast | 0 violations, no negative slack | | | | flow | not built, pending |
+| model_overshoot | at most 20 % | 2.76 | 2.60 | 2.64 | model against the settling run, `settle` | met |
+| model_settling | at most 10 % | 1.48 | 2.92 | 1.39 | model against the settling run, `settle` | met |
+| power | at most 35 mW | 8.13 |  |  | schematic, `loop` | met |
+| logic_bench | at most 0 cases | 0 |  |  | RTL, `logic` | met |
+| logic_reset | at most 0 outputs | 0 |  |  | RTL, `logic` | met |
+| flow_routing | at most 0 violations | no figure |  |  | routed netlist, `flow` | not measured, pending: the controller's OpenROAD flow script is not built yet |
+| flow_slack_slow | at least 0 ns | no figure |  |  | routed netlist, `flow` | not measured, pending: the controller's OpenROAD flow script is not built yet |
+| flow_slack_fast | at least 0 ns | no figure |  |  | routed netlist, `flow` | not measured, pending: the controller's OpenROAD flow script is not built yet |
+<!-- results end -->
 
 Power is judged at tt; the ss and ff figures in brackets are printed by the same bench. The three planted faults are caught in the same run (see "Planted faults").
 
