@@ -1,4 +1,4 @@
-// PLL controller: registers, start-up sequencer, lock detector, watchdog and monitor control.
+// PLL controller: registers, start-up sequencer, lock detector, watchdog, monitor control and self-test.
 module pll_ctrl (
     input  logic       ref_clk,
     input  logic       fb_clk,
@@ -21,6 +21,7 @@ module pll_ctrl (
     output logic       vco_en,
     output logic       mon_en,
     output logic [1:0] mon_chop,
+    output logic       mon_test,
     output logic       mon_swap,
     output logic       mon_clk,
     output logic       lock,
@@ -40,6 +41,7 @@ module pll_ctrl (
 
     logic       start;
     logic       monitor_start;
+    logic       self_test_start;
     logic       band_manual;
     logic       trim_manual;
     logic       code_manual;
@@ -67,6 +69,18 @@ module pll_ctrl (
     logic [6:0] monitor_reading;
     logic       monitor_valid;
     logic       monitor_busy;
+    logic       monitor_testing;
+    logic       monitor_above;
+    logic       check_taken;
+    logic       search_taken;
+    logic [4:0] search_code;
+    logic [6:0] threshold;
+    logic       test_done;
+
+    logic       self_test_launch;
+    logic [3:0] fault_code;
+    logic       self_test_done;
+    logic       self_test_passed;
 
     // RESETS
     pll_ctrl_reset_synchroniser ref_reset (
@@ -135,6 +149,7 @@ module pll_ctrl (
         .reg_rdata       (reg_rdata),
         .start           (start),
         .monitor_start   (monitor_start),
+        .self_test_start (self_test_start),
         .band_manual     (band_manual),
         .trim_manual     (trim_manual),
         .code_manual     (code_manual),
@@ -150,7 +165,8 @@ module pll_ctrl (
         .count_low       (count_low),
         .count_high      (count_high),
         .monitor_reading (monitor_reading),
-        .ladder_code     (ladder_code)
+        .ladder_code     (ladder_code),
+        .self_test       ({monitor_testing, self_test_passed, self_test_done, fault_code})
     );
 
     // SEQUENCER
@@ -199,20 +215,53 @@ module pll_ctrl (
 
     // MONITOR
     pll_ctrl_monitor monitor (
-        .clk         (ref_clk),
-        .rst_n       (ref_rst_n),
-        .enable      (running),
-        .start       (monitor_start),
-        .clear       (start),
-        .mon_out     (mon_out),
-        .mon_clk     (mon_clk),
-        .mon_en      (mon_en),
-        .mon_chop    (mon_chop),
-        .mon_swap    (mon_swap),
-        .ladder_code (monitor_code),
-        .reading     (monitor_reading),
-        .valid       (monitor_valid),
-        .busy        (monitor_busy)
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .enable       (running),
+        .start        (monitor_start),
+        .test_start   (self_test_launch),
+        .clear        (start),
+        .mon_out      (mon_out),
+        .mon_clk      (mon_clk),
+        .mon_en       (mon_en),
+        .mon_chop     (mon_chop),
+        .mon_swap     (mon_swap),
+        .mon_test     (mon_test),
+        .ladder_code  (monitor_code),
+        .reading      (monitor_reading),
+        .valid        (monitor_valid),
+        .busy         (monitor_busy),
+        .testing      (monitor_testing),
+        .above        (monitor_above),
+        .check_taken  (check_taken),
+        .search_taken (search_taken),
+        .search_code  (search_code),
+        .threshold    (threshold),
+        .test_done    (test_done)
+    );
+
+    // SELF-TEST
+    pll_ctrl_self_test self_test (
+        .clk          (ref_clk),
+        .rst_n        (ref_rst_n),
+        .enable       (running),
+        .request      (self_test_start),
+        .restart      (start),
+        .locked       (locked),
+        .monitor_busy (monitor_busy),
+        .mon_test     (mon_test),
+        .mon_swap     (mon_swap),
+        .ladder_code  (monitor_code),
+        .above        (monitor_above),
+        .check_taken  (check_taken),
+        .search_taken (search_taken),
+        .search_code  (search_code),
+        .threshold    (threshold),
+        .test_done    (test_done),
+        .launch       (self_test_launch),
+        .fault_code   (fault_code),
+        .done         (self_test_done),
+        .passed       (self_test_passed)
     );
 
     // OUTPUTS

@@ -1,22 +1,33 @@
-// I/Q monitor control: comparator clock, chop states and the ladder threshold search.
+// I/Q monitor control: comparator clock, chop states, ladder threshold search and the self-test's steps.
 module pll_ctrl_monitor (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       start,
+    input  logic       test_start,
     input  logic       clear,
     input  logic       mon_out,
     output logic       mon_clk,
     output logic       mon_en,
     output logic [1:0] mon_chop,
     output logic       mon_swap,
+    output logic       mon_test,
     output logic [4:0] ladder_code,
     output logic [6:0] reading,
     output logic       valid,
-    output logic       busy
+    output logic       busy,
+    output logic       testing,
+    output logic       above,
+    output logic       check_taken,
+    output logic       search_taken,
+    output logic [4:0] search_code,
+    output logic [6:0] threshold,
+    output logic       test_done
 );
 
     localparam logic [4:0] CODE_MIDDLE  = 5'd16;
+    localparam logic [4:0] CODE_LOWEST  = 5'd0;
+    localparam logic [4:0] CODE_HIGHEST = 5'd31;
     localparam logic [1:0] CODE_SETTLE  = 2'd1;
     localparam logic [1:0] CHOP_SETTLE  = 2'd2;
     localparam logic [1:0] START_SETTLE = 2'd3;
@@ -24,6 +35,8 @@ module pll_ctrl_monitor (
     logic [2:0] phase;
     logic       decision_sync;
     logic       slot_end;
+    logic       decision_slot;
+    logic       checking;
     logic [1:0] wait_slots;
     logic [4:0] search_bit;
     logic [4:0] search_result;
@@ -34,7 +47,6 @@ module pll_ctrl_monitor (
     logic [6:0] contribution;
     logic [8:0] sum_next;
     logic [8:0] rounded;
-    logic       above;
 
     // COMPARATOR CLOCK
     // mon_clk is high for phases 4 to 7. The comparator decides on its rising edge and the
@@ -65,16 +77,27 @@ module pll_ctrl_monitor (
     assign sum_next     = sum + {2'b0, contribution};
     assign rounded      = (sum_next + 9'd1) >> 1;
 
+    // SELF-TEST EVENTS
+    assign decision_slot = busy && enable && !clear && slot_end && wait_slots == 2'd0;
+    assign check_taken   = decision_slot && checking;
+    assign search_taken  = decision_slot && testing && !checking && search_bit[0];
+    assign search_code   = result_next;
+    assign threshold     = contribution;
+    assign test_done     = search_taken && mon_swap && mon_chop == 2'd3;
+
     // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mon_en        <= 1'b0;
             mon_chop      <= 2'd0;
             mon_swap      <= 1'b0;
+            mon_test      <= 1'b0;
             ladder_code   <= CODE_MIDDLE;
             reading       <= 7'd0;
             valid         <= 1'b0;
             busy          <= 1'b0;
+            testing       <= 1'b0;
+            checking      <= 1'b0;
             wait_slots    <= 2'd0;
             search_bit    <= 5'b10000;
             search_result <= 5'd0;
@@ -84,17 +107,23 @@ module pll_ctrl_monitor (
             mon_en      <= 1'b0;
             mon_chop    <= 2'd0;
             mon_swap    <= 1'b0;
+            mon_test    <= 1'b0;
             ladder_code <= CODE_MIDDLE;
             busy        <= 1'b0;
+            testing     <= 1'b0;
+            checking    <= 1'b0;
             if (clear) valid <= 1'b0;
         end else if (!busy) begin
-            if (start && enable) begin
+            if ((start || test_start) && enable) begin
                 mon_en        <= 1'b1;
                 mon_chop      <= 2'd0;
                 mon_swap      <= 1'b0;
-                ladder_code   <= CODE_MIDDLE;
+                mon_test      <= 1'b0;
+                ladder_code   <= test_start ? CODE_LOWEST : CODE_MIDDLE;
                 valid         <= 1'b0;
                 busy          <= 1'b1;
+                testing       <= test_start;
+                checking      <= test_start;
                 wait_slots    <= START_SETTLE;
                 search_bit    <= 5'b10000;
                 search_result <= 5'd0;
@@ -103,6 +132,28 @@ module pll_ctrl_monitor (
         end else if (slot_end) begin
             if (wait_slots != 2'd0) begin
                 wait_slots <= wait_slots - 2'd1;
+            end else if (checking) begin
+                // Ends at code 0 then 31, then code 0 with I on both XOR inputs, each in both swap
+                // states. A mon_test change settles as long as a chop change.
+                if (!mon_swap) begin
+                    mon_swap   <= 1'b1;
+                    wait_slots <= CODE_SETTLE;
+                end else if (!mon_test && ladder_code == CODE_LOWEST) begin
+                    mon_swap    <= 1'b0;
+                    ladder_code <= CODE_HIGHEST;
+                    wait_slots  <= CODE_SETTLE;
+                end else if (!mon_test) begin
+                    mon_swap    <= 1'b0;
+                    mon_test    <= 1'b1;
+                    ladder_code <= CODE_LOWEST;
+                    wait_slots  <= CHOP_SETTLE;
+                end else begin
+                    mon_swap    <= 1'b0;
+                    mon_test    <= 1'b0;
+                    ladder_code <= CODE_MIDDLE;
+                    checking    <= 1'b0;
+                    wait_slots  <= CHOP_SETTLE;
+                end
             end else if (!search_bit[0]) begin
                 search_result <= result_next;
                 search_bit    <= search_bit >> 1;
@@ -128,6 +179,7 @@ module pll_ctrl_monitor (
                 reading     <= rounded[8:7] != 2'b0 ? 7'd127 : rounded[6:0];
                 valid       <= 1'b1;
                 busy        <= 1'b0;
+                testing     <= 1'b0;
                 mon_en      <= 1'b0;
                 mon_chop    <= 2'd0;
                 mon_swap    <= 1'b0;

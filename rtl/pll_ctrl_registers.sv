@@ -9,6 +9,7 @@ module pll_ctrl_registers (
 
     output logic       start,
     output logic       monitor_start,
+    output logic       self_test_start,
     output logic       band_manual,
     output logic       trim_manual,
     output logic       code_manual,
@@ -25,7 +26,8 @@ module pll_ctrl_registers (
     input  logic [9:0] count_low,
     input  logic [9:0] count_high,
     input  logic [6:0] monitor_reading,
-    input  logic [4:0] ladder_code
+    input  logic [4:0] ladder_code,
+    input  logic [6:0] self_test
 );
 
     // ADDRESSES
@@ -44,23 +46,26 @@ module pll_ctrl_registers (
     localparam logic [3:0] MONITOR     = 4'hC;
     localparam logic [3:0] CODE        = 4'hD;
     localparam logic [3:0] TRIM        = 4'hE;
+    localparam logic [3:0] SELF_TEST   = 4'hF;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start         <= 1'b0;
-            monitor_start <= 1'b0;
-            band_manual   <= 1'b0;
-            trim_manual   <= 1'b0;
-            code_manual   <= 1'b0;
-            band_set      <= 4'h8;
-            trim_set      <= 5'd9;
-            code_set      <= 5'h10;
-            trim_target   <= 8'd166;
-            band_guard    <= 8'd4;
+            start           <= 1'b0;
+            monitor_start   <= 1'b0;
+            self_test_start <= 1'b0;
+            band_manual     <= 1'b0;
+            trim_manual     <= 1'b0;
+            code_manual     <= 1'b0;
+            band_set        <= 4'h8;
+            trim_set        <= 5'd9;
+            code_set        <= 5'h10;
+            trim_target     <= 8'd166;
+            band_guard      <= 8'd4;
         end else begin
-            start         <= reg_we && reg_addr == CONTROL && reg_wdata[0];
-            monitor_start <= reg_we && reg_addr == CONTROL && reg_wdata[4];
+            start           <= reg_we && reg_addr == CONTROL && reg_wdata[0];
+            monitor_start   <= reg_we && reg_addr == CONTROL && reg_wdata[4];
+            self_test_start <= reg_we && reg_addr == CONTROL && reg_wdata[5];
 
             if (reg_we) begin
                 case (reg_addr)
@@ -98,6 +103,7 @@ module pll_ctrl_registers (
             MONITOR:     reg_rdata = {1'b0, monitor_reading};
             CODE:        reg_rdata = {3'b0, ladder_code};
             TRIM:        reg_rdata = {3'b0, cp_trim};
+            SELF_TEST:   reg_rdata = {1'b0, self_test};
             default:     reg_rdata = 8'h00;
         endcase
     end

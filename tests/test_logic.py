@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT / "model")]
 
 import calibration as cal  # noqa: E402
-from expectation import HIGH_TAP, LOW_TAP, MIDDLE, counts_agree, outcomes, trim_outcome  # noqa: E402
+from expectation import (AGREEMENT, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, WINDOW, XOR_INPUT, counts_agree,  # noqa: E402
+                         ladder_search, outcomes, self_test, trim_outcome)
 from unknowns import OUTPUTS, UnknownCount, unknown_bits  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -57,7 +58,7 @@ def test_unknown_count_refuses_a_sample_without_every_output():
 
 
 def test_every_port_output_is_counted():
-    assert len(OUTPUTS) == 15 and "force" in OUTPUTS and "reg_rdata" in OUTPUTS
+    assert len(OUTPUTS) == 16 and {"force", "reg_rdata", "mon_test"} <= set(OUTPUTS)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
@@ -253,6 +254,83 @@ def test_comparator_is_silent_when_disabled():
     assert comparator.decide(False, 0, 0) == 0
     assert comparator.decide(False, 31, 1) == 0
 
+
+
+@needs_cocotb
+def test_mon_test_pulls_a_healthy_xor_below_the_ladder_and_a_stuck_one_to_the_middle():
+    healthy = Comparator(phase_deg=97.0)
+    stuck = Comparator(phase_deg=97.0, xor_input_stuck=True)
+    assert healthy.target(0, test=1) == pytest.approx(16 - 72)
+    assert stuck.target(0, test=1) == pytest.approx(16)
+    for chop in range(4):
+        assert stuck.target(chop) == pytest.approx(healthy.target(chop))
+
+
+@needs_cocotb
+@pytest.mark.parametrize("level", [0, 1])
+def test_stuck_comparator_output_ignores_the_average(level):
+    comparator = Comparator(phase_deg=90.0, output_stuck=level)
+    assert {comparator.decide(enabled, code, swap) for enabled in (0, 1) for code in (0, 31) for swap in (0, 1)} == {level}
+    assert comparator.corrected(0, 0, 0, 1) == 1 - level
+
+
+@needs_cocotb
+def test_comparator_refuses_a_stuck_level_other_than_0_or_1():
+    with pytest.raises(ValueError):
+        Comparator(output_stuck=2)
+
+
+# SELF-TEST RULE
+
+def levels(*averages, test_average=-56.0):
+    """Corrected decisions of an offset-free comparator whose average in chop state k is averages[k]."""
+    return lambda chop, test, code, swap: int((test_average if test else averages[chop]) > code)
+
+
+def test_ladder_search_finds_the_highest_code_below_the_average():
+    assert ladder_search(lambda code: code < 13.5) == 13
+    assert ladder_search(lambda code: code < 40) == 31
+    assert ladder_search(lambda code: False) == 0
+
+
+def test_healthy_monitor_at_quadrature_passes():
+    result = self_test(levels(16.5, 16.5, 15.5, 15.5))
+    assert result["code"] == 0
+    assert result["thresholds"] == [33, 33, 33, 33] and result["reading"] == 66
+
+
+def test_xor_resting_at_mid_supply_under_mon_test_sets_bit_1_alone():
+    assert self_test(levels(16.5, 16.5, 15.5, 15.5, test_average=16.0))["code"] == XOR_INPUT
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_stuck_comparator_sets_the_ends_xor_and_window_bits(level):
+    result = self_test(lambda chop, test, code, swap: level ^ swap)
+    assert result["code"] == ENDS | XOR_INPUT | WINDOW
+    assert result["thresholds"] == [32, 32, 32, 32]
+
+
+@pytest.mark.parametrize("averages", [(31.5, 31.5, 1.5, 1.5), (0.5, 0.5, 30.5, 30.5)])
+def test_search_on_a_ladder_end_sets_the_window_bit(averages):
+    assert self_test(levels(*averages))["code"] & WINDOW
+
+
+@pytest.mark.parametrize("averages, faults", [
+    ((16.5, 20.5, 15.5, 15.5), 0),
+    ((16.5, 21.5, 15.5, 15.5), AGREEMENT),
+    ((16.5, 16.5, 15.5, 10.5), AGREEMENT),
+    ((12.5, 16.5, 15.5, 15.5), 0),
+    ((20.5, 16.5, 15.5, 15.5), 0),
+    ((16.5, 16.5, 19.5, 15.5), 0),
+])
+def test_agreement_holds_at_8_half_codes_whichever_chop_state_is_apart(averages, faults):
+    assert self_test(levels(*averages))["code"] == faults
+
+
+@pytest.mark.parametrize("garbled", [None, 2, "1"])
+def test_self_test_rule_refuses_a_decision_that_is_not_a_bit(garbled):
+    with pytest.raises(ValueError):
+        self_test(lambda chop, test, code, swap: garbled)
 
 
 # FILTER FROM THE NETLIST

@@ -12,6 +12,7 @@ from unknowns import OUTPUTS, unknown_bits
 
 DIVIDER = 16
 LADDER_STEPS = 144               # ladder codes per VDD, 16 at VDD/2
+GROUND_CODE = 16.0 - LADDER_STEPS / 2
 COMPARATOR_DELAY_S = 100e-12
 CONTROLS = {
     "band": "band", "trim": "cp_trim", "cp_en": "cp_en", "pfd_hold": "pfd_hold", "force": "force",
@@ -55,19 +56,28 @@ def edge_offset(edges, period):
 class Comparator:
     """XOR average of I and Q against the ladder, as the monitor's comparator decides it.
 
-    The average is in ladder codes (16 at VDD/2) and follows the chop state with a first-order lag.
-    port_skew_deg is an XOR duty error that the port swap reverses, residual_deg one that it keeps.
+    The average is in ladder codes (16 at VDD/2) and follows the chop state and mon_test with a
+    first-order lag. port_skew_deg is an XOR duty error that the port swap reverses, residual_deg
+    one that it keeps. Under mon_test a healthy XOR rests low, while one with an input stuck
+    (xor_input_stuck) passes I and averages VDD/2. output_stuck, 0 or 1, holds mon_out there.
     """
 
-    def __init__(self, phase_deg=90.0, offset_codes=0.0, port_skew_deg=0.0, residual_deg=0.0, settle_cycles=2.0):
+    def __init__(self, phase_deg=90.0, offset_codes=0.0, port_skew_deg=0.0, residual_deg=0.0, settle_cycles=2.0,
+                 xor_input_stuck=False, output_stuck=None):
+        if output_stuck not in (None, 0, 1):
+            raise ValueError(f"output_stuck {output_stuck!r} is neither 0 nor 1")
         self.phase_deg = phase_deg
         self.offset_codes = offset_codes
         self.port_skew_deg = port_skew_deg
         self.residual_deg = residual_deg
+        self.xor_input_stuck = xor_input_stuck
+        self.output_stuck = output_stuck
         self.keep = math.exp(-1.0 / settle_cycles)
         self.average = 16.0
 
-    def target(self, chop):
+    def target(self, chop, test=0):
+        if test:
+            return 16.0 if self.xor_input_stuck else GROUND_CODE
         lag = self.phase_deg % 360.0
         if chop & 2:
             lag = (lag + 180.0) % 360.0
@@ -75,16 +85,27 @@ class Comparator:
         duty += (self.residual_deg + (self.port_skew_deg if chop & 1 else -self.port_skew_deg)) / 180.0
         return 16.0 + (duty - 0.5) * LADDER_STEPS
 
-    def advance(self, enabled, chop):
-        goal = self.target(chop) if enabled else 16.0
+    def advance(self, enabled, chop, test=0):
+        goal = self.target(chop, test) if enabled else 16.0
         self.average = goal + (self.average - goal) * self.keep
 
     def decide(self, enabled, code, swap):
+        if self.output_stuck is not None:
+            return self.output_stuck
         if not enabled:
             return 0
+        return self._compare(self.average, code, swap)
+
+    def corrected(self, chop, test, code, swap):
+        """The decision with the swap undone and the average settled in the state."""
+        if self.output_stuck is not None:
+            return self.output_stuck ^ swap
+        return self._compare(self.target(chop, test), code, swap) ^ swap
+
+    def _compare(self, average, code, swap):
         if swap:
-            return int(code + self.offset_codes > self.average)
-        return int(self.average + self.offset_codes > code)
+            return int(code + self.offset_codes > average)
+        return int(average + self.offset_codes > code)
 
     @staticmethod
     def expected_reading(phase_deg):
@@ -326,7 +347,7 @@ class ClosedLoop:
         if not self.feedback_running:
             edges = []
         self.offset = edge_offset(edges, self.period_s)
-        self.comparator.advance(values.get("mon_en") or 0, values.get("mon_chop") or 0)
+        self.comparator.advance(*(values.get(name) or 0 for name in ("mon_en", "mon_chop", "mon_test")))
         self.history.append((self.cycle, values, self.plant.vtune, self.plant.frequency_hz, self.offset))
         if edges:
             frequency = self.plant.frequency_hz

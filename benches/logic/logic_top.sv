@@ -28,6 +28,7 @@ module logic_top;
     wire        vco_en;
     wire        mon_en;
     wire  [1:0] mon_chop;
+    wire        mon_test;
     wire        mon_swap;
     wire        mon_clk;
     wire        lock;
@@ -55,6 +56,7 @@ module logic_top;
         .vco_en       (vco_en),
         .mon_en       (mon_en),
         .mon_chop     (mon_chop),
+        .mon_test     (mon_test),
         .mon_swap     (mon_swap),
         .mon_clk      (mon_clk),
         .lock         (lock),

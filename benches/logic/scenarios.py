@@ -6,7 +6,8 @@ import cocotb
 
 import calibration as cal
 from closed_loop import DIVIDER, ClosedLoop, Comparator, UnknownOutput, bench_fit
-from expectation import HIGH_TAP, LOW_TAP, MIDDLE, outcomes, readings, trim_outcome
+from expectation import AGREEMENT, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, WINDOW, XOR_INPUT, outcomes, readings, self_test, \
+    trim_outcome
 from plant import Plant
 
 FREF = 250e6
@@ -25,18 +26,23 @@ MONITOR_TOLERANCE = 2                 # steps of 0.3125 deg
 LOSS_MARGIN = 128
 PUMP_SETTLE = 8
 DRIFT = 0.004
+SELF_TEST_LIMIT = 1000                # cycles for a self-test from its launch to its end
+XOR_CHECK_CYCLES = 40                 # mon_test high for the two decisions of the XOR-input step
+TEST_SETTLE = 20                      # cycles from a mon_test change to the next decision
 
 # CONTROL bits
-START, BAND_MANUAL, TRIM_MANUAL, CODE_MANUAL, MONITOR_START = 1, 2, 4, 8, 16
+START, BAND_MANUAL, TRIM_MANUAL, CODE_MANUAL, MONITOR_START, SELF_TEST_START = 1, 2, 4, 8, 16, 32
 
 # Addresses
 CONTROL, BAND_SET, TRIM_SET, CODE_SET, TRIM_TARGET, BAND_GUARD = range(6)
-STATUS, CAL_ERROR, BAND, COUNT_LOW, COUNT_HIGH, COUNT_MSB, MONITOR, CODE, TRIM = range(6, 15)
-RESERVED = (0xF,)
+STATUS, CAL_ERROR, BAND, COUNT_LOW, COUNT_HIGH, COUNT_MSB, MONITOR, CODE, TRIM, SELF_TEST = range(6, 16)
 RESET_VALUES = {CONTROL: 0x00, BAND_SET: 0x08, TRIM_SET: 0x09, CODE_SET: 0x10, TRIM_TARGET: 166, BAND_GUARD: 4}
 
 # STATUS bits
 LOCK, LOSS, CAL_DONE, CAL_ERROR_BIT, MONITOR_VALID, MONITOR_BUSY = (1 << k for k in range(6))
+
+# SELF_TEST bits
+FAULT_CODE, TEST_DONE, TEST_PASS, TEST_BUSY = 0x0F, 0x10, 0x20, 0x40
 
 SCENARIOS = []
 
@@ -206,9 +212,30 @@ def lock_point_between_taps(ctx, loop, cycles=64):
               f"lock point {vtune:.4f} V outside the taps {vdd / 3:.4f} to {2 * vdd / 3:.4f} V")
 
 
+def follow(loop):
+    """The outputs of every period from now on."""
+    trace = []
+    loop.hooks.append(lambda bench: trace.append(bench.outputs))
+    return trace
+
+
+async def self_test_ended(loop, cycles=SELF_TEST_LIMIT):
+    """Periods until a self-test that is running or launching has ended, or None."""
+    began = []
+
+    def ended(bench):
+        if bench.outputs["mon_en"]:
+            began.append(bench.cycle)
+        return bool(began) and not bench.outputs["mon_en"]
+
+    return await loop.run(cycles, until=ended)
+
+
 async def locked(ctx, **arguments):
+    """Lock from reset release, and the self-test that follows it ended."""
     loop = await ctx.loop(**arguments)
     await bring_up(ctx, loop)
+    ctx.require(await self_test_ended(loop) is not None, f"no self-test ended within {SELF_TEST_LIMIT} cycles of lock")
     return loop
 
 
@@ -285,12 +312,12 @@ async def loop_release_order(ctx):
 
 
 @scenario("every register reads its reset value after reset release; STATUS, CAL_ERROR and the counts read 0, "
-          "BAND 8, TRIM 9, CODE 16, reserved address 0")
+          "BAND 8, TRIM 9, CODE 16, SELF_TEST 0")
 async def register_reset_values(ctx):
     loop = await ctx.loop()
     expected = dict(RESET_VALUES)
     expected.update({STATUS: 0, CAL_ERROR: 0, BAND: 8, COUNT_LOW: 0, COUNT_HIGH: 0, COUNT_MSB: 0,
-                     MONITOR: 0, CODE: 16, TRIM: 9, 0xF: 0})
+                     MONITOR: 0, CODE: 16, TRIM: 9, SELF_TEST: 0})
     for address, value in expected.items():
         seen = await loop.read(address)
         ctx.check(seen == value, f"address {address:#x} reads {seen:#04x}, {value:#04x} expected")
@@ -367,6 +394,7 @@ def failing(name, condition, error, scale_of=None, writes=(), band_set=None, swa
         frequency = ctx.frequency(scale=scale, swap_taps=swap_taps)
         loop = await ctx.loop(scale=scale)
         loop.swap_taps = swap_taps
+        trace = follow(loop)
         trim_target, guard = cal.TRIM_TARGET_RESET, cal.BAND_GUARD_RESET
         for address, value in writes:
             await loop.write(address, value)
@@ -383,8 +411,10 @@ def failing(name, condition, error, scale_of=None, writes=(), band_set=None, swa
                   f"stopped with force {out['force']}, code {out['ladder_code']}, tap {out['trim_tap']}, "
                   f"pfd_hold {out['pfd_hold']}, lock {out['lock']}")
         ctx.check(await stays(loop, 500, "lock", 0) is None, "lock asserted after the error")
+        ctx.check(not any(out["mon_en"] for out in trace), "the monitor ran")
+        ctx.check(await loop.read(SELF_TEST) == 0, "SELF_TEST not 0")
     add(name, condition + f"; CAL_ERROR {error:#04x}, STATUS.cal_error, stopped with force at code 16 and the PFD "
-        "held, lock never asserts", run)
+        "held, lock never asserts and the self-test never runs (mon_en low, SELF_TEST 0)", run)
 
 
 failing("cal_error_above_band_15", "oscillator scaled so that band 15's 2*VDD/3 tap runs 10% under the target",
@@ -541,8 +571,8 @@ def reset_during(name, condition, at_cycle):
             out = bench.outputs
             if bench.inputs["rst_n"].value == 0:
                 state = tuple(out[name] for name in ("force", "pfd_hold", "cp_en", "vco_en", "ladder_code", "trim_tap",
-                                                     "lock", "loss_of_lock", "mon_en"))
-                if state != (1, 1, 0, 0, 16, 0, 0, 0, 0):
+                                                     "lock", "loss_of_lock", "mon_en", "mon_test"))
+                if state != (1, 1, 0, 0, 16, 0, 0, 0, 0, 0):
                     bench.violation(f"outputs in reset {state}")
 
         loop.hooks.append(check_reset_state)
@@ -737,38 +767,40 @@ async def register_read_back(ctx):
     ctx.check(seen == 0x0E, f"CONTROL reads {seen:#04x} after 0x0E")
 
 
-@scenario("reserved address 0xF reads 0, also after 0xFF is written to it, in lock with lock unchanged")
-async def register_reserved(ctx):
+@scenario("SELF_TEST reads done and pass (0x30) in lock after the self-test, also after 0xFF is written to it; no "
+          "self-test starts and lock is unchanged")
+async def register_self_test_read_only(ctx):
     loop = await locked(ctx)
-    for address in RESERVED:
-        await loop.write(address, 0xFF)
-    for address in RESERVED:
-        seen = await loop.read(address)
-        ctx.check(seen == 0, f"address {address:#x} reads {seen:#04x}")
+    ctx.check(await loop.read(SELF_TEST) == TEST_DONE | TEST_PASS, "SELF_TEST not 0x30 after the self-test")
+    await loop.write(SELF_TEST, 0xFF)
+    ctx.check(await stays(loop, 50, "mon_en", 0) is None, "a reading started")
+    seen = await loop.read(SELF_TEST)
+    ctx.check(seen == TEST_DONE | TEST_PASS, f"SELF_TEST reads {seen:#04x} after 0xFF")
     ctx.check(loop.outputs["lock"] == 1, "lock fell")
 
 
-@scenario("in lock, 0xFF written to every read-only address (0x6 to 0xE): every register reads as before, the "
+@scenario("in lock, 0xFF written to every read-only address (0x6 to 0xF): every register reads as before, the "
           "outputs are unchanged and lock stays")
 async def register_read_only_writes(ctx):
     loop = await locked(ctx)
     before = {address: await loop.read(address) for address in range(16)}
     outputs = dict(loop.outputs)
-    for address in range(STATUS, TRIM + 1):
+    for address in range(STATUS, SELF_TEST + 1):
         await loop.write(address, 0xFF)
     for address in range(16):
         seen = await loop.read(address)
         ctx.check(seen == before[address], f"address {address:#x} reads {seen:#04x}, was {before[address]:#04x}")
-    for name in ("band", "cp_trim", "force", "pfd_hold", "lock", "loss_of_lock", "ladder_code", "mon_en"):
+    for name in ("band", "cp_trim", "force", "pfd_hold", "lock", "loss_of_lock", "ladder_code", "mon_en", "mon_test"):
         ctx.check(loop.outputs[name] == outputs[name], f"{name} changed")
 
 
-@scenario("in lock: STATUS reads lock and cal_done (0x05), BAND and TRIM match the band and cp_trim outputs, CODE "
-          "matches ladder_code, and the counts and trim follow the plant and the trim rule")
+@scenario("in lock after the self-test: STATUS reads lock, cal_done and monitor_valid (0x15), BAND and TRIM match "
+          "the band and cp_trim outputs, CODE matches ladder_code, and the counts and trim follow the plant and the "
+          "trim rule")
 async def register_status_and_counts(ctx):
     loop = await locked(ctx)
     status = await loop.read(STATUS)
-    ctx.check(status == LOCK | CAL_DONE, f"STATUS {status:#04x}")
+    ctx.check(status == LOCK | CAL_DONE | MONITOR_VALID, f"STATUS {status:#04x}")
     band = await loop.read(BAND)
     ctx.check(band == loop.outputs["band"], f"BAND {band} against band {loop.outputs['band']}")
     trim = await loop.read(TRIM)
@@ -778,15 +810,16 @@ async def register_status_and_counts(ctx):
     await check_calibration(ctx, loop, ctx.frequency(), error=0)
 
 
-@scenario("CONTROL.start with monitor_start in lock: CONTROL reads back 0 in bits 0 and 4, calibration reruns "
-          "(force 1 within 2 cycles) and lock returns")
+@scenario("CONTROL.start with monitor_start and self_test_start in lock: CONTROL reads back 0 in bits 0, 4 and 5, "
+          "calibration reruns (force 1 within 2 cycles), no reading starts before the release, and lock returns")
 async def control_pulse_bits(ctx):
     loop = await locked(ctx)
-    await loop.write(CONTROL, START | MONITOR_START)
+    await loop.write(CONTROL, START | MONITOR_START | SELF_TEST_START)
     await loop.run(2)
     ctx.check(loop.outputs["force"] == 1, "force not set after the start")
+    ctx.check(loop.outputs["mon_en"] == 0, "a reading started with the restart")
     seen = await loop.read(CONTROL)
-    ctx.check(seen & (START | MONITOR_START) == 0, f"CONTROL reads {seen:#04x}")
+    ctx.check(seen & (START | MONITOR_START | SELF_TEST_START) == 0, f"CONTROL reads {seen:#04x}")
     ctx.check(await wait_lock(loop, LOCK_LIMIT_CYCLES) is not None, "no lock after the restart")
 
 
@@ -941,6 +974,207 @@ async def monitor_timing(ctx):
         settled = decisions[-1] - change if decisions else None
         ctx.check(settled is not None and settled >= 16,
                   f"chop change at {change}: the decision before the code moved came {settled} cycles after it")
+
+
+# SELF-TEST
+
+def check_mon_test(ctx, trace):
+    """mon_test only in the XOR-input step, and every mon_test change settled before the next decision."""
+    testing = [out for out in trace if out["mon_test"]]
+    ctx.figures["mon_test_cycles"] = len(testing)
+    ctx.check(len(testing) == XOR_CHECK_CYCLES, f"mon_test high for {len(testing)} cycles")
+    ctx.check(all(out["mon_en"] and out["mon_chop"] == 0 and out["ladder_code"] == 0 for out in testing),
+              "mon_test high outside chop state 0 at code 0 with the monitor enabled")
+    rises = [k for k in range(1, len(trace)) if trace[k]["mon_clk"] and not trace[k - 1]["mon_clk"]]
+    changes = [k for k in range(1, len(trace)) if trace[k]["mon_test"] != trace[k - 1]["mon_test"]]
+    ctx.check(len(changes) == 2, f"mon_test changed {len(changes)} times")
+    for change in changes:
+        moves = [k for k in range(change + 1, len(trace))
+                 if (trace[k]["ladder_code"], trace[k]["mon_swap"]) != (trace[k - 1]["ladder_code"],
+                                                                         trace[k - 1]["mon_swap"])]
+        decisions = [k for k in rises if change < k < (moves[0] if moves else len(trace))]
+        settled = decisions[-1] - change if decisions else None
+        ctx.check(settled is not None and settled >= TEST_SETTLE,
+                  f"mon_test change at {change}: the decision before the next move came {settled} cycles after it")
+
+
+async def judge(ctx, loop, comparator, trace, faults):
+    """SELF_TEST, MONITOR and STATUS after a self-test against the rule on the comparator model.
+
+    faults holds the fault code bits that the case must set; 0 means the self-test must pass.
+    """
+    rule = self_test(comparator.corrected)
+    value = await loop.read(SELF_TEST)
+    code = value & FAULT_CODE
+    reading = await loop.read(MONITOR)
+    status = await loop.read(STATUS)
+    span = max(rule["thresholds"]) - min(rule["thresholds"])
+    ctx.figures.update(self_test=value, expected_code=rule["code"], thresholds=rule["thresholds"], span=span,
+                       reading=reading, self_test_cycles=sum(1 for out in trace if out["mon_en"]))
+    ctx.check(code == rule["code"], f"fault code {code:#x}, the rule gives {rule['code']:#x} for search results "
+              f"{rule['results']} and thresholds {rule['thresholds']}")
+    ctx.check(code & faults == faults, f"fault code {code:#x} lacks bits {faults:#x}")
+    flags = TEST_DONE | (0 if faults else TEST_PASS)
+    ctx.check(value & ~FAULT_CODE == flags, f"SELF_TEST {value:#04x}: done, pass and busy should read {flags:#04x}")
+    ctx.check(abs(reading - rule["reading"]) <= MONITOR_TOLERANCE,
+              f"MONITOR {reading} after the self-test, {rule['reading']} from its thresholds")
+    ctx.check(status & (MONITOR_VALID | MONITOR_BUSY) == MONITOR_VALID, f"STATUS {status:#04x} after the self-test")
+    ctx.check(all(out["lock"] and not out["force"] for out in trace), "lock fell or forcing returned")
+    check_mon_test(ctx, trace)
+
+
+def after_calibration(arguments, faults):
+    async def run(ctx):
+        comparator = Comparator(**arguments)
+        loop = await ctx.loop(comparator=comparator)
+        await bring_up(ctx, loop)
+        trace = follow(loop)
+        ctx.require(await self_test_ended(loop) is not None, f"no self-test ended within {SELF_TEST_LIMIT} cycles")
+        ctx.check(trace[0]["mon_en"] == 1, "the self-test did not start in the cycle after lock")
+        await judge(ctx, loop, comparator, trace, faults)
+    return run
+
+
+HEALTHY = {"offset_codes": 2.6, "port_skew_deg": 0.4, "residual_deg": 0.3}
+_HEALTHY_TEXT = "a comparator offset of 2.6 codes, an XOR port skew of 0.4 deg and a residual of 0.3 deg"
+_RULE_TEXT = ("; the fault code as the self-test's rule gives it on the comparator model, MONITOR within 2 steps of the "
+              "rule's reading, monitor_valid set, mon_test high for the 40 cycles of the XOR-input step only and "
+              "settled 20 cycles before the next decision, lock held")
+
+for _phase in (80.0, 90.0, 100.0):
+    add(f"self_test_after_calibration_{_phase:g}_deg", f"healthy monitor at I-to-Q {_phase:g} deg with "
+        f"{_HEALTHY_TEXT}: the self-test starts in the cycle after lock and passes (SELF_TEST 0x30)" + _RULE_TEXT,
+        after_calibration({"phase_deg": _phase, **HEALTHY}, 0))
+add("self_test_xor_input_stuck", "one XOR input stuck, so the XOR averages VDD/2 under mon_test, at 90 deg: the "
+    "self-test sets fault bit 1 (XOR inputs) and clears pass" + _RULE_TEXT,
+    after_calibration({"phase_deg": 90.0, "xor_input_stuck": True, **HEALTHY}, XOR_INPUT))
+for _level in (0, 1):
+    add(f"self_test_comparator_stuck_{_level}", f"comparator output stuck at {_level}: the self-test sets fault bit 0 "
+        "(ends) and clears pass" + _RULE_TEXT,
+        after_calibration({"phase_deg": 90.0, "output_stuck": _level, **HEALTHY}, ENDS))
+add("self_test_phase_outside_window", "I-to-Q 115 deg, beyond the ladder's window: the self-test sets fault bit 2 "
+    "(window) and clears pass" + _RULE_TEXT, after_calibration({"phase_deg": 115.0, **HEALTHY}, WINDOW))
+for _residual, _side in ((20.0, "above"), (-20.0, "below")):
+    add(f"self_test_duty_residual_{_residual:+g}_deg".replace("+", "plus_").replace("-", "minus_"),
+        f"XOR duty residual of {_residual:+g} deg at 90 deg, which the chop states keep, so that all four "
+        f"lie {_side} the ladder: the self-test sets fault bit 2 (window) and clears pass" + _RULE_TEXT,
+        after_calibration({"phase_deg": 90.0, "offset_codes": 2.6, "residual_deg": _residual}, WINDOW))
+for _skew, _span, _faults in ((1.875, 6, 0), (2.6, 8, 0), (3.0, 10, AGREEMENT)):
+    _outcome = "sets fault bit 3 (agreement) and clears pass" if _faults else "passes"
+    add(f"self_test_port_skew_{_skew:g}_deg", f"XOR port skew of {_skew:g} deg at 92 deg with a comparator offset of "
+        f"1.7 codes, so that the chop thresholds span {_span} half codes: the self-test {_outcome}" + _RULE_TEXT,
+        after_calibration({"phase_deg": 92.0, "offset_codes": 1.7, "port_skew_deg": _skew}, _faults))
+
+
+@scenario("in lock after the self-test, the I-to-Q phase moved to 95 deg and CONTROL.self_test_start written: "
+          "SELF_TEST reads busy alone (0x40), STATUS monitor_busy without monitor_valid and CONTROL 0; a "
+          "monitor_start during the self-test is ignored; the self-test passes, as long as the first within a slot of 8 "
+          "cycles, and MONITOR "
+          "reads 95 deg within 2 steps" + _RULE_TEXT)
+async def self_test_on_request(ctx):
+    comparator = Comparator(90.0, **HEALTHY)
+    loop = await ctx.loop(comparator=comparator)
+    await bring_up(ctx, loop)
+    first = follow(loop)
+    ctx.require(await self_test_ended(loop) is not None, "the self-test after calibration did not end")
+    length = sum(1 for out in first if out["mon_en"])
+    comparator.phase_deg = 95.0
+    trace = follow(loop)
+    await loop.write(CONTROL, SELF_TEST_START)
+    value = await loop.read(SELF_TEST)
+    ctx.check(value == TEST_BUSY, f"SELF_TEST reads {value:#04x} while the self-test runs")
+    status = await loop.read(STATUS)
+    ctx.check(status & (MONITOR_BUSY | MONITOR_VALID) == MONITOR_BUSY, f"STATUS {status:#04x} during the self-test")
+    control = await loop.read(CONTROL)
+    ctx.check(control == 0, f"CONTROL reads {control:#04x}")
+    await loop.write(CONTROL, MONITOR_START)
+    ctx.require(await self_test_ended(loop) is not None, "the requested self-test did not end")
+    # The launch falls anywhere in a comparator slot, which moves the length by up to 7 cycles.
+    enabled = sum(1 for out in trace if out["mon_en"])
+    ctx.check(abs(enabled - length) < 8, f"mon_en high for {enabled} cycles against {length} after calibration")
+    await judge(ctx, loop, comparator, trace, 0)
+    expected = Comparator.expected_reading(95.0)
+    ctx.check(abs(ctx.figures["reading"] - expected) <= MONITOR_TOLERANCE,
+              f"MONITOR {ctx.figures['reading']}, {expected:g} expected")
+
+
+@scenario("CONTROL.self_test_start written 500 cycles into calibration, before the release: ignored (mon_en and "
+          "mon_test stay 0 over 100 cycles, SELF_TEST and CONTROL read 0), and the self-test after lock still runs "
+          "and passes")
+async def self_test_request_not_released(ctx):
+    loop = await ctx.loop(comparator=Comparator(90.0, **HEALTHY))
+    await loop.run(500)
+    early = follow(loop)
+    await loop.write(CONTROL, SELF_TEST_START)
+    await loop.run(100)
+    ctx.check(not any(out["mon_en"] or out["mon_test"] for out in early), "the request started the monitor")
+    ctx.check(await loop.read(SELF_TEST) == 0, "SELF_TEST changed")
+    ctx.check(await loop.read(CONTROL) == 0, "CONTROL reads the request back")
+    await bring_up(ctx, loop)
+    ctx.require(await self_test_ended(loop) is not None, "no self-test after lock")
+    value = await loop.read(SELF_TEST)
+    ctx.check(value == TEST_DONE | TEST_PASS, f"SELF_TEST {value:#04x} after lock")
+
+
+@scenario("CONTROL.monitor_start written when forcing ends, so that a reading is running when lock qualifies: the "
+          "self-test starts within 2 cycles of the reading's end and passes")
+async def self_test_after_reading(ctx):
+    loop = await ctx.loop(comparator=Comparator(90.0, **HEALTHY))
+    released = await loop.run(LOCK_LIMIT_CYCLES, until=lambda bench: bench.outputs["force"] == 0)
+    ctx.require(released is not None, "forcing never ended")
+    await loop.write(CONTROL, MONITOR_START)
+    trace = follow(loop)
+    ctx.require(await wait_lock(loop, LOCK_LIMIT_CYCLES) is not None, "no lock")
+    ctx.require(loop.outputs["mon_en"] == 1, "the reading ended before lock")
+    ctx.require(await self_test_ended(loop) is not None, "the reading did not end")
+    ended = len(trace) - 1
+    launched = await loop.run(2, until=lambda bench: bench.outputs["mon_en"] == 1)
+    ctx.require(launched is not None, "no self-test within 2 cycles of the reading's end")
+    ctx.figures["gap_cycles"] = len(trace) - 1 - ended
+    ctx.require(await self_test_ended(loop) is not None, "the self-test did not end")
+    value = await loop.read(SELF_TEST)
+    ctx.check(value == TEST_DONE | TEST_PASS, f"SELF_TEST {value:#04x}")
+
+
+def aborted(name, condition, reach, abort, resume, after, verdict):
+    """A self-test with an XOR input stuck, aborted once reach holds by the CONTROL write abort.
+
+    SELF_TEST must read after once it has aborted, and verdict after the CONTROL writes of resume
+    and the next lock.
+    """
+    async def run(ctx):
+        loop = await ctx.loop(comparator=Comparator(90.0, xor_input_stuck=True, **HEALTHY))
+        await bring_up(ctx, loop)
+        reached = await loop.run(SELF_TEST_LIMIT, until=reach)
+        ctx.require(reached is not None, "the self-test never reached the abort point")
+        await loop.write(CONTROL, abort)
+        await loop.run(2)
+        out = loop.outputs
+        ctx.check((out["mon_en"], out["mon_test"], out["ladder_code"]) == (0, 0, 16),
+                  f"mon_en {out['mon_en']}, mon_test {out['mon_test']}, code {out['ladder_code']} after the abort")
+        value = await loop.read(SELF_TEST)
+        ctx.check(value == after, f"SELF_TEST {value:#04x} after the abort, {after:#04x} expected")
+        status = await loop.read(STATUS)
+        ctx.check(not status & (MONITOR_BUSY | MONITOR_VALID), f"STATUS {status:#04x} after the abort")
+        for data in resume:
+            await loop.write(CONTROL, data)
+        ctx.require(await wait_lock(loop, LOCK_LIMIT_CYCLES) is not None, "no lock after the abort")
+        ctx.require(await self_test_ended(loop) is not None, "no self-test after the new lock")
+        value = await loop.read(SELF_TEST)
+        ctx.check(value == verdict, f"SELF_TEST {value:#04x} after the new lock, {verdict:#04x} expected")
+    add(name, condition, run)
+
+
+aborted("self_test_aborted_by_restart", "XOR input stuck, CONTROL.start written in the self-test's reading (chop "
+        "state 1), after the XOR-input step has set bit 1: within 4 cycles of the write mon_en and mon_test are 0 "
+        "and the code 16, SELF_TEST reads 0 and STATUS neither monitor_busy nor monitor_valid; after the new "
+        "calibration the self-test runs again and reads 0x12",
+        lambda bench: bench.outputs["mon_chop"] == 1, START, (), 0x00, TEST_DONE | XOR_INPUT)
+aborted("self_test_aborted_by_code_manual", "XOR input stuck, CONTROL.code_manual written in the self-test's "
+        "reading (chop state 2), so that the loop leaves the released state: within 4 cycles the self-test aborts "
+        "as a reading does and SELF_TEST keeps bit 1 without done (0x02); code_manual cleared, the self-test runs "
+        "again at the next lock and reads 0x12", lambda bench: bench.outputs["mon_chop"] == 2, CODE_MANUAL, (0,),
+        XOR_INPUT, TEST_DONE | XOR_INPUT)
 
 
 # RUN

@@ -1,7 +1,7 @@
 # Every output of pll_ctrl, as the reset test samples them
 OUTPUTS = (
     "reg_rdata", "band", "cp_trim", "cp_en", "pfd_hold", "force", "ladder_code", "trim_tap",
-    "vco_en", "mon_en", "mon_chop", "mon_swap", "mon_clk", "lock", "loss_of_lock",
+    "vco_en", "mon_en", "mon_chop", "mon_test", "mon_swap", "mon_clk", "lock", "loss_of_lock",
 )
 
 

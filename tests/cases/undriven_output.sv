@@ -21,6 +21,7 @@ module undriven_output (
     output logic       vco_en,
     output logic       mon_en,
     output logic [1:0] mon_chop,
+    output logic       mon_test,
     output wire        mon_swap,
     output logic       mon_clk,
     output logic       lock,
@@ -38,6 +39,7 @@ module undriven_output (
     assign vco_en       = 1'b1;
     assign mon_en       = 1'b0;
     assign mon_chop     = 2'd0;
+    assign mon_test     = 1'b0;
     assign mon_clk      = 1'b0;
     assign lock         = 1'b0;
     assign loss_of_lock = 1'b0;

@@ -36,5 +36,5 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one subcircui
 | qvco | `nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd vss` | level above; I is ring A stage 0, Q is ring B stage 0 |
 | outbuf | `in_p in_n out_p out_n tap_p tap_n vdd vss` | one a phase; first stage of at least 50 fins a device |
 | div16 | `i_tap q_tap fb_clk vdd vss` | four TSPC divide-by-2 stages on `i_tap`, equal dummy input stage on `q_tap` |
-| pll | `ref_in ref_clk fb_clk band0..3 trim0..4 cp_en pfd_hold force code0..4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_swap mon_clk mon_out ip in qp qn up dn ref_late vdd vss` | analog top; every net between blocks carries its wire load |
-| monitor | `ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_swap mon_clk mon_out vdd vss` | level above its leaves: chopper, XOR, comparator |
+| pll | `ref_in ref_clk fb_clk band0..3 trim0..4 cp_en pfd_hold force code0..4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out ip in qp qn up dn ref_late vdd vss` | analog top; every net between blocks carries its wire load |
+| monitor | `ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out vdd vss` | level above its leaves: chopper, XOR, comparator |

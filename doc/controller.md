@@ -1,6 +1,6 @@
 # Controller
 
-The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. Almost all of it runs on ref_clk. It brings the loop up from reset by itself: it forces the filter to mid-window, starts the ring, picks the band by counting fb_clk, trims the pump current to hold the loop gain and then releases the loop. Once the loop runs, it flags lock and loss of lock, and on request it reads the I/Q phase error through the monitor. A small fb_clk domain holds the feedback counter and the reference watchdog, and two flops on the edges of ref_late sample the PFD for the lock detector's phase window.
+The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. Almost all of it runs on ref_clk. It brings the loop up from reset by itself: it forces the filter to mid-window, starts the ring, picks the band by counting fb_clk, trims the pump current to hold the loop gain and then releases the loop. Once the loop runs, it flags lock and loss of lock, and on request it reads the I/Q phase error through the monitor. After every calibration, and on request, it runs a self-test of the monitor. A small fb_clk domain holds the feedback counter and the reference watchdog, and two flops on the edges of ref_late sample the PFD for the lock detector's phase window.
 
 | Module | Function |
 |---|---|
@@ -8,7 +8,8 @@ The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a
 | pll_ctrl_registers | register file and read-back |
 | pll_ctrl_sequencer | start-up, band search, nearest band, gain trim, release, manual modes |
 | pll_ctrl_lock_detector | lock qualification, running slip count, loss of lock, PFD hold after the watchdog |
-| pll_ctrl_monitor | mon_clk, chop states and the ladder threshold search |
+| pll_ctrl_monitor | mon_clk, chop states, the ladder threshold search and the self-test's steps |
+| pll_ctrl_self_test | self-test launch and its fault code |
 | pll_ctrl_gray_counter | fb_clk edge count in Gray code (fb_clk domain) |
 | pll_ctrl_watchdog | reference watchdog (fb_clk domain) |
 | pll_ctrl_count_sampler | Gray count into ref_clk, Gray to binary |
@@ -39,8 +40,9 @@ The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a
 | ladder_code | out | 5 | 16 | fine window code, 16 at VDD/2, VDD/144 a step |
 | trim_tap | out | 2 | 0 | 01 selects the VDD/3 tap, 10 the 2·VDD/3 tap, 00 the fine window |
 | vco_en | out | 1 | 0 | oscillator enable |
-| mon_en | out | 1 | 0 | monitor enable, high only during a reading |
+| mon_en | out | 1 | 0 | monitor enable, high only during a reading or a self-test |
 | mon_chop | out | 2 | 0 | bit 0 swaps the XOR ports, bit 1 inverts Q |
+| mon_test | out | 1 | 0 | puts I on both XOR inputs, high only in the self-test's XOR-input step |
 | mon_swap | out | 1 | 0 | comparator input swap, which inverts the decision |
 | mon_clk | out | 1 | 0 | comparator clock, ref_clk / 8 from a counter |
 | lock | out | 1 | 0 | lock flag |
@@ -52,7 +54,7 @@ The registers are 8 bits wide and are written on ref_clk, so nothing can be writ
 
 | Addr | Name | Access | Reset | Contents |
 |---|---|---|---|---|
-| 0x0 | CONTROL | rw | 0x00 | [0] start, a write of 1 restarts calibration and reads back 0; [1] band_manual, use BAND_SET and skip the search; [2] trim_manual, use TRIM_SET and skip the trim; [3] code_manual, hold forcing at CODE_SET with the loop open; [4] monitor_start, a write of 1 starts a reading and reads back 0 |
+| 0x0 | CONTROL | rw | 0x00 | [0] start, a write of 1 restarts calibration and reads back 0; [1] band_manual, use BAND_SET and skip the search; [2] trim_manual, use TRIM_SET and skip the trim; [3] code_manual, hold forcing at CODE_SET with the loop open; [4] monitor_start, a write of 1 starts a reading and reads back 0; [5] self_test_start, a write of 1 starts a self-test and reads back 0 |
 | 0x1 | BAND_SET | rw | 0x08 | [3:0] band for band_manual |
 | 0x2 | TRIM_SET | rw | 0x09 | [4:0] trim for trim_manual |
 | 0x3 | CODE_SET | rw | 0x10 | [4:0] ladder code for code_manual |
@@ -67,9 +69,9 @@ The registers are 8 bits wide and are written on ref_clk, so nothing can be writ
 | 0xC | MONITOR | ro | 0x00 | [6:0] last monitor reading, 64 at 90°, 0.3125° a step |
 | 0xD | CODE | ro | 0x10 | [4:0] ladder_code output |
 | 0xE | TRIM | ro | 0x09 | [4:0] cp_trim output |
-| 0xF | | ro | 0x00 | reserved |
+| 0xF | SELF_TEST | ro | 0x00 | [3:0] fault code of the last self-test (Monitor self-test below), [4] done, [5] pass, [6] busy |
 
-STATUS bits 0 and 1 are the lock and loss_of_lock pins, so they follow the watchdog without waiting for ref_clk. N_low and N_high are the trim counts of the last calibration. They are cleared at the start of a calibration and stay 0 under trim_manual. Counts of 1024 to 2047 read 1023, and the 11-bit counter cannot represent more.
+STATUS bits 0 and 1 are the lock and loss_of_lock pins, so they follow the watchdog without waiting for ref_clk. monitor_busy is also set while a self-test runs. N_low and N_high are the trim counts of the last calibration. They are cleared at the start of a calibration and stay 0 under trim_manual. Counts of 1024 to 2047 read 1023, and the 11-bit counter cannot represent more.
 
 ## Start-up and calibration
 
@@ -175,7 +177,7 @@ When the reference returns, the ref_clk domain sees the flag through its synchro
 
 mon_clk is bit 2 of a free-running three-bit counter on ref_clk. It rises in phase 4 of each eight-cycle slot, and the comparator's decision is read in phase 7 after a two-flop synchroniser, at the end of the slot in which it was made. Codes, chop state and swap change only at a slot's end.
 
-A write of CONTROL.monitor_start starts a reading when the loop is released and no reading is running. It is ignored otherwise. The reading runs as follows:
+A write of CONTROL.monitor_start starts a reading when the loop is released and no reading or self-test is running. It is ignored otherwise. The reading runs as follows:
 
 - mon_en rises, and each of the four chop states is taken in turn, 0 to 3.
 - In each chop state a five-step binary search over the ladder finds the highest code at which the average is above vref_mon, once with mon_swap = 0 and once with mon_swap = 1 (with the decision inverted). The two results r0 and r1 bracket the threshold from opposite sides of the comparator's offset, which cancels in their mean.
@@ -184,6 +186,56 @@ A write of CONTROL.monitor_start starts a reading when the loop is released and 
 - MONITOR is the sum of the four, halved and rounded up, saturating at 127. 64 is 90° and one step is 0.3125°.
 
 A reading takes about 680 reference cycles (2.7 µs at 250 MHz). monitor_busy is set throughout, monitor_valid at the end. A restart of calibration or a loop that leaves the released state aborts the reading, and a restart also clears monitor_valid.
+
+## Monitor self-test
+
+The self-test checks the comparator, the ladder's ends, the XOR's inputs and the chopper with the loop running. It drives the monitor exactly like a reading, with the same slots, the same synchroniser and the same settle waits, and a change of mon_test waits as long as a chop change, so the first decision after it comes 20 cycles later. The corrected decision below is mon_out XOR mon_swap, 1 when the average is above vref_mon.
+
+1. Ends. In chop state 0 with mon_test = 0, the corrected decision must be 1 at ladder code 0 and 0 at code 31, each in both mon_swap states.
+2. XOR inputs. With mon_test = 1 in chop state 0, I drives both XOR inputs, so a healthy XOR rests low and its average falls below code 0. The corrected decision at code 0 must be 0 in both mon_swap states. An XOR with an input stuck passes its other input, averages VDD/2 and looks like a 90° reading.
+3. Window. mon_test falls and a full reading follows, the four chop states with two searches each. Each of the eight search results r must lie in 1 to 30, because a search that ends on code 0 or 31 has run off the ladder.
+4. Agreement. The four chop thresholds in half codes (h = r0 + r1 + 1, mirrored as 64 − h in the Q-inverted states) must span at most 8 half codes, 5° of XOR duty. The XOR asymmetry expected at ss, about 2° (design review, R9), spreads them by 6.4 half codes.
+
+Every step runs, and each failed check sets its bit of the fault code. The self-test passes when the code is 0 at the end.
+
+| Fault bit | Check | Set when |
+|---|---|---|
+| 0 | ends | a corrected decision at code 0 reads 0, or one at code 31 reads 1 |
+| 1 | XOR inputs | a corrected decision at code 0 under mon_test reads 1 |
+| 2 | window | a search result is 0 or 31 |
+| 3 | agreement | the largest chop threshold exceeds the smallest by more than 8 half codes |
+
+A fault usually sets more than one bit. In the logic bench the comparator model gives these codes:
+
+| Monitor | SELF_TEST[3:0] |
+|---|---|
+| healthy, 80° to 100° | 0x0 |
+| one XOR input stuck | 0x2 |
+| comparator output stuck at 0 or at 1 | 0x7 |
+| I-to-Q 115°, beyond the ladder in chop state 0 | 0x5 |
+| XOR duty error of ±20° that the chop states keep | 0xD |
+| XOR port skew of 3°, chop thresholds 10 half codes apart | 0x8 |
+
+### Timing
+
+The steps take 99 slots of 8 reference cycles. The launch falls anywhere in the first slot, so a self-test runs for 785 to 792 cycles (3.1 to 3.2 µs at 250 MHz) from the rise of mon_en to its fall.
+
+| Step | Slots | Reference cycles | At 250 MHz |
+|---|---|---|---|
+| ends, four decisions at code 0 and 31 | 10, the first one short | 73 to 80 | 0.29 to 0.32 µs |
+| XOR inputs, two decisions with mon_test = 1 | 5 | 40 | 0.16 µs |
+| reading, four chop states | 84 | 672 | 2.69 µs |
+
+### Launch and results
+
+- The self-test is armed at reset release and by every CONTROL.start, and it launches when lock is set with the loop released and no reading running. It therefore starts when lock first qualifies after the release, and mon_en rises on the next reference edge. A reading that is still running when lock qualifies delays the self-test until the cycle after the reading ends.
+- A write of CONTROL.self_test_start launches a self-test when the loop is released and the monitor is idle. It is ignored otherwise, as monitor_start is.
+- A self-test that completes, requested or not, disarms the launch after calibration.
+- If lock never comes (a calibration error, code_manual held, or a loop that never locks), the self-test after calibration does not run, and SELF_TEST keeps reading 0 after a restart.
+- The reading of step 3 updates MONITOR and sets monitor_valid as a normal reading does, whatever the fault code. SELF_TEST.pass says whether the reading can be trusted. After calibration STATUS therefore reads 0x15 in lock.
+- busy is set throughout, and done at the end, with pass when the fault code is 0. A launch clears done and the fault code. A monitor_start during the self-test is ignored.
+- The self-test aborts on the events that abort a reading. A restart of calibration clears SELF_TEST and re-arms the self-test. A loop that leaves the released state (code_manual) leaves done at 0 and keeps the fault bits found so far. The self-test stays armed, so it runs again at the next lock.
+- A loss of lock during the self-test does not abort it, as it does not abort a reading.
 
 ## Clock domains and crossings
 
@@ -209,4 +261,21 @@ Every flop has an asynchronous reset, and there are no latches and no initial bl
 
 ## Checks
 
-`tests/test_rtl.py` compiles `rtl/` with Icarus (`iverilog -g2012`), synthesises `pll_ctrl` with Yosys through read_slang and requires no latch and an asynchronous reset on every flop, and applies the planted fault `tests/faults/lock_phase_window.patch` to a copy of `rtl/` and compiles the result. The fault removes the phase-window condition, so lock qualifies on the count alone. The self-checking logic bench closes the controller's loops around the loop model and carries the scenarios. It includes calibration that cannot succeed, a target high in a band step, the reference stopped and restored, slow slips of one and two counts a window, and the loop drifted out of range at 0.4% low (`drift_out_of_range`), in which lock must never assert.
+`tests/test_rtl.py` compiles `rtl/` with Icarus (`iverilog -g2012`), synthesises `pll_ctrl` with Yosys through read_slang and requires no latch and an asynchronous reset on every flop, and applies the planted fault `tests/faults/lock_phase_window.patch` to a copy of `rtl/` and compiles the result. The fault removes the phase-window condition, so lock qualifies on the count alone. The self-checking logic bench closes the controller's loops around the loop model and carries the scenarios. It includes calibration that cannot succeed, a target high in a band step, the reference stopped and restored, slow slips of one and two counts a window, and the loop drifted out of range at 0.4% low (`drift_out_of_range`), in which lock must never assert. Scenarios that start in lock wait for the self-test after calibration to end.
+
+The bench's comparator model follows mon_test. Under it a healthy XOR averages 0 V, 56 codes below code 0, and one with an input stuck averages VDD/2. A stuck comparator output holds mon_out at 0 or 1. Each self-test case compares SELF_TEST with the fault code that the self-test's rule gives on the model's settled decisions, checks done, pass and busy and the MONITOR reading, and requires mon_test high for the 40 cycles of the XOR-input step alone, with 20 cycles between each mon_test change and the next decision.
+
+| Scenario | Monitor or event | SELF_TEST |
+|---|---|---|
+| self_test_after_calibration_80_deg, _90_deg, _100_deg | healthy, with a comparator offset of 2.6 codes | 0x30, launched in the cycle after lock |
+| self_test_xor_input_stuck | one XOR input stuck | 0x12 |
+| self_test_comparator_stuck_0, _1 | comparator output stuck | 0x17 |
+| self_test_phase_outside_window | I-to-Q 115° | 0x15 |
+| self_test_duty_residual_plus_20_deg, _minus_20_deg | a duty error that the chop states keep, searches off one end of the ladder | 0x1D |
+| self_test_port_skew_1.875_deg, _2.6_deg | chop thresholds 6 and 8 half codes apart | 0x30 |
+| self_test_port_skew_3_deg | chop thresholds 10 half codes apart | 0x18 |
+| self_test_on_request | request in lock at 95°, with a monitor_start during it | 0x40 while running, then 0x30, MONITOR at 95° |
+| self_test_request_not_released | request during calibration | ignored, 0x30 after lock |
+| self_test_after_reading | reading running when lock qualifies | launched in the cycle after the reading ends, 0x30 |
+| self_test_aborted_by_restart | CONTROL.start in chop state 1, XOR input stuck | 0x00, then 0x12 after the new lock |
+| self_test_aborted_by_code_manual | code_manual in chop state 2, XOR input stuck | 0x02, then 0x12 after the release |
