@@ -116,10 +116,9 @@ wrdata {waves} v(ref_clk) v(ref_late) v(up) v(dn)
 
 # MAIN
 
-def main():
-    run = spice.corner()
-    vdd = run["vdd"]
-    folder = run["dir"] / "lock_delay"
+def measure_delays(run, folder):
+    """ref_clk to ref_late on both edges, and ref_clk to the end of the detector's pulses, in s."""
+    folder = Path(folder)
     waves = folder / "lock_delay.dat"
     if waves.exists():
         waves.unlink()
@@ -127,22 +126,28 @@ def main():
     time, wave = spice.read_wrdata(waves, ["ref_clk", "ref_late", "up", "dn"])
     if time[-1] < CYCLES / FREF * 0.999:
         raise BenchError(f"the run stopped at {time[-1]:.3g} s")
-
-    level = vdd / 2
-    delay = edge_delay(time, wave["ref_clk"], wave["ref_late"], level, "rise", FIRST_READ)
-    delay_fall = edge_delay(time, wave["ref_clk"], wave["ref_late"], level, "fall", FIRST_READ)
+    level = run["vdd"] / 2
     # The window is what is left between the end of the detector's pulses and the sampling edge.
     up_end = edge_delay(time, wave["ref_clk"], wave["up"], level, "rise", FIRST_READ, "fall")
     dn_end = edge_delay(time, wave["ref_clk"], wave["dn"], level, "rise", FIRST_READ, "fall")
-    share_low, share_high = period_shares(delay)
+    return {
+        "rise": edge_delay(time, wave["ref_clk"], wave["ref_late"], level, "rise", FIRST_READ),
+        "fall": edge_delay(time, wave["ref_clk"], wave["ref_late"], level, "fall", FIRST_READ),
+        "pulse_end": max(up_end, dn_end),
+    }
 
+
+def main():
+    run = spice.corner()
+    delays = measure_delays(run, run["dir"] / "lock_delay")
+    share_low, share_high = period_shares(delays["rise"])
     spice.report({
-        "delay_ps": delay * 1e12,
-        "delay_fall_ps": delay_fall * 1e12,
+        "delay_ps": delays["rise"] * 1e12,
+        "delay_fall_ps": delays["fall"] * 1e12,
         "period_share_at_fref_min": share_low,
         "period_share_at_fref_max": share_high,
-        "pulse_end_ps": max(up_end, dn_end) * 1e12,
-        "window_ps": (delay - max(up_end, dn_end)) * 1e12,
+        "pulse_end_ps": delays["pulse_end"] * 1e12,
+        "window_ps": (delays["rise"] - delays["pulse_end"]) * 1e12,
         "cpu_minutes": spice.cpu_minutes(),
     })
 

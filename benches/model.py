@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import calibration  # noqa: E402
 import divider  # noqa: E402
+import lock_delay  # noqa: E402
 import loop_noise  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
@@ -655,6 +656,7 @@ def bench(pool):
     forcing = pool.submit(forcing_resistances, run, folder / "forcing", parts)
     resetting = pool.submit(reset_pulse, run)
     dividing = pool.submit(divider_delay, run)
+    sampling = pool.submit(lock_delay.measure_delays, run, folder / "lock_delay")
     receiving = pool.submit(loop_noise.refbuf_edge, run, folder / "refbuf_noise")
     switching = pool.submit(loop_noise.node_edges, run, folder / "node_edges")
     measured = fitted.result()
@@ -687,11 +689,12 @@ def bench(pool):
     force, shunt, _ = forcing.result()
     reset = resetting.result()
     delay = dividing.result()
+    late = sampling.result()["rise"]
     fit = {
         "corner": run["name"], "vdd": vdd, "res_scale": run["res_scale"], "cap_scale": run["cap_scale"],
         "filter": parts, "force_ohm": force, "shunt_ohm": shunt,
         "vco_vtune": vtunes, "vco_hz": table.tolist(), "vco_measured_bands": sorted({**measured, **direct}),
-        "reset_s": reset, "divider_delay_s": delay,
+        "reset_s": reset, "divider_delay_s": delay, "lock_delay_s": late,
     }
 
     # pump at the codes the lock points need, beside the oscillator noise at each lock point
@@ -715,6 +718,7 @@ def bench(pool):
     figures.update(loop)
     figures["reset_ps"] = reset * 1e12
     figures["divider_delay_ps"] = delay * 1e12
+    figures["lock_delay_ps"] = late * 1e12
     figures["force_ohm"] = force
     figures["force_shunt_ohm"] = shunt
     for name, value in figures.items():

@@ -44,10 +44,13 @@ RETRY_STEP = 2e-12
 QUIET_STEP = 100e-12
 # A window opens more than one quiet step ahead of its edge and stays open past the slowest
 # event that the edge starts: lock_delay's output after a reference edge, and the detector's
-# reset after a feedback edge.
+# reset after a feedback edge. At ss with the wire loads doubled the reset chain still switched
+# 510 ps after a feedback edge and the quiet step stalled there, so the retry also widens the
+# feedback window.
 WINDOW_LEAD = 150e-12
 WINDOW_AFTER_REFERENCE = 400e-12
 WINDOW_AFTER_FEEDBACK = 450e-12
+WINDOW_AFTER_FEEDBACK_RETRY = 700e-12
 WINDOW_MARGIN = 50e-12
 KEPT_BLOCKS = ["refbuf", "pfd", "lock_delay", "bias", "cp", "lpf", "ladder"]
 CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late"]
@@ -385,6 +388,11 @@ def window_expression(phase, lead, after, half_period):
     return f"(({fraction} < {after / half_period:.6g}) + ({fraction} > {1 - lead / half_period:.6g}))"
 
 
+def feedback_window(step):
+    """Time the pacing window stays open after a feedback edge, longer at the retry step."""
+    return WINDOW_AFTER_FEEDBACK_RETRY if step <= RETRY_STEP else WINDOW_AFTER_FEEDBACK
+
+
 def pacing(fit, release, source_edge, first_feedback, step):
     """Step pacing: a square wave that sets a breakpoint every step inside the windows and idles outside.
 
@@ -397,7 +405,7 @@ def pacing(fit, release, source_edge, first_feedback, step):
                 f" + {feedback_phase(first_feedback):.9f})/{DIVIDE // 2}")
     windows = [
         window_expression(reference, WINDOW_LEAD, WINDOW_AFTER_REFERENCE, half),
-        window_expression(feedback, WINDOW_LEAD, WINDOW_AFTER_FEEDBACK, half),
+        window_expression(feedback, WINDOW_LEAD, feedback_window(step), half),
         f"((time > {release - WINDOW_LEAD:.6e})*(time < {release + 20e-12 + WINDOW_AFTER_REFERENCE:.6e}))",
     ]
     return f"""* STEP PACING
@@ -407,13 +415,13 @@ apace pace_window pace pacer
 + duty_cycle=0.5 rise_time={step:.3e} fall_time={step:.3e})"""
 
 
-def pacing_windows(release, source_edge, feedback_edges, stop):
+def pacing_windows(release, source_edge, feedback_edges, stop, after_feedback=WINDOW_AFTER_FEEDBACK):
     """The windows of the pacing source as (start, end) pairs, the feedback ones from the measured edges."""
     half = 0.5 / FREF
     count = int(np.ceil((stop - source_edge) / half)) + 1
     centres = source_edge + half * np.arange(-int(np.ceil(source_edge / half)), count)
     windows = [(centre - WINDOW_LEAD, centre + WINDOW_AFTER_REFERENCE) for centre in centres]
-    windows += [(edge - WINDOW_LEAD, edge + WINDOW_AFTER_FEEDBACK) for edge in feedback_edges]
+    windows += [(edge - WINDOW_LEAD, edge + after_feedback) for edge in feedback_edges]
     windows.append((release - WINDOW_LEAD, release + 20e-12 + WINDOW_AFTER_REFERENCE))
     return windows
 
@@ -488,20 +496,20 @@ def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop):
     time, wave = distinct_times(*spice.read_wrdata(folder / "settle.dat", SETTLE_COLUMNS))
     if time[-1] < stop * 0.999:
         raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    clearance = pacing_clearance(run, (time, wave), release, source_edge, stop)
+    clearance = pacing_clearance(run, (time, wave), release, source_edge, stop, feedback_window(ladder.last))
     if clearance < WINDOW_MARGIN:
         raise BenchError(f"{name} has an edge {clearance * 1e12:.0f} ps from an end of its pacing window")
     return time, wave, clearance
 
 
-def pacing_clearance(run, waves, release, source_edge, stop):
+def pacing_clearance(run, waves, release, source_edge, stop, after_feedback=WINDOW_AFTER_FEEDBACK):
     """Least clearance of the run's edges (ref_clk, fb_clk, up, dn, ref_late) inside the pacing windows."""
     time, wave = waves
     level = run["vdd"] / 2
     feedback = np.sort(np.concatenate([measure.crossings(time, wave["fb_clk"], level, edge) for edge in ("rise", "fall")]))
     events = [measure.crossings(time, wave[node], level, edge)
               for node in ("ref_clk", "fb_clk", "up", "dn", "ref_late") for edge in ("rise", "fall")]
-    return window_clearance(np.concatenate(events), pacing_windows(release, source_edge, feedback, stop))
+    return window_clearance(np.concatenate(events), pacing_windows(release, source_edge, feedback, stop, after_feedback))
 
 
 def distinct_times(time, wave):

@@ -27,6 +27,9 @@ FIT_KEYS = {
     "reset_s": "PFD reset pulse, both currents on, s",
     "divider_delay_s": "oscillator edge to fb_clk edge, s",
 }
+# Optional: ref_clk edge to ref_late edge, s. Without it the controller's bench takes 1/16 of a
+# reference period, the plan's figure.
+OPTIONAL_KEYS = ("lock_delay_s",)
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 CONTROL_KEYS = ("band", "trim", "cp_en", "pfd_hold", "force", "code", "tap", "vco_en")
 DIVISION = 16
@@ -119,6 +122,7 @@ def check_fit(fit):
         "vco_vtune": vco_vtune, "vco_hz": vco_hz,
         "pump_vtune": pump_vtune, "pump_codes": codes, "pump_up_a": up, "pump_down_a": down,
         "reset_s": _scalar(fit, "reset_s"), "divider_delay_s": _scalar(fit, "divider_delay_s"),
+        **{key: _scalar(fit, key) for key in OPTIONAL_KEYS if key in fit},
     }
 
 

@@ -169,6 +169,8 @@ def broken(change):
     broken(lambda fit: fit["pump_up_a"][0].__setitem__(4, -1e-6)),
     broken(lambda fit: fit.__setitem__("pump_vtune", fit["pump_vtune"][1:])),
     broken(lambda fit: fit.__setitem__("divider_delay_s", "late")),
+    broken(lambda fit: fit.__setitem__("lock_delay_s", "late")),
+    broken(lambda fit: fit.__setitem__("lock_delay_s", -1e-12)),
     broken(lambda fit: fit.__setitem__("pump_codes", [0, 9, 32])),
     broken(lambda fit: fit.__setitem__("pump_codes", [0, 16, 9])),
     "not a fit",
@@ -188,3 +190,10 @@ def test_missing_control_fails():
         model.cycle(dict(IDLE, band=16))
     with pytest.raises(ValueError):
         model.cycle(dict(IDLE, trim=32))
+
+
+def test_a_measured_lock_delay_is_carried_and_an_absent_one_left_out():
+    fit = plant.typical_fit()
+    assert "lock_delay_s" not in plant.check_fit(fit)
+    fit["lock_delay_s"] = 281e-12
+    assert plant.check_fit(fit)["lock_delay_s"] == pytest.approx(281e-12)

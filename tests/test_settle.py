@@ -264,6 +264,22 @@ def test_a_stalled_run_is_repeated_at_the_smaller_step(monkeypatch, tmp_path):
     assert steps == [settle.SETTLE_STEP["ff"], settle.RETRY_STEP]
 
 
+def test_the_retry_widens_the_feedback_window():
+    assert settle.feedback_window(settle.SETTLE_STEP_DEFAULT) == settle.WINDOW_AFTER_FEEDBACK
+    assert settle.feedback_window(settle.SETTLE_STEP["ff"]) == settle.WINDOW_AFTER_FEEDBACK
+    assert settle.feedback_window(settle.RETRY_STEP) == settle.WINDOW_AFTER_FEEDBACK_RETRY
+    assert settle.WINDOW_AFTER_FEEDBACK_RETRY > settle.WINDOW_AFTER_FEEDBACK
+    fit = {"delay": 90e-12}
+    narrow = settle.pacing(fit, 0.6e-9, 2e-9, 3e-9, settle.SETTLE_STEP_DEFAULT)
+    wide = settle.pacing(fit, 0.6e-9, 2e-9, 3e-9, settle.RETRY_STEP)
+    expression = lambda text: next(line for line in text.splitlines() if line.startswith("bwindow")).split(" v = ", 1)[1]
+    # 3 ns feedback edge: 600 ps after it only the retry's window is open
+    assert window_at(expression(narrow), 3.6e-9) == 0
+    assert window_at(expression(wide), 3.6e-9) == 1
+    windows = settle.pacing_windows(1e-9, 2e-9, np.array([3e-9]), 10e-9, settle.WINDOW_AFTER_FEEDBACK_RETRY)
+    assert any(end == pytest.approx(3e-9 + settle.WINDOW_AFTER_FEEDBACK_RETRY) for _, end in windows)
+
+
 def test_any_other_failure_is_not_repeated(monkeypatch, tmp_path):
     steps, simulate = stalling_runs(monkeypatch, tmp_path, "Error: unknown subckt")
     with pytest.raises(measure.MeasureError):

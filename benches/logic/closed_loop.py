@@ -302,7 +302,7 @@ class ClosedLoop:
         """
         t0 = self.now
         period = self.period_fs
-        late = fs(self.period_s / DIVIDER)
+        late = fs(self.plant.fit.get("lock_delay_s", self.period_s / DIVIDER))
 
         # Reference edges of this period
         mode = self.reference

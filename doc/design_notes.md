@@ -110,3 +110,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Benches that start several simulations ran past their 30-minute limit** when the machine carried about three times as many simulations as cores (`iq` at wire_scale 2). The wire-load sweep runs one bench's three corners at a time on an otherwise quiet machine.
 - **A mid-run change of a shared level file mixed two netlists** (`model` bench at wire_scale 2): the cells are copied into the run folder, but qvco.sp is included from the tree. Runs are made on a tree that does not change under them.
 - **A band deck of the model bench exited 1 in one fault run and passed in the next.** The model bench measures several bands side by side in one folder, and every deck rewrote the folder's `.spiceinit` in place, so an ngspice that started at the wrong moment could read it empty and run without the BSIM-CMG models. `.spiceinit` is now written to a file of the thread's own and renamed over the old one, and it is left alone when its text is already right.
+- **The settling run stalled at ss with every wire load doubled**, at 5 ps and again at the 2 ps retry, naming ref_in. The detector's reset pulse had grown to 260 ps, and its reset chain still switched about 510 ps after the feedback edge, 60 ps past the 450 ps pacing window, so the solver crossed it at the quiet step. The retry now also widens the window after a feedback edge to 700 ps. At ss with the wire doubled the run then stalls once at 5 ps and passes at 2 ps.
+- **The model's lock-time run found no lock at ss with every wire load doubled.** The controller's bench put ref_late 1/16 of a period (250 ps) after the reference edge, shorter than the 264 ps reset pulse there, so the phase window never passed. The model bench now measures lock_delay at its corner (341 ps at ss with the wire doubled) and the bench takes ref_late from the fit; the controller's own scenarios keep the plan's 1/16.
