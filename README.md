@@ -168,9 +168,9 @@ Three margins were under 10% before this work: coverage_high at ss (7.6%, 5.6% w
 - 64n/80p output drivers, so the lanes swing rail to rail with their wire doubled;
 - C1 of 36 pF instead of 30 pF, which costs 0.3 MHz of bandwidth and 20% more filter capacitance.
 
-With every wire load doubled each margin moves by 11 points at most (model_settling at tt, still 74% inside its row), and iq_phase_error at ss now improves (1.95 to 1.91°) where it rose from 2.49 to 2.93° before the output drivers were doubled. Two benches do not finish at ss, and both are on the pending list:
-- `model`: the lock-time run finds no lock. The PFD's reset pulse grows from 228 to 264 ps, longer than the 250 ps (1/16 of the period) that the lock-time run's plant takes for ref_late, so the phase window never sees a quiet detector. The transistor lock_delay runs about 280 to 300 ps at ss, so it is the plant's fixed ref_late that fails; the plant should take the measured lock_delay. Bandwidth and margin printed before the lock-time run were 7.33 MHz at least and 64.8°.
-- `settle`: the settling run stalls at 5 ps and again at the 2 ps retry, naming ref_in, the NaN of BSIM-CMG at a light node met before (design notes, "Closed loop"). Not mended.
+With every wire load doubled each margin moves by 11 points at most (model_settling at tt, still 74% inside its row), and iq_phase_error at ss now improves (1.95 to 1.91°) where it rose from 2.49 to 2.93° before the output drivers were doubled. Two benches did not finish at ss in the sweep, [1] and [2] above. Both are mended, and both reran at ss with wire_scale 2 on commit db450ca (`signoff sim ... --corner ss --at wire_scale=2`); `doc/wire_loads.md` still records the sweep as it ran.
+- `model`: the lock-time run found no lock, because its plant put ref_late 1/16 of the period (250 ps) after the reference edge, shorter than the 264 ps reset pulse. The model bench now measures lock_delay at its corner and the lock-time run takes it from the fit. Rerun: lock_delay 341 ps, lock in 8.90 µs, bandwidth 7.33 to 8.77 MHz, margin 64.8°, jitter 2.04 ps, spur −69.0 dBc.
+- `settle`: the settling run stalled at 5 ps and again at the 2 ps retry, naming ref_in, because the detector's reset chain switched after the feedback window had closed. The retry now widens the window. Rerun: it stalls once at 5 ps and passes at 2 ps with 1.36 ps settled phase, 12.15 ps static offset (the stretch row misses, as at wire_scale 1), 34.9 ppm, and model errors of 3.9% in overshoot and 4.0% in settling.
 
 ## Crossings
 
