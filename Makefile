@@ -6,7 +6,7 @@ RUNS := build/signoff
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 
-.PHONY: all venv model settle loop plots vco logic loop-full wireload test unit signoff clean
+.PHONY: all venv model settle loop plots vco logic flow loop-full wireload test unit signoff clean
 
 all:
 	$(MAKE) -j3 plots
@@ -43,6 +43,10 @@ vco: venv
 logic: venv
 	signoff sim $(CONFIG) logic --out $(RUNS)/logic
 
+# The controller through the stock OpenROAD flow and OpenSTA at both corners, two threads.
+flow: venv
+	signoff sim $(CONFIG) flow --out $(RUNS)/flow
+
 # The whole transistor loop, about an hour of CPU at tt; outside CI.
 loop-full: venv
 	signoff sim $(CONFIG) loop_full --corner tt --out $(RUNS)/loop_full
@@ -50,10 +54,10 @@ loop-full: venv
 # WIRE LOADS
 # Every row bench at every corner with each wire load doubled, one bench after another, then the
 # tables against the wire_scale 1 run. A bench that fails is a result, so the sweep goes on past it
-# and the generator prints its error. About 150 CPU minutes; outside CI. The logic bench has no
+# and the generator prints its error. About 300 CPU minutes; outside CI. The logic bench has no
 # corner and no wire load and is not run here.
 WIRELOAD := build/wireload
-BENCHES ?= vco iq starts model settle loop
+BENCHES ?= vco iq starts monitor model settle loop
 WIRELOAD_BASE ?= $(RUNS)/agoquadringpll/spec/values.csv
 # The default base is a signoff run of the tree as it stands; a build/ci_COMMIT folder names its own.
 WIRELOAD_BASE_COMMIT ?= $(if $(filter $(RUNS)/agoquadringpll/spec/values.csv,$(WIRELOAD_BASE)),$(shell git describe --always --dirty))

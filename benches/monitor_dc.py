@@ -15,6 +15,7 @@ CODES = 144
 WINDOW_BOTTOM = 56
 LADDER_UNIT = 50.0
 TAU_SLOW_NS = 10.0
+MEANS = "means.dat"
 
 
 # MEASUREMENT
@@ -48,6 +49,24 @@ def applied_phase(time, ip, in_, qp, qn, period):
     return float(np.mean(lags))
 
 
+def window_mean(time, signal, start, stop):
+    """Mean of a waveform over [start, stop] by the trapezoid rule, the ends interpolated."""
+    time, signal = measure.waveform(time, signal)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise measure.MeasureError(f"window {start:.3g} to {stop:.3g} s is not inside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def value_at(time, signal, instant):
+    time, signal = measure.waveform(time, signal)
+    if not time[0] <= instant <= time[-1]:
+        raise measure.MeasureError(f"{instant:.3g} s is outside the waveform")
+    return float(np.interp(instant, time, signal))
+
+
 def settling_time(time, signal, final, tolerance, start):
     """Time from start until signal stays within tolerance of final."""
     time = np.asarray(time, dtype=float)
@@ -73,7 +92,7 @@ def settling_time(time, signal, final, tolerance, start):
 # DECKS
 
 def deck_body(vdd, skew, chop0, chop1, swap, preset, stop_ns, code=16, enable_ns=None,
-              enabled=True, clock_ns=None, measure_from_ns=1.0, waves=None):
+              enabled=True, clock_ns=None, waves=None):
     """Monitor with tap drivers, a stand-in ladder divider and the controller's clock and enable."""
     clock_at = f"{clock_ns}n" if clock_ns is not None else f"{2 * stop_ns + 10}n"
     if enable_ns is not None:
@@ -106,6 +125,13 @@ Xdip gip ip vdd 0 tap_driver
 Xdin gin in vdd 0 tap_driver
 Xdqp gqp qp vdd 0 tap_driver
 Xdqn gqn qn vdd 0 tap_driver
+* divider input stage on the I tap and its dummy on the Q tap
+Ndiv_ipn div_i ip 0 0 nmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
+Ndiv_ipp div_i ip vdd vdd pmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
+Ndiv_qpn div_q qp 0 0 nmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
+Ndiv_qpp div_q qp vdd vdd pmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
+Cw_div_i div_i 0 {{0.15f*cap_scale*wire_scale}}
+Cw_div_q div_q 0 {{0.15f*cap_scale*wire_scale}}
 
 * CONTROLLER STAND-INS
 Vclk clock_drive 0 PULSE({vdd} 0 {clock_at} 20p 20p 16n 32n)
@@ -146,19 +172,29 @@ Xmon ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk m
 * ANALYSIS
 .options method=trap
 .tran 1p {stop_ns}n 0 2p uic
-.meas tran xor_mean avg v(xmon.xor_out) from={measure_from_ns}n to={stop_ns}n
-.meas tran supply avg i(vmon) from={measure_from_ns}n to={stop_ns}n
 .meas tran decision find v(mon_out) at={stop_ns - 0.2}n
+.control
+run
+wrdata {MEANS} v(xmon.xor_out) i(vmon)
 """
     if waves:
-        lines += ".control\nrun\nwrdata " + waves[0] + " " + " ".join(f"v({name})" for name in waves[1]) + "\n.endc\n"
-    return lines
+        lines += "wrdata " + waves[0] + " " + " ".join(f"v({name})" for name in waves[1]) + "\n"
+    return lines + ".endc\n"
 
 
-def simulate(run, name, body):
+def simulate(run, name, body, measure_from_ns=1.0):
+    """Run one deck; the XOR and supply means come from its waveforms over the measuring window.
+
+    ngspice's avg measure read up to 3 mV off the waveform's own mean over short windows, so
+    the means are taken by the trapezoid rule here.
+    """
     text = spice.deck_text(f"monitor_dc {name}", body, run, levels=("monitor",))
     output = spice.run_deck(name, text, run["dir"] / name)
-    return output, spice.measures(output, ["xor_mean", "supply", "decision"])
+    values = spice.measures(output, ["decision"])
+    time, waves = spice.read_wrdata(run["dir"] / name / MEANS, ["xor_out", "supply"])
+    values["xor_mean"] = window_mean(time, waves["xor_out"], measure_from_ns * 1e-9, time[-1])
+    values["supply"] = window_mean(time, waves["supply"], measure_from_ns * 1e-9, time[-1])
+    return output, values
 
 
 # RUNS
@@ -203,7 +239,7 @@ def settling(run, final):
 def disabled_power(run):
     # The window starts after the clock edge, whose gate charge is the clock driver's.
     _, values = simulate(run, "disabled", deck_body(run["vdd"], 0, 0, 0, 0, 0.0, 5.0, enabled=False,
-                                                    clock_ns=2.0, measure_from_ns=3.0))
+                                                    clock_ns=2.0), measure_from_ns=3.0)
     return -values["supply"] * run["vdd"]
 
 

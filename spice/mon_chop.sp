@@ -38,6 +38,16 @@ Nipp ip vss i_sel vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ninn in vss i_sel vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Ninp in vdd i_sel vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 
+* TAP BALANCE
+* The divider's first stage loads the p taps of I and Q, two 2-fin gates of each kind.
+* The same gates on in and qn keep the four taps equal, so that the single-ended edges the
+* XOR sees sit where the differential crossings are. With the p taps alone loaded the
+* settled averages read 0.8 deg lower at tt, mismatch off.
+Nbal_inn balance_i in vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)} $ the divider's 4 n-fins and 4 p-fins a tap
+Nbal_inp balance_i in vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+Nbal_qnn balance_q qn vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+Nbal_qnp balance_q qn vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+
 * PORT SWAP
 Nian i_sel select_a_b port_a vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)} $ 4 fins: same as the polarity gates
 Niap i_sel select_a port_a vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
@@ -49,6 +59,8 @@ Nibn i_sel select_b port_b vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 Nibp i_sel select_b_b port_b vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
 
 * WIRE LOAD
+Cw_balance_i balance_i vss {0.15f*cap_scale*wire_scale}
+Cw_balance_q balance_q vss {0.15f*cap_scale*wire_scale}
 Cw_test_b test_b vss {0.15f*cap_scale*wire_scale}
 Cw_select_a select_a vss {0.15f*cap_scale*wire_scale}
 Cw_select_a_b select_a_b vss {0.15f*cap_scale*wire_scale}

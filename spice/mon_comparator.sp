@@ -1,12 +1,21 @@
 .subckt mon_comparator inp inn mon_swap mon_clk mon_en mon_out vdd vss
 
 * INPUT SWAP
-* Both inputs sit near VDD/2, where single slvt devices conduct well. The p pair passes
-* them straight and the n pair crossed, so mon_swap needs no complement.
-Nsp1 gate_p mon_swap inp vdd pmos_slvt l=21n nfin=2 delvtrand={dvt(2)} $ 2 fins: input gates recover from a kick within 0.2 ns
-Nsp2 gate_n mon_swap inn vdd pmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
-Nsn1 gate_p mon_swap inn vss nmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
-Nsn2 gate_n mon_swap inp vss nmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
+* Transmission gates, straight on mon_swap = 0 and crossed on mon_swap = 1. The clock's
+* edge kicks the pair's gates, and the decision is made while they recover, so the gates
+* must follow the hold capacitors within the regeneration time. Single 2-fin devices left
+* the gates 120 mV down through the decision and an offset of over a code that differed
+* between the swap states, which the swap can't cancel.
+Nswap_n swap_b mon_swap vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)} $ static control, smallest device
+Nswap_p swap_b mon_swap vdd vdd pmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
+Nsp1 gate_p mon_swap inp vdd pmos_slvt l=21n nfin=8 delvtrand={dvt(8)} $ 8 fins: gates kicked 16 mV and back within 40 ps
+Nsn1 gate_p swap_b inp vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
+Nsp2 gate_n mon_swap inn vdd pmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
+Nsn2 gate_n swap_b inn vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
+Nxp1 gate_p swap_b inn vdd pmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
+Nxn1 gate_p mon_swap inn vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
+Nxp2 gate_n swap_b inp vdd pmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
+Nxn2 gate_n mon_swap inp vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
 
 * STRONGARM
 * gate_p above gate_n discharges x first, so outn falls.
@@ -34,6 +43,7 @@ Nkn2 mon_out_b mon_out vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 Nkp2 mon_out_b mon_out vdd vdd pmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
 
 * WIRE LOAD
+Cw_swap_b swap_b vss {0.15f*cap_scale*wire_scale}
 Cw_gate_p gate_p vss {0.15f*cap_scale*wire_scale}
 Cw_gate_n gate_n vss {0.15f*cap_scale*wire_scale}
 Cw_x x vss {0.15f*cap_scale*wire_scale}

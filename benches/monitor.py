@@ -1,0 +1,681 @@
+import argparse
+import shutil
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ladder  # noqa: E402
+import monitor_dc  # noqa: E402
+from monitor_dc import value_at, window_mean  # noqa: E402,F401
+import spice  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+PERIOD = 250e-12
+SEEDS = tuple(range(1, 11))
+SKEWS = (-10, -5, 0, 5, 10)
+SELF_TEST_SEED = 1
+SELF_TEST_SKEWS = (-10, 0, 10)
+THREADS = 3
+
+# Chop states in the controller's order: mon_chop[0] swaps the XOR ports, mon_chop[1] inverts Q.
+STATES = ((0, 0), (1, 0), (0, 1), (1, 1))
+CODES = 32
+STRING_UNITS = 144
+WINDOW_START = 56
+STEP_DEG = 0.3125
+MIDDLE = 64
+SATURATION = 127
+SPREAD_LIMIT = 8
+SETTLE_TOLERANCE = 0.25
+REFERENCE_CYCLES = 12
+REFERENCE_HIGHEST = 281.25e6
+
+# SHORT RUNS
+# A settling run presets both nodes of the average at the chop state's estimate and reads the
+# XOR's mean over the second input period, the first being start-up. A decision run repeats the
+# same start with the preset moved so that the average reaches its settled value at the clock,
+# and takes one decision. One decision a run keeps each decision clear of the last one's kick,
+# which the controller's 32 ns slots let decay.
+SETTLE_STOP = 0.6e-9
+XOR_WINDOW = (0.25e-9, 0.5e-9)
+PHASE_FROM = 0.05e-9
+PRESET_STEP_V = 0.02
+CLOCK = 0.2e-9
+CLOCK_HIGH = 0.2e-9
+READ_AFTER = 0.22e-9
+SETTLE_STEPS = (2e-12, 1e-12)
+DECISION_STEPS = (4e-12, 2e-12)
+# Dynamic gmin stepping took about 700 iterations on every deck; source stepping takes about 200.
+OPTIONS = ".options method=trap gminsteps=0"
+FALLBACK_OPTIONS = ".options method=trap"
+SOURCE_STEPPING_FAILED = "source stepping failed"
+PRESET_HOLD = 0.01
+MISS_LIMIT = 0.1
+
+# VREF_MON STEPS
+# Code steps of the ladder with the monitor idle, each window long enough for the slowest corner.
+VREF_STEPS = ((0, 31), (31, 30), (30, 31), (31, 0), (0, 1))
+VREF_WINDOW = 150e-9
+
+# Self-test fault bits
+ENDS, XOR_INPUTS, WINDOW, AGREEMENT = 1, 2, 4, 8
+
+
+# CONTROLLER ARITHMETIC
+
+def search_result(above):
+    """Code where the corrected decision changes: the highest code above the threshold.
+
+    above maps codes to corrected decisions (1 = average above vref_mon). A code c with above 1
+    and c + 1 with above 0 gives c; above 1 at code 31 gives 31 and above 0 at code 0 gives 0,
+    as the controller's search ends there. A decision that is not monotonic in the code fails.
+    """
+    if not above:
+        raise BenchError("no decisions to search")
+    codes = sorted(above)
+    if codes[0] < 0 or codes[-1] >= CODES or any(value not in (0, 1) for value in above.values()):
+        raise BenchError("decisions must be 0 or 1 at codes 0 to 31")
+    ones = [code for code in codes if above[code]]
+    zeros = [code for code in codes if not above[code]]
+    if ones and zeros and max(ones) > min(zeros):
+        raise BenchError(f"decision is not monotonic in the code: {above}")
+    if ones and (max(ones) + 1 in above or max(ones) == CODES - 1):
+        return max(ones)
+    if zeros and min(zeros) == 0:
+        return 0
+    return None
+
+
+def next_code(above, start):
+    """Next code to try for one swap state: start first, then one code on until the change is bracketed."""
+    if not above:
+        return start
+    if search_result(above) is not None:
+        return None
+    ones = [code for code in above if above[code]]
+    return max(ones) + 1 if ones else min(above) - 1
+
+
+def half_codes(first, second):
+    """Chop state threshold in half codes from its two searches, as the controller keeps it."""
+    for result in (first, second):
+        if not 0 <= result < CODES:
+            raise BenchError(f"search result {result} is outside 0 to 31")
+    return first + second + 1
+
+
+def contribution(half, chop1):
+    """Q-inverted states read 180 - phi and are mirrored as 64 - h."""
+    return MIDDLE - half if chop1 else half
+
+
+def monitor_code(contributions):
+    """MONITOR: the sum of the four contributions, halved and rounded up, saturating at 127."""
+    if len(contributions) != len(STATES):
+        raise BenchError("a reading needs four chop states")
+    total = int(sum(contributions))
+    if total < 0:
+        raise BenchError("a negative sum of contributions")
+    return min((total + 1) >> 1, SATURATION)
+
+
+def reading_deg(monitor):
+    return 90.0 + (monitor - MIDDLE) * STEP_DEG
+
+
+def average_reading_deg(thresholds):
+    """Reading from the four settled averages as fractional codes, without comparator or rounding."""
+    if len(thresholds) != len(STATES):
+        raise BenchError("a reading needs four chop states")
+    mirrored = [MIDDLE - 2 * t if chop1 else 2 * t for t, (_, chop1) in zip(thresholds, STATES)]
+    return reading_deg(sum(mirrored) / 2)
+
+
+def chop_spread(contributions):
+    """Span of the four mirrored chop thresholds, in half codes."""
+    if len(contributions) != len(STATES):
+        raise BenchError("a spread needs four chop states")
+    return max(contributions) - min(contributions)
+
+
+# MEASUREMENT
+
+def ideal_average(skew, chop1, vdd):
+    """Settled average of a perfect XOR for an I-to-Q phase of 90 + skew."""
+    phi = 90.0 + skew
+    return (180.0 - phi if chop1 else phi) / 180.0 * vdd
+
+
+def sensitivities(presets, runs):
+    """XOR mean per volt of preset and the share of the preset that the average keeps at the first clock."""
+    (p0, p1), (r0, r1) = presets, runs
+    values = [p0, p1, r0["mean"], r1["mean"], r0["reached"], r1["reached"]]
+    if not np.all(np.isfinite(values)) or p0 == p1:
+        raise BenchError("the sensitivities need two distinct finite presets")
+    xor = (r1["mean"] - r0["mean"]) / (p1 - p0)
+    if not -0.5 < xor < 0.5:
+        raise BenchError(f"XOR mean moves {xor:.3g} V/V with the preset, so it is no stiff source")
+    return float(xor), float((r1["reached"] - r0["reached"]) / (p1 - p0))
+
+
+def settled_average(preset, mean, sensitivity):
+    """Fixed point of the XOR's mean against the average that loads it.
+
+    The XOR's mean output m follows the average's level p through its output resistance,
+    m = V + s (p - V), and the settled average V is the point where the two agree.
+    """
+    return (mean - sensitivity * preset) / (1.0 - sensitivity)
+
+
+def decision_preset(preset, reached, target, gain):
+    """Preset that brings the average to target at the first clock.
+
+    A settling run from preset reached the level reached at that instant, and the level moves by
+    gain volts a volt of preset, as two settling runs measured.
+    """
+    if not 0.5 < gain <= 1.0:
+        raise BenchError(f"the average keeps {gain:.3g} of its preset at the first clock, not near all of it")
+    return preset + (target - reached) / gain
+
+
+def error_statistic(errors):
+    """Mean, sample sigma and |mean| + 3 sigma of reading errors."""
+    values = np.asarray(errors, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise BenchError("the statistic needs two readings or more")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a reading error is not finite")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    return {"mean": mean, "sigma": sigma, "figure": abs(mean) + 3.0 * sigma}
+
+
+def worst_skew(figures):
+    """Skew and value of the largest figure."""
+    if not figures:
+        raise BenchError("no skews to choose from")
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise BenchError("a skew's figure is not finite")
+    skew = max(figures, key=lambda key: figures[key])
+    return skew, figures[skew]
+
+
+def gain_error_pct(applied, readings):
+    """Slope of readings against applied phases less one, in percent, by least squares."""
+    applied = np.asarray(applied, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    if applied.shape != readings.shape or applied.size < 2 or np.ptp(applied) <= 0:
+        raise BenchError("the gain needs two or more distinct applied phases")
+    slope = np.polyfit(applied, readings, 1)[0]
+    return float((slope - 1.0) * 100.0)
+
+
+def decided(level, vdd):
+    """Comparator output read as a logic level; a level between the rails fails."""
+    if not np.isfinite(level):
+        raise BenchError("comparator output is not finite")
+    if level > 0.8 * vdd:
+        return 1
+    if level < 0.2 * vdd:
+        return 0
+    raise BenchError(f"comparator output {level:.3g} V is not a logic level")
+
+
+def self_test_code(ends, xor_inputs, results, contributions):
+    """Fault code of the controller's self-test.
+
+    ends maps (code, swap) to the corrected decision in chop state 0 at codes 0 and 31,
+    xor_inputs maps swap to the corrected decision with mon_test = 1 at code 0, results holds
+    the reading's eight search results and contributions its four mirrored thresholds.
+    """
+    if set(ends) != {(0, 0), (0, 1), (31, 0), (31, 1)} or set(xor_inputs) != {0, 1}:
+        raise BenchError("the self-test needs both swap states at each end and with mon_test set")
+    if len(results) != 2 * len(STATES) or len(contributions) != len(STATES):
+        raise BenchError("the self-test needs eight search results and four thresholds")
+    code = 0
+    if not (ends[(0, 0)] == ends[(0, 1)] == 1 and ends[(31, 0)] == ends[(31, 1)] == 0):
+        code |= ENDS
+    if xor_inputs[0] or xor_inputs[1]:
+        code |= XOR_INPUTS
+    if not all(1 <= result <= CODES - 2 for result in results):
+        code |= WINDOW
+    if chop_spread(contributions) > SPREAD_LIMIT:
+        code |= AGREEMENT
+    return code
+
+
+# DECKS
+
+def periodic_edge(rise, vdd):
+    """Inverted 50% square at PERIOD whose tap rises at rise, already periodic from time 0."""
+    rise = rise % PERIOD
+    high, low = (vdd, 0) if rise < PERIOD / 2 else (0, vdd)
+    delay = rise if rise < PERIOD / 2 else rise - PERIOD / 2
+    return f"PULSE({high} {low} {delay:.6g} 15p 15p {PERIOD / 2 - 15e-12:.6g} {PERIOD:.6g})"
+
+
+def tap_lines(vdd, skew, static=False):
+    """I and Q taps at 4 GHz, each from a real edge through 50 ohm into an outbuf tap driver."""
+    q_delay = (90.0 + skew) / 360.0 * PERIOD
+    delays = {"ip": 0.0, "in": PERIOD / 2, "qp": q_delay, "qn": q_delay + PERIOD / 2}
+    lines = [
+        "* TAPS",
+        ".subckt tap_driver a y vdd vss",
+        "Nn y a vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
+        "Np y a vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
+        ".ends tap_driver",
+    ]
+    for name, delay in delays.items():
+        if static:
+            source = f"DC {vdd if name.endswith('n') else 0}"
+        else:
+            source = periodic_edge(50e-12 + delay, vdd)
+        lines += [
+            f"Vs{name} s{name} 0 {source}",
+            f"Rs{name} s{name} g{name} 50",
+            f"Xd{name} g{name} {name} vdd 0 tap_driver",
+            f"Cw_{name} {name} 0 {{1f*cap_scale*wire_scale}}",
+        ]
+    lines += [
+        "* divider input stage on the I tap and its dummy on the Q tap, two 2-fin gates of each kind",
+        "Ndiv_ipn div_i ip 0 0 nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
+        "Ndiv_ipp div_i ip vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
+        "Ndiv_qpn div_q qp 0 0 nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
+        "Ndiv_qpp div_q qp vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
+        "Cw_div_i div_i 0 {0.15f*cap_scale*wire_scale}",
+        "Cw_div_q div_q 0 {0.15f*cap_scale*wire_scale}",
+    ]
+    return lines
+
+
+def pin_lines(schedules, vdd):
+    """Controller outputs, each from a 50 ohm source through a 2-fin inverter, as pll_ctrl drives them."""
+    lines = []
+    for name, points in schedules.items():
+        lines += [
+            f"Vsource_{name} source_{name} 0 {ladder.pwl(points, vdd)}",
+            f"Rsource_{name} source_{name} drive_{name} 50",
+            f"Nn_drive_{name} {name} drive_{name} 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
+            f"Np_drive_{name} {name} drive_{name} vdd vdd pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
+            f"Cw_{name} {name} 0 {{1f*cap_scale*wire_scale}}",
+        ]
+    return lines
+
+
+def monitor_schedules(chop0, chop1, test, swap=0, clocks=()):
+    """mon_* schedules: enabled and static from the start, the clock rising at the given times."""
+    clock = [(0.0, 0)]
+    for rise in clocks:
+        clock += [(rise, 1), (rise + CLOCK_HIGH, 0)]
+    return {
+        "mon_clk": clock,
+        "mon_en": [(0.0, 1)],
+        "mon_chop0": [(0.0, chop0)],
+        "mon_chop1": [(0.0, chop1)],
+        "mon_test": [(0.0, test)],
+        "mon_swap": [(0.0, swap)],
+    }
+
+
+def ladder_lines(schedules, vdd):
+    """The ladder at the controller's codes with forcing off, its bias and filter, and their loads."""
+    return pin_lines(schedules, vdd) + [
+        "xladder code0 code1 code2 code3 code4 tap0 tap1 force ncomp vref_mon vforce vdd 0 ladder",
+        "xbias ibias ncomp vdd 0 bias",
+        "xlpf vcp vtune vforce force vdd 0 lpf",
+        "* pump reference diode on ibias, vco_bias input on vtune",
+        "Nload_ibias ibias ibias vdd vdd pmos_lvt l=42n nfin=36 delvtrand={dvt(36)}",
+        "Nload_vtune vtune_load vtune 0 0 nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
+        "Rload_vtune vdd vtune_load {100k*res_scale}",
+        "cw_ncomp ncomp 0 {1f*cap_scale*wire_scale}",
+        "cw_ibias ibias 0 {1f*cap_scale*wire_scale}",
+        "cw_vforce vforce 0 {1f*cap_scale*wire_scale}",
+        "cw_vcp vcp 0 {1f*cap_scale*wire_scale}",
+        "cw_vtune vtune 0 {2f*cap_scale*wire_scale}",
+    ]
+
+
+def ladder_schedules(points):
+    """Code pins from [(time, code)], forcing and both trim taps off."""
+    schedules = {f"code{bit}": [(t, (code >> bit) & 1) for t, code in points] for bit in range(5)}
+    schedules.update(tap0=[(0.0, 0)], tap1=[(0.0, 0)], force=[(0.0, 0)])
+    return schedules
+
+
+def circuit(vdd, skew, monitor_pins, ladder_pins=None, static_taps=False):
+    """Taps, controller pins and the monitor, then the ladder or a resistor stand-in for vref_mon.
+
+    Every deck of a seed instantiates the same devices in the same order ahead of the ladder, so
+    that the monitor, its taps and its pins draw the same offsets with or without the ladder.
+    """
+    taps = tap_lines(vdd, skew, static_taps)
+    lines = ["Vdd vdd 0 {vdd}", ".param mismatch=1"] + taps + ["* CONTROLLER PINS"]
+    lines += pin_lines(monitor_pins, vdd)
+    lines += [
+        "* synchroniser input on mon_out",
+        "Nload_out_n mon_out_b mon_out 0 0 nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}",
+        "Nload_out_p mon_out_b mon_out vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}",
+        "Cw_mon_out_b mon_out_b 0 {0.15f*cap_scale*wire_scale}",
+        "Cw_mon_out mon_out 0 {1f*cap_scale*wire_scale}",
+        "Cw_vref_mon vref_mon 0 {1f*cap_scale*wire_scale}",
+        "* MONITOR",
+        "Xmon ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out vdd 0 monitor",
+    ]
+    if ladder_pins is None:
+        middle = WINDOW_START + 16
+        lines += [
+            "* VREF_MON STAND-IN",
+            f"Rref_top vdd vref_mon {(STRING_UNITS - middle) * 250}",
+            f"Rref_bottom vref_mon 0 {middle * 250}",
+        ]
+    else:
+        lines += ["* LADDER"] + ladder_lines(ladder_pins, vdd)
+    return "\n".join(lines)
+
+
+def seeded(text, seed):
+    """The seed goes ahead of the header, because ngspice keeps the first seed option it reads."""
+    first, rest = text.split("\n", 1)
+    return f"{first}\n.option seed={int(seed)}\n{rest}"
+
+
+# RUNS
+
+class Sample:
+    """One mismatch seed at one skew on one monitor netlist."""
+
+    def __init__(self, run, seed, skew, folder, level="monitor", sensitivity=(0.0, 1.0)):
+        self.run = run
+        self.vdd = run["vdd"]
+        self.seed = seed
+        self.skew = skew
+        self.folder = Path(folder)
+        self.level = level
+        self.xor_sensitivity, self.kept = sensitivity
+        self.offsets = {0: 0.0, 1: 0.0}
+        self.settle_ladder = spice.StepLadder(SETTLE_STEPS)
+        self.decision_ladder = spice.StepLadder(DECISION_STEPS)
+
+    def deck(self, title, body):
+        text = spice.deck_text(title, body, self.run, levels=(self.level,))
+        return seeded(text, self.seed)
+
+    def simulate(self, name, body, probes, steps, preset):
+        """Run one deck on a step ladder and return its waveforms, the average held at preset at the start."""
+        waves = "waves.dat"
+        probes = list(dict.fromkeys(probes + ["xmon.average"]))
+
+        def attempt(step):
+            text = self.deck(f"monitor {name}", body.replace("STEP", f"{step:.4g}") + f"""
+.control
+run
+wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
+.endc
+""")
+            # A failed source stepping either stops the run or leaves an operating point without
+            # the preset that ngspice runs on from, so the deck runs again with gmin stepping.
+            folder = self.folder / name
+            try:
+                output = spice.run_deck(name, text, folder)
+            except BenchError:
+                log = folder / f"{name}.log"
+                if not (log.is_file() and SOURCE_STEPPING_FAILED in log.read_text()):
+                    raise
+                output = SOURCE_STEPPING_FAILED
+            if SOURCE_STEPPING_FAILED in output:
+                spice.run_deck(name, text.replace(OPTIONS, FALLBACK_OPTIONS), folder)
+
+        steps.run(name, self.folder / name, attempt)
+        time, waves = spice.read_wrdata(self.folder / name / waves, probes)
+        if abs(waves["xmon.average"][0] - preset) > PRESET_HOLD * self.vdd / STRING_UNITS:
+            raise BenchError(f"{name} started with the average at {waves['xmon.average'][0]:.4g} V, not at its preset")
+        return time, waves
+
+    def settle(self, chop0, chop1, test, preset, tag):
+        """XOR mean over one period, the average at the first clock and the applied phase."""
+        name = f"settle_{tag}"
+        body = circuit(self.vdd, self.skew, monitor_schedules(chop0, chop1, test)) + f"""
+.ic v(xmon.average_mid)={preset:.7g} v(xmon.average)={preset:.7g}
+{OPTIONS}
+.tran 1p {SETTLE_STOP:.6g} 0 STEP
+"""
+        probes = ["ip", "in", "qp", "qn", "xmon.xor_out", "xmon.average"]
+        time, waves = self.simulate(name, body, probes, self.settle_ladder, preset)
+        keep = time >= PHASE_FROM
+        phase = monitor_dc.applied_phase(time[keep], waves["ip"][keep], waves["in"][keep], waves["qp"][keep],
+                                         waves["qn"][keep], PERIOD)
+        return {
+            "preset": preset,
+            "mean": window_mean(time, waves["xmon.xor_out"], *XOR_WINDOW),
+            "reached": value_at(time, waves["xmon.average"], CLOCK),
+            "phase": phase,
+        }
+
+    def decide(self, chop0, chop1, test, code, swap, preset, target, tag):
+        """Corrected decision at one code in one swap state, and the average's miss at the clock in codes."""
+        name = f"decide_{tag}_code{code}_swap{swap}"
+        pins = monitor_schedules(chop0, chop1, test, swap, clocks=(CLOCK,))
+        stop = CLOCK + READ_AFTER + 0.02e-9
+        body = circuit(self.vdd, self.skew, pins, ladder_schedules([(0.0, code)])) + f"""
+.ic v(xmon.average_mid)={preset:.7g} v(xmon.average)={preset:.7g}
+{OPTIONS}
+.tran 1p {stop:.6g} 0 STEP
+"""
+        probes = ["mon_out", "xmon.average"]
+        time, waves = self.simulate(name, body, probes, self.decision_ladder, preset)
+        decision = decided(value_at(time, waves["mon_out"], CLOCK + READ_AFTER), self.vdd)
+        miss = (value_at(time, waves["xmon.average"], CLOCK) - target) / (self.vdd / STRING_UNITS)
+        if abs(miss) > MISS_LIMIT:
+            raise BenchError(f"{name} reached the clock {miss:.3g} codes off the settled average")
+        return decision ^ swap, miss
+
+    def settled(self, chop0, chop1, test, guess):
+        tag = f"state{chop0 + 2 * chop1}" + ("_test" if test else "")
+        first = self.settle(chop0, chop1, test, guess, tag)
+        average = settled_average(guess, first["mean"], self.xor_sensitivity)
+        preset = decision_preset(guess, first["reached"], average, self.kept)
+        return tag, first, average, preset
+
+    def chop_state(self, chop0, chop1, test=0, guess=None):
+        """Settled average, applied phase and both searches of one chop state."""
+        if guess is None:
+            guess = ideal_average(self.skew, chop1, self.vdd)
+        tag, first, average, preset = self.settled(chop0, chop1, test, guess)
+        threshold = average / self.vdd * STRING_UNITS - WINDOW_START
+        above = {0: {}, 1: {}}
+        misses = []
+        for swap in (0, 1):
+            # Each swap state starts where the last chop state put the comparator's offset.
+            start = int(np.clip(np.floor(threshold + self.offsets[swap]), 0, CODES - 1))
+            while (code := next_code(above[swap], start)) is not None:
+                above[swap][code], miss = self.decide(chop0, chop1, test, code, swap, preset, average, tag)
+                misses.append(abs(miss))
+            result = search_result(above[swap])
+            if 0 < result < CODES - 1:
+                self.offsets[swap] = result + 0.5 - threshold
+        return {
+            "average": average,
+            "preset": preset,
+            "threshold": threshold,
+            "phase": first["phase"],
+            "results": [search_result(above[swap]) for swap in (0, 1)],
+            "miss": max(misses),
+            "decisions": len(misses),
+        }
+
+    def reading(self):
+        states = [self.chop_state(chop0, chop1) for chop0, chop1 in STATES]
+        contributions = [contribution(half_codes(*state["results"]), chop1)
+                         for state, (_, chop1) in zip(states, STATES)]
+        monitor = monitor_code(contributions)
+        return {
+            "states": states,
+            "contributions": contributions,
+            "monitor": monitor,
+            "reading": reading_deg(monitor),
+            "average": average_reading_deg([state["threshold"] for state in states]),
+            "applied": float(np.mean([state["phase"] for state in states])),
+            "results": [result for state in states for result in state["results"]],
+        }
+
+    def ends_and_inputs(self, state0):
+        """Corrected decisions at codes 0 and 31 in chop state 0, and at code 0 with mon_test set."""
+        ends = {(code, swap): self.decide(0, 0, 0, code, swap, state0["preset"], state0["average"], "state0")[0]
+                for code in (0, CODES - 1) for swap in (0, 1)}
+        tag, _, average, preset = self.settled(0, 0, 1, 0.0)
+        inputs = {swap: self.decide(0, 0, 1, 0, swap, preset, average, tag)[0] for swap in (0, 1)}
+        return ends, inputs
+
+
+def vref_steps(run, folder):
+    """vref_mon after each code step, with the monitor idle on static taps."""
+    points = [(0.0, VREF_STEPS[0][0])]
+    starts = []
+    for k, (_, target) in enumerate(VREF_STEPS):
+        start = 1e-9 + k * VREF_WINDOW
+        points.append((start, target))
+        starts.append(start)
+    stop = starts[-1] + VREF_WINDOW
+    body = circuit(run["vdd"], 0, monitor_schedules(0, 0, 0), ladder_schedules(points), static_taps=True) + f"""
+.options method=trap
+.control
+tran 10p {stop:.6g} 0 50p
+wrdata vref.dat v(vref_mon)
+.endc
+"""
+    text = seeded(spice.deck_text("monitor vref_mon steps", body, run, levels=("monitor",)), SELF_TEST_SEED)
+    spice.run_deck("vref_steps", text, folder)
+    time, waves = spice.read_wrdata(Path(folder) / "vref.dat", ["vref_mon"])
+    tolerance = SETTLE_TOLERANCE * run["vdd"] / STRING_UNITS
+    return [ladder.settling_time(time, waves["vref_mon"], start, start + VREF_WINDOW - 1e-9, tolerance)
+            for start in starts]
+
+
+def stuck_monitor(folder):
+    """A copy of the monitor level with the XOR's port_a tied to vss."""
+    text = (spice.SPICE / "monitor.sp").read_text()
+    line = "Xxor port_a port_b mon_en xor_out vdd vss iq_xor"
+    if line not in text:
+        raise BenchError("the monitor level has no XOR instance on port_a and port_b")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "monitor_stuck.sp"
+    copy.write_text(text.replace(line, "Xxor vss port_b mon_en xor_out vdd vss iq_xor"))
+    return copy
+
+
+# BENCH
+
+def sensitivity_of(run, folder):
+    sample = Sample(run, SEEDS[0], 0, folder)
+    centre = ideal_average(0, 0, run["vdd"])
+    presets = (centre - PRESET_STEP_V / 2, centre + PRESET_STEP_V / 2)
+    runs = [sample.settle(0, 0, 0, preset, f"preset{k}") for k, preset in enumerate(presets)]
+    return sensitivities(presets, runs)
+
+
+def label_of(skew):
+    return f"{skew:+d}".replace("+", "p").replace("-", "m").replace("p0", "0")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="the first few seeds only, while designing")
+    parser.add_argument("--skews", type=int, nargs="+", default=list(SKEWS), help="other skews, while designing")
+    arguments = parser.parse_args()
+    seeds = SEEDS[:arguments.seeds]
+    skews = tuple(arguments.skews)
+    started = clock.time()
+    run = spice.corner()
+    vdd = run["vdd"]
+    root = run["dir"] / "monitor"
+    if root.exists():
+        shutil.rmtree(root)
+    figures = {}
+
+    # PRESETS
+    sensitivity = sensitivity_of(run, root / "sensitivity")
+    figures["xor_preset_sensitivity"] = sensitivity[0]
+    figures["preset_kept_at_clock"] = sensitivity[1]
+
+    # READINGS
+    cases = [(seed, skew) for seed in seeds for skew in skews]
+
+    def read(case):
+        seed, skew = case
+        folder = root / f"seed{seed}_skew{label_of(skew)}"
+        return Sample(run, seed, skew, folder, sensitivity=sensitivity).reading()
+
+    with ThreadPoolExecutor(THREADS) as pool:
+        readings = dict(zip(cases, pool.map(read, cases)))
+    for (seed, skew), result in readings.items():
+        print(f"seed {seed:2d} skew {skew:+3d}: applied {result['applied']:.3f}, reading {result['reading']:.4f}, "
+              f"from the averages {result['average']:.3f}, results {result['results']}", file=sys.stderr)
+
+    per_skew = {}
+    for skew in skews:
+        label = label_of(skew)
+        errors = [readings[(seed, skew)]["reading"] - readings[(seed, skew)]["applied"] for seed in seeds]
+        averages = [readings[(seed, skew)]["average"] - readings[(seed, skew)]["applied"] for seed in seeds]
+        statistic = error_statistic(errors)
+        per_skew[skew] = statistic["figure"]
+        figures[f"error_deg_{label}"] = statistic["figure"]
+        figures[f"error_mean_deg_{label}"] = statistic["mean"]
+        figures[f"error_sigma_deg_{label}"] = statistic["sigma"]
+        figures[f"average_error_deg_{label}"] = error_statistic(averages)["figure"]
+    worst, value = worst_skew(per_skew)
+    figures["error_deg"] = value
+    figures["error_worst_skew_deg"] = worst
+    figures["seeds"] = len(seeds)
+
+    # XOR DUTY GAIN
+    # Each chop state's settled average against the applied phase over the skews, mean over seeds.
+    gains = []
+    for seed in seeds:
+        applied = [readings[(seed, skew)]["applied"] for skew in skews]
+        for k, (_, chop1) in enumerate(STATES):
+            duty = [readings[(seed, skew)]["states"][k]["average"] / vdd * 180.0 for skew in skews]
+            gains.append(gain_error_pct(applied, [180.0 - d for d in duty] if chop1 else duty))
+    figures["xor_gain_error_pct"] = float(np.mean(gains))
+    states = [state for result in readings.values() for state in result["states"]]
+    figures["clock_miss_codes"] = max(state["miss"] for state in states)
+    figures["decision_runs"] = sum(state["decisions"] for state in states)
+    figures["chop_spread_half_codes"] = max(chop_spread(r["contributions"]) for r in readings.values())
+
+    # VREF_MON SETTLING
+    settling = vref_steps(run, root / "vref")
+    for (first, target), time in zip(VREF_STEPS, settling):
+        figures[f"vref_settling_ns_{first}_to_{target}"] = time * 1e9
+    figures["vref_settling_ns"] = max(settling) * 1e9
+    figures["vref_wait_ns"] = REFERENCE_CYCLES / REFERENCE_HIGHEST * 1e9
+    figures["cpu_minutes_row"] = spice.cpu_minutes(clock.process_time())
+
+    # SELF-TEST
+    stuck = stuck_monitor(root / "self_test_stuck")
+    for kind, level, test_skews in (("healthy", "monitor", SELF_TEST_SKEWS), ("stuck", str(stuck.with_suffix("")), (0,))):
+        code = 0
+        for skew in test_skews:
+            folder = root / f"self_test_{kind}" / f"skew{label_of(skew)}"
+            sample = Sample(run, SELF_TEST_SEED, skew, folder, level, sensitivity)
+            known = kind == "healthy" and (SELF_TEST_SEED, skew) in readings
+            result = readings[(SELF_TEST_SEED, skew)] if known else sample.reading()
+            ends, inputs = sample.ends_and_inputs(result["states"][0])
+            code |= self_test_code(ends, inputs, result["results"], result["contributions"])
+        figures[f"self_test_{kind}_code"] = code
+        figures[f"self_test_{kind}_pass"] = int(code == 0)
+
+    figures["cpu_minutes"] = spice.cpu_minutes(clock.process_time())
+    figures["wall_minutes"] = (clock.time() - started) / 60
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        spice.fail(str(error))

@@ -1,0 +1,281 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import monitor  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+VDD = 0.7
+
+
+def decisions_for(threshold, codes):
+    """Corrected decisions of a perfect comparator against a threshold in codes."""
+    return {code: int(threshold > code) for code in codes}
+
+
+def results_for(threshold, offset=0.0):
+    """Both swap states' search results for a threshold and a comparator offset, in codes."""
+    return [max(0, min(31, int(np.floor(threshold + sign * offset)))) for sign in (1, -1)]
+
+
+# SEARCH
+
+def test_search_result_finds_the_change():
+    assert monitor.search_result({14: 1, 15: 0}) == 14
+    assert monitor.search_result(decisions_for(17.3, range(12, 22))) == 17
+
+
+def test_search_result_ends_of_the_window():
+    assert monitor.search_result({31: 1}) == 31
+    assert monitor.search_result({0: 0}) == 0
+    assert monitor.search_result({30: 1, 31: 1}) == 31
+
+
+def test_search_result_open_bracket_is_none():
+    assert monitor.search_result({14: 1}) is None
+    assert monitor.search_result({14: 0, 15: 0}) is None
+
+
+def test_search_result_rejects_non_monotonic_and_garbled():
+    with pytest.raises(BenchError):
+        monitor.search_result({14: 0, 15: 1})
+    with pytest.raises(BenchError):
+        monitor.search_result({32: 1})
+    with pytest.raises(BenchError):
+        monitor.search_result({14: 2})
+    with pytest.raises(BenchError):
+        monitor.search_result({})
+
+
+def test_next_code_steps_towards_the_change():
+    assert monitor.next_code({}, 16) == 16
+    assert monitor.next_code({16: 1}, 16) == 17
+    assert monitor.next_code({16: 0}, 16) == 15
+    assert monitor.next_code({16: 0, 15: 0}, 16) == 14
+    assert monitor.next_code({16: 1, 17: 0}, 16) is None
+
+
+def test_stepping_reaches_the_controllers_result():
+    for threshold in (0.4, 7.5, 16.2, 30.9, 33.0, -2.0):
+        above = {}
+        while (code := monitor.next_code(above, 16)) is not None:
+            above[code] = int(threshold > code)
+        assert monitor.search_result(above) == max(0, min(31, int(np.floor(threshold))))
+
+
+# CONTROLLER ARITHMETIC
+
+def test_half_codes_and_mirror():
+    assert monitor.half_codes(14, 15) == 30
+    assert monitor.contribution(30, 0) == 30
+    assert monitor.contribution(30, 1) == 34
+    with pytest.raises(BenchError):
+        monitor.half_codes(-1, 3)
+
+
+def test_monitor_code_rounds_up_and_saturates():
+    assert monitor.monitor_code([32, 32, 32, 32]) == 64
+    assert monitor.monitor_code([32, 32, 32, 33]) == 65
+    assert monitor.monitor_code([32, 32, 32, 31]) == 64
+    assert monitor.monitor_code([63, 63, 63, 63]) == 126
+    assert monitor.monitor_code([64, 64, 64, 64]) == 127
+    with pytest.raises(BenchError):
+        monitor.monitor_code([32, 32, 32])
+
+
+def test_reading_deg_steps():
+    assert monitor.reading_deg(64) == pytest.approx(90.0)
+    assert monitor.reading_deg(65) == pytest.approx(90.3125)
+    assert monitor.reading_deg(32) == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("phase, expected", [(81.3, 81.875), (90.2, 90.625), (93.1, 93.125), (99.4, 99.375)])
+def test_whole_reading_of_a_known_phase(phase, expected):
+    """A perfect XOR and comparator read the phase to the controller's half-code rounding."""
+    thresholds = [(180.0 - phase if chop1 else phase) / 180.0 * 144 - 56 for _, chop1 in monitor.STATES]
+    contributions = [monitor.contribution(monitor.half_codes(*results_for(t)), chop1)
+                     for t, (_, chop1) in zip(thresholds, monitor.STATES)]
+    assert monitor.reading_deg(monitor.monitor_code(contributions)) == pytest.approx(expected)
+    assert monitor.average_reading_deg(thresholds) == pytest.approx(phase, abs=1e-9)
+
+
+def test_offset_cancels_between_swap_states():
+    base = [monitor.half_codes(*results_for(18.48, 0.0))]
+    shifted = [monitor.half_codes(*results_for(18.48, 1.3))]
+    assert base == shifted == [37]
+
+
+def test_chop_spread():
+    assert monitor.chop_spread([30, 31, 30, 32]) == 2
+    assert monitor.chop_spread([40, 31, 30, 32]) == 10
+    with pytest.raises(BenchError):
+        monitor.chop_spread([30, 31])
+
+
+# SELF-TEST
+
+def healthy_inputs():
+    ends = {(0, 0): 1, (0, 1): 1, (31, 0): 0, (31, 1): 0}
+    return ends, {0: 0, 1: 0}, [15, 16, 15, 15, 16, 16, 16, 15], [32, 30, 32, 31]
+
+
+def test_self_test_passes_a_healthy_monitor():
+    assert monitor.self_test_code(*healthy_inputs()) == 0
+
+
+@pytest.mark.parametrize("fault, bit", [("end", 1), ("inputs", 2), ("window", 4), ("agreement", 8)])
+def test_self_test_sets_each_bit(fault, bit):
+    ends, inputs, results, contributions = healthy_inputs()
+    if fault == "end":
+        ends[(31, 1)] = 1
+    elif fault == "inputs":
+        inputs[1] = 1
+    elif fault == "window":
+        results[3] = 31
+    else:
+        contributions[0] = 41
+    assert monitor.self_test_code(ends, inputs, results, contributions) == bit
+
+
+def test_self_test_window_edges_and_agreement_limit():
+    ends, inputs, results, _ = healthy_inputs()
+    assert monitor.self_test_code(ends, inputs, [1, 30] * 4, [28, 36, 30, 32]) == 0
+    assert monitor.self_test_code(ends, inputs, [0, 30] * 4, [28, 37, 30, 32]) == 4 | 8
+
+
+def test_self_test_rejects_missing_decisions():
+    ends, inputs, results, contributions = healthy_inputs()
+    del ends[(0, 1)]
+    with pytest.raises(BenchError):
+        monitor.self_test_code(ends, inputs, results, contributions)
+    with pytest.raises(BenchError):
+        monitor.self_test_code(healthy_inputs()[0], inputs, results[:6], contributions)
+
+
+# PRESETS
+
+def test_settled_average_is_the_fixed_point():
+    settled, slope, preset = 0.35, 0.03, 0.362
+    mean = settled + slope * (preset - settled)
+    assert monitor.settled_average(preset, mean, slope) == pytest.approx(settled, abs=1e-12)
+
+
+def test_sensitivities_from_two_runs():
+    runs = [{"mean": 0.3500, "reached": 0.3401}, {"mean": 0.3506, "reached": 0.3597}]
+    xor, kept = monitor.sensitivities((0.34, 0.36), runs)
+    assert xor == pytest.approx(0.03)
+    assert kept == pytest.approx(0.98)
+    with pytest.raises(BenchError):
+        monitor.sensitivities((0.34, 0.34), runs)
+    with pytest.raises(BenchError):
+        monitor.sensitivities((0.34, 0.36), [{"mean": 0.30, "reached": 0.34}, {"mean": 0.32, "reached": 0.36}])
+
+
+def test_decision_preset_moves_by_the_kept_share():
+    assert monitor.decision_preset(0.35, 0.349, 0.352, 0.98) == pytest.approx(0.35 + 0.003 / 0.98)
+    with pytest.raises(BenchError):
+        monitor.decision_preset(0.35, 0.349, 0.352, 0.2)
+
+
+def test_ideal_average_mirrors_with_q_inverted():
+    assert monitor.ideal_average(10, 0, VDD) == pytest.approx(100 / 180 * VDD)
+    assert monitor.ideal_average(10, 1, VDD) == pytest.approx(80 / 180 * VDD)
+
+
+# WAVEFORMS
+
+def test_window_mean_of_a_pulse_train():
+    time = np.linspace(0, 1e-9, 4001)
+    signal = np.where((time % 250e-12) < 75e-12, VDD, 0.0)
+    assert monitor.window_mean(time, signal, 250e-12, 750e-12) == pytest.approx(0.3 * VDD, rel=2e-3)
+
+
+def test_window_mean_interpolates_the_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    signal = np.array([0.0, 1.0, 2.0])
+    assert monitor.window_mean(time, signal, 0.5, 1.5) == pytest.approx(1.0)
+    assert monitor.value_at(time, signal, 0.25) == pytest.approx(0.25)
+
+
+def test_window_outside_the_waveform_fails():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(BenchError):
+        monitor.window_mean(time, time, 1.0, 3.0)
+    with pytest.raises(BenchError):
+        monitor.value_at(time, time, -1.0)
+    with pytest.raises(BenchError):
+        monitor.window_mean(time, np.array([0.0, np.nan, 1.0]), 0.0, 1.0)
+
+
+def test_decided_levels():
+    assert monitor.decided(0.69, VDD) == 1
+    assert monitor.decided(0.01, VDD) == 0
+    with pytest.raises(BenchError):
+        monitor.decided(0.35, VDD)
+    with pytest.raises(BenchError):
+        monitor.decided(float("nan"), VDD)
+
+
+# STATISTICS
+
+def test_error_statistic_known_values():
+    statistic = monitor.error_statistic([0.1, 0.3, 0.5])
+    assert statistic["mean"] == pytest.approx(0.3)
+    assert statistic["sigma"] == pytest.approx(0.2)
+    assert statistic["figure"] == pytest.approx(0.9)
+    assert monitor.error_statistic([-0.5, -0.3, -0.1])["figure"] == pytest.approx(0.9)
+
+
+def test_error_statistic_rejects_too_few_or_bad():
+    with pytest.raises(BenchError):
+        monitor.error_statistic([0.2])
+    with pytest.raises(BenchError):
+        monitor.error_statistic([0.2, float("nan")])
+
+
+def test_worst_skew_in_both_orders():
+    assert monitor.worst_skew({-10: 0.9, 10: 0.4}) == (-10, 0.9)
+    assert monitor.worst_skew({-10: 0.4, 10: 0.9}) == (10, 0.9)
+    with pytest.raises(BenchError):
+        monitor.worst_skew({})
+    with pytest.raises(BenchError):
+        monitor.worst_skew({0: float("nan")})
+
+
+def test_gain_error_sign_and_size():
+    applied = np.array([80.0, 85.0, 90.0, 95.0, 100.0])
+    assert monitor.gain_error_pct(applied, 90 + 1.05 * (applied - 90) + 0.3) == pytest.approx(5.0)
+    assert monitor.gain_error_pct(applied, 90 + 0.95 * (applied - 90)) == pytest.approx(-5.0)
+    with pytest.raises(BenchError):
+        monitor.gain_error_pct([90.0, 90.0], [90.0, 91.0])
+
+
+# DECKS
+
+def test_periodic_edge_is_periodic_from_time_zero():
+    early = monitor.periodic_edge(50e-12, VDD)
+    late = monitor.periodic_edge(50e-12 + 125e-12, VDD)
+    assert early.startswith("PULSE(0.7 0 5e-11 ")
+    assert late.startswith("PULSE(0 0.7 5e-11 ")
+    assert monitor.periodic_edge(300e-12, VDD) == early
+
+
+def test_seeded_puts_the_seed_ahead_of_everything():
+    text = monitor.seeded("title\n.include header\n.end\n", 7)
+    assert text.splitlines()[:2] == ["title", ".option seed=7"]
+
+
+def test_stuck_monitor_ties_port_a(tmp_path, monkeypatch):
+    spice_dir = tmp_path / "spice"
+    spice_dir.mkdir()
+    (spice_dir / "monitor.sp").write_text("Xxor port_a port_b mon_en xor_out vdd vss iq_xor\n")
+    monkeypatch.setattr(monitor.spice, "SPICE", spice_dir)
+    copy = monitor.stuck_monitor(tmp_path / "run")
+    assert copy.read_text() == "Xxor vss port_b mon_en xor_out vdd vss iq_xor\n"
+    (spice_dir / "monitor.sp").write_text("Xxor a b mon_en xor_out vdd vss iq_xor\n")
+    with pytest.raises(BenchError):
+        monitor.stuck_monitor(tmp_path / "again")

@@ -47,7 +47,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Monitor
 
-- **XOR gain error of 5.4%.** Driving the averaging resistor straight from the XOR's stacks read ±0.55° at ±10° at tt. An XNOR core with a 4-fin output inverter and 80 kΩ into the first pole gives 1.4%. At ss it is still 4.9%, ±0.52° at ±10°, and the cause is open.
+- **XOR gain error of 5.4%.** Driving the averaging resistor straight from the XOR's stacks read ±0.55° at ±10° at tt. An XNOR core with a 4-fin output inverter and 80 kΩ into the first pole gives 1.4%. At ss it is still 4.9%, ±0.52° at ±10°.
+- **XOR gain error of 4.9% at ss** (`monitor` settling runs, mismatch off). The 2-fin XNOR core could not settle its node in the 62 ps between an I edge and a Q edge at ss, so each output edge depended on how long ago the last one came. The gain tracked the core's load most (8-fin output inverter 17.9%, 2-fin 4.0%, R1 quartered 8.6%, footer shorted 4.5%). A 4-fin core and complements with a 24-fin footer give 1.7% at ss and 0.8% at tt, and each XOR port now carries 16 fins of gate.
+- **Comparator decided during kickback** (`monitor` decision run, tt, seed 1, 5.2 mV from the threshold). The 2-fin input-swap switches let the clock edge kick the input gates down 120 mV, and the two swap states saw different offsets, so the swap did not cancel them. Four 8-fin transmission gates dip 16 mV and recover within 40 ps.
+- **Unequal tap loads** (`monitor`, tt, mismatch off). The divider loads only the p taps, so the settled averages read 0.8° low. mon_chop now carries a 4n + 4p-fin inverter on `in` and on `qn`.
+- **ngspice's `avg` measure was off by up to 2.8 mV** over one-period windows. The monitor benches take their means by the trapezoid rule from the saved waveforms.
+- **Operating points of the decision decks**: dynamic gmin stepping took about 700 iterations a deck, and source stepping (`gminsteps=0`) about 200 but failed on a few decks, where ngspice ran on from an operating point without the preset. A deck whose source stepping fails reruns with gmin stepping, and a deck whose average does not start at its preset, or misses its settled value at the clock by more than 0.1 code, fails the bench.
+- **vref_mon takes 51.7 ns for a full-window step at ss** (`monitor` bench), against the 12 reference cycles (42.7 ns at 281.25 MHz) that the controller waits after a code change; one-code steps settle in 17 ns. A binary search steps at most eight codes, which at the full step's time constant settles to a quarter code in about 37 ns. The self-test's step from code 0 to 31 decides on an average at least 7 codes below code 31 at ±10° of skew, and its return to code 16 comes with a mon_test change, after which the controller waits 20 cycles (71 ns). A faster fine-window tree (transmission gates) would remove the exception and was not built.
 - **Kickback on unequal sources.** On the clock's rising edge the ladder tap dipped 11 to 15 mV while the average moved 1 mV, and the decision was wrong by 2.5 mV in both swap states, because the weaker source stays on the ladder side whichever way the inputs are swapped. A 100 fF hold capacitor on vref_mon, equal to the average's, fixes it.
 - **NAND output latch favoured the previous decision** by over 2.6 mV, because its stored state loaded the two outputs unequally. A PMOS set and clear latch replaced it.
 
@@ -92,6 +98,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Phase window blind to a leading feedback edge** (logic bench, `drift_small_error_high_from_release`). A leading feedback edge's down pulse ends a reset time after the reference edge, before ref_late samples it, so a loop 0.25% fast qualified lock. The PFD outputs are now sampled on both edges of ref_late.
 - **code_manual skipped the trim.** Setting it during calibration bypassed the trim search and left cp_trim at its reset value. The sequencer now always passes through the 32-cycle return.
 - **Feedback-stop loss at its limit** (logic bench, `feedback_stopped`). An extra register in the count sampler put the loss at 5 cycles; without it, 4.
+- **Self-test lost after an abort** (logic bench, `self_test_aborted_by_code_manual`). The automatic start was disarmed when the test launched, so a test aborted by code_manual never ran again. It is now disarmed only when a self-test completes.
+- **Gray crossing untimed in the flow.** OpenSTA drops a `set_max_delay` between clocks in different asynchronous groups, so the Gray count's crossing reported no path. ref_clk and fb_clk now share a group, each other crossing between them is a named false path, and ref_late has a group of its own.
+- **The flow ran 21 minutes on one thread**, 16 of them in detailed routing. Two threads and a placement density of 0.45 (from 0.60) bring it to about 14 minutes.
 - **The logic bench ran 4 minutes in one simulation**, and its planted fault reruns it alone after every other check. Its scenarios share nothing, so they run as four simulations side by side, each with its own build and every fourth scenario; the bench takes 1.3 minutes and gives the same verdicts.
 
 ## Noise estimate
