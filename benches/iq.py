@@ -297,14 +297,9 @@ def settling_from(reference, sample):
 def mismatch_statistic(phases, nominal=NOMINAL):
     """Mean and sample sigma of the phase error about nominal, and |mean| + 3 sigma."""
     values = np.asarray(phases, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise BenchError("the statistic needs two samples or more")
-    if not np.all(np.isfinite(values)):
-        raise BenchError("a phase sample is not finite")
-    errors = values - nominal
-    mean = float(np.mean(errors))
-    sigma = float(np.std(errors, ddof=1))
-    return {"mean": mean, "sigma": sigma, "figure": abs(mean) + 3.0 * sigma}
+    if values.ndim != 1:
+        raise BenchError("the statistic needs a list of phases")
+    return measure.mean_three_sigma(values - nominal)
 
 
 def worst(figures):

@@ -97,3 +97,16 @@ def phase_lag_deg(leading, lagging, period):
     centre = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(lags)))))
     spread = (lags - centre + 180.0) % 360.0 - 180.0
     return float((centre + np.mean(spread) + 180.0) % 360.0 - 180.0)
+
+
+def mean_three_sigma(values):
+    """Mean, sample sigma and |mean| + 3 sigma of a set of errors."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("the statistic needs two values or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value of the statistic is not finite")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    return {"mean": mean, "sigma": sigma, "figure": abs(mean) + 3.0 * sigma}
+

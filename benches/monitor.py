@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ladder  # noqa: E402
+import measure  # noqa: E402
 import monitor_dc  # noqa: E402
 from monitor_dc import value_at, window_mean  # noqa: E402,F401
 import spice  # noqa: E402
@@ -185,14 +186,7 @@ def decision_preset(preset, reached, target, gain):
 
 def error_statistic(errors):
     """Mean, sample sigma and |mean| + 3 sigma of reading errors."""
-    values = np.asarray(errors, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise BenchError("the statistic needs two readings or more")
-    if not np.all(np.isfinite(values)):
-        raise BenchError("a reading error is not finite")
-    mean = float(np.mean(values))
-    sigma = float(np.std(values, ddof=1))
-    return {"mean": mean, "sigma": sigma, "figure": abs(mean) + 3.0 * sigma}
+    return measure.mean_three_sigma(errors)
 
 
 def worst_skew(figures):

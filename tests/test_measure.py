@@ -113,3 +113,17 @@ def test_phase_lag_near_the_wrap_does_not_cancel():
     assert abs(measure.phase_lag_deg(leading, lagging, 1.0)) == pytest.approx(180.0, abs=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.phase_lag_deg(leading, lagging, 0.0)
+
+
+def test_mean_three_sigma_of_known_values_in_either_sign():
+    result = measure.mean_three_sigma([0.1, 0.3, 0.5])
+    assert result["mean"] == pytest.approx(0.3)
+    assert result["sigma"] == pytest.approx(0.2)
+    assert result["figure"] == pytest.approx(0.9)
+    assert measure.mean_three_sigma([-0.5, -0.3, -0.1])["figure"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("values", [[], [0.2], [0.2, float("nan")], [[0.1, 0.2], [0.3, 0.4]]])
+def test_mean_three_sigma_rejects_too_few_or_garbled_values(values):
+    with pytest.raises(measure.MeasureError):
+        measure.mean_three_sigma(values)
