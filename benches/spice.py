@@ -87,8 +87,11 @@ def write_spiceinit(folder):
     """
     text = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" f"osdi {osdi_path()}\n"
     target = Path(folder) / ".spiceinit"
-    if target.is_file() and target.read_text() == text:
-        return target
+    try:
+        if target.read_text() == text:
+            return target
+    except FileNotFoundError:
+        pass
     staged = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
     staged.write_text(text)
     os.replace(staged, target)
