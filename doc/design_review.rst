@@ -56,12 +56,12 @@ The plan was reviewed before design by working concrete cases through it (headro
      - The comparator's input swap cannot cancel the XOR's own edge asymmetry (1.62°/ps at 4.5 GHz).
      - serious
      - Chop at the XOR inputs (port swap, Q inversion), four readings averaged, rail-to-rail XOR, 1.25° ladder codes over 70° to 108.75°.
-     - ``monitor_dc`` bench (each chop state); monitor bench not built yet
+     - ``monitor`` bench at every corner (four chop states, both swap states, 10 seeds, skews of −10 to +10°)
    * - R10
      - CPU budgets did not close (monitor bench 37 minutes a corner against 10).
      - serious
      - Ladder stepped near the threshold, chop states as short runs with the average preset, 0.7 µs loop run, faults in the CPU table.
-     - CPU time of the ``loop`` bench recorded in the README
+     - CPU time of every bench recorded in the README; the ``monitor`` bench costs 42 to 57 CPU minutes a corner, over its budget
    * - m1
      - The forced control voltage cannot settle through R1 into C1 in 64 cycles.
      - minor
@@ -156,12 +156,12 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
      - vref_mon settling unchecked with the monitor's 100 fF, and the oscillator benches load the taps without the XOR.
      - minor
      - Both benches carry their real next stage.
-     - ``ladder`` bench; ``vco`` and ``outbuf`` benches
+     - ``monitor`` bench (vref_mon steps with the hold capacitor: 51.7 ns for a full window at ss, one-code steps 17 ns); ``vco`` and ``outbuf`` benches
    * - D5
      - XOR gain error of 4.9% at ss, cause open.
      - minor
-     - Comes with the monitor bench.
-     - not built yet (monitor bench)
+     - The 2-fin XNOR core could not settle between an I and a Q edge at ss; 4-fin core and complements give 1.7% at ss.
+     - ``monitor`` bench (``xor_gain_error_pct`` at every corner)
    * - D6
      - Coverage margins near 8% at both ends before the wire loads double.
      - minor
