@@ -194,7 +194,7 @@ The self-test checks the comparator, the ladder's ends, the XOR's inputs and the
 1. Ends. In chop state 0 with mon_test = 0, the corrected decision must be 1 at ladder code 0 and 0 at code 31, each in both mon_swap states.
 2. XOR inputs. With mon_test = 1 in chop state 0, I drives both XOR inputs, so a healthy XOR rests low and its average falls below code 0. The corrected decision at code 0 must be 0 in both mon_swap states. An XOR with an input stuck passes its other input, averages VDD/2 and looks like a 90° reading.
 3. Window. mon_test falls and a full reading follows, the four chop states with two searches each. Each of the eight search results r must lie in 1 to 30, because a search that ends on code 0 or 31 has run off the ladder.
-4. Agreement. The four chop thresholds in half codes (h = r0 + r1 + 1, mirrored as 64 − h in the Q-inverted states) must span at most 8 half codes, 5° of XOR duty. The XOR asymmetry expected at ss, about 2° (design review, R9), spreads them by 6.4 half codes.
+4. Agreement. The four chop thresholds in half codes (h = r0 + r1 + 1, mirrored as 64 − h in the Q-inverted states) must span at most 8 half codes, 5° of XOR duty. On transistors the healthy monitor spread them by 4 half codes at tt and ff and 7 at ss, over 10 mismatch seeds and skews of −10 to +10° (`monitor` bench, CI run on d78e5eb).
 
 Every step runs, and each failed check sets its bit of the fault code. The self-test passes when the code is 0 at the end.
 
