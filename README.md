@@ -19,39 +19,39 @@ The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the pins, registers
 
 ## Results
 
-Every figure below comes from one run of CI on a clean clone of commit ed7f22c (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF OPEN with every failed item on the pending list. The source column says whether a row is judged on the schematic (transistor benches) or on the model fitted to them, and which bench made it.
+The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit b23ed4a (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it. The sections below name the runs of their own figures.
 
 <!-- results begin: written by doc/datasheet.py, do not edit -->
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | coverage_low | at most 3.5 GHz | 1.84 | 1.21 | 2.97 | schematic, `vco` | met |
-| coverage_high | at least 4.5 GHz | 8.14 | 5.22 | 12.3 | schematic, `vco` | met |
+| coverage_high | at least 4.5 GHz | 8.15 | 5.22 | 12.4 | schematic, `vco` | met |
 | band_overlap | at least 15 % | 54.2 | 36.5 | 61.7 | schematic, `vco` | met |
-| iq_phase_error | at most 2.5 deg | 1.67 | 1.95 | 1.42 | schematic, `iq` | met |
+| iq_phase_error | at most 2.5 deg | 1.67 | 1.95 | 1.45 | schematic, `iq` | met |
 | i_leads_q | at least 20 starts | 20 | 20 | 20 | schematic, `starts` | met |
-| monitor_error | at most 2 deg | no figure | no figure | no figure | schematic, `monitor` | not measured, pending: the monitor mismatch bench over skews of -10 to +10 deg is not built yet |
-| bandwidth_low | at least 5.5 MHz | 7.05 | 7.17 | 7.08 | model, `model` | met |
-| bandwidth_high | at most 11 MHz | 8.89 | 8.79 | 8.97 | model, `model` | met |
+| monitor_error | at most 2 deg | 1.01 | 1.95 | 1.13 | schematic, `monitor` | met |
+| bandwidth_low | at least 5.5 MHz | 7.03 | 7.17 | 7.06 | model, `model` | met |
+| bandwidth_high | at most 11 MHz | 8.92 | 8.79 | 8.99 | model, `model` | met |
 | phase_margin | at least 55 deg | 66.3 | 64.9 | 63.1 | model, `model` | met |
-| lock_time | at most 12 us | 8.75 | 8.99 | 8.57 | model, with the controller RTL, `model` | met |
+| lock_time | at most 12 us | 8.73 | 8.76 | 8.63 | model, with the controller RTL, `model` | met |
 | jitter | at most 3 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `model` | met |
 | jitter_stretch (stretch) | at most 2.5 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `model` | met (stretch) |
 | reference_spur (stretch) | at most −35 dBc | −72.3 | −72.3 | −70.6 | model, with the detector and pump on the schematic, `model` | met (stretch) |
-| lock_typical_phase | at most 5 ps | 1.35 |  |  | schematic, settling run, `settle` | met |
-| lock_typical_frequency | at most 100 ppm | 32.0 |  |  | schematic, settling run, `settle` | met |
-| lock_phase | at most 5 ps | 1.35 | 1.60 | 0.553 | schematic, settling run, `settle` | met |
-| static_phase_offset (stretch) | at most 10 ps | 7.08 | 12.4 | 3.52 | schematic, settling run, `settle` | missed (stretch) |
-| lock_frequency | at most 100 ppm | 32.0 | 40.9 | 3.41 | schematic, settling run, `settle` | met |
+| lock_typical_phase | at most 5 ps | 1.36 |  |  | schematic, settling run, `settle` | met |
+| lock_typical_frequency | at most 100 ppm | 30.7 |  |  | schematic, settling run, `settle` | met |
+| lock_phase | at most 5 ps | 1.36 | 1.52 | 0.766 | schematic, settling run, `settle` | met |
+| static_phase_offset (stretch) | at most 10 ps | 6.94 | 12.4 | 3.58 | schematic, settling run, `settle` | missed (stretch) |
+| lock_frequency | at most 100 ppm | 30.7 | 39.7 | 8.27 | schematic, settling run, `settle` | met |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | schematic, `loop` | met |
-| lock_correction | at least 1 ps | 53.2 | 51.3 | 56.3 | schematic, `loop` | met |
-| model_overshoot | at most 20 % | 2.76 | 2.60 | 2.64 | model against the settling run, `settle` | met |
-| model_settling | at most 10 % | 1.48 | 2.92 | 1.39 | model against the settling run, `settle` | met |
+| lock_correction | at least 1 ps | 53.3 | 51.3 | 56.1 | schematic, `loop` | met |
+| model_overshoot | at most 20 % | 3.35 | 2.79 | 2.33 | model against the settling run, `settle` | met |
+| model_settling | at most 10 % | 1.55 | 3.03 | 1.19 | model against the settling run, `settle` | met |
 | power | at most 35 mW | 8.13 |  |  | schematic, `loop` | met |
 | logic_bench | at most 0 cases | 0 |  |  | RTL, `logic` | met |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL, `logic` | met |
-| flow_routing | at most 0 violations | no figure |  |  | routed netlist, `flow` | not measured, pending: the controller's OpenROAD flow script is not built yet |
-| flow_slack_slow | at least 0 ns | no figure |  |  | routed netlist, `flow` | not measured, pending: the controller's OpenROAD flow script is not built yet |
-| flow_slack_fast | at least 0 ns | no figure |  |  | routed netlist, `flow` | not measured, pending: the controller's OpenROAD flow script is not built yet |
+| flow_routing | at most 0 violations | 0 |  |  | routed netlist, `flow` | met |
+| flow_slack_slow | at least 0 ns | 0.045 |  |  | routed netlist, `flow` | met |
+| flow_slack_fast | at least 0 ns | 0.019 |  |  | routed netlist, `flow` | met |
 <!-- results end -->
 
 Power is judged at tt; the ss and ff figures in brackets are printed by the same bench. The three planted faults are caught in the same run (see "Planted faults").
@@ -221,14 +221,14 @@ Two failures are listed rather than mended:
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. FAULTS_CAUGHT
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. The first three were caught in the CI run on ed7f22c. The layout fault was run before CI from a patched copy with `signoff sim`; the CI run on b23ed4a runs all four.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `lock_phase_window.patch` | the lock detector ignores its phase window | `logic_bench`: 4 failed cases, `drift_out_of_range` among them |
 | `coupling_crossed.patch` | the coupling crossing on ring A's side instead of ring B's, so the mode with Q leading grows | `i_leads_q`: 0 of 20 starts at tt, ss and ff |
 | `trim_legs_reversed.patch` | the pump's five trim legs weighted from the wrong end (bit 0 carries 16 units) | `bandwidth_high`: 18.2 MHz at tt and over 11 MHz at two corners, because calibration picks its codes from counts and the current at the chosen code comes out wrong |
-| `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: FAULT_FLOW |
+| `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: −0.656 ns at the slow corner and −0.317 ns at the fast one, routing still clean, in a patched copy run with `signoff sim` |
 
 ## Controller
 
@@ -240,7 +240,7 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## CI time
 
-CI is well over the 30 minutes it aims at, and the overrun is on the pending list. On a clean clone of d78e5eb the bench jobs alone took 52 minutes on 8 cores of this machine (15:22 to 16:14), with the load average near 17: the `monitor`, `model`, `starts`, `loop` and `logic` benches run two to four simulations side by side, so they take more cores than the one that signoff counts for them. iq at ff ran past its 30-minute time-out in that run, and its time-out is now 60 minutes. The four planted faults run after the bench jobs, side by side; in the earlier CI run on ed7f22c the three faults then took 10.3 minutes, and the layout fault adds a flow of about 11 minutes beside them.
+CI is well over the 30 minutes it aims at, and the overrun is on the pending list. On a clean clone of d78e5eb the bench jobs alone took 52 minutes on 8 cores of this machine (15:22 to 16:14), with the load average near 17: the `monitor`, `model`, `starts`, `loop` and `logic` benches run two to four simulations side by side, so they take more cores than the one that signoff counts for them. iq at ff ran past its 30-minute time-out in that run, and its time-out is now 60 minutes. On a clean clone of b23ed4a, with the longer time-outs, the bench jobs passed all 25 items in 50.5 minutes (3028 s), iq at ff taking 32.7 minutes of wall time. The four planted faults run after the bench jobs, side by side; in the earlier CI run on ed7f22c the three faults then took 10.3 minutes, and the layout fault adds a flow of about 11 minutes beside them.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
