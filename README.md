@@ -221,7 +221,7 @@ Two failures are listed rather than mended:
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. The first three were caught in the CI run on ed7f22c. The layout fault was run before CI from a patched copy with `signoff sim`; the CI run on b23ed4a runs all four.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. All four were caught in the CI run on b23ed4a (faults 4 of 4 in 821 s, SIGNOFF PASS); the layout fault's figures below are from a patched copy run with `signoff sim` before CI.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -240,7 +240,7 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## CI time
 
-CI is well over the 30 minutes it aims at, and the overrun is on the pending list. On a clean clone of d78e5eb the bench jobs alone took 52 minutes on 8 cores of this machine (15:22 to 16:14), with the load average near 17: the `monitor`, `model`, `starts`, `loop` and `logic` benches run two to four simulations side by side, so they take more cores than the one that signoff counts for them. iq at ff ran past its 30-minute time-out in that run, and its time-out is now 60 minutes. On a clean clone of b23ed4a, with the longer time-outs, the bench jobs passed all 25 items in 50.5 minutes (3028 s), iq at ff taking 32.7 minutes of wall time. The four planted faults run after the bench jobs, side by side; in the earlier CI run on ed7f22c the three faults then took 10.3 minutes, and the layout fault adds a flow of about 11 minutes beside them.
+CI is well over the 30 minutes it aims at, and the overrun is on the pending list. On a clean clone of d78e5eb the bench jobs alone took 52 minutes on 8 cores of this machine (15:22 to 16:14), with the load average near 17: the `monitor`, `model`, `starts`, `loop` and `logic` benches run two to four simulations side by side, so they take more cores than the one that signoff counts for them. iq at ff ran past its 30-minute time-out in that run, and its time-out is now 60 minutes. On a clean clone of b23ed4a, with the longer time-outs, the bench jobs passed all 25 items in 50.5 minutes (3028 s), iq at ff taking 32.7 minutes of wall time. The four faults then took 13.7 minutes (821 s), and the whole CI run 65.4 minutes, ending SIGNOFF PASS. The four planted faults run after the bench jobs, side by side; in the earlier CI run on ed7f22c the three faults then took 10.3 minutes, and the layout fault adds a flow of about 11 minutes beside them.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
