@@ -184,11 +184,6 @@ def decision_preset(preset, reached, target, gain):
     return preset + (target - reached) / gain
 
 
-def error_statistic(errors):
-    """Mean, sample sigma and |mean| + 3 sigma of reading errors."""
-    return measure.mean_three_sigma(errors)
-
-
 def worst_skew(figures):
     """Skew and value of the largest figure."""
     if not figures:
@@ -616,12 +611,12 @@ def main():
         label = label_of(skew)
         errors = [readings[(seed, skew)]["reading"] - readings[(seed, skew)]["applied"] for seed in seeds]
         averages = [readings[(seed, skew)]["average"] - readings[(seed, skew)]["applied"] for seed in seeds]
-        statistic = error_statistic(errors)
+        statistic = measure.mean_three_sigma(errors)
         per_skew[skew] = statistic["figure"]
         figures[f"error_deg_{label}"] = statistic["figure"]
         figures[f"error_mean_deg_{label}"] = statistic["mean"]
         figures[f"error_sigma_deg_{label}"] = statistic["sigma"]
-        figures[f"average_error_deg_{label}"] = error_statistic(averages)["figure"]
+        figures[f"average_error_deg_{label}"] = measure.mean_three_sigma(averages)["figure"]
     worst, value = worst_skew(per_skew)
     figures["error_deg"] = value
     figures["error_worst_skew_deg"] = worst

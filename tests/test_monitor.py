@@ -222,21 +222,6 @@ def test_decided_levels():
 
 # STATISTICS
 
-def test_error_statistic_known_values():
-    statistic = monitor.error_statistic([0.1, 0.3, 0.5])
-    assert statistic["mean"] == pytest.approx(0.3)
-    assert statistic["sigma"] == pytest.approx(0.2)
-    assert statistic["figure"] == pytest.approx(0.9)
-    assert monitor.error_statistic([-0.5, -0.3, -0.1])["figure"] == pytest.approx(0.9)
-
-
-def test_error_statistic_rejects_too_few_or_bad():
-    with pytest.raises(BenchError):
-        monitor.error_statistic([0.2])
-    with pytest.raises(BenchError):
-        monitor.error_statistic([0.2, float("nan")])
-
-
 def test_worst_skew_in_both_orders():
     assert monitor.worst_skew({-10: 0.9, 10: 0.4}) == (-10, 0.9)
     assert monitor.worst_skew({-10: 0.4, 10: 0.9}) == (10, 0.9)
