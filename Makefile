@@ -6,7 +6,7 @@ RUNS := build/signoff
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 
-.PHONY: all venv model settle loop plots vco logic flow loop-full wireload test unit signoff clean
+.PHONY: all venv model noise settle loop plots vco logic flow loop-full wireload test unit signoff clean
 
 all:
 	$(MAKE) -j3 plots
@@ -19,11 +19,15 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # MAIN JOB
-# Calibration, lock and the noise estimate at tt through the controller RTL and the fitted
-# model, the settling run and the ten-cycle runs at tt, side by side, then the plots.
+# Calibration and lock at tt through the controller RTL and the fitted model, the noise
+# estimate, the settling run and the ten-cycle runs at tt, side by side, then the plots.
 model: venv
 	@mkdir -p $(RUNS)
 	signoff sim $(CONFIG) model --corner tt --out $(RUNS)/model
+
+noise: venv
+	@mkdir -p $(RUNS)
+	signoff sim $(CONFIG) noise --corner tt --out $(RUNS)/noise
 
 settle: venv
 	signoff sim $(CONFIG) settle --corner tt --out $(RUNS)/settle
@@ -31,8 +35,8 @@ settle: venv
 loop: venv
 	signoff sim $(CONFIG) loop --corner tt --out $(RUNS)/loop
 
-plots: model settle loop
-	$(PY) doc/plots.py --settle $(RUNS)/settle --model $(RUNS)/model
+plots: model noise settle loop
+	$(PY) doc/plots.py --settle $(RUNS)/settle --noise $(RUNS)/noise
 
 # DESIGN RUNS
 # Tuning curves over the three corners.

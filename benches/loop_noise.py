@@ -8,14 +8,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import divider  # noqa: E402
 import measure  # noqa: E402
-import noise  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
+
+# The noise bench's script in this folder has the loop model's module name, and the imports above
+# put this folder first again, so the model's folder goes first just before the import.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import noise  # noqa: E402
 
 POINTS_PER_DECADE = 20
 FLICKER_FACTOR = 10.0
@@ -32,8 +35,8 @@ SLOPE_STOP = 1.2e-9
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 4
 # At tt the ripple reads 0.2 to 0.8 dB higher at 4 ps than at 2 ps, and 1.4 dB higher at 5 ps.
+# Each lock point's run has a ladder of its own.
 SPUR_STEPS = (4e-12, 2e-12)
-SPUR_LADDER = spice.StepLadder(SPUR_STEPS)
 CAPACITANCE_FREQUENCY = 2e9
 CAPACITANCE_CHECK = 1e-15
 DETECTOR_FREF = 250e6
@@ -691,7 +694,8 @@ def spur(run, point, offset, folder):
     """Ripple on vtune at fref with the edges at the lock offset, and its spur at the lock point's Kvco."""
     period = 1 / point["fref"]
     title = f"* reference spur {point['label']}"
-    SPUR_LADDER.run("spur", folder, lambda step: spice.run_deck(
+    ladder = spice.StepLadder(SPUR_STEPS)
+    ladder.run("spur", folder, lambda step: spice.run_deck(
         "spur", spice.deck_text(title, spur_deck(run, point, offset, step), run), folder))
     time_axis, wave = spice.read_wrdata(Path(folder) / "spur.dat", ["vtune", "ref_clk"])
     edges = measure.crossings(time_axis, wave["ref_clk"], run["vdd"] / 2, "rise")
@@ -700,7 +704,7 @@ def spur(run, point, offset, folder):
     # The window starts half a cycle before an edge, so the edge's charge sits inside it.
     start = edges[SPUR_SETTLE_CYCLES - 1] - period / 2
     amplitude, drift = ripple_amplitude(time_axis, wave["vtune"], start, period, SPUR_CYCLES)
-    return {"ripple_v": amplitude, "drift_v_per_s": drift,
+    return {"ripple_v": amplitude, "drift_v_per_s": drift, "step_s": ladder.last,
             "spur_dbc": spur_dbc(point["kvco"], amplitude, point["fref"])}
 
 

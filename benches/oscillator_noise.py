@@ -42,8 +42,9 @@ import spice  # noqa: E402
 import starts  # noqa: E402
 from spice import BenchError  # noqa: E402
 
-# The ring alone runs at 5 ps like the starts; a deck that stalls drops to the next step.
-LADDER = spice.StepLadder((5e-12, 3e-12, 2e-12))
+# The ring alone runs at 5 ps like the starts; a deck that stalls drops to the next step. Each
+# lock point runs on a ladder of its own, so its step does not depend on the other points' runs.
+STEPS = (5e-12, 3e-12, 2e-12)
 RING_NODES = starts.RING_NODES
 RAILS = ("rail_pa", "rail_na", "rail_pb", "rail_nb")
 RAIL_SIGNS = {"rail_pa": 1.0, "rail_pb": 1.0, "rail_na": -1.0, "rail_nb": -1.0}
@@ -407,7 +408,7 @@ def dc_controls(vdd, band, vtune, input_source=False):
     return "\n".join(lines)
 
 
-def transient_run(run, name, folder, controls, extra, stop, first=None):
+def transient_run(run, name, folder, controls, extra, stop, ladder, first=None):
     """One ring transient from iq's start and the 12 ring nodes and 4 rails it wrote, from step first when given."""
     folder = Path(folder)
     columns = list(RING_NODES) + list(RAILS)
@@ -425,7 +426,7 @@ def transient_run(run, name, folder, controls, extra, stop, first=None):
             raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
         return time, wave
 
-    return LADDER.run(name, folder, attempt, first)
+    return ladder.run(name, folder, attempt, first)
 
 
 def plan_segments(vtune):
@@ -459,12 +460,12 @@ def local_gain(middle, up, down, step):
     return (2 * up - middle - down) / (3 * step)
 
 
-def plan_run(run, band, vtune, folder):
+def plan_run(run, band, vtune, folder, ladder):
     """Frequency, node crossings and instants of the settled cycle, and Kvco from vtune +- TUNE_STEP."""
     vdd = run["vdd"]
     segments, spans, end = plan_segments(vtune)
     controls = iq.stepped_controls(vdd, [(start, band, value) for start, value in segments])
-    time, wave = transient_run(run, "plan", folder, controls, "", starts.stop_time(end))
+    time, wave = transient_run(run, "plan", folder, controls, "", starts.stop_time(end), ladder)
     plan_time, plan_wave = window(time, wave, spans[0])
     frequency = common_frequency(plan_time, plan_wave)
     up = common_frequency(*window(time, wave, spans[1]))
@@ -557,7 +558,7 @@ def slot_phases(time, wave, centres, period, begin):
     return phases
 
 
-def kicked_runs(run, band, vtune, folder, plan, charge):
+def kicked_runs(run, band, vtune, folder, plan, charge, ladder):
     """ISF samples (own phase, seconds of advance per coulomb) from a kicked run against its zero-charge twin."""
     period = 1 / plan["frequency"]
     count = KICKS_PER_NODE * len(RING_NODES)
@@ -567,16 +568,17 @@ def kicked_runs(run, band, vtune, folder, plan, charge):
     begin = SETTLE - LEAD_IN * period
 
     idle = kick_sources(centres, np.full(count, -1), 0.0)
-    time, wave = transient_run(run, "twin", folder, controls, idle, stop)
-    twin_step = LADDER.last
+    time, wave = transient_run(run, "twin", folder, controls, idle, stop, ladder)
+    twin_step = ladder.last
     twin = common_edges(time, wave)
     timing = fit_shifts({kind: (a, b, m) for kind, (a, b, m) in twin.items()}, [], period, begin, 0.0, DRIFT_ORDER)
     chosen = choose_nodes(slot_phases(time, wave, centres, timing["slope"], begin))
 
     # Both runs must share their step, or the step's own phase error enters the differences.
-    time, wave = transient_run(run, "kicked", folder, controls, kick_sources(centres, chosen, charge), stop, twin_step)
-    if LADDER.last != twin_step:
-        twin = common_edges(*transient_run(run, "twin", folder, controls, idle, stop, LADDER.last))
+    time, wave = transient_run(run, "kicked", folder, controls, kick_sources(centres, chosen, charge), stop, ladder,
+                               twin_step)
+    if ladder.last != twin_step:
+        twin = common_edges(*transient_run(run, "twin", folder, controls, idle, stop, ladder, ladder.last))
     pulses = [(centre - KICK_RAMP, centre + KICK_RAMP) for centre in centres]
     fit = fit_shifts(edge_differences(common_edges(time, wave), twin), pulses, period, begin, KICK_HOLDOFF)
     phases = slot_phases(time, wave, centres, timing["slope"], begin)
@@ -770,10 +772,11 @@ def oscillator_noise(run, band, vtune, folder, offsets_hz):
     folder.mkdir(parents=True, exist_ok=True)
     cpu_before = spice.cpu_minutes()
 
-    plan = plan_run(run, band, vtune, folder)
+    ladder = spice.StepLadder(STEPS)
+    plan = plan_run(run, band, vtune, folder, ladder)
     samples, capacitance = ring_noise(run, band, vtune, plan, folder)
     charge = KICK_FRACTION * capacitance * run["vdd"]
-    kicked = kicked_runs(run, band, vtune, folder, plan, charge)
+    kicked = kicked_runs(run, band, vtune, folder, plan, charge, ladder)
     coefficients = fourier_fit(kicked["theta"], kicked["isf"])
     f0 = kicked["frequency"]
     summary = isf_summary(coefficients, kicked["theta"], kicked["isf"], 2 * np.pi * f0 * capacitance * run["vdd"])
@@ -811,4 +814,5 @@ def oscillator_noise(run, band, vtune, folder, offsets_hz):
         "node_capacitance": capacitance,
         "isf_coefficients": coefficients,
         "shift_fit_residual_s": kicked["fit"]["residual"],
+        "kick_step_s": ladder.last,
     }

@@ -38,7 +38,7 @@ def lock_transient(run_folder, output):
 
 
 def phase_noise(run_folder, output, target_ghz=4.0):
-    """L(f) = S_out / 2 by source and in total at one target, from the model bench's spectra."""
+    """L(f) = S_out / 2 by source and in total at one target, from the noise bench's spectra."""
     path = Path(run_folder) / "noise_spectra.csv"
     if not path.is_file():
         raise spice.BenchError(f"{path} is missing")
@@ -90,15 +90,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", type=Path, help="signoff output folder of a settle run at tt")
     parser.add_argument("--vco", type=Path, help="signoff output folder of a vco run at tt, ss and ff")
-    parser.add_argument("--model", type=Path, help="signoff output folder of a model run at tt")
+    parser.add_argument("--noise", type=Path, help="signoff output folder of a noise run at tt")
     args = parser.parse_args()
     if args.settle:
         lock_transient(args.settle / "spec" / "settle" / "tt", ROOT / "doc" / "lock_transient.png")
     if args.vco:
         folders = {corner: args.vco / "spec" / "vco" / corner for corner in ("tt", "ss", "ff")}
         tuning_curves(folders, ROOT / "doc" / "tuning_curves.png")
-    if args.model:
-        phase_noise(args.model / "spec" / "model" / "tt", ROOT / "doc" / "phase_noise.png")
+    if args.noise:
+        phase_noise(args.noise / "spec" / "noise" / "tt", ROOT / "doc" / "phase_noise.png")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -341,3 +342,43 @@ def test_spur_deck_runs_at_the_step_given(tmp_path):
     body = loop_noise.spur_deck({**RUN, "netlist": netlist}, point, 0.0, 4e-12)
     assert ".tran 4e-12 " in body and " 0 4e-12\n" in body
     assert loop_noise.SPUR_STEPS[0] == 4e-12 and loop_noise.SPUR_STEPS[-1] == 2e-12
+
+
+def fake_spur_runs(monkeypatch, stalling, amplitude=10e-6, fref=250e6):
+    """spice.run_deck for the spur deck: a stall at the first step in the folders named stalling,
+    else a ref_clk square wave and a vtune ripple of amplitude at fref."""
+    steps = []
+
+    def run_deck(name, text, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        step = float(re.search(r"^\.tran (\S+)", text, re.MULTILINE).group(1))
+        steps.append((folder.name, step))
+        if folder.name in stalling and step == loop_noise.SPUR_STEPS[0]:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise BenchError("ngspice reported a stall")
+        time_axis = np.linspace(0, 10 / fref, 4001)
+        clock = VDD * (np.mod(time_axis * fref + 0.75, 1) < 0.5)
+        vtune = 0.38 + amplitude * np.cos(2 * np.pi * fref * time_axis)
+        rows = np.column_stack([time_axis, vtune, time_axis, clock])
+        np.savetxt(folder / "spur.dat", rows)
+        (folder / f"{name}.log").write_text("ok\n")
+        return "ok"
+
+    monkeypatch.setattr(loop_noise.spice, "run_deck", run_deck)
+    return steps
+
+
+def test_spur_runs_each_on_a_ladder_of_their_own(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt refbuf ref_in ref_clk vdd vss\n.ends refbuf\n")
+    run = {**RUN, "netlist": netlist, "header": tmp_path / "header.spice"}
+    point = {"fref": 250e6, "vtune": 0.38, "trim": 9, "label": "4p0ghz", "kvco": 3e9}
+    for order in (["a", "b"], ["b", "a"]):
+        steps = fake_spur_runs(monkeypatch, stalling={"a"})
+        results = {name: loop_noise.spur(run, point, 0.0, tmp_path / order[0] / name) for name in order}
+        assert results["a"]["step_s"] == loop_noise.SPUR_STEPS[1]
+        assert results["b"]["step_s"] == loop_noise.SPUR_STEPS[0]
+        assert [step for folder, step in steps if folder == "b"] == [loop_noise.SPUR_STEPS[0]]
+        # 3 GHz/V x 10 uV / (2 x 250 MHz)
+        assert results["b"]["spur_dbc"] == pytest.approx(20 * np.log10(6e-5), abs=0.05)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -414,3 +415,44 @@ def test_ring_noise_refuses_a_wrong_check_a_silent_device_and_strays(tmp_path, m
         fake_ring_noise(tmp_path, monkeypatch, silent="n.xsample.xqvco.xa2.ncore_pp")
     with pytest.raises(BenchError):
         fake_ring_noise(tmp_path, monkeypatch, stray=1e-10)
+
+
+# STEP LADDERS
+
+def fake_ring_runs(monkeypatch, stalling):
+    """spice.run_deck for ring transients: a stall at the first step in the folders named stalling,
+    else flat waves of every ring node and rail up to the stop time."""
+    steps = []
+
+    def run_deck(name, text, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        match = re.search(r"^\.tran (\S+) (\S+)", text, re.MULTILINE)
+        step, stop = float(match.group(1)), float(match.group(2))
+        steps.append((folder.name, step))
+        if folder.name in stalling and step == noise.STEPS[0]:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise BenchError("ngspice reported a stall")
+        time_axis = np.linspace(0, stop, 50)
+        columns = [column for _ in noise.RING_NODES + noise.RAILS for column in (time_axis, np.full(50, 0.35))]
+        np.savetxt(folder / f"{name}.dat", np.column_stack(columns))
+        (folder / f"{name}.log").write_text("ok\n")
+        return "ok"
+
+    monkeypatch.setattr(noise.spice, "run_deck", run_deck)
+    return steps
+
+
+def test_ring_runs_each_on_a_ladder_of_their_own(tmp_path, monkeypatch):
+    run = {"vdd": 0.7, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    controls = noise.dc_controls(0.7, 9, 0.38)
+    for order in (["a", "b"], ["b", "a"]):
+        steps = fake_ring_runs(monkeypatch, stalling={"a"})
+        ladders = {name: noise.spice.StepLadder(noise.STEPS) for name in order}
+        for name in order:
+            noise.transient_run(run, "twin", tmp_path / order[0] / name, controls, "", 2e-9, ladders[name])
+        assert ladders["a"].last == noise.STEPS[1] and ladders["b"].last == noise.STEPS[0]
+        assert [step for folder, step in steps if folder == "b"] == [noise.STEPS[0]]
+        # a later deck of the stalled point starts at its own lower step
+        noise.transient_run(run, "kicked", tmp_path / order[0] / "a", controls, "", 2e-9, ladders["a"])
+        assert steps[-1] == ("a", noise.STEPS[1])
