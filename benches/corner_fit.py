@@ -1,9 +1,3 @@
-"""The blocks measured at the bench's corner, and the lock points that calibration chooses on them.
-
-The model and noise benches share no results, so each measures its own bands, pump, reset
-pulse and divider delay through these functions and finds its own lock points.
-"""
-
 import sys
 from pathlib import Path
 
