@@ -61,7 +61,7 @@ loop-full: venv
 # and the generator prints its error. About 300 CPU minutes; outside CI. The logic bench has no
 # corner and no wire load and is not run here.
 WIRELOAD := build/wireload
-BENCHES ?= vco iq starts monitor model settle loop
+BENCHES ?= vco iq starts monitor model noise settle loop
 WIRELOAD_BASE ?= $(RUNS)/agoquadringpll/spec/values.csv
 # The default base is a signoff run of the tree as it stands; a build/ci_COMMIT folder names its own.
 WIRELOAD_BASE_COMMIT ?= $(if $(filter $(RUNS)/agoquadringpll/spec/values.csv,$(WIRELOAD_BASE)),$(shell git describe --always --dirty))

@@ -320,7 +320,7 @@ def test_the_project_rows_read():
     rows = {row["name"]: row for row in wire_loads.read_rows()}
     assert rows["iq_phase_error"]["max"] == 2.5 and rows["i_leads_q"]["min"] == 20
     assert {row["bench"] for row in rows.values() if wire_loads.scaled(row)} == {
-        "vco", "iq", "starts", "monitor", "model", "settle", "loop"}
+        "vco", "iq", "starts", "monitor", "model", "noise", "settle", "loop"}
 
 
 def test_a_row_built_since_the_wire_scale_1_run_shows_its_new_figures(tree):
