@@ -26,6 +26,7 @@ SOURCES = {
     "starts": "schematic",
     "monitor": "schematic",
     "model": "model",
+    "noise": "model, noise estimate",
     "settle": "schematic, settling run",
     "loop": "schematic",
     "logic": "RTL",
@@ -39,6 +40,7 @@ ROW_SOURCES = {
     "model_overshoot": "model against the settling run",
     "model_settling": "model against the settling run",
 }
+CPU_BENCHES = ("vco", "iq", "starts", "monitor", "model", "noise", "settle", "loop", "logic", "flow")
 STATUS_PATTERN = re.compile(r"^(met|missed|not measured)\b")
 
 
@@ -283,6 +285,170 @@ def replace_block(text, block):
     return f"{head}{README_BEGIN}\n{block}\n{README_END}{tail}"
 
 
+# RUN TABLES
+# The README's section tables, each between markers of its own, from the bench logs of the same run.
+
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def read_figures(text, where):
+    """name = number lines of one bench log; a figure line whose value is no number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise DatasheetError(f"{where} gives {name} the value {value!r}")
+        if not math.isfinite(figures[name]):
+            raise DatasheetError(f"{where} gives {name} a value that is not finite")
+    if not figures:
+        raise DatasheetError(f"{where} holds no figures")
+    return figures
+
+
+def bench_figures(spec, bench, corner):
+    path = Path(spec) / bench / corner / "command.log"
+    return read_figures(read(path), f"the {bench} log at {corner}")
+
+
+def figure(figures, bench, name):
+    if name not in figures[bench]:
+        raise DatasheetError(f"the {bench} log has no {name}")
+    return figures[bench][name]
+
+
+def fixed(digits, unit=""):
+    return lambda value: f"{value:.{digits}f}{unit}".replace("-", "−")
+
+
+def signed(digits, unit=""):
+    return lambda value: f"{value:+.{digits}f}{unit}".replace("-", "−")
+
+
+def whole(value):
+    return str(int(round(value))).replace("-", "−")
+
+
+def cell(bench, name, form):
+    return lambda figures: form(figure(figures, bench, name))
+
+
+def span(bench, low, high, form, unit=""):
+    return lambda figures: f"{form(figure(figures, bench, low))} to {form(figure(figures, bench, high))}{unit}"
+
+
+def joined(bench, names, form, separator=" / "):
+    return lambda figures: separator.join(form(figure(figures, bench, name)) for name in names)
+
+
+TARGET_TAGS = ("3p5ghz", "4p0ghz", "4p5ghz")
+SKEW_LABELS = ("m10", "m5", "0", "p5", "p10")
+
+# Table name, the benches it reads, then its columns as (heading, cell of the corner's figures).
+RUN_TABLES = {
+    "oscillator": (("vco",), [
+        ("fmin (band 0)", cell("vco", "fmin_ghz", fixed(3, " GHz"))),
+        ("fmax (band 15)", cell("vco", "fmax_ghz", fixed(3, " GHz"))),
+        ("least overlap", cell("vco", "overlap_pct", fixed(1, "%"))),
+        ("band for 4 GHz", cell("vco", "tuning_band", whole)),
+        ("Kvco between the taps", cell("vco", "kvco_mid_ghz_per_v", fixed(2, " GHz/V"))),
+        ("inner segments against the secant", joined("vco", ("kvco_inner_low", "kvco_inner_high"), fixed(2))),
+        ("I to Q", lambda f: signed(2, "°")(figure(f, "vco", "iq_phase_deg"))),
+        ("qvco, bias and buffers", cell("vco", "supply_mw", fixed(2, " mW"))),
+    ]),
+    "calibration": (("model",), [
+        ("bands at 3.5 / 4.0 / 4.5 GHz", joined("model", [f"band_{tag}" for tag in TARGET_TAGS], whole)),
+        ("trim codes", joined("model", [f"trim_{tag}" for tag in TARGET_TAGS], whole)),
+        ("codes needed over the sweep", span("model", "trim_code_needed_min", "trim_code_needed_max", fixed(1))),
+        ("loop gain against design", span("model", "gain_ratio_min", "gain_ratio_max", fixed(2))),
+        ("bandwidth", span("model", "bandwidth_min_mhz", "bandwidth_max_mhz", fixed(2), " MHz")),
+        ("margin", cell("model", "phase_margin_deg", fixed(1, "°"))),
+        ("lock", cell("model", "lock_us", fixed(2, " µs"))),
+    ]),
+    "noise": (("noise",), [
+        ("worst of 3.5 / 4.0 / 4.5 GHz", lambda f: fixed(2, " ps")(figure(f, "noise", "jitter_ps")) + " ("
+         + joined("noise", [f"jitter_{tag}_ps" for tag in TARGET_TAGS], fixed(2))(f) + ")"),
+        ("ring nodes", cell("noise", "jitter_ring_ps", fixed(2, " ps"))),
+        ("vco_bias and starving", cell("noise", "jitter_bias_ps", fixed(2, " ps"))),
+        ("pump", cell("noise", "jitter_pump_ps", fixed(2, " ps"))),
+        ("filter", cell("noise", "jitter_filter_ps", fixed(2, " ps"))),
+        ("reference side", cell("noise", "jitter_reference_ps", fixed(2, " ps"))),
+        ("flicker raised tenfold", cell("noise", "jitter_flicker10_ps", fixed(2, " ps"))),
+        ("spur", cell("noise", "spur_dbc", fixed(1, " dBc"))),
+        ("L(1 MHz), free-running at 4 GHz", cell("noise", "l_1mhz_dbc", fixed(1, " dBc/Hz"))),
+    ]),
+    "closed_loop": (("settle", "loop"), [
+        ("band, vtune, trim", lambda f: f"{whole(figure(f, 'settle', 'preset_band'))}, "
+         f"{figure(f, 'settle', 'preset_vtune_v'):.3f} V, {whole(figure(f, 'settle', 'preset_trim'))}"),
+        ("settled phase", cell("settle", "phase_settled_ps", fixed(2, " ps"))),
+        ("static offset", cell("settle", "static_offset_ps", fixed(2, " ps"))),
+        ("frequency error", cell("settle", "frequency_error_ppm", fixed(1, " ppm"))),
+        ("model overshoot error", cell("settle", "overshoot_error_pct", fixed(2, "%"))),
+        ("model settling error", cell("settle", "settling_error_pct", fixed(2, "%"))),
+        ("count error", cell("loop", "count_error_cycles", whole)),
+        ("correction (model)", lambda f: f"{figure(f, 'loop', 'correction_ps'):.1f} ps "
+         f"({figure(f, 'loop', 'model_correction_ps'):.1f})"),
+        ("power", cell("loop", "supply_mw", fixed(2, " mW"))),
+    ]),
+    "monitor": (("monitor",), [
+        ("error_deg, worst skew", lambda f: f"{figure(f, 'monitor', 'error_deg'):.2f}° at "
+         f"{signed(0, '°')(figure(f, 'monitor', 'error_worst_skew_deg'))}"),
+        ("per skew −10 / −5 / 0 / +5 / +10°", joined("monitor", [f"error_deg_{label}" for label in SKEW_LABELS],
+                                                    fixed(2))),
+        ("XOR duty gain error", cell("monitor", "xor_gain_error_pct", fixed(2, "%"))),
+        ("largest chop spread", cell("monitor", "chop_spread_half_codes", lambda v: f"{whole(v)} half codes")),
+        ("vref_mon full-window step", cell("monitor", "vref_settling_ns", fixed(1, " ns"))),
+        ("self-test healthy / stuck", lambda f: " / ".join(
+            f"code {whole(figure(f, 'monitor', f'self_test_{kind}_code'))}, "
+            + ("pass" if figure(f, "monitor", f"self_test_{kind}_pass") else "fail") for kind in ("healthy", "stuck"))),
+        ("CPU minutes", cell("monitor", "cpu_minutes", fixed(1))),
+    ]),
+}
+
+
+def run_table(name, spec, corners=CORNERS):
+    benches, columns = RUN_TABLES[name]
+    lines = ["| Corner | " + " | ".join(heading for heading, _ in columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
+    for corner in corners:
+        figures = {bench: bench_figures(spec, bench, corner) for bench in benches}
+        lines.append(f"| {corner} | " + " | ".join(form(figures) for _, form in columns) + " |")
+    return "\n".join(lines)
+
+
+def cpu_table(spec, benches):
+    """CPU minutes a corner of each bench, as the benches print them."""
+    lines = ["| Bench | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for bench in benches:
+        cells = []
+        for corner in CORNERS:
+            path = Path(spec) / bench / corner / "command.log"
+            cells.append(fixed(1)(figure({bench: bench_figures(spec, bench, corner)}, bench, "cpu_minutes"))
+                         if path.parent.is_dir() else "")
+        if not any(cells):
+            raise DatasheetError(f"the run has no {bench} log at any corner")
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def table_markers(name):
+    return (f"<!-- {name} table begin: written by doc/datasheet.py, do not edit -->",
+            f"<!-- {name} table end -->")
+
+
+def replace_table(text, name, table):
+    begin, end = table_markers(name)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise DatasheetError(f"the README needs one {name} table between its markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{table}\n{end}{tail}"
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():
@@ -306,7 +472,11 @@ def main(argv=None):
         Path(args.output).write_text(datasheet(rows, corners, values, statuses, pending, registers, args.run))
         if args.readme:
             readme = Path(args.readme)
-            readme.write_text(replace_block(read(readme), results_table(rows, values, statuses, pending)))
+            text = replace_block(read(readme), results_table(rows, values, statuses, pending))
+            for name in RUN_TABLES:
+                text = replace_table(text, name, run_table(name, args.spec))
+            text = replace_table(text, "cpu", cpu_table(args.spec, CPU_BENCHES))
+            readme.write_text(text)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -146,3 +146,85 @@ def test_the_datasheet_names_its_run_and_every_row():
     for row in rows:
         assert f"| {row['name']} " in text
     assert "| ss | SS | 0.665 V | 110 °C | 1.2 | 1.2 |" in text
+
+
+# RUN TABLES
+
+OSCILLATOR = {
+    "fmin_ghz": 1.83818, "fmax_ghz": 8.15114, "overlap_pct": 54.1506, "tuning_band": 9,
+    "kvco_mid_ghz_per_v": 3.82148, "kvco_inner_low": 0.981492, "kvco_inner_high": 1.01851,
+    "iq_phase_deg": 90.1277, "supply_mw": 7.55598, "cpu_minutes": 4.1612,
+}
+
+
+def write_log(spec, bench, corner, figures, extra=""):
+    folder = spec / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["band  9:  3.3140  3.4103 GHz, 3 ps"] + [f"{name} = {value}" for name, value in figures.items()]
+    (folder / "command.log").write_text("\n".join(lines) + "\n" + extra)
+
+
+def test_bench_figures_read_only_figure_lines():
+    figures = datasheet.read_figures("running band 9\nfmin_ghz = 1.838\nnote: x = y z\ncpu_minutes = 4\n", "log")
+    assert figures == {"fmin_ghz": 1.838, "cpu_minutes": 4.0}
+
+
+@pytest.mark.parametrize("text, words", [
+    ("fmin_ghz = fast\n", "value"),
+    ("fmin_ghz = nan\n", "not finite"),
+    ("running\n", "no figures"),
+])
+def test_a_garbled_or_empty_bench_log_fails(text, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.read_figures(text, "log")
+
+
+def test_each_corner_row_carries_its_own_figures(tmp_path):
+    for corner, scale in (("tt", 1.0), ("ss", 0.5), ("ff", 2.0)):
+        write_log(tmp_path, "vco", corner, {**OSCILLATOR, "fmax_ghz": OSCILLATOR["fmax_ghz"] * scale})
+    table = datasheet.run_table("oscillator", tmp_path)
+    cells = {line.split("|")[1].strip(): [c.strip() for c in line.split("|")[2:-1]] for line in table.splitlines()[2:]}
+    assert cells["tt"][:4] == ["1.838 GHz", "8.151 GHz", "54.2%", "9"]
+    assert cells["ss"][1] == "4.076 GHz" and cells["ff"][1] == "16.302 GHz"
+    assert cells["tt"][5] == "0.98 / 1.02"
+    assert cells["tt"][6] == "+90.13°"
+
+
+def test_spans_keep_low_before_high(tmp_path):
+    figures = {"bandwidth_min_mhz": 7.03, "bandwidth_max_mhz": 8.92}
+    assert datasheet.span("model", "bandwidth_min_mhz", "bandwidth_max_mhz", datasheet.fixed(2), " MHz")(
+        {"model": figures}) == "7.03 to 8.92 MHz"
+    assert datasheet.signed(2, "°")(-0.5) == "−0.50°"
+
+
+def test_a_missing_log_or_figure_fails(tmp_path):
+    write_log(tmp_path, "vco", "tt", OSCILLATOR)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.run_table("oscillator", tmp_path)
+    short = dict(OSCILLATOR)
+    del short["supply_mw"]
+    for corner in ("tt", "ss", "ff"):
+        write_log(tmp_path, "vco", corner, short)
+    with pytest.raises(datasheet.DatasheetError, match="supply_mw"):
+        datasheet.run_table("oscillator", tmp_path)
+
+
+def test_cpu_minutes_land_at_their_corner_and_a_missing_bench_fails(tmp_path):
+    write_log(tmp_path, "vco", "tt", {"cpu_minutes": 4.16})
+    write_log(tmp_path, "vco", "ff", {"cpu_minutes": 12.04})
+    write_log(tmp_path, "flow", "tt", {"cpu_minutes": 12.6})
+    table = datasheet.cpu_table(tmp_path, ("vco", "flow"))
+    assert "| vco | 4.2 |  | 12.0 |" in table
+    assert "| flow | 12.6 |  |  |" in table
+    with pytest.raises(datasheet.DatasheetError, match="iq"):
+        datasheet.cpu_table(tmp_path, ("vco", "iq"))
+
+
+def test_a_run_table_is_replaced_between_its_own_markers():
+    begin, end = datasheet.table_markers("oscillator")
+    other_begin, other_end = datasheet.table_markers("monitor")
+    text = f"a\n{begin}\nold\n{end}\nb\n{other_begin}\nkept\n{other_end}\n"
+    result = datasheet.replace_table(text, "oscillator", "new")
+    assert f"{begin}\nnew\n{end}" in result and "kept" in result and "old" not in result
+    with pytest.raises(datasheet.DatasheetError, match="calibration"):
+        datasheet.replace_table(text, "calibration", "new")
