@@ -17,8 +17,7 @@ CONFIG = FLOW / "config.mk"
 SDC = FLOW / "pll_ctrl.sdc"
 DESIGN = "pll_ctrl"
 PLATFORM = "asap7"
-# Four threads: the detailed router takes most of the flow's time, and one thread left the
-# whole flow above 20 minutes.
+# Four threads: the detailed router takes most of the flow's time and shares its work well.
 THREADS = 4
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -42,8 +41,15 @@ def make_command(work, *targets):
 
 
 def flow_environment():
-    # Yosys's abc can hang under a long TMPDIR.
-    return dict(os.environ, TMPDIR="/tmp")
+    # Yosys's abc can hang under a long TMPDIR. OpenROAD's idle threads spin by default, and
+    # on a loaded machine the spinning starves the threads at work: global placement took
+    # eight times as long on four threads as on one. Passive threads sleep instead.
+    return dict(os.environ, TMPDIR="/tmp", OMP_WAIT_POLICY="passive")
+
+
+def report_target(work):
+    """The final report's log: make stops there, short of the GDS merge that nothing reads."""
+    return work / "logs" / PLATFORM / DESIGN / "base" / "6_report.log"
 
 
 def run_flow(work):
@@ -55,7 +61,7 @@ def run_flow(work):
     start = time.monotonic()
     with log.open("w") as output:
         result = subprocess.run(
-            make_command(work, "finish"), cwd=work, env=flow_environment(),
+            make_command(work, str(report_target(work))), cwd=work, env=flow_environment(),
             stdout=output, stderr=subprocess.STDOUT,
         )
     wall = time.monotonic() - start

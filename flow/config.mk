@@ -22,6 +22,10 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
+# A free site beside each cell in detailed placement leaves the pin access analysis of
+# global and detailed routing far fewer abutting pairs to work through: about 14 CPU seconds
+# instead of 45 in each.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 20
@@ -30,3 +34,13 @@ export HOLD_SLACK_MARGIN = 20
 export SKIP_CTS_REPAIR_TIMING = 1
 export PLL_CTRL_SDC           = $(SDC_FILE)
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# ROUTING
+# The router is clean after three to six iterations here. A layout that is still not clean
+# after 20 leaves its violations to the bench rather than running on to the stock 64.
+export DETAILED_ROUTE_END_ITERATION = 20
+
+# FINAL REPORT
+# No row reads the IR drop analysis, so the final report leaves it out.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

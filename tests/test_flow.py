@@ -163,6 +163,28 @@ def test_a_missing_variable_fails(text):
         flow.parse_variable(text, "SLOW_LIB_FILES")
 
 
+def test_make_stops_at_the_final_report_beside_the_logs_the_bench_reads(tmp_path, monkeypatch):
+    tail = Path("asap7") / "pll_ctrl" / "base"
+    for folder, name in [("results", "6_final.v"), ("results", "6_final.spef"), ("results", "6_final.odb"),
+                         ("reports", "5_route_drc.rpt"), ("logs", "5_2_route.json"), ("reports", "6_finish.rpt")]:
+        (tmp_path / folder / tail).mkdir(parents=True, exist_ok=True)
+        (tmp_path / folder / tail / name).write_text("")
+    target = flow.report_target(tmp_path)
+    assert target.name == "6_report.log"
+    assert target.parent == flow.flow_paths(tmp_path)["route_metrics"].parent
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    (tmp_path / "Makefile").write_text("")
+    command = flow.make_command(tmp_path, str(target))
+    assert command[-1] == str(target) and "finish" not in command
+    assert f"NUM_CORES={flow.THREADS}" in command and flow.THREADS <= 4
+
+
+def test_flow_threads_sleep_while_idle_and_abc_gets_a_short_tmpdir():
+    environment = flow.flow_environment()
+    assert environment["OMP_WAIT_POLICY"] == "passive"
+    assert environment["TMPDIR"] == "/tmp"
+
+
 def test_an_unfinished_flow_fails(tmp_path):
     with pytest.raises(BenchError):
         flow.flow_paths(tmp_path)

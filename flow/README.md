@@ -2,7 +2,7 @@
 
 We take `pll_ctrl` through the stock OpenROAD flow's asap7 platform with `config.mk`, `pll_ctrl.sdc` and `post_cts.tcl`. The flow reads every file of `rtl/` as it stands at run time, through Yosys's built-in `read_slang`. The flow itself stays read-only in `$FLOW_HOME`, and a run works in a folder of its own.
 
-`benches/flow.py` is the driver and the bench. It runs the flow to the final report, times the routed netlist with OpenSTA at each corner, and prints the figures. `signoff sim signoff/agoquadringpll.toml flow --out build/flow/NAME` runs it; the flow's files land under `build/flow/NAME/.../orfs`.
+`benches/flow.py` is the driver and the bench. It runs the flow to the final report, times the routed netlist with OpenSTA at each corner, and prints the figures. make stops at the final report's log (`6_report.log`), short of the GDS merge of `make finish`, which nothing here reads. `signoff sim signoff/agoquadringpll.toml flow --out build/flow/NAME` runs it; the flow's files land under `build/flow/NAME/.../orfs`.
 
 ## Constraints
 
@@ -34,12 +34,34 @@ The SDC is in ps and fF, the units of the kit's Liberty.
 | HOLD_SLACK_MARGIN | 20 ps | hold repair leaves room for the derate and the corner spread |
 | CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 40%, 1, 2 µm | routes with no violation |
 | PLACE_DENSITY | 0.45 | spread wider than at 0.60, the router has fewer violations to clear and finishes sooner |
+| CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 site | with a free site beside each cell, pin access in global and in detailed routing has far fewer abutting pairs to analyse (about 14 CPU seconds instead of 45 in each) |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `post_cts.tcl` | the port delays count from the built tree, so the SDC is read again after the tree and timing is repaired against it |
-| NUM_CORES | 2, set by the bench | the detailed router takes most of the flow's time, and with one thread the flow ran above 20 minutes |
+| DETAILED_ROUTE_END_ITERATION | 20 | the router is clean after three to six iterations; a layout that is not clean after 20 ends with its violations counted rather than running on to the stock 64 |
+| PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES | empty | the final report skips its IR drop analysis, which no row reads |
+| NUM_CORES | 4, set by the bench | the detailed router takes most of the flow's time and spreads it over the threads |
+| OMP_WAIT_POLICY | passive, set by the bench | idle OpenMP threads sleep rather than spin; on a loaded machine the spinning starved the working threads, and global placement took eight times as long on four threads as on one |
 
 The flow carries the derate through every step's SDC, so its timing repair works against it too. The bench reads `pll_ctrl.sdc` itself rather than the flow's copy.
 
 The flow's `make lvs` fails as installed, and we neither run it nor rely on it.
+
+## Run time
+
+On four threads, on the shared 8-core machine at a load of 4 to 8, the flow takes about 4 wall minutes and 7.6 CPU minutes. Each step's log in the run folder ends with its elapsed and CPU time.
+
+| Steps | Wall | CPU |
+|---|---|---|
+| synthesis | 12 s | 12 s |
+| floorplan, tap cells, power grid | 17 s | 17 s |
+| global placement, both passes | 16 s | 18 s |
+| pin placement, resizing, detailed placement | 17 s | 18 s |
+| clock tree and timing repair | 12 s | 14 s |
+| global route, with pin access and repair | 18 s | 28 s |
+| detailed route | 111 s | 315 s |
+| fill | 7 s | 7 s |
+| final report | 10 s | 11 s |
+
+The detailed router is clean after three iterations (498, 31 and 0 violations), the first two of which take 270 of its CPU seconds. The iteration count follows the layout: with the planted fault's extra repair the router took six, the last a wider search of 84 CPU seconds for four violations.
 
 ## What the bench prints
 
