@@ -1,8 +1,10 @@
 """I/Q phase error at the output pins over mismatch seeds, at 3.5, 4.0 and 4.5 GHz, untrimmed."""
 
 import argparse
+import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -21,25 +23,26 @@ SEEDS = tuple(range(1, 31))
 EDGES = ("rise", "fall")
 NOMINAL = 90.0
 STEP = 2e-12
-# Decks run at 3 ps where the solver allows it and fall back to STEP for the rest of the run
+# Decks run at 3 ps where the solver allows it and fall back to STEP for the rest of the thread
 # after a stall (see StepLadder in benches/spice.py). Run ends lie on a grid that is a
 # whole number of either step.
 GRID = 6e-12
 RAMP = 20e-12
 TAIL = 50e-12
-# From the good quadrature start the phase settles in about 1 ns, and after a band and vtune
-# step in less, but at ss a tail of several ns follows (0.2 deg from 1.5 ns to 7 ns in the
-# first window of seed 1). The first seed also runs with long settling, and its phases and
-# the drift within every window must stay inside SETTLING_LIMIT, which lies below the 13%
-# uncertainty of 3 sigma from 30 seeds. The seeds wait SHORT_FIRST_SETTLE and SHORT_SETTLE
-# where the first seed then lies within half of SETTLING_LIMIT of its long run (tt and ff),
-# and FIRST_SETTLE and SETTLE otherwise.
-FIRST_SETTLE = 1.5e-9
+# Each point of a sample runs in a deck of its own, from the state that the sample without
+# mismatch reaches STATE_SETTLE after the quadrature start. The rails and tap loads then start
+# settled and the offsets move the phase only a little; from the quadrature start a band and
+# vtune step took 1 ns, and at ss a tail of several ns followed. The first seed also runs for
+# REFERENCE_SETTLE from the same states, and its phases and the drift within every window must
+# stay inside SETTLING_LIMIT, below the 13% uncertainty of 3 sigma from 30 seeds. The seeds
+# wait SHORT_SETTLE where the first seed then lies within half of SETTLING_LIMIT of its long
+# run, and SETTLE otherwise. Bias offsets that move a seed's frequency by 2% take its rails
+# about 1 ns to follow, so a point that drifts by more than half of SETTLING_LIMIT after
+# SHORT_SETTLE runs again with SETTLE, and that run counts.
+STATE_SETTLE = 4.0e-9
+SHORT_SETTLE = 0.3e-9
 SETTLE = 1.0e-9
-SHORT_FIRST_SETTLE = 1.0e-9
-SHORT_SETTLE = 0.6e-9
 WINDOW = 1.2e-9
-REFERENCE_FIRST_SETTLE = 6.0e-9
 REFERENCE_SETTLE = 4.0e-9
 SETTLING_LIMIT = 0.2
 MIN_EDGES = 4
@@ -53,9 +56,15 @@ CURVE_WINDOW = 1.2e-9
 FREQUENCY_TOLERANCE = 0.03
 PINS = ("ip", "in", "qp", "qn")
 TAPS = ("itap_p", "itap_n", "qtap_p", "qtap_n")
+RING_NODES = ("a0p", "a0n", "a1p", "a1n", "a2p", "a2n", "b0p", "b0n", "b1p", "b1n", "b2p", "b2n")
 SAMPLE_PORTS = "vtune band0 band1 band2 band3 vco_en vdd_osc vdd_load"
+SAMPLE = "xsample"
 # Blocks that keep their offsets when a run seeds one part alone
 PARTS = {"ring": ("qvco_stage", "qvco", "vco_bias"), "buffer": ("outbuf",)}
+# Two threads, each with a step ladder of its own, so that the step of a deck does not hang
+# on the other thread's timing
+THREADS = 2
+IC_PER_LINE = 8
 
 
 # SAMPLE
@@ -116,16 +125,33 @@ def stepped_controls(vdd, segments):
     return "\n".join(lines)
 
 
-def sample_deck(run, title, controls, stop, waves, start, seed=None, mismatch=False, step=STEP):
-    """One sample on the given controls, from the given initial ring node voltages.
+def initial_conditions(values):
+    """.ic lines for the sample's inner nodes, a few to a line."""
+    items = [f"v({SAMPLE}.{node})={value}" for node, value in values.items()]
+    lines = [".ic " + " ".join(items[k:k + IC_PER_LINE]) for k in range(0, len(items), IC_PER_LINE)]
+    return "\n".join(lines)
+
+
+def transient(step, stop, waves, probes, begin=0.0, state=None):
+    """Transient lines; with state, every saved vector from begin on also goes to that ASCII rawfile."""
+    if not begin and state is None:
+        return spice.transient(step, stop, waves, probes)
+    control = ["run", f"wrdata {waves} {probes}"]
+    if state is not None:
+        control += ["set filetype=ascii", f"write {state}"]
+    lines = [".options method=trap", f".tran {step:.4g} {stop:.9g} {begin:.9g} {step:.4g}", ".control"]
+    return "\n".join(lines + control + [".endc"])
+
+
+def sample_deck(run, title, controls, stop, waves, start, seed=None, mismatch=False, step=STEP, begin=0.0, state=None):
+    """One sample on the given controls, from the given initial inner node voltages.
 
     The deck seed must come before the header, because ngspice keeps the first seed option it reads.
     """
     vdd = run["vdd"]
     subcircuit, states = sample_subcircuit(run)
-    values = {**states, **{node: f"{level:.4g}" for node, level in start.items()}}
-    condition = ".ic " + " ".join(f"v(xsample.{node})={value}" for node, value in values.items())
-    probes = " ".join(f"v(xsample.{pin})" for pin in PINS)
+    values = {**states, **{node: f"{level:.6g}" for node, level in start.items()}}
+    probes = " ".join(f"v({SAMPLE}.{pin})" for pin in PINS)
     body = f"""
 * SUPPLIES
 Vosc vdd_osc 0 {vdd}
@@ -141,9 +167,9 @@ Xsample {SAMPLE_PORTS} iq_sample
 .param mismatch={1 if mismatch else 0}
 
 * START
-{condition}
+{initial_conditions(values)}
 
-{spice.transient(step, stop, waves, probes)}
+{transient(step, stop, waves, probes, begin, state)}
 """
     text = spice.deck_text(title, body, run, levels=vco.tap_levels(run) + ["qvco"])
     if seed is not None:
@@ -167,13 +193,26 @@ def offsets_only_in(text, cells):
     return "\n".join(lines) + "\n"
 
 
+def write_once(path, text):
+    """Write text to path unless it already holds it, through a file of the thread's own.
+
+    Both threads write the same copies, and an ngspice of the other thread may be reading them.
+    """
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    staged = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    staged.write_text(text)
+    os.replace(staged, path)
+
+
 def one_part(run, text, part, folder):
     """Deck text whose offsets stay only in one part, with its own copies of the netlist and the qvco level."""
     cells = PARTS[part]
     netlist = folder / f"cells_{part}.spice"
-    netlist.write_text(offsets_only_in(run["netlist"].read_text(), cells))
+    write_once(netlist, offsets_only_in(run["netlist"].read_text(), cells))
     level = folder / f"qvco_{part}.sp"
-    level.write_text(offsets_only_in((spice.SPICE / "qvco.sp").read_text(), cells))
+    write_once(level, offsets_only_in((spice.SPICE / "qvco.sp").read_text(), cells))
     for original, copy in ((run["netlist"], netlist), (spice.SPICE / "qvco.sp", level)):
         if f".include {original}\n" not in text:
             raise BenchError(f"the deck does not include {original}")
@@ -181,31 +220,38 @@ def one_part(run, text, part, folder):
     return offsets_only_in(text, cells)
 
 
-def run_sample(run, name, folder, controls, stop, start, seed=None, mismatch=False, part=None, step=None):
-    """Run one deck and return the time axis and the four pin waveforms.
+def run_sample(run, name, folder, controls, stop, start, seed=None, mismatch=False, part=None, step=None,
+               ladder=None, begin=0.0, state=False):
+    """Run one deck and return the time axis and the four pin waveforms, and with state the inner
+    node voltages at its end.
 
-    The deck runs on the module's step ladder, from step when given.
+    The deck runs on the given step ladder (the module's when none), from step when given.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    ladder = LADDER if ladder is None else ladder
     waves = f"{name}.dat"
+    raw = f"{name}.raw" if state else None
 
     def attempt(size):
-        text = sample_deck(run, name, controls, stop, waves, start, seed, mismatch, size)
+        text = sample_deck(run, name, controls, stop, waves, start, seed, mismatch, size, begin, raw)
         if part is not None:
             text = one_part(run, text, part, folder)
         spice.run_deck(name, text, folder)
         time, wave = spice.read_wrdata(folder / waves, list(PINS))
         if time[-1] < stop * 0.999:
             raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
-        return time, wave
+        if not state:
+            return time, wave
+        return time, wave, read_state(folder / raw, stop)
 
-    return LADDER.run(name, folder, attempt, first=step)
+    return ladder.run(name, folder, attempt, first=step)
 
 
 LADDER = spice.StepLadder((3e-12, STEP))
 # At ff a 3 ps grid adds up to 0.23 deg of drift within a window at 4.5 GHz, from edge-time
-# error, over SETTLING_LIMIT, so the phase runs there go at STEP from the start.
+# error, over SETTLING_LIMIT, and the plan's search stalls at 3 ps near 0.3 ns, so every
+# deck there goes at STEP from the start.
 FINE_CORNERS = ("ff",)
 
 
@@ -382,31 +428,153 @@ def frequency_plan(run, folder):
     return plan
 
 
+# START STATES
+
+def read_state(path, stop):
+    """Voltages of the sample's inner nodes at the last point of an ASCII rawfile, which must lie at stop.
+
+    Device-internal nodes (named with '#') and currents are left out. The ring and pin nodes must be there.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":", 1)[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":", 1)[1])
+        first = lines.index("Variables:") + 1
+        rows = [lines[first + k].split() for k in range(count)]
+        names = [row[1] for row in rows]
+        values = [float(word) for word in " ".join(lines[lines.index("Values:") + 1:]).split()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path} is garbled: {error}")
+    if count < 2 or points < 1 or names[0] != "time" or [row[0] for row in rows] != [str(k) for k in range(count)]:
+        raise BenchError(f"{path} has a garbled header")
+    if len(values) != points * (count + 1) or values[-count - 1] != points - 1:
+        raise BenchError(f"{path} holds {len(values)} values, {points * (count + 1)} expected")
+    last = values[-count:]
+    if not np.all(np.isfinite(last)):
+        raise BenchError(f"{path} ends in non-finite values")
+    if abs(last[0] - stop) > 1e-3 * stop:
+        raise BenchError(f"{path} ends at {last[0]:.4g} s, not at {stop:.4g} s")
+    state = {}
+    for name, value in zip(names, last):
+        match = re.fullmatch(rf"v\({SAMPLE}\.([^()#]+)\)", name, re.IGNORECASE)
+        if match:
+            state[match.group(1).lower()] = value
+    missing = [node for node in RING_NODES + PINS if node not in state]
+    if missing:
+        raise BenchError(f"{path} lacks " + ", ".join(missing))
+    return state
+
+
+def point_state(run, point, folder, ladder):
+    """The sample without mismatch at one point, STATE_SETTLE after the quadrature start.
+
+    Returns its inner node voltages at the end, the phase of each edge over the last window,
+    and the step it ran at.
+    """
+    controls = stepped_controls(run["vdd"], [(0.0, point["band"], point["vtune"])])
+    span = (STATE_SETTLE - WINDOW, STATE_SETTLE)
+    name = f"state_{label(point['target'])}"
+    time, wave, state = run_sample(
+        run, name, folder, controls, stop_time(STATE_SETTLE, GRID), ring_start(run["vdd"]),
+        ladder=ladder, begin=span[0] - GRID, state=True,
+    )
+    try:
+        phases = {edge: settled_phase(time, wave, span, edge) for edge in EDGES}
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}")
+    return {"state": state, "phases": phases, "step": ladder.last}
+
+
+# THREADS
+
+def run_jobs(jobs, ladders):
+    """Call every job with a ladder in one thread a ladder, and return the results in job order.
+
+    Job k runs in thread k mod the number of ladders, and each thread takes its jobs in order,
+    so the step of a deck hangs only on the decks before it in its own thread. After a failure
+    no thread takes another job, and the first failed job's error is raised once every thread
+    has stopped.
+    """
+    results, errors = [None] * len(jobs), {}
+
+    def work(index):
+        for k in range(index, len(jobs), len(ladders)):
+            if errors:
+                return
+            try:
+                results[k] = jobs[k](ladders[index])
+            except Exception as error:  # noqa: BLE001 - raised again in the main thread
+                errors[k] = error
+                return
+
+    threads = [threading.Thread(target=work, args=(index,)) for index in range(len(ladders))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[min(errors)]
+    return results
+
+
 # MAIN
 
-def measure_seed(run, seed, plan, folder, first_settle=FIRST_SETTLE, settle=SETTLE, part=None, step=None):
-    """Rising- and falling-edge phase of one sample at every target, from one deck that steps band and vtune.
+def measure_point(run, seed, point, state, folder, settle, ladder, part=None, step=None, retry=None):
+    """Rising- and falling-edge phase of one sample at one point, from the point's start state.
 
-    The result's "step" holds the time step the deck ran at.
+    With retry, a longer wait, a point that drifts by more than half of SETTLING_LIMIT runs
+    again with it. Returns the phases, the time step the deck ran at and the wait that counts.
     """
-    settles = [first_settle] + [settle] * (len(plan) - 1)
-    windows = [WINDOW] * len(plan)
-    segments, end = stepped_segments([(point["band"], point["vtune"]) for point in plan], settles, windows)
-    controls = stepped_controls(run["vdd"], segments)
-    start = ring_start(run["vdd"])
-    time, wave = run_sample(run, f"seed{seed}", folder, controls, stop_time(end, GRID), start, seed, True, part, step)
-    result = {"step": LADDER.last}
-    for point, span in zip(plan, windows_after(segments, settles, windows)):
+    target = point["target"]
+    controls = stepped_controls(run["vdd"], [(0.0, point["band"], point["vtune"])])
+    name = f"seed{seed}_{label(target)}"
+    for wait in [settle] + ([] if retry is None else [retry]):
+        span = (wait, wait + WINDOW)
+        deck = name if wait == settle else f"{name}_long"
+        time, wave = run_sample(
+            run, deck, folder, controls, stop_time(span[1], GRID), state, seed, True, part, step, ladder
+        )
+        result = {}
         for edge in EDGES:
             try:
-                result[(point["target"], edge)] = settled_phase(time, wave, span, edge)
+                result[(target, edge)] = settled_phase(time, wave, span, edge)
             except BenchError as error:
-                raise BenchError(f"seed {seed}, {point['target'] / 1e9:.3g} GHz: {error}")
-    return result
+                raise BenchError(f"seed {seed}, {target / 1e9:.3g} GHz: {error}")
+        if max(abs(value["drift"]) for value in result.values()) <= SETTLING_LIMIT / 2:
+            break
+    return result, ladder.last, wait
+
+
+def measure_seeds(run, seeds, plan, states, folder, settle, ladders, part=None, steps=None, retry=None):
+    """Phases of each seed at every point, one deck a seed and point (two where a point runs again).
+
+    steps, one for each point, start the decks there. Each seed comes with the steps of its
+    decks and the wait that counts at each point.
+    """
+    jobs = [
+        lambda ladder, seed=seed, k=k: measure_point(
+            run, seed, plan[k], states[k], folder, settle, ladder, part, None if steps is None else steps[k], retry
+        )
+        for seed in seeds for k in range(len(plan))
+    ]
+    results = run_jobs(jobs, ladders)
+    samples = []
+    for index in range(len(seeds)):
+        points = results[index * len(plan):(index + 1) * len(plan)]
+        sample = {key: value for phases, _, _ in points for key, value in phases.items()}
+        samples.append((sample, [step for _, step, _ in points], [wait for _, _, wait in points]))
+    return samples
 
 
 def label(target):
     return f"{target / 1e9:.1f}".replace(".", "p")
+
+
+def steps_text(steps):
+    return "/".join(f"{step * 1e12:.3g}" for step in steps) + " ps"
 
 
 def main():
@@ -415,39 +583,53 @@ def main():
     arguments = parser.parse_args()
     run = spice.corner()
     folder = run["dir"]
+    if run["name"] in FINE_CORNERS:
+        LADDER.level = len(LADDER.steps) - 1
     plan = frequency_plan(run, folder / "plan")
     for point in plan:
         print(f"{point['target'] / 1e9:.1f} GHz: band {point['band']}, vtune {point['vtune']:.4f} V", file=sys.stderr)
-    if run["name"] in FINE_CORNERS:
-        LADDER.level = len(LADDER.steps) - 1
+    ladders = [spice.StepLadder(LADDER.steps) for _ in range(THREADS)]
+    for ladder in ladders:
+        ladder.level = LADDER.level
+
+    # Start states
+    jobs = [lambda ladder, point=point: point_state(run, point, folder / "states", ladder) for point in plan]
+    nominal = run_jobs(jobs, ladders)
+    states = [entry["state"] for entry in nominal]
+    for point, entry in zip(plan, nominal):
+        phases = ", ".join(f"{entry['phases'][edge]['phase']:.3f} {edge}" for edge in EDGES)
+        frequency = entry["phases"]["rise"]["frequency"]
+        print(f"{point['target'] / 1e9:.1f} GHz without mismatch: {frequency / 1e9:.4f} GHz, {phases} deg, "
+              f"{entry['step'] * 1e12:.3g} ps", file=sys.stderr)
 
     # Settling
-    # The long run comes first, and the first seed runs at its step, so that the two differ only
+    # The long run comes first, and the first seed runs at its steps, so that the two differ only
     # in their settling.
-    reference = measure_seed(
-        run, SEEDS[0], plan, folder / "reference", REFERENCE_FIRST_SETTLE, REFERENCE_SETTLE, arguments.part
-    )
-    step = reference.pop("step")
-    for name, first_settle, settle in (("short", SHORT_FIRST_SETTLE, SHORT_SETTLE), ("seeds", FIRST_SETTLE, SETTLE)):
-        first = measure_seed(run, SEEDS[0], plan, folder / name, first_settle, settle, arguments.part, step)
-        first.pop("step")
+    part = arguments.part
+    [(reference, steps, _)] = measure_seeds(run, SEEDS[:1], plan, states, folder / "reference", REFERENCE_SETTLE,
+                                            ladders, part)
+    for name, settle, retry in (("short", SHORT_SETTLE, SETTLE), ("seeds", SETTLE, None)):
+        [(first, _, waits)] = measure_seeds(run, SEEDS[:1], plan, states, folder / name, settle, ladders, part, steps,
+                                            retry)
         settling = settling_from(reference, first)
-        print(f"waits of {first_settle * 1e9:.2g} and {settle * 1e9:.2g} ns: {settling:.3f} deg from the long run, "
-              f"{step * 1e12:.3g} ps", file=sys.stderr)
+        print(f"wait of {settle * 1e9:.2g} ns: {settling:.3f} deg from the long run, {steps_text(steps)}",
+              file=sys.stderr)
         if settling <= SETTLING_LIMIT / 2:
             break
 
-    samples = []
-    for seed in SEEDS:
-        sample = first if seed == SEEDS[0] else measure_seed(
-            run, seed, plan, folder / name, first_settle, settle, arguments.part
-        )
-        used = step if seed == SEEDS[0] else sample.pop("step")
+    rest = measure_seeds(run, SEEDS[1:], plan, states, folder / name, settle, ladders, part, retry=retry)
+    samples, longer = [], 0
+    for seed, (sample, used, waits) in zip(SEEDS, [(first, steps, waits)] + rest):
         samples.append(sample)
+        longer += sum(wait != settle for wait in waits)
         cells = " ".join(f"{value['phase']:8.3f}" for value in sample.values())
-        print(f"seed {seed:2d}: {cells}  ({used * 1e12:.3g} ps)", file=sys.stderr)
-    for stall in LADDER.stalls:
-        print(f"stalled: {stall}", file=sys.stderr)
+        again = ", ".join(f"{point['target'] / 1e9:.1f} GHz after {wait * 1e9:.2g} ns"
+                          for point, wait in zip(plan, waits) if wait != settle)
+        print(f"seed {seed:2d}: {cells}  ({steps_text(used)}{', ' + again if again else ''})", file=sys.stderr)
+    everything = [LADDER] + ladders
+    for ladder in everything:
+        for stall in ladder.stalls:
+            print(f"stalled: {stall}", file=sys.stderr)
     drift = max(abs(value["drift"]) for sample in samples for value in sample.values())
     if settling > SETTLING_LIMIT or drift > SETTLING_LIMIT:
         raise BenchError(f"the phase had not settled: {settling:.3g} deg from the long run, {drift:.3g} deg of drift")
@@ -476,10 +658,10 @@ def main():
         "samples": len(samples),
         "settling_deg": settling,
         "drift_deg": drift,
-        "first_settle_ns": first_settle * 1e9,
         "settle_ns": settle * 1e9,
-        "coarse_decks": LADDER.runs[LADDER.steps[0]],
-        "stalled_decks": len(LADDER.stalls),
+        "longer_points": longer,
+        "coarse_decks": sum(ladder.runs[ladder.steps[0]] for ladder in everything),
+        "stalled_decks": sum(len(ladder.stalls) for ladder in everything),
         "cpu_minutes": spice.cpu_minutes(),
     })
 

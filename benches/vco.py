@@ -16,9 +16,12 @@ BANDS = range(16)
 TARGET = 4.0e9
 EDGE_MARGIN = 0.20
 # Decks run at the coarsest step the solver allows, and drop to the next for the rest of the
-# run after a stall: 4 ps runs at tt and ss, 3 ps at ff.
+# run after a stall.
 STEP = 2e-12
 STEPS = (4e-12, 3e-12, STEP)
+# The sweep's first deck, band 15, stalls near 0.1 ns at pbias at 4 ps at tt, and at 4 and
+# 3 ps at ff, so at those corners the sweep starts on the step that runs.
+SWEEP_STEPS = {"tt": 3e-12, "ff": STEP}
 START = 0.5e-9
 SETTLE = 0.35e-9
 WINDOW = 1.0e-9
@@ -43,28 +46,39 @@ def vtune_points(vdd):
     return [EDGE_MARGIN, vdd / 3, vdd / 2, 2 * vdd / 3, vdd - EDGE_MARGIN]
 
 
+def changes(count, window=WINDOW):
+    """Times at which each of count vtune points begins; window is one length for every point, or one a point."""
+    if np.ndim(window) == 0:
+        return [START + k * (SETTLE + window) for k in range(count)]
+    windows = [float(length) for length in window]
+    if len(windows) != count or not all(length > 0 for length in windows):
+        raise BenchError(f"{count} points need {count} positive windows")
+    return list(START + np.concatenate([[0.0], np.cumsum(np.add(windows, SETTLE))[:-1]]))
+
+
 def schedule(count, window=WINDOW):
     """Start and end of each measuring window in a run that steps vtune count times."""
-    windows = []
-    for k in range(count):
-        begin = START + k * (SETTLE + window) + SETTLE
-        windows.append((begin, begin + window))
-    return windows
+    lengths = [window] * count if np.ndim(window) == 0 else list(window)
+    return [(change + SETTLE, change + SETTLE + length) for change, length in zip(changes(count, window), lengths)]
+
+
+def periods_window(frequency):
+    """WINDOW_PERIODS periods at frequency, as a whole number of 10 ps, so that every breakpoint
+    falls on the grid of the 2 ps step."""
+    if not frequency > 0:
+        raise BenchError("a window needs a positive frequency")
+    return float(np.ceil(WINDOW_PERIODS / frequency / 10e-12 - 1e-6) * 10e-12)
 
 
 def window_for(frequency):
-    """A measuring window of WINDOW_PERIODS periods at the lowest expected frequency, and at least WINDOW.
-
-    It is a whole number of 10 ps, so that every breakpoint falls on the grid of the 2 ps step.
-    """
+    """A measuring window of WINDOW_PERIODS periods at the lowest expected frequency, and at least WINDOW."""
     return max(WINDOW, np.ceil(WINDOW_PERIODS / frequency / 10e-12) * 10e-12)
 
 
 def vtune_source(vtunes, window=WINDOW):
     points = [(0.0, vtunes[0])]
-    for k, value in enumerate(vtunes[1:], start=1):
-        change = START + k * (SETTLE + window)
-        points += [(change, vtunes[k - 1]), (change + RAMP, value)]
+    for k, change in enumerate(changes(len(vtunes), window)[1:], start=1):
+        points += [(change, vtunes[k - 1]), (change + RAMP, vtunes[k])]
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
@@ -302,6 +316,13 @@ def preset(run, target):
 
 # MAIN
 
+def sweep_ladder(run):
+    """The band sweep's step ladder, from the corner's first step that runs."""
+    ladder = spice.StepLadder(STEPS)
+    ladder.level = STEPS.index(SWEEP_STEPS.get(run["name"], STEPS[0]))
+    return ladder
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bands", default=None, help="comma-separated bands, for a partial run while designing")
@@ -311,17 +332,18 @@ def main():
     vtunes = vtune_points(vdd)
     bands = list(BANDS) if arguments.bands is None else [int(b) for b in arguments.bands.split(",")]
 
-    # Bands run from the fastest down, and each window spans a few periods of the band above's
-    # lowest frequency less a step, so the slow bands still see whole periods.
+    # Bands run from the fastest down. The first band's points get WINDOW each, and each point
+    # of a later band a few periods at 0.8 of the band above's frequency at the same vtune, so
+    # every band sees whole periods and a fast band no longer waits out a window of many.
     table = {}
     window = WINDOW
-    ladder = spice.StepLadder(STEPS)
+    ladder = sweep_ladder(run)
     folder = run["dir"] / "bands"
     for band in sorted(bands, reverse=True):
         table[band] = ladder.run(
             f"band{band:02d}", folder, lambda step: measure_band(run, band, vtunes, folder, window, step)
         )
-        window = window_for(0.8 * min(point["frequency"] for point in table[band]))
+        window = [periods_window(0.8 * point["frequency"]) for point in table[band]]
         cells = " ".join(f"{point['frequency'] / 1e9:7.4f}" for point in table[band])
         print(f"band {band:2d}: {cells} GHz, {ladder.last * 1e12:.3g} ps", file=sys.stderr)
     for stall in ladder.stalls:

@@ -190,7 +190,7 @@ def test_deck_puts_its_seed_before_the_header(tmp_path):
     assert lines[1] == ".option seed=17"
     assert lines.index(".option seed=17") < next(k for k, line in enumerate(lines) if str(header) in line)
     assert ".param mismatch=1" in lines
-    start = next(line for line in lines if line.startswith(".ic"))
+    start = " ".join(line for line in lines if line.startswith(".ic"))
     assert "v(xsample.a0n)=0.7" in start and "v(xsample.b0p)=0.35" in start
     nominal = iq.sample_deck(run, "sample", "Vtune vtune 0 0.35", 1e-9, "w.dat", iq.ring_start(0.7))
     assert ".param mismatch=0" in nominal and "seed=" not in nominal
@@ -336,3 +336,214 @@ def test_settling_takes_the_largest_difference_from_the_long_run_in_either_order
         iq.settling_from(reference, {(3.5e9, "rise"): {"phase": 90.1}})
     with pytest.raises(BenchError):
         iq.settling_from({}, {})
+
+
+# START STATES
+
+def rawfile(names, rows):
+    """An ASCII rawfile as ngspice writes it, with names and one row of values a point."""
+    lines = ["Title: state", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+STATE_NAMES = (["time", "v(vtune)", "i(vosc)", "v(n.xsample.xbias.ntune#di)", "v(xsample.xqvco.rail_pa)"]
+               + [f"v(xsample.{node})" for node in iq.RING_NODES + iq.PINS])
+
+
+def state_rows(stop=4.05e-9):
+    inner = [0.1 * (k + 1) for k in range(len(iq.RING_NODES + iq.PINS))]
+    first = [stop - 3e-12, 0.3, -5e-3, 0.11, 0.6] + [0.0] * len(inner)
+    last = [stop, 0.31, -6e-3, 0.12, 0.61] + inner
+    return [first, last]
+
+
+def test_state_holds_the_inner_nodes_at_the_last_point(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(rawfile(STATE_NAMES, state_rows()))
+    state = iq.read_state(path, 4.05e-9)
+    assert state["xqvco.rail_pa"] == pytest.approx(0.61)
+    assert state["a0p"] == pytest.approx(0.1)
+    assert state["qn"] == pytest.approx(0.1 * len(iq.RING_NODES + iq.PINS))
+    assert "vtune" not in state and not any("#" in node or "vosc" in node for node in state)
+    assert len(state) == 1 + len(iq.RING_NODES + iq.PINS)
+
+
+def test_state_fails_on_a_missing_garbled_or_short_rawfile(tmp_path):
+    path = tmp_path / "state.raw"
+    with pytest.raises(BenchError):
+        iq.read_state(path, 4.05e-9)
+    text = rawfile(STATE_NAMES, state_rows())
+    path.write_text(text.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(BenchError):
+        iq.read_state(path, 4.05e-9)
+    path.write_text(text.replace("\t6.100000000000000e-01", "\tgarbled"))
+    with pytest.raises(BenchError):
+        iq.read_state(path, 4.05e-9)
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        iq.read_state(path, 8.1e-9)
+    keep = [k for k, name in enumerate(STATE_NAMES) if name != "v(xsample.b2n)"]
+    path.write_text(rawfile([STATE_NAMES[k] for k in keep], [[row[k] for k in keep] for row in state_rows()]))
+    with pytest.raises(BenchError):
+        iq.read_state(path, 4.05e-9)
+    rows = state_rows()
+    rows[-1][-1] = float("nan")
+    path.write_text(rawfile(STATE_NAMES, rows))
+    with pytest.raises(BenchError):
+        iq.read_state(path, 4.05e-9)
+
+
+def test_state_deck_writes_the_rawfile_from_its_begin(tmp_path):
+    run = bare_run(tmp_path)
+    text = iq.sample_deck(run, "state", "Vtune vtune 0 0.35", 4.05e-9, "w.dat", iq.ring_start(0.7), step=3e-12,
+                          begin=2.8e-9, state="state.raw")
+    lines = text.splitlines()
+    assert ".tran 3e-12 4.05e-09 2.8e-09 3e-12" in lines
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert control[1] == "run" and "set filetype=ascii" in control and control[-1] == "write state.raw"
+    plain = iq.sample_deck(run, "seed", "Vtune vtune 0 0.35", 1.5e-9, "w.dat", iq.ring_start(0.7), step=3e-12)
+    assert iq.spice.transient(3e-12, 1.5e-9, "w.dat", " ".join(f"v(xsample.{pin})" for pin in iq.PINS)) in plain
+    assert not any(line.startswith("write") for line in plain.splitlines())
+
+
+def test_a_full_state_starts_every_inner_node(tmp_path):
+    run = bare_run(tmp_path)
+    state = {node: 0.01 * k for k, node in enumerate(iq.RING_NODES + ("xqvco.rail_pa", "xout_i.mid_n"))}
+    text = iq.sample_deck(run, "seed", "Vtune vtune 0 0.35", 1.5e-9, "w.dat", state, 4, True, 3e-12)
+    lines = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert all(len(line.split()) <= 1 + iq.IC_PER_LINE for line in lines)
+    conditions = " ".join(lines).split()
+    assert "v(xsample.xqvco.rail_pa)=0.12" in conditions and "v(xsample.a0n)=0.01" in conditions
+    assert "v(xsample.xdiv16.div16)=0.7" in conditions
+    assert len([word for word in conditions if word != ".ic"]) == len(state) + len(iq.vco.DIVIDER_STATE)
+
+
+def test_the_points_of_a_seed_share_their_offsets(tmp_path):
+    run = bare_run(tmp_path)
+    state = {node: 0.35 for node in iq.RING_NODES}
+    low = iq.sample_deck(run, "seed", iq.stepped_controls(0.7, [(0.0, 8, 0.34)]), 1.5e-9, "w.dat", state, 9, True)
+    high = iq.sample_deck(run, "seed", iq.stepped_controls(0.7, [(0.0, 11, 0.31)]), 1.5e-9, "w.dat",
+                          {node: 0.3 for node in state}, 9, True)
+    differ = [(a, b) for a, b in zip(low.splitlines(), high.splitlines()) if a != b]
+    assert len(low.splitlines()) == len(high.splitlines())
+    assert differ and all(a.split()[0] in ("Vtune", "Vband0", "Vband1", "Vband2", "Vband3", ".ic") for a, _ in differ)
+
+
+def fake_deck(lag_deg, stop_of, steps=None, stall_above=None, drift_deg_per_ns=0.0):
+    """A run_deck that writes I and Q pins with Q lagging by lag_deg, and a rawfile when the deck asks for one.
+
+    Decks whose names do not end in _long drift by drift_deg_per_ns.
+    """
+    def run_deck(name, text, folder):
+        tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+        step, stop, begin = float(tran.split()[1]), float(tran.split()[2]), float(tran.split()[3])
+        if steps is not None:
+            steps.append((name, step))
+        log = folder / f"{name}.log"
+        if stall_above is not None and step > stall_above:
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n")
+            raise BenchError("ngspice exited 1")
+        log.write_text("done\n")
+        drift = 0.0 if name.endswith("_long") else drift_deg_per_ns
+        time, wave = pins(4.5e9, lag_deg, stop + step / 2, step=step, drift_deg_per_ns=drift)
+        keep = time >= begin
+        columns = [np.column_stack([time[keep], wave[pin][keep]]) for pin in iq.PINS]
+        np.savetxt(folder / f"{name}.dat", np.hstack(columns))
+        if any(line.startswith("write ") for line in text.splitlines()):
+            (folder / f"{name}.raw").write_text(rawfile(STATE_NAMES, state_rows(time[-1])))
+        stop_of[name] = stop
+        return ""
+    return run_deck
+
+
+def test_point_state_reads_the_nominal_phase_and_the_end_state(tmp_path, monkeypatch):
+    stops = {}
+    monkeypatch.setattr(iq.spice, "run_deck", fake_deck(91.0, stops))
+    run = bare_run(tmp_path)
+    ladder = iq.spice.StepLadder((3e-12, 2e-12))
+    point = {"target": 4.5e9, "band": 11, "vtune": 0.31}
+    entry = iq.point_state(run, point, tmp_path, ladder)
+    assert entry["phases"]["rise"]["phase"] == pytest.approx(91.0, abs=0.05)
+    assert entry["phases"]["rise"]["frequency"] == pytest.approx(4.5e9, rel=1e-4)
+    assert entry["state"]["a0p"] == pytest.approx(0.1)
+    assert entry["step"] == 3e-12
+    assert stops["state_4p5"] == pytest.approx(iq.stop_time(iq.STATE_SETTLE, iq.GRID))
+
+
+def test_measure_point_reads_its_window_after_the_settle(tmp_path, monkeypatch):
+    stops = {}
+    monkeypatch.setattr(iq.spice, "run_deck", fake_deck(-88.0, stops))
+    run = bare_run(tmp_path)
+    ladder = iq.spice.StepLadder((3e-12, 2e-12))
+    point = {"target": 4.5e9, "band": 11, "vtune": 0.31}
+    result, step, wait = iq.measure_point(run, 5, point, {"a0p": 0.0}, tmp_path, 0.3e-9, ladder, retry=1e-9)
+    assert set(result) == {(4.5e9, "rise"), (4.5e9, "fall")}
+    assert result[(4.5e9, "fall")]["phase"] == pytest.approx(-88.0, abs=0.05)
+    assert step == 3e-12 and wait == 0.3e-9
+    assert stops["seed5_4p5"] == pytest.approx(iq.stop_time(0.3e-9 + iq.WINDOW, iq.GRID))
+    assert "seed5_4p5_long" not in stops
+
+
+def test_a_drifting_point_runs_again_with_the_longer_wait(tmp_path, monkeypatch):
+    stops = {}
+    monkeypatch.setattr(iq.spice, "run_deck", fake_deck(90.0, stops, drift_deg_per_ns=0.2))
+    run = bare_run(tmp_path)
+    ladder = iq.spice.StepLadder((3e-12, 2e-12))
+    point = {"target": 4.5e9, "band": 11, "vtune": 0.31}
+    result, _, wait = iq.measure_point(run, 5, point, {}, tmp_path, 0.3e-9, ladder, retry=1e-9)
+    assert wait == 1e-9
+    assert stops["seed5_4p5_long"] == pytest.approx(iq.stop_time(1e-9 + iq.WINDOW, iq.GRID))
+    assert abs(result[(4.5e9, "rise")]["drift"]) < 0.05
+    assert result[(4.5e9, "rise")]["phase"] == pytest.approx(90.0, abs=0.05)
+    kept, _, wait = iq.measure_point(run, 6, point, {}, tmp_path, 0.3e-9, ladder)
+    assert wait == 0.3e-9 and kept[(4.5e9, "rise")]["drift"] == pytest.approx(0.12, abs=0.03)
+    assert "seed6_4p5_long" not in stops
+
+
+# THREADS
+
+def test_jobs_run_in_fixed_threads_and_return_in_order():
+    ladders = [iq.spice.StepLadder((3e-12, 2e-12)) for _ in range(2)]
+    seen = []
+    results = iq.run_jobs([lambda ladder, k=k: (seen.append((k, ladder)), k * k)[1] for k in range(7)], ladders)
+    assert results == [k * k for k in range(7)]
+    assert all(ladder is ladders[k % 2] for k, ladder in seen)
+
+
+def test_a_stall_moves_only_its_own_threads_ladder(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(iq.spice, "run_deck", fake_deck(90.0, {}, steps, stall_above=2.5e-12))
+    run = bare_run(tmp_path)
+    ladders = [iq.spice.StepLadder((3e-12, 2e-12)) for _ in range(2)]
+    ladders[1].level = 1
+    point = {"target": 4.5e9, "band": 11, "vtune": 0.31}
+    jobs = [lambda ladder, seed=seed: iq.measure_point(run, seed, point, {}, tmp_path, 0.3e-9, ladder)
+            for seed in (1, 2, 3, 4)]
+    results = iq.run_jobs(jobs, ladders)
+    assert [step for _, step, _ in results] == [2e-12] * 4
+    assert len(ladders[0].stalls) == 1 and not ladders[1].stalls
+    assert sorted(steps) == sorted([("seed1_4p5", 3e-12), ("seed1_4p5", 2e-12), ("seed2_4p5", 2e-12),
+                                    ("seed3_4p5", 2e-12), ("seed4_4p5", 2e-12)])
+
+
+def test_a_failed_job_stops_its_thread_and_raises_after_both_threads_stop():
+    ladders = [iq.spice.StepLadder((3e-12,)) for _ in range(2)]
+    ran = []
+
+    def job(k):
+        def call(ladder):
+            ran.append(k)
+            if k == 1:
+                raise BenchError(f"job {k}")
+            return k
+        return call
+
+    with pytest.raises(BenchError, match="job 1"):
+        iq.run_jobs([job(k) for k in range(6)], ladders)
+    assert 1 in ran and 3 not in ran and 5 not in ran

@@ -204,3 +204,52 @@ def test_segment_ratios_reject_a_flat_span_between_the_taps():
         vco.segment_ratios(vtunes, [3.5e9, 3.6e9, 3.6e9, 3.6e9, 3.7e9])
     with pytest.raises(BenchError):
         vco.segment_ratios(vtunes, [3.5e9, 3.6e9, np.nan, 3.8e9, 3.9e9])
+
+
+# SWEEP WINDOWS
+
+def test_schedule_gives_each_point_its_own_window():
+    windows = vco.schedule(3, [1.0e-9, 0.5e-9, 2.0e-9])
+    begins = [vco.START + vco.SETTLE, vco.START + 2 * vco.SETTLE + 1.0e-9, vco.START + 3 * vco.SETTLE + 1.5e-9]
+    for (begin, end), expected, length in zip(windows, begins, [1.0e-9, 0.5e-9, 2.0e-9]):
+        assert begin == pytest.approx(expected)
+        assert end - begin == pytest.approx(length)
+    same = vco.schedule(3, [vco.WINDOW] * 3)
+    assert np.allclose(same, vco.schedule(3), rtol=0, atol=1e-18)
+
+
+def test_vtune_source_steps_after_each_points_own_window():
+    text = vco.vtune_source([0.2, 0.35, 0.5], [1.0e-9, 0.5e-9, 2.0e-9])
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    first = vco.START + vco.SETTLE + 1.0e-9
+    second = first + vco.SETTLE + 0.5e-9
+    assert times[1:] == pytest.approx([first, first + vco.RAMP, second, second + vco.RAMP])
+    assert levels == pytest.approx([0.2, 0.2, 0.35, 0.35, 0.5])
+
+
+def test_windows_must_match_the_points():
+    with pytest.raises(BenchError):
+        vco.schedule(3, [1e-9, 1e-9])
+    with pytest.raises(BenchError):
+        vco.vtune_source([0.2, 0.35, 0.5], [1e-9, 0.0, 1e-9])
+
+
+def test_periods_window_spans_whole_periods_on_the_grid():
+    assert vco.periods_window(1e9) == pytest.approx(vco.WINDOW_PERIODS * 1e-9)
+    assert vco.periods_window(2e9) == pytest.approx(vco.WINDOW_PERIODS * 0.5e-9)
+    window = vco.periods_window(0.8 * 6.5285e9)
+    assert window >= vco.WINDOW_PERIODS / (0.8 * 6.5285e9)
+    assert window / 10e-12 == pytest.approx(round(window / 10e-12))
+    assert window < vco.WINDOW
+    for frequency in (0.0, -1e9, float("nan")):
+        with pytest.raises(BenchError):
+            vco.periods_window(frequency)
+
+
+def test_sweep_starts_on_the_corners_first_step_that_runs():
+    assert vco.sweep_ladder({"name": "tt"}).step == 3e-12
+    assert vco.sweep_ladder({"name": "ff"}).step == vco.STEP
+    assert vco.sweep_ladder({"name": "ss"}).step == vco.STEPS[0]
+    assert vco.sweep_ladder({"name": "ss"}).steps == vco.STEPS
+
