@@ -21,11 +21,12 @@ DIVIDE = settle.DIVIDE
 THETA = 60e-12
 THETA_MIN = 50e-12
 CYCLES = 10
-# Maximum steps, the coarsest first. A run that stalls is repeated at the next step, and
-# the runs after it start there. With the lane buffers' next stage in place (see the deck)
-# 5 ps runs through at tt and ss and 3 ps at ff. At ff 3.5 ps still stalls, with the 50 ohm
-# reference input and its 5 fF ringing under trap.
-STEPS = {"ff": (3e-12, 2e-12)}
+# Maximum steps, the coarsest first. A run that stalls is repeated at the next step. Each
+# corner starts on the coarsest step that runs through. At tt the runs stalled at 5 ps at
+# 45 ps (and at 0.7 ns with the start paced finer) and at 4 ps at 2.4 ns; at ff at 3 ps on the
+# hold release (and at 1.4 and 3.2 ns with it paced finer) and at 2.75 ps at 2.4 ns. 5 ps runs
+# through at ss.
+STEPS = {"tt": (3e-12, 2e-12), "ff": (2.5e-12, 2e-12)}
 STEPS_DEFAULT = (5e-12, 3e-12)
 # The edge run holds vtune at the lock point long enough for the ring to settle and fb_clk to rise.
 EDGE_WINDOW = 4.5e-9
@@ -41,6 +42,11 @@ WAVES = ["ref_clk", "fb_clk", "ip", "up", "dn", "vtune", "supply"]
 
 
 # DECK
+
+def spice_stop(stop, step):
+    """stop rounded up to a whole number of steps, as a last sliver of a step stalls the solver."""
+    return float(np.ceil(stop / step - 1e-6) * step)
+
 
 def pll_deck(run, fit, release, source_edge, stop, step):
     """The whole pll on transistors, started in lock: ring, divider and filter preset at the lock point."""
@@ -85,9 +91,9 @@ xlane_qn qn vdd_lanes 0 lane_load
 .ic v(xpll.b0p)={vdd / 2:.4g} v(xpll.b0n)={vdd / 2:.4g} v(xpll.b1p)={vdd:.4g} v(xpll.b1n)=0
 .ic {divider}
 
-.options method=trap abstol=1e-9
+.options method=trap abstol=1e-9 {settle.SOLVER}
 .save v(ref_clk) v(fb_clk) v(ip) v(up) v(dn) v(xpll.vtune) i(vsupply)
-.tran {step:.3e} {stop:.6e} 0 {step:.3e}
+.tran {step:.3e} {spice_stop(stop, step):.6e} 0 {step:.3e}
 .control
 run
 wrdata loop.dat v(ref_clk) v(fb_clk) v(ip) v(up) v(dn) v(xpll.vtune) i(vsupply)
@@ -229,14 +235,16 @@ def main():
     vdd = run["vdd"]
     period = 1 / FREF
     steps = STEPS.get(run["name"], STEPS_DEFAULT)
-    fit = settle.oscillator_fit(run, run["dir"] / "oscillator")
+    oscillator_ladder = settle.oscillator_ladder(run)
+    fit = settle.oscillator_fit(run, run["dir"] / "oscillator", oscillator_ladder)
     icp = settle.pump_current(run, fit["trim"], fit["vtune"])
 
     # Edge run: the oscillator alone at the lock point, its ring started as in the decks.
-    edges = settle.oscillator_run(run, fit["band"], [fit["vtune"]], run["dir"] / "edges", "edges", window=EDGE_WINDOW)
+    edges = settle.oscillator_run(run, fit["band"], [fit["vtune"]], run["dir"] / "edges", "edges", window=EDGE_WINDOW,
+                                  ladder=oscillator_ladder)
     fit_error_ppm = (edges["frequencies"][0] / settle.TARGET - 1) * 1e6
     anchor = anchor_time(edges["feedback"], edges["frequencies"][0], ANCHOR_AFTER, vco.DIVIDER_STATE, DIVIDER_STATE)
-    buffer_delay = settle.reference_delay(run, fit)
+    buffer_delay = settle.reference_delay(run, fit, solver=settle.SOLVER)
 
     release = anchor - THETA - RELEASE_LEAD
     if release <= 0:

@@ -59,6 +59,11 @@ CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late"]
 CHAIN = [("ring", "rise"), ("itap_p", "rise"), ("div2", "rise"), ("div4", "rise"),
          ("div8", "rise"), ("div16", "fall"), ("fb_clk", "rise")]
 OSCILLATOR_PROBES = ["a0p", "a0n", "itap_p", "xdiv16.div2", "xdiv16.div4", "xdiv16.div8", "xdiv16.div16", "fb_clk"]
+# The loop bench solves its reference run and its ten-cycle runs with KLU, whose operating
+# point through gmin stepping takes about 4 s of CPU less than with ngspice's default Sparse
+# solver; ref_clk edges move by under 0.01 ps. This bench keeps Sparse: KLU saved the settling
+# run nothing, and its slightly different time points moved the settled phase at ff by 0.2 ps.
+SOLVER = "klu"
 
 
 # OSCILLATOR FIT
@@ -99,22 +104,31 @@ def chain_delays(edges):
     return np.asarray(delays)
 
 
-OSCILLATOR_LADDER = spice.StepLadder(vco.STEPS)
+# The oscillator decks start at the coarsest step that runs at the corner: the first deck
+# stalled at 4 ps at tt, and at 4 and 3 ps at ff, in every run.
+OSCILLATOR_STEPS = {"tt": vco.STEPS[1:], "ff": vco.STEPS[-1:]}
 
 
-def oscillator_run(run, band, vtunes, folder, name, window=vco.WINDOW):
+def oscillator_ladder(run):
+    """A step ladder of its own for one thread's oscillator decks, so that no other thread's stall moves its step."""
+    return spice.StepLadder(OSCILLATOR_STEPS.get(run.get("name"), vco.STEPS))
+
+
+def oscillator_run(run, band, vtunes, folder, name, window=vco.WINDOW, ladder=None):
     """Frequency at each vtune of one band, the ring-to-fb_clk delays and the fb_clk rising edges.
 
     A band slower than the window allows (the low bands that the band search visits at ss) runs
-    again with a window of WINDOW_PERIODS of its measured frequency.
+    again with a window of WINDOW_PERIODS of its measured frequency. The decks run on ladder,
+    or on a ladder of their own.
     """
+    ladder = ladder or oscillator_ladder(run)
     try:
-        return oscillator_window_run(run, band, vtunes, folder, name, window)
+        return oscillator_window_run(run, band, vtunes, folder, name, window, ladder)
     except SlowBand as slow:
         longer = vco.window_for(slow.frequency)
         if longer <= window:
             raise BenchError(str(slow))
-        return oscillator_window_run(run, band, vtunes, folder, f"{name}_long", longer)
+        return oscillator_window_run(run, band, vtunes, folder, f"{name}_long", longer, ladder)
 
 
 class SlowBand(BenchError):
@@ -123,9 +137,9 @@ class SlowBand(BenchError):
         self.frequency = frequency
 
 
-def oscillator_window_run(run, band, vtunes, folder, name, window):
+def oscillator_window_run(run, band, vtunes, folder, name, window, ladder):
     folder = Path(folder)
-    OSCILLATOR_LADDER.run(name, folder, lambda step: spice.run_deck(
+    ladder.run(name, folder, lambda step: spice.run_deck(
         name, oscillator_deck(run, band, vtunes, f"{name}.dat", window, step), folder))
     columns = ["ip", "in", "qp", "qn", "supply"] + [probe.split(".")[-1] for probe in OSCILLATOR_PROBES]
     time, wave = spice.read_wrdata(folder / f"{name}.dat", columns)
@@ -157,9 +171,10 @@ class Oscillator:
     any other point runs alone.
     """
 
-    def __init__(self, run, folder):
+    def __init__(self, run, folder, ladder=None):
         self.run = run
         self.folder = Path(folder)
+        self.ladder = ladder or oscillator_ladder(run)
         self.curves = {}
         self.delays = {}
         self.points = {}
@@ -167,7 +182,7 @@ class Oscillator:
     def curve(self, band):
         if band not in self.curves:
             vtunes = curve_vtunes(self.run["vdd"])
-            result = oscillator_run(self.run, band, vtunes, self.folder, f"curve{band:02d}")
+            result = oscillator_run(self.run, band, vtunes, self.folder, f"curve{band:02d}", ladder=self.ladder)
             self.curves[band] = (vtunes, result["frequencies"])
             self.delays[band] = result["delays"]
         return self.curves[band]
@@ -182,7 +197,7 @@ class Oscillator:
                     return f
         key = (band, round(vtune, 9))
         if key not in self.points:
-            result = oscillator_run(self.run, band, [vtune], self.folder, f"point{band:02d}")
+            result = oscillator_run(self.run, band, [vtune], self.folder, f"point{band:02d}", ladder=self.ladder)
             self.points[key] = result["frequencies"][0]
         return self.points[key]
 
@@ -207,9 +222,9 @@ def fit_curve(vtunes, frequencies, target):
     return {"vtune": float(lock), "kvco": float(coefficients[1]), "coefficients": [float(c) for c in coefficients]}
 
 
-def oscillator_fit(run, folder):
+def oscillator_fit(run, folder, ladder=None):
     """Band and trim as calibration chooses them, the fitted curve and the ring-to-fb_clk delay."""
-    oscillator = Oscillator(run, folder)
+    oscillator = Oscillator(run, folder, ladder)
     result = calibration.calibrate(oscillator.frequency, FREF, run["vdd"])
     if result["error"]:
         raise BenchError(f"calibration fails with CAL_ERROR {result['error']:#04x}")
@@ -445,7 +460,7 @@ def window_clearance(events, windows):
     return float(np.min(clearances))
 
 
-def settle_deck(run, fit, release, source_edge, first_feedback, stop, step):
+def settle_deck(run, fit, release, source_edge, first_feedback, stop, step, solver=""):
     top, ports = reduced_top("pll_settle", KEPT_BLOCKS, [oscillator_instance(fit, first_feedback)])
     connections = {port: port for port in ports}
     connections.update(controls(fit["trim"], "pfd_hold"))
@@ -471,7 +486,7 @@ vcontrol high 0 {{vdd}}
 * PRESET
 .ic v(xpll.vcp)={v0:.5f} v(xpll.vtune)={v0:.5f} v(xpll.xlpf.c1top)={v0:.5f}
 
-.options method=trap abstol=1e-9
+.options method=trap abstol=1e-9 {solver}
 .save v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply) v(ref_late)
 .tran {step:.3e} {stop:.6e} 0 {QUIET_STEP:.3e}
 .control
@@ -485,12 +500,12 @@ wrdata settle.dat v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscilla
 SETTLE_COLUMNS = ["ref_clk", "fb_clk", "up", "dn", "vtune", "drift", "supply", "ref_late"]
 
 
-def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop):
+def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop, solver=""):
     """The run's time axis and waveforms, and the least clearance of its edges inside the pacing windows."""
     folder = run["dir"] / name
     ladder = spice.StepLadder((SETTLE_STEP.get(run["name"], SETTLE_STEP_DEFAULT), RETRY_STEP))
     ladder.run(name, folder, lambda step: spice.run_deck(
-        name, settle_deck(run, fit, release, source_edge, first_feedback, stop, step), folder))
+        name, settle_deck(run, fit, release, source_edge, first_feedback, stop, step, solver=solver), folder))
     for stall in ladder.stalls:
         print(f"stalled: {stall}; repeated at {RETRY_STEP * 1e12:.0f} ps", file=sys.stderr)
     time, wave = distinct_times(*spice.read_wrdata(folder / "settle.dat", SETTLE_COLUMNS))
@@ -525,11 +540,12 @@ def distinct_times(time, wave):
     return time[keep], {name: values[keep] for name, values in wave.items()}
 
 
-def reference_delay(run, fit, folder_name="reference"):
+def reference_delay(run, fit, folder_name="reference", solver=""):
     """Source 50% point to ref_clk rising edge, in the settling deck with the detector held."""
     period = 1 / FREF
     stop = FIRST_EDGE + 2 * period + 0.5e-9
-    time, wave, _ = simulate_settle(run, folder_name, fit, stop + 1e-9, FIRST_EDGE, FIRST_EDGE + period / 2, stop)
+    time, wave, _ = simulate_settle(run, folder_name, fit, stop + 1e-9, FIRST_EDGE, FIRST_EDGE + period / 2, stop,
+                                    solver=solver)
     edges = measure.crossings(time, wave["ref_clk"], run["vdd"] / 2, "rise")
     source = FIRST_EDGE + period * np.arange(3)
     if edges.size != 3:

@@ -21,16 +21,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import iq  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
+import vco  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 SEEDS = tuple(range(1, 21))
 # The ring alone runs at 5 ps at every corner; a deck that stalls drops to the next step for
-# the rest of the run. Run ends lie on a grid that is a whole number of every step.
-LADDER = spice.StepLadder((5e-12, 3e-12, 2e-12))
+# the rest of its thread's run. Run ends lie on a grid that is a whole number of every step.
+STEPS = (5e-12, 3e-12, 2e-12)
 # Sets run side by side, each one ngspice at a time, with a ladder of its own so that a
 # stall in one set never changes the step of another and the figures do not hang on timing.
-PARALLEL_SETS = 3
+PARALLEL_SETS = 2
 GRID = 30e-12
+# The ring and sample transients solve with KLU, which took a tenth less CPU than ngspice's
+# default Sparse solver on the ring decks and left the printed lags as they were.
+SOLVER = "klu"
+# The frequency plan's decks of the whole output sample start on the coarsest step that runs
+# through: 4 ps at ss, where the oscillator decks run at that step, 3 ps at tt as in the iq
+# bench, and 2 ps at ff, where the search stalls at 3 ps near 0.27 ns with either solver.
+# Their run ends lie on a grid of every step.
+PLAN_STEPS = {"ss": (4e-12, 3e-12, 2e-12), "ff": (2e-12,)}
+PLAN_STEPS_DEFAULT = (3e-12, 2e-12)
+PLAN_GRID = 12e-12
 RING_NODES = tuple(f"{ring}{stage}{side}" for ring in "ab" for stage in "012" for side in "pn")
 # The controller's first search band, ladder code 16, which forces vtune to VDD/2, and its
 # reset pump trim
@@ -199,6 +210,14 @@ Xsample {RING_PORTS} ring_sample
 """
 
 
+def solved(text):
+    """Deck text with the transient's options set to the bench's solver."""
+    options = ".options method=trap\n"
+    if text.count(options) != 1:
+        raise BenchError("the deck does not set its transient options on one line as expected")
+    return text.replace(options, f".options method=trap {SOLVER}\n")
+
+
 def ring_deck(run, title, controls, stop, waves, start, guess=None, step=5e-12):
     """The ring on the given controls from the given initial ring node voltages, with guess as a nodeset."""
     condition = ".ic " + " ".join(f"v(xsample.{node})={level:.4g}" for node, level in start.items())
@@ -212,7 +231,7 @@ def ring_deck(run, title, controls, stop, waves, start, guess=None, step=5e-12):
 
 {spice.transient(step, stop, waves, probes)}
 """
-    return spice.deck_text(title, body, run, levels=["qvco"])
+    return solved(spice.deck_text(title, body, run, levels=["qvco"]))
 
 
 def guess_deck(run, title, controls, values):
@@ -258,7 +277,7 @@ def operating_point(run, name, folder, controls):
     return read_guess(folder / values, controls)
 
 
-def run_ring(run, name, folder, controls, stop, start, guess=None, ladder=LADDER):
+def run_ring(run, name, folder, controls, stop, start, ladder, guess=None):
     """Run one ring deck and return the time axis and the stage-0 waveforms under the pin names."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -279,21 +298,88 @@ def stop_time(end):
     return iq.stop_time(end, GRID)
 
 
+# FREQUENCY PLAN
+
+def run_sample(run, name, folder, controls, stop, ladder):
+    """One run of the iq bench's whole output sample, without mismatch, and its four pin waveforms."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    waves = f"{name}.dat"
+
+    def attempt(step):
+        text = iq.sample_deck(run, name, controls, stop, waves, iq.ring_start(run["vdd"]), step=step)
+        spice.run_deck(name, solved(text), folder)
+        time, wave = spice.read_wrdata(folder / waves, list(iq.PINS))
+        if time[-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped at {time[-1]:.3g} s of {stop:.3g} s")
+        return time, wave
+
+    return ladder.run(name, folder, attempt)
+
+
+def sample_frequencies(run, name, folder, points, settles, windows, ladder):
+    """Frequency at each (band, vtune) point of one run that steps through them."""
+    segments, end = iq.stepped_segments(points, settles, windows)
+    controls = iq.stepped_controls(run["vdd"], segments)
+    time, wave = run_sample(run, name, folder, controls, iq.stop_time(end, PLAN_GRID), ladder)
+    return [iq.window_frequency(time, wave, span) for span in iq.windows_after(segments, settles, windows)]
+
+
+def moved_band(target, band, frequencies):
+    """The band next to band when target lies outside its three points, else band itself."""
+    if target < frequencies[0] and band > 0:
+        return band - 1
+    if target > frequencies[-1] and band < 15:
+        return band + 1
+    return band
+
+
+def frequency_plan(run, folder, ladder):
+    """Band and vtune for each target of the iq bench, planned as that bench plans them.
+
+    A search run at mid-window picks each target's band, one run takes three vtune points in
+    each, and a target outside its band's points moves one band. Only the targets that moved
+    run again; the iq bench runs every target again.
+    """
+    vdd = run["vdd"]
+    points = [(band, vdd / 2) for band in iq.SEARCH_BANDS]
+    search = sample_frequencies(run, "search", folder, points, [iq.SEARCH_SETTLE] * len(points), iq.SEARCH_WINDOWS,
+                                ladder)
+    bands = [iq.band_for(target, iq.SEARCH_BANDS, search) for target in iq.TARGETS]
+    vtunes = [vco.EDGE_MARGIN, vdd / 2, vdd - vco.EDGE_MARGIN]
+
+    def curves(name, chosen):
+        points = [(band, vtune) for band in chosen for vtune in vtunes]
+        count = len(points)
+        frequencies = sample_frequencies(run, name, folder, points, [iq.SEARCH_SETTLE] * count,
+                                         [iq.CURVE_WINDOW] * count, ladder)
+        return [frequencies[3 * k:3 * k + 3] for k in range(len(chosen))]
+
+    curve = curves("curves", bands)
+    moves = {k: moved_band(target, bands[k], curve[k]) for k, target in enumerate(iq.TARGETS)}
+    moved = [k for k, band in moves.items() if band != bands[k]]
+    if moved:
+        for k, frequencies in zip(moved, curves("curves_moved", [moves[k] for k in moved])):
+            bands[k], curve[k] = moves[k], frequencies
+    return [{"target": target, "band": band, "vtune": iq.vtune_for(target, vtunes, frequencies)}
+            for target, band, frequencies in zip(iq.TARGETS, bands, curve)]
+
+
 # RUNS
 
-def probe_frequencies(run, folder):
+def probe_frequencies(run, folder, ladder):
     """Ring frequency of bands 0 and 15 at vtune 0 V and of the reset band at VDD/2, from one stepped run."""
     vdd = run["vdd"]
     points = [(LOW_BIAS_BANDS[0], 0.0), (LOW_BIAS_BANDS[1], 0.0), (RESET_BAND, vdd / 2)]
     settles = [PROBE_SETTLE] * len(points)
     segments, end = iq.stepped_segments(points, settles, PROBE_WINDOWS)
     controls = iq.stepped_controls(vdd, segments)
-    time, wave = run_ring(run, "probe", folder, controls, stop_time(end), iq.ring_start(vdd))
+    time, wave = run_ring(run, "probe", folder, controls, stop_time(end), iq.ring_start(vdd), ladder)
     spans = iq.windows_after(segments, settles, PROBE_WINDOWS)
     return [iq.window_frequency(time, wave, span) for span in spans]
 
 
-def run_set(run, name, controls, frequency, delay, folder, guess=None, ladder=LADDER):
+def run_set(run, name, controls, frequency, delay, folder, ladder, guess=None):
     """Judge every seeded start of one set and return the number in which I leads."""
     leads = 0
     for seed in SEEDS:
@@ -302,7 +388,7 @@ def run_set(run, name, controls, frequency, delay, folder, guess=None, ladder=LA
         for attempt in range(2):
             if attempt:
                 stop = stop_time(RETRY_FACTOR * stop)
-            time, wave = run_ring(run, f"{name}_{seed:02d}", folder, controls, stop, start, guess, ladder)
+            time, wave = run_ring(run, f"{name}_{seed:02d}", folder, controls, stop, start, ladder, guess)
             lags = tail_lags(time, wave, JUDGE_PERIODS)
             verdict = judge(lags)
             if verdict != "unsettled":
@@ -317,8 +403,11 @@ def main():
     run = spice.corner()
     vdd = run["vdd"]
     folder = run["dir"]
-    plan = iq.frequency_plan(run, folder / "plan")
-    low_band, high_band, reset = probe_frequencies(run, folder / "plan")
+    # The plan and the probe run on ladders of the main thread's own.
+    ladder = spice.StepLadder(PLAN_STEPS.get(run["name"], PLAN_STEPS_DEFAULT))
+    plan = frequency_plan(run, folder / "plan", ladder)
+    ring_ladder = spice.StepLadder(STEPS)
+    low_band, high_band, reset = probe_frequencies(run, folder / "plan", ring_ladder)
 
     # The forcing blocks reach their operating point only through gmin stepping, about 4 s of
     # CPU a deck. Their operating point with the ring free is found once and given to each
@@ -337,14 +426,14 @@ def main():
     sets = [(name, controls, frequency, 0.0, operating_point(run, f"{name}_op", folder / name, controls))
             for name, controls, frequency in held]
     sets.insert(len(plan), ("i_leads_q_reset", forcing, reset, ENABLE_AT, reset_guess))
-    ladders = [spice.StepLadder(LADDER.steps[LADDER.level:]) for _ in sets]
+    ladders = [spice.StepLadder(ring_ladder.steps[ring_ladder.level:]) for _ in sets]
     with ThreadPoolExecutor(PARALLEL_SETS) as pool:
-        jobs = [pool.submit(run_set, run, name, controls, frequency, delay, folder / name, guess, ladder)
-                for (name, controls, frequency, delay, guess), ladder in zip(sets, ladders)]
+        jobs = [pool.submit(run_set, run, name, controls, frequency, delay, folder / name, set_ladder, guess)
+                for (name, controls, frequency, delay, guess), set_ladder in zip(sets, ladders)]
         counts = {name: job.result() for (name, *_), job in zip(sets, jobs)}
     worst_set, figure = least(counts)
     print(f"least: {worst_set}", file=sys.stderr)
-    stalls = LADDER.stalls + [stall for ladder in ladders for stall in ladder.stalls]
+    stalls = ladder.stalls + ring_ladder.stalls + [stall for each in ladders for stall in each.stalls]
     for stall in stalls:
         print(f"stalled: {stall}", file=sys.stderr)
     spice.report({

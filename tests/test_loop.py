@@ -208,6 +208,28 @@ def test_anchor_with_no_frequency_fails():
 
 # DECK
 
+def test_stop_rounds_up_to_a_whole_step():
+    assert loop.spice_stop(42.66317e-9, 2.5e-12) == pytest.approx(42.665e-9, rel=1e-12)
+    assert loop.spice_stop(43e-9, 5e-12) == pytest.approx(43e-9, rel=1e-12)
+    assert loop.spice_stop(43.0001e-9, 5e-12) == pytest.approx(43.005e-9, rel=1e-12)
+
+
+def test_deck_ends_on_a_whole_step_and_solves_with_klu(monkeypatch):
+    monkeypatch.setattr(loop.spice, "deck_text", lambda title, body, run, levels=(): body)
+    fit = {"vtune": 0.36, "band": 9, "trim": 8}
+    deck = loop.pll_deck({"vdd": VDD}, fit, 0.8e-9, 1.7e-9, 42.66317e-9, 2.5e-12)
+    assert ".tran 2.500e-12 4.266500e-08 0 2.500e-12" in deck
+    assert f".options method=trap abstol=1e-9 {settle.SOLVER}" in deck
+
+
+def test_each_corner_starts_below_the_step_that_stalls_there():
+    assert loop.STEPS["tt"][0] < 5e-12
+    assert loop.STEPS["ff"][0] < 3e-12
+    assert loop.STEPS_DEFAULT[0] == 5e-12
+    for steps in list(loop.STEPS.values()) + [loop.STEPS_DEFAULT]:
+        assert len(steps) >= 2 and list(steps) == sorted(steps, reverse=True)
+
+
 def test_deck_loads_every_output_with_its_lanes_and_starts_the_divider_seven_counts_down(monkeypatch):
     monkeypatch.setattr(loop.spice, "deck_text", lambda title, body, run, levels=(): body)
     fit = {"vtune": 0.36, "band": 9, "trim": 8}

@@ -252,7 +252,7 @@ def stalling_runs(monkeypatch, tmp_path, first_log, clearance=100e-12):
     time = np.linspace(0, 10e-9, 11)
     monkeypatch.setattr(settle.spice, "run_deck", run_deck)
     monkeypatch.setattr(settle.spice, "read_wrdata", lambda path, columns: (time, {"v": time}))
-    monkeypatch.setattr(settle, "settle_deck", lambda *args: f".tran {args[-1]:.3e} 10e-9")
+    monkeypatch.setattr(settle, "settle_deck", lambda *args, **options: f".tran {args[-1]:.3e} 10e-9")
     monkeypatch.setattr(settle, "pacing_clearance", lambda *args: clearance)
     run = {"name": "ff", "dir": tmp_path}
     return steps, lambda: settle.simulate_settle(run, "settle", {}, 1e-9, 2e-9, 2.25e-9, 10e-9)
@@ -384,8 +384,8 @@ def band_frequency(band, vtune):
 def fake_runs(monkeypatch):
     runs = []
 
-    def oscillator_run(run, band, vtunes, folder, name, window=None, step=None):
-        runs.append((band, len(vtunes)))
+    def oscillator_run(run, band, vtunes, folder, name, window=None, ladder=None):
+        runs.append((band, len(vtunes), ladder))
         return {"frequencies": [band_frequency(band, v) for v in vtunes], "delays": np.array([90e-12]),
                 "feedback": np.array([4e-9])}
 
@@ -401,9 +401,9 @@ def test_fit_follows_calibration_and_runs_each_band_once(monkeypatch, tmp_path):
     assert band_frequency(fit["band"], fit["vtune"]) == pytest.approx(4e9, rel=1e-9)
     assert fit["kvco"] == pytest.approx(band_frequency(fit["band"], 0.35) * 0.8, rel=1e-6)
     assert fit["delay"] == pytest.approx(90e-12)
-    curves = [band for band, points in runs if points == settle.CURVE_POINTS]
+    curves = [band for band, points, _ in runs if points == settle.CURVE_POINTS]
     assert len(curves) == len(set(curves))
-    assert all(points in (1, settle.CURVE_POINTS) for _, points in runs)
+    assert all(points in (1, settle.CURVE_POINTS) for _, points, _ in runs)
 
 
 def test_calibration_error_fails_the_fit(monkeypatch, tmp_path):
@@ -417,24 +417,88 @@ def test_calibration_error_fails_the_fit(monkeypatch, tmp_path):
 def test_a_slow_band_runs_again_with_a_window_for_its_frequency(monkeypatch, tmp_path):
     windows = []
 
-    def window_run(run, band, vtunes, folder, name, window):
-        windows.append((name, window))
+    def window_run(run, band, vtunes, folder, name, window, ladder):
+        windows.append((name, window, ladder))
         if len(windows) == 1:
             raise settle.SlowBand("fewer than 3 output edges", 1.2e9)
         return {"frequencies": [1.2e9]}
 
     monkeypatch.setattr(settle, "oscillator_window_run", window_run)
-    result = settle.oscillator_run({}, 3, [0.35], tmp_path, "point03")
+    ladder = settle.spice.StepLadder(settle.vco.STEPS)
+    result = settle.oscillator_run({}, 3, [0.35], tmp_path, "point03", ladder=ladder)
     assert result["frequencies"] == [1.2e9]
-    assert windows[0] == ("point03", settle.vco.WINDOW)
-    assert windows[1][0] == "point03_long"
+    assert windows[0] == ("point03", settle.vco.WINDOW, ladder)
+    assert windows[1][0] == "point03_long" and windows[1][2] is ladder
     assert windows[1][1] == pytest.approx(settle.vco.WINDOW_PERIODS / 1.2e9, abs=10e-12)
 
 
 def test_a_band_too_slow_for_the_longest_window_fails(monkeypatch, tmp_path):
-    def window_run(run, band, vtunes, folder, name, window):
+    def window_run(run, band, vtunes, folder, name, window, ladder):
         raise settle.SlowBand("fewer than 3 output edges", 5e9)
 
     monkeypatch.setattr(settle, "oscillator_window_run", window_run)
     with pytest.raises(settle.BenchError):
         settle.oscillator_run({}, 3, [0.35], tmp_path, "point03")
+
+
+# OSCILLATOR STEP LADDERS
+
+def test_fit_runs_every_deck_on_the_ladder_it_is_given(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch)
+    ladder = settle.spice.StepLadder(settle.vco.STEPS)
+    settle.oscillator_fit({"vdd": VDD}, tmp_path, ladder)
+    assert runs and all(each is ladder for _, _, each in runs)
+
+
+def test_fit_without_a_ladder_makes_one_for_all_its_decks(monkeypatch, tmp_path):
+    runs = fake_runs(monkeypatch)
+    settle.oscillator_fit({"vdd": VDD, "name": "ss"}, tmp_path)
+    ladders = {id(each) for _, _, each in runs}
+    assert len(ladders) == 1 and runs[0][2].steps == settle.vco.STEPS
+
+
+def test_oscillator_ladder_starts_below_the_steps_that_stall_at_tt_and_ff():
+    assert settle.oscillator_ladder({"name": "ff"}).steps == (2e-12,)
+    assert settle.oscillator_ladder({"name": "tt"}).steps == (3e-12, 2e-12)
+    assert settle.oscillator_ladder({"name": "ss"}).steps == settle.vco.STEPS
+
+
+def test_each_oscillator_ladder_is_its_own(tmp_path):
+    first, second = settle.oscillator_ladder({"name": "ss"}), settle.oscillator_ladder({"name": "ss"})
+    (tmp_path / "deck.log").write_text("Timestep too small\n")
+
+    def stall_once(step):
+        if step == settle.vco.STEPS[0]:
+            raise settle.BenchError("stalled")
+        return step
+
+    assert first.run("deck", tmp_path, stall_once) == settle.vco.STEPS[1]
+    assert first.step == settle.vco.STEPS[1] and second.step == settle.vco.STEPS[0]
+
+
+# SOLVER
+
+def test_reference_run_solves_with_sparse_here_and_with_the_solver_asked_for(monkeypatch):
+    solvers = []
+
+    def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop, solver=""):
+        solvers.append(solver)
+        period = 1 / settle.FREF
+        time = np.arange(0.0, stop, 1e-12)
+        edges = settle.FIRST_EDGE + 20e-12 + period * np.arange(3)
+        wave = VDD * np.any([(time >= edge) & (time < edge + period / 2) for edge in edges], axis=0)
+        return time, {"ref_clk": wave.astype(float)}, 100e-12
+
+    monkeypatch.setattr(settle, "simulate_settle", simulate_settle)
+    assert settle.reference_delay({"vdd": VDD}, {}) == pytest.approx(20e-12, abs=1.5e-12)
+    settle.reference_delay({"vdd": VDD}, {}, solver=settle.SOLVER)
+    assert solvers == ["", settle.SOLVER]
+
+
+def test_settling_deck_sets_the_solver_it_is_given(monkeypatch):
+    fit = {"vtune": 0.38, "trim": 7, "delay": 90e-12, "coefficients": [4e9, 4e9, 0.0, 0.0]}
+    run = {"vdd": VDD}
+    monkeypatch.setattr(settle.spice, "deck_text", lambda title, body, run, levels=(): body)
+    assert ".options method=trap abstol=1e-9 \n" in settle.settle_deck(run, fit, 1e-9, 2e-9, 2.25e-9, 10e-9, 5e-12)
+    assert f".options method=trap abstol=1e-9 {settle.SOLVER}\n" in settle.settle_deck(
+        run, fit, 1e-9, 2e-9, 2.25e-9, 10e-9, 5e-12, solver=settle.SOLVER)

@@ -192,7 +192,7 @@ def test_the_ring_deck_starts_every_ring_node_and_probes_stage_0(tmp_path):
 
 
 def test_stop_times_fall_on_whole_steps_past_the_end():
-    for step in starts.LADDER.steps:
+    for step in starts.STEPS:
         assert starts.stop_time(1.0e-9) / step == pytest.approx(round(starts.stop_time(1.0e-9) / step))
     assert starts.stop_time(1.0e-9) == pytest.approx(1.05e-9, rel=1e-9)
     assert starts.stop_time(1.01e-9) == pytest.approx(1.08e-9, rel=1e-9)
@@ -222,7 +222,8 @@ def test_ring_runs_read_ring_a_as_i_and_ring_b_as_q(tmp_path, monkeypatch):
     controls = starts.held_controls(0.7, 9, 0.38)
     for lag, verdict in ((90.0, "lead"), (-90.0, "lag")):
         monkeypatch.setattr(spice, "run_deck", fake_ngspice(lag))
-        time, wave = starts.run_ring(run, "ring", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7))
+        time, wave = starts.run_ring(run, "ring", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7),
+                                     spice.StepLadder(starts.STEPS))
         lags = starts.tail_lags(time, wave, 2)
         assert np.allclose(lags, lag, atol=0.05)
         assert starts.judge(lags) == verdict
@@ -233,10 +234,12 @@ def test_ring_runs_fail_when_stopped_early_or_without_waveforms(tmp_path, monkey
     controls = starts.held_controls(0.7, 9, 0.38)
     monkeypatch.setattr(spice, "run_deck", fake_ngspice(90.0, stop_share=0.8))
     with pytest.raises(BenchError):
-        starts.run_ring(run, "short", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7))
+        starts.run_ring(run, "short", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7),
+                        spice.StepLadder(starts.STEPS))
     monkeypatch.setattr(spice, "run_deck", lambda name, text, folder: "")
     with pytest.raises(BenchError):
-        starts.run_ring(run, "silent", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7))
+        starts.run_ring(run, "silent", tmp_path / "runs", controls, 1.5e-9, starts.random_start(1, 0.7),
+                        spice.StepLadder(starts.STEPS))
 
 
 # OPERATING POINT GUESS
@@ -293,3 +296,107 @@ def test_a_guess_on_held_controls_drops_the_driven_vtune_and_keeps_the_bias(tmp_
     path.write_text(OPERATING_POINT.replace("xsample.pbias =", "xsample.other ="))
     with pytest.raises(BenchError):
         starts.read_guess(path, controls)
+
+
+# SOLVER
+
+def test_the_ring_deck_solves_with_the_bench_solver(tmp_path):
+    text = starts.ring_deck(ring_run(tmp_path), "ring", starts.held_controls(0.7, 9, 0.38), 1.3e-9, "ring.dat",
+                            starts.random_start(1, 0.7))
+    assert f".options method=trap {starts.SOLVER}\n" in text
+
+
+def test_solver_fails_without_one_options_line():
+    assert starts.solved(".options method=trap\n.tran 5e-12 1e-9\n") == f".options method=trap {starts.SOLVER}\n.tran 5e-12 1e-9\n"
+    with pytest.raises(BenchError):
+        starts.solved(".tran 5e-12 1e-9\n")
+    with pytest.raises(BenchError):
+        starts.solved(".options method=trap\n.options method=trap\n")
+
+
+# FREQUENCY PLAN
+
+def test_a_band_moves_one_step_toward_a_target_outside_its_points():
+    assert starts.moved_band(3.5e9, 8, [3.6e9, 4.0e9, 4.4e9]) == 7
+    assert starts.moved_band(4.5e9, 8, [3.6e9, 4.0e9, 4.4e9]) == 9
+    assert starts.moved_band(4.0e9, 8, [3.6e9, 4.0e9, 4.4e9]) == 8
+    assert starts.moved_band(3.5e9, 0, [3.6e9, 4.0e9, 4.4e9]) == 0
+    assert starts.moved_band(4.5e9, 15, [3.6e9, 4.0e9, 4.4e9]) == 15
+
+
+def plan_frequency(band, vtune, shift=0.0):
+    """A made-up oscillator, 0.25 GHz a band and 2 GHz/V; shift lifts bands 6 and over."""
+    return 3.0e9 + 0.25e9 * band + 2.0e9 * (vtune - 0.35) + (shift if band >= 6 else 0.0)
+
+
+def fake_plan_runs(monkeypatch, shift=0.0):
+    """sample_frequencies on the made-up oscillator; the curves see bands 6 and over shifted, the search does not."""
+    runs = []
+
+    def sample_frequencies(run, name, folder, points, settles, windows, ladder):
+        runs.append((name, [band for band, _ in points], ladder))
+        return [plan_frequency(band, vtune, 0.0 if name == "search" else shift) for band, vtune in points]
+
+    monkeypatch.setattr(starts, "sample_frequencies", sample_frequencies)
+    return runs
+
+
+def test_plan_reruns_only_the_targets_whose_band_moved(monkeypatch, tmp_path):
+    # 4.5 GHz lands in band 6 by the search, below band 6's points once it is shifted, and in band 5
+    runs = fake_plan_runs(monkeypatch, shift=0.35e9)
+    ladder = spice.StepLadder((3e-12, 2e-12))
+    plan = starts.frequency_plan({"vdd": 0.7}, tmp_path, ladder)
+    assert [(name, bands) for name, bands, _ in runs] == [
+        ("search", list(starts.iq.SEARCH_BANDS)),
+        ("curves", [2, 2, 2, 4, 4, 4, 6, 6, 6]),
+        ("curves_moved", [5, 5, 5]),
+    ]
+    assert [point["band"] for point in plan] == [2, 4, 5]
+    for point in plan:
+        assert plan_frequency(point["band"], point["vtune"], 0.35e9) == pytest.approx(point["target"], rel=1e-3)
+    assert all(each is ladder for _, _, each in runs)
+
+
+def test_plan_without_a_move_runs_the_curves_once(monkeypatch, tmp_path):
+    runs = fake_plan_runs(monkeypatch)
+    plan = starts.frequency_plan({"vdd": 0.7}, tmp_path, spice.StepLadder((3e-12, 2e-12)))
+    assert [name for name, _, _ in runs] == ["search", "curves"]
+    assert [point["band"] for point in plan] == [2, 4, 6]
+    assert [point["vtune"] for point in plan] == pytest.approx([0.35, 0.35, 0.35], abs=1e-3)
+
+
+def test_plan_fails_on_a_target_outside_its_moved_band(monkeypatch, tmp_path):
+    fake_plan_runs(monkeypatch)
+    monkeypatch.setattr(starts.iq, "TARGETS", (3.5e9, 4.0e9, 20e9))
+    with pytest.raises(BenchError):
+        starts.frequency_plan({"vdd": 0.7}, tmp_path, spice.StepLadder((3e-12, 2e-12)))
+
+
+# STEP LADDERS
+
+def test_a_stall_in_one_set_leaves_another_set_on_its_step(tmp_path, monkeypatch):
+    run = ring_run(tmp_path)
+    controls = starts.held_controls(0.7, 9, 0.38)
+    good = fake_ngspice(90.0)
+
+    def stalls_at_the_first_step(name, text, folder):
+        if name.startswith("stalling") and f".tran {starts.STEPS[0]:.4g} " in text:
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            (Path(folder) / f"{name}.log").write_text("Timestep too small\n")
+            raise BenchError("ngspice exited 1")
+        return good(name, text, folder)
+
+    monkeypatch.setattr(spice, "run_deck", stalls_at_the_first_step)
+    first, second = spice.StepLadder(starts.STEPS), spice.StepLadder(starts.STEPS)
+    starts.run_ring(run, "stalling", tmp_path / "a", controls, 1.5e-9, starts.random_start(1, 0.7), first)
+    starts.run_ring(run, "steady", tmp_path / "b", controls, 1.5e-9, starts.random_start(1, 0.7), second)
+    assert first.step == starts.STEPS[1] and second.step == starts.STEPS[0]
+    assert first.last == starts.STEPS[1] and second.last == starts.STEPS[0]
+
+
+def test_plan_run_ends_fall_on_whole_steps_of_every_plan_ladder():
+    for steps in list(starts.PLAN_STEPS.values()) + [starts.PLAN_STEPS_DEFAULT]:
+        assert list(steps) == sorted(steps, reverse=True)
+        for step in steps:
+            assert starts.PLAN_GRID / step == pytest.approx(round(starts.PLAN_GRID / step))
+    assert starts.PLAN_STEPS_DEFAULT[0] == 3e-12
