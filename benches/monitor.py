@@ -1,4 +1,5 @@
 import argparse
+import re
 import shutil
 import sys
 import time as clock
@@ -46,17 +47,32 @@ SETTLE_STOP = 0.6e-9
 XOR_WINDOW = (0.25e-9, 0.5e-9)
 PHASE_FROM = 0.05e-9
 PRESET_STEP_V = 0.02
-CLOCK = 0.2e-9
+CLOCK = 0.1e-9
 CLOCK_HIGH = 0.2e-9
-READ_AFTER = 0.22e-9
+# The run stops once the comparator has resolved. A decision still open at its read time runs
+# again to the next one, which then holds for the reading's later decisions.
+READ_AFTER = (0.11e-9, 0.15e-9, 0.3e-9)
+READ_MARGIN = 0.01e-9
 SETTLE_STEPS = (2e-12, 1e-12)
 DECISION_STEPS = (4e-12, 2e-12)
-# Dynamic gmin stepping took about 700 iterations on every deck; source stepping takes about 200.
-OPTIONS = ".options method=trap gminsteps=0"
-FALLBACK_OPTIONS = ".options method=trap"
+# Dynamic gmin stepping took about 700 iterations on every deck. Newton from zero failed on every
+# deck after 100 iterations, so a deck without a start goes to source stepping at once, which takes
+# about 90 iterations at tt and 350 at ss.
+OPTIONS = ".options method=trap gminsteps=0 noopiter"
+NEWTON_OPTIONS = ".options method=trap gminsteps=0"
 SOURCE_STEPPING_FAILED = "source stepping failed"
+SOURCE_STEPPING = "Starting source stepping"
 PRESET_HOLD = 0.01
 MISS_LIMIT = 0.1
+
+# OPERATING POINTS
+# A decision run starts Newton from the operating point of the chop state's last decision run, and
+# Newton then takes about 10 iterations. The code and swap levels are set first at the controller
+# pins, their driver inputs and the ladder's and comparator's complements: left at the old code,
+# Newton failed from every neighbouring code tried. The average's nodes stay with the preset.
+START = "start.txt"
+VECTORS = "vectors.txt"
+PRESET_NODES = ("xmon.average", "xmon.average_mid")
 
 # VREF_MON STEPS
 # Code steps of the ladder with the monitor idle, each window long enough for the slowest corner.
@@ -204,15 +220,34 @@ def gain_error_pct(applied, readings):
     return float((slope - 1.0) * 100.0)
 
 
-def decided(level, vdd):
-    """Comparator output read as a logic level; a level between the rails fails."""
-    if not np.isfinite(level):
-        raise BenchError("comparator output is not finite")
-    if level > 0.8 * vdd:
+def clock_misses(time, average, vref_mon, target, vdd, name="decision"):
+    """The average's miss of its settled value and vref_mon's drift from its operating point at the clock, in codes.
+
+    Either beyond MISS_LIMIT fails, as the decision was then not taken on settled inputs.
+    """
+    code = vdd / STRING_UNITS
+    miss = (value_at(time, average, CLOCK) - target) / code
+    drift = (value_at(time, vref_mon, CLOCK) - vref_mon[0]) / code
+    if abs(miss) > MISS_LIMIT:
+        raise BenchError(f"{name} reached the clock {miss:.3g} codes off the settled average")
+    if abs(drift) > MISS_LIMIT:
+        raise BenchError(f"vref_mon of {name} moved {drift:.3g} codes from its operating point by the clock")
+    return miss, drift
+
+
+def latched(outp, outn, out, vdd):
+    """Decision once the StrongARM has resolved and mon_out holds it: 1 when outn has fallen, else None.
+
+    mon_out at a logic level against the StrongARM counts as open, as the latch flips after it.
+    """
+    if not all(np.isfinite(level) for level in (outp, outn, out)):
+        raise BenchError("comparator outputs are not finite")
+    low, high = 0.2 * vdd, 0.8 * vdd
+    if outn < low and outp > high and out > high:
         return 1
-    if level < 0.2 * vdd:
+    if outp < low and outn > high and out < low:
         return 0
-    raise BenchError(f"comparator output {level:.3g} V is not a logic level")
+    return None
 
 
 def self_test_code(ends, xor_inputs, results, contributions):
@@ -373,12 +408,65 @@ def seeded(text, seed):
     return f"{first}\n.option seed={int(seed)}\n{rest}"
 
 
+# OPERATING POINT STARTS
+
+def node_names(text):
+    """Node voltages that ngspice's display lists, without device-internal nodes and branch currents."""
+    names = [match.group(1) for match in re.finditer(r"^\s*(\S+)\s*:\s*voltage,", text, re.MULTILINE)]
+    names = [name for name in names if "#" not in name]
+    if not names:
+        raise BenchError("the vector list names no node voltages")
+    return names
+
+
+def start_values(text, names):
+    """Node voltages at the first time point from lines 'v(node)[0] = value'."""
+    found = dict(re.findall(rf"^\s*v\((\S+?)\)\[0\]\s*=\s*({spice.NUMBER})\s*$", text, re.MULTILINE))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no start value for {len(missing)} nodes, {missing[0]} first")
+    values = {name: float(found[name]) for name in names}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise BenchError("a start value is not finite")
+    return values
+
+
+def logic_levels(pins, vdd):
+    """Levels at time 0 of each controller pin, its driver input and source, and the complements inside.
+
+    pins holds the schedules of monitor_schedules and ladder_schedules; the sources are inverted
+    because each pin comes through an inverter.
+    """
+    levels = {}
+    for name, points in pins.items():
+        level = points[0][1]
+        if level not in (0, 1):
+            raise BenchError(f"pin {name} starts at {level}, not 0 or 1")
+        levels[name] = vdd * level
+        levels[f"drive_{name}"] = levels[f"source_{name}"] = vdd * (1 - level)
+    for bit in range(5):
+        levels[f"xladder.code{bit}b"] = vdd - levels[f"code{bit}"]
+    levels["xmon.xcmp.swap_b"] = vdd - levels["mon_swap"]
+    return levels
+
+
+def nodeset(start, levels):
+    """.nodeset from a neighbouring operating point with the logic levels of this deck."""
+    values = dict(start)
+    unknown = [name for name in levels if name not in values]
+    if unknown:
+        raise BenchError(f"the start holds no node {unknown[0]}")
+    values.update(levels)
+    pairs = [f"v({name})={value:.10g}" for name, value in values.items() if name not in PRESET_NODES]
+    return "\n".join([".nodeset " + pairs[0]] + [f"+ {pair}" for pair in pairs[1:]])
+
+
 # RUNS
 
 class Sample:
     """One mismatch seed at one skew on one monitor netlist."""
 
-    def __init__(self, run, seed, skew, folder, level="monitor", sensitivity=(0.0, 1.0)):
+    def __init__(self, run, seed, skew, folder, level="monitor", sensitivity=(0.0, 1.0), nodes=None):
         self.run = run
         self.vdd = run["vdd"]
         self.seed = seed
@@ -389,12 +477,16 @@ class Sample:
         self.offsets = {0: 0.0, 1: 0.0}
         self.settle_ladder = spice.StepLadder(SETTLE_STEPS)
         self.decision_ladder = spice.StepLadder(DECISION_STEPS)
+        self.nodes = nodes
+        self.starts = {}
+        self.stepped = 0
+        self.read_level = 0
 
     def deck(self, title, body):
         text = spice.deck_text(title, body, self.run, levels=(self.level,))
         return seeded(text, self.seed)
 
-    def simulate(self, name, body, probes, steps, preset):
+    def simulate(self, name, body, probes, steps, preset, control=""):
         """Run one deck on a step ladder and return its waveforms, the average held at preset at the start."""
         waves = "waves.dat"
         probes = list(dict.fromkeys(probes + ["xmon.average"]))
@@ -404,6 +496,7 @@ class Sample:
 .control
 run
 wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
+{control}
 .endc
 """)
             # A failed source stepping either stops the run or leaves an operating point without
@@ -417,13 +510,15 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
                     raise
                 output = SOURCE_STEPPING_FAILED
             if SOURCE_STEPPING_FAILED in output:
-                spice.run_deck(name, text.replace(OPTIONS, FALLBACK_OPTIONS), folder)
+                text = re.sub(r"^(\.options method=\w+).*$", r"\1", text, flags=re.MULTILINE)
+                output = spice.run_deck(name, text, folder)
+            return output
 
-        steps.run(name, self.folder / name, attempt)
+        output = steps.run(name, self.folder / name, attempt)
         time, waves = spice.read_wrdata(self.folder / name / waves, probes)
         if abs(waves["xmon.average"][0] - preset) > PRESET_HOLD * self.vdd / STRING_UNITS:
             raise BenchError(f"{name} started with the average at {waves['xmon.average'][0]:.4g} V, not at its preset")
-        return time, waves
+        return time, waves, output
 
     def settle(self, chop0, chop1, test, preset, tag):
         """XOR mean over one period, the average at the first clock and the applied phase."""
@@ -434,7 +529,7 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
 .tran 1p {SETTLE_STOP:.6g} 0 STEP
 """
         probes = ["ip", "in", "qp", "qn", "xmon.xor_out", "xmon.average"]
-        time, waves = self.simulate(name, body, probes, self.settle_ladder, preset)
+        time, waves, _ = self.simulate(name, body, probes, self.settle_ladder, preset)
         keep = time >= PHASE_FROM
         phase = monitor_dc.applied_phase(time[keep], waves["ip"][keep], waves["in"][keep], waves["qp"][keep],
                                          waves["qn"][keep], PERIOD)
@@ -446,22 +541,42 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
         }
 
     def decide(self, chop0, chop1, test, code, swap, preset, target, tag):
-        """Corrected decision at one code in one swap state, and the average's miss at the clock in codes."""
+        """Corrected decision at one code in one swap state, and the misses of both inputs at the clock in codes."""
         name = f"decide_{tag}_code{code}_swap{swap}"
         pins = monitor_schedules(chop0, chop1, test, swap, clocks=(CLOCK,))
-        stop = CLOCK + READ_AFTER + 0.02e-9
-        body = circuit(self.vdd, self.skew, pins, ladder_schedules([(0.0, code)])) + f"""
+        ladder_pins = ladder_schedules([(0.0, code)])
+        state = (chop0, chop1, test)
+        if self.nodes is None:
+            raise BenchError("decision runs need the deck's node names")
+        start = self.starts.get(state)
+        if start is None:
+            options = OPTIONS
+        else:
+            options = nodeset(start, logic_levels({**pins, **ladder_pins}, self.vdd)) + "\n" + NEWTON_OPTIONS
+        control = "print " + " ".join(f"v({node})[0]" for node in self.nodes) + f" > {START}"
+        probes = ["mon_out", "xmon.average", "vref_mon", "xmon.xcmp.outp", "xmon.xcmp.outn"]
+        for level in range(self.read_level, len(READ_AFTER)):
+            read = CLOCK + READ_AFTER[level]
+            body = circuit(self.vdd, self.skew, pins, ladder_pins) + f"""
 .ic v(xmon.average_mid)={preset:.7g} v(xmon.average)={preset:.7g}
-{OPTIONS}
-.tran 1p {stop:.6g} 0 STEP
+{options}
+.tran 1p {read + READ_MARGIN:.6g} 0 STEP
 """
-        probes = ["mon_out", "xmon.average"]
-        time, waves = self.simulate(name, body, probes, self.decision_ladder, preset)
-        decision = decided(value_at(time, waves["mon_out"], CLOCK + READ_AFTER), self.vdd)
-        miss = (value_at(time, waves["xmon.average"], CLOCK) - target) / (self.vdd / STRING_UNITS)
-        if abs(miss) > MISS_LIMIT:
-            raise BenchError(f"{name} reached the clock {miss:.3g} codes off the settled average")
-        return decision ^ swap, miss
+            time, waves, output = self.simulate(name, body, probes, self.decision_ladder, preset, control)
+            self.stepped += SOURCE_STEPPING in output
+            outputs = [value_at(time, waves[probe], read) for probe in ("xmon.xcmp.outp", "xmon.xcmp.outn", "mon_out")]
+            decision = latched(*outputs, self.vdd)
+            if decision is not None:
+                self.read_level = level
+                break
+        else:
+            raise BenchError(f"{name}: the comparator had not decided {READ_AFTER[-1] * 1e9:.3g} ns after the clock")
+        miss, drift = clock_misses(time, waves["xmon.average"], waves["vref_mon"], target, self.vdd, name)
+        path = self.folder / name / START
+        if not path.is_file():
+            raise BenchError(f"{name} wrote no start values")
+        self.starts[state] = start_values(path.read_text(), self.nodes)
+        return decision ^ swap, miss, drift
 
     def settled(self, chop0, chop1, test, guess):
         tag = f"state{chop0 + 2 * chop1}" + ("_test" if test else "")
@@ -477,13 +592,14 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
         tag, first, average, preset = self.settled(chop0, chop1, test, guess)
         threshold = average / self.vdd * STRING_UNITS - WINDOW_START
         above = {0: {}, 1: {}}
-        misses = []
+        misses, drifts = [], []
         for swap in (0, 1):
             # Each swap state starts where the last chop state put the comparator's offset.
             start = int(np.clip(np.floor(threshold + self.offsets[swap]), 0, CODES - 1))
             while (code := next_code(above[swap], start)) is not None:
-                above[swap][code], miss = self.decide(chop0, chop1, test, code, swap, preset, average, tag)
+                above[swap][code], miss, drift = self.decide(chop0, chop1, test, code, swap, preset, average, tag)
                 misses.append(abs(miss))
+                drifts.append(abs(drift))
             result = search_result(above[swap])
             if 0 < result < CODES - 1:
                 self.offsets[swap] = result + 0.5 - threshold
@@ -494,6 +610,7 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
             "phase": first["phase"],
             "results": [search_result(above[swap]) for swap in (0, 1)],
             "miss": max(misses),
+            "drift": max(drifts),
             "decisions": len(misses),
         }
 
@@ -545,6 +662,24 @@ wrdata vref.dat v(vref_mon)
             for start in starts]
 
 
+def decision_nodes(run, folder):
+    """Node names of a decision deck, from an operating point at seed 1, skew 0 and code 16."""
+    pins = monitor_schedules(0, 0, 0, 0, clocks=(CLOCK,))
+    body = circuit(run["vdd"], 0, pins, ladder_schedules([(0.0, CODES // 2)])) + f"""
+{OPTIONS}
+.control
+op
+display > {VECTORS}
+.endc
+"""
+    text = seeded(spice.deck_text("monitor decision nodes", body, run, levels=("monitor",)), SELF_TEST_SEED)
+    spice.run_deck("nodes", text, folder)
+    path = Path(folder) / VECTORS
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return node_names(path.read_text())
+
+
 def stuck_monitor(folder):
     """A copy of the monitor level with the XOR's port_a tied to vss."""
     text = (spice.SPICE / "monitor.sp").read_text()
@@ -592,16 +727,26 @@ def main():
     figures["xor_preset_sensitivity"] = sensitivity[0]
     figures["preset_kept_at_clock"] = sensitivity[1]
 
+    nodes = decision_nodes(run, root / "nodes")
+
     # READINGS
     cases = [(seed, skew) for seed in seeds for skew in skews]
+    samples = {}
 
-    def read(case):
+    def read(case, levels=(0, 0)):
         seed, skew = case
         folder = root / f"seed{seed}_skew{label_of(skew)}"
-        return Sample(run, seed, skew, folder, sensitivity=sensitivity).reading()
+        samples[case] = Sample(run, seed, skew, folder, sensitivity=sensitivity, nodes=nodes)
+        samples[case].decision_ladder.level, samples[case].read_level = levels
+        return samples[case].reading()
 
+    # The first reading runs alone, and every other one starts its decision runs at the step and
+    # read time where the first one ended: at ff the first decision run of nearly every reading
+    # stalled at 4 ps, and at ss nearly every decision is still open 0.11 ns after the clock.
+    readings = {cases[0]: read(cases[0])}
+    levels = (samples[cases[0]].decision_ladder.level, samples[cases[0]].read_level)
     with ThreadPoolExecutor(THREADS) as pool:
-        readings = dict(zip(cases, pool.map(read, cases)))
+        readings.update(zip(cases[1:], pool.map(lambda case: read(case, levels), cases[1:])))
     for (seed, skew), result in readings.items():
         print(f"seed {seed:2d} skew {skew:+3d}: applied {result['applied']:.3f}, reading {result['reading']:.4f}, "
               f"from the averages {result['average']:.3f}, results {result['results']}", file=sys.stderr)
@@ -633,7 +778,9 @@ def main():
     figures["xor_gain_error_pct"] = float(np.mean(gains))
     states = [state for result in readings.values() for state in result["states"]]
     figures["clock_miss_codes"] = max(state["miss"] for state in states)
+    figures["vref_clock_drift_codes"] = max(state["drift"] for state in states)
     figures["decision_runs"] = sum(state["decisions"] for state in states)
+    figures["decision_runs_source_stepped"] = sum(sample.stepped for sample in samples.values())
     figures["chop_spread_half_codes"] = max(chop_spread(r["contributions"]) for r in readings.values())
 
     # VREF_MON SETTLING
@@ -650,7 +797,8 @@ def main():
         code = 0
         for skew in test_skews:
             folder = root / f"self_test_{kind}" / f"skew{label_of(skew)}"
-            sample = Sample(run, SELF_TEST_SEED, skew, folder, level, sensitivity)
+            sample = Sample(run, SELF_TEST_SEED, skew, folder, level, sensitivity, nodes)
+            sample.decision_ladder.level, sample.read_level = levels
             known = kind == "healthy" and (SELF_TEST_SEED, skew) in readings
             result = readings[(SELF_TEST_SEED, skew)] if known else sample.reading()
             ends, inputs = sample.ends_and_inputs(result["states"][0])

@@ -211,15 +211,6 @@ def test_window_outside_the_waveform_fails():
         monitor.window_mean(time, np.array([0.0, np.nan, 1.0]), 0.0, 1.0)
 
 
-def test_decided_levels():
-    assert monitor.decided(0.69, VDD) == 1
-    assert monitor.decided(0.01, VDD) == 0
-    with pytest.raises(BenchError):
-        monitor.decided(0.35, VDD)
-    with pytest.raises(BenchError):
-        monitor.decided(float("nan"), VDD)
-
-
 # STATISTICS
 
 def test_worst_skew_in_both_orders():
@@ -264,3 +255,98 @@ def test_stuck_monitor_ties_port_a(tmp_path, monkeypatch):
     (spice_dir / "monitor.sp").write_text("Xxor a b mon_en xor_out vdd vss iq_xor\n")
     with pytest.raises(BenchError):
         monitor.stuck_monitor(tmp_path / "again")
+
+
+# DECISIONS
+
+def test_latched_reads_the_fallen_output_and_the_latch():
+    assert monitor.latched(0.69, 0.01, 0.69, VDD) == 1
+    assert monitor.latched(0.01, 0.69, 0.01, VDD) == 0
+
+
+def test_latched_leaves_open_outputs_open():
+    assert monitor.latched(0.69, 0.69, 0.69, VDD) is None
+    assert monitor.latched(0.30, 0.05, 0.69, VDD) is None
+    assert monitor.latched(0.05, 0.05, 0.01, VDD) is None
+    assert monitor.latched(0.69, 0.01, 0.35, VDD) is None
+    assert monitor.latched(0.69, 0.01, 0.01, VDD) is None
+    assert monitor.latched(0.01, 0.69, 0.69, VDD) is None
+    with pytest.raises(BenchError):
+        monitor.latched(float("nan"), 0.01, 0.69, VDD)
+    with pytest.raises(BenchError):
+        monitor.latched(0.69, 0.01, float("nan"), VDD)
+
+
+# OPERATING POINTS
+
+DISPLAY = """Here are the vectors currently active:
+
+Title: monitor decision nodes
+Name: op1 (Operating Point)
+
+    code0               : voltage, real, 1 long
+    n.xbias.na1#di      : voltage, real, 1 long
+    vdd#branch          : current, real, 1 long
+    xmon.average        : voltage, real, 1 long [default scale]
+    xmon.xcmp.swap_b    : voltage, real, 1 long
+"""
+
+
+def test_node_names_keep_node_voltages_only():
+    assert monitor.node_names(DISPLAY) == ["code0", "xmon.average", "xmon.xcmp.swap_b"]
+    with pytest.raises(BenchError):
+        monitor.node_names("Here are the vectors currently active:\n")
+
+
+def test_start_values_known_answer_and_missing_node():
+    text = "v(code0)[0] = 7.0e-01\nv(xmon.average)[0] = -3.125e-01\n"
+    assert monitor.start_values(text, ["code0", "xmon.average"]) == {"code0": 0.7, "xmon.average": -0.3125}
+    with pytest.raises(BenchError):
+        monitor.start_values(text, ["code0", "xmon.average", "vref_mon"])
+    with pytest.raises(BenchError):
+        monitor.start_values("v(code0)[0] = garbled\n", ["code0"])
+
+
+def test_logic_levels_follow_the_code_and_the_swap():
+    pins = {**monitor.monitor_schedules(0, 1, 0, swap=1), **monitor.ladder_schedules([(0.0, 9)])}
+    levels = monitor.logic_levels(pins, VDD)
+    assert levels["code0"] == levels["code3"] == VDD
+    assert levels["code1"] == levels["code2"] == levels["code4"] == 0.0
+    assert levels["drive_code0"] == levels["source_code0"] == 0.0
+    assert levels["drive_code1"] == VDD
+    assert levels["xladder.code0b"] == 0.0 and levels["xladder.code1b"] == VDD
+    assert levels["mon_swap"] == VDD and levels["xmon.xcmp.swap_b"] == 0.0
+    assert levels["mon_chop1"] == VDD and levels["mon_chop0"] == 0.0
+    pins["mon_test"] = [(0.0, 2)]
+    with pytest.raises(BenchError):
+        monitor.logic_levels(pins, VDD)
+
+
+def test_nodeset_moves_logic_and_leaves_the_preset():
+    start = {"code0": 0.0, "vref_mon": 0.3111, "xmon.average": 0.35, "xmon.average_mid": 0.35}
+    text = monitor.nodeset(start, {"code0": VDD})
+    assert text.splitlines() == [".nodeset v(code0)=0.7", "+ v(vref_mon)=0.3111"]
+    with pytest.raises(BenchError):
+        monitor.nodeset(start, {"code5": VDD})
+
+
+def test_clock_misses_in_codes_with_sign():
+    code = VDD / monitor.STRING_UNITS
+    time = np.array([0.0, monitor.CLOCK, 2 * monitor.CLOCK])
+    average = np.array([0.35, 0.35 + 0.05 * code, 0.30])
+    vref = np.array([0.31, 0.31 - 0.08 * code, 0.33])
+    miss, drift = monitor.clock_misses(time, average, vref, 0.35, VDD)
+    assert miss == pytest.approx(0.05)
+    assert drift == pytest.approx(-0.08)
+
+
+@pytest.mark.parametrize("average_off, vref_off", [(0.15, 0.0), (-0.15, 0.0), (0.0, 0.15), (0.0, -0.15)])
+def test_clock_misses_fail_off_the_settled_inputs(average_off, vref_off):
+    code = VDD / monitor.STRING_UNITS
+    time = np.array([0.0, monitor.CLOCK, 2 * monitor.CLOCK])
+    average = np.full(3, 0.35) + np.array([0.0, average_off * code, 0.0])
+    vref = np.full(3, 0.31) + np.array([0.0, vref_off * code, 0.0])
+    with pytest.raises(BenchError):
+        monitor.clock_misses(time, average, vref, 0.35, VDD)
+    with pytest.raises(BenchError):
+        monitor.clock_misses(time[:1], average[:1], vref[:1], 0.35, VDD)

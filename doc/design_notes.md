@@ -52,7 +52,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Comparator decided during kickback** (`monitor` decision run, tt, seed 1, 5.2 mV from the threshold). The 2-fin input-swap switches let the clock edge kick the input gates down 120 mV, and the two swap states saw different offsets, so the swap did not cancel them. Four 8-fin transmission gates dip 16 mV and recover within 40 ps.
 - **Unequal tap loads** (`monitor`, tt, mismatch off). The divider loads only the p taps, so the settled averages read 0.8° low. mon_chop now carries a 4n + 4p-fin inverter on `in` and on `qn`.
 - **ngspice's `avg` measure was off by up to 2.8 mV** over one-period windows. The monitor benches take their means by the trapezoid rule from the saved waveforms.
-- **Operating points of the decision decks**: dynamic gmin stepping took about 700 iterations a deck, and source stepping (`gminsteps=0`) about 200 but failed on a few decks, where ngspice ran on from an operating point without the preset. A deck whose source stepping fails reruns with gmin stepping, and a deck whose average does not start at its preset, or misses its settled value at the clock by more than 0.1 code, fails the bench.
+- **Operating points of the decision decks**: dynamic gmin stepping took about 700 iterations a deck, and source stepping (`gminsteps=0`) about 90 at tt and 350 at ss once Newton from zero had failed in 100, but failed on a few decks, where ngspice ran on from an operating point without the preset. Newton from a neighbouring code's operating point failed too. The first decision deck of a chop state now goes straight to source stepping, and each later one starts Newton from the last one's operating point with the code and swap levels moved to the new deck's, which converges in about 10 iterations. A deck whose source stepping fails reruns with gmin stepping, and a deck whose average does not start at its preset, or misses its settled value at the clock by more than 0.1 code, or whose vref_mon moves by more than 0.1 code from its operating point by the clock, fails the bench.
+- **Decision runs stalled at 4 ps at ff** (`monitor` bench): one decision run early in nearly every reading stopped with "Timestep too small", naming the I tap driver's input `gip`, and each stall cost about four decision runs before the reading went on at 2 ps. The first reading now runs alone, and every other one starts at the step and the read time that the first one ended with.
 - **vref_mon takes 51.7 ns for a full-window step at ss** (`monitor` bench), against the 12 reference cycles (42.7 ns at 281.25 MHz) that the controller waits after a code change; one-code steps settle in 17 ns. A binary search steps at most eight codes, which at the full step's time constant settles to a quarter code in about 37 ns. The self-test's step from code 0 to 31 decides on an average at least 7 codes below code 31 at ±10° of skew, and its return to code 16 comes with a mon_test change, after which the controller waits 20 cycles (71 ns). A faster fine-window tree (transmission gates) would remove the exception and was not built.
 - **Kickback on unequal sources.** On the clock's rising edge the ladder tap dipped 11 to 15 mV while the average moved 1 mV, and the decision was wrong by 2.5 mV in both swap states, because the weaker source stays on the ladder side whichever way the inputs are swapped. A 100 fF hold capacitor on vref_mon, equal to the average's, fixes it.
 - **NAND output latch favoured the previous decision** by over 2.6 mV, because its stored state loaded the two outputs unequally. A PMOS set and clear latch replaced it.
