@@ -387,8 +387,10 @@ RUN_TABLES = {
         ("settled phase", cell("settle", "phase_settled_ps", fixed(2, " ps"))),
         ("static offset", cell("settle", "static_offset_ps", fixed(2, " ps"))),
         ("frequency error", cell("settle", "frequency_error_ppm", fixed(1, " ppm"))),
-        ("model overshoot error", cell("settle", "overshoot_error_pct", fixed(2, "%"))),
-        ("model settling error", cell("settle", "settling_error_pct", fixed(2, "%"))),
+        ("overshoot, settling (transistors)", lambda f: f"{figure(f, 'settle', 'overshoot_pct'):.1f}%, "
+         f"{figure(f, 'settle', 'settling_ns'):.0f} ns"),
+        ("overshoot, settling (model)", lambda f: f"{figure(f, 'settle', 'model_overshoot_pct'):.1f}%, "
+         f"{figure(f, 'settle', 'model_settling_ns'):.0f} ns"),
         ("count error", cell("loop", "count_error_cycles", whole)),
         ("correction (model)", lambda f: f"{figure(f, 'loop', 'correction_ps'):.1f} ps "
          f"({figure(f, 'loop', 'model_correction_ps'):.1f})"),
