@@ -13,6 +13,7 @@ import measure  # noqa: E402
 import settle  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
+import zdomain  # noqa: E402
 
 FREF = 250e6
 DIVIDE = 16
@@ -138,8 +139,12 @@ def figures(run, waves, start):
     vdd = run["vdd"]
     reference = rising(time, wave["ref_clk"], vdd)
     feedback = rising(time, wave["fb_clk"], vdd)
-    offsets = measure.edge_offsets(reference[reference >= start], feedback)
+    edges, offsets = measure.edge_pairs(reference[reference >= start], feedback)
     settled, mean = measure.settled_phase(offsets, JUDGED_CYCLES)
+    try:
+        response = zdomain.step_metrics(edges - edges[0], offsets, PHASE_ERROR)
+    except ValueError as error:
+        raise measure.MeasureError(f"step metrics: {error}")
 
     tail_start = reference[-(JUDGED_CYCLES + 1)]
     output = rising(time, wave["ip"], vdd)
@@ -153,6 +158,8 @@ def figures(run, waves, start):
         "phase_settled_ps": settled * 1e12,
         "static_offset_ps": abs(mean) * 1e12,
         "frequency_error_ppm": abs(f_out / (DIVIDE * f_ref) - 1) * 1e6,
+        "overshoot_pct": response["overshoot_pct"],
+        "settling_ns": response["settling_ns"],
         "output_ghz": f_out / 1e9,
         "iq_phase_deg": measure.phase_lag_deg(output, quadrature[quadrature >= tail_start], 1 / f_out),
         "vtune_v": float(np.mean(wave["vtune"][tail])),

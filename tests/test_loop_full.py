@@ -101,3 +101,32 @@ def test_every_controller_pin_is_loaded():
     stimulus = loop.stimulus({"vdd": VDD}, [], {"band": 9, "vtune": 0.36, "trim": 4}, 10e-9, 1e-9, 20e-9, 3e-12)
     for net in ("ref_clk", "fb_clk", "up", "dn", "ref_late"):
         assert f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt" in stimulus
+
+
+def stepped_waves(offset_of, stop=320e-9):
+    """Locked waves whose feedback offset follows offset_of(time) from the first reference edge."""
+    time, wave = locked_waves(0.0, stop=stop)
+    wave["fb_clk"] = clock(time, 250e6, 0.3e-9 + offset_of(np.maximum(time - 0.3e-9, 0.0)))
+    return time, wave
+
+
+def test_a_first_order_decay_settles_at_tau_ln_20_without_overshoot():
+    tau = 20e-9
+    result = loop.figures(RUN, stepped_waves(lambda t: 250e-12 * np.exp(-t / tau)), 0.2e-9)
+    assert result["overshoot_pct"] == pytest.approx(0.0, abs=0.5)
+    assert result["settling_ns"] == pytest.approx(tau * np.log(20) * 1e9, abs=4.0)
+
+
+def test_a_damped_ring_overshoots_by_its_first_trough():
+    tau, period = 40e-9, 80e-9
+    omega = 2 * np.pi / period
+    trough = np.pi / omega - np.arctan(1 / (omega * tau)) / omega
+    expected = -100 * np.exp(-trough / tau) * np.cos(omega * trough)
+    result = loop.figures(RUN, stepped_waves(lambda t: 250e-12 * np.exp(-t / tau) * np.cos(omega * t)), 0.2e-9)
+    assert expected == pytest.approx(38.7, abs=0.1)
+    assert result["overshoot_pct"] == pytest.approx(expected, abs=1.0)
+
+
+def test_a_loop_that_has_not_settled_fails():
+    with pytest.raises(measure.MeasureError, match="step metrics"):
+        loop.figures(RUN, stepped_waves(lambda t: 50e-12 * np.cos(2 * np.pi * t / 24e-9)), 0.2e-9)
