@@ -19,7 +19,7 @@ The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the pins, registers
 
 ## Results
 
-The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit b23ed4a (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it. The sections below name the runs of their own figures.
+The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit 4a5ed25 (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it. The tables of the sections below are written by the same generator from the same run's bench logs, between markers of their own; a figure in the prose that comes from another run names it.
 
 <!-- results begin: written by doc/datasheet.py, do not edit -->
 | Row | Limit | tt | ss | ff | Source | Status |
@@ -27,16 +27,16 @@ The table is written by `doc/datasheet.py` from the bench jobs of the CI run on 
 | coverage_low | at most 3.5 GHz | 1.84 | 1.21 | 2.97 | schematic, `vco` | met |
 | coverage_high | at least 4.5 GHz | 8.15 | 5.22 | 12.4 | schematic, `vco` | met |
 | band_overlap | at least 15 % | 54.2 | 36.5 | 61.7 | schematic, `vco` | met |
-| iq_phase_error | at most 2.5 deg | 1.67 | 1.95 | 1.45 | schematic, `iq` | met |
+| iq_phase_error | at most 2.5 deg | 1.65 | 1.83 | 1.37 | schematic, `iq` | met |
 | i_leads_q | at least 20 starts | 20 | 20 | 20 | schematic, `starts` | met |
-| monitor_error | at most 2 deg | 1.01 | 1.95 | 1.13 | schematic, `monitor` | met |
+| monitor_error | at most 2 deg | 1.04 | 1.72 | 1.13 | schematic, `monitor` | met |
 | bandwidth_low | at least 5.5 MHz | 7.03 | 7.17 | 7.06 | model, `model` | met |
 | bandwidth_high | at most 11 MHz | 8.92 | 8.79 | 8.99 | model, `model` | met |
 | phase_margin | at least 55 deg | 66.3 | 64.9 | 63.1 | model, `model` | met |
 | lock_time | at most 12 us | 8.73 | 8.76 | 8.63 | model, with the controller RTL, `model` | met |
-| jitter | at most 3 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `model` | met |
-| jitter_stretch (stretch) | at most 2.5 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `model` | met (stretch) |
-| reference_spur (stretch) | at most −35 dBc | −72.3 | −72.3 | −70.6 | model, with the detector and pump on the schematic, `model` | met (stretch) |
+| jitter | at most 3 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `noise` | met |
+| jitter_stretch (stretch) | at most 2.5 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `noise` | met (stretch) |
+| reference_spur (stretch) | at most −35 dBc | −72.3 | −72.3 | −70.6 | model, with the detector and pump on the schematic, `noise` | met (stretch) |
 | lock_typical_phase | at most 5 ps | 1.36 |  |  | schematic, settling run, `settle` | met |
 | lock_typical_frequency | at most 100 ppm | 30.7 |  |  | schematic, settling run, `settle` | met |
 | lock_phase | at most 5 ps | 1.36 | 1.52 | 0.766 | schematic, settling run, `settle` | met |
@@ -50,45 +50,49 @@ The table is written by `doc/datasheet.py` from the bench jobs of the CI run on 
 | logic_bench | at most 0 cases | 0 |  |  | RTL, `logic` | met |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL, `logic` | met |
 | flow_routing | at most 0 violations | 0 |  |  | routed netlist, `flow` | met |
-| flow_slack_slow | at least 0 ns | 0.045 |  |  | routed netlist, `flow` | met |
-| flow_slack_fast | at least 0 ns | 0.019 |  |  | routed netlist, `flow` | met |
+| flow_slack_slow | at least 0 ns | 0.046 |  |  | routed netlist, `flow` | met |
+| flow_slack_fast | at least 0 ns | 0.020 |  |  | routed netlist, `flow` | met |
 <!-- results end -->
 
-Power is judged at tt; the ss and ff figures in brackets are printed by the same bench. The three planted faults are caught in the same run (see "Planted faults").
+Power is judged at tt; the closed-loop table below gives the ss and ff figures that the same bench prints. The four planted faults are caught in the same run (see "Planted faults").
 
 ## Oscillator
 
-The figures are from the `vco` bench in the CI run above: 16 bands at five vtune points inside the control window (0.20 V to VDD − 0.20 V), each band in one transient, with the taps loaded by the divider and by the monitor's chopper and XOR, and each output by its four lanes and their next stage.
+The table is the `vco` bench's in the CI run above: 16 bands at five vtune points inside the control window (0.20 V to VDD − 0.20 V), each band in one transient, with the taps loaded by the divider and by the monitor's chopper and XOR, and each output by its four lanes and their next stage. Each vtune point is measured over three periods at 0.8 of the next band's frequency at that point (band 15 over 1 ns).
 
+<!-- oscillator table begin: written by doc/datasheet.py, do not edit -->
 | Corner | fmin (band 0) | fmax (band 15) | least overlap | band for 4 GHz | Kvco between the taps | inner segments against the secant | I to Q | qvco, bias and buffers |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.838 GHz | 8.137 GHz | 54.2% | 9 | 3.81 GHz/V | 0.98 / 1.02 | +90.10° | 7.54 mW |
-| ss | 1.213 GHz | 5.222 GHz | 36.5% | 13 | 2.86 GHz/V | 1.00 / 1.00 | +90.37° | 5.47 mW |
-| ff | 2.972 GHz | 12.344 GHz | 61.7% | 3 | 3.94 GHz/V | 1.01 / 0.99 | +90.05° | 10.99 mW |
+| tt | 1.838 GHz | 8.151 GHz | 54.2% | 9 | 3.82 GHz/V | 0.98 / 1.02 | +90.14° | 7.52 mW |
+| ss | 1.213 GHz | 5.222 GHz | 36.5% | 13 | 2.86 GHz/V | 1.00 / 1.00 | +90.36° | 5.44 mW |
+| ff | 2.973 GHz | 12.380 GHz | 61.7% | 3 | 3.94 GHz/V | 1.01 / 0.99 | +90.01° | 11.00 mW |
+<!-- oscillator table end -->
 
 ![Tuning curves](doc/tuning_curves.png)
 
 The ring sets most of the I/Q error, so every ring device, band capacitor and starving device is twice the size that the frequency alone needs (192-fin core and 64-fin coupling inverters, m = 1/3, and 1400-fin starving devices), and the output buffers' first stage has 100 fins a device. The band capacitors are 72 fF fixed and 23 fF units a node, which puts the top of band 15 at ss 16.0% above 4.5 GHz and the bottom of band 0 at ff 15.1% below 3.5 GHz. vco_bias has a second, rvt branch that turns on near VDD/3 and holds the slope between the trim taps within 2% of the tap secant.
 
-The I/Q error over 30 mismatch seeds (`iq` bench, |mean| + 3σ, rising and falling output edges judged apart) is 1.67° at tt, 1.95° at ss and 1.42° at ff against 2.5°. Every one of the 20 seeded starts settled with I leading at 3.5, 4.0 and 4.5 GHz, at the reset start and in bands 0 and 15 at vtune = 0 V, at every corner (`starts` bench). The starts run on the ring alone, vco_bias and qvco, with 13 fF stand-ins for the output buffers' first stages on the stage-0 nodes, at the band and vtune that the whole output sample needs for each target.
+The I/Q error over 30 mismatch seeds (`iq` bench, |mean| + 3σ, rising and falling output edges judged apart) is in the results table. Each seed runs one deck a frequency, started from the whole node state that the sample without mismatch reaches after 4 ns at that band and vtune, so the operating point takes a few Newton iterations instead of about a thousand. The first seed is also run from a 4 ns start, and the short wait (0.3 ns) holds only where it lies within half the bench's settling limit of that run; a point that then drifts by more than half the limit runs again with a 1 ns wait. Every one of the 20 seeded starts settled with I leading at 3.5, 4.0 and 4.5 GHz, at the reset start and in bands 0 and 15 at vtune = 0 V, at every corner (`starts` bench). The starts run on the ring alone, vco_bias and qvco, with 13 fF stand-ins for the output buffers' first stages on the stage-0 nodes, at the band and vtune that the whole output sample needs for each target.
 
 ## Loop gain, calibration and the model
 
 The pump gives (16 + code) × 1.6 µA at tt with a 5-bit trim, from a k·VDD/R bias, so Icp·R1 does not move with res_scale. The filter is R1 3.9 kΩ, C1 36 pF, C2 0.37 pF, R3 1.2 kΩ and C3 0.9 pF; C1 went from 30 to 36 pF for phase margin at ff. The controller counts fb_clk over 512 reference cycles at the VDD/3 and 2·VDD/3 taps and picks the code that holds (16 + code)·D at 16·TRIM_TARGET, where TRIM_TARGET is written for the reference (166 at 250 MHz); this holds Icp·Kvco whatever the reference. A band is accepted only when the target lies between its counts at the two taps, with a guard.
 
-The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 at seven vtune points, then the bands that calibration lands on over that table until none is new, the pump's up and down currents against vtune at the codes used, the PFD reset and the divider delay), runs calibration in Python with the controller's rules, sweeps targets across the band chosen for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and computes bandwidth and margin at each lock point with the local Kvco. It then runs `pll_ctrl` in Icarus around the fitted plant from reset to the lock flag. All figures are from the CI run.
+The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 at seven vtune points, then the bands that calibration lands on over that table until none is new, the pump's up and down currents against vtune at the codes used, the PFD reset and the divider delay), runs calibration in Python with the controller's rules, sweeps targets across the band chosen for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and computes bandwidth and margin at each lock point with the local Kvco. It then runs `pll_ctrl` in Icarus around the fitted plant from reset to the lock flag. A lock point on a band that the bench did not measure directly fails the bench. The measuring code that it shares with the `noise` bench is `benches/corner_fit.py`; the two benches share no results.
 
+<!-- calibration table begin: written by doc/datasheet.py, do not edit -->
 | Corner | bands at 3.5 / 4.0 / 4.5 GHz | trim codes | codes needed over the sweep | loop gain against design | bandwidth | margin | lock |
 |---|---|---|---|---|---|---|---|
-| tt | 8 / 9 / 11 | 10 / 8 / 3 | 2.7 to 10.1 | 0.90 to 1.12 | 7.05 to 8.89 MHz | 66.3° | 8.75 µs |
-| ss | 12 / 13 / 14 | 19 / 17 / 16 | 15.8 to 19.9 | 0.91 to 1.09 | 7.17 to 8.79 MHz | 64.9° | 8.99 µs |
-| ff | 0 / 2 / 4 | 9 / 7 / 4 | 3.9 to 9.2 | 0.87 to 1.12 | 7.08 to 8.97 MHz | 63.1° | 8.57 µs |
+| tt | 8 / 9 / 11 | 10 / 7 / 3 | 2.7 to 10.1 | 0.90 to 1.13 | 7.03 to 8.92 MHz | 66.3° | 8.73 µs |
+| ss | 12 / 13 / 14 | 19 / 17 / 16 | 15.8 to 19.9 | 0.91 to 1.09 | 7.17 to 8.79 MHz | 64.9° | 8.76 µs |
+| ff | 0 / 2 / 4 | 9 / 7 / 4 | 3.9 to 9.2 | 0.87 to 1.12 | 7.06 to 8.99 MHz | 63.1° | 8.63 µs |
+<!-- calibration table end -->
 
-The band fit (1/f linear in the switched capacitance, from bands 0, 5, 10 and 15) is 4.9% off in frequency and −12% in slope at tt and 6.3% and −14% at ss on the wider capacitor ratio, so the lock points use directly measured bands only.
+The band fit (1/f linear in the switched capacitance, from bands 0, 5, 10 and 15) is about 5% off in frequency and −12% in slope at tt (`vco_fit_error_pct` and `vco_fit_kvco_error_pct` in the bench's log), so the lock points use directly measured bands only.
 
 ## Noise and spur
 
-ngspice's devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise, and it says so. The `model` bench makes it at every corner, at the lock point that calibration chooses for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and `jitter_ps` is the worst of the three, integrated from 10 kHz to 100 MHz.
+ngspice's devices are silent in transient, so the random jitter is an estimate from simulated sensitivities and device noise, and it says so. The `noise` bench makes it at every corner, at the lock point that calibration chooses for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and `jitter_ps` is the worst of the three, integrated from 10 kHz to 100 MHz. It measures its own bands, pump currents at calibration's codes, reset pulse and divider delay, as the `model` bench does for the loop, and each ring and spur run keeps a step ladder of its own, so that no figure depends on which thread ran first.
 
 - **Ring nodes** (`benches/oscillator_noise.py`). The ring alone (vco_bias and qvco with the buffer stand-ins) runs at the lock point's band and vtune with 36 charge kicks of 2% of q_max spread over the twelve ring nodes, two to six a node, against a twin run that carries the same sources at zero charge. Each kick's shift of the common I/Q edge, folded onto its node's own phase, gives one impulse sensitivity function for every node by symmetry, and the scatter about its fitted Fourier series checks that symmetry. `.noise` at 16 instants of one cycle, with every ring node and rail held at its instantaneous voltage, gives each device's noise current into its node. White noise goes through the rms of h·α, flicker through its DC part, device by device.
 - **vco_bias and the starving devices** are referred to vtune by `.noise` with the rails held, and go through the local Kvco.
@@ -98,28 +102,32 @@ ngspice's devices are silent in transient, so the random jitter is an estimate f
 
 Each source is shaped by the sampled loop at the lock point (oscillator sources by 1 − H, reference-side sources by N·H, the pump through 2π/Icp). The ASAP7 model cards carry no noise parameters, so the flicker noise is BSIM-CMG's default; the bench also prints the jitter with the flicker raised tenfold (`jitter_flicker10_ps`), which no row judges. The reference spur comes from the detector and pump with the filter in lock (refbuf, pfd, cp, bias, lpf as transistors, reference and feedback through 50 Ω), as the fundamental of the vtune ripple at fref through the local Kvco.
 
+<!-- noise table begin: written by doc/datasheet.py, do not edit -->
 | Corner | worst of 3.5 / 4.0 / 4.5 GHz | ring nodes | vco_bias and starving | pump | filter | reference side | flicker raised tenfold | spur | L(1 MHz), free-running at 4 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.07 ps (1.89 / 1.73 / 2.07) | 0.60 ps | 1.67 ps | 0.66 ps | 0.83 ps | 0.09 ps | 2.85 ps | −72.3 dBc | −85.3 dBc/Hz |
+| tt | 2.07 ps (1.89 / 1.76 / 2.07) | 0.60 ps | 1.67 ps | 0.66 ps | 0.83 ps | 0.09 ps | 2.85 ps | −72.3 dBc | −85.3 dBc/Hz |
 | ss | 2.03 ps (2.03 / 1.85 / 1.68) | 0.85 ps | 1.48 ps | 0.76 ps | 0.77 ps | 0.23 ps | 2.80 ps | −72.3 dBc | −85.6 dBc/Hz |
-| ff | 1.48 ps (1.48 / 1.37 / 1.38) | 0.38 ps | 1.16 ps | 0.47 ps | 0.68 ps | 0.14 ps | 1.96 ps | −70.6 dBc | −87.2 dBc/Hz |
+| ff | 1.48 ps (1.48 / 1.37 / 1.38) | 0.38 ps | 1.16 ps | 0.48 ps | 0.68 ps | 0.14 ps | 1.96 ps | −70.6 dBc | −87.2 dBc/Hz |
+<!-- noise table end -->
 
-The parts are each source's jitter alone at the worst target. vco_bias and the starving devices are the largest source at every corner, about four times the plan's 0.4 ps share, and most of it is the mirror diodes' noise carried into the starving current by the 29:1 mirror; the ring nodes alone give −94.3 dBc/Hz at 1 MHz at tt. Filtering the bias lines or longer mirror devices would bring it down, at a cost in the tuning path's bandwidth or in headroom, and was not done. Edge jitter on the reference side is 241, 119 and 173 fs per edge at tt for refbuf, the detector and the divider. The pump part weights the flicker noise by the reset pulse's share of the cycle, which reads high.
+The parts are each source's jitter alone at the worst target. vco_bias and the starving devices are the largest source at every corner, about four times the plan's 0.4 ps share, and most of it is the mirror diodes' noise carried into the starving current by the 29:1 mirror; the ring nodes alone give −94.2 dBc/Hz at 1 MHz at tt (`l_1mhz_ring_dbc`). Filtering the bias lines or longer mirror devices would bring it down, at a cost in the tuning path's bandwidth or in headroom, and was not done. Edge jitter on the reference side is 241, 119 and 173 fs per edge at tt for refbuf, the detector and the divider (`refbuf_edge_fs`, `pfd_edge_fs`, `divider_edge_fs`). The pump part weights the flicker noise by the reset pulse's share of the cycle, which reads high.
 
 ![Phase noise by source](doc/phase_noise.png)
 
 ## Closed loop
 
-The closed loop runs in two forms in CI, because the whole transistor loop takes 42 to 51 CPU minutes at tt.
+The closed loop runs in two forms in CI, because the whole transistor loop takes 23 CPU minutes at tt on an idle machine and about twice that beside other jobs.
 
-- `settle`: refbuf, pfd, cp, bias, lpf and ladder as transistors, with the reference through 50 Ω, and the oscillator and divider as B-sources fitted at the corner to the bench's own transistor measurement of the chosen band (frequency against vtune through vco_bias, ring-to-fb_clk delay). It starts from the calibrated preset with a 250 ps phase error, runs 420 ns, and judges the last 20 reference cycles. The sampled model runs the same step with the bench's own fits. The run paces its step: 5 ps (3 ps at ff) in windows around every reference edge, feedback edge and the hold release, and up to 100 ps between them; the bench fails if an edge falls less than 50 ps inside a window (the least clearance was 100 ps, at ss).
-- `loop`: every block as transistors, the monitor running and the lane loads on the outputs, two ten-cycle runs started in lock with the reference at +60 ps and −60 ps from the feedback edge, side by side, at 5 ps steps at tt and ss and 3 ps at ff.
+- `settle`: refbuf, pfd, cp, bias, lpf and ladder as transistors, with the reference through 50 Ω, and the oscillator and divider as B-sources fitted at the corner to the bench's own transistor measurement of the chosen band (frequency against vtune through vco_bias, ring-to-fb_clk delay). It starts from the calibrated preset with a 250 ps phase error, runs 420 ns, and judges the last 20 reference cycles. The sampled model runs the same step with the bench's own fits. The run paces its step: 5 ps (3 ps at ff) in windows around every reference edge, feedback edge and the hold release, and up to 100 ps between them; the bench fails if an edge falls less than 50 ps inside a window (`window_clearance_ps` in its log).
+- `loop`: every block as transistors, the monitor running and the lane loads on the outputs, two ten-cycle runs started in lock with the reference at +60 ps and −60 ps from the feedback edge, side by side, at 3 ps at tt, 5 ps at ss and 2.5 ps at ff. Each is the coarsest step that runs through at its corner: every coarser one stalls, at tt on the start at 45 ps and at ff on the hold release or a few ns later, and a stalled attempt costs a rerun.
 
+<!-- closed_loop table begin: written by doc/datasheet.py, do not edit -->
 | Corner | band, vtune, trim | settled phase | static offset | frequency error | overshoot, settling (transistors) | overshoot, settling (model) | count error | correction (model) | power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 0.387 V, 7 | 1.35 ps | 7.08 ps | 32.0 ppm | 12.8%, 216 ns | 12.4%, 212 ns | 0 | 53.2 ps (53.4) | 8.13 mW |
-| ss | 13, 0.355 V, 17 | 1.60 ps | 12.44 ps | 40.9 ppm | 9.4%, 192 ns | 9.1%, 187 ns | 0 | 51.3 ps (51.7) | 5.75 mW |
-| ff | 2, 0.400 V, 7 | 0.55 ps | 3.52 ps | 3.4 ppm | 18.0%, 202 ns | 17.5%, 199 ns | 0 | 56.3 ps (56.6) | 11.69 mW |
+| tt | 9, 0.387 V, 7 | 1.36 ps | 6.94 ps | 30.7 ppm | 12.9%, 216 ns | 12.5%, 213 ns | 0 | 53.3 ps (53.5) | 8.13 mW |
+| ss | 13, 0.355 V, 17 | 1.52 ps | 12.39 ps | 39.7 ppm | 9.4%, 193 ns | 9.1%, 187 ns | 0 | 51.3 ps (51.7) | 5.76 mW |
+| ff | 2, 0.400 V, 7 | 0.77 ps | 3.58 ps | 8.3 ppm | 17.9%, 202 ns | 17.5%, 199 ns | 0 | 56.1 ps (56.6) | 11.70 mW |
+<!-- closed_loop table end -->
 
 Settling is taken to 5% of the step about each run's own final value. The idle force node is held at a buffered copy of vcp, which removed its leakage into vcp (`ladder` bench). The static offset that remains grows with the PFD's reset pulse (135, 222 and 86 ps at tt, ss and ff), and part of it is the R1·C1 tail still settling in the judged window; at ss it misses the 10 ps stretch row. The paced step adds 0.1 to 0.2 ps rms of cycle-to-cycle scatter to the edge offset.
 
@@ -133,13 +141,31 @@ The monitor reads the I/Q error from the I and Q taps: a chopper (port swap, Q i
 
 The `monitor` bench runs at every corner with mismatch on every device, 10 seeds, and skews of −10, −5, 0, +5 and +10° at 4 GHz. I and Q come from real edges through 50 Ω into copies of the output buffer's 8-fin tap drivers, with the divider's input load on the p taps. The ladder, bias and filter are the real cells, every controller pin is driven through a 2-fin inverter, and vref_mon carries the 100 fF hold capacitor. Each chop state is a short run with the average preset near its settled value; each decision is one clocked run, stepped one code at a time from the expected code until the decision changes, in each swap state, and the controller's arithmetic gives the reading. The reference is the I-to-Q phase measured from the waveforms at the monitor's pins.
 
+A decision run costs about 0.3 to 0.5 s of CPU, against 2.5 s before:
+- The first decision run of a chop state solves its operating point by source stepping. Every later one starts Newton from the last run's operating point, with the code and swap logic nodes moved to their new levels, and converges in 7 to 10 iterations; from the old point alone Newton failed.
+- The comparator is clocked 0.1 ns into the run and read 0.11 ns after the clock; where its two outputs have not split by then, the run goes on to 0.15 and 0.3 ns, and the later read holds for the rest of the reading.
+- The bench fails when the average is more than 0.1 code from its settled value at the clock, when vref_mon has moved more than 0.1 code from its operating point by the clock, or when the comparator's outputs have not split by the last read.
+- At ff one decision run early in nearly every reading stalls at 4 ps at node gip. The first reading runs alone, and every other reading starts at the step and read time where the first one ended, so the figures do not depend on thread timing.
+
+<!-- monitor table begin: written by doc/datasheet.py, do not edit -->
 | Corner | error_deg, worst skew | per skew −10 / −5 / 0 / +5 / +10° | XOR duty gain error | largest chop spread | vref_mon full-window step | self-test healthy / stuck | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 1.01° at −10° | 1.01 / 0.98 / 0.98 / 0.98 / 0.93 | 0.82% | 4 half codes | 35.2 ns | code 0, pass / code 2, fail | 45.3 |
-| ss | 1.95° at −5° | 1.84 / 1.95 / 1.57 / 1.57 / 1.31 | 1.73% | 7 half codes | 51.7 ns | code 0, pass / code 2, fail | 42.1 |
-| ff | 1.13° at +10° | 0.92 / 0.92 / 0.92 / 0.92 / 1.13 | 0.52% | 4 half codes | 19.0 ns | code 0, pass / code 2, fail | 57.2 |
+| tt | 1.04° at +10° | 0.84 / 0.90 / 0.98 / 0.98 / 1.04 | 0.82% | 4 half codes | 35.2 ns | code 0, pass / code 2, fail | 8.8 |
+| ss | 1.72° at −10° | 1.72 / 1.66 / 1.57 / 1.57 / 1.48 | 1.73% | 7 half codes | 51.7 ns | code 0, pass / code 2, fail | 9.3 |
+| ff | 1.13° at +10° | 0.80 / 0.92 / 0.92 / 0.97 / 1.13 | 0.52% | 4 half codes | 19.0 ns | code 0, pass / code 2, fail | 10.6 |
+<!-- monitor table end -->
 
-Figures from the monitor jobs of the CI run on a clean clone of d78e5eb (schematic). The margin at ss is 2%, with σ taken from 10 seeds; the mean error is −0.06 to −0.31° at every corner, and its cause with mismatch off (about −0.2° at tt) is not explored. The bench costs 880 to 900 decision runs a corner, about 2.5 s each, and is the largest job of CI.
+The mean error is −0.1 to −0.3° at every corner, and its cause with mismatch off (about −0.2° at tt) is not explored. The bench makes 866 to 902 decision runs a corner.
+
+The shared operating points moved 9 to 12 of the 400 search results a corner by one code, and with them a few readings by one step of 0.3125°. The applied phases and settled averages are the same to the last digit, so the moves are in the decisions alone. The one flip traced (tt, seed 2, −10°, chop state 3, code 24) had vref_mon within 0.03 µV and the average within 4 µV of the old run at the clock: a decision within about 0.01 code of the comparator's threshold, tipped by the clock meeting another phase of the XOR ripple or by the operating point agreeing with the old one only to ngspice's tolerance. 15 of the 21 flips at tt and ss went up, which would fit a threshold moved by about 0.01 code; on 21 flips that lean is weak (p about 0.08). One reading moving one step moves a skew's figure by 0.1 to 0.3°, which is the size of every change below; at ss, −5° lost two outlying readings and +10° gained one. The old method's figures come from the CI run on d78e5eb and were reproduced with the old bench on f26a657 at tt and ss on this machine; the new ones are the runs of the bench as committed (4a5ed25), which the CI run above repeats.
+
+| Corner | error_deg per skew −10 / −5 / 0 / +5 / +10°, old method | new method | error_deg, old → new | CPU minutes, old → new (run beside other jobs) |
+|---|---|---|---|---|
+| tt | 1.01 / 0.98 / 0.98 / 0.98 / 0.93 | 0.84 / 0.90 / 0.98 / 0.98 / 1.04 | 1.01 → 1.04 | 45.3 → 8.7 |
+| ss | 1.84 / 1.95 / 1.57 / 1.57 / 1.31 | 1.72 / 1.66 / 1.57 / 1.57 / 1.48 | 1.95 → 1.72 | 42.1 → 9.1 |
+| ff | 0.92 / 0.92 / 0.92 / 0.92 / 1.13 | 0.80 / 0.92 / 0.92 / 0.97 / 1.13 | 1.13 → 1.13 | 57.2 → 10.4 |
+
+The margin at ss is 14% now against 2%, but one step of one reading is 0.3° there, so we read the ss figure as 1.7 to 2.0° with 10 seeds and keep it as the row's weakest margin.
 
 - The XOR's duty gain error was 4.9% at ss: the 2-fin XNOR core could not settle between an I and a Q edge. The core and its complements now have 4 fins (design notes, "Monitor").
 - vref_mon takes longer than the controller's 12-cycle wait for a full-window step at ss; the steps that decide a reading settle within it (design notes, "Monitor").
@@ -147,9 +173,9 @@ Figures from the monitor jobs of the CI run on a clean clone of d78e5eb (schemat
 
 ## Margins and wire loads
 
-On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (the CI run above) and 2, and the change. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit.
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (a CI run, named there) and 2, and the change. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit.
 
-Margins at wire_scale 1 (CI run of ed7f22c) and 2 (`make wireload` on the same circuits, the vco, starts, settle and loop benches from commit 7489aba and iq and model from ed7f22c), from `doc/wire_loads.py --margins`:
+Margins at wire_scale 1 (CI run of ed7f22c) and 2 (`make wireload` on the same circuits, the vco, starts, settle and loop benches from commit 7489aba and iq and model from ed7f22c), from `doc/wire_loads.py --margins`. The sweep has not run since, so this table predates the results table above and the `noise` bench, whose rows it gives under `model`:
 
 | Row | Limit | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 | Least at ×2 | Under 10% |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -221,14 +247,14 @@ Two failures are listed rather than mended:
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. All four were caught in the CI run on b23ed4a (faults 4 of 4 in 821 s, SIGNOFF PASS); the layout fault's figures below are from a patched copy run with `signoff sim` before CI.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. All four were caught in the CI run on 4a5ed25 (faults 4 of 4 in 286 s, SIGNOFF PASS), with the figures below.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `lock_phase_window.patch` | the lock detector ignores its phase window | `logic_bench`: 4 failed cases, `drift_out_of_range` among them |
 | `coupling_crossed.patch` | the coupling crossing on ring A's side instead of ring B's, so the mode with Q leading grows | `i_leads_q`: 0 of 20 starts at tt, ss and ff |
 | `trim_legs_reversed.patch` | the pump's five trim legs weighted from the wrong end (bit 0 carries 16 units) | `bandwidth_high`: 18.2 MHz at tt and over 11 MHz at two corners, because calibration picks its codes from counts and the current at the chosen code comes out wrong |
-| `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: −0.656 ns at the slow corner and −0.317 ns at the fast one, routing still clean, in a patched copy run with `signoff sim` |
+| `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: −0.669 ns at the slow corner and −0.323 ns at the fast one, routing still clean |
 
 ## Controller
 
@@ -236,25 +262,55 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 99 scenarios: every start band, targets high and low in a band step and at the tap guard, calibration that can't succeed above band 15 and below band 0, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
 
-`pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 771.5 MHz that the fastest band-15 frequency gives over 16) and ref_late as a clock of its own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In the CI run on d78e5eb the routed block has 3141 cells in 384.2 µm² of standard cells and no routing or antenna violation. OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.045 ns at the slow corner (setup 0.375 ns, hold 0.045 ns) and 0.019 ns at the fast corner (setup 0.555 ns, hold 0.019 ns); both are hold on the register port's inputs. The flow's power report gives 0.306 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 10.9 minutes and 25.7 CPU minutes on four threads.
+`pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised, with one free site beside each cell in detailed placement, which cuts the routers' pin access from about 45 to 14 CPU seconds. The detailed router stops after 20 iterations (the stock flow allows 64; our runs are clean after three to six), and make stops at the final report, without the GDS merge or the IR drop analysis that no row reads. Idle OpenMP threads sleep: spinning, they starved the working threads on a loaded machine, and global placement took 33 s on four threads against 4 s on one. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 771.5 MHz that the fastest band-15 frequency gives over 16) and ref_late as a clock of its own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In two runs of the flow bench on 52c4507 (`signoff sim`, identical figures) the routed block has 3141 cells in 384.7 µm² of standard cells and no routing or antenna violation. OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.046 ns at the slow corner (setup 0.363 ns, hold 0.046 ns) and 0.020 ns at the fast corner (setup 0.555 ns, hold 0.020 ns); both are hold on the register port's inputs. The flow's power report gives 0.305 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 3.9 minutes and 7.6 CPU minutes on four threads there, at a load of 4 to 8, against 6.9 and 12.4 before these settings on the same machine.
 
 ## CI time
 
-CI is well over the 30 minutes it aims at, and the overrun is on the pending list. On a clean clone of d78e5eb the bench jobs alone took 52 minutes on 8 cores of this machine (15:22 to 16:14), with the load average near 17: the `monitor`, `model`, `starts`, `loop` and `logic` benches run two to four simulations side by side, so they take more cores than the one that signoff counts for them. iq at ff ran past its 30-minute time-out in that run, and its time-out is now 60 minutes. On a clean clone of b23ed4a, with the longer time-outs, the bench jobs passed all 25 items in 50.5 minutes (3028 s), iq at ff taking 32.7 minutes of wall time. The four faults then took 13.7 minutes (821 s), and the whole CI run 65.4 minutes, ending SIGNOFF PASS. The four planted faults run after the bench jobs, side by side; in the earlier CI run on ed7f22c the three faults then took 10.3 minutes, and the layout fault adds a flow of about 11 minutes beside them.
+CI on a clean clone of 4a5ed25, with `../shared` beside it, an empty HOME and CI=true, took 21.7 minutes on the 8 cores of this machine (1301 s from the start of `.ci/run` to its end) and ended SIGNOFF PASS:
+- about a minute of set-up and the unit tests;
+- the bench jobs, 25 of 25 items, in 16.3 minutes (981 s), with 117 CPU minutes as the benches print them;
+- the four planted faults, 4 of 4, in 4.8 minutes (286 s).
+
+CPU minutes a corner, as each bench printed them in that run:
+
+<!-- cpu table begin: written by doc/datasheet.py, do not edit -->
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 3.0 | 3.4 | 3.5 |
+| iq | 4.7 | 4.6 | 6.9 |
+| starts | 1.8 | 2.0 | 1.8 |
+| monitor | 8.8 | 9.3 | 10.6 |
+| model | 3.4 | 2.9 | 3.7 |
+| noise | 5.1 | 4.8 | 5.4 |
+| settle | 2.7 | 2.6 | 3.5 |
+| loop | 4.5 | 3.1 | 5.4 |
+| logic | 1.9 |  |  |
+| flow | 7.8 |  |  |
+<!-- cpu table end -->
+
+signoff starts the jobs in the order of the configuration, eight at a time. Wall minutes of each job in the same run, read from the times of its files (the job's command file to its log's last write):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 9.2 | 9.5 | 12.0 |
-| iq | 16.8 | 16.9 | timed out |
-| starts | 4.6 | 5.9 | 5.0 |
-| monitor | 45.3 | 42.1 | 57.2 |
-| model | 14.7 | 13.1 | 16.6 |
-| settle | 8.1 | 7.6 | 9.7 |
-| loop | 13.8 | 8.9 | 18.7 |
-| logic | 5.0 | | |
-| flow | 25.7 (10.9 minutes of wall time on four threads) | | |
+| vco | 4.8 | 5.8 | 5.6 |
+| iq | 4.2 | 4.2 | 7.0 |
+| starts | 1.5 | 1.5 | 2.2 |
+| monitor | 6.7 | 7.2 | 7.7 |
+| model | 3.8 | 3.1 | 4.6 |
+| noise | 4.6 | 3.8 | 4.6 |
+| settle | 4.6 | 4.3 | 4.3 |
+| loop | 3.4 | 2.5 | 3.7 |
+| logic | 1.0 | | |
+| flow | 3.9 | | |
 
-CPU minutes a corner, as each bench printed them in the CI run on d78e5eb; iq at ff took 18.1 in the run on ed7f22c. The `monitor` bench adds about 145 CPU minutes, through 880 to 900 clocked decision runs a corner of about 2.5 s each, a quarter of them on the ladder, bias and filter cells. The loop at ff now stalls once at 3 ps and runs at 2 ps. The lever we see is the monitor's decision runs: two decisions a run at the controller's spacing, or the comparator's offset and the ladder's levels measured once a seed, with a subset of clocked decisions to check them.
+The CI run before these changes, on b23ed4a, took 65.4 minutes: 50.5 of bench jobs with 375 CPU minutes, and 13.7 of faults. What cut it:
+- `monitor`: each decision run starts Newton from the last run's operating point instead of source stepping, and stops once the comparator has latched (see "Monitor"); 42 to 57 CPU minutes a corner there.
+- `noise` and `model`: the noise estimate is a bench of its own, so the planted trim fault, which reruns `model` at every corner, no longer reruns the ISF kicks, `.noise` and the spur.
+- `iq`: each seed's decks start from the state of the sample without mismatch, and the seeds run on two threads with a ladder each; at ff it took 32.7 minutes of wall time there.
+- `loop`, `settle`, `starts` and `vco` start each corner on the coarsest step that runs through, instead of stalling on a coarser one and running again; `starts` plans its own frequencies and reruns only a target whose band moved.
+- `flow`: sleeping OpenMP threads, a free site beside each cell, a capped detailed router and no GDS merge (see "Controller"); its rerun under the layout fault had set the faults' 13.7 minutes.
+
+The benches' printed CPU minutes in the run on b23ed4a were about twice those of the same benches run alone on this machine (iq at tt: 16.8 there, 7.4 for the same code here beside other jobs), with the load average near 17; we did not find what doubled them. Every printed figure of the benches is the same when a bench runs twice at one corner (shown for monitor at tt, model and noise at ff, iq, vco and loop at tt, settle at ff and starts at ss), because each thread and each job keeps its own step ladder.
 
 ## Running it
 
@@ -262,16 +318,16 @@ The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 
 
 | Command | What it does |
 |---|---|
-| `make` | the main job, about 15 minutes on three cores: calibration, lock and the noise estimate at tt through the RTL and the model (`model` bench), the settling run and the ten-cycle runs at tt, and the lock transient and phase noise plots |
+| `make` | the main job at tt, about 10 minutes on three cores: calibration and lock through the RTL and the model (`model` bench), the noise estimate (`noise` bench), the settling run and the ten-cycle runs, and the lock transient and phase noise plots |
 | `make test` | what CI runs: the unit tests, then `signoff run signoff/agoquadringpll.toml` whole, and the pending list |
 | `make vco` | the tuning curves at the three corners and their plot |
 | `make logic` | the controller's bench alone |
-| `make flow` | the controller through the stock OpenROAD flow and OpenSTA, about 10 minutes on four threads |
+| `make flow` | the controller through the stock OpenROAD flow and OpenSTA, about 4 minutes on four threads |
 | `make wireload` | every row bench at every corner with each wire load doubled, and `doc/wire_loads.md`, outside CI (about 165 CPU minutes) |
 | `make loop-full` | the whole transistor loop at tt, outside CI |
 | `signoff sim signoff/agoquadringpll.toml BENCH --corner tt` | one bench at one corner while designing |
 
-The benches are Python scripts in `benches/` that build their decks from the corner header and the cells that signoff hands them. `doc/lock_transient.png`, `doc/tuning_curves.png` and `doc/phase_noise.png` are generated by `doc/plots.py` from the settle run at tt, the vco runs and the model run at tt of the CI run on a clean clone of d78e5eb (schematic, and the model for the phase noise). `benches/behavioural.sp` holds the behavioural twins; the settling run uses its fitted oscillator and divider, and the others are a bench aid.
+The benches are Python scripts in `benches/` that build their decks from the corner header and the cells that signoff hands them. `doc/lock_transient.png`, `doc/tuning_curves.png` and `doc/phase_noise.png` are generated by `doc/plots.py` from the settle run at tt, the vco runs and the noise run at tt of the CI run on a clean clone of 4a5ed25 (schematic, and the model for the phase noise). `benches/behavioural.sp` holds the behavioural twins; the settling run uses its fitted oscillator and divider, and the others are a bench aid.
 
 ## Release check
 
