@@ -310,6 +310,12 @@ The CI run before these changes, on b23ed4a, took 65.4 minutes: 50.5 of bench jo
 - `loop`, `settle`, `starts` and `vco` start each corner on the coarsest step that runs through, instead of stalling on a coarser one and running again; `starts` plans its own frequencies and reruns only a target whose band moved.
 - `flow`: sleeping OpenMP threads, a free site beside each cell, a capped detailed router and no GDS merge (see "Controller"); its rerun under the layout fault had set the faults' 13.7 minutes.
 
+Against the run on b23ed4a, these figures of the results table moved, each by the change of method, and each stays on the side of its limit where it was:
+- `iq_phase_error` 1.67 / 1.95 / 1.45° to 1.65 / 1.83 / 1.37° at tt / ss / ff. The seeds now start from the settled state of the sample without mismatch, which settles closer to each seed's own long run (the first seed's long run differs from its short one by 0.03 / 0.07 / 0.01° now, against 0.10 / 0.15 / 0.03° before). At ss almost all of the change is the mean at 3.5 GHz on the rising edge, which moved by −0.11° with a spread of 0.03° over the seeds, while σ moved from 0.517 to 0.512°.
+- `monitor_error` 1.01 / 1.95 / 1.13° to 1.04 / 1.72 / 1.13°: a few decisions within about 0.01 code of the comparator's threshold went the other way on the shared operating points (see "Monitor").
+- `flow_slack_slow` and `flow_slack_fast` 0.045 and 0.019 ns to 0.046 and 0.020 ns, both hold: the free site beside each cell moves the placement.
+- The jitter at 4.0 GHz and tt, which no row judges alone, reads 1.76 ps against 1.73: the old bench's shared step ladder let that run's step depend on the other threads, and the old code run again on this machine gives 1.76 too.
+
 The benches' printed CPU minutes in the run on b23ed4a were about twice those of the same benches run alone on this machine (iq at tt: 16.8 there, 7.4 for the same code here beside other jobs), with the load average near 17; we did not find what doubled them. Every printed figure of the benches is the same when a bench runs twice at one corner (shown for monitor at tt, model and noise at ff, iq, vco and loop at tt, settle at ff and starts at ss), because each thread and each job keeps its own step ladder.
 
 ## Running it
@@ -331,10 +337,9 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 
 ## Release check
 
-`signoff run --release` runs every check and allows nothing open, so a release run is a full run of over an hour on this machine. It has not been run: the time went to the CI runs above. What would stand in its way is what the CI run leaves open, on the pending list:
-- `ci_wall_time`, CI over its 30 minutes;
-- `crossing_runs`, the trim range at the two passives crossings and the pump's drift with passives low;
-- the stretch row `static_phase_offset`, missed at ss (12.4 ps against 10), which the normal run prints as missed without failing; how a release run judges a stretch row was not seen.
+`signoff run signoff/agoquadringpll.toml --release` ran once, on the same clean clone of 4a5ed25 right after its CI run, with `make loop-full` running beside it. It ended SIGNOFF PASS (exit 0) after 27.2 minutes: 25 of 25 items in 1260 s and the faults 4 of 4 in 370 s, with the same figures as the CI run. Nothing stood in its way:
+- a stretch row is printed and gates nothing in a release run either: `static_phase_offset`, missed at ss (12.4 ps against 10), stands as a note, as in the normal run;
+- the pending list then held only the project's own keys (`crossing_runs`, and `ci_wall_time` before this record), which signoff prints but does not judge, so they did not stop the release. They stay open as our own items all the same.
 
 ## Open items
 
@@ -344,8 +349,8 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 - The lock-window delay runs 215 to 311 ps over the corners, and with the PFD's 222 ps reset pulse at ss only about ±40 ps of edge offset passes the phase window there (34 ps at ss 0 °C).
 - The static phase offset misses its 10 ps stretch row at ss.
 - vco_bias carries most of the random jitter.
-- The monitor's margin at ss is 2% (1.95° against 2°), and vref_mon's full-window step at ss is longer than the controller's code wait (design notes, "Monitor").
-- The flow's hold slack at the fast corner is 19 ps.
+- The monitor reads 1.72° at ss against 2°, a margin of 14% that one step of one reading (0.3°) can take away, and vref_mon's full-window step at ss is longer than the controller's code wait (design notes, "Monitor").
+- The flow's hold slack at the fast corner is 20 ps.
 - The coupling-ratio trim and the receiver's modes (a low-power mode with the monitor and spare bands off) are not built.
 
 The design review's findings and what covers each are in `doc/design_review.rst`, and the failures met while designing are in `doc/design_notes.md`.
