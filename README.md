@@ -131,7 +131,15 @@ The closed loop runs in two forms in CI, because the whole transistor loop takes
 
 Settling is taken to 5% of the step about each run's own final value. The idle force node is held at a buffered copy of vcp, which removed its leakage into vcp (`ladder` bench). The static offset that remains grows with the PFD's reset pulse (135, 222 and 86 ps at tt, ss and ff), and part of it is the R1·C1 tail still settling in the judged window; at ss it misses the 10 ps stretch row. The paced step adds 0.1 to 0.2 ps rms of cycle-to-cycle scatter to the edge offset.
 
-The whole transistor loop (`make loop-full`, outside CI) was last run at tt before the ring and buffers were doubled, the trim went to five bits and C1 to 36 pF, with the 4-bit pump at code 4 (40 µA): 0.72 ps settled phase, 6.42 ps static offset, 14.8 ppm, +90.00° I to Q, 4.47 mW, 42.3 CPU minutes. It has not been run on the present design.
+The whole transistor loop (`make loop-full`, outside CI) ran at tt on commit b6933f7, whose circuits are those of the CI run above. Beside it are the `settle` bench's figures at tt from that CI run, for the same 250 ps reference step from the same calibrated preset (band 9, trim 7):
+
+| Run | settled phase | static offset | frequency error | overshoot | 5% settling | I to Q | power | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| whole transistor loop | 0.146 ps | 4.46 ps | 3.6 ppm | 0.6% | 80 ns | +90.001° | 8.14 mW | 27.9 |
+| `settle`, transistor detector, pump and filter | 1.36 ps | 6.94 ps | 30.7 ppm | 12.9% | 216 ns | | | 2.7 |
+| model, on the settling run's fits | | | | 12.5% | 213 ns | | | |
+
+The whole loop's run took 27.9 CPU minutes beside the release run below; an earlier run of the same circuits on f26a657, before the bench printed the two step figures, gave the others to the last digit in 23.4. Its step response is not the model's: it overshoots by 0.6% where the model and the settling run give 12.5 and 12.9%, and settles in 80 ns against 213. The two do not start alike. The whole loop starts at the preset vtune of 0.3869 V, which the bench takes from a fit of the ring with stand-in loads, and locks at 0.3888 V, so its ring starts about 8 MHz (0.2%) slow and the loop must pull in frequency as well as phase; the phase that this frequency error adds runs against the overshoot. We have not run the model on the combined step, so the two figures are recorded side by side and not compared.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -348,6 +356,7 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 - The trim does not reach the loop gain at the two passives crossings (see "Crossings").
 - The lock-window delay runs 215 to 311 ps over the corners, and with the PFD's 222 ps reset pulse at ss only about ±40 ps of edge offset passes the phase window there (34 ps at ss 0 °C).
 - The static phase offset misses its 10 ps stretch row at ss.
+- The whole transistor loop starts 0.2% off frequency, so its step response (0.6% overshoot, 80 ns) is not compared with the model's (12.5%, 213 ns) on the same step (see "Closed loop").
 - vco_bias carries most of the random jitter.
 - The monitor reads 1.72° at ss against 2°, a margin of 14% that one step of one reading (0.3°) can take away, and vref_mon's full-window step at ss is longer than the controller's code wait (design notes, "Monitor").
 - The flow's hold slack at the fast corner is 20 ps.
