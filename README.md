@@ -279,6 +279,8 @@ CI on a clean clone of 4a5ed25, with `../shared` beside it, an empty HOME and CI
 - the bench jobs, 25 of 25 items, in 16.3 minutes (981 s), with 117 CPU minutes as the benches print them;
 - the four planted faults, 4 of 4, in 4.8 minutes (286 s).
 
+A second clean-clone CI, on 2740c27 (README and loop_full changes since), took 22.6 minutes (1355 s) and ended SIGNOFF PASS, and every figure that the benches printed, other than their CPU and wall minutes, was the same as in the run on 4a5ed25.
+
 CPU minutes a corner, as each bench printed them in that run:
 
 <!-- cpu table begin: written by doc/datasheet.py, do not edit -->
