@@ -28,6 +28,11 @@ CYCLES = 10
 # through at ss.
 STEPS = {"tt": (3e-12, 2e-12), "ff": (2.5e-12, 2e-12)}
 STEPS_DEFAULT = (5e-12, 3e-12)
+# The reference run and the ten-cycle runs use KLU, whose operating point through gmin stepping
+# takes about 4 s of CPU less than with ngspice's default Sparse solver; ref_clk edges move by
+# under 0.01 ps. The settle bench keeps Sparse: KLU saved its settling run nothing, and its
+# slightly different time points moved the settled phase at ff by 0.2 ps.
+SOLVER = "klu"
 # The edge run holds vtune at the lock point long enough for the ring to settle and fb_clk to rise.
 EDGE_WINDOW = 4.5e-9
 ANCHOR_AFTER = 2e-9
@@ -91,7 +96,7 @@ xlane_qn qn vdd_lanes 0 lane_load
 .ic v(xpll.b0p)={vdd / 2:.4g} v(xpll.b0n)={vdd / 2:.4g} v(xpll.b1p)={vdd:.4g} v(xpll.b1n)=0
 .ic {divider}
 
-.options method=trap abstol=1e-9 {settle.SOLVER}
+.options method=trap abstol=1e-9 {SOLVER}
 .save v(ref_clk) v(fb_clk) v(ip) v(up) v(dn) v(xpll.vtune) i(vsupply)
 .tran {step:.3e} {spice_stop(stop, step):.6e} 0 {step:.3e}
 .control
@@ -244,7 +249,7 @@ def main():
                                   ladder=oscillator_ladder)
     fit_error_ppm = (edges["frequencies"][0] / settle.TARGET - 1) * 1e6
     anchor = anchor_time(edges["feedback"], edges["frequencies"][0], ANCHOR_AFTER, vco.DIVIDER_STATE, DIVIDER_STATE)
-    buffer_delay = settle.reference_delay(run, fit, solver=settle.SOLVER)
+    buffer_delay = settle.reference_delay(run, fit, solver=SOLVER)
 
     release = anchor - THETA - RELEASE_LEAD
     if release <= 0:

@@ -59,11 +59,6 @@ CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late"]
 CHAIN = [("ring", "rise"), ("itap_p", "rise"), ("div2", "rise"), ("div4", "rise"),
          ("div8", "rise"), ("div16", "fall"), ("fb_clk", "rise")]
 OSCILLATOR_PROBES = ["a0p", "a0n", "itap_p", "xdiv16.div2", "xdiv16.div4", "xdiv16.div8", "xdiv16.div16", "fb_clk"]
-# The loop bench solves its reference run and its ten-cycle runs with KLU, whose operating
-# point through gmin stepping takes about 4 s of CPU less than with ngspice's default Sparse
-# solver; ref_clk edges move by under 0.01 ps. This bench keeps Sparse: KLU saved the settling
-# run nothing, and its slightly different time points moved the settled phase at ff by 0.2 ps.
-SOLVER = "klu"
 
 
 # OSCILLATOR FIT

@@ -219,7 +219,7 @@ def test_deck_ends_on_a_whole_step_and_solves_with_klu(monkeypatch):
     fit = {"vtune": 0.36, "band": 9, "trim": 8}
     deck = loop.pll_deck({"vdd": VDD}, fit, 0.8e-9, 1.7e-9, 42.66317e-9, 2.5e-12)
     assert ".tran 2.500e-12 4.266500e-08 0 2.500e-12" in deck
-    assert f".options method=trap abstol=1e-9 {settle.SOLVER}" in deck
+    assert loop.SOLVER == "klu" and f".options method=trap abstol=1e-9 {loop.SOLVER}" in deck
 
 
 def test_each_corner_starts_below_the_step_that_stalls_there():

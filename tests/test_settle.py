@@ -491,8 +491,8 @@ def test_reference_run_solves_with_sparse_here_and_with_the_solver_asked_for(mon
 
     monkeypatch.setattr(settle, "simulate_settle", simulate_settle)
     assert settle.reference_delay({"vdd": VDD}, {}) == pytest.approx(20e-12, abs=1.5e-12)
-    settle.reference_delay({"vdd": VDD}, {}, solver=settle.SOLVER)
-    assert solvers == ["", settle.SOLVER]
+    settle.reference_delay({"vdd": VDD}, {}, solver="klu")
+    assert solvers == ["", "klu"]
 
 
 def test_settling_deck_sets_the_solver_it_is_given(monkeypatch):
@@ -500,5 +500,5 @@ def test_settling_deck_sets_the_solver_it_is_given(monkeypatch):
     run = {"vdd": VDD}
     monkeypatch.setattr(settle.spice, "deck_text", lambda title, body, run, levels=(): body)
     assert ".options method=trap abstol=1e-9 \n" in settle.settle_deck(run, fit, 1e-9, 2e-9, 2.25e-9, 10e-9, 5e-12)
-    assert f".options method=trap abstol=1e-9 {settle.SOLVER}\n" in settle.settle_deck(
-        run, fit, 1e-9, 2e-9, 2.25e-9, 10e-9, 5e-12, solver=settle.SOLVER)
+    assert ".options method=trap abstol=1e-9 klu\n" in settle.settle_deck(
+        run, fit, 1e-9, 2e-9, 2.25e-9, 10e-9, 5e-12, solver="klu")
