@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,16 @@ VTUNE_WIRE = 2e-15
 VCP_WIRE = 1e-15
 # Independent simulations run side by side, one single-threaded ngspice each.
 WORKERS = 3
+
+
+def with_pool(bench):
+    """Run bench(pool) on a pool of WORKERS threads."""
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        bench(pool)
+    finally:
+        # A failure drops the queued runs; those already started finish before the exit.
+        pool.shutdown(wait=False, cancel_futures=True)
 
 
 # POINTS

@@ -3,7 +3,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -218,12 +217,7 @@ def write_rows(path, rows):
 # MAIN
 
 def main():
-    pool = ThreadPoolExecutor(max_workers=corner_fit.WORKERS)
-    try:
-        bench(pool)
-    finally:
-        # A failure drops the queued runs; those already started finish before the exit.
-        pool.shutdown(wait=False, cancel_futures=True)
+    corner_fit.with_pool(bench)
 
 
 def bench(pool):

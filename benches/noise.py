@@ -1,6 +1,5 @@
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -169,12 +168,7 @@ def write_spectra(path, points, offsets, spectra):
 # MAIN
 
 def main():
-    pool = ThreadPoolExecutor(max_workers=corner_fit.WORKERS)
-    try:
-        bench(pool)
-    finally:
-        # A failure drops the queued runs; those already started finish before the exit.
-        pool.shutdown(wait=False, cancel_futures=True)
+    corner_fit.with_pool(bench)
 
 
 def bench(pool):

@@ -285,3 +285,18 @@ def test_a_lock_band_left_fitted_after_the_rounds_fails(monkeypatch, tmp_path):
            "vco_measured_bands": result["measured"]}
     with pytest.raises(BenchError, match="not measured directly"):
         corner_fit.calibration_points(fit)
+
+
+def test_with_pool_hands_the_bench_a_pool_and_passes_its_failure_on():
+    seen = []
+    corner_fit.with_pool(lambda pool: seen.append(pool.submit(lambda: 7).result()))
+    assert seen == [7]
+
+    def failing(pool):
+        seen.append(pool)
+        raise corner_fit.BenchError("bench failed")
+
+    with pytest.raises(corner_fit.BenchError, match="bench failed"):
+        corner_fit.with_pool(failing)
+    with pytest.raises(RuntimeError):
+        seen[-1].submit(lambda: 0)
