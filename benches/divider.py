@@ -93,10 +93,10 @@ vi_source i_source 0 pulse(0 {{vdd}} 0 {edge:.4e} {edge:.4e} {period / 2 - edge:
 ri_source i_source i_gate 50
 vq_source q_source 0 pulse(0 {{vdd}} {period / 4:.6e} {edge:.4e} {edge:.4e} {period / 2 - edge:.6e} {period:.6e})
 rq_source q_source q_gate 50
-Ni_tap_p i_tap i_gate vdd vdd pmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
-Ni_tap_n i_tap i_gate 0 0 nmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
-Nq_tap_p q_tap q_gate vdd vdd pmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
-Nq_tap_n q_tap q_gate 0 0 nmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
+Ni_tap_p i_tap i_gate vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
+Ni_tap_n i_tap i_gate 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
+Nq_tap_p q_tap q_gate vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
+Nq_tap_n q_tap q_gate 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
 cw_i_tap i_tap 0 {{1f*cap_scale*wire_scale}}
 cw_q_tap q_tap 0 {{1f*cap_scale*wire_scale}}
 
@@ -122,12 +122,12 @@ cw_dnb dnb 0 {{1f*cap_scale*wire_scale}}
 * CONTROLLER CLOCK PINS
 * Each pin is 1 fF plus a 2-fin inverter input.
 cpin_ref ref_clk 0 {{1f*cap_scale}}
-Npin_ref_p pin_ref ref_clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-Npin_ref_n pin_ref ref_clk 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
+Npin_ref_p pin_ref ref_clk vdd vdd pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
+Npin_ref_n pin_ref ref_clk 0 0 nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
 cw_pin_ref pin_ref 0 {{0.15f*cap_scale*wire_scale}}
 cpin_fb fb_clk 0 {{1f*cap_scale}}
-Npin_fb_p pin_fb fb_clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-Npin_fb_n pin_fb fb_clk 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
+Npin_fb_p pin_fb fb_clk vdd vdd pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
+Npin_fb_n pin_fb fb_clk 0 0 nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
 cw_pin_fb pin_fb 0 {{0.15f*cap_scale*wire_scale}}
 
 * POWER-UP STATE

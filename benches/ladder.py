@@ -102,8 +102,8 @@ def drivers(sources):
         lines += [
             f"vsource_{name} source_{name} vss {sources[name]}",
             f"rsource_{name} source_{name} drive_{name} 50",
-            f"Nn_drive_{name} {name} drive_{name} vss vss nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
-            f"Np_drive_{name} {name} drive_{name} vdd vdd pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
+            f"Nn_drive_{name} {name} drive_{name} vss vss nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",
+            f"Np_drive_{name} {name} drive_{name} vdd vdd pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",
             f"cw_{name} {name} vss {{1f*cap_scale*wire_scale}}",
         ]
     return lines
@@ -129,10 +129,10 @@ def circuit(sources, held_vcp=False):
         "* NEXT STAGES",
         "* pump reference diode on ibias, comparator input device and the monitor's hold",
         "* capacitor on vref_mon, vco_bias input on vtune",
-        "Nload_ibias ibias ibias vdd vdd pmos_lvt l=42n nfin=36 delvtrand={dvt(36)}",
-        "Nload_vref_mon vss vref_mon vss vss nmos_lvt l=21n nfin=32 delvtrand={dvt(32)}",
+        "Nload_ibias ibias ibias vdd vdd pmos_lvt l=42n nfin=36 asej={junction_area(36)} adej={junction_area(36)} psej={junction_perimeter(36)} pdej={junction_perimeter(36)} delvtrand={dvt(36)}",
+        "Nload_vref_mon vss vref_mon vss vss nmos_lvt l=21n nfin=32 asej={junction_area(32)} adej={junction_area(32)} psej={junction_perimeter(32)} pdej={junction_perimeter(32)} delvtrand={dvt(32)}",
         "Cload_vref_mon vref_mon vss {100f*cap_scale}",
-        "Nload_vtune vss vtune vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
+        "Nload_vtune vss vtune vss vss nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}",
         "",
         "* WIRE LOADS",
         "cw_ncomp ncomp vss {1f*cap_scale*wire_scale}",

@@ -87,8 +87,8 @@ vsense vcp vcp_hold 0
 
 * NEXT STAGE OF REF_LATE
 * a 2-fin controller input
-Nin_n late_in ref_late 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-Nin_p late_in ref_late vdd vdd pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
+Nin_n late_in ref_late 0 0 nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
+Nin_p late_in ref_late vdd vdd pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
 
 * WIRE LOADS
 cw_ref_in ref_in 0 {{5f*cap_scale*wire_scale}}

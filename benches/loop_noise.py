@@ -414,6 +414,9 @@ def node_capacitance(load, capacitances):
 def capacitance_deck(flavours):
     """Gate and drain capacitance of a 1-fin device of each flavour, gate and drain at VDD/2.
 
+    The device carries one fin's share of the junctions, without the two region ends that a
+    whole device adds once, so a node's capacitance errs low and its jitter high.
+
     A 1 V AC source drives the measured terminal and C = -Im(i) / (2 pi f). A 1 fF capacitor
     read the same way checks the sign and the scale.
     """
@@ -428,7 +431,8 @@ def capacitance_deck(flavours):
             rail = "0"
         else:
             raise BenchError(f"model {model} is neither nmos nor pmos")
-        size = f"{model} l={length * 1e9:.4g}n nfin=1 delvtrand={{dvt(1)}}"
+        size = (f"{model} l={length * 1e9:.4g}n nfin=1 asej={{junction_area(1)}} adej={{junction_area(1)}} "
+                "psej={2*fin_pitch} pdej={2*fin_pitch} delvtrand={dvt(1)}")
         body += [
             f"ngate_{k} gate_drain_{k} gate_{k} {rail} {rail} {size}",
             f"vgate_{k} gate_{k} 0 dc {{vdd/2}} ac 1",

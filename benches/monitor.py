@@ -290,8 +290,8 @@ def tap_lines(vdd, skew, static=False):
     lines = [
         "* TAPS",
         ".subckt tap_driver a y vdd vss",
-        "Nn y a vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
-        "Np y a vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
+        "Nn y a vss vss nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}",
+        "Np y a vdd vdd pmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}",
         ".ends tap_driver",
     ]
     for name, delay in delays.items():
@@ -307,10 +307,10 @@ def tap_lines(vdd, skew, static=False):
         ]
     lines += [
         "* divider input stage on the I tap and its dummy on the Q tap, two 2-fin gates of each kind",
-        "Ndiv_ipn div_i ip 0 0 nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
-        "Ndiv_ipp div_i ip vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
-        "Ndiv_qpn div_q qp 0 0 nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
-        "Ndiv_qpp div_q qp vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}",
+        "Ndiv_ipn div_i ip 0 0 nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}",
+        "Ndiv_ipp div_i ip vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}",
+        "Ndiv_qpn div_q qp 0 0 nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}",
+        "Ndiv_qpp div_q qp vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}",
         "Cw_div_i div_i 0 {0.15f*cap_scale*wire_scale}",
         "Cw_div_q div_q 0 {0.15f*cap_scale*wire_scale}",
     ]
@@ -324,8 +324,8 @@ def pin_lines(schedules, vdd):
         lines += [
             f"Vsource_{name} source_{name} 0 {ladder.pwl(points, vdd)}",
             f"Rsource_{name} source_{name} drive_{name} 50",
-            f"Nn_drive_{name} {name} drive_{name} 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
-            f"Np_drive_{name} {name} drive_{name} vdd vdd pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
+            f"Nn_drive_{name} {name} drive_{name} 0 0 nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",
+            f"Np_drive_{name} {name} drive_{name} vdd vdd pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",
             f"Cw_{name} {name} 0 {{1f*cap_scale*wire_scale}}",
         ]
     return lines
@@ -353,8 +353,8 @@ def ladder_lines(schedules, vdd):
         "xbias ibias ncomp vdd 0 bias",
         "xlpf vcp vtune vforce force vdd 0 lpf",
         "* pump reference diode on ibias, vco_bias input on vtune",
-        "Nload_ibias ibias ibias vdd vdd pmos_lvt l=42n nfin=36 delvtrand={dvt(36)}",
-        "Nload_vtune vtune_load vtune 0 0 nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}",
+        "Nload_ibias ibias ibias vdd vdd pmos_lvt l=42n nfin=36 asej={junction_area(36)} adej={junction_area(36)} psej={junction_perimeter(36)} pdej={junction_perimeter(36)} delvtrand={dvt(36)}",
+        "Nload_vtune vtune_load vtune 0 0 nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}",
         "Rload_vtune vdd vtune_load {100k*res_scale}",
         "cw_ncomp ncomp 0 {1f*cap_scale*wire_scale}",
         "cw_ibias ibias 0 {1f*cap_scale*wire_scale}",
@@ -382,8 +382,8 @@ def circuit(vdd, skew, monitor_pins, ladder_pins=None, static_taps=False):
     lines += pin_lines(monitor_pins, vdd)
     lines += [
         "* synchroniser input on mon_out",
-        "Nload_out_n mon_out_b mon_out 0 0 nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}",
-        "Nload_out_p mon_out_b mon_out vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}",
+        "Nload_out_n mon_out_b mon_out 0 0 nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}",
+        "Nload_out_p mon_out_b mon_out vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}",
         "Cw_mon_out_b mon_out_b 0 {0.15f*cap_scale*wire_scale}",
         "Cw_mon_out mon_out 0 {1f*cap_scale*wire_scale}",
         "Cw_vref_mon vref_mon 0 {1f*cap_scale*wire_scale}",

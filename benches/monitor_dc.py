@@ -104,12 +104,12 @@ def deck_body(vdd, skew, chop0, chop1, swap, preset, stop_ns, code=16, enable_ns
     lines = f"""
 * TAP STAND-INS
 .subckt tap_driver a y vdd vss
-Nn y a vss vss nmos_lvt l=21n nfin=8 delvtrand={{dvt(8)}}
-Np y a vdd vdd pmos_lvt l=21n nfin=8 delvtrand={{dvt(8)}}
+Nn y a vss vss nmos_lvt l=21n nfin=8 asej={{junction_area(8)}} adej={{junction_area(8)}} psej={{junction_perimeter(8)}} pdej={{junction_perimeter(8)}} delvtrand={{dvt(8)}}
+Np y a vdd vdd pmos_lvt l=21n nfin=8 asej={{junction_area(8)}} adej={{junction_area(8)}} psej={{junction_perimeter(8)}} pdej={{junction_perimeter(8)}} delvtrand={{dvt(8)}}
 .ends tap_driver
 .subckt logic_driver a y vdd vss
-Nn y a vss vss nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
-Np y a vdd vdd pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}
+Nn y a vss vss nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
+Np y a vdd vdd pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}
 .ends logic_driver
 Vdd vdd 0 {vdd}
 Vmon vmon 0 {vdd}
@@ -126,10 +126,10 @@ Xdin gin in vdd 0 tap_driver
 Xdqp gqp qp vdd 0 tap_driver
 Xdqn gqn qn vdd 0 tap_driver
 * divider input stage on the I tap and its dummy on the Q tap
-Ndiv_ipn div_i ip 0 0 nmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
-Ndiv_ipp div_i ip vdd vdd pmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
-Ndiv_qpn div_q qp 0 0 nmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
-Ndiv_qpp div_q qp vdd vdd pmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}
+Ndiv_ipn div_i ip 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
+Ndiv_ipp div_i ip vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
+Ndiv_qpn div_q qp 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
+Ndiv_qpp div_q qp vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}
 Cw_div_i div_i 0 {{0.15f*cap_scale*wire_scale}}
 Cw_div_q div_q 0 {{0.15f*cap_scale*wire_scale}}
 

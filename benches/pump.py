@@ -61,8 +61,8 @@ def clock_drivers(run, period, offset):
                 f"v{name}_source {name}_source 0 pulse({{vdd}} 0 {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
                 f"r{name}_source {name}_source {name}_in 50",
                 f"c{name}_in {name}_in 0 {{5f*cap_scale*wire_scale}}",
-                f"N{name}_p {name}_clk {name}_in vdd vdd pmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}",
-                f"N{name}_n {name}_clk {name}_in 0 0 nmos_lvt l=21n nfin=4 delvtrand={{dvt(4)}}",
+                f"N{name}_p {name}_clk {name}_in vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
+                f"N{name}_n {name}_clk {name}_in 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
             ]
     return "\n".join(lines)
 

@@ -343,8 +343,8 @@ def pin_loads(nets):
         if not wired_in_pll(net):
             lines.append(f"cw_{net} {net} 0 {{1f*cap_scale*wire_scale}}")
         lines += [
-            f"Npin_{net}_p pin_{net} {net} high high pmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
-            f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt l=21n nfin=2 delvtrand={{dvt(2)}}",
+            f"Npin_{net}_p pin_{net} {net} high high pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",
+            f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",
             f"cw_pin_{net} pin_{net} 0 {{0.15f*cap_scale*wire_scale}}",
             f"cnext_{net} pin_{net} 0 {{0.85f*cap_scale}}",
         ]

@@ -8,70 +8,70 @@
 * 21 nm slvt top on one gate. 290 fins against the source's 240 set the 1.6 uA unit at
 * tt: the source's top device sees more drain voltage than the diode's, which lifts
 * the source current by about 6% over the fin ratio.
-Nref ref_mid ibias vdd vdd pmos_lvt l=84n nfin=290 delvtrand={dvt(290)}
-Nref_top ibias ibias ref_mid vdd pmos_slvt l=21n nfin=290 delvtrand={dvt(290)}
+Nref ref_mid ibias vdd vdd pmos_lvt l=84n nfin=290 asej={junction_area(290)} adej={junction_area(290)} psej={junction_perimeter(290)} pdej={junction_perimeter(290)} delvtrand={dvt(290)}
+Nref_top ibias ibias ref_mid vdd pmos_slvt l=21n nfin=290 asej={junction_area(290)} adej={junction_area(290)} psej={junction_perimeter(290)} pdej={junction_perimeter(290)} delvtrand={dvt(290)}
 * one fin a unit, binary weighted. Each leg is split like the bias block's sink, so
 * that the units hold their ratio to its 16 base units whatever the level of ibias.
-Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
-Nt0_top t0 ncomp trim_mid0 vss nmos_slvt l=21n nfin=1 delvtrand={dvt(1)}
-Nt1 trim_mid1 ncomp vss vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
-Nt1_top t1 ncomp trim_mid1 vss nmos_slvt l=21n nfin=2 delvtrand={dvt(2)}
-Nt2 trim_mid2 ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}
-Nt3 trim_mid3 ncomp vss vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
-Nt3_top t3 ncomp trim_mid3 vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}
-Nt4 trim_mid4 ncomp vss vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
-Nt4_top t4 ncomp trim_mid4 vss nmos_slvt l=21n nfin=16 delvtrand={dvt(16)}
-Ns0 ibias trim0 t0 vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
-Ns1 ibias trim1 t1 vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
-Ns2 ibias trim2 t2 vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-Ns3 ibias trim3 t3 vss nmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
-Ns4 ibias trim4 t4 vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nt0_top t0 ncomp trim_mid0 vss nmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nt1 trim_mid1 ncomp vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Nt1_top t1 ncomp trim_mid1 vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Nt2 trim_mid2 ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nt3 trim_mid3 ncomp vss vss nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
+Nt3_top t3 ncomp trim_mid3 vss nmos_slvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
+Nt4 trim_mid4 ncomp vss vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
+Nt4_top t4 ncomp trim_mid4 vss nmos_slvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
+Ns0 ibias trim0 t0 vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Ns1 ibias trim1 t1 vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Ns2 ibias trim2 t2 vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Ns3 ibias trim3 t3 vss nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
+Ns4 ibias trim4 t4 vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 * enable: 8 fins pull the mirror gate to VDD against the bias sink, and the replica
 * loop then turns the down current off
-Nen ibias cp_en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={dvt(8)}
+Nen ibias cp_en vdd vdd pmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
 
 * SOURCES AND STEERING
 * The up source is split in two on one gate. The slvt top device holds the 84 nm
 * bottom device at a nearly fixed drain voltage, as a cascode would, and needs no
 * bias of its own. The up current at code 9 moves 1.1 to 1.6% over the control window,
 * where a single 84 nm device drifted 5.5 to 7%.
-Nup up_mid ibias vdd vdd pmos_lvt l=84n nfin=240 delvtrand={dvt(240)} $ 240 fins: with 192, code 31 ran short of headroom at VDD - 0.2 V and drifted 3.4% at ss
-Nup_top psrc ibias up_mid vdd pmos_slvt l=21n nfin=240 delvtrand={dvt(240)}
+Nup up_mid ibias vdd vdd pmos_lvt l=84n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} delvtrand={dvt(240)} $ 240 fins: with 192, code 31 ran short of headroom at VDD - 0.2 V and drifted 3.4% at ss
+Nup_top psrc ibias up_mid vdd pmos_slvt l=21n nfin=240 asej={junction_area(240)} adej={junction_area(240)} psej={junction_perimeter(240)} pdej={junction_perimeter(240)} delvtrand={dvt(240)}
 * 40-fin up switches: their drop comes out of the 0.2 V left at the top of the window, at up to 75 uA
-Nupo vcp upb psrc vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
-Nupd dump up psrc vdd pmos_lvt l=21n nfin=40 delvtrand={dvt(40)}
-Ndno vcp dn nsrc vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
-Ndnd dump dnb nsrc vss nmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+Nupo vcp upb psrc vdd pmos_lvt l=21n nfin=40 asej={junction_area(40)} adej={junction_area(40)} psej={junction_perimeter(40)} pdej={junction_perimeter(40)} delvtrand={dvt(40)}
+Nupd dump up psrc vdd pmos_lvt l=21n nfin=40 asej={junction_area(40)} adej={junction_area(40)} psej={junction_perimeter(40)} pdej={junction_perimeter(40)} delvtrand={dvt(40)}
+Ndno vcp dn nsrc vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
+Ndnd dump dnb nsrc vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 * rvt: the down gate sits near 0.4 V, where the replica amplifier keeps its gain up to vcp = VDD - 0.2 V
-Ndn nsrc vn vss vss nmos_rvt l=42n nfin=16 delvtrand={dvt(16)}
+Ndn nsrc vn vss vss nmos_rvt l=42n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 
 * REPLICA
 * A quarter-size copy of one steered branch. Its mid node is held at vcp, so the
 * down current equals the up current at the same drain voltages.
-Nrup rup_mid ibias vdd vdd pmos_lvt l=84n nfin=60 delvtrand={dvt(60)}
-Nrup_top rsrc ibias rup_mid vdd pmos_slvt l=21n nfin=60 delvtrand={dvt(60)}
-Nrsp rmid vss rsrc vdd pmos_lvt l=21n nfin=10 delvtrand={dvt(10)}
-Nrsn rmid vdd rnsrc vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-Nrdn rnsrc vn vss vss nmos_rvt l=42n nfin=4 delvtrand={dvt(4)}
+Nrup rup_mid ibias vdd vdd pmos_lvt l=84n nfin=60 asej={junction_area(60)} adej={junction_area(60)} psej={junction_perimeter(60)} pdej={junction_perimeter(60)} delvtrand={dvt(60)}
+Nrup_top rsrc ibias rup_mid vdd pmos_slvt l=21n nfin=60 asej={junction_area(60)} adej={junction_area(60)} psej={junction_perimeter(60)} pdej={junction_perimeter(60)} delvtrand={dvt(60)}
+Nrsp rmid vss rsrc vdd pmos_lvt l=21n nfin=10 asej={junction_area(10)} adej={junction_area(10)} psej={junction_perimeter(10)} pdej={junction_perimeter(10)} delvtrand={dvt(10)}
+Nrsn rmid vdd rnsrc vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nrdn rnsrc vn vss vss nmos_rvt l=42n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 
 * REPLICA AMPLIFIER
 * slvt pair: the inputs must work down to vcp = 0.2 V
-Nra1 ra_d rmid ra_t vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}
-Nra2 vn vcp ra_t vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}
-Nra3 ra_d ra_d vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
-Nra4 vn ra_d vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
+Nra1 ra_d rmid ra_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nra2 vn vcp ra_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nra3 ra_d ra_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Nra4 vn ra_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 * tails: 10 uA from ncomp
-Nra5 ra_t ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+Nra5 ra_t ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 * dominant pole of the replica loop
 Cvn vn vss {2p*cap_scale}
 
 * DUMP BUFFER
-Nba1 ba_d vcp ba_t vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}
-Nba2 dump dump ba_t vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}
-Nba3 ba_d ba_d vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
-Nba4 dump ba_d vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)}
-Nba5 ba_t ncomp vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+Nba1 ba_d vcp ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nba2 dump dump ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nba3 ba_d ba_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Nba4 dump ba_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Nba5 ba_t ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 * holds the dump node through the up-only and down-only pulses of acquisition
 Cdump dump vss {1p*cap_scale}
 

@@ -16,15 +16,15 @@ C3 vtune vss {c3*cap_scale}
 * gate there. Behind the force buffer's 150 ohm the filter follows a step between the trim
 * taps to within 2 mV in 33 ns at ss, C1 last.
 * 4 fins: forceb drives about 25 fF of switch gates
-Ninvp forceb force vdd vdd pmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
-Ninvn forceb force vss vss nmos_lvt l=21n nfin=4 delvtrand={dvt(4)}
+Ninvp forceb force vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Ninvn forceb force vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 * rvt on the vforce side keeps the gates' leakage low should vforce leave vcp, at 87 ohm,
 * which still settles the filter inside 64 ns.
-Nfn vforce force vcp vss nmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
-Nfp vforce forceb vcp vdd pmos_rvt l=21n nfin=256 delvtrand={dvt(256)}
+Nfn vforce force vcp vss nmos_rvt l=21n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} delvtrand={dvt(256)}
+Nfp vforce forceb vcp vdd pmos_rvt l=21n nfin=256 asej={junction_area(256)} adej={junction_area(256)} psej={junction_perimeter(256)} pdej={junction_perimeter(256)} delvtrand={dvt(256)}
 * slvt across R1, where leakage only shunts R1
-Nzn vcp force c1top vss nmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
-Nzp vcp forceb c1top vdd pmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
+Nzn vcp force c1top vss nmos_slvt l=21n nfin=192 asej={junction_area(192)} adej={junction_area(192)} psej={junction_perimeter(192)} pdej={junction_perimeter(192)} delvtrand={dvt(192)}
+Nzp vcp forceb c1top vdd pmos_slvt l=21n nfin=192 asej={junction_area(192)} adej={junction_area(192)} psej={junction_perimeter(192)} pdej={junction_perimeter(192)} delvtrand={dvt(192)}
 
 * IDLE HOLD
 * With forcing off, a follower holds vforce at vcp, so that both forcing gates see no
@@ -32,16 +32,16 @@ Nzp vcp forceb c1top vdd pmos_slvt l=21n nfin=192 delvtrand={dvt(192)}
 * 0.11 uA into vcp at ss. The follower sinks the force buffer's idle leakage (0.3 uA at
 * ss) from a 4 uA tail. Its offset of up to 17 mV does not matter, because with vforce
 * near vcp the leakage into vcp stays within 2.1 nA.
-Nh_enable hold_top force vdd vdd pmos_lvt l=21n nfin=2 delvtrand={dvt(2)} $ on only with forcing off
+Nh_enable hold_top force vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)} $ on only with forcing off
 Rhold hold_top hold_bias {100k*res_scale} $ 100 kohm: about 4 uA from VDD less one gate voltage
-Nh_off hold_bias force vss vss nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}
-Nh_diode hold_bias hold_bias vss vss nmos_lvt l=42n nfin=2 delvtrand={dvt(2)}
-Nh_tail hold_tail hold_bias vss vss nmos_lvt l=42n nfin=2 delvtrand={dvt(2)}
+Nh_off hold_bias force vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nh_diode hold_bias hold_bias vss vss nmos_lvt l=42n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Nh_tail hold_tail hold_bias vss vss nmos_lvt l=42n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 * slvt pair: it follows vcp down to 0.2 V; 42 nm for gain against the load current
-Nh_in hold_mirror vcp hold_tail vss nmos_slvt l=42n nfin=8 delvtrand={dvt(8)}
-Nh_feedback vforce vforce hold_tail vss nmos_slvt l=42n nfin=8 delvtrand={dvt(8)}
-Nh_diode_p hold_mirror hold_mirror vdd vdd pmos_lvt l=42n nfin=4 delvtrand={dvt(4)}
-Nh_load vforce hold_mirror vdd vdd pmos_lvt l=42n nfin=4 delvtrand={dvt(4)}
+Nh_in hold_mirror vcp hold_tail vss nmos_slvt l=42n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
+Nh_feedback vforce vforce hold_tail vss nmos_slvt l=42n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
+Nh_diode_p hold_mirror hold_mirror vdd vdd pmos_lvt l=42n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nh_load vforce hold_mirror vdd vdd pmos_lvt l=42n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 
 * WIRE LOADS
 Cw_c1top c1top vss {0.15f*cap_scale*wire_scale}

@@ -16,10 +16,10 @@ Xb2 b1p b1n a1n a1p b2p b2n band0 band1 band2 band3 rail_pb rail_nb vdd vss qvco
 * 1400 fins: 29 times the bias diodes, about 4.6 mA a ring at mid-window at tt, twice
 * the first size with the ring. The 4 pF rail capacitors carry the ring's switching
 * current, so the rail devices see a steady load.
-Nstarve_pa rail_pa pbias vdd vdd pmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
-Nstarve_na rail_na nbias vss vss nmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
-Nstarve_pb rail_pb pbias vdd vdd pmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
-Nstarve_nb rail_nb nbias vss vss nmos_lvt l=21n nfin=1400 delvtrand={dvt(1400)}
+Nstarve_pa rail_pa pbias vdd vdd pmos_lvt l=21n nfin=1400 asej={junction_area(1400)} adej={junction_area(1400)} psej={junction_perimeter(1400)} pdej={junction_perimeter(1400)} delvtrand={dvt(1400)}
+Nstarve_na rail_na nbias vss vss nmos_lvt l=21n nfin=1400 asej={junction_area(1400)} adej={junction_area(1400)} psej={junction_perimeter(1400)} pdej={junction_perimeter(1400)} delvtrand={dvt(1400)}
+Nstarve_pb rail_pb pbias vdd vdd pmos_lvt l=21n nfin=1400 asej={junction_area(1400)} adej={junction_area(1400)} psej={junction_perimeter(1400)} pdej={junction_perimeter(1400)} delvtrand={dvt(1400)}
+Nstarve_nb rail_nb nbias vss vss nmos_lvt l=21n nfin=1400 asej={junction_area(1400)} adej={junction_area(1400)} psej={junction_perimeter(1400)} pdej={junction_perimeter(1400)} delvtrand={dvt(1400)}
 Crail_pa rail_pa vss {4p*cap_scale}
 Crail_na rail_na vss {4p*cap_scale}
 Crail_pb rail_pb vss {4p*cap_scale}
@@ -29,7 +29,7 @@ Crail_nb rail_nb vss {4p*cap_scale}
 * vco_en = 0 lifts pbias to 0.53 V at tt, above the starving devices' threshold, and the
 * nbias mirror follows it down, so both rails open and the ring stops.
 * 16 fins: the bias branch still draws 0.4 mA while the ring is off.
-Nenable pbias vco_en vdd vdd pmos_lvt l=21n nfin=16 delvtrand={dvt(16)}
+Nenable pbias vco_en vdd vdd pmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 
 * DUMMY LOADS
 * Stages 1 and 2 carry no output buffer. Each of their nodes gets 13 fF, the charge

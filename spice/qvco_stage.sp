@@ -5,24 +5,24 @@
 * The ring's offsets set most of the I/Q error, so every ring device, capacitor and
 * starving device is twice the size that the frequency alone needs, which halves the
 * offset variance at the same frequency.
-Ncore_np out_p in_p rail_n vss nmos_lvt l=21n nfin=192 delvtrand={dvt(192)}
-Ncore_pp out_p in_p rail_p vdd pmos_lvt l=21n nfin=192 delvtrand={dvt(192)}
-Ncore_nn out_n in_n rail_n vss nmos_lvt l=21n nfin=192 delvtrand={dvt(192)}
-Ncore_pn out_n in_n rail_p vdd pmos_lvt l=21n nfin=192 delvtrand={dvt(192)}
+Ncore_np out_p in_p rail_n vss nmos_lvt l=21n nfin=192 asej={junction_area(192)} adej={junction_area(192)} psej={junction_perimeter(192)} pdej={junction_perimeter(192)} delvtrand={dvt(192)}
+Ncore_pp out_p in_p rail_p vdd pmos_lvt l=21n nfin=192 asej={junction_area(192)} adej={junction_area(192)} psej={junction_perimeter(192)} pdej={junction_perimeter(192)} delvtrand={dvt(192)}
+Ncore_nn out_n in_n rail_n vss nmos_lvt l=21n nfin=192 asej={junction_area(192)} adej={junction_area(192)} psej={junction_perimeter(192)} pdej={junction_perimeter(192)} delvtrand={dvt(192)}
+Ncore_pn out_n in_n rail_p vdd pmos_lvt l=21n nfin=192 asej={junction_area(192)} adej={junction_area(192)} psej={junction_perimeter(192)} pdej={junction_perimeter(192)} delvtrand={dvt(192)}
 
 * COUPLING INVERTERS
 * 64 fins: m = 1/3
-Ncouple_np out_p couple_p rail_n vss nmos_lvt l=21n nfin=64 delvtrand={dvt(64)}
-Ncouple_pp out_p couple_p rail_p vdd pmos_lvt l=21n nfin=64 delvtrand={dvt(64)}
-Ncouple_nn out_n couple_n rail_n vss nmos_lvt l=21n nfin=64 delvtrand={dvt(64)}
-Ncouple_pn out_n couple_n rail_p vdd pmos_lvt l=21n nfin=64 delvtrand={dvt(64)}
+Ncouple_np out_p couple_p rail_n vss nmos_lvt l=21n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} delvtrand={dvt(64)}
+Ncouple_pp out_p couple_p rail_p vdd pmos_lvt l=21n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} delvtrand={dvt(64)}
+Ncouple_nn out_n couple_n rail_n vss nmos_lvt l=21n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} delvtrand={dvt(64)}
+Ncouple_pn out_n couple_n rail_p vdd pmos_lvt l=21n nfin=64 asej={junction_area(64)} adej={junction_area(64)} psej={junction_perimeter(64)} pdej={junction_perimeter(64)} delvtrand={dvt(64)}
 
 * WEAK LATCH
 * 48 fins: a quarter of the core keeps the pair differential
-Nlatch_np out_p out_n rail_n vss nmos_lvt l=21n nfin=48 delvtrand={dvt(48)}
-Nlatch_pp out_p out_n rail_p vdd pmos_lvt l=21n nfin=48 delvtrand={dvt(48)}
-Nlatch_nn out_n out_p rail_n vss nmos_lvt l=21n nfin=48 delvtrand={dvt(48)}
-Nlatch_pn out_n out_p rail_p vdd pmos_lvt l=21n nfin=48 delvtrand={dvt(48)}
+Nlatch_np out_p out_n rail_n vss nmos_lvt l=21n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} delvtrand={dvt(48)}
+Nlatch_pp out_p out_n rail_p vdd pmos_lvt l=21n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} delvtrand={dvt(48)}
+Nlatch_nn out_n out_p rail_n vss nmos_lvt l=21n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} delvtrand={dvt(48)}
+Nlatch_pn out_n out_p rail_p vdd pmos_lvt l=21n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} delvtrand={dvt(48)}
 
 * FIXED LOAD
 * 72 fF: band 15 reaches 5.22 GHz at ss with the window's top at 0.465 V
@@ -42,22 +42,22 @@ Cwire_n out_n vss {0.15f*cap_scale*wire_scale}
 * than 3 fins on 10 fF and still well under a period.
 Cband0_p out_p x0 {23f*cap_scale}
 Cband0_n out_n y0 {23f*cap_scale}
-Nswitch0 x0 band0 y0 vdd pmos_lvt l=21n nfin=6 delvtrand={dvt(6)}
+Nswitch0 x0 band0 y0 vdd pmos_lvt l=21n nfin=6 asej={junction_area(6)} adej={junction_area(6)} psej={junction_perimeter(6)} pdej={junction_perimeter(6)} delvtrand={dvt(6)}
 Rband0_p x0 vdd {100k*res_scale}
 Rband0_n y0 vdd {100k*res_scale}
 Cband1_p out_p x1 {46f*cap_scale}
 Cband1_n out_n y1 {46f*cap_scale}
-Nswitch1 x1 band1 y1 vdd pmos_lvt l=21n nfin=12 delvtrand={dvt(12)}
+Nswitch1 x1 band1 y1 vdd pmos_lvt l=21n nfin=12 asej={junction_area(12)} adej={junction_area(12)} psej={junction_perimeter(12)} pdej={junction_perimeter(12)} delvtrand={dvt(12)}
 Rband1_p x1 vdd {100k*res_scale}
 Rband1_n y1 vdd {100k*res_scale}
 Cband2_p out_p x2 {92f*cap_scale}
 Cband2_n out_n y2 {92f*cap_scale}
-Nswitch2 x2 band2 y2 vdd pmos_lvt l=21n nfin=24 delvtrand={dvt(24)}
+Nswitch2 x2 band2 y2 vdd pmos_lvt l=21n nfin=24 asej={junction_area(24)} adej={junction_area(24)} psej={junction_perimeter(24)} pdej={junction_perimeter(24)} delvtrand={dvt(24)}
 Rband2_p x2 vdd {100k*res_scale}
 Rband2_n y2 vdd {100k*res_scale}
 Cband3_p out_p x3 {184f*cap_scale}
 Cband3_n out_n y3 {184f*cap_scale}
-Nswitch3 x3 band3 y3 vdd pmos_lvt l=21n nfin=48 delvtrand={dvt(48)}
+Nswitch3 x3 band3 y3 vdd pmos_lvt l=21n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} delvtrand={dvt(48)}
 Rband3_p x3 vdd {100k*res_scale}
 Rband3_n y3 vdd {100k*res_scale}
 

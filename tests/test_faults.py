@@ -64,7 +64,7 @@ def crossing(taps, other):
 
 
 def fins(text, name):
-    """nfin of one transistor instance, checked against its delvtrand."""
+    """nfin of one transistor instance, checked against its junction areas and delvtrand."""
     fields = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
     if len(fields) != 1:
         raise ValueError(f"{name} appears {len(fields)} times")
@@ -72,6 +72,10 @@ def fins(text, name):
     count = int(values["nfin"])
     if values.get("delvtrand") != f"{{dvt({count})}}":
         raise ValueError(f"{name} carries delvtrand {values.get('delvtrand')} for {count} fins")
+    for key, function in (("asej", "junction_area"), ("adej", "junction_area"),
+                          ("psej", "junction_perimeter"), ("pdej", "junction_perimeter")):
+        if values.get(key) != f"{{{function}({count})}}":
+            raise ValueError(f"{name} carries {key} {values.get(key)} for {count} fins")
     return count
 
 
@@ -166,15 +170,26 @@ def test_trim_patch_leaves_the_rest_of_the_pump(tmp_path):
 
 def test_split_leg_with_unequal_halves_fails():
     text = (ROOT / "spice" / "cp.sp").read_text().replace(
-        "Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=4 delvtrand={dvt(4)}",
-        "Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=8 delvtrand={dvt(8)}")
+        "Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} "
+        "psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}",
+        "Nt2_top t2 ncomp trim_mid2 vss nmos_slvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} "
+        "psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}")
     with pytest.raises(ValueError):
         trim_legs(text)
 
 
 def test_fins_without_matching_mismatch_fails():
     with pytest.raises(ValueError):
-        fins("Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=2 delvtrand={dvt(1)}\n", "Nt0")
+        fins("Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} "
+             "psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(1)}\n", "Nt0")
+
+
+def test_fins_without_matching_junctions_fails():
+    with pytest.raises(ValueError):
+        fins("Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(1)} "
+             "psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}\n", "Nt0")
+    with pytest.raises(ValueError):
+        fins("Nt0 trim_mid0 ncomp vss vss nmos_lvt l=21n nfin=2 delvtrand={dvt(2)}\n", "Nt0")
 
 
 # APPLYING

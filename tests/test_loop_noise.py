@@ -254,7 +254,8 @@ def test_node_without_a_transistor_or_with_an_unknown_value_fails():
 def test_capacitance_deck_drives_one_terminal_of_each_device():
     body, names = loop_noise.capacitance_deck([("nmos_lvt", 21e-9), ("pmos_rvt", 42e-9)])
     assert names == ["c_check", "c_gate_0", "c_drain_0", "c_gate_1", "c_drain_1"]
-    assert "ngate_0 gate_drain_0 gate_0 0 0 nmos_lvt l=21n nfin=1 delvtrand={dvt(1)}" in body
+    assert ("ngate_0 gate_drain_0 gate_0 0 0 nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} "
+            "psej={2*fin_pitch} pdej={2*fin_pitch} delvtrand={dvt(1)}") in body
     assert "ndrain_1 drain_1 drain_gate_1 vdd vdd pmos_rvt l=42n nfin=1" in body
     assert body.count("ac 1") == 5
     assert "let c_drain_1 = -imag(i(vdrain_1))" in body
