@@ -1,13 +1,13 @@
 .subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias ncomp vcp vdd vss
 
 * REFERENCE AND TRIM
-* ibias is the drain of the reference diode. The bias block sinks 16 units of 1.83 uA
-* from it and the trim legs add code units mirrored from ncomp, so the diode carries
-* (16 + code) x 1.83 uA and the up source (16 + code) x 1.6 uA, 40 uA at code 9.
+* ibias is the drain of the reference diode. The bias block sinks 16 units of 1.95 uA
+* at tt from it and the trim legs add code units mirrored from ncomp, so the diode carries
+* (16 + code) x 1.95 uA and the up source (16 + code) x 1.6 uA, 40 uA at code 9.
 * The diode is the same split device as the source: an 84 nm lvt bottom under a
 * 21 nm slvt top on one gate. 290 fins against the source's 240 set the 1.6 uA unit at
-* tt: the source's top device sees more drain voltage than the diode's, which lifts
-* the source current by about 6% over the fin ratio.
+* tt. The source's top device sees more drain voltage than the diode's, which lifts the
+* source current by only 0.3% over the fin ratio at mid-window.
 Nref ref_mid ibias vdd vdd pmos_lvt l=84n nfin=290 asej={junction_area(290)} adej={junction_area(290)} psej={junction_perimeter(290)} pdej={junction_perimeter(290)} delvtrand={dvt(290)}
 Nref_top ibias ibias ref_mid vdd pmos_slvt l=21n nfin=290 asej={junction_area(290)} adej={junction_area(290)} psej={junction_perimeter(290)} pdej={junction_perimeter(290)} delvtrand={dvt(290)}
 * one fin a unit, binary weighted. Each leg is split like the bias block's sink, so
@@ -22,6 +22,9 @@ Nt3 trim_mid3 ncomp vss vss nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={
 Nt3_top t3 ncomp trim_mid3 vss nmos_slvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
 Nt4 trim_mid4 ncomp vss vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 Nt4_top t4 ncomp trim_mid4 vss nmos_slvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
+* Each switch has its leg's fins, 2 at least, so bits 1 to 4 run at one density: at
+* code 31 they drop 43 mV alike and bit 0 25 mV at tt, and the law keeps within 0.011
+* of a step of a straight line.
 Ns0 ibias trim0 t0 vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Ns1 ibias trim1 t1 vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Ns2 ibias trim2 t2 vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
@@ -41,9 +44,12 @@ Nup_top psrc ibias up_mid vdd pmos_slvt l=21n nfin=240 asej={junction_area(240)}
 * 40-fin up switches: their drop comes out of the 0.2 V left at the top of the window, at up to 75 uA
 Nupo vcp upb psrc vdd pmos_lvt l=21n nfin=40 asej={junction_area(40)} adej={junction_area(40)} psej={junction_perimeter(40)} pdej={junction_perimeter(40)} delvtrand={dvt(40)}
 Nupd dump up psrc vdd pmos_lvt l=21n nfin=40 asej={junction_area(40)} adej={junction_area(40)} psej={junction_perimeter(40)} pdej={junction_perimeter(40)} delvtrand={dvt(40)}
+* 16-fin down switches: at vcp = 0.2 V they drop 17 mV at code 9 and 32 mV at code 31
+* at tt, out of the 0.2 V left at the bottom of the window
 Ndno vcp dn nsrc vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 Ndnd dump dnb nsrc vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 * rvt: the down gate sits near 0.4 V, where the replica amplifier keeps its gain up to vcp = VDD - 0.2 V
+* 16 fins at 42 nm: vn at 0.40 V at code 9 and 0.45 V at code 31 at tt
 Ndn nsrc vn vss vss nmos_rvt l=42n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 
 * REPLICA
@@ -57,8 +63,12 @@ Nrdn rnsrc vn vss vss nmos_rvt l=42n nfin=4 asej={junction_area(4)} adej={juncti
 
 * REPLICA AMPLIFIER
 * slvt pair: the inputs must work down to vcp = 0.2 V
+* 4 fins a side on the 10 uA tail. At vcp = 0.2 V the tail keeps only 27 mV of drain at
+* tt, and the up/down mismatch still stays within 0.13% over the window and the codes.
 Nra1 ra_d rmid ra_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nra2 vn vcp ra_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+* 2-fin loads: ra_d sits at 0.38 to 0.43 V over the window at tt, beside the down
+* gate's 0.40 V at code 9
 Nra3 ra_d ra_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nra4 vn ra_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 * tails: 10 uA from ncomp
@@ -67,12 +77,18 @@ Nra5 ra_t ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junc
 Cvn vn vss {2p*cap_scale}
 
 * DUMP BUFFER
+* A unity-gain follower with the replica amplifier's sizes and tail, dump itself being the
+* feedback input. With both currents steered to dump it carries only their difference:
+* dump sits 5.8 mV above vcp at 0.2 V, 1.6 mV above at mid-window and 8.0 mV below at
+* VDD - 0.2 V (tt, code 9).
 Nba1 ba_d vcp ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nba2 dump dump ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nba3 ba_d ba_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nba4 dump ba_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nba5 ba_t ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 * holds the dump node through the up-only and down-only pulses of acquisition
+* At tt a 20 ps up-only pulse moves dump 3 mV from vcp. The pump bench's 1.6 ns pulses
+* at 281.25 MHz pull it 218 mV under vcp, more than the 10 uA tail can return.
 Cdump dump vss {1p*cap_scale}
 
 * WIRE LOADS
