@@ -56,12 +56,16 @@ loop-full: venv
 	signoff sim $(CONFIG) loop_full --corner tt --out $(RUNS)/loop_full
 
 # WIRE LOADS
-# Every row bench at every corner with each wire load doubled, one bench after another, then the
-# tables against the wire_scale 1 run. A bench that fails is a result, so the sweep goes on past it
-# and the generator prints its error. About 300 CPU minutes; outside CI. The logic bench has no
-# corner and no wire load and is not run here.
+# Every row bench at every corner with each wire load doubled, one bench after another, then the vco
+# bench at each crossing with the wire doubled, then the tables against the wire_scale 1 run. A run
+# that fails is a result, so the sweep goes on past it and the generator prints its error. About 320
+# CPU minutes; outside CI. The logic bench has no corner and no wire load and is not run here.
 WIRELOAD := build/wireload
 BENCHES ?= vco iq starts monitor model noise settle loop
+# Crossings as name:corner:settings, the same list as CROSSINGS in doc/wire_loads.py; each runs into
+# $(WIRELOAD)/vco_NAME.
+WIRELOAD_CROSSINGS := ss_cold:ss:temp=0 ff_hot_low:ff:temp=110,vdd=0.665 \
+    ss_passives_low:ss:res_scale=0.8,cap_scale=0.8 ff_passives_high:ff:res_scale=1.2,cap_scale=1.2
 WIRELOAD_BASE ?= $(RUNS)/agoquadringpll/spec/values.csv
 # The default base is a signoff run of the tree as it stands; a build/ci_COMMIT folder names its own.
 WIRELOAD_BASE_COMMIT ?= $(if $(filter $(RUNS)/agoquadringpll/spec/values.csv,$(WIRELOAD_BASE)),$(shell git describe --always --dirty))
@@ -77,6 +81,15 @@ wireload: venv
 	    signoff sim $(CONFIG) $$bench --at wire_scale=2 -j $(WIRELOAD_JOBS) --out $(WIRELOAD)/$$bench \
 	        > $(WIRELOAD)/$$bench.log 2>&1; \
 	    echo "wireload: $$bench ended with exit $$?, log in $(WIRELOAD)/$$bench.log"; \
+	done
+	@for crossing in $(WIRELOAD_CROSSINGS); do \
+	    IFS=: read -r name corner settings <<< "$$crossing"; \
+	    run=$(WIRELOAD)/vco_$$name; \
+	    echo "wireload: vco at $$name"; \
+	    git describe --always --dirty > $$run.commit; \
+	    signoff sim $(CONFIG) vco --corner $$corner --at $${settings//,/ --at } --at wire_scale=2 --out $$run \
+	        > $$run.log 2>&1; \
+	    echo "wireload: vco at $$name ended with exit $$?, log in $$run.log"; \
 	done
 	$(PY) doc/wire_loads.py $(WIRELOAD_BASE) --wireload $(WIRELOAD) \
 	    $(if $(WIRELOAD_BASE_COMMIT),--base-commit $(WIRELOAD_BASE_COMMIT))

@@ -17,10 +17,29 @@ DESIGN = "agoquadringpll"
 CORNERS = ("tt", "ss", "ff")
 SCALE = 2.0
 THIN_PCT = 10.0
+COVERAGE_BENCH = "vco"
+# Coverage rows with their heading and the least margin in % that each keeps at every corner and
+# crossing with the wire doubled
+COVERAGE = (("coverage_low", "fmin", THIN_PCT), ("coverage_high", "fmax", THIN_PCT),
+            ("band_overlap", "least overlap", 0.0))
 
 
 class WireLoadError(Exception):
     pass
+
+
+class Crossing:
+    def __init__(self, name, corner, settings, label):
+        self.name, self.corner, self.settings, self.label = name, corner, settings, label
+
+
+# The crossings that the specification's ranges allow; make wireload runs the same list.
+CROSSINGS = (
+    Crossing("ss_cold", "ss", {"temp": 0.0}, "ss 0 °C"),
+    Crossing("ff_hot_low", "ff", {"temp": 110.0, "vdd": 0.665}, "ff 110 °C 0.665 V"),
+    Crossing("ss_passives_low", "ss", {"res_scale": 0.8, "cap_scale": 0.8}, "ss passives 0.8"),
+    Crossing("ff_passives_high", "ff", {"res_scale": 1.2, "cap_scale": 1.2}, "ff passives 1.2"),
+)
 
 
 # ROWS
@@ -398,6 +417,157 @@ def cpu_table(wireload, benches):
     return "\n".join(lines)
 
 
+# COVERAGE
+# The vco rows at wire_scale 2 at the three corners and at each crossing, from one run folder a point.
+
+class Point:
+    """One run of the coverage table and the conditions that its run must show."""
+
+    def __init__(self, label, run, corner, conditions):
+        self.label, self.run, self.corner, self.conditions = label, Path(run), corner, conditions
+
+
+def read_corners(limits_path=None):
+    """{corner: {temp, vdd and each param}} of the limits' corners."""
+    limits_path = limits_path or LIMITS
+    corners = {}
+    for corner in read_toml(limits_path).get("corner", []):
+        try:
+            corners[corner["name"]] = {"temp": float(corner["temp"]), "vdd": float(corner["vdd"]),
+                                       **{name: float(value) for name, value in corner.get("params", {}).items()}}
+        except (KeyError, TypeError, ValueError) as error:
+            raise WireLoadError(f"{limits_path}: corner {corner.get('name')} can't be read: {error!r}") from None
+    missing = [corner for corner in CORNERS if corner not in corners]
+    if missing:
+        raise WireLoadError(f"{limits_path} has no corner {', '.join(missing)}")
+    return corners
+
+
+def crossing_run(wireload, crossing):
+    return Path(wireload) / f"{COVERAGE_BENCH}_{crossing.name}"
+
+
+def coverage_points(wireload, corners):
+    points = [Point(corner, Path(wireload) / COVERAGE_BENCH, corner, {**corners[corner], "wire_scale": SCALE})
+              for corner in CORNERS]
+    for crossing in CROSSINGS:
+        unknown = set(crossing.settings) - set(corners[crossing.corner])
+        if unknown:
+            raise WireLoadError(f"{crossing.label} sets {', '.join(sorted(unknown))}, which no corner has")
+        points.append(Point(crossing.label, crossing_run(wireload, crossing), crossing.corner,
+                            {**corners[crossing.corner], **crossing.settings, "wire_scale": SCALE}))
+    return points
+
+
+def coverage_rows(rows):
+    found = {row["name"]: row for row in rows}
+    missing = [name for name, _, _ in COVERAGE if name not in found]
+    if missing:
+        raise WireLoadError(f"the limits have no row {', '.join(missing)}")
+    elsewhere = [name for name, _, _ in COVERAGE if found[name]["bench"] != COVERAGE_BENCH]
+    if elsewhere:
+        raise WireLoadError(f"{', '.join(elsewhere)} no longer come from the {COVERAGE_BENCH} bench")
+    return [({**found[name], "heading": heading}, floor) for name, heading, floor in COVERAGE]
+
+
+def conditions(folder):
+    """Temperature and parameters of a run, from the .temp and .param lines of its header.spice."""
+    path = Path(folder) / "header.spice"
+    if not path.is_file():
+        raise WireLoadError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"^\.(temp)\s+(\S+)\s*$", line) or re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise WireLoadError(f"{path}: {line.strip()!r} is not a number") from None
+    return found
+
+
+def check_conditions(folder, point):
+    found = conditions(folder)
+    for name, value in point.conditions.items():
+        if name not in found or abs(found[name] - value) > 1e-9 * max(1.0, abs(value)):
+            raise WireLoadError(f"{folder} ran at {name} = {found.get(name)}, not {value:g} as {point.label} needs")
+
+
+def point_figures(rows, point):
+    """Each row's figure at one point: a number, a Failure, "not run" or "missing"."""
+    folder = corner_folder(point.run, COVERAGE_BENCH, point.corner) if point.run.is_dir() else None
+    if folder is None:
+        return {row["name"]: "not run" for row in rows}
+    check_conditions(folder, point)
+    values_path = point.run / "spec" / "values.csv"
+    values = read_values(values_path) if values_path.is_file() else {}
+    line = failure_line(folder)
+    figures = {}
+    for row in rows:
+        value = values.get((row["name"], point.corner))
+        if value is None:
+            value = Failure(COVERAGE_BENCH, point.label, line) if line else printed(folder, row["figure"])
+        figures[row["name"]] = "missing" if value is None else value
+    return figures
+
+
+def collect_coverage(rows, corners, wireload):
+    """[(point, {row: figure})] over the three corners and the crossings."""
+    chosen = [row for row, _ in coverage_rows(rows)]
+    return [(point, point_figures(chosen, point)) for point in coverage_points(wireload, corners)]
+
+
+def coverage_flags(items, rows, notes):
+    """Margins under their floor, and figures not known, from {row: margin or figure}."""
+    unknown = {cell(items[row["name"]], notes) for row, _ in rows if not isinstance(items[row["name"]], tuple)}
+    if len(unknown) == 1 and all(not isinstance(items[row["name"]], tuple) for row, _ in rows):
+        return unknown.pop()
+    flags = []
+    for row, floor in rows:
+        item = items[row["name"]]
+        if not isinstance(item, tuple):
+            flags.append(f"{row['name']} {cell(item, notes)}")
+        elif item[0] < floor:
+            flags.append(f"{row['name']} {margin_text(item, row)}" if floor > 0 else
+                         f"{row['name']} under {limit_text(row).removeprefix('at least ')}")
+    return ", ".join(flags)
+
+
+def coverage_margins(figures, rows):
+    return {row["name"]: margin(figures[row["name"]], row) if is_number(figures[row["name"]])
+            else figures[row["name"]] for row, _ in rows}
+
+
+def least_coverage(margins_by_point, row, notes):
+    """The least margin of a row over every point as (text, margin), or the points where it is not known."""
+    unknown = [(label, items[row["name"]]) for label, items in margins_by_point
+               if not isinstance(items[row["name"]], tuple)]
+    if unknown:
+        return "; ".join(f"{cell(value, notes)} at {label}" for label, value in unknown), None
+    label, item = least_at(dict((label, items[row["name"]]) for label, items in margins_by_point))
+    return f"{margin_text(item, row)} at {label}", item
+
+
+def coverage_table(rows, points, notes):
+    chosen = coverage_rows(rows)
+    head = ["Point"] + [f"{row['heading']} ({row['unit']})" for row, _ in chosen]
+    head += [f"{row['name']} margin" for row, _ in chosen] + [f"Under {THIN_PCT:g}% or under the limit"]
+    lines = [table_line(head), table_line(["---"] * len(head))]
+    margins_by_point = []
+    for point, figures in points:
+        items = coverage_margins(figures, chosen)
+        margins_by_point.append((point.label, items))
+        line = [point.label] + [cell(figures[row["name"]], notes) for row, _ in chosen]
+        line += [margin_cell(items[row["name"]], row, notes) for row, _ in chosen]
+        line.append(coverage_flags(items, chosen, notes))
+        lines.append(table_line(line))
+    least = {row["name"]: least_coverage(margins_by_point, row, notes) for row, _ in chosen}
+    flags = coverage_flags({name: item if item else "not known" for name, (_, item) in least.items()}, chosen, notes)
+    lines.append(table_line(["Least"] + [""] * len(chosen) + [text for text, _ in least.values()] + [flags]))
+    return "\n".join(lines)
+
+
 # SOURCES
 
 def stamp(path):
@@ -424,21 +594,41 @@ def wireload_commits(wireload, benches):
     return commits
 
 
+def crossing_commits(wireload):
+    """Commit of each crossing run that exists; a run without its record fails."""
+    commits = []
+    for crossing in CROSSINGS:
+        run = crossing_run(wireload, crossing)
+        path = run.with_name(run.name + ".commit")
+        if path.is_file():
+            commits.append(f"{path.read_text().strip()} ({crossing.label})")
+        elif run.exists():
+            raise WireLoadError(f"{path} is missing; make wireload writes it with each run")
+    return commits
+
+
 def relative_path(path):
     path = Path(path).resolve()
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def document(rows, results, base_path, commit, wireload, benches):
+def setting_text(settings):
+    return " and ".join(f"{name} {value:g}" for name, value in settings.items())
+
+
+def document(rows, results, coverage, base_path, commit, wireload, benches):
     notes = Notes()
     figures = figure_table(rows, results, notes)
     margins = margin_table(rows, results, notes)
+    crossings = coverage_table(rows, coverage, notes)
     runs = [Path(wireload) / bench / "spec" / "values.csv" for bench in benches]
+    runs += [run for run in (crossing_run(wireload, crossing) for crossing in CROSSINGS) if run.exists()]
     stamps = sorted(stamp(path) for path in runs)
+    commits = wireload_commits(wireload, benches) + crossing_commits(wireload)
     header = (f"Generated by doc/wire_loads.py from the wire_scale 1 figures in {relative_path(base_path)} "
               f"(commit {commit}, written {stamp(base_path)}) and the wire_scale 2 runs under "
-              f"{relative_path(wireload)} (commits {', '.join(wireload_commits(wireload, benches))}, "
-              f"written {stamps[0]} to {stamps[-1]}).")
+              f"{relative_path(wireload)} (commits {', '.join(commits)}, written {stamps[0]} to {stamps[-1]}).")
+    crossing_list = "; ".join(f"{crossing.corner} with {setting_text(crossing.settings)}" for crossing in CROSSINGS)
     parts = [
         header,
         "",
@@ -464,11 +654,69 @@ def document(rows, results, base_path, commit, wireload, benches):
         "",
         margins,
         "",
+        "## Coverage at the crossings",
+        "",
+        f"coverage_low and coverage_high must keep {THIN_PCT:g}% of margin, and band_overlap must hold, at every "
+        "corner and at every crossing with the wire loads doubled. The corners come from the vco run above and "
+        f"each crossing from a vco run of its own at wire_scale 2: {crossing_list}. The last column names a "
+        f"coverage margin under {THIN_PCT:g}% and an overlap under its limit, and the last row gives each "
+        "margin's least over all points, or the points where it is not known.",
+        "",
+        crossings,
+        "",
     ]
     if notes.lines:
         parts += ["## Failures at wire_scale 2", "", notes.markdown(), ""]
     parts += ["## CPU minutes at wire_scale 2", "", cpu_table(wireload, benches), ""]
     return "\n".join(parts)
+
+
+# README
+# The binding margins and the coverage table between markers of their own, each with its sources.
+
+def table_markers(name):
+    return (f"<!-- {name} table begin: written by doc/wire_loads.py, do not edit -->",
+            f"<!-- {name} table end -->")
+
+
+def replace_table(text, name, block):
+    begin, end = table_markers(name)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise WireLoadError(f"the README needs one {name} table between its markers")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{block}\n{end}{tail}"
+
+
+def with_notes(sentence, table, notes):
+    parts = [sentence, "", table]
+    if notes.lines:
+        parts += ["", notes.markdown()]
+    return "\n".join(parts)
+
+
+def readme_tables(rows, results, coverage, base_path, commit, wireload, benches):
+    """{marker name: block} of the README's tables."""
+    notes = Notes()
+    margins = margin_table(rows, results, notes, binding_only=True)
+    margins_sentence = (f"Margins at wire_scale 1 ({relative_path(base_path)}, commit {commit}) and 2 "
+                        f"(`make wireload` under {relative_path(wireload)}, commits "
+                        f"{', '.join(wireload_commits(wireload, benches))}).")
+    coverage_notes = Notes()
+    crossings = coverage_table(rows, coverage, coverage_notes)
+    commits = wireload_commits(wireload, [COVERAGE_BENCH]) + crossing_commits(wireload)
+    coverage_sentence = (f"Coverage at wire_scale 2 from the vco runs of `make wireload` under "
+                         f"{relative_path(wireload)}, at the corners and at each crossing (commits "
+                         f"{', '.join(commits)}).")
+    return {"margins": with_notes(margins_sentence, margins, notes),
+            "coverage": with_notes(coverage_sentence, crossings, coverage_notes)}
+
+
+def read_readme(path):
+    path = Path(path)
+    if not path.is_file():
+        raise WireLoadError(f"{path} is missing")
+    return path.read_text()
 
 
 def main(argv=None):
@@ -480,6 +728,8 @@ def main(argv=None):
     parser.add_argument("--output", default=OUTPUT, type=Path)
     parser.add_argument("--margins", action="store_true",
                         help="print the binding rows' margin table instead of writing the document")
+    parser.add_argument("--readme", type=Path,
+                        help="README whose margins and coverage tables are rewritten as well as the document")
     arguments = parser.parse_args(argv)
     try:
         rows = read_rows()
@@ -491,14 +741,23 @@ def main(argv=None):
                 print()
                 print(notes.markdown())
             return 0
+        coverage = collect_coverage(rows, read_corners(), arguments.wireload)
         benches = sorted({row["bench"] for row in rows if scaled(row)}, key=bench_order(rows))
-        text = document(rows, results, arguments.values, base_commit(arguments.values, arguments.base_commit),
-                        arguments.wireload, benches)
+        commit = base_commit(arguments.values, arguments.base_commit)
+        text = document(rows, results, coverage, arguments.values, commit, arguments.wireload, benches)
+        if arguments.readme:
+            readme = read_readme(arguments.readme)
+            for name, block in readme_tables(rows, results, coverage, arguments.values, commit,
+                                             arguments.wireload, benches).items():
+                readme = replace_table(readme, name, block)
     except WireLoadError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     arguments.output.write_text(text)
     print(f"wrote {arguments.output}")
+    if arguments.readme:
+        arguments.readme.write_text(readme)
+        print(f"wrote the margins and coverage tables in {arguments.readme}")
     return 0
 
 
