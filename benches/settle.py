@@ -332,7 +332,7 @@ def wired_in_pll(net):
 
 
 def pin_loads(nets):
-    """Each net into a 2-fin inverter at the controller, with 1 fF of wire where pll.sp carries none.
+    """Each net into a 2-fin inverter at the controller; the net's wire load is pll.sp's own.
 
     The inverter drives the controller's next cell, taken as 0.85 fF of input. Left without it,
     the inverter's output was the lightest node of the settling deck, and its PMOS stalled the
@@ -341,7 +341,7 @@ def pin_loads(nets):
     lines = ["* CONTROLLER PINS"]
     for net in nets:
         if not wired_in_pll(net):
-            lines.append(f"cw_{net} {net} 0 {{1f*cap_scale*wire_scale}}")
+            raise BenchError(f"pll.sp carries no wire load on {net}")
         lines += [
             f"Npin_{net}_p pin_{net} {net} high high pmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",
             f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt l=21n nfin=2 asej={{junction_area(2)}} adej={{junction_area(2)}} psej={{junction_perimeter(2)}} pdej={{junction_perimeter(2)}} delvtrand={{dvt(2)}}",

@@ -25,8 +25,11 @@ xdiv16 itap_p qtap_p fb_clk vdd vss div16
 xmonitor itap_p itap_n qtap_p qtap_n vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out vdd vss monitor
 
 * WIRE LOADS
-* Nets between blocks carry 1 fF, vtune 2 fF and the reference input 5 fF.
+* Nets between blocks carry 1 fF, vtune 2 fF and the reference input 5 fF. The clocks and
+* the static control nets run to the controller, so they carry the 1 fF of a net between blocks.
 cw_ref_in ref_in vss {5f*cap_scale*wire_scale}
+cw_ref_clk ref_clk vss {1f*cap_scale*wire_scale}
+cw_fb_clk fb_clk vss {1f*cap_scale*wire_scale}
 cw_vtune vtune vss {2f*cap_scale*wire_scale}
 cw_up up vss {1f*cap_scale*wire_scale}
 cw_upb upb vss {1f*cap_scale*wire_scale}
@@ -45,4 +48,32 @@ cw_qtap_p qtap_p vss {1f*cap_scale*wire_scale}
 cw_qtap_n qtap_n vss {1f*cap_scale*wire_scale}
 cw_mon_out mon_out vss {1f*cap_scale*wire_scale}
 cw_ref_late ref_late vss {1f*cap_scale*wire_scale}
+
+* CONTROL NETS
+cw_band0 band0 vss {1f*cap_scale*wire_scale}
+cw_band1 band1 vss {1f*cap_scale*wire_scale}
+cw_band2 band2 vss {1f*cap_scale*wire_scale}
+cw_band3 band3 vss {1f*cap_scale*wire_scale}
+cw_trim0 trim0 vss {1f*cap_scale*wire_scale}
+cw_trim1 trim1 vss {1f*cap_scale*wire_scale}
+cw_trim2 trim2 vss {1f*cap_scale*wire_scale}
+cw_trim3 trim3 vss {1f*cap_scale*wire_scale}
+cw_trim4 trim4 vss {1f*cap_scale*wire_scale}
+cw_cp_en cp_en vss {1f*cap_scale*wire_scale}
+cw_pfd_hold pfd_hold vss {1f*cap_scale*wire_scale}
+cw_force force vss {1f*cap_scale*wire_scale}
+cw_code0 code0 vss {1f*cap_scale*wire_scale}
+cw_code1 code1 vss {1f*cap_scale*wire_scale}
+cw_code2 code2 vss {1f*cap_scale*wire_scale}
+cw_code3 code3 vss {1f*cap_scale*wire_scale}
+cw_code4 code4 vss {1f*cap_scale*wire_scale}
+cw_tap0 tap0 vss {1f*cap_scale*wire_scale}
+cw_tap1 tap1 vss {1f*cap_scale*wire_scale}
+cw_vco_en vco_en vss {1f*cap_scale*wire_scale}
+cw_mon_en mon_en vss {1f*cap_scale*wire_scale}
+cw_mon_chop0 mon_chop0 vss {1f*cap_scale*wire_scale}
+cw_mon_chop1 mon_chop1 vss {1f*cap_scale*wire_scale}
+cw_mon_test mon_test vss {1f*cap_scale*wire_scale}
+cw_mon_swap mon_swap vss {1f*cap_scale*wire_scale}
+cw_mon_clk mon_clk vss {1f*cap_scale*wire_scale}
 .ends pll

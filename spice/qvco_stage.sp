@@ -25,9 +25,10 @@ Nlatch_nn out_n out_p rail_n vss nmos_lvt l=21n nfin=48 asej={junction_area(48)}
 Nlatch_pn out_n out_p rail_p vdd pmos_lvt l=21n nfin=48 asej={junction_area(48)} adej={junction_area(48)} psej={junction_perimeter(48)} pdej={junction_perimeter(48)} delvtrand={dvt(48)}
 
 * FIXED LOAD
-* 72 fF: band 15 reaches 5.22 GHz at ss with the window's top at 0.465 V
-Cfixed_p out_p vss {72f*cap_scale}
-Cfixed_n out_n vss {72f*cap_scale}
+* 60 fF: band 15 reaches 5.10 GHz at ss with the window's top at 0.465 V, junctions
+* included, 13% above 4.5 GHz
+Cfixed_p out_p vss {60f*cap_scale}
+Cfixed_n out_n vss {60f*cap_scale}
 Cwire_p out_p vss {0.15f*cap_scale*wire_scale}
 Cwire_n out_n vss {0.15f*cap_scale*wire_scale}
 
@@ -36,8 +37,8 @@ Cwire_n out_n vss {0.15f*cap_scale*wire_scale}
 * pair. The switch is on for a band bit of 0, so band 0 is the slowest. The 100 kohm
 * resistors hold the switch terminals at vdd. With the switch on, they sit at the
 * pair's midpoint and carry no differential current.
-* 23 fF a unit: band 0 at vtune 0.2 V falls 15% below 3.5 GHz at ff, and the top band
-* step at ss still leaves 35% overlap there.
+* 23 fF a unit: band 0 at vtune 0.2 V falls 16% below 3.5 GHz at ff, and the top band
+* step at ss still leaves 37% overlap there.
 * 6 fins a unit, scaled with the bit: the same time constant in every bit, 15% longer
 * than 3 fins on 10 fF and still well under a period.
 Cband0_p out_p x0 {23f*cap_scale}

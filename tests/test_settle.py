@@ -212,6 +212,20 @@ def test_each_pin_inverter_drives_a_next_stage():
         assert any(line.startswith(f"Npin_{net}_p pin_{net} {net} ") for line in lines)
 
 
+def test_pin_loads_refuse_a_net_without_its_wire_in_pll():
+    with pytest.raises(measure.MeasureError):
+        settle.pin_loads(["fb_clk", "no_such_net"])
+
+
+def test_every_port_of_pll_carries_its_wire_load():
+    lanes = {"ip", "in", "qp", "qn"}
+    supplies = {"vdd", "vss"}
+    bare = [port for port in settle.pll_ports() if port not in lanes | supplies and not settle.wired_in_pll(port)]
+    assert bare == []
+    assert "cw_fb_clk" in settle.reduced_top("pll_settle", settle.KEPT_BLOCKS,
+                                             ["xosc vtune fb_clk vdd vss oscillator_fit k1=1"])[0]
+
+
 def test_instance_refuses_an_open_port():
     with pytest.raises(measure.MeasureError):
         settle.instance("x1", ["a", "b"], {"a": "n1"}, "cell")
