@@ -13,13 +13,18 @@ import spice  # noqa: E402
 
 FREF = 250e6
 DIVIDE = 16
-FREQUENCIES = {"1500mhz": 1.5e9, "4000mhz": 4.0e9, "9000mhz": 9.0e9}
+FREQUENCIES = {
+    "1500mhz": 1.5e9, "4000mhz": 4.0e9, "9000mhz": 9.0e9, "12500mhz": 12.5e9, "13000mhz": 13.0e9,
+}
 POWER_AT = "4000mhz"
 COUNTED_PERIODS = 3
 START_PERIODS = 2
 START_SEEDS = range(101, 107)
 REFERENCE_EDGE = 50e-12
 TAP_EDGE = 10e-12
+MAX_STEP = 2e-12
+POINTS_A_PERIOD = 50
+INPUT_SPACING = 0.25
 STATE_NODES = [f"{node}{stage}" for stage in (1, 2, 3, 4) for node in ("hold", "eval")] + [
     "div2", "div4", "div8", "div16", "dummy_hold", "dummy_eval", "dummy",
 ]
@@ -51,6 +56,41 @@ def worst_ratio(counts, target):
     if counts.size == 0:
         raise measure.MeasureError("no output period was counted")
     return int(counts[np.argmax(np.abs(counts - target))])
+
+
+def check_input_edges(edges, period, since, stop):
+    """i_tap's rising edges after since: one a source period, from since to stop, none missing."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > since]
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} input edges after {since * 1e12:.1f} ps")
+    spacing = np.diff(edges) / period
+    if np.any(np.abs(spacing - 1) > INPUT_SPACING):
+        worst = spacing[np.argmax(np.abs(spacing - 1))]
+        raise measure.MeasureError(f"input edges {worst:.2f} source periods apart")
+    if edges[0] - since > (1 + INPUT_SPACING) * period or stop - edges[-1] > (1 + INPUT_SPACING) * period:
+        raise measure.MeasureError("input edges stop short of the run")
+    return edges
+
+
+def count_periods(time, input_wave, output_wave, period, stop, level, periods):
+    """Input edges in each of the first periods whole output periods after the first one."""
+    # i_tap starts at 0 V and first rises at once, so its edges are judged from one period on.
+    inputs = check_input_edges(measure.crossings(time, input_wave, level, "rise"), period, period, stop)
+    outputs = measure.crossings(time, output_wave, level, "rise")
+    # The first output period is allowed for settling from the power-up state.
+    if inputs.size <= DIVIDE:
+        raise measure.MeasureError(f"{inputs.size} input edges")
+    outputs = outputs[outputs > inputs[DIVIDE]]
+    if outputs.size < periods + 1:
+        raise measure.MeasureError(
+            f"{outputs.size} output edges after the first period, {periods + 1} needed")
+    return division_counts(inputs, outputs[: periods + 1])
+
+
+def wrong_ratios(ratios, target):
+    """Names of the runs whose worst count is not target, in their order."""
+    return [name for name, ratio in ratios.items() if ratio != target]
 
 
 def tap_delay(time, gate, tap, level, since):
@@ -179,9 +219,9 @@ def count_run(run, name, frequency, periods, seed, with_power=False):
     period = 1 / frequency
     stop = (periods + 2.25) * DIVIDE * period
     state = random_state(seed, run["vdd"])
-    # A step of 2 ps even at 1.5 GHz: the 50 ohm node at each tap driver's gate stalls trap
-    # at 13 ps, and the edges set the run time anyway.
-    step = 2e-12
+    # At most 2 ps even at 1.5 GHz: the 50 ohm node at each tap driver's gate stalls trap
+    # at 13 ps, and the edges set the run time anyway. 50 points a period above 10 GHz.
+    step = min(MAX_STEP, period / POINTS_A_PERIOD)
     extra = power_measures(run, frequency, stop) if with_power else ""
     body = divider_body(frequency, stop, step, state, extra)
     folder = run["dir"] / name
@@ -193,15 +233,10 @@ def count_run(run, name, frequency, periods, seed, with_power=False):
         since = stop - 2 * DIVIDE * period
         values["tap_skew"] = tap_delay(time, wave["i_gate"], wave["i_tap"], level, since) - tap_delay(
             time, wave["q_gate"], wave["q_tap"], level, since)
-    inputs = measure.crossings(time, wave["i_tap"], level, "rise")
-    outputs = measure.crossings(time, wave["fb_clk"], level, "rise")
-    # The first output period is allowed for settling from the power-up state.
-    if inputs.size <= DIVIDE:
-        raise measure.MeasureError(f"{name}: {inputs.size} input edges")
-    outputs = outputs[outputs > inputs[DIVIDE]]
-    counts = division_counts(inputs, outputs[: periods + 1])
-    if counts.size < periods:
-        raise measure.MeasureError(f"{name}: {counts.size} whole output periods, {periods} needed")
+    try:
+        counts = count_periods(time, wave["i_tap"], wave["fb_clk"], period, stop, level, periods)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{name}: {error}") from None
     return counts, values
 
 
@@ -209,11 +244,17 @@ def count_run(run, name, frequency, periods, seed, with_power=False):
 
 def main():
     figures = {}
+    failures = []
     try:
         run = spice.corner()
+        # Every frequency runs even after one fails, so that the log holds each one's figure.
         for seed, name in enumerate(FREQUENCIES, start=1):
-            counts, values = count_run(run, f"ratio_{name}", FREQUENCIES[name], COUNTED_PERIODS, seed,
-                                       with_power=name == POWER_AT)
+            try:
+                counts, values = count_run(run, f"ratio_{name}", FREQUENCIES[name], COUNTED_PERIODS, seed,
+                                           with_power=name == POWER_AT)
+            except measure.MeasureError as error:
+                failures.append(str(error))
+                continue
             figures[f"ratio_{name}"] = worst_ratio(counts, DIVIDE)
             if values:
                 vdd = run["vdd"]
@@ -231,8 +272,16 @@ def main():
             dividing += int(np.all(counts == DIVIDE))
         figures["start_states_dividing"] = dividing
         spice.report(figures)
+        ratios = {name: figures[f"ratio_{name}"] for name in FREQUENCIES if f"ratio_{name}" in figures}
+        failures += [f"ratio_{name}: a counted period holds {ratios[name]} input edges, not {DIVIDE}"
+                     for name in wrong_ratios(ratios, DIVIDE)]
+        if dividing < len(START_SEEDS):
+            failures.append(
+                f"{len(START_SEEDS) - dividing} of {len(START_SEEDS)} start states do not divide by {DIVIDE}")
     except (spice.BenchError, measure.MeasureError) as error:
         spice.fail(str(error))
+    if failures:
+        spice.fail("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 .subckt div16 i_tap q_tap fb_clk vdd vss
 
 * FIRST STAGE, DIVIDE BY 2 OF I_TAP
-* 2 fins: toggles past 20 GHz at ss, over twice the 9 GHz top of band 15
+* 2 fins: must toggle at 13 GHz, the top of band 15 with vtune at VDD at ff. At ss div2
+* swings rail to rail at 13 GHz, and the count holds up to 21 GHz
 * hold1 follows not(div2) while i_tap is low, eval1 evaluates on the rising edge
 Np1a hold1_s div2 vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Np1b hold1 i_tap hold1_s vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
@@ -14,7 +15,8 @@ Nn1d div2 i_tap div2_s vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={j
 Nn1e div2_s eval1 vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 
 * SECOND STAGE
-* 1 fin: its clock is at most 4.5 GHz
+* 1 fin: its clock is at most 6.5 GHz. At ss it still divides a 10.5 GHz clock; at 11 GHz
+* div2 reaches only 0.50 V and this stage stops
 Np2a hold2_s div4 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Np2b hold2 div2 hold2_s vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nn2a hold2 div4 vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
