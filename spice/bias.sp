@@ -36,6 +36,8 @@ Ncomp ncomp ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={ju
 * 1.95 uA a unit at tt.
 Nsink sink_mid ncomp vss vss nmos_lvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
 Nsink_top ibias ncomp sink_mid vss nmos_slvt l=21n nfin=16 asej={junction_area(16)} adej={junction_area(16)} psej={junction_perimeter(16)} pdej={junction_perimeter(16)} delvtrand={dvt(16)}
+* 0.5 pF: a pole at 65 MHz at tt with the diode's 4.9 kohm (above 10 GHz without it), which
+* holds ncomp against the charge that the pump's edges couple into the trim legs' gates
 Cncomp ncomp vss {0.5p*cap_scale}
 
 * WIRE LOADS
