@@ -48,10 +48,14 @@ XOR_WINDOW = (0.25e-9, 0.5e-9)
 PHASE_FROM = 0.05e-9
 PRESET_STEP_V = 0.02
 CLOCK = 0.1e-9
-CLOCK_HIGH = 0.2e-9
+# The clock stays high past the last read, as the controller's 14 to 16 ns high time does. At
+# 0.2 ns the StrongARM was reset before the last read, and a decision near its threshold at ss
+# was still open there.
+CLOCK_HIGH = 1.0e-9
 # The run stops once the comparator has resolved. A decision still open at its read time runs
-# again to the next one, which then holds for the reading's later decisions.
-READ_AFTER = (0.11e-9, 0.15e-9, 0.3e-9)
+# again to the next one, which then holds for the reading's later decisions. The last read is for
+# the rare decision near threshold, so it holds for that decision alone.
+READ_AFTER = (0.11e-9, 0.15e-9, 0.3e-9, 0.9e-9)
 READ_MARGIN = 0.01e-9
 SETTLE_STEPS = (2e-12, 1e-12)
 DECISION_STEPS = (4e-12, 2e-12)
@@ -567,7 +571,7 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
             outputs = [value_at(time, waves[probe], read) for probe in ("xmon.xcmp.outp", "xmon.xcmp.outn", "mon_out")]
             decision = latched(*outputs, self.vdd)
             if decision is not None:
-                self.read_level = level
+                self.read_level = min(level, len(READ_AFTER) - 2)
                 break
         else:
             raise BenchError(f"{name}: the comparator had not decided {READ_AFTER[-1] * 1e9:.3g} ns after the clock")

@@ -44,6 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **No initial point for one seeded start** (`starts` bench, tt, doubled ring, seed 16 at 4 GHz): the operating point with the ring nodes held at the seed's voltages failed at 5, 3 and 2 ps alike, naming pbias. Every held set now gets the bias nodes' operating point, solved once with the ring free, as a `.nodeset`, as the reset start already did.
 - **The band fit misplaced bands by up to 6%** (`model` bench, ss, doubled ring; 5.4% at ss with passives at 0.8), enough to open a gap between bands 11 and 12 that their measured curves close, and calibration of 3.5 GHz stopped there. The bench now measures the bands that calibration lands on over the partly measured table, and their neighbours where it fails, until no band is new (at most three rounds).
 - **The lanes stopped swinging with the wire doubled** (`iq` bench, ss, wire_scale 2): 32n/40p output drivers into 100 fF swung only 0.04 to 0.59 V at 4.5 GHz with 72 ps edges, and seeding the buffers alone showed that this raised the I/Q error from 2.49 to 2.93°. The drivers are 64n/80p.
+- **No junction capacitance** (`vco` bench, ss). No device carried asej, adej, psej or pdej, and BSIM-CMG's area defaults are zero, so every junction was missing. With areas and perimeters on every device from its fin count (`spice/globals.sp`), band 15 at ss fell from 5.22 to 4.64 GHz, 3% above 4.5 GHz, and band 0 at ff from 2.97 to 2.85 GHz; the junctions add about 17 fF to each ring node. A fixed load of 60 fF in place of 72 fF gives 5.10 GHz at ss (13.2%) and 2.92 GHz at ff (16.5%), with the least band overlap at 37.2% at ss.
 
 ## Monitor
 
@@ -57,6 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **vref_mon takes 51.7 ns for a full-window step at ss** (`monitor` bench), against the 12 reference cycles (42.7 ns at 281.25 MHz) that the controller waits after a code change; one-code steps settle in 17 ns. A binary search steps at most eight codes, which at the full step's time constant settles to a quarter code in about 37 ns. The self-test's step from code 0 to 31 decides on an average at least 7 codes below code 31 at ±10° of skew, and its return to code 16 comes with a mon_test change, after which the controller waits 20 cycles (71 ns). A faster fine-window tree (transmission gates) would remove the exception and was not built.
 - **Kickback on unequal sources.** On the clock's rising edge the ladder tap dipped 11 to 15 mV while the average moved 1 mV, and the decision was wrong by 2.5 mV in both swap states, because the weaker source stays on the ladder side whichever way the inputs are swapped. A 100 fF hold capacitor on vref_mon, equal to the average's, fixes it.
 - **NAND output latch favoured the previous decision** by over 2.6 mV, because its stored state loaded the two outputs unequally. A PMOS set and clear latch replaced it.
+- **Comparator read after its own reset** (`monitor` bench, ss, junction areas in). The bench held mon_clk high for 0.2 ns and read a decision still open at 0.3 ns after the clock edge, by when the StrongARM had been reset, so that read could never succeed. With junction capacitance a decision near threshold at ss (seed 1, chop state 0, code 8) was still open at 0.15 ns, and the bench failed. The bench's clock now stays high for 1 ns (the controller holds it 14 to 16 ns), and a decision still open at 0.3 ns is read again at 0.9 ns, for that decision alone.
 
 ## Oscillator mismatch benches
 
