@@ -177,3 +177,58 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
      - minor
      - The starts bench judges the sign after settling, and the iq bench measures after settling.
      - ``starts`` and ``iq`` benches
+
+Review of the complete design
+-----------------------------
+
+The whole specification was built and signed off at tt, ss and ff, and then read again: every cell against the specification's rules with short ngspice checks, every row bench for where its figures come from, and the controller against scenarios with an independent plant. E1 to E8 are the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - No device carried junction areas, and BSIM-CMG's area defaults are zero, so every junction capacitance was zero. With them, band 15 at ss falls from 5.22 to 4.64 GHz, 3% above 4.5 GHz.
+     - serious
+     - Junction areas and perimeters on every device from ``junction_area`` and ``junction_perimeter`` of its fin count in ``spice/globals.sp`` (27 nm fin pitch, 34 nm gate space, no region shared). The ring's fixed load went from 72 to 60 fF.
+     - every row bench at every corner; ``vco`` bench at the four crossings with the wire doubled (``make wireload``, coverage table); ``tests/test_faults.py`` checks the junctions of the pump's trim legs
+   * - E2
+     - The PFD's reset delay is two capacitors that follow cap_scale, so the pulse spreads from about 99 ps at ff to 255 ps at ss, the static offset at ss misses its stretch row, and the phase window after the pulse is narrow at ss and one-sided.
+     - serious
+     - Not built yet: a reset delay of device loads and a symmetric phase window.
+     - not built yet (``reset_delay`` in ``signoff/pending``)
+   * - E3
+     - Calibration fails at ss with passives at 0.8 and at ff with passives at 1.2: the 5-bit trim does not reach the loop gain there, and the pump drifts 4.84% with passives at 0.8.
+     - serious
+     - Not built yet: a trim law over all seven points, a flatter pump.
+     - not built yet (``crossing_runs`` in ``signoff/pending``)
+   * - E4
+     - ref_clk, fb_clk and the static control nets carried no wire load in ``pll.sp``; the benches added the clock loads themselves.
+     - minor
+     - Every port of ``pll.sp`` but the four outputs (whose wire is the lane load) and the supplies carries its 1 fF in ``pll.sp``, and the settling and loop decks fail on a controller pin without one.
+     - ``tests/test_settle.py`` (every port of ``pll`` wired, pin loads refuse a bare net); ``settle`` and ``loop`` benches
+   * - E5
+     - The divider's bench stopped at 9 GHz while band 15 at ff reaches over 11 GHz, and two size reasons in ``div16.sp`` cited a 9 GHz top.
+     - minor
+     - The bench checks 12.5 and 13 GHz as well, and fails on any count other than 16. It divides by 16 at both at tt, ss, ff and ff at 110 °C and 0.665 V; at ss the first stage's count holds up to 21 GHz.
+     - ``divider`` bench at every corner and at ff, 110 °C, 0.665 V
+   * - E6
+     - About 40 devices of the PFD, bias amplifier, pump dump buffer and replica amplifier and the filter's hold devices had no size reason.
+     - minor
+     - A reason beside each, from the netlists' benches or from short operating-point and transient runs at tt.
+     - the netlists
+   * - E7
+     - README tables credited to one CI run carried figures of an earlier run.
+     - minor
+     - Every results table is written by ``doc/datasheet.py`` from the bench logs of the run that it names, and the margin and coverage tables by ``doc/wire_loads.py``.
+     - ``tests/test_datasheet.py``, ``tests/test_wire_loads.py``
+   * - E8
+     - The model, oscillator-noise and spur runs shared step ladders between threads, and the model bench did not fail on a lock point in a band that it had only fitted.
+     - minor
+     - One ladder a thread or job; a lock point on an unmeasured band fails the bench.
+     - the same bench run twice at one corner gives identical figures; ``tests/test_model.py`` and ``tests/test_corner_fit.py``
