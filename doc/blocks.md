@@ -7,8 +7,9 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one subcircui
 - Supplies are the last two ports, `vdd vss`, on every block.
 - Transistors are BSIM-CMG instances (names start with `N`), with `l` and `nfin`, never `w` or `m=`. A subcircuit of our own is repeated, never given `m=`.
 - Every transistor carries `delvtrand={dvt(NFIN)}` with its own fin count. `dvt` is zero unless a mismatch bench sets `mismatch=1` (see `spice/globals.sp`).
+- Every transistor carries its junctions, `asej` and `adej` of `{junction_area(NFIN)}` and `psej` and `pdej` of `{junction_perimeter(NFIN)}`, with its own fin count. Each source or drain region is one 27 nm fin pitch wide a fin and one 34 nm gate space long, and no region is taken as shared (see `spice/globals.sp`). The ASAP7 cards leave the junction section empty, so without these a device has no junction capacitance.
 - Every resistor is `{R*res_scale}` and every capacitor `{C*cap_scale}`. Resistors and capacitors are ideal.
-- Every net carries its wire load as a capacitor to `vss` of `{WIRE*cap_scale*wire_scale}`, with WIRE from the table below. A block loads its own local nets and its outputs' local part; `pll.sp` loads the nets between blocks.
+- Every net carries its wire load as a capacitor to `vss` of `{WIRE*cap_scale*wire_scale}`, with WIRE from the table below. A block loads its own local nets and its outputs' local part; `pll.sp` loads the nets between blocks, the clocks and static control nets to the controller included. A bench that builds on `pll.sp` adds no wire of its own to those nets.
 - Control codes are single-ended logic inputs (1 = VDD). A block makes the complements it needs.
 
 | Net | Wire load |
