@@ -173,8 +173,12 @@ def oscillator_table(pool, run, folder, fitting):
     vtunes = vtune_points(vdd)
     job, ladder = fitting
     measured = job.result()
-    table = band_fit(measured, vtunes)
-    fitted_table = table.copy()
+    fitted_table = band_fit(measured, vtunes)
+    # The fit bands keep their own measurement: the fit misses them by a few percent too, and a
+    # lock point on a fit band is judged as measured.
+    table = fitted_table.copy()
+    for band, row in measured.items():
+        table[band] = row
     ladders = [ladder]
     direct = {}
     for _ in range(MEASURE_ROUNDS):

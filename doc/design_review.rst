@@ -230,5 +230,5 @@ The whole specification was built and signed off at tt, ss and ff, and then read
    * - E8
      - The model, oscillator-noise and spur runs shared step ladders between threads, and the model bench did not fail on a lock point in a band that it had only fitted.
      - minor
-     - One ladder a thread or job; a lock point on an unmeasured band fails the bench.
+     - One ladder a thread or job; a lock point on an unmeasured band fails the bench, and the four fit bands keep their measured rows in the table that calibration runs on.
      - the same bench run twice at one corner gives identical figures; ``tests/test_model.py`` and ``tests/test_corner_fit.py``

@@ -270,6 +270,21 @@ def test_oscillator_table_measures_the_lock_bands_each_on_its_own_ladder(monkeyp
     assert result["figures"]["vco_fit_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_fit_bands_keep_their_measured_rows_in_the_table(monkeypatch, tmp_path):
+    # The fit bands read 3% above a law whose fit is exact, so their fitted rows differ from the
+    # measured ones and the table must carry the measurement.
+    def law(band, v):
+        return band_law(band, v) * (1.03 if band == 15 else 1.0)
+
+    fake_bands(monkeypatch, law)
+    run = {"vdd": VDD}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        result = corner_fit.oscillator_table(pool, run, tmp_path, corner_fit.start_fit_bands(pool, run, tmp_path))
+    vtunes = np.asarray(result["vtunes"])
+    for band in corner_fit.FIT_BANDS:
+        assert result["table"][band] == pytest.approx(law(band, vtunes), rel=1e-12)
+
+
 def test_a_lock_band_left_fitted_after_the_rounds_fails(monkeypatch, tmp_path):
     # Every directly measured band reads 12% below the fit, so each round moves the lock point
     # to a band not yet measured, until the rounds run out.
