@@ -124,4 +124,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **A band deck of the model bench exited 1 in one fault run and passed in the next.** The model bench measures several bands side by side in one folder, and every deck rewrote the folder's `.spiceinit` in place, so an ngspice that started at the wrong moment could read it empty and run without the BSIM-CMG models. `.spiceinit` is now written to a file of the thread's own and renamed over the old one, and it is left alone when its text is already right.
 - **The settling run stalled at ss with every wire load doubled**, at 5 ps and again at the 2 ps retry, naming ref_in. The detector's reset pulse had grown to 260 ps, and its reset chain still switched about 510 ps after the feedback edge, 60 ps past the 450 ps pacing window, so the solver crossed it at the quiet step. The retry now also widens the window after a feedback edge to 700 ps. At ss with the wire doubled the run then stalls once at 5 ps and passes at 2 ps.
 - **The model's lock-time run found no lock at ss with every wire load doubled.** The controller's bench put ref_late 1/16 of a period (250 ps) after the reference edge, shorter than the 264 ps reset pulse there, so the phase window never passed. The model bench now measures lock_delay at its corner (341 ps at ss with the wire doubled) and the bench takes ref_late from the fit; the controller's own scenarios keep the plan's 1/16.
-- **Calibration found no band for 4.5 GHz at ss with every wire load doubled** (`model` bench, CAL_ERROR 0x4, target between bands). The table that calibration ran on carried the band fit's rows for the four fit bands (0, 5, 10 and 15) as well as for the bands it had not measured, and the fit put band 15 a few percent high at its lower tap, so band 15 failed its guard where its measurement passes (250 counts against the 252 allowed). The fit bands now keep their measured rows, and the fit is used only for the bands that are not measured.
+- **Calibration found no band for 4.5 GHz at ss with every wire load doubled** (`model` bench, CAL_ERROR 0x4, target between bands). The table that calibration ran on carried the band fit's rows for the four fit bands (0, 5, 10 and 15) as well as for the bands it had not measured, and the fit put band 15 5% high at its lower tap (4.62 against 4.40 GHz measured), so band 15 failed its guard at 263 counts where its measurement gives 250 against the 252 allowed. The fit bands now keep their measured rows, and the fit is used only for the bands that are not measured.
