@@ -19,34 +19,34 @@ The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gives the pins, registers
 
 ## Results
 
-The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit 4a5ed25 (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it. The tables of the sections below are written by the same generator from the same run's bench logs, between markers of their own; a figure in the prose that comes from another run names it.
+The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit 34bcf8c (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it. The tables of the sections below are written by the same generator from the same run's bench logs, between markers of their own; a figure in the prose that comes from another run names it.
 
 <!-- results begin: written by doc/datasheet.py, do not edit -->
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| coverage_low | at most 3.5 GHz | 1.84 | 1.21 | 2.97 | schematic, `vco` | met |
-| coverage_high | at least 4.5 GHz | 8.15 | 5.22 | 12.4 | schematic, `vco` | met |
-| band_overlap | at least 15 % | 54.2 | 36.5 | 61.7 | schematic, `vco` | met |
-| iq_phase_error | at most 2.5 deg | 1.65 | 1.83 | 1.37 | schematic, `iq` | met |
+| coverage_low | at most 3.5 GHz | 1.82 | 1.21 | 2.92 | schematic, `vco` | met |
+| coverage_high | at least 4.5 GHz | 7.80 | 5.10 | 11.6 | schematic, `vco` | met |
+| band_overlap | at least 15 % | 55.0 | 37.2 | 63.5 | schematic, `vco` | met |
+| iq_phase_error | at most 2.5 deg | 1.65 | 1.93 | 1.32 | schematic, `iq` | met |
 | i_leads_q | at least 20 starts | 20 | 20 | 20 | schematic, `starts` | met |
-| monitor_error | at most 2 deg | 1.04 | 1.72 | 1.13 | schematic, `monitor` | met |
-| bandwidth_low | at least 5.5 MHz | 7.03 | 7.17 | 7.06 | model, `model` | met |
-| bandwidth_high | at most 11 MHz | 8.92 | 8.79 | 8.99 | model, `model` | met |
-| phase_margin | at least 55 deg | 66.3 | 64.9 | 63.1 | model, `model` | met |
-| lock_time | at most 12 us | 8.73 | 8.76 | 8.63 | model, with the controller RTL, `model` | met |
-| jitter | at most 3 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `noise` | met |
-| jitter_stretch (stretch) | at most 2.5 ps | 2.07 | 2.03 | 1.48 | model, noise estimate, `noise` | met (stretch) |
-| reference_spur (stretch) | at most −35 dBc | −72.3 | −72.3 | −70.6 | model, with the detector and pump on the schematic, `noise` | met (stretch) |
-| lock_typical_phase | at most 5 ps | 1.36 |  |  | schematic, settling run, `settle` | met |
-| lock_typical_frequency | at most 100 ppm | 30.7 |  |  | schematic, settling run, `settle` | met |
-| lock_phase | at most 5 ps | 1.36 | 1.52 | 0.766 | schematic, settling run, `settle` | met |
-| static_phase_offset (stretch) | at most 10 ps | 6.94 | 12.4 | 3.58 | schematic, settling run, `settle` | missed (stretch) |
-| lock_frequency | at most 100 ppm | 30.7 | 39.7 | 8.27 | schematic, settling run, `settle` | met |
+| monitor_error | at most 2 deg | 0.827 | 0.802 | 0.798 | schematic, `monitor` | met |
+| bandwidth_low | at least 5.5 MHz | 7.11 | 7.21 | 7.24 | model, `model` | met |
+| bandwidth_high | at most 11 MHz | 8.86 | 8.82 | 9.06 | model, `model` | met |
+| phase_margin | at least 55 deg | 66.3 | 64.8 | 63.3 | model, `model` | met |
+| lock_time | at most 12 us | 8.79 | 8.94 | 8.56 | model, with the controller RTL, `model` | met |
+| jitter | at most 3 ps | 1.94 | 1.96 | 1.50 | model, noise estimate, `noise` | met |
+| jitter_stretch (stretch) | at most 2.5 ps | 1.94 | 1.96 | 1.50 | model, noise estimate, `noise` | met (stretch) |
+| reference_spur (stretch) | at most −35 dBc | −64.7 | −66.6 | −64.0 | model, with the detector and pump on the schematic, `noise` | met (stretch) |
+| lock_typical_phase | at most 5 ps | 1.54 |  |  | schematic, settling run, `settle` | met |
+| lock_typical_frequency | at most 100 ppm | 40.6 |  |  | schematic, settling run, `settle` | met |
+| lock_phase | at most 5 ps | 1.54 | 1.69 | 0.554 | schematic, settling run, `settle` | met |
+| static_phase_offset (stretch) | at most 10 ps | 11.5 | 16.7 | 8.60 | schematic, settling run, `settle` | missed (stretch) |
+| lock_frequency | at most 100 ppm | 40.6 | 43.7 | 8.40 | schematic, settling run, `settle` | met |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | schematic, `loop` | met |
-| lock_correction | at least 1 ps | 53.3 | 51.3 | 56.1 | schematic, `loop` | met |
-| model_overshoot | at most 20 % | 3.35 | 2.79 | 2.33 | model against the settling run, `settle` | met |
-| model_settling | at most 10 % | 1.55 | 3.03 | 1.19 | model against the settling run, `settle` | met |
-| power | at most 35 mW | 8.13 |  |  | schematic, `loop` | met |
+| lock_correction | at least 1 ps | 51.8 | 49.2 | 56.1 | schematic, `loop` | met |
+| model_overshoot | at most 20 % | 6.42 | 5.10 | 5.52 | model against the settling run, `settle` | met |
+| model_settling | at most 10 % | 4.46 | 6.79 | 3.97 | model against the settling run, `settle` | met |
+| power | at most 35 mW | 8.46 |  |  | schematic, `loop` | met |
 | logic_bench | at most 0 cases | 0 |  |  | RTL, `logic` | met |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL, `logic` | met |
 | flow_routing | at most 0 violations | 0 |  |  | routed netlist, `flow` | met |
@@ -63,16 +63,29 @@ The table is the `vco` bench's in the CI run above: 16 bands at five vtune point
 <!-- oscillator table begin: written by doc/datasheet.py, do not edit -->
 | Corner | fmin (band 0) | fmax (band 15) | least overlap | band for 4 GHz | Kvco between the taps | inner segments against the secant | I to Q | qvco, bias and buffers |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.838 GHz | 8.151 GHz | 54.2% | 9 | 3.82 GHz/V | 0.98 / 1.02 | +90.14° | 7.52 mW |
-| ss | 1.213 GHz | 5.222 GHz | 36.5% | 13 | 2.86 GHz/V | 1.00 / 1.00 | +90.36° | 5.44 mW |
-| ff | 2.973 GHz | 12.380 GHz | 61.7% | 3 | 3.94 GHz/V | 1.01 / 0.99 | +90.01° | 11.00 mW |
+| tt | 1.823 GHz | 7.802 GHz | 55.0% | 10 | 4.08 GHz/V | 0.98 / 1.02 | +90.17° | 7.62 mW |
+| ss | 1.210 GHz | 5.096 GHz | 37.2% | 13 | 2.76 GHz/V | 1.01 / 0.99 | +90.39° | 5.46 mW |
+| ff | 2.924 GHz | 11.597 GHz | 63.5% | 3 | 3.84 GHz/V | 1.01 / 0.99 | +90.06° | 11.04 mW |
 <!-- oscillator table end -->
 
 ![Tuning curves](doc/tuning_curves.png)
 
-The ring sets most of the I/Q error, so every ring device, band capacitor and starving device is twice the size that the frequency alone needs (192-fin core and 64-fin coupling inverters, m = 1/3, and 1400-fin starving devices), and the output buffers' first stage has 100 fins a device. The band capacitors are 72 fF fixed and 23 fF units a node, which puts the top of band 15 at ss 16.0% above 4.5 GHz and the bottom of band 0 at ff 15.1% below 3.5 GHz. vco_bias has a second, rvt branch that turns on near VDD/3 and holds the slope between the trim taps within 2% of the tap secant.
+The ring sets most of the I/Q error, so every ring device, band capacitor and starving device is twice the size that the frequency alone needs (192-fin core and 64-fin coupling inverters, m = 1/3, and 1400-fin starving devices), and the output buffers' first stage has 100 fins a device. Every device carries junction areas and perimeters from its fin count (`spice/globals.sp`), which add about 17 fF at zero bias to each ring node. The band capacitors are 60 fF fixed and 23 fF units a node, which puts the top of band 15 at ss 13.2% above 4.5 GHz and the bottom of band 0 at ff 16.5% below 3.5 GHz in the CI run above. vco_bias has a second, rvt branch that turns on near VDD/3 and holds the slope between the trim taps within 2% of the tap secant.
 
 The I/Q error over 30 mismatch seeds (`iq` bench, |mean| + 3σ, rising and falling output edges judged apart) is in the results table. Each seed runs one deck a frequency, started from the whole node state that the sample without mismatch reaches after 4 ns at that band and vtune, so the operating point takes a few Newton iterations instead of about a thousand. The first seed is also run from a 4 ns start, and the short wait (0.3 ns) holds only where it lies within half the bench's settling limit of that run; a point that then drifts by more than half the limit runs again with a 1 ns wait. Every one of the 20 seeded starts settled with I leading at 3.5, 4.0 and 4.5 GHz, at the reset start and in bands 0 and 15 at vtune = 0 V, at every corner (`starts` bench). The starts run on the ring alone, vco_bias and qvco, with 13 fF stand-ins for the output buffers' first stages on the stage-0 nodes, at the band and vtune that the whole output sample needs for each target.
+
+## Divider
+
+The divider must count from the lowest frequency of band 0 with vtune at 0 V to the highest of band 15 with vtune at VDD, which is over 11.6 GHz at ff. The `divider` bench (a design bench, outside CI) drives the taps through 50 Ω with real edges and fails on any output period that does not hold exactly 16 input edges, on too few edges, and on a power-up state that does not divide (six seeded states at 4 GHz). It ran on commit 61c8198, whose div16 is that of the CI run above:
+
+| Corner | ratio at 1.5 / 4 / 9 / 12.5 / 13 GHz | divider at 4 GHz | refbuf delay rise / fall | start states dividing | CPU minutes |
+|---|---|---|---|---|---|
+| tt | 16 / 16 / 16 / 16 / 16 | 7.4 µW | 18.9 / 20.6 ps | 6 of 6 | 3.0 |
+| ss | 16 / 16 / 16 / 16 / 16 | 7.1 µW | 24.7 / 26.1 ps | 6 of 6 | 2.9 |
+| ff | 16 / 16 / 16 / 16 / 16 | 8.1 µW | 14.9 / 16.8 ps | 6 of 6 | 3.0 |
+| ff, 110 °C, 0.665 V | 16 / 16 / 16 / 16 / 16 | 6.8 µW | 17.2 / 18.8 ps | 6 of 6 | 2.8 |
+
+Runs outside the bench (seed 5) found the count holding at ss up to 21 GHz (at 22 GHz div2 swings only 0.03 to 0.50 V and the second stage stops), and at ff, 110 °C, 0.665 V from 0.5 GHz, where leakage is worst, up to 24 GHz.
 
 ## Loop gain, calibration and the model
 
@@ -83,9 +96,9 @@ The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 at s
 <!-- calibration table begin: written by doc/datasheet.py, do not edit -->
 | Corner | bands at 3.5 / 4.0 / 4.5 GHz | trim codes | codes needed over the sweep | loop gain against design | bandwidth | margin | lock |
 |---|---|---|---|---|---|---|---|
-| tt | 8 / 9 / 11 | 10 / 7 / 3 | 2.7 to 10.1 | 0.90 to 1.13 | 7.03 to 8.92 MHz | 66.3° | 8.73 µs |
-| ss | 12 / 13 / 14 | 19 / 17 / 16 | 15.8 to 19.9 | 0.91 to 1.09 | 7.17 to 8.79 MHz | 64.9° | 8.76 µs |
-| ff | 0 / 2 / 4 | 9 / 7 / 4 | 3.9 to 9.2 | 0.87 to 1.12 | 7.06 to 8.99 MHz | 63.1° | 8.63 µs |
+| tt | 8 / 9 / 11 | 11 / 8 / 4 | 3.7 to 11.0 | 0.91 to 1.12 | 7.11 to 8.86 MHz | 66.3° | 8.79 µs |
+| ss | 12 / 13 / 14 | 20 / 18 / 18 | 16.6 to 20.9 | 0.91 to 1.10 | 7.21 to 8.82 MHz | 64.8° | 8.94 µs |
+| ff | 0 / 3 / 5 | 10 / 6 / 4 | 3.3 to 10.6 | 0.89 to 1.14 | 7.24 to 9.06 MHz | 63.3° | 8.56 µs |
 <!-- calibration table end -->
 
 The band fit (1/f linear in the switched capacitance, from bands 0, 5, 10 and 15) is about 5% off in frequency and −12% in slope at tt (`vco_fit_error_pct` and `vco_fit_kvco_error_pct` in the bench's log), so the lock points use directly measured bands only.
@@ -105,12 +118,12 @@ Each source is shaped by the sampled loop at the lock point (oscillator sources 
 <!-- noise table begin: written by doc/datasheet.py, do not edit -->
 | Corner | worst of 3.5 / 4.0 / 4.5 GHz | ring nodes | vco_bias and starving | pump | filter | reference side | flicker raised tenfold | spur | L(1 MHz), free-running at 4 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.07 ps (1.89 / 1.76 / 2.07) | 0.60 ps | 1.67 ps | 0.66 ps | 0.83 ps | 0.09 ps | 2.85 ps | −72.3 dBc | −85.3 dBc/Hz |
-| ss | 2.03 ps (2.03 / 1.85 / 1.68) | 0.85 ps | 1.48 ps | 0.76 ps | 0.77 ps | 0.23 ps | 2.80 ps | −72.3 dBc | −85.6 dBc/Hz |
-| ff | 1.48 ps (1.48 / 1.37 / 1.38) | 0.38 ps | 1.16 ps | 0.48 ps | 0.68 ps | 0.14 ps | 1.96 ps | −70.6 dBc | −87.2 dBc/Hz |
+| tt | 1.94 ps (1.81 / 1.69 / 1.94) | 0.58 ps | 1.51 ps | 0.69 ps | 0.81 ps | 0.11 ps | 2.66 ps | −64.7 dBc | −85.9 dBc/Hz |
+| ss | 1.96 ps (1.96 / 1.79 / 1.59) | 0.83 ps | 1.37 ps | 0.80 ps | 0.76 ps | 0.27 ps | 2.70 ps | −66.6 dBc | −86.1 dBc/Hz |
+| ff | 1.50 ps (1.42 / 1.50 / 1.48) | 0.40 ps | 1.17 ps | 0.51 ps | 0.67 ps | 0.15 ps | 2.00 ps | −64.0 dBc | −86.5 dBc/Hz |
 <!-- noise table end -->
 
-The parts are each source's jitter alone at the worst target. vco_bias and the starving devices are the largest source at every corner, about four times the plan's 0.4 ps share, and most of it is the mirror diodes' noise carried into the starving current by the 29:1 mirror; the ring nodes alone give −94.2 dBc/Hz at 1 MHz at tt (`l_1mhz_ring_dbc`). Filtering the bias lines or longer mirror devices would bring it down, at a cost in the tuning path's bandwidth or in headroom, and was not done. Edge jitter on the reference side is 241, 119 and 173 fs per edge at tt for refbuf, the detector and the divider (`refbuf_edge_fs`, `pfd_edge_fs`, `divider_edge_fs`). The pump part weights the flicker noise by the reset pulse's share of the cycle, which reads high.
+The parts are each source's jitter alone at the worst target. vco_bias and the starving devices are the largest source at every corner, about four times the plan's 0.4 ps share, and most of it is the mirror diodes' noise carried into the starving current by the 29:1 mirror; the ring nodes alone give −94.3 dBc/Hz at 1 MHz at tt (`l_1mhz_ring_dbc`). Filtering the bias lines or longer mirror devices would bring it down, at a cost in the tuning path's bandwidth or in headroom, and was not done. Edge jitter on the reference side is 276, 134 and 209 fs per edge at tt for refbuf, the detector and the divider (`refbuf_edge_fs`, `pfd_edge_fs`, `divider_edge_fs`). The pump part weights the flicker noise by the reset pulse's share of the cycle, which reads high.
 
 ![Phase noise by source](doc/phase_noise.png)
 
@@ -124,14 +137,14 @@ The closed loop runs in two forms in CI, because the whole transistor loop takes
 <!-- closed_loop table begin: written by doc/datasheet.py, do not edit -->
 | Corner | band, vtune, trim | settled phase | static offset | frequency error | overshoot, settling (transistors) | overshoot, settling (model) | count error | correction (model) | power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 0.387 V, 7 | 1.36 ps | 6.94 ps | 30.7 ppm | 12.9%, 216 ns | 12.5%, 213 ns | 0 | 53.3 ps (53.5) | 8.13 mW |
-| ss | 13, 0.355 V, 17 | 1.52 ps | 12.39 ps | 39.7 ppm | 9.4%, 193 ns | 9.1%, 187 ns | 0 | 51.3 ps (51.7) | 5.76 mW |
-| ff | 2, 0.400 V, 7 | 0.77 ps | 3.58 ps | 8.3 ppm | 17.9%, 202 ns | 17.5%, 199 ns | 0 | 56.1 ps (56.6) | 11.70 mW |
+| tt | 9, 0.410 V, 8 | 1.54 ps | 11.52 ps | 40.6 ppm | 13.5%, 227 ns | 12.6%, 217 ns | 0 | 51.8 ps (52.9) | 8.46 mW |
+| ss | 13, 0.384 V, 18 | 1.69 ps | 16.74 ps | 43.7 ppm | 9.7%, 209 ns | 9.2%, 195 ns | 0 | 49.2 ps (50.5) | 6.01 mW |
+| ff | 3, 0.368 V, 6 | 0.55 ps | 8.60 ps | 8.4 ppm | 18.3%, 205 ns | 17.3%, 197 ns | 0 | 56.1 ps (56.9) | 11.31 mW |
 <!-- closed_loop table end -->
 
-Settling is taken to 5% of the step about each run's own final value. The idle force node is held at a buffered copy of vcp, which removed its leakage into vcp (`ladder` bench). The static offset that remains grows with the PFD's reset pulse (135, 222 and 86 ps at tt, ss and ff), and part of it is the R1·C1 tail still settling in the judged window; at ss it misses the 10 ps stretch row. The paced step adds 0.1 to 0.2 ps rms of cycle-to-cycle scatter to the edge offset.
+Settling is taken to 5% of the step about each run's own final value. The idle force node is held at a buffered copy of vcp, which removed its leakage into vcp (`ladder` bench). The static offset that remains grows with the PFD's reset pulse (152, 248 and 99 ps at tt, ss and ff, from two capacitors that follow cap_scale, slower with the junctions in), and part of it is the R1·C1 tail still settling in the judged window; at tt and ss it misses the 10 ps stretch row (11.5 and 16.7 ps). The paced step adds 0.1 to 0.2 ps rms of cycle-to-cycle scatter to the edge offset.
 
-The whole transistor loop (`make loop-full`, outside CI) ran at tt on commit b6933f7, whose circuits are those of the CI run above. Beside it are the `settle` bench's figures at tt from that CI run, for the same 250 ps reference step from the same calibrated preset (band 9, trim 7):
+The whole transistor loop (`make loop-full`, outside CI) ran at tt on commit b6933f7, before any device carried junction areas, and has not run since. Beside it are the `settle` bench's figures at tt from the CI run on 4a5ed25, on the same circuits, for the same 250 ps reference step from the same calibrated preset (band 9, trim 7):
 
 | Run | settled phase | static offset | frequency error | overshoot | 5% settling | I to Q | power | CPU minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -145,90 +158,49 @@ The whole loop's run took 27.9 CPU minutes beside the release run below; an earl
 
 ## Monitor
 
-The monitor reads the I/Q error from the I and Q taps: a chopper (port swap, Q inversion, and `mon_test`, which puts I on both XOR inputs), a rail-to-rail CMOS XOR, a two-pole RC average, and a StrongARM comparator with an input swap against the ladder's fine window (codes 0 to 31 span 70° to 108.75° of XOR duty). The controller searches the ladder in each of the four chop states and both swap states and reports MONITOR in 0.3125° steps.
+The monitor reads the I/Q error from the I and Q taps: a chopper that reaches each XOR port from each tap through one slvt transmission gate (port swap, Q inversion, and `mon_test`, which puts I on both XOR inputs), a rail-to-rail CMOS XOR with buffered ports, an slvt core and a three-inverter output chain, a two-pole RC average, and a StrongARM comparator with an input swap against the ladder's fine window (codes 0 to 31 span 70° to 108.75° of XOR duty). The controller searches the ladder in each of the four chop states and both swap states and reports MONITOR in 0.3125° steps.
 
 The `monitor` bench runs at every corner with mismatch on every device, 10 seeds, and skews of −10, −5, 0, +5 and +10° at 4 GHz. I and Q come from real edges through 50 Ω into copies of the output buffer's 8-fin tap drivers, with the divider's input load on the p taps. The ladder, bias and filter are the real cells, every controller pin is driven through a 2-fin inverter, and vref_mon carries the 100 fF hold capacitor. Each chop state is a short run with the average preset near its settled value; each decision is one clocked run, stepped one code at a time from the expected code until the decision changes, in each swap state, and the controller's arithmetic gives the reading. The reference is the I-to-Q phase measured from the waveforms at the monitor's pins.
 
 A decision run costs about 0.3 to 0.5 s of CPU, against 2.5 s before:
 - The first decision run of a chop state solves its operating point by source stepping. Every later one starts Newton from the last run's operating point, with the code and swap logic nodes moved to their new levels, and converges in 7 to 10 iterations; from the old point alone Newton failed.
-- The comparator is clocked 0.1 ns into the run and read 0.11 ns after the clock; where its two outputs have not split by then, the run goes on to 0.15 and 0.3 ns, and the later read holds for the rest of the reading.
+- The comparator is clocked 0.1 ns into the run, its clock stays high for 1 ns, and it is read 0.11 ns after the clock; where its two outputs have not split by then, the run goes on to 0.15 and 0.3 ns, and the later read holds for the rest of the reading. A decision still open at 0.3 ns, which happens near the threshold at ss, is read once more at 0.9 ns, for that decision alone. The bench's clock used to fall 0.2 ns after its edge, before the last read, which therefore could never succeed.
 - The bench fails when the average is more than 0.1 code from its settled value at the clock, when vref_mon has moved more than 0.1 code from its operating point by the clock, or when the comparator's outputs have not split by the last read.
 - At ff one decision run early in nearly every reading stalls at 4 ps at node gip. The first reading runs alone, and every other reading starts at the step and read time where the first one ended, so the figures do not depend on thread timing.
 
 <!-- monitor table begin: written by doc/datasheet.py, do not edit -->
 | Corner | error_deg, worst skew | per skew −10 / −5 / 0 / +5 / +10° | XOR duty gain error | largest chop spread | vref_mon full-window step | self-test healthy / stuck | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 1.04° at +10° | 0.84 / 0.90 / 0.98 / 0.98 / 1.04 | 0.82% | 4 half codes | 35.2 ns | code 0, pass / code 2, fail | 8.8 |
-| ss | 1.72° at −10° | 1.72 / 1.66 / 1.57 / 1.57 / 1.48 | 1.73% | 7 half codes | 51.7 ns | code 0, pass / code 2, fail | 9.3 |
-| ff | 1.13° at +10° | 0.80 / 0.92 / 0.92 / 0.97 / 1.13 | 0.52% | 4 half codes | 19.0 ns | code 0, pass / code 2, fail | 10.6 |
+| tt | 0.83° at +5° | 0.60 / 0.81 / 0.64 / 0.83 / 0.68 | 0.56% | 10 half codes | 34.1 ns | code 0, pass / code 2, fail | 12.9 |
+| ss | 0.80° at −10° | 0.80 / 0.66 / 0.66 / 0.73 / 0.59 | 1.16% | 16 half codes | 50.1 ns | code 0, pass / code 10, fail | 15.2 |
+| ff | 0.80° at +10° | 0.75 / 0.75 / 0.77 / 0.77 / 0.80 | 0.35% | 6 half codes | 18.7 ns | code 0, pass / code 2, fail | 13.3 |
 <!-- monitor table end -->
 
-The mean error is −0.1 to −0.3° at every corner, and its cause with mismatch off (about −0.2° at tt) is not explored. The bench makes 866 to 902 decision runs a corner.
+The mean error over the seeds is −0.15 to +0.04° at every skew and corner, and the bench makes 842 to 874 decision runs a corner.
 
-The shared operating points moved 9 to 12 of the 400 search results a corner by one code, and with them a few readings by one step of 0.3125°. The applied phases and settled averages are the same to the last digit, so the moves are in the decisions alone. The one flip traced (tt, seed 2, −10°, chop state 3, code 24) had vref_mon within 0.03 µV and the average within 4 µV of the old run at the clock: a decision within about 0.01 code of the comparator's threshold, tipped by the clock meeting another phase of the XOR ripple or by the operating point agreeing with the old one only to ngspice's tolerance. 15 of the 21 flips at tt and ss went up, which would fit a threshold moved by about 0.01 code; on 21 flips that lean is weak (p about 0.08). One reading moving one step moves a skew's figure by 0.1 to 0.3°, which is the size of every change below; at ss, −5° lost two outlying readings and +10° gained one. The old method's figures come from the CI run on d78e5eb and were reproduced with the old bench on f26a657 at tt and ss on this machine; the new ones are the runs of the bench as committed (4a5ed25), which the CI run above repeats.
+With junction capacitance on every device, the monitor read 3.37° at ss (XOR duty gain error 7.9%, σ up to 0.74°): the chopper's series switches left the XOR's ports with slow tails and their mismatch unchopped, and the XNOR core could not settle between an I and a Q edge. Each tap now reaches each XOR port through one slvt transmission gate, each port drives a buffer, the core is slvt and a chain of inverters drives the average (design notes, "Monitor"). Before the junctions, in the CI run on 4a5ed25, it read 1.04, 1.72 and 1.13°.
 
-| Corner | error_deg per skew −10 / −5 / 0 / +5 / +10°, old method | new method | error_deg, old → new | CPU minutes, old → new (run beside other jobs) |
-|---|---|---|---|---|
-| tt | 1.01 / 0.98 / 0.98 / 0.98 / 0.93 | 0.84 / 0.90 / 0.98 / 0.98 / 1.04 | 1.01 → 1.04 | 45.3 → 8.7 |
-| ss | 1.84 / 1.95 / 1.57 / 1.57 / 1.31 | 1.72 / 1.66 / 1.57 / 1.57 / 1.48 | 1.95 → 1.72 | 42.1 → 9.1 |
-| ff | 0.92 / 0.92 / 0.92 / 0.92 / 1.13 | 0.80 / 0.92 / 0.92 / 0.97 / 1.13 | 1.13 → 1.13 | 57.2 → 10.4 |
-
-The margin at ss is 14% now against 2%, but one step of one reading is 0.3° there, so we read the ss figure as 1.7 to 2.0° with 10 seeds and keep it as the row's weakest margin.
-
-- The XOR's duty gain error was 4.9% at ss: the 2-fin XNOR core could not settle between an I and a Q edge. The core and its complements now have 4 fins (design notes, "Monitor").
+- The XOR's duty gain error is 0.56, 1.16 and 0.35% at tt, ss and ff (monitor table).
 - vref_mon takes longer than the controller's 12-cycle wait for a full-window step at ss; the steps that decide a reading settle within it (design notes, "Monitor").
-- The same bench runs the controller's self-test rule on transistors (seed 1, skews −10, 0 and +10°): on the healthy monitor the fault code is 0 at every corner, and with the XOR's port_a tied to vss in a copy of the netlist it is 2 (XOR inputs) at every corner. The largest healthy chop spread over all seeds and skews is 7 half codes, at ss, against the self-test's limit of 8.
+- The same bench runs the controller's self-test rule on transistors (seed 1, skews −10, 0 and +10°): on the healthy monitor the fault code is 0 at every corner, and with the XOR's port_a tied to vss in a copy of the netlist it is 2 (XOR inputs) at tt and ff and 10 (XOR inputs and chop spread) at ss. The largest healthy chop spread over all seeds and skews is 10 half codes at tt, 16 at ss and 6 at ff, against the self-test's limit of 8, because each chopper switch now carries one signal in one chop state and its mismatch is not chopped away; some healthy dies would fail the self-test at tt and ss. This is listed in `signoff/pending` (`monitor_self_test`).
 
 ## Margins and wire loads
 
-On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (a CI run, named there) and 2, and the change. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit.
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and the `vco` bench at the four crossings (see "Crossings") with the wire doubled, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (a CI run, named there) and 2, and the change, and the two tables below. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit.
 
-Margins at wire_scale 1 (CI run of ed7f22c) and 2 (`make wireload` on the same circuits, the vco, starts, settle and loop benches from commit 7489aba and iq and model from ed7f22c), from `doc/wire_loads.py --margins`. The sweep has not run since, so this table predates the results table above and the `noise` bench, whose rows it gives under `model`:
+<!-- margins table begin: written by doc/wire_loads.py, do not edit -->
+<!-- margins table end -->
 
-| Row | Limit | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 | Least at ×2 | Under 10% |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| coverage_low | at most 3.5 GHz | 47.5% | 47.6% | 65.3% | 65.4% | 15.1% | 15.2% | 15.2% at ff |  |
-| coverage_high | at least 4.5 GHz | 80.8% | 79.1% | 16.0% | 14.9% | 174.3% | 170.9% | 14.9% at ss |  |
-| band_overlap | at least 15 % | 261.1% | 265.1% | 143.2% | 147.6% | 311.6% | 315.9% | 147.6% at ss |  |
-| iq_phase_error | at most 2.5 deg | 33.3% | 33.6% | 22.0% | 23.4% | 43.0% | 45.8% | 23.4% at ss |  |
-| i_leads_q | at least 20 starts | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% at tt | tt ×1, tt ×2, ss ×1, ss ×2, ff ×1, ff ×2 |
-| monitor_error | at most 2 deg | not built | not built | not built | not built | not built | not built |  |  |
-| bandwidth_low | at least 5.5 MHz | 28.1% | 27.0% | 30.4% | failed [1] | 28.7% | 32.6% | failed at ss |  |
-| bandwidth_high | at most 11 MHz | 19.2% | 19.6% | 20.1% | failed [1] | 18.5% | 17.1% | failed at ss |  |
-| phase_margin | at least 55 deg | 20.5% | 20.5% | 18.0% | failed [1] | 14.8% | 15.3% | failed at ss |  |
-| lock_time | at most 12 us | 27.1% | 26.8% | 25.1% | failed [1] | 28.5% | 28.3% | failed at ss |  |
-| jitter | at most 3 ps | 31.1% | 31.3% | 32.2% | failed [1] | 50.6% | 47.5% | failed at ss |  |
-| lock_typical_phase | at most 5 ps | 72.9% | 71.5% | — | — | — | — | 71.5% at tt |  |
-| lock_typical_frequency | at most 100 ppm | 68.0% | 69.3% | — | — | — | — | 69.3% at tt |  |
-| lock_phase | at most 5 ps | 72.9% | 71.5% | 68.0% | failed [2] | 88.9% | 91.2% | failed at ss |  |
-| lock_frequency | at most 100 ppm | 68.0% | 69.3% | 59.1% | failed [2] | 96.6% | 91.4% | failed at ss |  |
-| lock_count | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles at tt |  |
-| lock_correction | at least 1 ps | 5217.9% | 5262.2% | 5034.4% | 4971.9% | 5525.1% | 5487.2% | 4971.9% at ss |  |
-| model_overshoot | at most 20 % | 86.2% | 80.4% | 87.0% | failed [2] | 86.8% | 83.4% | failed at ss |  |
-| model_settling | at most 10 % | 85.2% | 74.3% | 70.8% | failed [2] | 86.1% | 80.1% | failed at ss |  |
-| power | at most 35 mW | 76.8% | 75.5% | — | — | — | — | 75.5% at tt |  |
-| logic_bench | at most 0 cases | 0 cases | not run | — | — | — | — |  |  |
-| logic_reset | at most 0 outputs | 0 outputs | not run | — | — | — | — |  |  |
-| flow_routing | at most 0 violations | not built | not built | — | — | — | — |  |  |
-| flow_slack_slow | at least 0 ns | not built | not built | — | — | — | — |  |  |
-| flow_slack_fast | at least 0 ns | not built | not built | — | — | — | — |  |  |
+Coverage must keep 10% of margin at every corner and at every crossing with the wire doubled. Every device carries its junction capacitance, which adds about 17 fF at zero bias to each ring node, and the ring's fixed load is 60 fF against 72 fF before the junctions were in, so that band 15 at ss reaches 5.10 GHz again. The tightest points are the top of band 15 at ss and the bottom of band 0 at ff:
 
-- [1] model at ss: error: the lock-time run exited 1; see /work/main/build/wireload/model/spec/model/ss_wire_scale_2.0/lock_time.log
-- [2] settle at ss: error: ngspice exited 1 on /work/main/build/wireload/settle/spec/settle/ss_wire_scale_2.0/settle/settle.sp; see /work/main/build/wireload/settle/spec/settle/ss_wire_scale_2.0/settle/settle.log
+<!-- coverage table begin: written by doc/wire_loads.py, do not edit -->
+<!-- coverage table end -->
 
-Three margins were under 10% before this work: coverage_high at ss (7.6%, 5.6% with the wire doubled), coverage_low at ff (8.9%) and iq_phase_error at ss (0.4%, and 2.93° against 2.5° with the wire doubled). phase_margin at ff stood at 9.1%. We widened each where nothing else eased:
-- a wider band-capacitor ratio (72 fF fixed, 23 fF units), which costs band overlap at ss (37.8% to 36.5%);
-- the ring, its band capacitors and starving devices at twice their size, and the buffers' first stage at 100 fins, which cost 3.4 mW at tt (the oscillator with bias and buffers draws 7.5 mW against 4.2) and twice the fins and capacitance of the oscillator;
-- 64n/80p output drivers, so the lanes swing rail to rail with their wire doubled;
-- C1 of 36 pF instead of 30 pF, which costs 0.3 MHz of bandwidth and 20% more filter capacitance.
-
-With every wire load doubled each margin moves by 11 points at most (model_settling at tt, still 74% inside its row), and iq_phase_error at ss now improves (1.95 to 1.91°) where it rose from 2.49 to 2.93° before the output drivers were doubled. Two benches did not finish at ss in the sweep, [1] and [2] above. Both are mended, and both reran at ss with wire_scale 2 on commit db450ca (`signoff sim ... --corner ss --at wire_scale=2`); `doc/wire_loads.md` still records the sweep as it ran.
-- `model`: the lock-time run found no lock, because its plant put ref_late 1/16 of the period (250 ps) after the reference edge, shorter than the 264 ps reset pulse. The model bench now measures lock_delay at its corner and the lock-time run takes it from the fit. Rerun: lock_delay 341 ps, lock in 8.90 µs, bandwidth 7.33 to 8.77 MHz, margin 64.8°, jitter 2.04 ps, spur −69.0 dBc.
-- `settle`: the settling run stalled at 5 ps and again at the 2 ps retry, naming ref_in, because the detector's reset chain switched after the feedback window had closed. The retry now widens the window. Rerun: it stalls once at 5 ps and passes at 2 ps with 1.36 ps settled phase, 12.15 ps static offset (the stretch row misses, as at wire_scale 1), 34.9 ppm, and model errors of 3.9% in overshoot and 4.0% in settling.
+Inside the trim taps, which is where calibration accepts a band, bands 14 and 15 at ss with the wire doubled overlap by 164 MHz (band 14 reaches 4.565 GHz at 2·VDD/3 and band 15 starts at 4.401 GHz at VDD/3), against the 140 MHz that the two guards of 4 counts take at 4.5 GHz, so 4.5 GHz at 281.25 MHz is accepted in band 15 with 2 counts to spare (`model` bench log, ss, wire_scale 2).
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at the four crossings that the specification's ranges allow, on the design of commit 7489aba (the circuits of the CI run above; the model bench then lacked the band search that now measures bands around a gap). lock_delay, divider and monitor_dc ran on commit 3c5cb21, and their cells have changed since only in comments. Figures are in the order ss 0 °C / ff 110 °C 0.665 V / ss with passives at 0.8 / ff with passives at 1.2.
+Each block's shortest bench ran once, outside CI, at the four crossings that the specification's ranges allow, on the design of commit 7489aba, before any device carried junction areas and before the ring's fixed load went to 60 fF (the model bench then also lacked the band search that now measures bands around a gap). These runs have not been repeated on the present circuits, except the `vco` bench, whose coverage at the four crossings with the wire doubled is in the coverage table above, and the divider at ff, 110 °C, 0.665 V ("Divider"). lock_delay, divider and monitor_dc ran on commit 3c5cb21. Figures are in the order ss 0 °C / ff 110 °C 0.665 V / ss with passives at 0.8 / ff with passives at 1.2.
 
 | Crossing | Process | VDD | Temperature | res_scale, cap_scale |
 |---|---|---|---|---|
@@ -274,59 +246,43 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## CI time
 
-CI on a clean clone of 4a5ed25, with `../shared` beside it, an empty HOME and CI=true, took 21.7 minutes on the 8 cores of this machine (1301 s from the start of `.ci/run` to its end) and ended SIGNOFF PASS:
-- about a minute of set-up and the unit tests;
-- the bench jobs, 25 of 25 items, in 16.3 minutes (981 s), with 117 CPU minutes as the benches print them;
-- the four planted faults, 4 of 4, in 4.8 minutes (286 s).
+CI on a clean clone of 34bcf8c, with `../shared` beside it, an empty HOME and CI=true, took 34.2 minutes on the 8 cores of this machine (2050 s from the start of `.ci/run` to its end) and ended SIGNOFF PASS, with 807 unit tests passed, the bench jobs (25 of 25 items) in 27.5 minutes (1648 s) and the four planted faults (4 of 4) in 6.0 minutes (358 s). That is over the 30-minute aim, and `ci_wall_time` is back in `signoff/pending` with this figure. The machine was not quiet: a three-thread `monitor` run and short XOR runs shared it for the first ten minutes, and the three-corner `monitor` run of the wire-load sweep (nine threads) for the last four.
 
-A second clean-clone CI, on 2740c27 (README and loop_full changes since), took 22.6 minutes (1355 s) and ended SIGNOFF PASS, and every figure that the benches printed, other than their CPU and wall minutes, was the same as in the run on 4a5ed25.
+Against the CI run on 4a5ed25 (21.7 minutes, 117 CPU minutes of bench jobs), the benches print 157 CPU minutes now. The junction capacitance slows every transient a little, and the `monitor` bench went from 9 to 10.6 to 13 to 15 CPU minutes a corner with the larger XOR and chopper and the extra late reads near threshold.
 
 CPU minutes a corner, as each bench printed them in that run:
 
 <!-- cpu table begin: written by doc/datasheet.py, do not edit -->
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 3.0 | 3.4 | 3.5 |
-| iq | 4.7 | 4.6 | 6.9 |
-| starts | 1.8 | 2.0 | 1.8 |
-| monitor | 8.8 | 9.3 | 10.6 |
-| model | 3.4 | 2.9 | 3.7 |
-| noise | 5.1 | 4.8 | 5.4 |
-| settle | 2.7 | 2.6 | 3.5 |
-| loop | 4.5 | 3.1 | 5.4 |
-| logic | 1.9 |  |  |
-| flow | 7.8 |  |  |
+| vco | 4.0 | 4.7 | 4.7 |
+| iq | 6.5 | 6.2 | 8.9 |
+| starts | 2.3 | 2.4 | 2.2 |
+| monitor | 12.9 | 15.2 | 13.3 |
+| model | 3.9 | 4.3 | 3.6 |
+| noise | 6.2 | 6.7 | 5.9 |
+| settle | 3.7 | 3.4 | 4.6 |
+| loop | 6.7 | 4.6 | 8.3 |
+| logic | 2.3 |  |  |
+| flow | 9.4 |  |  |
 <!-- cpu table end -->
 
-signoff starts the jobs in the order of the configuration, eight at a time. Wall minutes of each job in the same run, read from the times of its files (the job's command file to its log's last write):
+signoff starts the jobs in the order of the configuration, eight at a time. Wall minutes of each job in the same run, read from the times of its files (the job's command file to its log's last write); the `monitor` jobs ran three threads each on a machine that carried more threads than cores, which stretched every job:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 4.8 | 5.8 | 5.6 |
-| iq | 4.2 | 4.2 | 7.0 |
-| starts | 1.5 | 1.5 | 2.2 |
-| monitor | 6.7 | 7.2 | 7.7 |
-| model | 3.8 | 3.1 | 4.6 |
-| noise | 4.6 | 3.8 | 4.6 |
-| settle | 4.6 | 4.3 | 4.3 |
-| loop | 3.4 | 2.5 | 3.7 |
-| logic | 1.0 | | |
-| flow | 3.9 | | |
+| vco | 7.0 | 8.8 | 8.8 |
+| iq | 6.5 | 6.3 | 11.2 |
+| starts | 2.8 | 2.7 | 2.7 |
+| monitor | 12.6 | 14.9 | 13.3 |
+| model | 6.4 | 7.8 | 6.8 |
+| noise | 8.1 | 7.5 | 5.9 |
+| settle | 8.0 | 7.3 | 9.4 |
+| loop | 7.9 | 5.8 | 7.9 |
+| logic | 2.0 | | |
+| flow | 7.1 | | |
 
-The CI run before these changes, on b23ed4a, took 65.4 minutes: 50.5 of bench jobs with 375 CPU minutes, and 13.7 of faults. What cut it:
-- `monitor`: each decision run starts Newton from the last run's operating point instead of source stepping, and stops once the comparator has latched (see "Monitor"); 42 to 57 CPU minutes a corner there.
-- `noise` and `model`: the noise estimate is a bench of its own, so the planted trim fault, which reruns `model` at every corner, no longer reruns the ISF kicks, `.noise` and the spur.
-- `iq`: each seed's decks start from the state of the sample without mismatch, and the seeds run on two threads with a ladder each; at ff it took 32.7 minutes of wall time there.
-- `loop`, `settle`, `starts` and `vco` start each corner on the coarsest step that runs through, instead of stalling on a coarser one and running again; `starts` plans its own frequencies and reruns only a target whose band moved.
-- `flow`: sleeping OpenMP threads, a free site beside each cell, a capped detailed router and no GDS merge (see "Controller"); its rerun under the layout fault had set the faults' 13.7 minutes.
-
-Against the run on b23ed4a, these figures of the results table moved, each by the change of method, and each stays on the side of its limit where it was:
-- `iq_phase_error` 1.67 / 1.95 / 1.45° to 1.65 / 1.83 / 1.37° at tt / ss / ff. The seeds now start from the settled state of the sample without mismatch, which settles closer to each seed's own long run (the first seed's long run differs from its short one by 0.03 / 0.07 / 0.01° now, against 0.10 / 0.15 / 0.03° before). At ss almost all of the change is the mean at 3.5 GHz on the rising edge, which moved by −0.11° with a spread of 0.03° over the seeds, while σ moved from 0.517 to 0.512°.
-- `monitor_error` 1.01 / 1.95 / 1.13° to 1.04 / 1.72 / 1.13°: a few decisions within about 0.01 code of the comparator's threshold went the other way on the shared operating points (see "Monitor").
-- `flow_slack_slow` and `flow_slack_fast` 0.045 and 0.019 ns to 0.046 and 0.020 ns, both hold: the free site beside each cell moves the placement.
-- The jitter at 4.0 GHz and tt, which no row judges alone, reads 1.76 ps against 1.73: the old bench's shared step ladder let that run's step depend on the other threads, and the old code run again on this machine gives 1.76 too.
-
-The benches' printed CPU minutes in the run on b23ed4a were about twice those of the same benches run alone on this machine (iq at tt: 16.8 there, 7.4 for the same code here beside other jobs), with the load average near 17; we did not find what doubled them. Every printed figure of the benches is the same when a bench runs twice at one corner (shown for monitor at tt, model and noise at ff, iq, vco and loop at tt, settle at ff and starts at ss), because each thread and each job keeps its own step ladder.
+Every printed figure of the benches is the same when a bench runs twice at one corner, because each thread and each job keeps its own step ladder (shown in the CI work on 4a5ed25).
 
 ## Running it
 
@@ -347,7 +303,7 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 
 ## Release check
 
-`signoff run signoff/agoquadringpll.toml --release` ran once, on the same clean clone of 4a5ed25 right after its CI run, with `make loop-full` running beside it. It ended SIGNOFF PASS (exit 0) after 27.2 minutes: 25 of 25 items in 1260 s and the faults 4 of 4 in 370 s, with the same figures as the CI run. Nothing stood in its way:
+`signoff run signoff/agoquadringpll.toml --release` has not run on 34bcf8c. It ran once, on a clean clone of 4a5ed25 right after that commit's CI run, with `make loop-full` running beside it. It ended SIGNOFF PASS (exit 0) after 27.2 minutes: 25 of 25 items in 1260 s and the faults 4 of 4 in 370 s, with the same figures as the CI run. Nothing stood in its way:
 - a stretch row is printed and gates nothing in a release run either: `static_phase_offset`, missed at ss (12.4 ps against 10), stands as a note, as in the normal run;
 - the pending list then held only the project's own keys (`crossing_runs`, and `ci_wall_time` before this record), which signoff prints but does not judge, so they did not stop the release. They stay open as our own items all the same.
 
@@ -355,12 +311,13 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason; CI prints it. Beyond it:
 
-- The trim does not reach the loop gain at the two passives crossings (see "Crossings").
-- The lock-window delay runs 215 to 311 ps over the corners, and with the PFD's 222 ps reset pulse at ss only about ±40 ps of edge offset passes the phase window there (34 ps at ss 0 °C).
-- The static phase offset misses its 10 ps stretch row at ss.
-- The whole transistor loop starts 0.2% off frequency, so its step response (0.6% overshoot, 80 ns) is not compared with the model's (12.5%, 213 ns) on the same step (see "Closed loop").
+- The trim does not reach the loop gain at the two passives crossings (see "Crossings"); the crossing runs predate the junction areas and have not been repeated.
+- The detector's reset pulse runs 152, 248 and 99 ps at tt, ss and ff from two capacitors that follow cap_scale, the phase window is sampled on one side only, and the lock-window delay leaves about 68 ps after the pulse at ss (323 ps against 255 ps in the `model` bench's log).
+- The static phase offset misses its 10 ps stretch row at tt and ss (11.5 and 16.7 ps).
+- The healthy monitor's chop spread exceeds the self-test's limit at tt and ss (see "Monitor").
+- The whole transistor loop has not run since the junction areas went in, and its step response (0.6% overshoot, 80 ns on b6933f7) is not compared with the model's (see "Closed loop").
 - vco_bias carries most of the random jitter.
-- The monitor reads 1.72° at ss against 2°, a margin of 14% that one step of one reading (0.3°) can take away, and vref_mon's full-window step at ss is longer than the controller's code wait (design notes, "Monitor").
+- vref_mon's full-window step at ss (50 ns) is longer than the controller's code wait (design notes, "Monitor").
 - The flow's hold slack at the fast corner is 20 ps.
 - The coupling-ratio trim and the receiver's modes (a low-power mode with the monitor and spare bands off) are not built.
 
