@@ -186,14 +186,55 @@ With junction capacitance on every device, the monitor read 3.37° at ss (XOR du
 
 ## Margins and wire loads
 
-On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and the `vco` bench at the four crossings (see "Crossings") with the wire doubled, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (a CI run, named there) and 2, and the change, and the two tables below. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit.
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and the `vco` bench at the four crossings (see "Crossings") with the wire doubled, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (a CI run, named there) and 2, and the change, and the two tables below. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit. The sweep ran in a clone of the repository (`/work/sweep`), so that the tree did not change under it. Its `vco`, `iq`, `starts`, `settle` and `loop` runs are of commit 2359e25, before the monitor's chopper and XOR were redesigned at 34bcf8c; the redesign changed the load on the taps (each tap now meets two 4-fin slvt switches where it met one 4-fin lvt switch), which the output buffers' tap drivers carry, and it moved `iq_phase_error` at wire_scale 1 by under 0.001°. The `model` and `noise` runs are of 4e861af, which only adds the band-table fix to 2359e25.
 
 <!-- margins table begin: written by doc/wire_loads.py, do not edit -->
+Margins at wire_scale 1 (build/ci_34bcf8c/values.csv, commit 34bcf8c) and 2 (`make wireload` under /work/sweep/build/wireload, commits 2359e25 (vco), 2359e25 (iq), 2359e25 (starts), 34bcf8c (monitor), 4e861af (model), 4e861af (noise), 2359e25 (settle), 2359e25 (loop)).
+
+| Row | Limit | tt ×1 | tt ×2 | ss ×1 | ss ×2 | ff ×1 | ff ×2 | Least at ×2 | Under 10% |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| coverage_low | at most 3.5 GHz | 47.9% | 48.0% | 65.4% | 65.5% | 16.5% | 16.6% | 16.6% at ff |  |
+| coverage_high | at least 4.5 GHz | 73.4% | 71.8% | 13.2% | 12.1% | 157.7% | 155.8% | 12.1% at ss |  |
+| band_overlap | at least 15 % | 266.5% | 270.2% | 148.1% | 152.5% | 323.4% | 326.6% | 152.5% at ss |  |
+| iq_phase_error | at most 2.5 deg | 34.1% | 36.8% | 22.8% | 24.9% | 47.1% | 48.9% | 24.9% at ss |  |
+| i_leads_q | at least 20 starts | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% at tt | tt ×1, tt ×2, ss ×1, ss ×2, ff ×1, ff ×2 |
+| monitor_error | at most 2 deg | 58.7% | 56.4% | 59.9% | 45.4% | 60.1% | 55.0% | 45.4% at ss |  |
+| bandwidth_low | at least 5.5 MHz | 29.3% | 27.8% | 31.1% | 33.6% | 31.6% | 32.0% | 27.8% at tt |  |
+| bandwidth_high | at most 11 MHz | 19.5% | 19.8% | 19.8% | 20.1% | 17.6% | 17.6% | 17.6% at ff |  |
+| phase_margin | at least 55 deg | 20.5% | 20.4% | 17.9% | 17.8% | 15.1% | 15.0% | 15.0% at ff |  |
+| lock_time | at most 12 us | 26.7% | 26.7% | 25.5% | 25.3% | 28.6% | 28.3% | 25.3% at ss |  |
+| jitter | at most 3 ps | 35.5% | 32.9% | 34.7% | 34.3% | 50.0% | 49.9% | 32.9% at tt |  |
+| lock_typical_phase | at most 5 ps | 69.2% | 67.5% | — | — | — | — | 67.5% at tt |  |
+| lock_typical_frequency | at most 100 ppm | 59.4% | 59.7% | — | — | — | — | 59.7% at tt |  |
+| lock_phase | at most 5 ps | 69.2% | 67.5% | 66.3% | 59.1% | 88.9% | 91.8% | 59.1% at ss |  |
+| lock_frequency | at most 100 ppm | 59.4% | 59.7% | 56.3% | 47.9% | 91.6% | 92.4% | 47.9% at ss |  |
+| lock_count | at most 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles | 0 cycles at tt |  |
+| lock_correction | at least 1 ps | 5077.2% | 5033.0% | 4823.9% | 4722.1% | 5511.1% | 5505.2% | 4722.1% at ss |  |
+| model_overshoot | at most 20 % | 67.9% | 65.2% | 74.5% | 67.7% | 72.4% | 63.8% | 63.8% at ff |  |
+| model_settling | at most 10 % | 55.4% | 48.8% | 32.1% | 21.5% | 60.3% | 57.8% | 21.5% at ss |  |
+| power | at most 35 mW | 75.8% | 74.6% | — | — | — | — | 74.6% at tt |  |
+| logic_bench | at most 0 cases | 0 cases | not run | — | — | — | — |  |  |
+| logic_reset | at most 0 outputs | 0 outputs | not run | — | — | — | — |  |  |
+| flow_routing | at most 0 violations | 0 violations | not run | — | — | — | — |  |  |
+| flow_slack_slow | at least 0 ns | 0.046 ns | not run | — | — | — | — |  |  |
+| flow_slack_fast | at least 0 ns | 0.0195 ns | not run | — | — | — | — |  |  |
 <!-- margins table end -->
 
 Coverage must keep 10% of margin at every corner and at every crossing with the wire doubled. Every device carries its junction capacitance, which adds about 17 fF at zero bias to each ring node, and the ring's fixed load is 60 fF against 72 fF before the junctions were in, so that band 15 at ss reaches 5.10 GHz again. The tightest points are the top of band 15 at ss and the bottom of band 0 at ff:
 
 <!-- coverage table begin: written by doc/wire_loads.py, do not edit -->
+Coverage at wire_scale 2 from the vco runs of `make wireload` under /work/sweep/build/wireload, at the corners and at each crossing (commits 2359e25 (vco), 2359e25 (ss 0 °C), 4e861af (ff 110 °C 0.665 V), 4e861af (ss passives 0.8), 4e861af (ff passives 1.2)).
+
+| Point | fmin (GHz) | fmax (GHz) | least overlap (%) | coverage_low margin | coverage_high margin | band_overlap margin | Under 10% or under the limit |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.8196 | 7.7318 | 55.53 | 48.0% | 71.8% | 270.2% |  |
+| ss | 1.2081 | 5.0452 | 37.881 | 65.5% | 12.1% | 152.5% |  |
+| ff | 2.9199 | 11.509 | 63.99 | 16.6% | 155.8% | 326.6% |  |
+| ss 0 °C | 1.1367 | 5.3176 | 50.946 | 67.5% | 18.2% | 239.6% |  |
+| ff 110 °C 0.665 V | 2.6958 | 9.3654 | 40.747 | 23.0% | 108.1% | 171.6% |  |
+| ss passives 0.8 | 1.9034 | 6.5626 | 19.919 | 45.6% | 45.8% | 32.8% |  |
+| ff passives 1.2 | 1.6958 | 8.637 | 68.401 | 51.5% | 91.9% | 356.0% |  |
+| Least |  |  |  | 16.6% at ff | 12.1% at ss | 32.8% at ss passives 0.8 |  |
 <!-- coverage table end -->
 
 Inside the trim taps, which is where calibration accepts a band, bands 14 and 15 at ss with the wire doubled overlap by 164 MHz (band 14 reaches 4.565 GHz at 2·VDD/3 and band 15 starts at 4.401 GHz at VDD/3), against the 140 MHz that the two guards of 4 counts take at 4.5 GHz, so 4.5 GHz at 281.25 MHz is accepted in band 15 with 2 counts to spare (`model` bench log, ss, wire_scale 2).
