@@ -59,6 +59,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Kickback on unequal sources.** On the clock's rising edge the ladder tap dipped 11 to 15 mV while the average moved 1 mV, and the decision was wrong by 2.5 mV in both swap states, because the weaker source stays on the ladder side whichever way the inputs are swapped. A 100 fF hold capacitor on vref_mon, equal to the average's, fixes it.
 - **NAND output latch favoured the previous decision** by over 2.6 mV, because its stored state loaded the two outputs unequally. A PMOS set and clear latch replaced it.
 - **Comparator read after its own reset** (`monitor` bench, ss, junction areas in). The bench held mon_clk high for 0.2 ns and read a decision still open at 0.3 ns after the clock edge, by when the StrongARM had been reset, so that read could never succeed. With junction capacitance a decision near threshold at ss (seed 1, chop state 0, code 8) was still open at 0.15 ns, and the bench failed. The bench's clock now stays high for 1 ns (the controller holds it 14 to 16 ns), and a decision still open at 0.3 ns is read again at 0.9 ns, for that decision alone.
+- **Monitor error of 3.37° at ss once every device had junction areas** (`monitor` bench, ss; XOR duty gain error 7.9%, σ up to 0.74°). The XNOR core's node no longer settled between an I and a Q edge with its own drains' junctions on it, and the ports, behind two chopper switches in series, still had slow tails. Each tap now reaches each XOR port through one 4-fin slvt transmission gate (two always-off gates from `in` keep every tap at two switches and every port at four), each port drives one 8-fin inverter, the core has 8-fin slvt stacks, and a 2-fin and a 4-fin slvt inverter drive the average: 0.83, 0.80 and 0.80° at tt, ss and ff in the CI run on 34bcf8c, with the duty gain error at 0.56, 1.16 and 0.35%. Since each switch now carries one signal in one chop state, the healthy chop spread grew to 16 half codes at ss against the self-test's limit of 8; that is open.
 
 ## Oscillator mismatch benches
 
