@@ -158,7 +158,7 @@ The whole loop's run took 27.9 CPU minutes beside the release run below; an earl
 
 ## Monitor
 
-The monitor reads the I/Q error from the I and Q taps: a chopper that reaches each XOR port from each tap through one slvt transmission gate (port swap, Q inversion, and `mon_test`, which puts I on both XOR inputs), a rail-to-rail CMOS XOR with buffered ports, an slvt core and a three-inverter output chain, a two-pole RC average, and a StrongARM comparator with an input swap against the ladder's fine window (codes 0 to 31 span 70° to 108.75° of XOR duty). The controller searches the ladder in each of the four chop states and both swap states and reports MONITOR in 0.3125° steps.
+The monitor reads the I/Q error from the I and Q taps: a chopper that reaches each XOR port from each tap through one slvt transmission gate (port swap, Q inversion, and `mon_test`, which puts I on both XOR inputs), a rail-to-rail CMOS XOR with buffered ports, an slvt core and two inverters to the average, a two-pole RC average, and a StrongARM comparator with an input swap against the ladder's fine window (codes 0 to 31 span 70° to 108.75° of XOR duty). The controller searches the ladder in each of the four chop states and both swap states and reports MONITOR in 0.3125° steps.
 
 The `monitor` bench runs at every corner with mismatch on every device, 10 seeds, and skews of −10, −5, 0, +5 and +10° at 4 GHz. I and Q come from real edges through 50 Ω into copies of the output buffer's 8-fin tap drivers, with the divider's input load on the p taps. The ladder, bias and filter are the real cells, every controller pin is driven through a 2-fin inverter, and vref_mon carries the 100 fF hold capacitor. Each chop state is a short run with the average preset near its settled value; each decision is one clocked run, stepped one code at a time from the expected code until the decision changes, in each swap state, and the controller's arithmetic gives the reading. The reference is the I-to-Q phase measured from the waveforms at the monitor's pins.
 
