@@ -356,6 +356,7 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 - The detector's reset pulse runs 152, 248 and 99 ps at tt, ss and ff from two capacitors that follow cap_scale, the phase window is sampled on one side only, and the lock-window delay leaves about 68 ps after the pulse at ss (323 ps against 255 ps in the `model` bench's log).
 - The static phase offset misses its 10 ps stretch row at tt and ss (11.5 and 16.7 ps).
 - The healthy monitor's chop spread exceeds the self-test's limit at tt and ss (see "Monitor").
+- With mon_en low, the XOR's rest device drains its input buffers through the shared footer, and the idle monitor draws about 34 µW at ss against 2.3 µW with the earlier XOR (`monitor_dc` at ss, a design run); footers of their own for the buffers are not built yet.
 - The whole transistor loop has not run since the junction areas went in, and its step response (0.6% overshoot, 80 ns on b6933f7) is not compared with the model's (see "Closed loop").
 - vco_bias carries most of the random jitter.
 - vref_mon's full-window step at ss (50 ns) is longer than the controller's code wait (design notes, "Monitor").
