@@ -2,9 +2,9 @@
 
 * REFERENCE FLOP
 * ra precharges while ref_clk and rst are low, and rb falls on the rising edge.
-* 2 fins a device: rb falls 12 ps after ref_clk at tt against the keeper and drives the
-* 12 fins of the output inverters, and ra, floating high while up is on, does not fall
-* below VDD through the pump bench's 1.6 ns hold pulse.
+* 2 fins a device: rb falls 13 ps after ref_clk at tt against the keeper and drives the
+* 12 fins of the output inverters and 3 of the reset gate, and ra, floating high while up
+* is on, does not fall below VDD through the pump bench's 1.6 ns hold pulse.
 Nr1 ra1 rst vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nr2 ra ref_clk ra1 vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nr3 ra rst vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
@@ -15,7 +15,7 @@ Nr6 rb1 ra vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_
 Nr7 rb up vdd vdd pmos_rvt l=42n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 
 * FEEDBACK FLOP
-* The reference flop's sizes and keeper: fb falls 12 ps after fb_clk at tt.
+* The reference flop's sizes and keeper: fb falls 13 ps after fb_clk at tt.
 Nf1 fa1 rst vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nf2 fa fb_clk fa1 vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nf3 fa rst vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
@@ -49,26 +49,32 @@ Nd6 dnb fbi vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction
 Cd_align dn vss {1.2f*cap_scale}
 
 * RESET
-* rstb = not(up and dn or pfd_hold), then three inverters with load capacitors
-* stretch the reset to at least 60 ps at ff, which removes the dead zone.
-* 1-fin gate: it adds one fin pair of load to up and dn, and rstb falls 18 ps after the
-* later of the two at tt.
-Na1 x1 up vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Na2 x1 dn vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Na3 rstb pfd_hold x1 vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Na4 rstb up x2 vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Na5 x2 dn vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Na6 rstb pfd_hold vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-* 1-fin inverters into 3 fF: rstb to d2 takes 97 ps of the 158 ps reset pulse at tt.
-Ni1 d1 rstb vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Ni2 d1 rstb vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Ni3 d2 d1 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Ni4 d2 d1 vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+* rst = (up and dn) or pfd_hold, through one inverter into gate loads. The load is gate
+* capacitance rather than capacitors, which spread with cap_scale on top of the devices' own
+* spread: with two 3 fF capacitors the pulse spread 2.5 times from ff to ss.
+* The gate reads rb and fb, the flops' own nodes, rather than up and dn. That keeps the output
+* inverters' rising edge, and a gate waiting on it, out of the reset loop: both spread about
+* twice from ff to ss, and with the gate on up and dn the pulse still spread 1.7 times over
+* slvt gate loads. The pulse is 73.7, 86.5 and 110 ps at ff, tt and ss on the pump bench.
+* 2-fin series pull-up and 1-fin pull-downs: 3 fins of load on each flop's node.
+Na1 x1 rb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Na2 both fb x1 vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Na3 both rb vss vss nmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Na4 both fb vss vss nmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+* 1-fin slvt inverter into 52 fins of nmos and 52 of pmos gate: most of the pulse, set at ff,
+* the dead-zone corner, clear of the 60 ps floor.
+Ni1 delayed both vdd vdd pmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Ni2 delayed both vss vss nmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nc1p vdd delayed vdd vdd pmos_slvt l=21n nfin=52 asej={junction_area(52)} adej={junction_area(52)} psej={junction_perimeter(52)} pdej={junction_perimeter(52)} delvtrand={dvt(52)}
+Nc1n vss delayed vss vss nmos_slvt l=21n nfin=52 asej={junction_area(52)} adej={junction_area(52)} psej={junction_perimeter(52)} pdej={junction_perimeter(52)} delvtrand={dvt(52)}
 * 2 fins: rst drives the four reset gates of both flops
-Ni5 rst d2 vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Ni6 rst d2 vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Cdelay1 d1 vss {3f*cap_scale}
-Cdelay2 d2 vss {3f*cap_scale}
+Ni3 rst delayed vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Ni4 rst holdb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Ni5 rst delayed x2 vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Ni6 x2 holdb vss vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+* 1 fin: pfd_hold changes only between reference edges
+Nh1 holdb pfd_hold vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nh2 holdb pfd_hold vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 
 * WIRE LOADS
 Cw_ra ra vss {0.15f*cap_scale*wire_scale}
@@ -82,9 +88,9 @@ Cw_fb fb vss {0.15f*cap_scale*wire_scale}
 Cw_fb1 fb1 vss {0.15f*cap_scale*wire_scale}
 Cw_fbi fbi vss {0.15f*cap_scale*wire_scale}
 Cw_x1 x1 vss {0.15f*cap_scale*wire_scale}
+Cw_both both vss {0.15f*cap_scale*wire_scale}
+Cw_delayed delayed vss {0.15f*cap_scale*wire_scale}
+Cw_holdb holdb vss {0.15f*cap_scale*wire_scale}
 Cw_x2 x2 vss {0.15f*cap_scale*wire_scale}
-Cw_rstb rstb vss {0.15f*cap_scale*wire_scale}
-Cw_d1 d1 vss {0.15f*cap_scale*wire_scale}
-Cw_d2 d2 vss {0.15f*cap_scale*wire_scale}
 Cw_rst rst vss {0.15f*cap_scale*wire_scale}
 .ends pfd
