@@ -6,7 +6,7 @@ RUNS := build/signoff
 SHELL := /bin/bash
 export TMPDIR ?= /tmp
 
-.PHONY: all venv model noise settle loop plots vco logic flow loop-full wireload test unit signoff clean
+.PHONY: all venv model noise settle loop plots vco logic flow loop-full wireload crossings test unit signoff clean
 
 all:
 	$(MAKE) -j3 plots
@@ -17,6 +17,11 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q -r requirements.txt
 	touch $@
+
+# CROSSING POINTS
+# name:corner:settings, the same list as CROSSINGS in doc/wire_loads.py
+CROSSING_POINTS := ss_cold:ss:temp=0 ff_hot_low:ff:temp=110,vdd=0.665 \
+    ss_passives_low:ss:res_scale=0.8,cap_scale=0.8 ff_passives_high:ff:res_scale=1.2,cap_scale=1.2
 
 # MAIN JOB
 # Calibration and lock at tt through the controller RTL and the fitted model, the noise
@@ -62,10 +67,7 @@ loop-full: venv
 # CPU minutes; outside CI. The logic bench has no corner and no wire load and is not run here.
 WIRELOAD := build/wireload
 BENCHES ?= vco iq starts monitor model noise settle loop
-# Crossings as name:corner:settings, the same list as CROSSINGS in doc/wire_loads.py; each runs into
-# $(WIRELOAD)/vco_NAME.
-WIRELOAD_CROSSINGS := ss_cold:ss:temp=0 ff_hot_low:ff:temp=110,vdd=0.665 \
-    ss_passives_low:ss:res_scale=0.8,cap_scale=0.8 ff_passives_high:ff:res_scale=1.2,cap_scale=1.2
+# Each crossing runs into $(WIRELOAD)/vco_NAME.
 WIRELOAD_BASE ?= $(RUNS)/agoquadringpll/spec/values.csv
 # The default base is a signoff run of the tree as it stands; a build/ci_COMMIT folder names its own.
 WIRELOAD_BASE_COMMIT ?= $(if $(filter $(RUNS)/agoquadringpll/spec/values.csv,$(WIRELOAD_BASE)),$(shell git describe --always --dirty))
@@ -82,7 +84,7 @@ wireload: venv
 	        > $(WIRELOAD)/$$bench.log 2>&1; \
 	    echo "wireload: $$bench ended with exit $$?, log in $(WIRELOAD)/$$bench.log"; \
 	done
-	@for crossing in $(WIRELOAD_CROSSINGS); do \
+	@for crossing in $(CROSSING_POINTS); do \
 	    IFS=: read -r name corner settings <<< "$$crossing"; \
 	    run=$(WIRELOAD)/vco_$$name; \
 	    echo "wireload: vco at $$name"; \
@@ -93,6 +95,33 @@ wireload: venv
 	done
 	$(PY) doc/wire_loads.py $(WIRELOAD_BASE) --wireload $(WIRELOAD) \
 	    $(if $(WIRELOAD_BASE_COMMIT),--base-commit $(WIRELOAD_BASE_COMMIT))
+
+# CROSSINGS
+# Each block's shortest bench and the model bench at the four crossings, one signoff sim a
+# bench and crossing, then doc/crossings.md and the README's table. A run that fails is a
+# result, so the others go on. About 150 CPU minutes; outside CI. Run it as make -j4 crossings:
+# the model and starts benches run two or three simulations each.
+CROSSINGS := build/crossings
+CROSSING_BENCHES ?= vco starts outbuf divider pump ladder lock_window monitor_dc model
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_POINTS),\
+    $(CROSSINGS)/$(bench)@$(firstword $(subst :, ,$(point)))))
+
+.PHONY: crossings $(CROSSING_RUNS)
+
+crossings: $(CROSSING_RUNS)
+	$(PY) doc/crossings.py $(CROSSINGS) --readme README.md
+
+$(CROSSING_RUNS): venv
+	@mkdir -p $(CROSSINGS)
+	@bench=$(notdir $(firstword $(subst @, ,$@))); name=$(lastword $(subst @, ,$@)); \
+	for point in $(CROSSING_POINTS); do \
+	    case $$point in $$name:*) IFS=: read -r name corner settings <<< "$$point" ;; esac; \
+	done; \
+	run=$(CROSSINGS)/$${bench}_$$name; \
+	rm -rf $$run; \
+	git describe --always --dirty > $$run.commit; \
+	signoff sim $(CONFIG) $$bench --corner $$corner --at $${settings//,/ --at } --out $$run > $$run.log 2>&1; \
+	echo "crossings: $$bench at $$name ended with exit $$?, log in $$run.log"
 
 # CI
 test: unit signoff

@@ -506,7 +506,7 @@ def crossing_folder(tree, name):
 
 def test_the_makefile_runs_the_crossings_that_the_document_reads():
     text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
-    line = next(line for line in text.splitlines() if line.startswith("WIRELOAD_CROSSINGS :="))
+    line = next(line for line in text.splitlines() if line.startswith("CROSSING_POINTS :="))
     found = []
     for word in line.split(":=", 1)[1].split():
         name, corner, settings = word.split(":")
