@@ -23,10 +23,11 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] to_analog
 .ends pfd_behavioural
 
 * PUMP, BIAS, FILTER AND LADDER
-.subckt cp_behavioural up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias ncomp vcp vdd vss
-* (16 + code) x 1.6 uA at tt, from the k*VDD/R bias, so it scales with VDD/res_scale.
-bpump vss vcp i = (v(cp_en) > 0.5*v(vdd)) * {1.6e-6/(0.7*res_scale)} * v(vdd) * (16 + (v(trim0) > 0.5*v(vdd))
-+ + 2*(v(trim1) > 0.5*v(vdd)) + 4*(v(trim2) > 0.5*v(vdd)) + 8*(v(trim3) > 0.5*v(vdd)) + 16*(v(trim4) > 0.5*v(vdd)))
+.subckt cp_behavioural up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 cp_en ibias ncomp vcp vdd vss
+* (16 + code) x 1.25 uA at tt, from the k*VDD/R bias, so it scales with VDD/res_scale.
+bpump vss vcp i = (v(cp_en) > 0.5*v(vdd)) * {1.25e-6/(0.7*res_scale)} * v(vdd) * (16 + (v(trim0) > 0.5*v(vdd))
++ + 2*(v(trim1) > 0.5*v(vdd)) + 4*(v(trim2) > 0.5*v(vdd)) + 8*(v(trim3) > 0.5*v(vdd)) + 16*(v(trim4) > 0.5*v(vdd))
++ + 32*(v(trim5) > 0.5*v(vdd)))
 + * ((v(up) > 0.5*v(vdd)) - (v(dn) > 0.5*v(vdd)))
 rload ibias vss 1e9
 .ends cp_behavioural

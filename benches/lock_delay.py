@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import pump  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
@@ -20,7 +21,6 @@ CYCLES = 6
 HOLD_RELEASE = 1.5e-9
 FIRST_READ = 2.5e-9
 STEP = 1e-12
-TRIM_NOMINAL = 9
 
 
 # MEASUREMENT
@@ -82,7 +82,7 @@ xfb_buffer fb_in fb_clk vdd 0 refbuf
 xlock_delay ref_clk ref_late vdd 0 lock_delay
 xpfd ref_clk fb_clk pfd_hold up upb dn dnb vdd 0 pfd
 xbias ibias ncomp vdd 0 bias
-xcp up upb dn dnb {" ".join("high" if (TRIM_NOMINAL >> k) & 1 else "0" for k in range(5))} high ibias ncomp vcp vdd 0 cp
+xcp up upb dn dnb {pump.trim_levels(pump.TRIM_NOMINAL)} high ibias ncomp vcp vdd 0 cp
 vsense vcp vcp_hold 0
 
 * NEXT STAGE OF REF_LATE

@@ -19,8 +19,8 @@ FREF = 250e6
 DIVIDE = 16
 PHASE_ERROR = 250e-12
 JUDGED_CYCLES = 20
-# (16 + 9) x 1.6 uA is the design pump current for the behavioural oscillator's design gain.
-TRIM_NOMINAL = 9
+# (16 + 16) x 1.25 uA is the design pump current for the behavioural oscillator's design gain.
+TRIM_NOMINAL = 16
 # At ff the solver stalls on the ring's bias with steps over 2.5 ps.
 STEP = {"ff": 2e-12}
 STEP_DEFAULT = 3e-12

@@ -273,7 +273,7 @@ def bench(pool):
     if figures["cal_errors"] or figures["trim_out_of_range_points"]:
         print(f"cpu_minutes = {spice.cpu_minutes(time.process_time() - started):.6g}", file=sys.stderr)
         raise BenchError(f"calibration fails for {figures['cal_errors']} of {len(TARGETS)} targets and "
-                         f"{figures['trim_out_of_range_points']} lock points need a trim code outside 0..31 "
+                         f"{figures['trim_out_of_range_points']} lock points need a trim code outside 0..{max(calibration.TRIM_CODES)} "
                          f"(up to {figures['trim_code_needed_max']:.1f}); see lock_points.csv")
 
     figures["lock_us"] = lock_time(fit_path)

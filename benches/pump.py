@@ -11,11 +11,12 @@ import spice  # noqa: E402
 
 FREF = 250e6
 FREF_MAX = 281.25e6
-TRIM_NOMINAL = 9
-TRIM_BITS = 5
-TRIM_CODES = (0, 9, 16, 31)
-# Design law at tt: (16 + code) x 1.6 uA, scaling with VDD / (0.7 V x res_scale)
-UNIT_CURRENT = 1.6e-6
+TRIM_NOMINAL = 16
+TRIM_BITS = 6
+# code 32 is the sixth leg alone, against 31 with the other five
+TRIM_CODES = (0, 16, 31, 32, 63)
+# Design law at tt: (16 + code) x 1.25 uA, scaling with VDD / (0.7 V x res_scale)
+UNIT_CURRENT = 1.25e-6
 BASE_UNITS = 16
 DESIGN_VDD = 0.7
 WINDOW_POINTS = 7

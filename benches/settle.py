@@ -43,17 +43,17 @@ SETTLE_STEP_DEFAULT = 5e-12
 RETRY_STEP = 2e-12
 QUIET_STEP = 100e-12
 # A window opens more than one quiet step ahead of its edge and stays open past the slowest
-# event that the edge starts: lock_delay's output after a reference edge, and the detector's
-# reset after a feedback edge. At ss with the wire loads doubled the reset chain still switched
-# 510 ps after a feedback edge and the quiet step stalled there, so the retry also widens the
-# feedback window.
+# event that the edge starts: ref_late's delay cell after a reference edge, and the detector's
+# reset and fb_late's delay cell after a feedback edge. At ss with the wire loads doubled the
+# reset chain still switched 510 ps after a feedback edge and the quiet step stalled there, so
+# the retry also widens the feedback window.
 WINDOW_LEAD = 150e-12
 WINDOW_AFTER_REFERENCE = 400e-12
 WINDOW_AFTER_FEEDBACK = 450e-12
 WINDOW_AFTER_FEEDBACK_RETRY = 700e-12
 WINDOW_MARGIN = 50e-12
 KEPT_BLOCKS = ["refbuf", "pfd", "lock_delay", "bias", "cp", "lpf", "ladder"]
-CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late"]
+CONTROLLER_PINS = ["ref_clk", "fb_clk", "up", "dn", "ref_late", "fb_late"]
 # The fb_clk edge goes back through the divider's ripple to the ring edge that caused it;
 # each stage toggles on the rising edge of the one before, and fb_clk inverts div16.
 CHAIN = [("ring", "rise"), ("itap_p", "rise"), ("div2", "rise"), ("div4", "rise"),
@@ -482,17 +482,17 @@ vcontrol high 0 {{vdd}}
 .ic v(xpll.vcp)={v0:.5f} v(xpll.vtune)={v0:.5f} v(xpll.xlpf.c1top)={v0:.5f}
 
 .options method=trap abstol=1e-9 {solver}
-.save v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply) v(ref_late)
+.save v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply) v(ref_late) v(fb_late)
 .tran {step:.3e} {stop:.6e} 0 {QUIET_STEP:.3e}
 .control
 run
-wrdata settle.dat v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply) v(ref_late)
+wrdata settle.dat v(ref_clk) v(fb_clk) v(up) v(dn) v(xpll.vtune) v(xpll.xoscillator.drift) i(vsupply) v(ref_late) v(fb_late)
 .endc
 """
     return spice.deck_text("settling run", body, run)
 
 
-SETTLE_COLUMNS = ["ref_clk", "fb_clk", "up", "dn", "vtune", "drift", "supply", "ref_late"]
+SETTLE_COLUMNS = ["ref_clk", "fb_clk", "up", "dn", "vtune", "drift", "supply", "ref_late", "fb_late"]
 
 
 def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop, solver=""):
@@ -513,12 +513,12 @@ def simulate_settle(run, name, fit, release, source_edge, first_feedback, stop, 
 
 
 def pacing_clearance(run, waves, release, source_edge, stop, after_feedback=WINDOW_AFTER_FEEDBACK):
-    """Least clearance of the run's edges (ref_clk, fb_clk, up, dn, ref_late) inside the pacing windows."""
+    """Least clearance of the run's edges (ref_clk, fb_clk, up, dn, ref_late, fb_late) inside the pacing windows."""
     time, wave = waves
     level = run["vdd"] / 2
     feedback = np.sort(np.concatenate([measure.crossings(time, wave["fb_clk"], level, edge) for edge in ("rise", "fall")]))
     events = [measure.crossings(time, wave[node], level, edge)
-              for node in ("ref_clk", "fb_clk", "up", "dn", "ref_late") for edge in ("rise", "fall")]
+              for node in ("ref_clk", "fb_clk", "up", "dn", "ref_late", "fb_late") for edge in ("rise", "fall")]
     return window_clearance(np.concatenate(events), pacing_windows(release, source_edge, feedback, stop, after_feedback))
 
 

@@ -47,7 +47,7 @@ RING_NODES = tuple(f"{ring}{stage}{side}" for ring in "ab" for stage in "012" fo
 # reset pump trim
 RESET_BAND = 8
 RESET_CODE = 16
-RESET_TRIM = 9
+RESET_TRIM = 16
 LOW_BIAS_BANDS = (0, 15)
 ENABLE_AT = 0.1e-9
 # A start runs SETTLE_PERIODS, then its sign is judged over JUDGE_PERIODS. A start whose

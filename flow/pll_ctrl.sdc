@@ -12,10 +12,12 @@ create_clock -name fb_clk -period $feedback_period [get_ports fb_clk]
 # ref_late is ref_clk delayed by about 1/16 of a cycle in lock_delay, an analog block, so
 # the timer has no path between the two and it stands as a clock of its own.
 create_clock -name ref_late -period $reference_period [get_ports ref_late]
+# fb_late is fb_clk through a second lock_delay cell, and runs as fast as fb_clk.
+create_clock -name fb_late -period $feedback_period [get_ports fb_late]
 
-# ref_late has no fixed phase to the other two. Its phase samples reach ref_clk through a
-# two-flop synchroniser.
-set_clock_groups -asynchronous -group {ref_clk fb_clk} -group ref_late
+# ref_late and fb_late have no fixed phase to the other clocks or to each other. Their phase
+# samples reach ref_clk through a two-flop synchroniser.
+set_clock_groups -asynchronous -group {ref_clk fb_clk} -group ref_late -group fb_late
 
 # fb_clk and ref_clk are asynchronous too, but OpenSTA drops a set_max_delay between clocks
 # in different groups, and the Gray count needs one. They share a group, and each crossing

@@ -1,14 +1,14 @@
 import math
 
 DIVISION = 16
-TRIM_TARGET_RESET = 166
+TRIM_TARGET_RESET = 212
 TRIM_TARGET_FREF = 250e6
 BAND_GUARD_RESET = 4
 CODE_MID = 16
 SEARCH_CYCLES = 64
 BAND_CYCLES = 256
 TRIM_CYCLES = 512
-TRIM_CODES = range(32)
+TRIM_CODES = range(64)
 COUNT_MAX = 1023
 BANDS = range(16)
 
@@ -53,7 +53,7 @@ def count(f_out_hz, fref_hz, cycles, phase=0.0):
 
 
 def trim_target_for(fref_hz):
-    """TRIM_TARGET for a reference, round(166 * 250 MHz / fref) with halves rounded up."""
+    """TRIM_TARGET for a reference, round(212 * 250 MHz / fref) with halves rounded up."""
     if not fref_hz > 0:
         raise ValueError("fref must be positive")
     return int(math.floor(TRIM_TARGET_RESET * TRIM_TARGET_FREF / fref_hz + 0.5))
@@ -62,15 +62,15 @@ def trim_target_for(fref_hz):
 # TRIM RULE
 
 def trim_code(d_count, trim_target=TRIM_TARGET_RESET):
-    """The code c in 0..31 that minimises |(16 + c) D - 16 TRIM_TARGET|, the lower on a tie.
+    """The code c in 0..63 that minimises |(16 + c) D - 16 TRIM_TARGET|, the lower on a tie.
 
-    in_range is False when D <= 0, or when the unclamped best code lies outside 0..31, in the
-    controller's integer form 95 D < 32 TRIM_TARGET (above 31) or 31 D > 32 TRIM_TARGET (below 0).
+    in_range is False when D <= 0, or when the unclamped best code lies outside 0..63, in the
+    controller's integer form 159 D < 32 TRIM_TARGET (above 63) or 31 D > 32 TRIM_TARGET (below 0).
     """
     d_count = int(d_count)
     goal = 16 * int(trim_target)
     best = min(TRIM_CODES, key=lambda c: (abs((16 + c) * d_count - goal), c))
-    in_range = d_count > 0 and not 95 * d_count < 32 * trim_target and not 31 * d_count > 32 * trim_target
+    in_range = d_count > 0 and not 159 * d_count < 32 * trim_target and not 31 * d_count > 32 * trim_target
     return best, in_range
 
 

@@ -27,8 +27,9 @@ FIT_KEYS = {
     "reset_s": "PFD reset pulse, both currents on, s",
     "divider_delay_s": "oscillator edge to fb_clk edge, s",
 }
-# Optional: ref_clk edge to ref_late edge, s. Without it the controller's bench takes 1/16 of a
-# reference period, the plan's figure.
+# Optional: ref_clk edge to ref_late edge, s, which the controller's bench also takes from fb_clk
+# to fb_late through the matched cell. Without it the bench takes 1/16 of a reference period,
+# the plan's figure.
 OPTIONAL_KEYS = ("lock_delay_s",)
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 CONTROL_KEYS = ("band", "trim", "cp_en", "pfd_hold", "force", "code", "tap", "vco_en")
@@ -110,8 +111,8 @@ def check_fit(fit):
     if abs(pump_vtune[0]) > 1e-9 or abs(pump_vtune[-1] - vdd) > 1e-9:
         raise FitError("fit pump_vtune must run from 0 to vdd")
     codes = _vector(fit, "pump_codes")
-    if codes.size < 1 or np.any(np.diff(codes) <= 0) or np.any((codes < 0) | (codes > 31)) or np.any(codes % 1):
-        raise FitError("fit pump_codes must be rising whole codes in 0..31")
+    if codes.size < 1 or np.any(np.diff(codes) <= 0) or np.any((codes < 0) | (codes > 63)) or np.any(codes % 1):
+        raise FitError("fit pump_codes must be rising whole codes in 0..63")
     up = _table(fit, "pump_up_a", codes.size, pump_vtune.size)
     down = _table(fit, "pump_down_a", codes.size, pump_vtune.size)
     if np.any(up < 0) or np.any(down < 0) or np.any(up.max(axis=1) <= 0) or np.any(down.max(axis=1) <= 0):
@@ -336,8 +337,8 @@ class Plant:
         values = {key: int(controls[key]) for key in CONTROL_KEYS}
         if not 0 <= values["band"] <= 15:
             raise ValueError("band is a 4-bit code")
-        if not 0 <= values["trim"] <= 31:
-            raise ValueError("trim is a 5-bit code")
+        if not 0 <= values["trim"] <= 63:
+            raise ValueError("trim is a 6-bit code")
         if values["tap"] not in (0, 1, 2) or not 0 <= values["code"] <= 31:
             raise ValueError("tap is 0, 1 or 2 and code is 5 bits")
         return values
@@ -548,7 +549,7 @@ def typical_fit():
     compliance = [0.0, 0.55, 0.85, 0.96, 1.0, 1.0, 1.0, 1.0, 1.0, 0.96, 0.85, 0.55, 0.0]
     up_shape = [c if v > 0.3 else 1.0 for v, c in zip(pump_vtune, compliance)]
     down_shape = [c if v < 0.4 else 1.0 for v, c in zip(pump_vtune, compliance)]
-    codes = [0, 9, 31]
+    codes = [0, 16, 63]
     return {
         "corner": "tt",
         "vdd": vdd,
@@ -561,8 +562,8 @@ def typical_fit():
         "vco_hz": vco_hz,
         "pump_vtune": pump_vtune,
         "pump_codes": codes,
-        "pump_up_a": [[(16 + code) * 1.6e-6 * share for share in up_shape] for code in codes],
-        "pump_down_a": [[(16 + code) * 1.6e-6 * share for share in down_shape] for code in codes],
+        "pump_up_a": [[(16 + code) * 1.25e-6 * share for share in up_shape] for code in codes],
+        "pump_down_a": [[(16 + code) * 1.25e-6 * share for share in down_shape] for code in codes],
         "reset_s": 100e-12,
         "divider_delay_s": 60e-12,
     }

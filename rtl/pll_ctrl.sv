@@ -10,9 +10,10 @@ module pll_ctrl (
     input  logic       pfd_up,
     input  logic       pfd_dn,
     input  logic       ref_late,
+    input  logic       fb_late,
     input  logic       mon_out,
     output logic [3:0] band,
-    output logic [4:0] cp_trim,
+    output logic [5:0] cp_trim,
     output logic       cp_en,
     output logic       pfd_hold,
     output logic       \force ,
@@ -46,7 +47,7 @@ module pll_ctrl (
     logic       trim_manual;
     logic       code_manual;
     logic [3:0] band_set;
-    logic [4:0] trim_set;
+    logic [5:0] trim_set;
     logic [4:0] code_set;
     logic [7:0] trim_target;
     logic [7:0] band_guard;
@@ -128,6 +129,7 @@ module pll_ctrl (
     pll_ctrl_phase_sampler phase_sampler (
         .ref_clk    (ref_clk),
         .ref_late   (ref_late),
+        .fb_late    (fb_late),
         .rst_n      (ref_rst_n),
         .pfd_up     (pfd_up),
         .pfd_dn     (pfd_dn),

@@ -1,34 +1,43 @@
-// Phase-window samples of the PFD outputs on ref_late, brought into ref_clk.
+// Phase-window samples of the PFD outputs on ref_late and fb_late, brought into ref_clk.
 module pll_ctrl_phase_sampler (
     input  logic ref_clk,
     input  logic ref_late,
+    input  logic fb_late,
     input  logic rst_n,
     input  logic pfd_up,
     input  logic pfd_dn,
     output logic phase_miss
 );
 
-    logic fall_sample;
-    logic late_miss;
+    logic       lag_miss;
+    logic       lead_miss;
+    logic [1:0] misses;
 
-    // A leading feedback edge is reset by the reference edge before ref_late rises, so the
-    // rising sample sees only lags. The falling sample half a cycle earlier sees pfd_dn from a
-    // feedback edge that leads by more than 7/16 of a cycle, as in a loop drifting high.
-    always_ff @(negedge ref_late or negedge rst_n) begin
-        if (!rst_n) fall_sample <= 1'b0;
-        else        fall_sample <= pfd_up | pfd_dn;
-    end
-
+    // LAG AND LEAD SAMPLES
+    // ref_late finds pfd_up still high behind a lagging or missing feedback edge. A leading
+    // edge's pfd_dn ends a reset pulse after the reference edge, before ref_late rises, so the
+    // lead is sampled on fb_late, the same delay behind the feedback edge.
     always_ff @(posedge ref_late or negedge rst_n) begin
-        if (!rst_n) late_miss <= 1'b0;
-        else        late_miss <= pfd_up | pfd_dn | fall_sample;
+        if (!rst_n) lag_miss <= 1'b0;
+        else        lag_miss <= pfd_up | pfd_dn;
     end
 
-    pll_ctrl_synchroniser miss_sync (
+    always_ff @(posedge fb_late or negedge rst_n) begin
+        if (!rst_n) lead_miss <= 1'b0;
+        else        lead_miss <= pfd_up | pfd_dn;
+    end
+
+    // INTO REF_CLK
+    // A lead miss is taken before its reference edge's ref_late rises and held for a feedback
+    // cycle, so the synchroniser takes it on that reference edge or on the next, where the lag
+    // sample of the same edge arrives: at most one cycle early, never late.
+    pll_ctrl_synchroniser #(.WIDTH(2)) miss_sync (
         .clk      (ref_clk),
         .rst_n    (rst_n),
-        .data_in  (late_miss),
-        .data_out (phase_miss)
+        .data_in  ({lead_miss, lag_miss}),
+        .data_out (misses)
     );
+
+    assign phase_miss = |misses;
 
 endmodule

@@ -14,7 +14,7 @@ module pll_ctrl_registers (
     output logic       trim_manual,
     output logic       code_manual,
     output logic [3:0] band_set,
-    output logic [4:0] trim_set,
+    output logic [5:0] trim_set,
     output logic [4:0] code_set,
     output logic [7:0] trim_target,
     output logic [7:0] band_guard,
@@ -22,7 +22,7 @@ module pll_ctrl_registers (
     input  logic [5:0] status,
     input  logic [4:0] error_cause,
     input  logic [3:0] band,
-    input  logic [4:0] cp_trim,
+    input  logic [5:0] cp_trim,
     input  logic [9:0] count_low,
     input  logic [9:0] count_high,
     input  logic [6:0] monitor_reading,
@@ -58,9 +58,9 @@ module pll_ctrl_registers (
             trim_manual     <= 1'b0;
             code_manual     <= 1'b0;
             band_set        <= 4'h8;
-            trim_set        <= 5'd9;
+            trim_set        <= 6'd16;
             code_set        <= 5'h10;
-            trim_target     <= 8'd166;
+            trim_target     <= 8'd212;
             band_guard      <= 8'd4;
         end else begin
             start           <= reg_we && reg_addr == CONTROL && reg_wdata[0];
@@ -75,7 +75,7 @@ module pll_ctrl_registers (
                         code_manual <= reg_wdata[3];
                     end
                     BAND_SET:    band_set    <= reg_wdata[3:0];
-                    TRIM_SET:    trim_set    <= reg_wdata[4:0];
+                    TRIM_SET:    trim_set    <= reg_wdata[5:0];
                     CODE_SET:    code_set    <= reg_wdata[4:0];
                     TRIM_TARGET: trim_target <= reg_wdata;
                     BAND_GUARD:  band_guard  <= reg_wdata;
@@ -90,7 +90,7 @@ module pll_ctrl_registers (
         case (reg_addr)
             CONTROL:     reg_rdata = {4'b0, code_manual, trim_manual, band_manual, 1'b0};
             BAND_SET:    reg_rdata = {4'b0, band_set};
-            TRIM_SET:    reg_rdata = {3'b0, trim_set};
+            TRIM_SET:    reg_rdata = {2'b0, trim_set};
             CODE_SET:    reg_rdata = {3'b0, code_set};
             TRIM_TARGET: reg_rdata = trim_target;
             BAND_GUARD:  reg_rdata = band_guard;
@@ -102,7 +102,7 @@ module pll_ctrl_registers (
             COUNT_MSB:   reg_rdata = {4'b0, count_high[9:8], count_low[9:8]};
             MONITOR:     reg_rdata = {1'b0, monitor_reading};
             CODE:        reg_rdata = {3'b0, ladder_code};
-            TRIM:        reg_rdata = {3'b0, cp_trim};
+            TRIM:        reg_rdata = {2'b0, cp_trim};
             SELF_TEST:   reg_rdata = {1'b0, self_test};
             default:     reg_rdata = 8'h00;
         endcase

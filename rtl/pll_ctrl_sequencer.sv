@@ -7,14 +7,14 @@ module pll_ctrl_sequencer (
     input  logic        trim_manual,
     input  logic        code_manual,
     input  logic [3:0]  band_set,
-    input  logic [4:0]  trim_set,
+    input  logic [5:0]  trim_set,
     input  logic [4:0]  code_set,
     input  logic [7:0]  trim_target,
     input  logic [7:0]  band_guard,
     input  logic [10:0] feedback_count,
 
     output logic [3:0]  band,
-    output logic [4:0]  cp_trim,
+    output logic [5:0]  cp_trim,
     output logic        cp_en,
     output logic        pfd_hold,
     output logic        force_filter,
@@ -51,8 +51,8 @@ module pll_ctrl_sequencer (
     localparam int BAND_COUNT         = 256;
     localparam int TRIM_SETTLE        = 32;
     localparam int TRIM_COUNT         = 512;
-    localparam int RETURN_CYCLES      = 32;
-    localparam int TRIM_CODES         = 32;
+    localparam int RETURN_CYCLES      = 48;
+    localparam int TRIM_CODES         = 64;
 
     localparam logic [4:0] CODE_MIDDLE = 5'd16;
     localparam logic [1:0] TAP_LOW     = 2'b01;
@@ -70,7 +70,7 @@ module pll_ctrl_sequencer (
     logic [9:0]  timer, timer_next;
     logic [3:0]  search_bit, search_bit_next;
     logic [3:0]  band_next;
-    logic [4:0]  cp_trim_next;
+    logic [5:0]  cp_trim_next;
     logic        vco_en_next;
     logic        cal_done_next;
     logic [4:0]  error_cause_next;
@@ -80,7 +80,7 @@ module pll_ctrl_sequencer (
     logic        trim_search, trim_search_next;
     logic [15:0] product, product_next;
     logic [16:0] best_error, best_error_next;
-    logic [4:0]  best_code, best_code_next;
+    logic [5:0]  best_code, best_code_next;
 
     // MEASUREMENT WINDOW
     logic [9:0]  settle_cycles;
@@ -121,10 +121,10 @@ module pll_ctrl_sequencer (
     assign low_side_holds  = count_value <= 11'(BAND_COUNT) - {3'b0, band_guard};
 
     // TRIM RULE
-    // The range test is the trim rule's bound doubled to stay in integers: 95 D < 32 T puts
-    // the best code above 31, and 31 D > 32 T puts it below 0.
+    // The range test is the trim rule's bound doubled to stay in integers: 159 D < 32 T puts
+    // the best code above 63, and 31 D > 32 T puts it below 0.
     logic signed [10:0] difference;
-    logic [16:0] difference_95;
+    logic [17:0] difference_159;
     logic [16:0] difference_31;
     logic [16:0] target_32;
     logic        trim_above_range;
@@ -137,13 +137,13 @@ module pll_ctrl_sequencer (
     logic [16:0] odd_error_magnitude;
     logic        even_better;
     logic [16:0] even_best_error;
-    logic [4:0]  even_best_code;
+    logic [5:0]  even_best_code;
 
     assign difference       = $signed({1'b0, count_saturated}) - $signed({1'b0, count_low});
-    assign difference_95    = ({7'b0, difference[9:0]} << 6) + ({7'b0, difference[9:0]} << 5) - {7'b0, difference[9:0]};
+    assign difference_159   = ({8'b0, difference[9:0]} << 7) + ({8'b0, difference[9:0]} << 5) - {8'b0, difference[9:0]};
     assign difference_31    = ({7'b0, difference[9:0]} << 5) - {7'b0, difference[9:0]};
     assign target_32        = {4'b0, trim_target, 5'b0};
-    assign trim_above_range = difference_95 < target_32;
+    assign trim_above_range = difference_159 < {1'b0, target_32};
     assign trim_below_range = difference_31 > target_32;
 
     // two candidates a cycle
@@ -155,7 +155,7 @@ module pll_ctrl_sequencer (
     assign odd_error_magnitude  = odd_error[17] ? 17'(-odd_error) : odd_error[16:0];
     assign even_better          = timer == 10'd0 || even_error_magnitude < best_error;
     assign even_best_error      = even_better ? even_error_magnitude : best_error;
-    assign even_best_code       = even_better ? {timer[3:0], 1'b0} : best_code;
+    assign even_best_code       = even_better ? {timer[4:0], 1'b0} : best_code;
 
     // NEXT STATE
     always @* begin
@@ -260,13 +260,13 @@ module pll_ctrl_sequencer (
                     timer_next      = 10'd0;
                     count_high_next = count_saturated;
                     if (difference <= 11'sd0) begin
-                        cp_trim_next = 5'd0;
+                        cp_trim_next = 6'd0;
                         failure      = TRIM_NOT_POSITIVE;
                     end else if (trim_above_range) begin
-                        cp_trim_next = 5'd31;
+                        cp_trim_next = 6'd63;
                         failure      = TRIM_OUT_OF_RANGE;
                     end else if (trim_below_range) begin
-                        cp_trim_next = 5'd0;
+                        cp_trim_next = 6'd0;
                         failure      = TRIM_OUT_OF_RANGE;
                     end else begin
                         trim_difference_next = difference[9:0];
@@ -279,13 +279,13 @@ module pll_ctrl_sequencer (
 
             // The best code is found two candidates a cycle, the even code first so that
             // the lower code wins a tie, while the pump is enabled and the PFD still held.
-            // cp_trim takes it at cycle 16 of the 32.
+            // cp_trim takes it at cycle 32 of the 48, which leaves the pump 16 cycles to settle.
             RETURN_TO_MIDDLE: begin
                 if (trim_search) begin
                     if (timer < 10'(TRIM_CODES / 2)) begin
                         if (odd_error_magnitude < even_best_error) begin
                             best_error_next = odd_error_magnitude;
-                            best_code_next  = {timer[3:0], 1'b1};
+                            best_code_next  = {timer[4:0], 1'b1};
                         end else begin
                             best_error_next = even_best_error;
                             best_code_next  = even_best_code;
@@ -359,7 +359,7 @@ module pll_ctrl_sequencer (
             timer           <= 10'd0;
             search_bit      <= 4'b1000;
             band            <= 4'b1000;
-            cp_trim         <= 5'd9;
+            cp_trim         <= 6'd16;
             vco_en          <= 1'b0;
             cal_done        <= 1'b0;
             error_cause     <= 5'b0;
@@ -370,7 +370,7 @@ module pll_ctrl_sequencer (
             trim_search     <= 1'b0;
             product         <= 16'd0;
             best_error      <= 17'd0;
-            best_code       <= 5'd0;
+            best_code       <= 6'd0;
         end else begin
             state           <= state_next;
             timer           <= timer_next;

@@ -54,7 +54,7 @@ Nn4e div16_s eval4 vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={j
 
 * OUTPUT BUFFER
 * div16 floats while div8 is low, so it is buffered before it leaves the block.
-* 4 fins: about 3 fF of load (pfd, controller counter, 1 fF of wire)
+* 4 fins: about 3 fF of load (pfd, fb_late's delay cell, controller counter, 1 fF of wire)
 Npo fb_clk div16 vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nno fb_clk div16 vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 

@@ -1,16 +1,21 @@
-.subckt pll ref_in ref_clk fb_clk band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 cp_en pfd_hold force
+.subckt pll ref_in ref_clk fb_clk band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 trim5 cp_en pfd_hold force
 + code0 code1 code2 code3 code4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk
-+ mon_out ip in qp qn up dn ref_late vdd vss
++ mon_out ip in qp qn up dn ref_late fb_late vdd vss
 
 * REFERENCE AND DETECTOR
 xrefbuf ref_in ref_clk vdd vss refbuf
 xpfd ref_clk fb_clk pfd_hold up upb dn dnb vdd vss pfd
-* The controller samples up and dn on ref_late to judge the phase window of the lock detector.
+
+* PHASE WINDOW DELAYS
+* The controller samples up and dn on ref_late, which catches a lagging feedback edge, and
+* up or dn on fb_late, which catches a leading one. The two cells are of one design, so the
+* window left after the detector's reset is matched on the two sides.
 xlock_delay ref_clk ref_late vdd vss lock_delay
+xfb_delay fb_clk fb_late vdd vss lock_delay
 
 * PUMP, BIAS AND FILTER
 xbias ibias ncomp vdd vss bias
-xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias ncomp vcp vdd vss cp
+xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 cp_en ibias ncomp vcp vdd vss cp
 xlpf vcp vtune vforce force vdd vss lpf
 xladder code0 code1 code2 code3 code4 tap0 tap1 force ncomp vref_mon vforce vdd vss ladder
 
@@ -48,6 +53,7 @@ cw_qtap_p qtap_p vss {1f*cap_scale*wire_scale}
 cw_qtap_n qtap_n vss {1f*cap_scale*wire_scale}
 cw_mon_out mon_out vss {1f*cap_scale*wire_scale}
 cw_ref_late ref_late vss {1f*cap_scale*wire_scale}
+cw_fb_late fb_late vss {1f*cap_scale*wire_scale}
 
 * CONTROL NETS
 cw_band0 band0 vss {1f*cap_scale*wire_scale}
@@ -59,6 +65,7 @@ cw_trim1 trim1 vss {1f*cap_scale*wire_scale}
 cw_trim2 trim2 vss {1f*cap_scale*wire_scale}
 cw_trim3 trim3 vss {1f*cap_scale*wire_scale}
 cw_trim4 trim4 vss {1f*cap_scale*wire_scale}
+cw_trim5 trim5 vss {1f*cap_scale*wire_scale}
 cw_cp_en cp_en vss {1f*cap_scale*wire_scale}
 cw_pfd_hold pfd_hold vss {1f*cap_scale*wire_scale}
 cw_force force vss {1f*cap_scale*wire_scale}

@@ -27,9 +27,9 @@ def test_count_refuses_bad_input(arguments):
 
 
 def test_trim_target_scales_with_the_reference():
-    assert calibration.trim_target_for(250e6) == 166
-    assert calibration.trim_target_for(218.75e6) == 190
-    assert calibration.trim_target_for(281.25e6) == 148
+    assert calibration.trim_target_for(250e6) == 212
+    assert calibration.trim_target_for(218.75e6) == 242
+    assert calibration.trim_target_for(281.25e6) == 188
 
 
 def test_ladder_voltages():
@@ -46,37 +46,48 @@ def test_ladder_voltages():
 # TRIM RULE
 
 @pytest.mark.parametrize("d_count, target, expected", [
-    # 16 * 166 = 2656; 25 * 106 = 2650 against 26 * 106 = 2756
-    (106, 166, (9, True)),
+    # 16 * 212 = 3392 = 32 * 106, the nominal code
+    (106, 212, (16, True)),
+    # 16 * 212 = 3392; 31 * 109 = 3379 against 32 * 109 = 3488
+    (109, 212, (15, True)),
     # tie: 18 * 32 = 576 and 19 * 32 = 608 stand 16 either side of 592, the lower code wins
     (32, 37, (2, True)),
     # tie of codes 0 and 1 at 16 * 66 = 1056, then one count either side of it
     (64, 66, (0, True)),
     (65, 66, (0, True)),
     (63, 66, (1, True)),
-    # tie between 31 and 32 at 95 D = 32 T is in range
-    (32, 95, (31, True)),
-    (31, 95, (31, False)),
+    # tie between 63 and 64 at 159 D = 32 T is in range
+    (32, 159, (63, True)),
+    (31, 159, (63, False)),
+    # code 31 to 32 is the sixth leg alone
+    (64, 188, (31, True)),
+    (64, 192, (32, True)),
     # tie between -1 and 0 at 31 D = 32 T is in range
     (32, 31, (0, True)),
     (33, 31, (0, False)),
     # far out of range, clamped
-    (200, 166, (0, False)),
-    (50, 166, (31, False)),
-    (0, 166, (0, False)),
-    (-5, 166, (0, False)),
+    (240, 212, (0, False)),
+    (30, 212, (63, False)),
+    (0, 212, (0, False)),
+    (-5, 212, (0, False)),
 ])
 def test_trim_rule_hand_worked(d_count, target, expected):
     assert calibration.trim_code(d_count, target) == expected
 
 
 def test_trim_holds_the_product_near_the_target():
-    for d_count in range(56, 172):
-        code, in_range = calibration.trim_code(d_count, 166)
+    for d_count in range(43, 219):
+        code, in_range = calibration.trim_code(d_count, 212)
         assert in_range
-        assert abs((16 + code) * d_count - 16 * 166) <= d_count / 2
-    assert not calibration.trim_code(55, 166)[1]
-    assert not calibration.trim_code(172, 166)[1]
+        assert abs((16 + code) * d_count - 16 * 212) <= d_count / 2
+    assert not calibration.trim_code(42, 212)[1]
+    assert not calibration.trim_code(219, 212)[1]
+
+
+def test_trim_step_is_at_most_a_sixteenth():
+    steps = [(17 + code) / (16 + code) - 1 for code in calibration.TRIM_CODES[:-1]]
+    assert max(steps) == pytest.approx(1 / 16)
+    assert len(calibration.TRIM_CODES) == 64
 
 
 # BAND ACCEPTANCE
@@ -112,7 +123,7 @@ def test_sequence_finds_the_band_and_trims():
     assert frequency(band, VDD / 3) < 4.0e9 < frequency(band, 2 * VDD / 3)
     d = result["n_high"] - result["n_low"]
     assert d == result["d"]
-    assert result["trim"] == calibration.trim_code(d, 166)[0]
+    assert result["trim"] == calibration.trim_code(d, 212)[0]
     # 512 cycles of fb_clk at 250 MHz per VDD/3 of vtune
     expected = 1.75e9 * 1.09**band * VDD / 3 / 16 / 250e6 * 512
     assert d == pytest.approx(expected, abs=2)

@@ -49,15 +49,15 @@ def test_band_fit_needs_two_bands():
 
 # LOCK POINTS
 
-def straight_fit(slope=3.56e9, ratio=1.09, unit=1.6e-6, shift=1.0):
+def straight_fit(slope=3.56e9, ratio=1.09, unit=1.25e-6, shift=1.0):
     """Bands 9% apart with a straight 3.56 GHz/V curve, every band measured, and a flat pump of (16 + code) x unit."""
     fit = plant.typical_fit()
     fit["vco_hz"] = [[4.0e9 * shift * ratio ** (band - 9) * (1 + slope / 4.0e9 * (v - 0.36)) for v in fit["vco_vtune"]]
                      for band in range(16)]
     fit["vco_measured_bands"] = list(range(16))
-    fit["pump_codes"] = list(range(32))
-    fit["pump_up_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(32)]
-    fit["pump_down_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(32)]
+    fit["pump_codes"] = list(range(64))
+    fit["pump_up_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(64)]
+    fit["pump_down_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(64)]
     return fit
 
 
@@ -111,15 +111,15 @@ def test_calibration_points_are_calibration_lock_points():
         assert (point["band"], point["trim"], point["fref"]) == (result["band"], result["trim"], fref)
         assert curve(point["vtune"]) == pytest.approx(target, rel=1e-9)
         assert point["kvco"] == pytest.approx(curve.slope(point["vtune"]))
-        assert point["icp"] == pytest.approx((16 + point["trim"]) * 1.6e-6)
+        assert point["icp"] == pytest.approx((16 + point["trim"]) * 1.25e-6)
 
 
 def test_pump_lookup_refuses_an_unmeasured_code():
     fit = straight_fit()
-    fit["pump_codes"] = [0, 31]
-    fit["pump_up_a"] = [fit["pump_up_a"][0], fit["pump_up_a"][31]]
+    fit["pump_codes"] = [0, 63]
+    fit["pump_up_a"] = [fit["pump_up_a"][0], fit["pump_up_a"][63]]
     lookup = corner_fit.pump_lookup(fit, "pump_up_a")
-    assert lookup(31, 0.35) == pytest.approx(47 * 1.6e-6)
+    assert lookup(63, 0.35) == pytest.approx(79 * 1.25e-6)
     with pytest.raises(BenchError):
         lookup(9, 0.35)
 

@@ -82,7 +82,7 @@ def fins(text, name):
 def trim_legs(text):
     """Fins of each trim leg, bit 0 first, with both halves of the split leg equal."""
     legs = []
-    for bit in range(5):
+    for bit in range(6):
         bottom, top = fins(text, f"Nt{bit}"), fins(text, f"Nt{bit}_top")
         if bottom != top:
             raise ValueError(f"trim leg {bit} is split {bottom} under {top}")
@@ -148,24 +148,25 @@ def test_missing_stage_fails():
 
 def test_clean_trim_legs_are_binary_from_bit_0():
     legs = trim_legs((ROOT / "spice" / "cp.sp").read_text())
-    assert legs == [1, 2, 4, 8, 16]
-    assert [trim_units(legs, code) for code in (0, 9, 31)] == [0, 9, 31]
+    assert legs == [1, 2, 4, 8, 16, 32]
+    assert [trim_units(legs, code) for code in (0, 9, 16, 63)] == [0, 9, 16, 63]
 
 
 def test_trim_patch_reverses_the_leg_weights(tmp_path):
     text = (patched_copy(TRIM, tmp_path) / "cp.sp").read_text()
     legs = trim_legs(text)
-    assert legs == [16, 8, 4, 2, 1]
-    assert [fins(text, f"Ns{bit}") for bit in range(5)] == [16, 8, 4, 2, 2]
-    assert [trim_units(legs, code) for code in (4, 7, 9, 20, 31)] == [4, 28, 18, 5, 31]
+    assert legs == [32, 16, 8, 4, 2, 1]
+    assert [fins(text, f"Ns{bit}") for bit in range(6)] == [32, 16, 8, 4, 2, 2]
+    # the nominal code 16 gives 2 units and code 17 gives 34
+    assert [trim_units(legs, code) for code in (4, 9, 16, 17, 40, 63)] == [8, 36, 2, 34, 5, 63]
 
 
 def test_trim_patch_leaves_the_rest_of_the_pump(tmp_path):
     clean = (ROOT / "spice" / "cp.sp").read_text().splitlines()
     text = (patched_copy(TRIM, tmp_path) / "cp.sp").read_text().splitlines()
     changed = {line.split()[0] for line in set(clean) ^ set(text)}
-    assert changed == {f"Nt{bit}" for bit in (0, 1, 3, 4)} | {f"Nt{bit}_top" for bit in (0, 1, 3, 4)} \
-        | {f"Ns{bit}" for bit in (0, 1, 3, 4)}
+    assert changed == {f"Nt{bit}" for bit in range(6)} | {f"Nt{bit}_top" for bit in range(6)} \
+        | {f"Ns{bit}" for bit in range(6)}
 
 
 def test_split_leg_with_unequal_halves_fails():

@@ -58,3 +58,12 @@ def test_period_shares_at_the_reference_ends():
     assert high == pytest.approx(250e-12 * 281.25e6)
     with pytest.raises(BenchError):
         lock_delay.period_shares(-1e-12)
+
+
+def test_deck_drives_every_trim_pin_of_the_pump_at_the_nominal_code():
+    body = lock_delay.deck_body({"vdd": 0.7}, "wrdata waves v(ref_clk)")
+    instance = next(line for line in body.splitlines() if line.startswith("xcp "))
+    header = next(line for line in (Path(__file__).resolve().parent.parent / "spice" / "cp.sp").read_text().splitlines()
+                  if line.startswith(".subckt cp "))
+    assert len(instance.split()) == len(header.split())
+    assert instance.split()[5:11] == ["0", "0", "0", "0", "high", "0"]

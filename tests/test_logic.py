@@ -184,11 +184,12 @@ def test_guard_wider_than_a_band_leaves_the_target_between_bands():
 
 
 def test_trim_follows_the_rule_both_ways():
-    assert trim_outcome(107, 166) == (9, 0)
-    assert trim_outcome(106, 190) == (13, 0)
-    assert trim_outcome(0, 166) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
-    assert trim_outcome(-5, 166) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
-    assert trim_outcome(78, 255) == (31, cal.TRIM_OUT_OF_RANGE)
+    assert trim_outcome(107, 212) == (16, 0)
+    assert trim_outcome(106, 242) == (21, 0)
+    assert trim_outcome(0, 212) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert trim_outcome(-5, 212) == (0, cal.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert trim_outcome(78, 255) == (36, 0)
+    assert trim_outcome(45, 255) == (63, cal.TRIM_OUT_OF_RANGE)
     assert trim_outcome(107, 30) == (0, cal.TRIM_OUT_OF_RANGE)
 
 

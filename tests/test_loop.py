@@ -239,3 +239,12 @@ def test_deck_loads_every_output_with_its_lanes_and_starts_the_divider_seven_cou
     assert deck.count("Cnext lane vss") == 1
     assert "v(xpll.xdiv16.div8)=0.7" in deck and "v(xpll.xdiv16.div16)=0.7" in deck
     assert ".tran 5.000e-12 4.300000e-08 0 5.000e-12" in deck
+
+
+def test_deck_loads_every_controller_pin(monkeypatch):
+    monkeypatch.setattr(loop.spice, "deck_text", lambda title, body, run, levels=(): body)
+    deck = loop.pll_deck({"vdd": VDD}, {"vtune": 0.36, "band": 9, "trim": 8}, 0.8e-9, 1.7e-9, 43e-9, 5e-12)
+    for net in ("ref_clk", "fb_clk", "up", "dn", "ref_late", "fb_late"):
+        assert f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt" in deck
+    instance = next(line for line in deck.splitlines() if line.startswith("xpll "))
+    assert " ref_late fb_late vdd 0 pll" in instance

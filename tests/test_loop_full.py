@@ -94,12 +94,12 @@ def test_top_level_swaps_only_the_named_blocks():
 
 def test_behavioural_preset_draws_the_design_pump_current():
     preset = loop.preset_point(RUN, loop.BLOCKS)
-    assert (16 + preset["trim"]) * 1.6e-6 == pytest.approx(40e-6)
+    assert (16 + preset["trim"]) * 1.25e-6 == pytest.approx(40e-6)
 
 
 def test_every_controller_pin_is_loaded():
     stimulus = loop.stimulus({"vdd": VDD}, [], {"band": 9, "vtune": 0.36, "trim": 4}, 10e-9, 1e-9, 20e-9, 3e-12)
-    for net in ("ref_clk", "fb_clk", "up", "dn", "ref_late"):
+    for net in ("ref_clk", "fb_clk", "up", "dn", "ref_late", "fb_late"):
         assert f"Npin_{net}_n pin_{net} {net} 0 0 nmos_lvt" in stimulus
 
 

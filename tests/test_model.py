@@ -36,16 +36,16 @@ def test_straight_curve_holds_the_gain_within_the_trim_resolution():
 
 def test_doubled_pump_doubles_the_gain():
     base = model.analyse(straight_fit())[0]
-    double = model.analyse(straight_fit(unit=3.2e-6))[0]
+    double = model.analyse(straight_fit(unit=2.5e-6))[0]
     assert double["gain_ratio_min"] == pytest.approx(2 * base["gain_ratio_min"], rel=1e-6)
     assert double["bandwidth_min_mhz"] > 1.6 * base["bandwidth_min_mhz"]
 
 
 def test_unmeasured_pump_code_fails():
     fit = straight_fit()
-    fit["pump_codes"] = [0, 31]
-    fit["pump_up_a"] = [fit["pump_up_a"][0], fit["pump_up_a"][31]]
-    fit["pump_down_a"] = [fit["pump_down_a"][0], fit["pump_down_a"][31]]
+    fit["pump_codes"] = [0, 63]
+    fit["pump_up_a"] = [fit["pump_up_a"][0], fit["pump_up_a"][63]]
+    fit["pump_down_a"] = [fit["pump_down_a"][0], fit["pump_down_a"][63]]
     with pytest.raises(BenchError):
         model.analyse(fit)
 
@@ -96,7 +96,7 @@ def test_lock_band_left_fitted_fails_the_analysis():
 def test_codes_needed_hold_every_lock_point_and_both_ends():
     fit = straight_fit()
     codes = model.codes_needed(fit)
-    assert codes[0] == 0 and codes[-1] == 31 and codes == sorted(set(codes))
+    assert codes[0] == 0 and codes[-1] == 63 and codes == sorted(set(codes))
     for target, fref in model.TARGETS:
         result, points = model.lock_points(fit, target, fref)
         assert {point["trim"] for point in points} | {result["trim"]} <= set(codes)

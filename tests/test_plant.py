@@ -13,16 +13,16 @@ import zdomain  # noqa: E402
 
 FREF = 250e6
 VDD = 0.7
-IDLE = dict(band=9, trim=9, cp_en=0, pfd_hold=1, force=1, code=16, tap=0, vco_en=1)
+IDLE = dict(band=9, trim=16, cp_en=0, pfd_hold=1, force=1, code=16, tap=0, vco_en=1)
 
 
 def linear_fit(slope=3.5e9, at_middle=4.0e9, up_share=1.0):
-    """Every band the same straight line, pump flat at (16 + code) x 1.6 uA inside 0.1 V of the rails."""
+    """Every band the same straight line, pump flat at (16 + code) x 1.25 uA inside 0.1 V of the rails."""
     fit = plant.typical_fit()
     fit["vco_hz"] = [[at_middle + slope * (v - VDD / 2) for v in fit["vco_vtune"]] for _ in range(16)]
     rails = [0.0 if v in (0.0, VDD) else 1.0 for v in fit["pump_vtune"]]
-    fit["pump_up_a"] = [[(16 + c) * 1.6e-6 * up_share * r for r in rails] for c in fit["pump_codes"]]
-    fit["pump_down_a"] = [[(16 + c) * 1.6e-6 * r for r in rails] for c in fit["pump_codes"]]
+    fit["pump_up_a"] = [[(16 + c) * 1.25e-6 * up_share * r for r in rails] for c in fit["pump_codes"]]
+    fit["pump_down_a"] = [[(16 + c) * 1.25e-6 * r for r in rails] for c in fit["pump_codes"]]
     return fit
 
 
@@ -171,7 +171,7 @@ def broken(change):
     broken(lambda fit: fit.__setitem__("divider_delay_s", "late")),
     broken(lambda fit: fit.__setitem__("lock_delay_s", "late")),
     broken(lambda fit: fit.__setitem__("lock_delay_s", -1e-12)),
-    broken(lambda fit: fit.__setitem__("pump_codes", [0, 9, 32])),
+    broken(lambda fit: fit.__setitem__("pump_codes", [0, 16, 64])),
     broken(lambda fit: fit.__setitem__("pump_codes", [0, 16, 9])),
     "not a fit",
 ])
@@ -189,7 +189,8 @@ def test_missing_control_fails():
     with pytest.raises(ValueError):
         model.cycle(dict(IDLE, band=16))
     with pytest.raises(ValueError):
-        model.cycle(dict(IDLE, trim=32))
+        model.cycle(dict(IDLE, trim=64))
+    model.cycle(dict(IDLE, trim=63))
 
 
 def test_a_measured_lock_delay_is_carried_and_an_absent_one_left_out():

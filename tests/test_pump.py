@@ -43,21 +43,48 @@ def test_window_levels_span_the_control_window():
 
 # TRIM LAW
 
-def test_trim_levels_drive_five_bits_least_first():
-    assert pump.trim_levels(9) == "high 0 0 high 0"
-    assert pump.trim_levels(16) == "0 0 0 0 high"
-    assert pump.trim_levels(31) == "high high high high high"
+def test_trim_levels_drive_six_bits_least_first():
+    assert pump.trim_levels(9) == "high 0 0 high 0 0"
+    assert pump.trim_levels(16) == "0 0 0 0 high 0"
+    assert pump.trim_levels(32) == "0 0 0 0 0 high"
+    assert pump.trim_levels(63) == "high high high high high high"
     with pytest.raises(BenchError):
-        pump.trim_levels(32)
+        pump.trim_levels(64)
     with pytest.raises(BenchError):
         pump.trim_levels(-1)
 
 
+def test_trim_width_matches_the_pump_and_the_top_level():
+    spice_dir = Path(__file__).resolve().parent.parent / "spice"
+    header = next(line for line in (spice_dir / "cp.sp").read_text().splitlines() if line.startswith(".subckt cp "))
+    assert [port for port in header.split() if port.startswith("trim")] == [f"trim{k}" for k in range(pump.TRIM_BITS)]
+    top = (spice_dir / "pll.sp").read_text()
+    instance = next(line for line in top.splitlines() if line.startswith("xcp "))
+    assert [net for net in instance.split() if net.startswith("trim")] == [f"trim{k}" for k in range(pump.TRIM_BITS)]
+    for k in range(pump.TRIM_BITS):
+        assert f"cw_trim{k} trim{k} vss" in top
+
+
+def test_behavioural_pump_has_the_pump_ports_and_law():
+    benches_dir = Path(__file__).resolve().parent.parent / "benches"
+    spice_dir = benches_dir.parent / "spice"
+    header = next(line for line in (spice_dir / "cp.sp").read_text().splitlines() if line.startswith(".subckt cp "))
+    text = (benches_dir / "behavioural.sp").read_text()
+    model = next(line for line in text.splitlines() if line.startswith(".subckt cp_behavioural "))
+    assert model.split()[2:] == header.split()[2:]
+    assert "{1.25e-6/(0.7*res_scale)}" in text and "32*(v(trim5) > 0.5*v(vdd))" in text
+
+
+def test_bench_codes_cover_both_ends_the_nominal_and_the_sixth_leg():
+    assert {0, pump.TRIM_NOMINAL, 31, 32, 63} <= set(pump.TRIM_CODES)
+    assert (16 + pump.TRIM_NOMINAL) * pump.UNIT_CURRENT == pytest.approx(40e-6)
+
+
 def test_trim_step_of_the_design_law():
-    codes = [0, 9, 16, 31]
-    currents = [(16 + code) * 1.6e-6 for code in codes]
+    codes = [0, 16, 31, 32, 63]
+    currents = [(16 + code) * 1.25e-6 for code in codes]
     step, residual = pump.trim_step(codes, currents)
-    assert step == pytest.approx(1.6e-6)
+    assert step == pytest.approx(1.25e-6)
     assert residual == pytest.approx(0.0, abs=1e-9)
 
 
@@ -81,21 +108,23 @@ def test_trim_step_rejects_a_falling_or_short_law():
 
 
 def test_law_error_is_zero_on_the_design_law_at_any_corner():
-    codes = [0, 9, 16, 31]
-    currents = [(16 + code) * 1.6e-6 * 0.665 / (0.7 * 1.2) for code in codes]
+    codes = [0, 16, 31, 32, 63]
+    currents = [(16 + code) * 1.25e-6 * 0.665 / (0.7 * 0.8) for code in codes]
+    assert pump.law_error(codes, currents, 0.665, 0.8) == pytest.approx(0.0, abs=1e-9)
+    currents = [(16 + code) * 1.25e-6 * 0.665 / (0.7 * 1.2) for code in codes]
     assert pump.law_error(codes, currents, 0.665, 1.2) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_law_error_keeps_the_sign_of_the_worst_code_in_either_order():
-    codes = [0, 31]
-    assert pump.law_error(codes, [25.8e-6, 74.4e-6], 0.7, 1.0) == pytest.approx((74.4 / 75.2 - 1) * 100)
-    assert pump.law_error(codes[::-1], [74.4e-6, 25.8e-6], 0.7, 1.0) == pytest.approx((74.4 / 75.2 - 1) * 100)
-    assert pump.law_error(codes, [26.0e-6, 75.0e-6], 0.7, 1.0) == pytest.approx((26.0 / 25.6 - 1) * 100)
+    codes = [0, 63]
+    assert pump.law_error(codes, [20.1e-6, 97.5e-6], 0.7, 1.0) == pytest.approx((97.5 / 98.75 - 1) * 100)
+    assert pump.law_error(codes[::-1], [97.5e-6, 20.1e-6], 0.7, 1.0) == pytest.approx((97.5 / 98.75 - 1) * 100)
+    assert pump.law_error(codes, [20.5e-6, 98.5e-6], 0.7, 1.0) == pytest.approx((20.5 / 20.0 - 1) * 100)
 
 
-def test_law_error_catches_the_four_bit_law():
-    codes = [0, 9, 16, 31]
-    currents = [(16 + code) * 2.0e-6 for code in codes]
-    assert pump.law_error(codes, currents, 0.7, 1.0) == pytest.approx(25.0)
+def test_law_error_catches_the_five_bit_unit():
+    codes = [0, 16, 31, 63]
+    currents = [(16 + code) * 1.6e-6 for code in codes]
+    assert pump.law_error(codes, currents, 0.7, 1.0) == pytest.approx(28.0)
     with pytest.raises(BenchError):
         pump.law_error(codes, currents[:3], 0.7, 1.0)

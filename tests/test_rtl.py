@@ -95,6 +95,83 @@ def test_cell_statistics_parser_rejects_a_log_without_statistics():
         cell_counts("ERROR: nothing synthesised\n")
 
 
+# PHASE SAMPLER
+# A reference period of 4000 ps, both lock_delay cells at 250 ps and a PFD reset pulse of
+# 100 ps leave a window of 150 ps on each side.
+PERIOD = 4000
+DELAY = 250
+RESET = 100
+SAMPLER_BENCH = ROOT / "tests" / "cases" / "phase_sampler_bench.sv"
+REF_CLK, REF_LATE, FB_LATE, RST_N, PFD_UP, PFD_DN = range(6)
+
+
+def pfd_changes(reference, feedback):
+    """pfd_up and pfd_dn changes of a tri-state PFD from its edge times, in ps."""
+    edges = sorted([(t, PFD_UP) for t in reference] + [(t, PFD_DN) for t in feedback])
+    state = {PFD_UP: 0, PFD_DN: 0}
+    clear = None
+    changes = []
+    for t, signal in edges:
+        if clear is not None and clear <= t:
+            changes += [(clear, PFD_UP, 0), (clear, PFD_DN, 0)]
+            state = {PFD_UP: 0, PFD_DN: 0}
+            clear = None
+        if not state[signal]:
+            state[signal] = 1
+            changes.append((t, signal, 1))
+        if state[PFD_UP] and state[PFD_DN] and clear is None:
+            clear = t + RESET
+    if clear is not None:
+        changes += [(clear, PFD_UP, 0), (clear, PFD_DN, 0)]
+    return changes
+
+
+def sampler_misses(tmp_path, offsets):
+    """phase_miss after each reference edge, with the feedback edge offsets[k] ps behind reference edge k.
+
+    A positive offset lags, a negative one leads, None is a missing feedback edge.
+    """
+    reference = [PERIOD * (k + 1) for k in range(len(offsets))]
+    feedback = [t + offset for t, offset in zip(reference, offsets) if offset is not None]
+    changes = [(PERIOD // 4, RST_N, 1), *pfd_changes(reference, feedback)]
+    for t in reference:
+        changes += [(t, REF_CLK, 1), (t + PERIOD // 2, REF_CLK, 0), (t + DELAY, REF_LATE, 1),
+                    (t + PERIOD // 2 + DELAY, REF_LATE, 0)]
+    for t in feedback:
+        changes += [(t + DELAY, FB_LATE, 1), (t + PERIOD // 2 + DELAY, FB_LATE, 0)]
+    stimulus = tmp_path / "stimulus.txt"
+    stimulus.write_text("".join(f"{t} {signal} {level}\n" for t, signal, level in sorted(changes)))
+    binary = tmp_path / "sampler.vvp"
+    files = [RTL / "pll_ctrl_phase_sampler.sv", RTL / "pll_ctrl_synchroniser.sv", SAMPLER_BENCH]
+    built = run([tool("iverilog"), "-g2012", "-s", "phase_sampler_bench", "-o", str(binary), *map(str, files)], tmp_path)
+    assert built.returncode == 0, built.stdout + built.stderr
+    result = run([tool("vvp"), "-n", str(binary), f"+stimulus={stimulus}"], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    misses = [int(level) for level in re.findall(r"^edge \d+ phase_miss ([01])$", result.stdout, flags=re.MULTILINE)]
+    assert len(misses) == len(offsets), result.stdout
+    return misses
+
+
+@pytest.mark.parametrize("offset, missed", [
+    (0, False), (140, False), (-140, False), (160, True), (-160, True),
+    # a quarter-cycle lead, which a sample on ref_late alone never sees
+    (-PERIOD // 4, True),
+    (None, True),
+])
+def test_phase_window_is_symmetric(tmp_path, offset, missed):
+    misses = sampler_misses(tmp_path, [offset] * 16)
+    # The first two edges' samples are still in the synchroniser.
+    assert misses[2:] == [int(missed)] * 14, misses
+
+
+@pytest.mark.parametrize("offset, edges", [(200, [12]), (-200, [12]), (-300, [11, 12])])
+def test_a_single_miss_arrives_two_edges_later(tmp_path, offset, edges):
+    offsets = [0] * 16
+    offsets[10] = offset
+    misses = sampler_misses(tmp_path, offsets)
+    assert [k for k, miss in enumerate(misses) if miss] == edges, misses
+
+
 # PLANTED FAULT
 
 def test_fault_patch_says_it_is_a_deliberate_bug():

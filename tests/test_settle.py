@@ -201,12 +201,13 @@ def test_reduced_top_keeps_only_the_named_blocks_and_their_wires():
     text, ports = settle.reduced_top("pll_settle", settle.KEPT_BLOCKS, ["xosc vtune fb_clk vdd vss oscillator_fit k1=1"])
     assert " qvco\n" not in text and " div16\n" not in text and " monitor\n" not in text
     assert "cw_itap_p" not in text and "cw_vtune" in text
-    assert "up" in ports and "ref_late" in ports and "ip" not in ports and "band0" not in ports
+    assert "up" in ports and "ref_late" in ports and "fb_late" in ports and "ip" not in ports and "band0" not in ports
+    assert "cw_fb_late" in text and text.count(" lock_delay\n") == 2
 
 
 def test_each_pin_inverter_drives_a_next_stage():
-    lines = settle.pin_loads(["fb_clk", "ref_late"]).splitlines()
-    for net in ("fb_clk", "ref_late"):
+    lines = settle.pin_loads(["fb_clk", "ref_late", "fb_late"]).splitlines()
+    for net in ("fb_clk", "ref_late", "fb_late"):
         loads = [line for line in lines if line.split()[1:3] == [f"pin_{net}", "0"] and line[0] == "c"]
         assert len(loads) == 2
         assert any(line.startswith(f"Npin_{net}_p pin_{net} {net} ") for line in lines)
@@ -383,10 +384,23 @@ def test_settling_run_clears_its_windows():
     waves = settling_waves(lambda k: 250e-12 * np.exp(-k / 2))
     time, wave = waves
     wave["ref_late"] = np.interp(time - 380e-12, time, wave["ref_clk"])
+    wave["fb_late"] = np.interp(time - 360e-12, time, wave["fb_clk"])
     clearance = settle.pacing_clearance({"vdd": VDD}, waves, 1e-9, 2e-9, 200e-9)
     # Once fb_clk has settled onto ref_clk, ref_late 380 ps later is cleared best by the
     # feedback window, which runs longer than the reference one.
     assert clearance == pytest.approx(settle.WINDOW_AFTER_FEEDBACK - 380e-12, abs=2e-12)
+
+
+def test_fb_late_is_paced_like_ref_late():
+    waves = settling_waves(lambda k: 250e-12 * np.exp(-k / 2))
+    time, wave = waves
+    wave["ref_late"] = np.interp(time - 300e-12, time, wave["ref_clk"])
+    wave["fb_late"] = np.interp(time - 420e-12, time, wave["fb_clk"])
+    clearance = settle.pacing_clearance({"vdd": VDD}, waves, 1e-9, 2e-9, 200e-9)
+    assert clearance == pytest.approx(settle.WINDOW_AFTER_FEEDBACK - 420e-12, abs=2e-12)
+    wave["fb_late"] = np.interp(time - 520e-12, time, wave["fb_clk"])
+    with pytest.raises(measure.MeasureError):
+        settle.pacing_clearance({"vdd": VDD}, waves, 1e-9, 2e-9, 200e-9)
 
 
 # CALIBRATION ON THE TRANSISTOR OSCILLATOR

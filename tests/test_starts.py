@@ -14,7 +14,7 @@ from spice import BenchError  # noqa: E402
 FORCING_CELLS = "\n".join([
     ".subckt bias ibias ncomp vdd vss",
     ".ends bias",
-    ".subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias",
+    ".subckt cp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 cp_en ibias",
     "+ ncomp vcp vdd vss",
     ".ends cp",
     ".subckt lpf vcp vtune vforce force vdd vss r1=3.9k c1=30p",
@@ -124,11 +124,12 @@ def test_reset_controls_force_code_16_in_band_8_and_raise_vco_en_late(tmp_path):
     assert all(lines[f"Vcode{k}"].endswith(" 0") for k in range(4))
     assert lines["Vband3"].endswith(" 0.7")
     assert all(lines[f"Vband{k}"].endswith(" 0") for k in range(3))
-    assert lines["Vtrim0"].endswith(" 0.7") and lines["Vtrim3"].endswith(" 0.7") and lines["Vtrim1"].endswith(" 0")
+    assert lines["Vtrim4"].endswith(" 0.7")
+    assert all(lines[f"Vtrim{k}"].endswith(" 0") for k in (0, 1, 2, 3, 5))
     assert lines["Vforce"].endswith(" 0.7")
     assert "PWL(0 0 1e-10 0 1.2e-10 0.7)" in lines["Ven"]
     assert "Vtune" not in lines
-    assert lines["Xcp"] == "Xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 cp_en ibias ncomp vcp vdd_osc 0 cp"
+    assert lines["Xcp"] == "Xcp up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 cp_en ibias ncomp vcp vdd_osc 0 cp"
     assert lines["Xlpf"] == "Xlpf vcp vtune vforce force vdd_osc 0 lpf"
 
 

@@ -20,7 +20,7 @@ CONTROLS = {
 }
 
 # EVENTS
-REF_RISE, REF_FALL, LATE_RISE, LATE_FALL, FB_RISE, FB_FALL, PFD_CLEAR, CALL = range(8)
+REF_RISE, REF_FALL, LATE_RISE, LATE_FALL, FB_RISE, FB_FALL, FB_LATE_RISE, FB_LATE_FALL, PFD_CLEAR, CALL = range(10)
 
 
 class UnknownOutput(Exception):
@@ -116,7 +116,7 @@ class Comparator:
 # LOOP
 
 class ClosedLoop:
-    """pll_ctrl with its analog side: plant, PFD, lock_delay and the monitor's comparator.
+    """pll_ctrl with its analog side: plant, PFD, the two lock_delay cells and the monitor's comparator.
 
     One reference period at a time: read the controller's outputs at the reference edge, advance
     the plant over the period, and drive the edges it returns with the PFD pulses made from them.
@@ -157,7 +157,8 @@ class ClosedLoop:
         self.samplers = []
         self.handles = {name: getattr(dut, name) for name in OUTPUTS}
         self.inputs = {name: getattr(dut, name) for name in (
-            "ref_clk", "fb_clk", "rst_n", "reg_we", "reg_addr", "reg_wdata", "pfd_up", "pfd_dn", "ref_late", "mon_out")}
+            "ref_clk", "fb_clk", "rst_n", "reg_we", "reg_addr", "reg_wdata", "pfd_up", "pfd_dn", "ref_late", "fb_late",
+            "mon_out")}
 
     # START
 
@@ -244,6 +245,10 @@ class ClosedLoop:
                         self.schedule(when + self.reset_fs, PFD_CLEAR)
         elif kind == FB_FALL:
             inputs["fb_clk"].value = 0
+        elif kind == FB_LATE_RISE:
+            inputs["fb_late"].value = 1
+        elif kind == FB_LATE_FALL:
+            inputs["fb_late"].value = 0
         elif kind == PFD_CLEAR:
             if self.up and self.dn:
                 self.up = self.dn = 0
@@ -358,6 +363,8 @@ class ClosedLoop:
                 rise_at = max(t0 + fs(t), t0 + 1)
                 self.schedule(rise_at, FB_RISE, delay)
                 self.schedule(rise_at + half, FB_FALL)
+                self.schedule(rise_at + late, FB_LATE_RISE)
+                self.schedule(rise_at + half + late, FB_LATE_FALL)
         for fraction, action in (*extra, *self.samplers):
             self.schedule(t0 + int(fraction * period), CALL, action)
 

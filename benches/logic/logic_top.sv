@@ -15,11 +15,12 @@ module logic_top;
     logic       pfd_up;
     logic       pfd_dn;
     logic       ref_late;
+    logic       fb_late;
     logic       mon_out;
 
     wire  [7:0] reg_rdata;
     wire  [3:0] band;
-    wire  [4:0] cp_trim;
+    wire  [5:0] cp_trim;
     wire        cp_en;
     wire        pfd_hold;
     wire        \force ;
@@ -45,6 +46,7 @@ module logic_top;
         .pfd_up       (pfd_up),
         .pfd_dn       (pfd_dn),
         .ref_late     (ref_late),
+        .fb_late      (fb_late),
         .mon_out      (mon_out),
         .band         (band),
         .cp_trim      (cp_trim),

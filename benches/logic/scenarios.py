@@ -36,7 +36,7 @@ START, BAND_MANUAL, TRIM_MANUAL, CODE_MANUAL, MONITOR_START, SELF_TEST_START = 1
 # Addresses
 CONTROL, BAND_SET, TRIM_SET, CODE_SET, TRIM_TARGET, BAND_GUARD = range(6)
 STATUS, CAL_ERROR, BAND, COUNT_LOW, COUNT_HIGH, COUNT_MSB, MONITOR, CODE, TRIM, SELF_TEST = range(6, 16)
-RESET_VALUES = {CONTROL: 0x00, BAND_SET: 0x08, TRIM_SET: 0x09, CODE_SET: 0x10, TRIM_TARGET: 166, BAND_GUARD: 4}
+RESET_VALUES = {CONTROL: 0x00, BAND_SET: 0x08, TRIM_SET: 0x10, CODE_SET: 0x10, TRIM_TARGET: 212, BAND_GUARD: 4}
 
 # STATUS bits
 LOCK, LOSS, CAL_DONE, CAL_ERROR_BIT, MONITOR_VALID, MONITOR_BUSY = (1 << k for k in range(6))
@@ -312,12 +312,12 @@ async def loop_release_order(ctx):
 
 
 @scenario("every register reads its reset value after reset release; STATUS, CAL_ERROR and the counts read 0, "
-          "BAND 8, TRIM 9, CODE 16, SELF_TEST 0")
+          "BAND 8, TRIM 16, CODE 16, SELF_TEST 0")
 async def register_reset_values(ctx):
     loop = await ctx.loop()
     expected = dict(RESET_VALUES)
     expected.update({STATUS: 0, CAL_ERROR: 0, BAND: 8, COUNT_LOW: 0, COUNT_HIGH: 0, COUNT_MSB: 0,
-                     MONITOR: 0, CODE: 16, TRIM: 9, SELF_TEST: 0})
+                     MONITOR: 0, CODE: 16, TRIM: 16, SELF_TEST: 0})
     for address, value in expected.items():
         seen = await loop.read(address)
         ctx.check(seen == value, f"address {address:#x} reads {seen:#04x}, {value:#04x} expected")
@@ -423,8 +423,9 @@ failing("cal_error_below_band_0", "oscillator scaled so that band 0's VDD/3 tap 
         cal.TARGET_BELOW_BAND_0, lambda f, fref: DIVIDER * fref / f(0, LOW_TAP) * 1.1)
 failing("cal_error_between_bands", "BAND_GUARD 100, wider than any band's reach around the target",
         cal.TARGET_BETWEEN_BANDS, writes=[(BAND_GUARD, 100)])
-failing("cal_error_trim_above_range", "TRIM_TARGET 255 with manual band 4, whose D of about 78 needs a code beyond 31",
-        cal.TRIM_OUT_OF_RANGE, writes=[(TRIM_TARGET, 255)], band_set=4)
+failing("cal_error_trim_above_range", "TRIM_TARGET 255 with manual band 0 and the oscillator scaled to 0.7, whose D "
+        "of about 45 needs a code beyond 63", cal.TRIM_OUT_OF_RANGE, lambda f, fref: 0.7, writes=[(TRIM_TARGET, 255)],
+        band_set=0)
 failing("cal_error_trim_below_range", "TRIM_TARGET 30, below code 0 at the plant's D", cal.TRIM_OUT_OF_RANGE,
         writes=[(TRIM_TARGET, 30)])
 failing("cal_error_trim_difference", "ladder taps swapped in the analog model, manual band 9: D is negative",
@@ -466,14 +467,14 @@ def reference_end(fref, write_target):
     return run
 
 
-add("reference_218_75_mhz", "218.75 MHz reference with TRIM_TARGET = round(166 * 250/218.75) = 190 written after "
+add("reference_218_75_mhz", "218.75 MHz reference with TRIM_TARGET = round(212 * 250/218.75) = 242 written after "
     "reset: trim code as model/calibration.py gives for the plant's counts, lock within 3000 cycles settled, lock "
     "point between the taps", reference_end(218.75e6, True))
-add("reference_281_25_mhz", "281.25 MHz reference with TRIM_TARGET 148 written after reset: trim code as "
+add("reference_281_25_mhz", "281.25 MHz reference with TRIM_TARGET 188 written after reset: trim code as "
     "model/calibration.py gives, lock within 3000 cycles settled, lock point between the taps",
     reference_end(281.25e6, True))
-add("reference_218_75_mhz_reset_target", "218.75 MHz reference at the reset TRIM_TARGET 166: the trim follows the rule "
-    "for 166, lock within 3000 cycles", reference_end(218.75e6, False))
+add("reference_218_75_mhz_reset_target", "218.75 MHz reference at the reset TRIM_TARGET 212: the trim follows the rule "
+    "for 212, lock within 3000 cycles", reference_end(218.75e6, False))
 
 
 # REFERENCE LOSS
@@ -589,7 +590,7 @@ reset_during("reset_during_band_search", "rst_n low for 3 cycles 300 cycles afte
 reset_during("reset_during_trim", "rst_n low for 3 cycles 1500 cycles after release (gain trim)", 1500)
 
 
-@scenario("rst_n low in lock: lock falls within 1 ns of rst_n falling, TRIM_TARGET written before reads 166 again, "
+@scenario("rst_n low in lock: lock falls within 1 ns of rst_n falling, TRIM_TARGET written before reads 212 again, "
           "and lock returns within 3000 cycles of the release")
 async def reset_while_locked(ctx):
     loop = await locked(ctx)
@@ -712,6 +713,9 @@ add("drift_out_of_range_high_from_release", "as drift_out_of_range with the outp
     "over 4000 cycles", drift(1, False))
 add("drift_small_error_high_from_release", "as drift_out_of_range with the output 0.25% high, a count error of a "
     "third of a count a window: lock never asserts over 4000 cycles", drift(1, False, 0.0025))
+for _direction, _word in ((1, "high"), (-1, "low")):
+    add(f"drift_0.1_percent_{_word}_from_release", f"as drift_out_of_range with the output 0.1% {_word}, an edge offset "
+        "walking 4 ps a cycle: lock never asserts over 4000 cycles", drift(_direction, False, 0.001))
 add("drift_out_of_range_after_lock", "locked loop opened with the output 0.4% low: lock lost within 1000 cycles with "
     "loss_of_lock set, and neither lock asserts nor loss_of_lock clears over 4000 more cycles", drift(-1, True))
 add("drift_out_of_range_high", "as drift_out_of_range_after_lock at 0.4% high", drift(1, True))
@@ -748,12 +752,12 @@ add("phase_offset_inside_window", "the down pulse 1/40 of a cycle late, inside t
 # REGISTERS
 
 @scenario("in lock, BAND_SET, TRIM_SET, CODE_SET, TRIM_TARGET and BAND_GUARD written with 0xF3, 0xFB, 0xE7, 0x5A and "
-          "0x09 read back their widths' worth (0x03, 0x1B, 0x07, 0x5A, 0x09); CONTROL 0x0E reads 0x0E; band, trim, "
+          "0x09 read back their widths' worth (0x03, 0x3B, 0x07, 0x5A, 0x09); CONTROL 0x0E reads 0x0E; band, trim, "
           "force and lock unchanged")
 async def register_read_back(ctx):
     loop = await locked(ctx)
     before = dict(loop.outputs)
-    writes = [(BAND_SET, 0xF3, 0x03), (TRIM_SET, 0xFB, 0x1B), (CODE_SET, 0xE7, 0x07), (TRIM_TARGET, 0x5A, 0x5A),
+    writes = [(BAND_SET, 0xF3, 0x03), (TRIM_SET, 0xFB, 0x3B), (CODE_SET, 0xE7, 0x07), (TRIM_TARGET, 0x5A, 0x5A),
               (BAND_GUARD, 0x09, 0x09)]
     for address, data, _ in writes:
         await loop.write(address, data)
@@ -848,15 +852,15 @@ async def manual_band_wrong(ctx):
     ctx.check(bands == {2}, f"band took {sorted(bands)}")
 
 
-@scenario("TRIM_SET 20 with trim_manual and start in lock: cp_trim 20 and TRIM 20 after calibration, lock "
-          "within 3000 cycles of the write")
+@scenario("TRIM_SET 33 (the sixth bit and the first) with trim_manual and start in lock: cp_trim 33 and TRIM 33 "
+          "after calibration, lock within 3000 cycles of the write")
 async def manual_trim(ctx):
     loop = await locked(ctx)
-    await loop.write(TRIM_SET, 20)
+    await loop.write(TRIM_SET, 33)
     await loop.write(CONTROL, TRIM_MANUAL | START)
     ctx.require(await wait_lock(loop, LOCK_LIMIT_CYCLES) is not None, "no lock")
-    ctx.check(loop.outputs["cp_trim"] == 20, f"cp_trim {loop.outputs['cp_trim']}")
-    ctx.check(await loop.read(TRIM) == 20, "TRIM register")
+    ctx.check(loop.outputs["cp_trim"] == 33, f"cp_trim {loop.outputs['cp_trim']}")
+    ctx.check(await loop.read(TRIM) == 33, "TRIM register")
 
 
 @scenario("CODE_SET 20 then CONTROL code_manual in lock: within 4 cycles force 1, pfd_hold 1, tap 0, ladder code 20 "

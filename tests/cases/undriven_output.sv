@@ -10,6 +10,7 @@ module undriven_output (
     input  logic       pfd_up,
     input  logic       pfd_dn,
     input  logic       ref_late,
+    input  logic       fb_late,
     input  logic       mon_out,
     output logic [3:0] band,
     output logic [3:0] cp_trim,

@@ -4,7 +4,7 @@ agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.2
 
 ```
  ref_in ──► refbuf ──► ref_clk ─────────────────────────────────────────► pll_ctrl ◄── rst_n, register port
-   (50 Ω source)          │ └──► lock_delay ──► ref_late ─────────────────►   │  band, cp_trim[4:0], cp_en, pfd_hold,
+   (50 Ω source)          │ └──► lock_delay ──► ref_late ─────────────────►   │  band, cp_trim[5:0], cp_en, pfd_hold,
                           ▼                                                   │  force, ladder_code, trim_tap, vco_en, mon_*
                          pfd ──up/dn──► cp ──► lpf ──vtune──► vco_bias ──► qvco ──► outbuf ×2 ──► ip in qp qn
                           ▲  └── up, dn to pll_ctrl ▲ forcing                ring A (I)   │           (four lane buffers each)
@@ -89,7 +89,7 @@ Runs outside the bench (seed 5) found the count holding at ss up to 21 GHz (at 2
 
 ## Loop gain, calibration and the model
 
-The pump gives (16 + code) × 1.6 µA at tt with a 5-bit trim, from a k·VDD/R bias, so Icp·R1 does not move with res_scale. The filter is R1 3.9 kΩ, C1 36 pF, C2 0.37 pF, R3 1.2 kΩ and C3 0.9 pF; C1 went from 30 to 36 pF for phase margin at ff. The controller counts fb_clk over 512 reference cycles at the VDD/3 and 2·VDD/3 taps and picks the code that holds (16 + code)·D at 16·TRIM_TARGET, where TRIM_TARGET is written for the reference (166 at 250 MHz); this holds Icp·Kvco whatever the reference. A band is accepted only when the target lies between its counts at the two taps, with a guard.
+The pump gives (16 + code) × 1.25 µA at tt with a 6-bit trim, code 0 to 63 and 40 µA at code 16, from a k·VDD/R bias, so Icp·R1 does not move with res_scale. The specification names a 4-bit current trim. We depart from it because Kvco at the lock point follows res_scale against the transistors, so the loop gain that the trim must restore spans a ratio of about 3.4 over the corners and crossings; sixteen codes over that span would step by 8% or more, against the 7% that the loop-gain budget allows, and the (16 + code) law keeps every step at 6.25% or less (controller description, "Gain trim"). The filter is R1 3.9 kΩ, C1 36 pF, C2 0.37 pF, R3 1.2 kΩ and C3 0.9 pF; C1 went from 30 to 36 pF for phase margin at ff. The controller counts fb_clk over 512 reference cycles at the VDD/3 and 2·VDD/3 taps and picks the code that holds (16 + code)·D at 16·TRIM_TARGET, where TRIM_TARGET is written for the reference (212 at 250 MHz); this holds Icp·Kvco whatever the reference. A band is accepted only when the target lies between its counts at the two taps, with a guard.
 
 The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 at seven vtune points, then the bands that calibration lands on over that table until none is new, the pump's up and down currents against vtune at the codes used, the PFD reset and the divider delay), runs calibration in Python with the controller's rules, sweeps targets across the band chosen for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and computes bandwidth and margin at each lock point with the local Kvco. It then runs `pll_ctrl` in Icarus around the fitted plant from reset to the lock flag. A lock point on a band that the bench did not measure directly fails the bench. The measuring code that it shares with the `noise` bench is `benches/corner_fit.py`; the two benches share no results.
 
@@ -241,7 +241,7 @@ Inside the trim taps, which is where calibration accepts a band, bands 14 and 15
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at the four crossings that the specification's ranges allow, on the design of commit 7489aba, before any device carried junction areas and before the ring's fixed load went to 60 fF (the model bench then also lacked the band search that now measures bands around a gap). These runs have not been repeated on the present circuits, except the `vco` bench, whose coverage at the four crossings with the wire doubled is in the coverage table above, and the divider at ff, 110 °C, 0.665 V ("Divider"). lock_delay, divider and monitor_dc ran on commit 3c5cb21. Figures are in the order ss 0 °C / ff 110 °C 0.665 V / ss with passives at 0.8 / ff with passives at 1.2.
+Each block's shortest bench ran once, outside CI, at the four crossings that the specification's ranges allow, on the design of commit 7489aba, before any device carried junction areas and before the ring's fixed load went to 60 fF (the model bench then also lacked the band search that now measures bands around a gap). These runs have not been repeated on the present circuits, except the `vco` bench, whose coverage at the four crossings with the wire doubled is in the coverage table above, and the divider at ff, 110 °C, 0.665 V ("Divider"); the `pump` and `model` benches ran again with the 6-bit trim, on the design after commit 5d236e0. lock_delay, divider and monitor_dc ran on commit 3c5cb21. Figures are in the order ss 0 °C / ff 110 °C 0.665 V / ss with passives at 0.8 / ff with passives at 1.2.
 
 | Crossing | Process | VDD | Temperature | res_scale, cap_scale |
 |---|---|---|---|---|
@@ -256,15 +256,15 @@ Each block's shortest bench ran once, outside CI, at the four crossings that the
 | `starts` | i_leads_q 20 of 20 in every set at every crossing | met |
 | `outbuf` | least swing 0.679 / 0.680 / 0.679 / 0.751 V; slowest edge 16.2 / 8.4 / 13.3 / 9.9 ps; worst duty 47.32 / 47.76 / 47.64 / 46.46% | runs |
 | divider end points | band 0 at vtune 0 V to band 15 at VDD: 1.101–5.857 / 2.583–10.492 / 1.879–7.337 / 1.601–9.521 GHz, ratio 16 at both ends and at 1.1 times the top | divides |
-| `pump` | Icp at code 9 31.8 / 47.9 / 45.8 / 36.5 µA; law +0.7 / +1.6 / −4.5 / +4.5%; drift over the window 0.95 / 2.51 / **4.84** / 1.30% (line 3%); forcing error 1.85 / 0.01 / 0.14 / 0.41 mV (line 2 mV) | drift missed with passives low |
+| `pump`, 6-bit trim, after 5d236e0 | Icp at code 16 31.7 / 48.1 / 45.9 / 36.4 µA; law +0.6 / +3.2 / −4.3 / +4.5%; worst drift over the window at codes 0, 16, 31, 32 and 63 0.82 / 1.65 / 2.10 / 1.19% (line 3%); up/down mismatch at most 0.76%; forcing error 1.86 / 0.02 / 0.14 / 0.42 mV (line 2 mV) | met |
 | `ladder` | forcing settles in 30.4 / 13.4 / 20.2 / 23.8 ns (limit 64 ns); vref_mon full step 74 / 20 / 33 / 27 ns; vcp leakage under 2.1 nA | runs |
 | `lock_delay` | delay 281.5 / 248.5 / 300.7 / 220.6 ps; window left after the reset pulse 34.2 / 113.3 / 99.2 / 74.9 ps | runs |
 | `monitor_dc` | worst XOR error over −10 to +10° 0.32 / 0.16 / 0.39 / 0.13°; no wrong comparator decision | runs |
-| `model` | ss 0 °C: 7.05 to 9.08 MHz, 64.7°, 9.08 µs, jitter 2.27 ps, spur −72.1 dBc. ff hot: 7.10 to 8.72 MHz, 63.0°, 8.60 µs, 1.44 ps, −68.1 dBc. Passives low: codes 21.3 to 35.9 needed, every 3.5 GHz point above code 31. Passives high: codes −1.18 to 2.54 needed, every 4.5 GHz point below code 0 | rows met at the first two; **trim range missed** at the passives crossings |
+| `model`, 6-bit trim, after 5d236e0 | codes needed 11.9 to 17.0 / 21.9 to 35.7 / 35.5 to 48.5 / 3.3 to 7.9 of 0 to 63; bandwidth 6.85 to 8.92 / 7.30 to 8.80 / 7.14 to 8.48 / 6.42 to 9.48 MHz; margin 64.8 / 63.3 / 63.1 / 64.4°; lock 8.97 / 8.66 / 8.63 / 8.95 µs. On 7489aba the noise estimate gave 2.27 ps and −72.1 dBc at ss 0 °C and 1.44 ps and −68.1 dBc at ff hot | rows met |
 
-Two failures are listed rather than mended:
-- **Trim range at the passives crossings.** Kvco at the lock point moves with res_scale against the transistors, because vco_bias sets the ring's current through resistors against device thresholds, so the loop gain that the trim must restore spans (16 + code) from 14.8 to 51.9, a ratio of 3.5 against the 2.94 of the 5-bit law. With the code held at its end the loop still gives 6.82 to 8.37 MHz and 62.5° with passives low, and 7.07 to 9.97 MHz and 64.0° with passives high, inside the bandwidth and margin rows, but calibration raises cal_error and no lock time is measured. The mends are a 6-bit trim of (12 + code) units, or a vco_bias whose gain does not follow res_scale.
-- **Pump drift of 4.84% with passives low** at code 31, where k·VDD/R gives 85 µA and the up source's top device keeps 54 mV at VDD − 0.2 V. A 1.5 times larger up side brings it to 2.73% but takes 12% of the detector's gain near zero offset at ff.
+Two failures of the runs on 7489aba were mended by a 6-bit trim:
+- **Trim range at the passives crossings.** Kvco at the lock point moves with res_scale against the transistors, because vco_bias sets the ring's current through resistors against device thresholds, so the loop gain that the trim must restore spanned (16 + code) from 14.8 to 51.9 units of 1.6 µA, a ratio of 3.5 against the 2.94 of the 5-bit law, and calibration raised cal_error at both passives crossings. The trim is now (16 + code) × 1.25 µA with code 0 to 63. Over the three corners and the four crossings the `model` bench needs codes 3.3 (ff, passives at 1.2) to 48.5 (ss, passives at 0.8), so every lock point has a code to spare at each end, and calibration succeeds and locks at all seven (controller description, "Gain trim").
+- **Pump drift of 4.84% with passives low** at code 31. The up source is now 644 fins under a 1000-fin diode, with 128-fin up and 48-fin down switches and a 48-fin down source, and the worst drift at any code, corner and crossing is 2.10%, at code 63 at ss with passives at 0.8 (112 µA).
 
 ## Planted faults
 
@@ -274,7 +274,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | `lock_phase_window.patch` | the lock detector ignores its phase window | `logic_bench`: 4 failed cases, `drift_out_of_range` among them |
 | `coupling_crossed.patch` | the coupling crossing on ring A's side instead of ring B's, so the mode with Q leading grows | `i_leads_q`: 0 of 20 starts at tt, ss and ff |
-| `trim_legs_reversed.patch` | the pump's five trim legs weighted from the wrong end (bit 0 carries 16 units) | `bandwidth_high`: 18.7 MHz at ff and over 11 MHz at two corners, because calibration picks its codes from counts and the current at the chosen code comes out wrong |
+| `trim_legs_reversed.patch` | the pump's six trim legs weighted from the wrong end (bit 0 carries 32 units) | `bandwidth_high`, because calibration picks its codes from counts and the current at the chosen code comes out wrong: 18.7 MHz at ff and over 11 MHz at two corners with the five legs of 34bcf8c, and 22.2 MHz at tt with the six legs (`model` bench on the patched design after 5d236e0) |
 | `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: −0.669 ns at the slow corner and −0.323 ns at the fast one, routing still clean |
 
 ## Controller
@@ -352,7 +352,7 @@ The benches are Python scripts in `benches/` that build their decks from the cor
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason; CI prints it. Beyond it:
 
-- The trim does not reach the loop gain at the two passives crossings (see "Crossings"); the crossing runs predate the junction areas and have not been repeated.
+- Most crossing runs predate the junction areas and have not been repeated (see "Crossings").
 - The detector's reset pulse runs 152, 248 and 99 ps at tt, ss and ff from two capacitors that follow cap_scale, the phase window is sampled on one side only, and the lock-window delay leaves about 68 ps after the pulse at ss (323 ps against 255 ps in the `model` bench's log).
 - The static phase offset misses its 10 ps stretch row at tt and ss (11.5 and 16.7 ps).
 - The healthy monitor's chop spread exceeds the self-test's limit at tt and ss (see "Monitor").

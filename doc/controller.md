@@ -1,6 +1,6 @@
 # Controller
 
-The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. Almost all of it runs on ref_clk. It brings the loop up from reset by itself: it forces the filter to mid-window, starts the ring, picks the band by counting fb_clk, trims the pump current to hold the loop gain and then releases the loop. Once the loop runs, it flags lock and loss of lock, and on request it reads the I/Q phase error through the monitor. After every calibration, and on request, it runs a self-test of the monitor. A small fb_clk domain holds the feedback counter and the reference watchdog, and two flops on the edges of ref_late sample the PFD for the lock detector's phase window.
+The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a file. Almost all of it runs on ref_clk. It brings the loop up from reset by itself: it forces the filter to mid-window, starts the ring, picks the band by counting fb_clk, trims the pump current to hold the loop gain and then releases the loop. Once the loop runs, it flags lock and loss of lock, and on request it reads the I/Q phase error through the monitor. After every calibration, and on request, it runs a self-test of the monitor. A small fb_clk domain holds the feedback counter and the reference watchdog, and a flop on ref_late and one on fb_late sample the PFD for the lock detector's phase window.
 
 | Module | Function |
 |---|---|
@@ -13,7 +13,7 @@ The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a
 | pll_ctrl_gray_counter | fb_clk edge count in Gray code (fb_clk domain) |
 | pll_ctrl_watchdog | reference watchdog (fb_clk domain) |
 | pll_ctrl_count_sampler | Gray count into ref_clk, Gray to binary |
-| pll_ctrl_phase_sampler | PFD samples on both ref_late edges, into ref_clk |
+| pll_ctrl_phase_sampler | PFD samples on ref_late and fb_late, into ref_clk |
 | pll_ctrl_synchroniser, pll_ctrl_reset_synchroniser | two-flop data and reset synchronisers |
 
 ## Ports
@@ -29,11 +29,12 @@ The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a
 | reg_addr | in | 4 | | register address |
 | reg_wdata | in | 8 | | write data |
 | reg_rdata | out | 8 | | read data of reg_addr, combinational from the registers |
-| pfd_up, pfd_dn | in | 1 each | | PFD outputs, sampled on both ref_late edges |
+| pfd_up, pfd_dn | in | 1 each | | PFD outputs, sampled on the rising edges of ref_late and fb_late |
 | ref_late | in | 1 | | ref_clk delayed by about 1/16 of a cycle (lock_delay) |
+| fb_late | in | 1 | | fb_clk delayed by a second lock_delay cell, matched to ref_late's |
 | mon_out | in | 1 | | monitor comparator decision, 1 when the XOR average is above vref_mon with mon_swap = 0 |
 | band | out | 4 | 8 | oscillator band, 0 slowest |
-| cp_trim | out | 5 | 9 | pump current trim, (16 + code) × 1.6 µA at tt |
+| cp_trim | out | 6 | 16 | pump current trim, (16 + code) × 1.25 µA at tt |
 | cp_en | out | 1 | 0 | pump enable |
 | pfd_hold | out | 1 | 1 | holds both PFD flops reset |
 | force | out | 1 | 1 | filter driven from the force buffer |
@@ -56,9 +57,9 @@ The registers are 8 bits wide and are written on ref_clk, so nothing can be writ
 |---|---|---|---|---|
 | 0x0 | CONTROL | rw | 0x00 | [0] start, a write of 1 restarts calibration and reads back 0; [1] band_manual, use BAND_SET and skip the search; [2] trim_manual, use TRIM_SET and skip the trim; [3] code_manual, hold forcing at CODE_SET with the loop open; [4] monitor_start, a write of 1 starts a reading and reads back 0; [5] self_test_start, a write of 1 starts a self-test and reads back 0 |
 | 0x1 | BAND_SET | rw | 0x08 | [3:0] band for band_manual |
-| 0x2 | TRIM_SET | rw | 0x09 | [4:0] trim for trim_manual |
+| 0x2 | TRIM_SET | rw | 0x10 | [5:0] trim for trim_manual |
 | 0x3 | CODE_SET | rw | 0x10 | [4:0] ladder code for code_manual |
-| 0x4 | TRIM_TARGET | rw | 166 | loop-gain target / 16 of the trim rule |
+| 0x4 | TRIM_TARGET | rw | 212 | loop-gain target / 16 of the trim rule |
 | 0x5 | BAND_GUARD | rw | 4 | band acceptance guard in counts of a 256-cycle count |
 | 0x6 | STATUS | ro | 0x00 | [0] lock, [1] loss_of_lock, [2] cal_done, [3] cal_error, [4] monitor_valid, [5] monitor_busy |
 | 0x7 | CAL_ERROR | ro | 0x00 | cause of cal_error, one bit set (table below) |
@@ -68,7 +69,7 @@ The registers are 8 bits wide and are written on ref_clk, so nothing can be writ
 | 0xB | COUNT_MSB | ro | 0x00 | [1:0] N_low[9:8], [3:2] N_high[9:8] |
 | 0xC | MONITOR | ro | 0x00 | [6:0] last monitor reading, 64 at 90°, 0.3125° a step |
 | 0xD | CODE | ro | 0x10 | [4:0] ladder_code output |
-| 0xE | TRIM | ro | 0x09 | [4:0] cp_trim output |
+| 0xE | TRIM | ro | 0x10 | [5:0] cp_trim output |
 | 0xF | SELF_TEST | ro | 0x00 | [3:0] fault code of the last self-test (Monitor self-test below), [4] done, [5] pass, [6] busy |
 
 STATUS bits 0 and 1 are the lock and loss_of_lock pins, so they follow the watchdog without waiting for ref_clk. monitor_busy is also set while a self-test runs. N_low and N_high are the trim counts of the last calibration. They are cleared at the start of a calibration and stay 0 under trim_manual. Counts of 1024 to 2047 read 1023, and the 11-bit counter cannot represent more.
@@ -83,11 +84,11 @@ The sequence runs from the release of the synchronised reset, two reference cycl
 | band search, four steps of 16 settling and 64 counted cycles at code 16 | 320 | 1.28 µs |
 | nearest band, one or two counts of 16 + 256 cycles at a trim tap | 272 or 544 | 1.09 or 2.18 µs |
 | gain trim, counts at VDD/3 and 2·VDD/3, 32 + 512 cycles each | 1088 | 4.35 µs |
-| back to code 16 at trim_tap 00 with cp_en = 1, then force = 0 and pfd_hold = 0 on one reference edge | 32 | 0.13 µs |
-| calibration, longest path | 2109 | 8.44 µs |
+| back to code 16 at trim_tap 00 with cp_en = 1, then force = 0 and pfd_hold = 0 on one reference edge | 48 | 0.19 µs |
+| calibration, longest path | 2125 | 8.50 µs |
 | acquisition from mid-window with the pump clipped (plan estimate) | about 250 | 1.0 µs |
 | lock detector, two 128-cycle windows | 256 | 1.02 µs |
-| reset release to lock | about 2615 | 10.5 µs against 12 µs |
+| reset release to lock | about 2631 | 10.5 µs against 12 µs |
 
 Every count is of fb_clk rising edges between two samples of the Gray counter taken the stated number of reference cycles apart, so a count reads the edge rate times the window or one more.
 
@@ -108,26 +109,46 @@ The guard keeps the lock point between the taps, where the trim has measured the
 
 ### Gain trim
 
-The accepted band is counted at VDD/3 (N_low) and at 2·VDD/3 (N_high), 32 + 512 cycles each, and D = N_high − N_low. The pump current scales with VDD and D with Kvco·VDD/fref, so the loop gain goes as (16 + code)·D·fref. The trim code is the c in 0 to 31 that minimises |(16 + c)·D − 16·TRIM_TARGET|, the lower c on a tie. The sequencer tries two candidates a cycle, the even one first so that the lower code keeps a tie, in the first 16 cycles of the return to code 16 while the PFD is still held, and cp_trim takes the result at cycle 16. With trim_manual set, cp_trim is TRIM_SET and the trim counts are skipped.
+The accepted band is counted at VDD/3 (N_low) and at 2·VDD/3 (N_high), 32 + 512 cycles each, and D = N_high − N_low. The pump current scales with VDD and D with Kvco·VDD/fref, so the loop gain goes as (16 + code)·D·fref. The trim code is the c in 0 to 63 that minimises |(16 + c)·D − 16·TRIM_TARGET|, the lower c on a tie. The sequencer tries two candidates a cycle, the even one first so that the lower code keeps a tie, in the first 32 cycles of the return to code 16 while the PFD is still held, and cp_trim takes the result at cycle 32. The pump then has 16 cycles at its new current before the release. With trim_manual set, cp_trim is TRIM_SET and the trim counts are skipped.
 
-The reset value of TRIM_TARGET, 166, holds the design loop gain at a 250 MHz reference. For another reference we write round(166 × 250 MHz / fref):
+The trim is 6 bits, where the specification names a 4-bit current trim. Kvco at the lock point follows res_scale against the transistors, while the pump's k·VDD/R current holds Icp·R1, so the loop gain that the trim must restore spans a ratio of about 3.4 over the corners and crossings (ss with passives at 0.8 the highest, ff with passives at 1.2 the lowest). With 16 units at code 0 the largest step is 6.25%, under the 7% that the loop-gain budget allows, and (16 + code) must reach about 3.4 × 16, plus a code at each end, so a 5-bit code (up to 47) falls short. Sixteen codes spread evenly over the same span would step by 8% or more, so a 4-bit trim cannot hold the step either. We keep the (16 + code) law with a 6-bit code and a 1.25 µA unit, 40 µA at code 16:
+
+| Trim | Unit at tt | Range, (16 + code) | Largest step | Codes at the ends, needed |
+|---|---|---|---|---|
+| 6 bits, code 0 to 63 | 1.25 µA | 16 to 79, ratio 4.9 | 6.25%, at code 0 | 3.3 (ff, passives at 1.2) to 48.5 (ss, passives at 0.8) |
+
+The needed codes come from the `model` bench (model, fitted to the schematic) with the 6-bit pump at the three corners and the four crossings, and leave 3 codes spare at the bottom and 14 at the top:
+
+| Point | Codes needed | Bandwidth | Margin | Lock |
+|---|---|---|---|---|
+| tt | 9.1 to 18.5 | 6.94 to 8.70 MHz | 66.3° | 8.79 µs |
+| ss | 25.7 to 31.2 | 7.20 to 8.75 MHz | 64.9° | 8.83 µs |
+| ff | 8.6 to 17.9 | 7.19 to 9.13 MHz | 63.2° | 8.60 µs |
+| ss, 0 °C | 11.9 to 17.0 | 6.85 to 8.92 MHz | 64.8° | 8.97 µs |
+| ff, 110 °C, 0.665 V | 21.9 to 35.7 | 7.30 to 8.80 MHz | 63.3° | 8.66 µs |
+| ss, passives at 0.8 | 35.5 to 48.5 | 7.14 to 8.48 MHz | 63.1° | 8.63 µs |
+| ff, passives at 1.2 | 3.3 to 7.9 | 6.42 to 9.48 MHz | 64.4° | 8.95 µs |
+
+Over the control window the up and down currents drift at most 2.1% at any code, at ss with passives at 0.8 (`pump` bench, schematic, every corner and crossing).
+
+The reset value of TRIM_TARGET, 212, holds the design loop gain at a 250 MHz reference, 40 µA at code 16 with the tt secant. For another reference we write round(212 × 250 MHz / fref):
 
 | fref | TRIM_TARGET |
 |---|---|
-| 218.75 MHz | 190 |
-| 250 MHz | 166 |
-| 281.25 MHz | 148 |
+| 218.75 MHz | 242 |
+| 250 MHz | 212 |
+| 281.25 MHz | 188 |
 
-The trim fails when D ≤ 0, or when the best code without the 0 to 31 limit lies outside it. In integers the bound tests are 95·D < 32·TRIM_TARGET (best code above 31, cp_trim clamped to 31) and 31·D > 32·TRIM_TARGET (best code below 0, cp_trim clamped to 0).
+The trim fails when D ≤ 0, or when the best code without the 0 to 63 limit lies outside it. In integers the bound tests are 159·D < 32·TRIM_TARGET (best code above 63, cp_trim clamped to 63) and 31·D > 32·TRIM_TARGET (best code below 0, cp_trim clamped to 0).
 
 ### Release
 
-cp_en rises at the start of the 32 cycles at code 16, 128 ns before the hold is released at 250 MHz and 114 ns at 281.25 MHz. We keep at least 100 ns because the pump's down gate needs an estimated 50 to 80 ns to recover after the pump has been disabled (from its 2 pF and the amplifier's current, not simulated). force and pfd_hold then fall together, just after a reference edge, and cal_done is set.
+cp_en rises at the start of the 48 cycles at code 16, 192 ns before the hold is released at 250 MHz and 171 ns at 281.25 MHz. We keep at least 100 ns because the pump's down gate needs an estimated 50 to 80 ns to recover after the pump has been disabled (from its 2 pF and the amplifier's current, not simulated). force and pfd_hold then fall together, just after a reference edge, and cal_done is set.
 
 ### Manual modes
 
 - band_manual and trim_manual are read when the sequence reaches the search and the trim.
-- code_manual holds force = 1 at ladder code CODE_SET, with pfd_hold = 1 and cp_en = 0, in place of the release at the end of calibration. Setting it while the loop runs goes to the same hold and clears lock without a loss. Clearing it runs the 32 cycles at code 16 and releases the loop again, without a new calibration.
+- code_manual holds force = 1 at ladder code CODE_SET, with pfd_hold = 1 and cp_en = 0, in place of the release at the end of calibration. Setting it while the loop runs goes to the same hold and clears lock without a loss. Clearing it runs the 48 cycles at code 16 and releases the loop again, without a new calibration.
 
 ## Calibration errors
 
@@ -139,29 +160,38 @@ On any of these the sequencer stops with force = 1 at code 16, trim_tap 00, pfd_
 | 1 | target below band 0 | search ends on band 0, N_high(0) passes and N_low(0) > 256 − g |
 | 2 | target between two bands | N_high(b) < 256 + g and N_low(b+1) > 256 − g |
 | 3 | trim difference not positive | D ≤ 0 |
-| 4 | trim code out of range | best code above 31 or below 0 by the bound tests above |
+| 4 | trim code out of range | best code above 63 or below 0 by the bound tests above |
 
 ## Lock detector
 
 The detector runs while the loop is released. Lock qualifies when both of two consecutive 128-cycle windows pass:
 
 - the fb_clk count of the window is 127, 128 or 129;
-- at every reference edge of the window, ref_late finds pfd_up and pfd_dn both low.
+- at every reference edge of the window, pfd_up and pfd_dn are both low at the ref_late sample and at the fb_late sample.
 
 A phase-window miss restarts the windows at once, and a window that fails the count test clears the first pass. The lock flag rises at the end of the second window.
 
-ref_late samples the PFD outputs on both of its edges, and a miss at either sample counts:
+Two matched lock_delay cells give ref_late and fb_late, the reference and the feedback clock each delayed by about 1/16 of a cycle. Each samples pfd_up | pfd_dn on its rising edge, and a miss at either sample counts:
 
-- The rising edge, about 1/16 of a cycle after the reference edge, finds pfd_up still high when the feedback edge lags by more than that, less the PFD's reset delay.
-- A leading feedback edge sets pfd_dn, which the reference edge itself resets before ref_late rises, so the rising sample cannot see a lead. The falling edge, about 9/16 of a cycle after the reference edge, finds pfd_dn high when the next feedback edge leads by more than 7/16 of a cycle.
+- A lagging feedback edge leaves pfd_up high until a reset pulse after it. ref_late finds it high when the lag exceeds the delay less the PFD's reset pulse, and when the feedback edge is missing.
+- A leading feedback edge sets pfd_dn, which ends a reset pulse after the reference edge, before ref_late rises. fb_late finds it still high when the lead exceeds the same delay less the reset pulse.
 
-The window therefore spans a lag of 1/16 and a lead of 7/16 of a cycle at a 50% reference duty. The falling-edge sample goes beyond the plan's rule, which samples on the rising edge only. Without it a loop drifting high by 0.25% would stay clean for 375 of every 400 cycles and show lock.
+The window is therefore the delay less the reset pulse on both sides. The bench's typical fit (1/16 of a cycle, 250 ps at 250 MHz, and a 100 ps pulse) leaves ±150 ps.
+
+We sample on rising edges only. A sample on the falling ref_late edge, which catches a lead beyond 7/16 of a cycle where there is no fb_late, would find nothing that the rising samples miss: pfd_up high there was already high at the rising edge half a cycle before, and pfd_dn high there comes from a feedback edge that leads the next reference edge by more than 7/16 of a cycle, which fb_late catches for that edge. It would also tie the window to the reference's duty cycle.
+
+Both samples reach ref_clk through one two-bit synchroniser:
+
+- The ref_late sample of reference edge k enters the first stage on edge k + 1, leaves the second on edge k + 2, and the detector acts on it at edge k + 3.
+- A lead miss of edge k is taken on fb_late before edge k's ref_late rises, and the fb_late flop holds it for a whole feedback cycle. It is in the first stage on edge k + 1 with the lag sample of the same edge, and already on edge k when the lead exceeds the delay itself.
+
+Each window is therefore judged on the phase samples of the edges three before its own (two for a lead beyond the delay), and the last three edges before the flag rises go unjudged. The edge offset at the flag therefore lies within the window plus three cycles' drift, 48 ps at 0.4%.
 
 From lock on, the detector keeps a running difference of fb_clk and ref_clk edges, adding the count's step in each reference cycle and subtracting one. It stays within ±1 in phase lock, and lock is lost when it reaches ±2. A slow slip of one or two counts a window therefore ends lock although each window's count would still pass. A feedback clock that stops gives steps of zero, and lock falls within four reference cycles of its first missing edge.
 
 After a loss, lock qualifies again only after 1024 consecutive slip-free reference cycles followed by the two windows. A slip-free cycle has a count step of exactly one and no phase-window miss, and any other cycle, also inside the windows, starts the 1024 again. The slip-free interval does not apply to the first acquisition after calibration, because it would add 4.1 µs to the lock time.
 
-The phase condition and the slip-free interval exist for a loop that has drifted out of range with a small frequency error. At 0.4% low the count in a window reads 127 or 128 and passes the count test, but the edge offset walks through a whole reference cycle in 250 cycles. It leaves the 1/16 window within 16 cycles of every pass, so lock stays low, and after a loss the count step of zero every 250 cycles keeps the slip-free interval from completing. Drifting 0.4% high, the loop stays clean for at most 7/16 of the 250 cycles, against the 256 that two windows need. A clean stretch can hold two windows only below about 0.17% high or 0.02% low (0.22 and 0.03 counts a window), and lock then holds until the running difference reaches ±2.
+The phase condition and the slip-free interval exist for a loop that has drifted out of range with a small frequency error. At 0.4% low the count in a window reads 127 or 128 and passes the count test, but the edge offset walks through a whole reference cycle in 250 cycles. It leaves the 1/16 window within 16 cycles of every pass, so lock stays low, and after a loss the count step of zero every 250 cycles keeps the slip-free interval from completing. Drifting 0.4% high behaves the same way on fb_late's side. The window is at most 1/16 of a cycle on each side, so a loop off by x crosses it in at most 1/(8x) cycles: 31 at 0.4% and 125 at 0.1%, against the 256 that two windows need. A clean stretch can hold two windows only below about 0.05% either way (0.06 counts a window), or 0.03% with the bench's ±150 ps, and lock then holds until the running difference reaches ±2.
 
 ## Watchdog
 
@@ -243,7 +273,8 @@ The steps take 99 slots of 8 reference cycles. The launch falls anywhere in the 
 |---|---|---|
 | reference | ref_clk rising, one sampling stage on the falling edge | registers, sequencer, lock detector, monitor control |
 | feedback | fb_clk rising, one sampling stage on the falling edge | 11-bit Gray counter, watchdog, their reset synchroniser |
-| phase sample | ref_late, both edges | two flops |
+| reference phase sample | ref_late rising | one flop |
+| feedback phase sample | fb_late rising | one flop |
 
 | Signal | From | To | Crossing |
 |---|---|---|---|
@@ -251,17 +282,17 @@ The steps take 99 slots of 8 reference cycles. The launch falls anywhere in the 
 | reference toggle | ref_clk | fb_clk | a flop on the falling fb_clk edge, then one on the rising edge |
 | lock, which arms the watchdog | ref_clk | fb_clk | a flop on the falling fb_clk edge, then one on the rising edge |
 | watchdog flag | fb_clk | ref_clk | two flops; also gates lock, loss_of_lock and pfd_hold directly |
-| PFD phase sample | ref_late | ref_clk | two flops |
+| PFD phase samples | ref_late, fb_late | ref_clk | one two-bit two-flop synchroniser |
 | mon_out | comparator | ref_clk | two flops |
 | rst_n | pin | ref_clk, fb_clk | asynchronous assertion, release through two flops in each domain |
 
 The Gray count's first sampling stage takes the falling ref_clk edge, because in lock the fb_clk and ref_clk rising edges coincide and every count step would land on the sampling edge. The feedback domain has no clock while the ring is off, so it stays in reset until fb_clk runs.
 
-Every flop has an asynchronous reset, and there are no latches and no initial blocks. The gating of lock, loss_of_lock and pfd_hold by the watchdog flag and the STATUS read of lock and loss_of_lock are intended paths from the fb_clk domain to outputs. The flow's constraints must declare fb_clk and ref_late as clocks, with fb_clk asynchronous to ref_clk.
+Every flop has an asynchronous reset, and there are no latches and no initial blocks. The gating of lock, loss_of_lock and pfd_hold by the watchdog flag and the STATUS read of lock and loss_of_lock are intended paths from the fb_clk domain to outputs. The flow's constraints must declare fb_clk, ref_late and fb_late as clocks, with fb_clk asynchronous to ref_clk and the two delayed clocks asynchronous to every other.
 
 ## Checks
 
-`tests/test_rtl.py` compiles `rtl/` with Icarus (`iverilog -g2012`), synthesises `pll_ctrl` with Yosys through read_slang and requires no latch and an asynchronous reset on every flop, and applies the planted fault `tests/faults/lock_phase_window.patch` to a copy of `rtl/` and compiles the result. The fault removes the phase-window condition, so lock qualifies on the count alone. The self-checking logic bench closes the controller's loops around the loop model and carries the scenarios. It includes calibration that cannot succeed, a target high in a band step, the reference stopped and restored, slow slips of one and two counts a window, and the loop drifted out of range at 0.4% low (`drift_out_of_range`), in which lock must never assert. Scenarios that start in lock wait for the self-test after calibration to end.
+`tests/test_rtl.py` compiles `rtl/` with Icarus (`iverilog -g2012`), synthesises `pll_ctrl` with Yosys through read_slang and requires no latch and an asynchronous reset on every flop, and applies the planted fault `tests/faults/lock_phase_window.patch` to a copy of `rtl/` and compiles the result. It also drives the phase sampler alone from a tri-state PFD model with 250 ps delays and a 100 ps reset pulse: a feedback edge 140 ps early or late passes, one 160 ps early or late misses at every edge, as do a quarter-cycle lead and a missing edge, and a single miss reaches phase_miss two reference edges later (also one edge earlier for a lead of 300 ps). The fault removes the phase-window condition, so lock qualifies on the count alone. The self-checking logic bench closes the controller's loops around the loop model and carries the scenarios. It includes calibration that cannot succeed, a target high in a band step, the reference stopped and restored, slow slips of one and two counts a window, the loop drifted out of range at 0.4% low (`drift_out_of_range`), and a loop 0.1% high and 0.1% low at its first acquisition (`drift_0.1_percent_high_from_release`, `drift_0.1_percent_low_from_release`), in all of which lock must never assert. Scenarios that start in lock wait for the self-test after calibration to end.
 
 The bench's comparator model follows mon_test. Under it a healthy XOR averages 0 V, 56 codes below code 0, and one with an input stuck averages VDD/2. A stuck comparator output holds mon_out at 0 or 1. Each self-test case compares SELF_TEST with the fault code that the self-test's rule gives on the model's settled decisions, checks done, pass and busy and the MONITOR reading, and requires mon_test high for the 40 cycles of the XOR-input step alone, with 20 cycles between each mon_test change and the next decision.
 

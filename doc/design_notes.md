@@ -18,6 +18,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Timestep too small with reference and feedback edges 5 ps apart.** Gate-charge noise on the source currents failed the default 1 pA abstol. The pump and loop benches run with abstol = 1 nA.
 - **Pump bench stalled at ff with passives at 1.2** (crossing run): trap stalled at 2 ps on the feedback edge of the −5 ps run, and ran through at 1 ps. The detector runs now retry at 1 ps after a stall.
 - **Up current drifting 4.84% over the window at ss with passives at 0.8** (crossing run, code 31). At 0.8 of the nominal resistance k·VDD/R gives 85 µA at code 31, and the self-cascoded up source's top device keeps only 54 mV at vcp = VDD − 0.2 V. Scaling the up side, its switches and the replica by 1.5 brings it to 2.73%, but cuts the detector's gain near zero offset at ff by 12%, so it was not taken; the case is listed with the crossings in the README.
+- **Trim short of the loop gain at the passives crossings, and pump drift of 4.84% with passives at 0.8** (`model` and `pump` benches on 5d236e0). Kvco at the lock point follows res_scale against the transistors, while the pump's k·VDD/R current holds Icp·R1. The loop gain that the trim must restore spanned (16 + code) from 15.1 to 50.7 units of 1.6 µA over the seven points, a ratio of 3.36 against the 2.94 of the 5-bit law: ff with passives at 1.2 needed codes down to −0.9, and ss with passives at 0.8 up to 34.7. The trim is now 6 bits of 1.25 µA at tt, (16 + code) with code 0 to 63, from a 1000-fin diode against a 644-fin source and a 32-fin sixth leg. TRIM_TARGET is 212, and the controller searches the 64 codes in the first 32 cycles of a 48-cycle return to mid-window. The `model` bench then needs codes 3.3 to 48.5 over the three corners and four crossings, with the largest step 6.25% and a code to spare at each end, and calibration locks at every point (8.6 to 9.0 µs). Code 63 at ss with passives at 0.8 carries 112 µA; for it the up switches grew from 40 to 128 fins, the down switches and down source from 16 to 48 fins, and cp_en's pull-up from 8 to 32 fins. The worst drift at any code, corner and crossing is 2.10%, and up and down match within 0.76% (`pump` bench).
+- **Reset pulse spread 2.5 times from ff to ss** (`pump` bench, with the junction areas in). The reset chain stretched the pulse with two 3 fF capacitors, which follow cap_scale on top of the devices' own spread, and its gate waited on up and dn. The output inverters and the flop reset inside that loop spread about twice on their own, so with gate loads in place of the capacitors the pulse still spread 1.7 times. The reset gate now reads the flops' own nodes, rb and fb, and one 1-fin slvt inverter drives 52 fins of nmos and 52 of pmos gate. The pulse is 73.7, 86.5 and 110 ps at ff, tt and ss (`pump` bench, 1.49 times), and the gain ratio near zero offset stays between 0.99 and 1.01. The static offset at ss went only from 16.7 to 15.7 ps (`settle` bench), because the pump's charge at zero offset, about 0.32 fC a cycle at ss, hardly depends on the pulse.
 
 ## Ladder and force buffer
 
@@ -95,11 +97,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Lock-window delay
 
 - **Spread of 137 to 405 ps** in the first cut of `lock_delay` (ff to ss), because 84 nm inverters into capacitors add the capacitor spread to the device spread. Five 1-fin slvt inverters into gate loads give 215 to 311 ps (`lock_delay` bench). That is 1/21 to 1/11 of a reference period over the reference range, and the detector's own reset pulse (228 ps at ss) leaves only about ±40 ps of edge offset that passes the phase window at ss.
+- **Phase window under 50 ps at 3σ, and narrower on the leading side** (`lock_window` bench, schematic, the detector and pump of commit 5d236e0 with fb_late added). With the detector's outputs sampled on fb_late as well as ref_late, the window's mean − 3σ over 30 seeds was 44.5 ps at tt and −8.1 ps at ss, against 50 ps. The reset pulse ended 189 ps (tt) and 296 ps (ss) after the later clock edge, while lock_delay's edge came at 256 and 323 ps, which left a mean of 67 and 27 ps on the lagging side against a sigma of 6 to 9 ps. The leading side was 3.7 and 6.9 ps narrower still: the reset gate waited on up, which rises 3.5 to 4.7 ps after dn under the pump's larger up steering gate, and on a lead the reference edge is the later one. With the reset gate on the flops' own nodes and its delay from gate loads (see "Pump, detector and bias"), the pulse ends about 160 ps after the later edge at ss and the two sides agree within 2.3 ps: mean − 3σ is 103 to 136 ps and mean + 3σ at most 182.5 ps at the three corners and the four crossings.
 
 ## Controller
 
 - **Watchdog too slow** (logic bench, `reference_stopped_low`). Four quiet samples behind a two-flop falling-edge synchroniser fired 5.5 to 6.1 feedback cycles after the first missing reference edge, and the held output moved 1.9%. The second synchroniser stage now takes the rising edge and the watchdog fires on the second quiet sample, 3.3 cycles after the missing edge.
 - **Phase window blind to a leading feedback edge** (logic bench, `drift_small_error_high_from_release`). A leading feedback edge's down pulse ends a reset time after the reference edge, before ref_late samples it, so a loop 0.25% fast qualified lock. The PFD outputs are now sampled on both edges of ref_late.
+- **Phase window open to a leading feedback edge up to 7/16 of a cycle** (logic bench, `drift_0.1_percent_high_from_release`). Sampled on both edges of ref_late, the window caught a leading edge only when the falling sample found pfd_dn still high, beyond 7/16 of a cycle. A loop 0.1% high (4 ps a cycle at 250 MHz) stayed clean for both 128-cycle windows and showed lock 2442 cycles after reset release, and 0.1% low at 2312. The PFD outputs are now sampled on the rising edges of ref_late and of fb_late, fb_clk through a matched lock_delay cell, so the window is the delay less the reset pulse on each side. Both samples reach ref_clk through one two-bit synchroniser, so a lead miss arrives with the lag sample of its reference edge or one edge earlier. The falling ref_late sample is gone: the two rising samples catch all that it did. Neither 0.1% case shows lock now.
 - **code_manual skipped the trim.** Setting it during calibration bypassed the trim search and left cp_trim at its reset value. The sequencer now always passes through the 32-cycle return.
 - **Feedback-stop loss at its limit** (logic bench, `feedback_stopped`). An extra register in the count sampler put the loss at 5 cycles; without it, 4.
 - **Self-test lost after an abort** (logic bench, `self_test_aborted_by_code_manual`). The automatic start was disarmed when the test launched, so a test aborted by code_manual never ran again. It is now disarmed only when a self-test completes.

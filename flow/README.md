@@ -13,8 +13,9 @@ The SDC is in ps and fF, the units of the kit's Liberty.
 | ref_clk | ref_clk | 3556 ps | the highest reference, 281.25 MHz |
 | fb_clk | fb_clk | 1250 ps | 800 MHz, above the 771.5 MHz that the highest band-15 frequency over the corners (12.344 GHz, ff, vtune at VDD) gives over 16 |
 | ref_late | ref_late | 3556 ps | ref_clk delayed about 1/16 of a cycle by lock_delay |
+| fb_late | fb_late | 1250 ps | fb_clk delayed by a second lock_delay cell, so as fast as fb_clk |
 
-- ref_late is asynchronous to the other two (`set_clock_groups -asynchronous`). Its phase samples reach ref_clk through two flops.
+- ref_late and fb_late are asynchronous to every other clock (`set_clock_groups -asynchronous`, a group each). Their phase samples reach ref_clk through two flops.
 - fb_clk and ref_clk are asynchronous as well, but they share a clock group. OpenSTA drops a `set_max_delay` between clocks in different groups, and the Gray count needs one. Each crossing between them is therefore written out:
   - the Gray count, registered in fb_clk and sampled on the falling ref_clk edge: `set_max_delay` of one fb_clk period with `-ignore_clock_latency`, and no hold check. Bits that arrive within one fb_clk period of one another leave at most one bit in flight at a sample;
   - ref_clk into fb_clk (reference toggle and lock into the watchdog, two flops each): false path;
