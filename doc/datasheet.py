@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "agoquadringpll.limits.toml"
+CONFIG = ROOT / "signoff" / "agoquadringpll.toml"
 PENDING = ROOT / "signoff" / "pending"
 CONTROLLER = ROOT / "doc" / "controller.md"
 SPEC = ROOT / "build" / "signoff" / "agoquadringpll" / "spec"
@@ -29,6 +30,7 @@ SOURCES = {
     "noise": "model, noise estimate",
     "settle": "schematic, settling run",
     "loop": "schematic",
+    "lock_window": "schematic",
     "logic": "RTL",
     "flow": "routed netlist",
 }
@@ -50,14 +52,18 @@ class DatasheetError(Exception):
 
 # INPUTS
 
-def read_rows(text):
-    """The specification's rows in their order, from the locked limits."""
+def read_rows(text, own_text=""):
+    """The specification's rows in their order, from the locked limits, then the project's own rows.
+
+    own_text is the project's configuration, whose [[spec]] rows sign-off judges after the limits'.
+    """
     try:
         limits = tomllib.loads(text)
+        own = tomllib.loads(own_text)
     except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"the limits do not parse: {error}")
+        raise DatasheetError(f"the limits or the configuration do not parse: {error}")
     rows = []
-    for spec in limits.get("spec", []):
+    for spec, is_own in [(spec, False) for spec in limits.get("spec", [])] + [(spec, True) for spec in own.get("spec", [])]:
         for key in ("name", "figure", "unit", "about"):
             if key not in spec:
                 raise DatasheetError(f"a row has no {key}: {spec}")
@@ -73,6 +79,7 @@ def read_rows(text):
             "bound": ("max", spec["max"]) if "max" in spec else ("min", spec["min"]),
             "about": spec["about"],
             "stretch": bool(spec.get("stretch", False)),
+            "own": is_own,
             "corners": tuple(spec.get("corners", CORNERS)),
             "source": ROW_SOURCES.get(spec["name"], SOURCES[bench]),
         })
@@ -197,7 +204,7 @@ def results_table(rows, values, statuses, pending):
                 cells.append(number(values[(row["name"], corner)][0]))
             else:
                 cells.append("no figure")
-        name = row["name"] + (" (stretch)" if row["stretch"] else "")
+        name = row["name"] + (" (stretch)" if row["stretch"] else "") + (" (own)" if row["own"] else "")
         reason = pending.get(f"{DESIGN}:spec:{row['name']}")
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {row['source']}, `{row['bench']}` | {short_status(status, reason)} |")
@@ -466,7 +473,7 @@ def main(argv=None):
     parser.add_argument("--readme", help="README whose results block is rewritten")
     args = parser.parse_args(argv)
     try:
-        rows, corners = read_rows(read(LIMITS))
+        rows, corners = read_rows(read(LIMITS), read(CONFIG))
         values = read_values(read(Path(args.spec) / "values.csv"), rows)
         statuses = read_statuses(read(Path(args.spec) / "table.md"), rows)
         pending = read_pending(read(PENDING))

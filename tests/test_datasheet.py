@@ -35,6 +35,35 @@ def test_rows_keep_their_order_bound_and_source():
     assert [corner["name"] for corner in corners] == ["tt", "ss", "ff"]
 
 
+OWN = """
+include = "signoff/agoquadringpll.limits.toml"
+
+[[spec]]
+name = "lock_window_least"
+figure = "lock_window.window_least_ps"
+min = 50
+unit = "ps"
+about = "phase window left on the narrower side"
+"""
+
+
+def test_own_rows_follow_the_limits_and_say_so():
+    rows, _ = datasheet.read_rows((CASES / "limits.toml").read_text(), OWN)
+    assert [row["name"] for row in rows][-2:] == ["monitor_error", "lock_window_least"]
+    assert [row["own"] for row in rows] == [False] * 4 + [True]
+    assert rows[-1]["bound"] == ("min", 50) and rows[-1]["source"] == "schematic"
+    values = {("lock_window_least", corner): (value, "schematic") for corner, value in
+              zip(datasheet.CORNERS, (112.85, 136.4, 103.27))}
+    statuses = ["met"] * len(rows)
+    line = table_line(datasheet.results_table(rows, values, statuses, {}), "lock_window_least (own)")
+    assert line[2:5] == ["113", "136", "103"]
+
+
+def test_own_rows_that_do_not_parse_fail():
+    with pytest.raises(datasheet.DatasheetError, match="do not parse"):
+        datasheet.read_rows((CASES / "limits.toml").read_text(), "[[spec]\nname = ")
+
+
 def test_values_land_at_their_corner():
     _, _, values, _, _ = inputs()
     assert values[("coverage_low", "ss")][0] == pytest.approx(1.2133)

@@ -10,6 +10,7 @@ agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.2
                           ▲  └── up, dn to pll_ctrl ▲ forcing                ring A (I)   │           (four lane buffers each)
                           │            bias   ladder ◄── codes              ring B (Q)   │
                           └──── fb_clk ◄── div16 ◄──── I tap (Q tap: equal dummy) ───────┤
+                                 fb_clk ──► lock_delay ──► fb_late ──► pll_ctrl
                                                    monitor: chopper ─► XOR ─► RC average ─► StrongARM ◄── ladder ──► mon_out
 ```
 
@@ -272,18 +273,18 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `lock_phase_window.patch` | the lock detector ignores its phase window | `logic_bench`: 4 failed cases, `drift_out_of_range` among them |
+| `lock_phase_window.patch` | the lock detector ignores its phase window | `logic_bench`: 6 failed cases, `drift_out_of_range` and both first-acquisition cases 0.1% off frequency among them (`logic` bench on the patched design of d31ef7c's window change) |
 | `coupling_crossed.patch` | the coupling crossing on ring A's side instead of ring B's, so the mode with Q leading grows | `i_leads_q`: 0 of 20 starts at tt, ss and ff |
 | `trim_legs_reversed.patch` | the pump's six trim legs weighted from the wrong end (bit 0 carries 32 units) | `bandwidth_high`, because calibration picks its codes from counts and the current at the chosen code comes out wrong: 18.7 MHz at ff and over 11 MHz at two corners with the five legs of 34bcf8c, and 22.2 MHz at tt with the six legs (`model` bench on the patched design after 5d236e0) |
 | `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: −0.669 ns at the slow corner and −0.323 ns at the fast one, routing still clean |
 
 ## Controller
 
-`pll_ctrl` runs on ref_clk, with a small fb_clk domain for the Gray-coded feedback counter and the reference watchdog. From reset it forces the filter to mid-window, starts the ring, searches the band (four binary steps), accepts the nearest band whose tap counts bracket the target, trims the pump, and releases the loop with the pump enabled at least 100 ns before the PFD hold falls. Lock needs two 128-cycle windows with the count within ±1 and the PFD quiet on both edges of ref_late at every reference edge; after a loss it also needs 1024 slip-free cycles. The watchdog clears lock and holds the PFD within 4 feedback cycles of a lost reference. When lock first qualifies after a calibration, and on request, it runs the monitor's self-test (about 790 reference cycles): the comparator's decisions at the ladder's ends, the XOR's inputs under mon_test, the reading's searches inside the window and the four chop thresholds within 8 half codes, with the fault code and a pass flag in SELF_TEST. Yosys maps it to 2553 generic cells, 348 of them flops, all with asynchronous reset. Its ports, registers and rules are in `doc/controller.md`.
+`pll_ctrl` runs on ref_clk, with a small fb_clk domain for the Gray-coded feedback counter and the reference watchdog. From reset it forces the filter to mid-window, starts the ring, searches the band (four binary steps), accepts the nearest band whose tap counts bracket the target, trims the pump, and releases the loop with the pump enabled at least 100 ns before the PFD hold falls. Lock needs two 128-cycle windows with the count within ±1 and the PFD quiet at the rising edges of ref_late and fb_late, each its clock through a lock_delay cell of its own, at every reference edge; after a loss it also needs 1024 slip-free cycles. The watchdog clears lock and holds the PFD within 4 feedback cycles of a lost reference. When lock first qualifies after a calibration, and on request, it runs the monitor's self-test (about 790 reference cycles): the comparator's decisions at the ladder's ends, the XOR's inputs under mon_test, the reading's searches inside the window and the four chop thresholds within 8 half codes, with the fault code and a pass flag in SELF_TEST. Yosys maps it to 2553 generic cells, 348 of them flops, all with asynchronous reset. Its ports, registers and rules are in `doc/controller.md`.
 
-The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 99 scenarios: every start band, targets high and low in a band step and at the tap guard, calibration that can't succeed above band 15 and below band 0, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
+The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 101 scenarios: every start band, targets high and low in a band step and at the tap guard, calibration that can't succeed above band 15 and below band 0, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, a loop 0.1% high and 0.1% low at its first acquisition, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
 
-`pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised, with one free site beside each cell in detailed placement, which cuts the routers' pin access from about 45 to 14 CPU seconds. The detailed router stops after 20 iterations (the stock flow allows 64; our runs are clean after three to six), and make stops at the final report, without the GDS merge or the IR drop analysis that no row reads. Idle OpenMP threads sleep: spinning, they starved the working threads on a loaded machine, and global placement took 33 s on four threads against 4 s on one. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 725 MHz that band 15 gives over 16 at the top of the control window at ff (11.6 GHz); the divider itself is checked to 13 GHz) and ref_late as a clock of its own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In two runs of the flow bench on 52c4507 (`signoff sim`, identical figures) the routed block has 3141 cells in 384.7 µm² of standard cells and no routing or antenna violation. OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.046 ns at the slow corner (setup 0.363 ns, hold 0.046 ns) and 0.020 ns at the fast corner (setup 0.555 ns, hold 0.020 ns); both are hold on the register port's inputs. The flow's power report gives 0.305 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 3.9 minutes and 7.6 CPU minutes on four threads there, at a load of 4 to 8, against 6.9 and 12.4 before these settings on the same machine.
+`pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised, with one free site beside each cell in detailed placement, which cuts the routers' pin access from about 45 to 14 CPU seconds. The detailed router stops after 20 iterations (the stock flow allows 64; our runs are clean after three to six), and make stops at the final report, without the GDS merge or the IR drop analysis that no row reads. Idle OpenMP threads sleep: spinning, they starved the working threads on a loaded machine, and global placement took 33 s on four threads against 4 s on one. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 725 MHz that band 15 gives over 16 at the top of the control window at ff (11.6 GHz); the divider itself is checked to 13 GHz) and ref_late and fb_late as clocks of their own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In two runs of the flow bench on 52c4507 (`signoff sim`, identical figures) the routed block has 3141 cells in 384.7 µm² of standard cells and no routing or antenna violation. OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.046 ns at the slow corner (setup 0.363 ns, hold 0.046 ns) and 0.020 ns at the fast corner (setup 0.555 ns, hold 0.020 ns); both are hold on the register port's inputs. The flow's power report gives 0.305 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 3.9 minutes and 7.6 CPU minutes on four threads there, at a load of 4 to 8, against 6.9 and 12.4 before these settings on the same machine.
 
 ## CI time
 

@@ -27,7 +27,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one subcircui
 |---|---|---|
 | refbuf | `ref_in ref_clk vdd vss` | CMOS receiver for the 50 Ω-driven reference |
 | pfd | `ref_clk fb_clk pfd_hold up upb dn dnb vdd vss` | TSPC flops, NAND reset through at least 60 ps; `pfd_hold` = 1 keeps both flops reset |
-| lock_delay | `ref_clk ref_late vdd vss` | ref_clk delayed by about 1/16 of a reference period, on which the controller samples `up` and `dn` for the lock detector's phase window |
+| lock_delay | `ref_clk ref_late vdd vss` | its input delayed by about 1/16 of a reference period; two instances give ref_late from ref_clk and fb_late from fb_clk, on whose rising edges the controller samples `up` and `dn` for the lock detector's phase window |
 | cp | `up upb dn dnb trim0 trim1 trim2 trim3 trim4 trim5 cp_en ibias ncomp vcp vdd vss` | (16 + code) × 1.25 µA at tt, code 0 to 63, 40 µA at code 16; unity-gain buffer holds the dump node at `vcp` |
 | bias | `ibias ncomp vdd vss` | k·VDD/R reference; `ibias` sinks the pump's reference current, `ncomp` is an NMOS mirror gate |
 | lpf | `vcp vtune vforce force vdd vss` | R1 C1 in series, C2 shunt, R3 C3; `force` = 1 connects `vforce` to `vcp` and shorts R1; with `force` = 0 a follower holds `vforce` at `vcp` |
@@ -37,7 +37,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one subcircui
 | qvco | `nbias pbias band0 band1 band2 band3 vco_en a0p a0n a1p a1n a2p a2n b0p b0n b1p b1n b2p b2n vdd vss` | level above; I is ring A stage 0, Q is ring B stage 0 |
 | outbuf | `in_p in_n out_p out_n tap_p tap_n vdd vss` | one a phase; first stage of at least 50 fins a device |
 | div16 | `i_tap q_tap fb_clk vdd vss` | four TSPC divide-by-2 stages on `i_tap`, equal dummy input stage on `q_tap` |
-| pll | `ref_in ref_clk fb_clk band0..3 trim0..5 cp_en pfd_hold force code0..4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out ip in qp qn up dn ref_late vdd vss` | analog top; every net between blocks carries its wire load |
+| pll | `ref_in ref_clk fb_clk band0..3 trim0..5 cp_en pfd_hold force code0..4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out ip in qp qn up dn ref_late fb_late vdd vss` | analog top; every net between blocks carries its wire load |
 | mon_chop | `ip in qp qn mon_chop0 mon_chop1 mon_test port_a port_b vdd vss` | `mon_chop0` swaps the XOR ports, `mon_chop1` passes `qn` for `qp`, `mon_test` puts I on both ports; balance inverters on `in` and `qn` match the divider's load on the p taps |
 | iq_xor | `port_a port_b mon_en xor_out vdd vss` | rail-to-rail XNOR core of 4 fins and an output inverter; `mon_en` = 0 rests `xor_out` low |
 | mon_comparator | `inp inn mon_swap mon_clk mon_en mon_out vdd vss` | StrongARM with an input swap of 8-fin transmission gates; `mon_out` = 1 when `inp` (the average) is above `inn` (vref_mon) with `mon_swap` = 0 |
