@@ -181,7 +181,7 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
 Review of the complete design
 -----------------------------
 
-The whole specification was built and signed off at tt, ss and ff, and then read again: every cell against the specification's rules with short ngspice checks, every row bench for where its figures come from, and the controller against scenarios with an independent plant. E1 to E8 are the findings.
+The whole specification was built and signed off at tt, ss and ff, and then read again: every cell against the specification's rules with short ngspice checks, every row bench for where its figures come from, and the controller against scenarios with an independent plant. E1 to E8 are the findings. F4 comes from the review of the revised plan; its phase-window part is built and listed here with them.
 
 .. list-table::
    :header-rows: 1
@@ -200,13 +200,13 @@ The whole specification was built and signed off at tt, ss and ff, and then read
    * - E2
      - The PFD's reset delay is two capacitors that follow cap_scale, so the pulse spreads from about 99 ps at ff to 255 ps at ss, the static offset at ss misses its stretch row, and the phase window after the pulse is narrow at ss and one-sided.
      - serious
-     - Not built yet: a reset delay of device loads and a symmetric phase window.
-     - not built yet (``reset_delay`` in ``signoff/pending``)
+     - The reset gate reads the flops' own nodes and one 1-fin slvt inverter drives 52 fins of gate each way: 73.7, 86.5 and 110 ps at ff, tt and ss (``pump`` bench, 1.49 times). A second lock_delay cell gives fb_late, and the controller samples the detector's outputs on the rising edges of ref_late and fb_late, so the window is the delay less the pulse on both sides. The static offset did not follow the pulse (design notes, "Pump, detector and bias").
+     - ``lock_window_least`` and ``lock_window_widest`` (rows of our own, ``lock_window`` bench, 30 seeds, every corner in CI and every crossing in ``make crossings``); ``pump`` bench (reset width, gain near zero offset); ``settle`` bench (``static_phase_offset``)
    * - E3
      - Calibration fails at ss with passives at 0.8 and at ff with passives at 1.2: the 5-bit trim does not reach the loop gain there, and the pump drifts 4.84% with passives at 0.8.
      - serious
-     - Not built yet: a trim law over all seven points, a flatter pump.
-     - not built yet (``crossing_runs`` in ``signoff/pending``)
+     - A 6-bit trim, (16 + code) × 1.25 µA at tt with code 0 to 63 and steps of at most 6.25%, and a pump sized for 112 µA at code 63 (ss, passives at 0.8): the ``model`` bench needs codes 3.3 to 48.5 over the seven points and the worst drift is 2.10%.
+     - ``make crossings`` (``model`` and ``pump`` benches at the four crossings, ``doc/crossings.md``); ``pump`` and ``model`` benches at every corner in CI; ``tests/test_calibration.py`` and ``tests/test_logic.py`` (the 64-code rule and its range test)
    * - E4
      - ref_clk, fb_clk and the static control nets carried no wire load in ``pll.sp``; the benches added the clock loads themselves.
      - minor
@@ -232,3 +232,8 @@ The whole specification was built and signed off at tt, ss and ff, and then read
      - minor
      - One ladder a thread or job; a lock point on an unmeasured band fails the bench, and the four fit bands keep their measured rows in the table that calibration runs on.
      - the same bench run twice at one corner gives identical figures; ``tests/test_model.py`` and ``tests/test_corner_fit.py``
+   * - F4
+     - The phase sampler catches a leading feedback edge only beyond about 7/16 of a cycle, so a loop 0.1% off frequency qualifies lock at its first acquisition.
+     - serious
+     - The detector's outputs are also sampled on fb_late, fb_clk through a matched lock_delay cell; the falling ref_late sample is gone. Standby and fast relock, the rest of this finding, are not built yet.
+     - logic bench cases ``drift_0.1_percent_high_from_release`` and ``drift_0.1_percent_low_from_release`` (both showed lock before the change); the phase sampler's tests in ``tests/test_rtl.py``; ``lock_window`` bench

@@ -144,7 +144,8 @@ def failure_line(folder):
     if not log.is_file():
         return None
     lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
-    errors = [line for line in lines if line.lower().startswith("error")]
+    # A figure's name may start with "error" too (error_max_deg = 0.15), so the word must end there.
+    errors = [line for line in lines if re.match(r"^error\b", line, re.IGNORECASE)]
     if errors:
         return errors[-1]
     if lines and re.match(r"^\w+(Error|Exception)\b", lines[-1]):

@@ -897,3 +897,13 @@ def test_a_missing_vco_run_at_a_crossing_still_writes_the_document(project):
     text = (project / "wire_loads.md").read_text()
     assert table_row(text, "ff passives 1.2").endswith("| not run | not run | not run | not run |")
     assert "ff passives 1.2" not in text.splitlines()[0]
+
+
+def test_failure_line_is_an_error_and_not_a_figure_named_error(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("error_max_deg = 0.147784\ndecision_errors = 0\n")
+    assert wire_loads.failure_line(tmp_path) is None
+    log.write_text("error_max_deg = 0.147784\nerror: calibration fails for 1 of 3 targets\n")
+    assert wire_loads.failure_line(tmp_path) == "error: calibration fails for 1 of 3 targets"
+    log.write_text("Error: no band\n")
+    assert wire_loads.failure_line(tmp_path) == "Error: no band"

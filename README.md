@@ -242,28 +242,12 @@ Inside the trim taps, which is where calibration accepts a band, bands 14 and 15
 
 ## Crossings
 
-Each block's shortest bench ran once, outside CI, at the four crossings that the specification's ranges allow, on the design of commit 7489aba, before any device carried junction areas and before the ring's fixed load went to 60 fF (the model bench then also lacked the band search that now measures bands around a gap). These runs have not been repeated on the present circuits, except the `vco` bench, whose coverage at the four crossings with the wire doubled is in the coverage table above, and the divider at ff, 110 °C, 0.665 V ("Divider"); the `pump` and `model` benches ran again with the 6-bit trim, on the design after commit 5d236e0. lock_delay, divider and monitor_dc ran on commit 3c5cb21. Figures are in the order ss 0 °C / ff 110 °C 0.665 V / ss with passives at 0.8 / ff with passives at 1.2.
+Beyond the three corners the specification's ranges allow four crossings: ss at 0 °C, ff at 110 °C and 0.665 V, ss with the passives at 0.8 and ff with the passives at 1.2. `make -j4 crossings` runs each block's shortest bench and the `model` bench at each of them, one `signoff sim` a bench and crossing into `build/crossings`, outside CI, and `doc/crossings.py` writes `doc/crossings.md` and the table below from the runs' logs. Each run names its commit; a bound is the row's where a row reads the figure, and the bench's own check for the pump.
 
-| Crossing | Process | VDD | Temperature | res_scale, cap_scale |
-|---|---|---|---|---|
-| ss 0 °C | ss | 0.665 V | 0 °C | 1.2 |
-| ff hot, low supply | ff | 0.665 V | 110 °C | 0.8 |
-| ss, passives low | ss | 0.665 V | 110 °C | 0.8 |
-| ff, passives high | ff | 0.735 V | 0 °C | 1.2 |
+<!-- crossings table begin: written by doc/crossings.py, do not edit -->
+<!-- crossings table end -->
 
-| Bench | Figures | Verdict |
-|---|---|---|
-| `vco` | fmin 1.141 / 2.746 / 1.942 / 1.702 GHz; fmax 5.506 / 10.044 / 7.118 / 8.882 GHz; least overlap 49.6 / 37.4 / 17.1 / 67.2%; Kvco between the taps 4.15 / 2.78 / 2.26 / 5.66 GHz/V | rows met; overlap 2.1 points above its limit with passives low (bands 14 and 15, above the output range) |
-| `starts` | i_leads_q 20 of 20 in every set at every crossing | met |
-| `outbuf` | least swing 0.679 / 0.680 / 0.679 / 0.751 V; slowest edge 16.2 / 8.4 / 13.3 / 9.9 ps; worst duty 47.32 / 47.76 / 47.64 / 46.46% | runs |
-| divider end points | band 0 at vtune 0 V to band 15 at VDD: 1.101–5.857 / 2.583–10.492 / 1.879–7.337 / 1.601–9.521 GHz, ratio 16 at both ends and at 1.1 times the top | divides |
-| `pump`, 6-bit trim, after 5d236e0 | Icp at code 16 31.7 / 48.1 / 45.9 / 36.4 µA; law +0.6 / +3.2 / −4.3 / +4.5%; worst drift over the window at codes 0, 16, 31, 32 and 63 0.82 / 1.65 / 2.10 / 1.19% (line 3%); up/down mismatch at most 0.76%; forcing error 1.86 / 0.02 / 0.14 / 0.42 mV (line 2 mV) | met |
-| `ladder` | forcing settles in 30.4 / 13.4 / 20.2 / 23.8 ns (limit 64 ns); vref_mon full step 74 / 20 / 33 / 27 ns; vcp leakage under 2.1 nA | runs |
-| `lock_delay` | delay 281.5 / 248.5 / 300.7 / 220.6 ps; window left after the reset pulse 34.2 / 113.3 / 99.2 / 74.9 ps | runs |
-| `monitor_dc` | worst XOR error over −10 to +10° 0.32 / 0.16 / 0.39 / 0.13°; no wrong comparator decision | runs |
-| `model`, 6-bit trim, after 5d236e0 | codes needed 11.9 to 17.0 / 21.9 to 35.7 / 35.5 to 48.5 / 3.3 to 7.9 of 0 to 63; bandwidth 6.85 to 8.92 / 7.30 to 8.80 / 7.14 to 8.48 / 6.42 to 9.48 MHz; margin 64.8 / 63.3 / 63.1 / 64.4°; lock 8.97 / 8.66 / 8.63 / 8.95 µs. On 7489aba the noise estimate gave 2.27 ps and −72.1 dBc at ss 0 °C and 1.44 ps and −68.1 dBc at ff hot | rows met |
-
-Two failures of the runs on 7489aba were mended by a 6-bit trim:
+Two failures of the crossing runs on 7489aba, before the junction areas, were mended by a 6-bit trim:
 - **Trim range at the passives crossings.** Kvco at the lock point moves with res_scale against the transistors, because vco_bias sets the ring's current through resistors against device thresholds, so the loop gain that the trim must restore spanned (16 + code) from 14.8 to 51.9 units of 1.6 µA, a ratio of 3.5 against the 2.94 of the 5-bit law, and calibration raised cal_error at both passives crossings. The trim is now (16 + code) × 1.25 µA with code 0 to 63. Over the three corners and the four crossings the `model` bench needs codes 3.3 (ff, passives at 1.2) to 48.5 (ss, passives at 0.8), so every lock point has a code to spare at each end, and calibration succeeds and locks at all seven (controller description, "Gain trim").
 - **Pump drift of 4.84% with passives low** at code 31. The up source is now 644 fins under a 1000-fin diode, with 128-fin up and 48-fin down switches and a 48-fin down source, and the worst drift at any code, corner and crossing is 2.10%, at code 63 at ss with passives at 0.8 (112 µA).
 
