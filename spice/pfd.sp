@@ -25,27 +25,33 @@ Nf6 fb1 fa vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_
 Nf7 fb dn vdd vdd pmos_rvt l=42n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 
 * UP OUTPUTS
-* 4-fin drivers: each output drives a steering gate (40 p-fins on up, 16 n-fins on dn) and 1 fF of wire.
-* up takes one inverter and upb two, so up is slowed by its extra load to stay aligned.
-* The 2-fin middle inverter drives only upb's driver. At tt upb crosses within 0.2 ps
-* of up's rising edge and 4.5 ps of its falling edge.
+* 4-fin drivers: each output drives a 128-fin steering gate and 1 fF of wire. up takes one
+* inverter and upb two; the 2-fin middle inverter drives only upb's driver.
 Nu1 up rb vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nu2 up rb vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nu3 rbi rb vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nu4 rbi rb vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nu5 upb rbi vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nu6 upb rbi vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
-Cu_align up vss {1.2f*cap_scale}
+* 3 fF on up keeps the dump switch on until upb has turned the output switch on: up rises
+* 11 ps after upb falls at tt. With 1.2 fF the up pair's switching took 0.12 fC a cycle from
+* vcp at tt beside its current, and with 3 fF 0.05 fC.
+Cu_align up vss {3f*cap_scale}
 
 * DOWN OUTPUTS
-* The up outputs' sizes, into the 16-fin down steering gates. At tt dnb crosses within
-* 1.7 ps of dn's rising edge and 3.3 ps of its falling edge.
+* The up outputs' sizes into the 48-fin down steering gates, but for dn's pull-down.
 Nd1 dn fb vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
-Nd2 dn fb vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+* 3 fins: the down current stops while dn is still above 0.45 V, one pull-down after fb
+* rises, where the up current stops two stages after rb rises. With 4 fins the down current
+* ran 9 ps shorter than the up current at ss and 8 ps at tt, and the loop locked with the
+* feedback edge early. 3 fins leave 1 ps at ss and 4 ps at tt, where the longer up current
+* balances the charge that the down pair's switching takes from vcp.
+Nd2 dn fb vss vss nmos_lvt l=21n nfin=3 asej={junction_area(3)} adej={junction_area(3)} psej={junction_perimeter(3)} pdej={junction_perimeter(3)} delvtrand={dvt(3)}
 Nd3 fbi fb vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nd4 fbi fb vss vss nmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nd5 dnb fbi vdd vdd pmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nd6 dnb fbi vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+* 1.2 fF slows dn's rise to dnb's fall: 2 ps apart at tt
 Cd_align dn vss {1.2f*cap_scale}
 
 * RESET

@@ -20,6 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Up current drifting 4.84% over the window at ss with passives at 0.8** (crossing run, code 31). At 0.8 of the nominal resistance k·VDD/R gives 85 µA at code 31, and the self-cascoded up source's top device keeps only 54 mV at vcp = VDD − 0.2 V. Scaling the up side, its switches and the replica by 1.5 brings it to 2.73%, but cuts the detector's gain near zero offset at ff by 12%, so it was not taken; the case is listed with the crossings in the README.
 - **Trim short of the loop gain at the passives crossings, and pump drift of 4.84% with passives at 0.8** (`model` and `pump` benches on 5d236e0). Kvco at the lock point follows res_scale against the transistors, while the pump's k·VDD/R current holds Icp·R1. The loop gain that the trim must restore spanned (16 + code) from 15.1 to 50.7 units of 1.6 µA over the seven points, a ratio of 3.36 against the 2.94 of the 5-bit law: ff with passives at 1.2 needed codes down to −0.9, and ss with passives at 0.8 up to 34.7. The trim is now 6 bits of 1.25 µA at tt, (16 + code) with code 0 to 63, from a 1000-fin diode against a 644-fin source and a 32-fin sixth leg. TRIM_TARGET is 212, and the controller searches the 64 codes in the first 32 cycles of a 48-cycle return to mid-window. The `model` bench then needs codes 3.3 to 48.5 over the three corners and four crossings, with the largest step 6.25% and a code to spare at each end, and calibration locks at every point (8.6 to 9.0 µs). Code 63 at ss with passives at 0.8 carries 112 µA; for it the up switches grew from 40 to 128 fins, the down switches and down source from 16 to 48 fins, and cp_en's pull-up from 8 to 32 fins. The worst drift at any code, corner and crossing is 2.10%, and up and down match within 0.76% (`pump` bench).
 - **Reset pulse spread 2.5 times from ff to ss** (`pump` bench, with the junction areas in). The reset chain stretched the pulse with two 3 fF capacitors, which follow cap_scale on top of the devices' own spread, and its gate waited on up and dn. The output inverters and the flop reset inside that loop spread about twice on their own, so with gate loads in place of the capacitors the pulse still spread 1.7 times. The reset gate now reads the flops' own nodes, rb and fb, and one 1-fin slvt inverter drives 52 fins of nmos and 52 of pmos gate. The pulse is 73.7, 86.5 and 110 ps at ff, tt and ss (`pump` bench, 1.49 times), and the gain ratio near zero offset stays between 0.99 and 1.01. The static offset at ss went only from 16.7 to 15.7 ps (`settle` bench), because the pump's charge at zero offset, about 0.32 fC a cycle at ss, hardly depends on the pulse.
+- **Static phase offset over 10 ps at tt and ss, and not from the reset pulse** (`settle` and `pump` benches). The settling run's mean over its last 20 cycles has two parts. One is the R1·C1 tail of the 250 ps step: the sampled model on the same step still reads −6.4 ps at ss and −3.4 ps at tt in the judged window. The other is the pump's charge per cycle at zero offset: the down output switch stopped conducting while dn was still above about 0.45 V, so the down current ran 9 ps shorter than the up current at ss and 8 ps at tt, against 0.17 to 0.32 fC a cycle that the steering pairs' switching took from vcp. dn's pull-down now has 3 fins instead of 4 (the currents agree within 1 ps at ss and 4 ps at tt), and Cu_align went from 1.2 to 3 fF, so the up dump switch stays on until the output switch conducts. The charge at zero offset fell from +0.116, +0.083 and +0.018 fC to −0.020, −0.011 and −0.057 fC at ss, tt and ff (`pump` bench, code 16), and the settling run reads 4.6, 2.6 and 0.5 ps (`settle` bench, working tree over a1bfc2d). At ss most of what remains is the tail; after it the offset is +2.2 ps (deck run by hand to 898 ns).
 
 ## Ladder and force buffer
 
