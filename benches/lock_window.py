@@ -140,7 +140,7 @@ def side_statistics(values):
 def row_figures(statistics):
     """The lower of the two sides' mean - 3 sigma and the higher of their mean + 3 sigma."""
     if set(statistics) != {"lag", "lead"}:
-        raise BenchError("the rows need the lag and the lead side")
+        raise BenchError("the rows need the lagging and the leading side")
     return {
         "least": min(statistics[side]["low"] for side in ("lag", "lead")),
         "widest": max(statistics[side]["high"] for side in ("lag", "lead")),

@@ -174,7 +174,7 @@ A phase-window miss restarts the windows at once, and a window that fails the co
 Two matched lock_delay cells give ref_late and fb_late, the reference and the feedback clock each delayed by about 1/16 of a cycle. Each samples pfd_up | pfd_dn on its rising edge, and a miss at either sample counts:
 
 - A lagging feedback edge leaves pfd_up high until a reset pulse after it. ref_late finds it high when the lag exceeds the delay less the PFD's reset pulse, and when the feedback edge is missing.
-- A leading feedback edge sets pfd_dn, which ends a reset pulse after the reference edge, before ref_late rises. fb_late finds it still high when the lead exceeds the same delay less the reset pulse.
+- A leading feedback edge sets pfd_dn, which ends a reset pulse after the reference edge, before ref_late rises. fb_late finds it still high when the feedback edge leads by more than the same delay less the reset pulse.
 
 The window is therefore the delay less the reset pulse on both sides. The bench's typical fit (1/16 of a cycle, 250 ps at 250 MHz, and a 100 ps pulse) leaves ±150 ps.
 
@@ -183,7 +183,7 @@ We sample on rising edges only. A sample on the falling ref_late edge, which cat
 Both samples reach ref_clk through one two-bit synchroniser:
 
 - The ref_late sample of reference edge k enters the first stage on edge k + 1, leaves the second on edge k + 2, and the detector acts on it at edge k + 3.
-- A lead miss of edge k is taken on fb_late before edge k's ref_late rises, and the fb_late flop holds it for a whole feedback cycle. It is in the first stage on edge k + 1 with the lag sample of the same edge, and already on edge k when the lead exceeds the delay itself.
+- A miss of edge k on the leading side is taken on fb_late before edge k's ref_late rises, and the fb_late flop holds it for a whole feedback cycle. It is in the first stage on edge k + 1 with the lag sample of the same edge, and already on edge k when the feedback edge leads by more than the delay itself.
 
 Each window is therefore judged on the phase samples of the edges three before its own (two for a lead beyond the delay), and the last three edges before the flag rises go unjudged. The edge offset at the flag therefore lies within the window plus three cycles' drift, 48 ps at 0.4%.
 
