@@ -272,7 +272,7 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## CI time
 
-CI on a clean clone of 34bcf8c, with `../shared` beside it, an empty HOME and CI=true, took 34.2 minutes on the 8 cores of this machine (2050 s from the start of `.ci/run` to its end) and ended SIGNOFF PASS, with 807 unit tests passed, the bench jobs (25 of 25 items) in 27.5 minutes (1648 s) and the four planted faults (4 of 4) in 6.0 minutes (358 s). That is over the 30-minute aim, and `ci_wall_time` is back in `signoff/pending` with this figure. The machine was not quiet: a three-thread `monitor` run and short XOR runs shared it for the first ten minutes, and the three-corner `monitor` run of the wire-load sweep (nine threads) for the last four.
+CI on a clean clone of 38ef2ae, with `../shared` beside it, an empty HOME and CI=true, took 28.0 minutes on the 8 cores of this machine (11:34:55 to 12:02:56 from the start of `.ci/run` to its end), with nothing else running, and ended SIGNOFF OPEN: the bench jobs passed 26 of 27 items in 1338 s and the four planted faults 4 of 4 in 311 s. The open item is `model_settling` at ss (13.05% against 10%), which is in `signoff/pending`. Every other row was met at every corner, including `static_phase_offset` (2.61 / 4.61 / 0.46 ps at tt / ss / ff) and the two lock-window rows (least 109.2 / 131.8 / 100.9 ps, widest 143.5 / 178.2 / 128.6 ps). The results table further up is still from the run on 34bcf8c.
 
 Against the CI run on 4a5ed25 (21.7 minutes, 117 CPU minutes of bench jobs), the benches print 157 CPU minutes now. The junction capacitance slows every transient a little, and the `monitor` bench went from 9 to 10.6 to 13 to 15 CPU minutes a corner with the larger XOR and chopper and the extra late reads near threshold.
 
