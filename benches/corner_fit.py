@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import calibration  # noqa: E402
+import charge_gain  # noqa: E402
 import divider  # noqa: E402
 import measure  # noqa: E402
 import pump  # noqa: E402
@@ -399,12 +400,42 @@ def calibration_points(fit):
     return points
 
 
+def gain_jobs(pool, run, points, folder):
+    """The detector and pump's charge per cycle against offset at each lock point's code and vtune."""
+    return {point["label"]: pool.submit(charge_gain.pulsed_gain, run, Path(folder) / point["label"],
+                                        point["trim"], point["vtune"])
+            for point in points}
+
+
+def pulsed_gains(jobs):
+    """Each lock point's pulsed gain as the fit keeps it: code, vtune, slope, DC current and their ratio."""
+    gains = {}
+    for label, job in jobs.items():
+        gain = job.result()
+        if not (gain["slope_a"] > 0 and gain["dc_a"] > 0):
+            raise BenchError(f"the pump's pulsed gain at {label} is {gain['slope_a']:.4g} A against "
+                             f"{gain['dc_a']:.4g} A of DC current")
+        gains[label] = {key: float(gain[key]) for key in ("code", "vcp", "slope_a", "dc_a", "ratio")}
+    return gains
+
+
 def with_pump(fit, points):
-    """The lock points with the pump's up and down currents there, and Icp their mean."""
+    """The lock points with the pump's up and down currents there, and Icp.
+
+    Icp is the pulsed gain where fit["pump_gain"] holds one for the point's label, and the mean
+    of up and down otherwise.
+    """
     pump_up = pump_lookup(fit, "pump_up_a")
     pump_down = pump_lookup(fit, "pump_down_a")
     result = []
     for point in points:
         up, down = pump_up(point["trim"], point["vtune"]), pump_down(point["trim"], point["vtune"])
-        result.append({**point, "up": up, "down": down, "icp": 0.5 * (up + down)})
+        point = {**point, "up": up, "down": down, "icp": 0.5 * (up + down)}
+        gain = fit.get("pump_gain", {}).get(point.get("label"))
+        if gain is not None:
+            # The loop sees the charge per cycle, not the DC current.
+            if gain["code"] != point["trim"] or abs(gain["vcp"] - point["vtune"]) > 1e-6:
+                raise BenchError(f"the pulsed gain of {point['label']} was measured at another code or vtune")
+            point.update(icp=gain["slope_a"], icp_dc=0.5 * (up + down), pump_gain_ratio=gain["ratio"])
+        result.append(point)
     return result

@@ -111,8 +111,16 @@ wrdata force_step.dat v(xlpf.c1top) v(vcp)
 # LOOP AT THE LOCK POINTS
 
 def loop_figures(fit, point, pump_up, pump_down):
-    """Bandwidth and margin at one lock point, with Icp the mean of up and down there."""
-    icp = 0.5 * (pump_up(point["trim"], point["vtune"]) + pump_down(point["trim"], point["vtune"]))
+    """Bandwidth and margin at one lock point.
+
+    Icp is the mean of up and down there, times the ratio of the charge per cycle to the DC
+    current that the bench measured at its target's calibration lock point.
+    """
+    label = corner_fit.tag(point["target"])
+    gain = fit.get("pump_gain", {}).get(label)
+    if gain is None:
+        raise BenchError(f"no pulsed pump gain was measured for {label}")
+    icp = gain["ratio"] * 0.5 * (pump_up(point["trim"], point["vtune"]) + pump_down(point["trim"], point["vtune"]))
     parts = fit["filter"]
     params = zdomain.LoopParams(
         icp=icp, kvco=point["kvco"], n=16, fref=point["fref"], reset_s=fit["reset_s"],
@@ -188,6 +196,8 @@ def analyse(fit):
     for code in fit["pump_codes"]:
         figures[f"icp_up_code{code}_ua"] = pump_up(code, vdd / 2) * 1e6
         figures[f"icp_down_code{code}_ua"] = pump_down(code, vdd / 2) * 1e6
+    for label, gain in fit["pump_gain"].items():
+        figures[f"pump_gain_ratio_{label}"] = gain["ratio"]
     figures["gain_ratio_min"] = min(row["gain"] for row in rows)
     figures["gain_ratio_max"] = max(row["gain"] for row in rows)
     figures["bandwidth_min_mhz"] = min(row["bandwidth"] for row in rows) / 1e6
@@ -250,8 +260,11 @@ def bench(pool):
 
     # pump at the codes the lock points need
     codes = codes_needed(fit)
-    levels, up, down = corner_fit.merged_pump_tables(corner_fit.pump_jobs(pool, run, codes, folder / "pump"))
-    fit.update(pump_vtune=levels, pump_codes=codes, pump_up_a=up, pump_down_a=down)
+    pumping = corner_fit.pump_jobs(pool, run, codes, folder / "pump")
+    gaining = corner_fit.gain_jobs(pool, run, corner_fit.calibration_points(fit), folder / "pump_gain")
+    levels, up, down = corner_fit.merged_pump_tables(pumping)
+    fit.update(pump_vtune=levels, pump_codes=codes, pump_up_a=up, pump_down_a=down,
+               pump_gain=corner_fit.pulsed_gains(gaining))
     try:
         check_fit(fit)
     except FitError as error:

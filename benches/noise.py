@@ -194,12 +194,13 @@ def bench(pool):
     codes = sorted({point["trim"] for point in points})
     offsets = loop_noise.grid()
     pumping = corner_fit.pump_jobs(pool, run, codes, folder / "pump")
+    gaining = corner_fit.gain_jobs(pool, run, points, folder / "pump_gain")
     rings = {point["label"]: pool.submit(oscillator_run, run, point, folder / f"oscillator_{point['label']}", offsets)
              for point in points}
     levels, up, down = corner_fit.merged_pump_tables(pumping)
     reset = resetting.result()
     fit.update(pump_vtune=levels, pump_codes=codes, pump_up_a=up, pump_down_a=down,
-               reset_s=reset, divider_delay_s=dividing.result())
+               reset_s=reset, divider_delay_s=dividing.result(), pump_gain=corner_fit.pulsed_gains(gaining))
 
     # pump noise and spur at the same points
     points = corner_fit.with_pump(fit, points)
@@ -213,6 +214,8 @@ def bench(pool):
     figures, spectra = noise_figures(fit, run, points, offsets, oscillators, pump_noise.result(), edge, spurs)
     write_spectra(folder / "noise_spectra.csv", points, offsets, spectra)
     figures.update(point_figures(points, oscillators, spurs))
+    for point in points:
+        figures[f"pump_gain_ratio_{point['label']}"] = point["pump_gain_ratio"]
     figures.update(oscillator["figures"])
     figures["reset_ps"] = reset * 1e12
     figures["divider_delay_ps"] = fit["divider_delay_s"] * 1e12

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import calibration  # noqa: E402
+import charge_gain  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 import vco  # noqa: E402
@@ -22,7 +23,12 @@ DIVIDE = 16
 TARGET = DIVIDE * FREF
 PHASE_ERROR = 250e-12
 JUDGED_CYCLES = 20
-SETTLE_TIME = 420e-9
+# 520 ns: with the run judged about its static offset, cutting it by TRUNCATED_CYCLES moves the
+# settling figure by well under 1% at every corner, where a final value of the last 20 cycles
+# alone moved it by a quarter at ss (the R1*C1 tail is about 170 ns there).
+SETTLE_TIME = 520e-9
+MODEL_CYCLES = 600
+TRUNCATED_CYCLES = 15
 CURVE_POINTS = 5
 # The first reference edge comes late enough for the detector's hold to be released
 # a nanosecond before it.
@@ -614,16 +620,34 @@ def loop_params(run, kvco, icp, reset_s, delay_s):
     return zdomain.LoopParams(icp=icp, kvco=kvco, n=DIVIDE, fref=FREF, reset_s=reset_s, delay_s=delay_s, **values)
 
 
+def static_offset(offsets, model_offsets, cycles=JUDGED_CYCLES):
+    """The transistor run's final value: its mean over the last cycles less the model's there.
+
+    The model settles about zero, so its mean over the same cycles is the part of the
+    transistor run's mean that is still the R1*C1 tail rather than static offset.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    model_offsets = np.asarray(model_offsets, dtype=float)
+    if offsets.size < cycles or model_offsets.size < offsets.size:
+        raise BenchError(f"the static offset needs {cycles} cycles or more, with the model's response over each")
+    return float(offsets[-cycles:].mean() - model_offsets[offsets.size - cycles:offsets.size].mean())
+
+
 def model_comparison(params, times, offsets, step):
     """Overshoot and 5% settling of the transistor run and of the model on the same step.
 
-    The model has no static offset, so its mean over the judged cycles is the part of the
-    transistor run's mean that is still the R1*C1 tail.
+    The model runs MODEL_CYCLES, long after its tail has died out, and is judged about zero.
+    The transistor run is judged about its static offset. The same comparison with the run
+    TRUNCATED_CYCLES shorter shows how far the run's length still moves the figure.
     """
     try:
-        measured = zdomain.step_metrics(times, offsets, step)
-        model_times, model_offsets = zdomain.step_response(params, step, len(times))
-        model = zdomain.step_metrics(model_times, model_offsets, step)
+        model_times, model_offsets = zdomain.step_response(params, step, max(len(times), MODEL_CYCLES))
+        model = zdomain.step_metrics(model_times, model_offsets, step, final_s=0.0)
+        final = static_offset(offsets, model_offsets)
+        measured = zdomain.step_metrics(times, offsets, step, final_s=final)
+        cut = len(times) - TRUNCATED_CYCLES
+        shorter = zdomain.step_metrics(times[:cut], offsets[:cut], step,
+                                       final_s=static_offset(offsets[:cut], model_offsets))
     except ValueError as error:
         raise BenchError(f"step metrics: {error}")
     return {
@@ -633,7 +657,10 @@ def model_comparison(params, times, offsets, step):
         "model_overshoot_pct": model["overshoot_pct"],
         "settling_ns": measured["settling_ns"],
         "model_settling_ns": model["settling_ns"],
-        "model_tail_offset_ps": float(np.mean(model_offsets[-JUDGED_CYCLES:])) * 1e12,
+        "settling_shorter_run_ns": shorter["settling_ns"],
+        "settling_length_change_pct": relative_error_pct(shorter["settling_ns"], measured["settling_ns"]),
+        "judged_offset_ps": final * 1e12,
+        "model_tail_offset_ps": float(np.mean(model_offsets[len(times) - JUDGED_CYCLES:len(times)])) * 1e12,
     }
 
 
@@ -644,7 +671,8 @@ def main():
     run = spice.corner()
     period = 1 / FREF
     fit = oscillator_fit(run, run["dir"] / "oscillator")
-    icp = pump_current(run, fit["trim"], fit["vtune"])
+    gain = charge_gain.pulsed_gain(run, run["dir"] / "pump_gain", fit["trim"], fit["vtune"])
+    icp = gain["slope_a"]
 
     # The reference edge after release leads the feedback edge by the phase error.
     buffer_delay = reference_delay(run, fit)
@@ -663,7 +691,6 @@ def main():
     comparison = model_comparison(params, result["times"], result["offsets"], step)
     figures = {name: result[name] for name in ("phase_settled_ps", "static_offset_ps", "frequency_error_ppm", "mean_offset_ps")}
     figures.update(comparison)
-    figures["offset_less_model_tail_ps"] = figures["mean_offset_ps"] - comparison["model_tail_offset_ps"]
     figures.update({
         "step_ps": step * 1e12,
         "preset_band": fit["band"],
@@ -672,6 +699,8 @@ def main():
         "trim_difference": fit["d"],
         "kvco_ghz_per_v": fit["kvco"] / 1e9,
         "icp_ua": icp * 1e6,
+        "icp_dc_ua": gain["dc_a"] * 1e6,
+        "pump_gain_ratio": gain["ratio"],
         "divider_delay_ps": fit["delay"] * 1e12,
         "pfd_reset_ps": result["reset_s"] * 1e12,
         "window_clearance_ps": clearance * 1e12,

@@ -251,11 +251,12 @@ def step_response(p, step_s, cycles):
     return np.array(times), np.array(offsets)
 
 
-def step_metrics(times_s, offsets_s, step_s, tail=20, band=0.05):
+def step_metrics(times_s, offsets_s, step_s, tail=20, band=0.05, final_s=None):
     """Overshoot past the final value in percent of the step, and the 5% settling time in s.
 
-    The final value is the mean of the last tail edges, so a static offset does not count as
-    error. Settling is interpolated between the edges that bracket the last exit from the band.
+    The final value is final_s where it is given, and otherwise the mean of the last tail
+    edges, so a static offset does not count as error. Settling is interpolated between the
+    edges that bracket the last exit from the band.
     """
     times = np.asarray(times_s, dtype=float)
     offsets = np.asarray(offsets_s, dtype=float)
@@ -265,7 +266,12 @@ def step_metrics(times_s, offsets_s, step_s, tail=20, band=0.05):
         raise ValueError("times must rise and every value must be finite")
     if step_s == 0 or not np.isfinite(step_s):
         raise ValueError("the step must be finite and non-zero")
-    final = offsets[-tail:].mean()
+    if final_s is None:
+        final = offsets[-tail:].mean()
+    elif np.isfinite(final_s):
+        final = float(final_s)
+    else:
+        raise ValueError("the final value must be finite")
     toward = np.sign(step_s) * (final - offsets)
     overshoot = max(0.0, toward.max()) / abs(step_s) * 100.0
     error = np.abs(offsets - final) - band * abs(step_s)

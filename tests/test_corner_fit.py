@@ -58,7 +58,22 @@ def straight_fit(slope=3.56e9, ratio=1.09, unit=1.25e-6, shift=1.0):
     fit["pump_codes"] = list(range(64))
     fit["pump_up_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(64)]
     fit["pump_down_a"] = [[(16 + code) * unit] * len(fit["pump_vtune"]) for code in range(64)]
+    # A fit on which calibration fails has no lock point to measure a pulsed gain at.
+    try:
+        fit["pump_gain"] = pulsed_gain_of(fit, 1.0)
+    except BenchError:
+        pass
     return fit
+
+
+def pulsed_gain_of(fit, ratio):
+    """An ideal pump's pulsed gain at each calibration lock point: ratio times its DC current."""
+    gains = {}
+    for point in corner_fit.with_pump({k: v for k, v in fit.items() if k != "pump_gain"},
+                                      corner_fit.calibration_points(fit)):
+        gains[point["label"]] = {"code": point["trim"], "vcp": point["vtune"], "slope_a": ratio * point["icp"],
+                                 "dc_a": point["icp"], "ratio": ratio}
+    return gains
 
 
 def test_lock_points_stay_inside_the_guarded_span_and_the_output_range():
@@ -315,3 +330,32 @@ def test_with_pool_hands_the_bench_a_pool_and_passes_its_failure_on():
         corner_fit.with_pool(failing)
     with pytest.raises(RuntimeError):
         seen[-1].submit(lambda: 0)
+
+
+# PULSED GAIN
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_lock_points_take_the_pulsed_gain():
+    fit = straight_fit()
+    fit["pump_gain"] = pulsed_gain_of(fit, 0.9)
+    for point in corner_fit.with_pump(fit, corner_fit.calibration_points(fit)):
+        assert point["icp"] == pytest.approx(0.9 * point["icp_dc"])
+        assert point["pump_gain_ratio"] == pytest.approx(0.9)
+    gain = fit["pump_gain"]["4p0ghz"]
+    gain["code"] += 1
+    with pytest.raises(BenchError):
+        corner_fit.with_pump(fit, corner_fit.calibration_points(fit))
+
+
+def test_pulsed_gains_refuse_a_charge_of_the_wrong_sign():
+    good = {"code": 20, "vcp": 0.35, "slope_a": 38e-6, "dc_a": 40e-6, "ratio": 0.95}
+    assert corner_fit.pulsed_gains({"4p0ghz": Done(good)})["4p0ghz"]["ratio"] == pytest.approx(0.95)
+    with pytest.raises(BenchError):
+        corner_fit.pulsed_gains({"4p0ghz": Done(dict(good, slope_a=-38e-6, ratio=-0.95))})

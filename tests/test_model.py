@@ -41,6 +41,21 @@ def test_doubled_pump_doubles_the_gain():
     assert double["bandwidth_min_mhz"] > 1.6 * base["bandwidth_min_mhz"]
 
 
+def test_pulsed_gain_scales_the_loop_gain():
+    # a pump that delivers half its DC current per unit of offset halves the gain
+    from test_corner_fit import pulsed_gain_of
+    base = model.analyse(straight_fit())[0]
+    fit = straight_fit()
+    fit["pump_gain"] = pulsed_gain_of(fit, 0.5)
+    half = model.analyse(fit)[0]
+    assert half["gain_ratio_min"] == pytest.approx(0.5 * base["gain_ratio_min"], rel=1e-6)
+    assert half["pump_gain_ratio_4p0ghz"] == pytest.approx(0.5)
+    assert half["bandwidth_max_mhz"] < 0.7 * base["bandwidth_max_mhz"]
+    del fit["pump_gain"]["3p5ghz"]
+    with pytest.raises(BenchError):
+        model.analyse(fit)
+
+
 def test_unmeasured_pump_code_fails():
     fit = straight_fit()
     fit["pump_codes"] = [0, 63]

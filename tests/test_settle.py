@@ -176,6 +176,38 @@ def test_model_against_its_own_response_agrees():
     assert result["settling_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["settling_ns"] > 0
     assert result["model_tail_offset_ps"] == pytest.approx(np.mean(offsets[-20:]) * 1e12)
+    assert result["judged_offset_ps"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_static_offset_is_the_mean_less_the_model_tail():
+    model = np.r_[np.linspace(5e-12, 1e-12, 40), np.zeros(60)]
+    assert settle.static_offset(model[:40] + 7e-12, model) == pytest.approx(7e-12)
+    assert settle.static_offset(model[:40] - 3e-12, model) == pytest.approx(-3e-12)
+    assert settle.static_offset(-model[:40], -model) == pytest.approx(0, abs=1e-18)
+    with pytest.raises(measure.MeasureError):
+        settle.static_offset(model[:10], model)
+    with pytest.raises(measure.MeasureError):
+        settle.static_offset(model[:40], model[:30])
+
+
+def test_settling_is_judged_about_the_static_offset():
+    # The run ends while the tail still moves; its static offset of 7 ps must not move the figure.
+    times, offsets = zdomain.step_response(params(), 250e-12, 130)
+    result = settle.model_comparison(params(), times, offsets + 7e-12, 250e-12)
+    assert result["judged_offset_ps"] == pytest.approx(7.0, abs=1e-6)
+    assert result["settling_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["settling_length_change_pct"] == pytest.approx(0.0, abs=1e-6)
+    # judged about the mean of its last 20 cycles instead, the same run settles visibly earlier
+    last_twenty = zdomain.step_metrics(times, offsets, 250e-12)
+    assert last_twenty["settling_ns"] < 0.97 * result["model_settling_ns"]
+
+
+def test_a_loop_with_less_gain_shows_in_settling_and_not_in_the_length_check():
+    weak = settle.loop_params(RUN, 3.56e9, 0.9 * 40e-6, 70e-12, 90e-12)
+    times, offsets = zdomain.step_response(weak, 250e-12, 130)
+    result = settle.model_comparison(params(), times, offsets, 250e-12)
+    assert result["settling_error_pct"] > 2
+    assert result["settling_length_change_pct"] < 2
 
 
 def test_a_loop_twice_as_slow_shows_in_settling():

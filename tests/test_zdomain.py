@@ -141,6 +141,27 @@ def test_metrics_ignore_a_static_offset_and_the_step_sign():
     assert mirrored == pytest.approx(base)
 
 
+def test_metrics_about_a_given_final_value():
+    times = np.arange(30) * 1e-9
+    offsets = np.full(30, 0.2e-12)
+    offsets[:4] = [1.0e-12, 0.5e-12, -0.25e-12, 0.3e-12]
+    about_tail = zdomain.step_metrics(times, offsets, 1e-12)
+    given = zdomain.step_metrics(times, offsets, 1e-12, final_s=0.2e-12)
+    assert given == pytest.approx(about_tail)
+    assert given["overshoot_pct"] == pytest.approx(45)
+    # 0.3 leaves the band about 0.2 at edge 3 and crosses back at 3 + 0.05 / 0.1 edges
+    assert given["settling_ns"] == pytest.approx(3.5)
+    # about 0.16 ps the overshoot is 41%, and 0.3 comes back inside the band at 3 + 0.09 / 0.1 edges
+    lower = zdomain.step_metrics(times, offsets, 1e-12, final_s=0.16e-12)
+    assert lower["overshoot_pct"] == pytest.approx(41)
+    assert lower["settling_ns"] == pytest.approx(3.9)
+    # about zero the 0.2 ps tail never comes back inside the band
+    with pytest.raises(ValueError):
+        zdomain.step_metrics(times, offsets, 1e-12, final_s=0.0)
+    with pytest.raises(ValueError):
+        zdomain.step_metrics(times, offsets, 1e-12, final_s=float("nan"))
+
+
 def test_metrics_of_a_hand_worked_sequence():
     times = np.arange(30) * 1e-9
     offsets = np.zeros(30)
