@@ -93,7 +93,7 @@ wireload: venv
 	        > $$run.log 2>&1; \
 	    echo "wireload: vco at $$name ended with exit $$?, log in $$run.log"; \
 	done
-	$(PY) doc/wire_loads.py $(WIRELOAD_BASE) --wireload $(WIRELOAD) \
+	$(PY) doc/wire_loads.py $(WIRELOAD_BASE) --wireload $(WIRELOAD) --benches doc/benches.md \
 	    $(if $(WIRELOAD_BASE_COMMIT),--base-commit $(WIRELOAD_BASE_COMMIT))
 
 # CROSSINGS

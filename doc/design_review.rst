@@ -61,7 +61,7 @@ The plan was reviewed before design by working concrete cases through it (headro
      - CPU budgets did not close (monitor bench 37 minutes a corner against 10).
      - serious
      - Ladder stepped near the threshold, chop states as short runs with the average preset, 0.7 µs loop run, faults in the CPU table.
-     - CPU time of every bench recorded in the README; the ``monitor`` bench costs 42 to 57 CPU minutes a corner, over its budget
+     - CPU time of every bench recorded in the CI history note; the ``monitor`` bench cost 42 to 57 CPU minutes a corner then, over its budget
    * - m1
      - The forced control voltage cannot settle through R1 into C1 in 64 cycles.
      - minor
@@ -121,7 +121,7 @@ The first transistor loop was reviewed in the same way, with its netlists, bench
      - The CI budget does not close when benches share a fit or run one point a transient.
      - serious
      - Benches share no results; the settling run and the ten-cycle runs are two benches; the oscillator benches step band and vtune in one transient. Later, after CI ran 42 and 52 minutes: the seeded starts run on the ring alone, every transient takes the coarsest step that the solver allows, the settling run paces its step, and the two ten-cycle runs and the logic scenarios run side by side.
-     - CI wall time (24 minutes) and each bench's CPU minutes in the README
+     - CI wall time (24 minutes) and each bench's CPU minutes in the CI history note
    * - B4
      - Trim resolution is ±6.3%, not ±3%.
      - minor

@@ -1,4 +1,4 @@
-"""Plots for the README, drawn from the last bench runs under build/."""
+"""Plots for the bench methods note, drawn from the last bench runs under build/."""
 
 import argparse
 import csv

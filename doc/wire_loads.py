@@ -609,8 +609,16 @@ def crossing_commits(wireload):
 
 
 def relative_path(path):
+    """A run's path as its repository names it: relative to this tree, or to the clone that holds it.
+
+    A sweep may run in a clone of its own, so that the tree does not change under it; a path in no
+    repository goes by its name alone, and the commits name the runs.
+    """
     path = Path(path).resolve()
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    if path.is_relative_to(ROOT):
+        return path.relative_to(ROOT)
+    clone = next((folder for folder in path.parents if (folder / ".git").exists()), None)
+    return path.relative_to(clone) if clone else Path(path.name)
 
 
 def setting_text(settings):
@@ -672,18 +680,19 @@ def document(rows, results, coverage, base_path, commit, wireload, benches):
     return "\n".join(parts)
 
 
-# README
-# The binding margins and the coverage table between markers of their own, each with its sources.
+# BENCH NOTE
+# The binding margins and the coverage table of the bench methods note, between markers of their own,
+# each with its sources.
 
 def table_markers(name):
     return (f"<!-- {name} table begin: written by doc/wire_loads.py, do not edit -->",
             f"<!-- {name} table end -->")
 
 
-def replace_table(text, name, block):
+def replace_table(text, name, block, where="the note"):
     begin, end = table_markers(name)
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
-        raise WireLoadError(f"the README needs one {name} table between its markers")
+        raise WireLoadError(f"{where} needs one {name} table between its markers")
     head, rest = text.split(begin)
     _, tail = rest.split(end)
     return f"{head}{begin}\n{block}\n{end}{tail}"
@@ -696,8 +705,8 @@ def with_notes(sentence, table, notes):
     return "\n".join(parts)
 
 
-def readme_tables(rows, results, coverage, base_path, commit, wireload, benches):
-    """{marker name: block} of the README's tables."""
+def note_tables(rows, results, coverage, base_path, commit, wireload, benches):
+    """{marker name: block} of the bench methods note's tables."""
     notes = Notes()
     margins = margin_table(rows, results, notes, binding_only=True)
     margins_sentence = (f"Margins at wire_scale 1 ({relative_path(base_path)}, commit {commit}) and 2 "
@@ -713,7 +722,7 @@ def readme_tables(rows, results, coverage, base_path, commit, wireload, benches)
             "coverage": with_notes(coverage_sentence, crossings, coverage_notes)}
 
 
-def read_readme(path):
+def read_note(path):
     path = Path(path)
     if not path.is_file():
         raise WireLoadError(f"{path} is missing")
@@ -729,8 +738,9 @@ def main(argv=None):
     parser.add_argument("--output", default=OUTPUT, type=Path)
     parser.add_argument("--margins", action="store_true",
                         help="print the binding rows' margin table instead of writing the document")
-    parser.add_argument("--readme", type=Path,
-                        help="README whose margins and coverage tables are rewritten as well as the document")
+    parser.add_argument("--benches", type=Path,
+                        help="bench methods note (doc/benches.md) whose margins and coverage tables are rewritten "
+                             "as well as the document")
     arguments = parser.parse_args(argv)
     try:
         rows = read_rows()
@@ -746,19 +756,19 @@ def main(argv=None):
         benches = sorted({row["bench"] for row in rows if scaled(row)}, key=bench_order(rows))
         commit = base_commit(arguments.values, arguments.base_commit)
         text = document(rows, results, coverage, arguments.values, commit, arguments.wireload, benches)
-        if arguments.readme:
-            readme = read_readme(arguments.readme)
-            for name, block in readme_tables(rows, results, coverage, arguments.values, commit,
-                                             arguments.wireload, benches).items():
-                readme = replace_table(readme, name, block)
+        if arguments.benches:
+            note = read_note(arguments.benches)
+            for name, block in note_tables(rows, results, coverage, arguments.values, commit,
+                                           arguments.wireload, benches).items():
+                note = replace_table(note, name, block, arguments.benches.name)
     except WireLoadError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     arguments.output.write_text(text)
     print(f"wrote {arguments.output}")
-    if arguments.readme:
-        arguments.readme.write_text(readme)
-        print(f"wrote the margins and coverage tables in {arguments.readme}")
+    if arguments.benches:
+        arguments.benches.write_text(note)
+        print(f"wrote the margins and coverage tables in {arguments.benches}")
     return 0
 
 

@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
 
 import datasheet  # noqa: E402
+import register_tables  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -154,27 +156,41 @@ def test_numbers_keep_three_figures_and_a_true_minus():
     assert datasheet.number(-3.0) == "−3"
 
 
-def test_the_controller_register_table_is_taken_whole():
-    text = "## Ports\n\n| a | b |\n|---|---|\n| 1 | 2 |\n\n## Registers\n\nIntro.\n\n| Addr | Name |\n|---|---|\n| 0x0 | CONTROL |\n\nAfter.\n"
-    assert datasheet.section_table(text, "Registers") == "| Addr | Name |\n|---|---|\n| 0x0 | CONTROL |"
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.section_table(text, "Clocks")
-
-
 def test_the_readme_block_is_replaced_between_its_markers():
     text = f"head\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\ntail\n"
     assert datasheet.replace_block(text, "new") == f"head\n{datasheet.README_BEGIN}\nnew\n{datasheet.README_END}\ntail\n"
     with pytest.raises(datasheet.DatasheetError):
         datasheet.replace_block("no markers\n", "new")
+    swapped = f"head\n{datasheet.README_END}\nold\n{datasheet.README_BEGIN}\ntail\n"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_block(swapped, "new")
+
+
+TABLES = {"pins": "pins note\n\n| Pin |\n|---|\n| ref_in |", "registers": "registers note\n\n| Addr |\n|---|\n| 0x2 |"}
 
 
 def test_the_datasheet_names_its_run_and_every_row():
     rows, corners, values, statuses, pending = inputs()
-    text = datasheet.datasheet(rows, corners, values, statuses, pending, "| a |\n|---|\n| b |", "CI run on abc1234")
+    text = datasheet.datasheet(rows, corners, values, statuses, pending, TABLES, "CI run on abc1234")
     assert "CI run on abc1234" in text
     for row in rows:
         assert f"| {row['name']} " in text
     assert "| ss | SS | 0.665 V | 110 °C | 1.2 | 1.2 |" in text
+
+
+def test_the_datasheet_carries_the_rtl_tables_between_markers_and_the_trim_form():
+    rows, corners, values, statuses, pending = inputs()
+    text = datasheet.datasheet(rows, corners, values, statuses, pending, TABLES, "CI run on abc1234")
+    for name, block in TABLES.items():
+        assert register_tables.marked(name, block) in text
+    registers = text.split("## Registers\n", 1)[1].split("\n## ", 1)[0]
+    assert datasheet.TRIM_FORM in registers
+    assert "4-bit current trim" in datasheet.TRIM_FORM and "(16 + code) × 1.25 µA at tt" in datasheet.TRIM_FORM
+    assert "codes 0 to 63" in datasheet.TRIM_FORM and "3.5" in datasheet.TRIM_FORM and "2.94" in datasheet.TRIM_FORM
+
+
+def test_the_project_datasheet_states_the_trim_form():
+    assert datasheet.TRIM_FORM in (ROOT / "doc" / "datasheet.md").read_text()
 
 
 # RUN TABLES
@@ -255,5 +271,44 @@ def test_a_run_table_is_replaced_between_its_own_markers():
     text = f"a\n{begin}\nold\n{end}\nb\n{other_begin}\nkept\n{other_end}\n"
     result = datasheet.replace_table(text, "oscillator", "new")
     assert f"{begin}\nnew\n{end}" in result and "kept" in result and "old" not in result
-    with pytest.raises(datasheet.DatasheetError, match="calibration"):
-        datasheet.replace_table(text, "calibration", "new")
+    with pytest.raises(datasheet.DatasheetError, match="benches.md needs one calibration table"):
+        datasheet.replace_table(text, "calibration", "new", "benches.md")
+
+
+# MAIN
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    """A spec folder of the case's run, the case's limits, and a README and two notes with their markers."""
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    for name in ("values.csv", "table.md"):
+        (spec / name).write_text((CASES / name).read_text())
+    (tmp_path / "config.toml").write_text("")
+    monkeypatch.setattr(datasheet, "LIMITS", CASES / "limits.toml")
+    monkeypatch.setattr(datasheet, "CONFIG", tmp_path / "config.toml")
+    monkeypatch.setattr(datasheet, "PENDING", CASES / "pending")
+    (tmp_path / "README.md").write_text(f"intro\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\nrest\n")
+    (tmp_path / "benches.md").write_text("\n".join(
+        "\n".join(datasheet.table_markers(name)) for name in datasheet.RUN_TABLES) + "\n")
+    (tmp_path / "ci_history.md").write_text("\n".join(datasheet.table_markers("cpu")) + "\n")
+    return tmp_path
+
+
+def test_main_writes_the_datasheet_and_the_readme_results(run):
+    assert datasheet.main([str(run / "spec"), "--run", "CI run on abc1234", "--output", str(run / "datasheet.md"),
+                           "--readme", str(run / "README.md")]) == 0
+    readme = (run / "README.md").read_text()
+    assert readme.startswith("intro\n") and readme.endswith("rest\n") and "| coverage_low |" in readme
+    text = (run / "datasheet.md").read_text()
+    assert "| 0x2 | TRIM_SET | rw | 0x10 (16) | [5:0] pump trim" in text
+    assert "| 0xE | TRIM | ro | 0x10 (16) | [5:0] cp_trim output |" in text
+
+
+def test_main_writes_nothing_when_a_note_cannot_be_filled(run):
+    before = {name: (run / name).read_text() for name in ("README.md", "benches.md", "ci_history.md")}
+    assert datasheet.main([str(run / "spec"), "--run", "CI run on abc1234", "--output", str(run / "datasheet.md"),
+                           "--readme", str(run / "README.md"), "--benches", str(run / "benches.md"),
+                           "--history", str(run / "ci_history.md")]) == 1
+    assert not (run / "datasheet.md").exists()
+    assert {name: (run / name).read_text() for name in before} == before

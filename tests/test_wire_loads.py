@@ -314,6 +314,31 @@ def test_the_base_commit_comes_from_a_ci_folder_or_must_be_given(tmp_path):
         wire_loads.base_commit(tmp_path / "values.csv", None)
 
 
+def test_a_run_folder_is_named_relative_to_its_repository(tmp_path):
+    clone = tmp_path / "sweep"
+    (clone / ".git").mkdir(parents=True)
+    (clone / "build" / "wireload").mkdir(parents=True)
+    assert wire_loads.relative_path(clone / "build" / "wireload") == Path("build/wireload")
+    assert wire_loads.relative_path(ROOT / "build" / "ci_34bcf8c" / "values.csv") == Path("build/ci_34bcf8c/values.csv")
+    assert wire_loads.relative_path(tmp_path / "wireload") == Path("wireload")
+
+
+def test_the_document_and_note_tables_name_no_folder_of_the_machine(tree):
+    add_coverage(tree)
+    (tree / ".git").mkdir()
+    rows, results = results_of(tree)
+    _, coverage = coverage_of(tree)
+    arguments = (rows, results, coverage, tree / "base" / "values.csv", "a436ae0", tree / "wireload", ["vco", "loop"])
+    text = wire_loads.document(*arguments)
+    assert "figures in base/values.csv (commit a436ae0" in text.splitlines()[0]
+    assert "runs under wireload (commits 52d8ade (vco)" in text.splitlines()[0]
+    blocks = wire_loads.note_tables(*arguments)
+    assert "(base/values.csv, commit a436ae0) and 2 (`make wireload` under wireload, commits" in blocks["margins"]
+    assert "`make wireload` under wireload, at the corners" in blocks["coverage"]
+    for found in (text, *blocks.values()):
+        assert str(tree) not in found and str(tree.parent) not in found
+
+
 def test_a_missing_commit_record_fails(tree):
     (tree / "wireload" / "loop.commit").unlink()
     with pytest.raises(WireLoadError, match="loop.commit"):
@@ -743,9 +768,9 @@ def test_a_crossing_run_without_its_commit_record_fails(coverage_tree):
         wire_loads.crossing_commits(coverage_tree / "wireload")
 
 
-# README
+# BENCH NOTE
 
-README = """# Design
+NOTE = """# Design
 
 Text before.
 
@@ -764,7 +789,7 @@ Text after.
 
 
 def test_a_table_is_written_between_its_markers():
-    text = wire_loads.replace_table(README, "coverage", "new line 1\nnew line 2")
+    text = wire_loads.replace_table(NOTE, "coverage", "new line 1\nnew line 2")
     assert "old coverage" not in text and "old margins" in text
     assert ("<!-- coverage table begin: written by doc/wire_loads.py, do not edit -->\nnew line 1\nnew line 2\n"
             "<!-- coverage table end -->\n\nText after.\n") in text
@@ -773,17 +798,17 @@ def test_a_table_is_written_between_its_markers():
 
 
 BEGIN = "<!-- coverage table begin: written by doc/wire_loads.py, do not edit -->"
-SWAPPED = (README.replace("<!-- coverage table end -->", "<!-- end -->").replace(BEGIN, "<!-- coverage table end -->")
+SWAPPED = (NOTE.replace("<!-- coverage table end -->", "<!-- end -->").replace(BEGIN, "<!-- coverage table end -->")
            .replace("<!-- end -->", BEGIN))
 
 
 @pytest.mark.parametrize("text", [
-    README.replace(BEGIN + "\n", ""),
-    README.replace("<!-- coverage table end -->\n", ""),
-    README + "<!-- coverage table end -->\n",
-    README + BEGIN + "\n",
+    NOTE.replace(BEGIN + "\n", ""),
+    NOTE.replace("<!-- coverage table end -->\n", ""),
+    NOTE + "<!-- coverage table end -->\n",
+    NOTE + BEGIN + "\n",
     SWAPPED,
-    README.replace("written by doc/wire_loads.py", "written by doc/datasheet.py"),
+    NOTE.replace("written by doc/wire_loads.py", "written by doc/datasheet.py"),
 ])
 def test_a_missing_doubled_or_swapped_marker_fails(text):
     with pytest.raises(WireLoadError, match="coverage table"):
@@ -839,7 +864,7 @@ def project(tree, monkeypatch):
     monkeypatch.setattr(wire_loads, "LIMITS", tree / "limits.toml")
     monkeypatch.setattr(wire_loads, "CONFIG", tree / "config.toml")
     monkeypatch.setattr(wire_loads, "PENDING", tree / "pending")
-    (tree / "README.md").write_text(README)
+    (tree / "benches.md").write_text(NOTE)
     return tree
 
 
@@ -848,9 +873,9 @@ def run_main(project, *options):
                             "--base-commit", "a436ae0", "--output", str(project / "wire_loads.md"), *options])
 
 
-def test_the_readme_option_writes_both_tables_with_their_sources(project):
-    assert run_main(project, "--readme", str(project / "README.md")) == 0
-    text = (project / "README.md").read_text()
+def test_the_benches_option_writes_both_tables_with_their_sources(project):
+    assert run_main(project, "--benches", str(project / "benches.md")) == 0
+    text = (project / "benches.md").read_text()
     assert "old margins" not in text and "old coverage" not in text and text.endswith("Text after.\n")
     margins = text.split("<!-- margins table begin: written by doc/wire_loads.py, do not edit -->\n", 1)[1]
     margins = margins.split("<!-- margins table end -->", 1)[0]
@@ -872,21 +897,21 @@ def test_the_readme_option_writes_both_tables_with_their_sources(project):
 @pytest.mark.parametrize("marker", [
     "<!-- margins table end -->\n", "<!-- coverage table begin: written by doc/wire_loads.py, do not edit -->\n",
 ])
-def test_the_readme_option_writes_nothing_when_a_marker_is_missing(project, marker):
-    (project / "README.md").write_text(README.replace(marker, ""))
-    assert run_main(project, "--readme", str(project / "README.md")) == 1
-    assert (project / "README.md").read_text() == README.replace(marker, "")
+def test_the_benches_option_writes_nothing_when_a_marker_is_missing(project, marker):
+    (project / "benches.md").write_text(NOTE.replace(marker, ""))
+    assert run_main(project, "--benches", str(project / "benches.md")) == 1
+    assert (project / "benches.md").read_text() == NOTE.replace(marker, "")
     assert not (project / "wire_loads.md").exists()
 
 
-def test_the_readme_option_fails_on_a_missing_readme(project):
-    assert run_main(project, "--readme", str(project / "NOTES.md")) == 1
+def test_the_benches_option_fails_on_a_missing_note(project):
+    assert run_main(project, "--benches", str(project / "notes.md")) == 1
     assert not (project / "wire_loads.md").exists()
 
 
-def test_without_the_readme_option_the_readme_is_left_alone(project):
+def test_without_the_benches_option_the_note_is_left_alone(project):
     assert run_main(project) == 0
-    assert (project / "README.md").read_text() == README
+    assert (project / "benches.md").read_text() == NOTE
     assert "## Coverage at the crossings" in (project / "wire_loads.md").read_text()
 
 

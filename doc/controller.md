@@ -20,19 +20,23 @@ The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a
 
 `force` is a reserved word in SystemVerilog, so the port is declared as the escaped identifier `\force `. Its name is `force` in the netlist and in cocotb (`dut.force`).
 
+<!-- ports table begin: written by doc/register_tables.py, do not edit -->
+Written by `doc/register_tables.py` from `rtl/pll_ctrl.sv`, with the reset values that Icarus reads with rst_n held low.
+
 | Port | Dir | Width | Reset | Function |
 |---|---|---|---|---|
-| ref_clk | in | 1 | | reference from refbuf, 218.75 to 281.25 MHz |
-| fb_clk | in | 1 | | divider output, equal to fref in lock |
-| rst_n | in | 1 | | asynchronous reset, active low, released through a synchroniser in each clock domain |
-| reg_we | in | 1 | | register write strobe, taken on the rising ref_clk edge |
-| reg_addr | in | 4 | | register address |
-| reg_wdata | in | 8 | | write data |
-| reg_rdata | out | 8 | | read data of reg_addr, combinational from the registers |
-| pfd_up, pfd_dn | in | 1 each | | PFD outputs, sampled on the rising edges of ref_late and fb_late |
-| ref_late | in | 1 | | ref_clk delayed by about 1/16 of a cycle (lock_delay) |
-| fb_late | in | 1 | | fb_clk delayed by a second lock_delay cell, matched to ref_late's |
-| mon_out | in | 1 | | monitor comparator decision, 1 when the XOR average is above vref_mon with mon_swap = 0 |
+| ref_clk | in | 1 |  | reference from refbuf, 218.75 to 281.25 MHz |
+| fb_clk | in | 1 |  | divider output, equal to fref in lock |
+| rst_n | in | 1 |  | asynchronous reset, active low, released through a synchroniser in each clock domain |
+| reg_we | in | 1 |  | register write strobe, taken on the rising ref_clk edge |
+| reg_addr | in | 4 |  | register address |
+| reg_wdata | in | 8 |  | write data |
+| reg_rdata | out | 8 |  | read data of reg_addr, combinational from the registers |
+| pfd_up | in | 1 |  | PFD up output, sampled on the rising edges of ref_late and fb_late |
+| pfd_dn | in | 1 |  | PFD down output, sampled on the rising edges of ref_late and fb_late |
+| ref_late | in | 1 |  | ref_clk delayed by about 1/16 of a cycle (lock_delay) |
+| fb_late | in | 1 |  | fb_clk delayed by a second lock_delay cell, matched to ref_late's |
+| mon_out | in | 1 |  | monitor comparator decision, 1 when the XOR average is above vref_mon with mon_swap = 0 |
 | band | out | 4 | 8 | oscillator band, 0 slowest |
 | cp_trim | out | 6 | 16 | pump current trim, (16 + code) × 1.25 µA at tt |
 | cp_en | out | 1 | 0 | pump enable |
@@ -48,29 +52,34 @@ The controller `pll_ctrl` is synthesisable SystemVerilog in `rtl/`, one module a
 | mon_clk | out | 1 | 0 | comparator clock, ref_clk / 8 from a counter |
 | lock | out | 1 | 0 | lock flag |
 | loss_of_lock | out | 1 | 0 | set by a loss of lock, cleared when lock qualifies again or calibration restarts |
+<!-- ports table end -->
 
 ## Registers
 
 The registers are 8 bits wide and are written on ref_clk, so nothing can be written while the reference is stopped. Bits not listed read 0.
 
+<!-- registers table begin: written by doc/register_tables.py, do not edit -->
+Written by `doc/register_tables.py` from `rtl/pll_ctrl_registers.sv` and its connections in `rtl/pll_ctrl.sv`, with the reset values that Icarus reads with rst_n held low.
+
 | Addr | Name | Access | Reset | Contents |
 |---|---|---|---|---|
 | 0x0 | CONTROL | rw | 0x00 | [0] start, a write of 1 restarts calibration and reads back 0; [1] band_manual, use BAND_SET and skip the search; [2] trim_manual, use TRIM_SET and skip the trim; [3] code_manual, hold forcing at CODE_SET with the loop open; [4] monitor_start, a write of 1 starts a reading and reads back 0; [5] self_test_start, a write of 1 starts a self-test and reads back 0 |
 | 0x1 | BAND_SET | rw | 0x08 | [3:0] band for band_manual |
-| 0x2 | TRIM_SET | rw | 0x10 | [5:0] trim for trim_manual |
-| 0x3 | CODE_SET | rw | 0x10 | [4:0] ladder code for code_manual |
-| 0x4 | TRIM_TARGET | rw | 212 | loop-gain target / 16 of the trim rule |
-| 0x5 | BAND_GUARD | rw | 4 | band acceptance guard in counts of a 256-cycle count |
-| 0x6 | STATUS | ro | 0x00 | [0] lock, [1] loss_of_lock, [2] cal_done, [3] cal_error, [4] monitor_valid, [5] monitor_busy |
-| 0x7 | CAL_ERROR | ro | 0x00 | cause of cal_error, one bit set (table below) |
+| 0x2 | TRIM_SET | rw | 0x10 (16) | [5:0] pump trim for trim_manual, (16 + code) × 1.25 µA at tt |
+| 0x3 | CODE_SET | rw | 0x10 (16) | [4:0] ladder code for code_manual |
+| 0x4 | TRIM_TARGET | rw | 0xD4 (212) | [7:0] loop-gain target / 16 of the trim rule |
+| 0x5 | BAND_GUARD | rw | 0x04 | [7:0] band acceptance guard in counts of a 256-cycle count |
+| 0x6 | STATUS | ro | 0x00 | [0] lock; [1] loss_of_lock; [2] cal_done; [3] cal_error; [4] monitor_valid; [5] monitor_busy |
+| 0x7 | CAL_ERROR | ro | 0x00 | [4:0] cause of cal_error, one bit set (controller description, "Calibration errors") |
 | 0x8 | BAND | ro | 0x08 | [3:0] band output |
-| 0x9 | COUNT_LOW | ro | 0x00 | N_low[7:0] |
-| 0xA | COUNT_HIGH | ro | 0x00 | N_high[7:0] |
-| 0xB | COUNT_MSB | ro | 0x00 | [1:0] N_low[9:8], [3:2] N_high[9:8] |
+| 0x9 | COUNT_LOW | ro | 0x00 | [7:0] N_low[7:0] |
+| 0xA | COUNT_HIGH | ro | 0x00 | [7:0] N_high[7:0] |
+| 0xB | COUNT_MSB | ro | 0x00 | [1:0] N_low[9:8]; [3:2] N_high[9:8] |
 | 0xC | MONITOR | ro | 0x00 | [6:0] last monitor reading, 64 at 90°, 0.3125° a step |
-| 0xD | CODE | ro | 0x10 | [4:0] ladder_code output |
-| 0xE | TRIM | ro | 0x10 | [5:0] cp_trim output |
-| 0xF | SELF_TEST | ro | 0x00 | [3:0] fault code of the last self-test (Monitor self-test below), [4] done, [5] pass, [6] busy |
+| 0xD | CODE | ro | 0x10 (16) | [4:0] ladder_code output |
+| 0xE | TRIM | ro | 0x10 (16) | [5:0] cp_trim output |
+| 0xF | SELF_TEST | ro | 0x00 | [3:0] fault code of the last self-test (controller description, "Monitor self-test"); [4] done; [5] pass; [6] busy |
+<!-- registers table end -->
 
 STATUS bits 0 and 1 are the lock and loss_of_lock pins, so they follow the watchdog without waiting for ref_clk. monitor_busy is also set while a self-test runs. N_low and N_high are the trim counts of the last calibration. They are cleared at the start of a calibration and stay 0 under trim_manual. Counts of 1024 to 2047 read 1023, and the 11-bit counter cannot represent more.
 
@@ -293,6 +302,8 @@ Every flop has an asynchronous reset, and there are no latches and no initial bl
 ## Checks
 
 `tests/test_rtl.py` compiles `rtl/` with Icarus (`iverilog -g2012`), synthesises `pll_ctrl` with Yosys through read_slang and requires no latch and an asynchronous reset on every flop, and applies the planted fault `tests/faults/lock_phase_window.patch` to a copy of `rtl/` and compiles the result. It also drives the phase sampler alone from a tri-state PFD model with 250 ps delays and a 100 ps reset pulse: a feedback edge 140 ps early or late passes, one 160 ps early or late misses at every edge, as do a quarter-cycle lead and a missing edge, and a single miss reaches phase_miss two reference edges later (also one edge earlier for a lead of 300 ps). The fault removes the phase-window condition, so lock qualifies on the count alone. The self-checking logic bench closes the controller's loops around the loop model and carries the scenarios. It includes calibration that cannot succeed, a target high in a band step, the reference stopped and restored, slow slips of one and two counts a window, the loop drifted out of range at 0.4% low (`drift_out_of_range`), and a loop 0.1% high and 0.1% low at its first acquisition (`drift_0.1_percent_high_from_release`, `drift_0.1_percent_low_from_release`), in all of which lock must never assert. Scenarios that start in lock wait for the self-test after calibration to end.
+
+`tests/test_register_tables.py` writes the port and register tables from the RTL as `doc/register_tables.py` does, with each reset value read from Icarus with rst_n held low, and fails when a table here or in the datasheet differs: a changed width, reset, access or address fails the unit tests until the tables are written again.
 
 The bench's comparator model follows mon_test. Under it a healthy XOR averages 0 V, 56 codes below code 0, and one with an input stuck averages VDD/2. A stuck comparator output holds mon_out at 0 or 1. Each self-test case compares SELF_TEST with the fault code that the self-test's rule gives on the model's settled decisions, checks done, pass and busy and the MONITOR reading, and requires mon_test high for the 40 cycles of the XOR-input step alone, with 20 cycles between each mon_test change and the next decision.
 

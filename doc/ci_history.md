@@ -1,0 +1,56 @@
+# CI history
+
+CI is `.ci/run` on a clean clone. It installs make and Icarus if they are missing, checks that ngspice, signoff, Python, Icarus, Yosys, OpenROAD and OpenSTA are installed and that `PDK_ROOT` and `FLOW_HOME` hold the kit and the stock flow, and runs `make test`. We run it with `../shared` beside the clone, an empty HOME and CI=true, on the 8 cores of one machine, and record each run here with its commit. The README's results table and the section tables of the bench methods note are of the run on 34bcf8c.
+
+## Runs
+
+| Commit | Wall time | Last line | Bench jobs | Planted faults |
+|---|---|---|---|---|
+| 4a5ed25 | 21.7 minutes | SIGNOFF PASS | 25 of 25 items in 981 s, 117 CPU minutes | 4 of 4 in 286 s |
+| 2740c27 | 22.6 minutes | SIGNOFF PASS | every printed figure but the times as on 4a5ed25 | |
+| 34bcf8c | 34.2 minutes | SIGNOFF PASS | 25 of 25 items in 1648 s, 157 CPU minutes | 4 of 4 in 358 s |
+| 38ef2ae | 28.0 minutes | SIGNOFF OPEN | 26 of 27 items in 1338 s | 4 of 4 in 311 s |
+
+- **4a5ed25.** 1301 s from the start of `.ci/run` to its end, about a minute of it set-up and the unit tests. The plots in the bench methods note come from its settle, vco and noise runs. Every printed figure of the benches was the same when a bench ran twice at one corner, because each thread and each job keeps its own step ladder.
+- **34bcf8c.** 2050 s from the start of `.ci/run` to its end, with 807 unit tests passed, over the 30-minute aim. The machine was not quiet: a three-thread `monitor` run and short XOR runs shared it for the first ten minutes, and the three-corner `monitor` run of the wire-load sweep (nine threads) for the last four. Against the run on 4a5ed25 the benches printed 157 CPU minutes where they had printed 117. The junction capacitance slows every transient a little, and the `monitor` bench went from 9 to 10.6 to 13 to 15 CPU minutes a corner with the larger XOR and chopper and the extra late reads near threshold.
+- **38ef2ae.** 28.0 minutes (11:34:55 to 12:02:56 from the start of `.ci/run` to its end) with nothing else running. The open item is `model_settling` at ss (13.05% against 10%), which is in `signoff/pending`. Every other row was met at every corner, including `static_phase_offset` (2.61 / 4.61 / 0.46 ps at tt / ss / ff) and the two lock-window rows (least 109.2 / 131.8 / 100.9 ps, widest 143.5 / 178.2 / 128.6 ps). The README's results table is still from the run on 34bcf8c.
+
+## Time of the run on 34bcf8c
+
+CPU minutes a corner, as each bench printed them:
+
+<!-- cpu table begin: written by doc/datasheet.py, do not edit -->
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 4.0 | 4.7 | 4.7 |
+| iq | 6.5 | 6.2 | 8.9 |
+| starts | 2.3 | 2.4 | 2.2 |
+| monitor | 12.9 | 15.2 | 13.3 |
+| model | 3.9 | 4.3 | 3.6 |
+| noise | 6.2 | 6.7 | 5.9 |
+| settle | 3.7 | 3.4 | 4.6 |
+| loop | 6.7 | 4.6 | 8.3 |
+| logic | 2.3 |  |  |
+| flow | 9.4 |  |  |
+<!-- cpu table end -->
+
+signoff starts the jobs in the order of the configuration, eight at a time. Wall minutes of each job in the run on 34bcf8c, read from the times of its files (the job's command file to its log's last write); the `monitor` jobs ran three threads each on a machine that carried more threads than cores, which stretched every job:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 7.0 | 8.8 | 8.8 |
+| iq | 6.5 | 6.3 | 11.2 |
+| starts | 2.8 | 2.7 | 2.7 |
+| monitor | 12.6 | 14.9 | 13.3 |
+| model | 6.4 | 7.8 | 6.8 |
+| noise | 8.1 | 7.5 | 5.9 |
+| settle | 8.0 | 7.3 | 9.4 |
+| loop | 7.9 | 5.8 | 7.9 |
+| logic | 2.0 | | |
+| flow | 7.1 | | |
+
+## Release check
+
+`signoff run signoff/agoquadringpll.toml --release` has not run on 34bcf8c. It ran once, on a clean clone of 4a5ed25 right after that commit's CI run, with `make loop-full` running beside it. It ended SIGNOFF PASS (exit 0) after 27.2 minutes: 25 of 25 items in 1260 s and the faults 4 of 4 in 370 s, with the same figures as the CI run. Nothing stood in its way:
+- a stretch row is printed and gates nothing in a release run either: `static_phase_offset`, missed at ss (12.4 ps against 10), stands as a note, as in the normal run;
+- the pending list then held only the project's own keys (`crossing_runs` and `ci_wall_time`), which signoff prints but does not judge, so they did not stop the release. They stay open as our own items all the same.
