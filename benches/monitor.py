@@ -22,6 +22,7 @@ SEEDS = tuple(range(1, 11))
 SKEWS = (-10, -5, 0, 5, 10)
 SELF_TEST_SEED = 1
 SELF_TEST_SKEWS = (-10, 0, 10)
+FAULT_SKEW = 0
 THREADS = 3
 
 # Chop states in the controller's order: mon_chop[0] swaps the XOR ports, mon_chop[1] inverts Q.
@@ -32,7 +33,6 @@ WINDOW_START = 56
 STEP_DEG = 0.3125
 MIDDLE = 64
 SATURATION = 127
-SPREAD_LIMIT = 8
 SETTLE_TOLERANCE = 0.25
 REFERENCE_CYCLES = 12
 REFERENCE_HIGHEST = 281.25e6
@@ -83,7 +83,10 @@ PRESET_NODES = ("xmon.average", "xmon.average_mid")
 VREF_STEPS = ((0, 31), (31, 30), (30, 31), (31, 0), (0, 1))
 VREF_WINDOW = 150e-9
 
-# Self-test fault bits
+# SELF-TEST
+# The controller's AGREEMENT_SPAN. The bench fails when it does not clear the healthy spread's
+# mean + 3 sigma over the seeds and skews.
+SPREAD_LIMIT = 24
 ENDS, XOR_INPUTS, WINDOW, AGREEMENT = 1, 2, 4, 8
 
 
@@ -162,6 +165,55 @@ def chop_spread(contributions):
     if len(contributions) != len(STATES):
         raise BenchError("a spread needs four chop states")
     return max(contributions) - min(contributions)
+
+
+def spread_statistic(spreads):
+    """Mean, sample sigma, mean + 3 sigma and largest of a set of chop spreads, in half codes."""
+    try:
+        values = np.asarray(spreads, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"chop spreads {spreads!r} are not numbers")
+    if values.ndim != 1 or values.size < 2:
+        raise BenchError("the spread statistic needs two spreads or more")
+    if not np.all(np.isfinite(values)) or np.any(values < 0) or np.any(values != np.round(values)):
+        raise BenchError("a chop spread is not a whole number of half codes at or above 0")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    return {"mean": mean, "sigma": sigma, "mean_3sigma": mean + 3.0 * sigma, "max": float(np.max(values))}
+
+
+def limit_margin(limit, statistic):
+    """Half codes by which the agreement limit clears the healthy spread's mean + 3 sigma."""
+    figure = statistic.get("mean_3sigma") if isinstance(statistic, dict) else None
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in (limit, figure)):
+        raise BenchError("the limit's margin needs a finite limit and a finite mean + 3 sigma")
+    return float(limit - figure)
+
+
+def reading_faults(results, contributions, limit=SPREAD_LIMIT):
+    """Window and agreement bits of the self-test from one reading's search results and thresholds."""
+    if len(results) != 2 * len(STATES):
+        raise BenchError("the self-test needs eight search results")
+    code = 0
+    if not all(1 <= result <= CODES - 2 for result in results):
+        code |= WINDOW
+    if chop_spread(contributions) > limit:
+        code |= AGREEMENT
+    return code
+
+
+def controller_search(above):
+    """The controller's five-step search from code 16: the highest code whose corrected decision is 1, else 0."""
+    result, bit, code = 0, CODES // 2, CODES // 2
+    while bit:
+        decision = above(code)
+        if decision not in (0, 1):
+            raise BenchError(f"decision {decision!r} at code {code} is not 0 or 1")
+        if decision:
+            result = code
+        bit >>= 1
+        code = result | bit
+    return result
 
 
 # MEASUREMENT
@@ -265,15 +317,11 @@ def self_test_code(ends, xor_inputs, results, contributions):
         raise BenchError("the self-test needs both swap states at each end and with mon_test set")
     if len(results) != 2 * len(STATES) or len(contributions) != len(STATES):
         raise BenchError("the self-test needs eight search results and four thresholds")
-    code = 0
+    code = reading_faults(results, contributions)
     if not (ends[(0, 0)] == ends[(0, 1)] == 1 and ends[(31, 0)] == ends[(31, 1)] == 0):
         code |= ENDS
     if xor_inputs[0] or xor_inputs[1]:
         code |= XOR_INPUTS
-    if not all(1 <= result <= CODES - 2 for result in results):
-        code |= WINDOW
-    if chop_spread(contributions) > SPREAD_LIMIT:
-        code |= AGREEMENT
     return code
 
 
@@ -470,8 +518,10 @@ def nodeset(start, levels):
 class Sample:
     """One mismatch seed at one skew on one monitor netlist."""
 
-    def __init__(self, run, seed, skew, folder, level="monitor", sensitivity=(0.0, 1.0), nodes=None):
+    def __init__(self, run, seed, skew, folder, level="monitor", sensitivity=(0.0, 1.0), nodes=None,
+                 controller=False):
         self.run = run
+        self.controller = controller
         self.vdd = run["vdd"]
         self.seed = seed
         self.skew = skew
@@ -596,23 +646,33 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
         tag, first, average, preset = self.settled(chop0, chop1, test, guess)
         threshold = average / self.vdd * STRING_UNITS - WINDOW_START
         above = {0: {}, 1: {}}
-        misses, drifts = [], []
+        misses, drifts, results = [], [], []
+
+        def decided(code, swap):
+            above[swap][code], miss, drift = self.decide(chop0, chop1, test, code, swap, preset, average, tag)
+            misses.append(abs(miss))
+            drifts.append(abs(drift))
+            return above[swap][code]
+
         for swap in (0, 1):
+            # A faulted monitor can put the change anywhere or nowhere, so its search takes the
+            # controller's five steps rather than stepping one code at a time.
+            if self.controller:
+                results.append(controller_search(lambda code: decided(code, swap)))
+                continue
             # Each swap state starts where the last chop state put the comparator's offset.
             start = int(np.clip(np.floor(threshold + self.offsets[swap]), 0, CODES - 1))
             while (code := next_code(above[swap], start)) is not None:
-                above[swap][code], miss, drift = self.decide(chop0, chop1, test, code, swap, preset, average, tag)
-                misses.append(abs(miss))
-                drifts.append(abs(drift))
-            result = search_result(above[swap])
-            if 0 < result < CODES - 1:
-                self.offsets[swap] = result + 0.5 - threshold
+                decided(code, swap)
+            results.append(search_result(above[swap]))
+            if 0 < results[-1] < CODES - 1:
+                self.offsets[swap] = results[-1] + 0.5 - threshold
         return {
             "average": average,
             "preset": preset,
             "threshold": threshold,
             "phase": first["phase"],
-            "results": [search_result(above[swap]) for swap in (0, 1)],
+            "results": results,
             "miss": max(misses),
             "drift": max(drifts),
             "decisions": len(misses),
@@ -684,17 +744,66 @@ display > {VECTORS}
     return node_names(path.read_text())
 
 
-def stuck_monitor(folder):
-    """A copy of the monitor level with the XOR's port_a tied to vss."""
+# FAULTS
+# Each fault goes into a copy of the monitor level in the bench's own folder, and a broken cell
+# into a renamed copy of its schematic there, so that no product netlist carries a fault switch.
+# A fault that does not find its instance or device fails the bench.
+XOR_INSTANCE = "Xxor port_a port_b mon_en xor_out vdd vss iq_xor"
+FAULTS = {
+    # XOR's port_a tied to vss: the XOR passes port_b, also under mon_test
+    "stuck": {"instance": (XOR_INSTANCE, XOR_INSTANCE.replace("port_a", "vss", 1))},
+    # comparator stuck at 1: the input device on gate_p held on, so x always discharges first
+    "comparator_stuck": {"cell": ("mon_comparator", {"Nin1": "vdd"})},
+    # the switch from qp to port_a stuck open: both devices of its transmission gate held off
+    "switch_open": {"cell": ("mon_chop", {"Nsa_qp_n": "vss", "Nsa_qp_p": "vdd"})},
+}
+
+
+def replaced_once(text, old, new):
+    if text.count(old) != 1:
+        raise BenchError(f"'{old}' is in the netlist {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def subcircuit(text, name):
+    """The .subckt to .ends block of one cell."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\s+{re.escape(name)}\s*$", text,
+                      re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise BenchError(f"no subcircuit {name}")
+    return match.group(0)
+
+
+def with_gates(text, gates):
+    """A cell's text with the gate of each named device moved to another net."""
+    for device, net in gates.items():
+        text, count = re.subn(rf"^({re.escape(device)}\s+\S+\s+)\S+(?=\s)", rf"\g<1>{net}", text,
+                              flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"device {device} is in the cell {count} times, not once")
+    return text
+
+
+def faulted_level(folder, fault):
+    """A copy of the monitor level with one fault, and its path without the suffix, as a level."""
     text = (spice.SPICE / "monitor.sp").read_text()
-    line = "Xxor port_a port_b mon_en xor_out vdd vss iq_xor"
-    if line not in text:
-        raise BenchError("the monitor level has no XOR instance on port_a and port_b")
+    recipe = FAULTS[fault]
+    if "instance" in recipe:
+        text = replaced_once(text, *recipe["instance"])
+    else:
+        cell, gates = recipe["cell"]
+        broken = f"{cell}_{fault}"
+        copy = with_gates(subcircuit((spice.SPICE / f"{cell}.sp").read_text(), cell), gates)
+        copy = re.sub(rf"^(\.subckt|\.ends)\s+{cell}\b", rf"\1 {broken}", copy, flags=re.MULTILINE)
+        lines = [line for line in text.splitlines() if line.split()[-1:] == [cell]]
+        if len(lines) != 1:
+            raise BenchError(f"the monitor level has {len(lines)} instances of {cell}, not one")
+        text = replaced_once(text, lines[0], lines[0][:-len(cell)] + broken) + "\n" + copy + "\n"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / "monitor_stuck.sp"
-    copy.write_text(text.replace(line, "Xxor vss port_b mon_en xor_out vdd vss iq_xor"))
-    return copy
+    path = folder / f"monitor_{fault}.sp"
+    path.write_text(text)
+    return str(path.with_suffix(""))
 
 
 # BENCH
@@ -785,7 +894,6 @@ def main():
     figures["vref_clock_drift_codes"] = max(state["drift"] for state in states)
     figures["decision_runs"] = sum(state["decisions"] for state in states)
     figures["decision_runs_source_stepped"] = sum(sample.stepped for sample in samples.values())
-    figures["chop_spread_half_codes"] = max(chop_spread(r["contributions"]) for r in readings.values())
 
     # VREF_MON SETTLING
     settling = vref_steps(run, root / "vref")
@@ -795,24 +903,54 @@ def main():
     figures["vref_wait_ns"] = REFERENCE_CYCLES / REFERENCE_HIGHEST * 1e9
     figures["cpu_minutes_row"] = spice.cpu_minutes(clock.process_time())
 
+    # CHOP SPREAD
+    # The spreads of every reading, seeds and skews together, set the self-test's agreement limit.
+    statistic = spread_statistic([chop_spread(r["contributions"]) for r in readings.values()])
+    for key in ("mean", "sigma", "mean_3sigma"):
+        figures[f"chop_spread_{key}_half_codes"] = statistic[key]
+    figures["chop_spread_half_codes"] = statistic["max"]
+    figures["self_test_spread_limit_half_codes"] = SPREAD_LIMIT
+    margin = limit_margin(SPREAD_LIMIT, statistic)
+    figures["self_test_limit_margin_half_codes"] = margin
+    # Window and agreement, judged on every healthy reading
+    misses = {case: reading_faults(r["results"], r["contributions"]) for case, r in readings.items()}
+    for (seed, skew), code in misses.items():
+        if code:
+            result = readings[(seed, skew)]
+            print(f"self-test miss: seed {seed} skew {skew:+d}, code {code}, thresholds {result['contributions']}, "
+                  f"results {result['results']}", file=sys.stderr)
+    figures["self_test_healthy_readings_failed"] = sum(1 for code in misses.values() if code)
+
     # SELF-TEST
-    stuck = stuck_monitor(root / "self_test_stuck")
-    for kind, level, test_skews in (("healthy", "monitor", SELF_TEST_SKEWS), ("stuck", str(stuck.with_suffix("")), (0,))):
+    # The healthy monitor at seed 1 over three skews, then each fault in one reading at one skew.
+    runs = [("healthy", "monitor", SELF_TEST_SKEWS)] + [(fault, faulted_level(root / "faults", fault), (FAULT_SKEW,))
+                                                        for fault in FAULTS]
+    for kind, level, test_skews in runs:
         code = 0
         for skew in test_skews:
             folder = root / f"self_test_{kind}" / f"skew{label_of(skew)}"
-            sample = Sample(run, SELF_TEST_SEED, skew, folder, level, sensitivity, nodes)
+            sample = Sample(run, SELF_TEST_SEED, skew, folder, level, sensitivity, nodes, kind != "healthy")
             sample.decision_ladder.level, sample.read_level = levels
             known = kind == "healthy" and (SELF_TEST_SEED, skew) in readings
             result = readings[(SELF_TEST_SEED, skew)] if known else sample.reading()
             ends, inputs = sample.ends_and_inputs(result["states"][0])
-            code |= self_test_code(ends, inputs, result["results"], result["contributions"])
+            found = self_test_code(ends, inputs, result["results"], result["contributions"])
+            code |= found
+            print(f"self-test {kind} skew {skew:+d}: code {found}, ends {ends}, inputs {inputs}, "
+                  f"thresholds {result['contributions']}, results {result['results']}", file=sys.stderr)
         figures[f"self_test_{kind}_code"] = code
-        figures[f"self_test_{kind}_pass"] = int(code == 0)
+        if kind == "healthy":
+            figures["self_test_healthy_pass"] = int(code == 0)
+        else:
+            figures[f"self_test_{kind}_caught"] = int(code != 0)
+    figures["self_test_stuck_pass"] = int(figures["self_test_stuck_code"] == 0)
 
     figures["cpu_minutes"] = spice.cpu_minutes(clock.process_time())
     figures["wall_minutes"] = (clock.time() - started) / 60
     spice.report(figures)
+    if margin <= 0:
+        raise BenchError(f"the self-test's limit of {SPREAD_LIMIT} half codes does not clear the healthy chop "
+                         f"spread's mean + 3 sigma of {statistic['mean_3sigma']:.2f} half codes")
 
 
 if __name__ == "__main__":

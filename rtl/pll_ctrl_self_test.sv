@@ -22,9 +22,13 @@ module pll_ctrl_self_test (
     output logic       passed
 );
 
-    // Chop thresholds within 8 half codes of each other span 5 deg of XOR duty. The healthy
-    // monitor on transistors spread them by 7 at most, at ss over 10 mismatch seeds.
-    localparam logic [6:0] AGREEMENT_SPAN = 7'd8;
+    // Chop thresholds within 24 half codes of each other span 15 deg of XOR duty. Each chopper
+    // switch carries one signal in one chop state, so its mismatch stays in that state's
+    // threshold and spreads a healthy monitor's four. Monitor bench on the schematic, 10 seeds
+    // by 5 skews: mean 9.1, sigma 3.72, mean + 3 sigma 20.3 and largest 16 half codes at ss,
+    // mean + 3 sigma 13.7 at tt and 8.3 at ff. The limit clears ss by about one sigma, for the
+    // uncertainty of a sigma from 10 seeds. The monitor bench's SPREAD_LIMIT is the same number.
+    localparam logic [6:0] AGREEMENT_SPAN = 7'd24;
 
     localparam logic [4:0] CODE_LOWEST  = 5'd0;
     localparam logic [4:0] CODE_HIGHEST = 5'd31;

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -10,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT / "model")]
 
 import calibration as cal  # noqa: E402
-from expectation import (AGREEMENT, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, WINDOW, XOR_INPUT, counts_agree,  # noqa: E402
-                         ladder_search, outcomes, self_test, trim_outcome)
+from expectation import (AGREEMENT, AGREEMENT_SPAN, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, WINDOW, XOR_INPUT,  # noqa: E402
+                         counts_agree, ladder_search, outcomes, self_test, trim_outcome)
 from unknowns import OUTPUTS, UnknownCount, unknown_bits  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -317,15 +318,22 @@ def test_search_on_a_ladder_end_sets_the_window_bit(averages):
 
 
 @pytest.mark.parametrize("averages, faults", [
-    ((16.5, 20.5, 15.5, 15.5), 0),
-    ((16.5, 21.5, 15.5, 15.5), AGREEMENT),
-    ((16.5, 16.5, 15.5, 10.5), AGREEMENT),
-    ((12.5, 16.5, 15.5, 15.5), 0),
-    ((20.5, 16.5, 15.5, 15.5), 0),
-    ((16.5, 16.5, 19.5, 15.5), 0),
+    ((16.5, 28.5, 15.5, 15.5), 0),
+    ((16.5, 29.5, 15.5, 15.5), AGREEMENT),
+    ((16.5, 16.5, 15.5, 2.5), AGREEMENT),
+    ((4.5, 16.5, 15.5, 15.5), 0),
+    ((28.5, 16.5, 15.5, 15.5), 0),
+    ((16.5, 16.5, 27.5, 15.5), 0),
+    ((16.5, 16.5, 28.5, 15.5), AGREEMENT),
 ])
-def test_agreement_holds_at_8_half_codes_whichever_chop_state_is_apart(averages, faults):
+def test_agreement_holds_at_24_half_codes_whichever_chop_state_is_apart(averages, faults):
     assert self_test(levels(*averages))["code"] == faults
+
+
+def test_agreement_span_is_the_controllers():
+    text = (ROOT / "rtl" / "pll_ctrl_self_test.sv").read_text()
+    found = re.findall(r"localparam\s+logic\s*\[6:0\]\s*AGREEMENT_SPAN\s*=\s*7'd(\d+)\s*;", text)
+    assert len(found) == 1 and int(found[0]) == AGREEMENT_SPAN
 
 
 @pytest.mark.parametrize("garbled", [None, 2, "1"])

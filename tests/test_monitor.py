@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -116,6 +117,78 @@ def test_chop_spread():
         monitor.chop_spread([30, 31])
 
 
+# CHOP SPREAD STATISTIC
+
+def test_spread_statistic_of_known_spreads():
+    statistic = monitor.spread_statistic([4, 8, 6, 10])
+    assert statistic["mean"] == pytest.approx(7.0)
+    assert statistic["sigma"] == pytest.approx((20 / 3) ** 0.5)
+    assert statistic["mean_3sigma"] == pytest.approx(7.0 + 3 * (20 / 3) ** 0.5)
+    assert statistic["max"] == 10
+
+
+@pytest.mark.parametrize("spreads", [[2, 16, 5], [16, 5, 2], [5, 2, 16]])
+def test_spread_statistic_takes_the_largest_in_any_order(spreads):
+    statistic = monitor.spread_statistic(spreads)
+    assert statistic["max"] == 16
+    assert statistic["mean"] == pytest.approx(23 / 3)
+
+
+@pytest.mark.parametrize("garbled", [[], [6], [6, float("nan")], [6, -2], [6, 7.5], [6, "x"], None, [[6, 7]]])
+def test_spread_statistic_refuses_garbled_spreads(garbled):
+    with pytest.raises(BenchError):
+        monitor.spread_statistic(garbled)
+
+
+def test_limit_margin_against_mean_three_sigma():
+    assert monitor.limit_margin(20, {"mean_3sigma": 17.5}) == pytest.approx(2.5)
+    assert monitor.limit_margin(16, {"mean_3sigma": 17.5}) == pytest.approx(-1.5)
+    for statistic in ({}, {"mean_3sigma": float("nan")}, None):
+        with pytest.raises(BenchError):
+            monitor.limit_margin(20, statistic)
+    with pytest.raises(BenchError):
+        monitor.limit_margin(None, {"mean_3sigma": 17.5})
+
+
+def test_reading_faults_at_the_limit_and_just_above():
+    results = [15, 16] * 4
+    low = 32 - monitor.SPREAD_LIMIT // 2
+    at_limit = [low, low + monitor.SPREAD_LIMIT, 32, 32]
+    assert monitor.reading_faults(results, at_limit) == 0
+    assert monitor.reading_faults(results, at_limit[::-1]) == 0
+    above = [low, low + monitor.SPREAD_LIMIT + 1, 32, 32]
+    assert monitor.reading_faults(results, above) == monitor.AGREEMENT
+    assert monitor.reading_faults(results, above[::-1]) == monitor.AGREEMENT
+    assert monitor.reading_faults([0] + results[1:], at_limit) == monitor.WINDOW
+    with pytest.raises(BenchError):
+        monitor.reading_faults(results[:6], at_limit)
+
+
+def test_limit_is_the_controllers():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl_self_test.sv").read_text()
+    found = re.findall(r"localparam\s+logic\s*\[6:0\]\s*AGREEMENT_SPAN\s*=\s*7'd(\d+)\s*;", text)
+    assert len(found) == 1
+    assert int(found[0]) == monitor.SPREAD_LIMIT
+
+
+@pytest.mark.parametrize("threshold, expected", [(13.5, 13), (0.5, 0), (-3.0, 0), (31.5, 31), (40.0, 31), (16.0, 15)])
+def test_controller_search_finds_the_highest_code_below(threshold, expected):
+    codes = []
+
+    def above(code):
+        codes.append(code)
+        return int(code < threshold)
+    assert monitor.controller_search(above) == expected
+    assert len(codes) == 5 and codes[0] == 16
+
+
+def test_controller_search_refuses_a_garbled_decision():
+    with pytest.raises(BenchError):
+        monitor.controller_search(lambda code: None)
+    with pytest.raises(BenchError):
+        monitor.controller_search(lambda code: 2)
+
+
 # SELF-TEST
 
 def healthy_inputs():
@@ -137,14 +210,14 @@ def test_self_test_sets_each_bit(fault, bit):
     elif fault == "window":
         results[3] = 31
     else:
-        contributions[0] = 41
+        contributions[0] = 30 + monitor.SPREAD_LIMIT + 1
     assert monitor.self_test_code(ends, inputs, results, contributions) == bit
 
 
 def test_self_test_window_edges_and_agreement_limit():
     ends, inputs, results, _ = healthy_inputs()
-    assert monitor.self_test_code(ends, inputs, [1, 30] * 4, [28, 36, 30, 32]) == 0
-    assert monitor.self_test_code(ends, inputs, [0, 30] * 4, [28, 37, 30, 32]) == 4 | 8
+    assert monitor.self_test_code(ends, inputs, [1, 30] * 4, [20, 44, 30, 32]) == 0
+    assert monitor.self_test_code(ends, inputs, [0, 30] * 4, [20, 45, 30, 32]) == 4 | 8
 
 
 def test_self_test_rejects_missing_decisions():
@@ -245,16 +318,57 @@ def test_seeded_puts_the_seed_ahead_of_everything():
     assert text.splitlines()[:2] == ["title", ".option seed=7"]
 
 
-def test_stuck_monitor_ties_port_a(tmp_path, monkeypatch):
+def fault_library(tmp_path, monkeypatch):
     spice_dir = tmp_path / "spice"
     spice_dir.mkdir()
-    (spice_dir / "monitor.sp").write_text("Xxor port_a port_b mon_en xor_out vdd vss iq_xor\n")
+    (spice_dir / "monitor.sp").write_text(
+        ".subckt monitor a b\n"
+        "Xchop ip in qp qn mon_chop0 mon_chop1 mon_test port_a port_b vdd vss mon_chop\n"
+        "Xxor port_a port_b mon_en xor_out vdd vss iq_xor\n"
+        "Xcmp average vref_mon mon_swap mon_clk mon_en mon_out vdd vss mon_comparator\n"
+        ".ends monitor\n")
+    (spice_dir / "mon_comparator.sp").write_text(
+        ".subckt mon_comparator inp inn\nNin1 x gate_p tail vss nmos_lvt l=21n nfin=32\n"
+        "Nin2 y gate_n tail vss nmos_lvt l=21n nfin=32\n.ends mon_comparator\n")
+    (spice_dir / "mon_chop.sp").write_text(
+        ".subckt mon_chop ip in\nNsa_qp_n qp a_qp port_a vss nmos_slvt l=21n nfin=4\n"
+        "Nsa_qp_p qp a_qp_b port_a vdd pmos_slvt l=21n nfin=4\n"
+        "Nsa_qn_n qn a_qn port_a vss nmos_slvt l=21n nfin=4\n.ends mon_chop\n")
     monkeypatch.setattr(monitor.spice, "SPICE", spice_dir)
-    copy = monitor.stuck_monitor(tmp_path / "run")
-    assert copy.read_text() == "Xxor vss port_b mon_en xor_out vdd vss iq_xor\n"
+    return spice_dir
+
+
+def test_stuck_fault_ties_port_a(tmp_path, monkeypatch):
+    fault_library(tmp_path, monkeypatch)
+    text = Path(monitor.faulted_level(tmp_path / "run", "stuck") + ".sp").read_text()
+    assert "Xxor vss port_b mon_en xor_out vdd vss iq_xor" in text
+    assert "port_a port_b mon_en" not in text
+
+
+def test_comparator_fault_holds_one_input_device_off(tmp_path, monkeypatch):
+    fault_library(tmp_path, monkeypatch)
+    text = Path(monitor.faulted_level(tmp_path / "run", "comparator_stuck") + ".sp").read_text()
+    assert "mon_out vdd vss mon_comparator_comparator_stuck\n" in text
+    assert ".subckt mon_comparator_comparator_stuck inp inn" in text
+    assert "Nin1 x vdd tail vss" in text and "Nin2 y gate_n tail vss" in text
+
+
+def test_switch_fault_holds_both_devices_of_one_gate_off(tmp_path, monkeypatch):
+    fault_library(tmp_path, monkeypatch)
+    text = Path(monitor.faulted_level(tmp_path / "run", "switch_open") + ".sp").read_text()
+    assert "port_a port_b vdd vss mon_chop_switch_open\n" in text
+    assert "Nsa_qp_n qp vss port_a vss" in text and "Nsa_qp_p qp vdd port_a vdd" in text
+    assert "Nsa_qn_n qn a_qn port_a vss" in text
+
+
+def test_a_fault_that_finds_no_device_or_instance_fails(tmp_path, monkeypatch):
+    spice_dir = fault_library(tmp_path, monkeypatch)
+    (spice_dir / "mon_chop.sp").write_text(".subckt mon_chop ip in\nNsa_qn_n qn a_qn port_a vss nmos_slvt\n.ends mon_chop\n")
+    with pytest.raises(BenchError):
+        monitor.faulted_level(tmp_path / "run", "switch_open")
     (spice_dir / "monitor.sp").write_text("Xxor a b mon_en xor_out vdd vss iq_xor\n")
     with pytest.raises(BenchError):
-        monitor.stuck_monitor(tmp_path / "again")
+        monitor.faulted_level(tmp_path / "again", "stuck")
 
 
 # DECISIONS

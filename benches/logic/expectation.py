@@ -81,7 +81,7 @@ def counts_agree(register_count, frequency_hz, fref_hz, cycles):
 
 CODE_LOWEST = 0
 CODE_HIGHEST = 31
-AGREEMENT_SPAN = 8                    # half codes
+AGREEMENT_SPAN = 24                   # half codes
 ENDS, XOR_INPUT, WINDOW, AGREEMENT = (1 << k for k in range(4))
 
 

@@ -1063,7 +1063,7 @@ for _residual, _side in ((20.0, "above"), (-20.0, "below")):
         f"XOR duty residual of {_residual:+g} deg at 90 deg, which the chop states keep, so that all four "
         f"lie {_side} the ladder: the self-test sets fault bit 2 (window) and clears pass" + _RULE_TEXT,
         after_calibration({"phase_deg": 90.0, "offset_codes": 2.6, "residual_deg": _residual}, WINDOW))
-for _skew, _span, _faults in ((1.875, 6, 0), (2.6, 8, 0), (3.0, 10, AGREEMENT)):
+for _skew, _span, _faults in ((1.875, 6, 0), (7.5, 24, 0), (7.75, 25, AGREEMENT)):
     _outcome = "sets fault bit 3 (agreement) and clears pass" if _faults else "passes"
     add(f"self_test_port_skew_{_skew:g}_deg", f"XOR port skew of {_skew:g} deg at 92 deg with a comparator offset of "
         f"1.7 codes, so that the chop thresholds span {_span} half codes: the self-test {_outcome}" + _RULE_TEXT,

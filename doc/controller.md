@@ -233,7 +233,17 @@ The self-test checks the comparator, the ladder's ends, the XOR's inputs and the
 1. Ends. In chop state 0 with mon_test = 0, the corrected decision must be 1 at ladder code 0 and 0 at code 31, each in both mon_swap states.
 2. XOR inputs. With mon_test = 1 in chop state 0, I drives both XOR inputs, so a healthy XOR rests low and its average falls below code 0. The corrected decision at code 0 must be 0 in both mon_swap states. An XOR with an input stuck passes its other input, averages VDD/2 and looks like a 90° reading.
 3. Window. mon_test falls and a full reading follows, the four chop states with two searches each. Each of the eight search results r must lie in 1 to 30, because a search that ends on code 0 or 31 has run off the ladder.
-4. Agreement. The four chop thresholds in half codes (h = r0 + r1 + 1, mirrored as 64 − h in the Q-inverted states) must span at most 8 half codes, 5° of XOR duty. On transistors the healthy monitor spread them by 4 half codes at tt and ff and 7 at ss, over 10 mismatch seeds and skews of −10 to +10° (`monitor` bench, CI run on d78e5eb).
+4. Agreement. The four chop thresholds in half codes (h = r0 + r1 + 1, mirrored as 64 − h in the Q-inverted states) must span at most 24 half codes, 15° of XOR duty.
+
+Each chopper switch carries one signal in one chop state, so its mismatch is not chopped away. It stays in that state's threshold, and a healthy die spreads its four thresholds by nearly the same amount at every skew. We set the limit from that spread over the `monitor` bench's 10 mismatch seeds and skews of −10 to +10° (schematic, each corner). At ss it clears mean + 3σ by about one sigma, for the uncertainty of a sigma from 10 seeds, and the bench fails when it does not clear mean + 3σ.
+
+| Corner | Mean | Sigma | Mean + 3σ | Largest | Limit's margin |
+|---|---|---|---|---|---|
+| tt | 5.5 | 2.73 | 13.7 | 10 | 10.3 |
+| ss | 9.1 | 3.72 | 20.3 | 16 | 3.7 |
+| ff | 3.9 | 1.46 | 8.3 | 6 | 15.7 |
+
+All figures are in half codes. No healthy reading of the 50 at any corner breaks the window or the agreement check.
 
 Every step runs, and each failed check sets its bit of the fault code. The self-test passes when the code is 0 at the end.
 
@@ -242,7 +252,7 @@ Every step runs, and each failed check sets its bit of the fault code. The self-
 | 0 | ends | a corrected decision at code 0 reads 0, or one at code 31 reads 1 |
 | 1 | XOR inputs | a corrected decision at code 0 under mon_test reads 1 |
 | 2 | window | a search result is 0 or 31 |
-| 3 | agreement | the largest chop threshold exceeds the smallest by more than 8 half codes |
+| 3 | agreement | the largest chop threshold exceeds the smallest by more than 24 half codes |
 
 A fault usually sets more than one bit. In the logic bench the comparator model gives these codes:
 
@@ -253,7 +263,17 @@ A fault usually sets more than one bit. In the logic bench the comparator model 
 | comparator output stuck at 0 or at 1 | 0x7 |
 | I-to-Q 115°, beyond the ladder in chop state 0 | 0x5 |
 | XOR duty error of ±20° that the chop states keep | 0xD |
-| XOR port skew of 3°, chop thresholds 10 half codes apart | 0x8 |
+| XOR port skew of 7.75°, chop thresholds 25 half codes apart | 0x8 |
+
+The `monitor` bench breaks a copy of the monitor's netlist in three ways and runs the self-test once on each, at seed 1 and 90° (schematic). The product's netlists carry no fault switch.
+
+| Fault on transistors | SELF_TEST[3:0] at tt, ss and ff |
+|---|---|
+| XOR's port_a tied to vss | 0x2 |
+| comparator stuck at 1, its input device on gate_p held on | 0x7 |
+| switch from qp to port_a stuck open | 0x0, missed |
+
+A Q switch stuck open is missed. In its chop state the port floats and the XOR passes the other input, I, so that state reads 90° whatever the phase. The self-test runs near quadrature, where that state agrees with the others, and no agreement limit can tell it apart. The XOR-input step carries I through both ip switches, so it catches an ip switch stuck open. Covering the Q switches needs a test state with Q on both XOR inputs, a change of the chopper and of the monitor's steps.
 
 ### Timing
 
@@ -314,8 +334,8 @@ The bench's comparator model follows mon_test. Under it a healthy XOR averages 0
 | self_test_comparator_stuck_0, _1 | comparator output stuck | 0x17 |
 | self_test_phase_outside_window | I-to-Q 115° | 0x15 |
 | self_test_duty_residual_plus_20_deg, _minus_20_deg | a duty error that the chop states keep, searches off one end of the ladder | 0x1D |
-| self_test_port_skew_1.875_deg, _2.6_deg | chop thresholds 6 and 8 half codes apart | 0x30 |
-| self_test_port_skew_3_deg | chop thresholds 10 half codes apart | 0x18 |
+| self_test_port_skew_1.875_deg, _7.5_deg | chop thresholds 6 and 24 half codes apart | 0x30 |
+| self_test_port_skew_7.75_deg | chop thresholds 25 half codes apart | 0x18 |
 | self_test_on_request | request in lock at 95°, with a monitor_start during it | 0x40 while running, then 0x30, MONITOR at 95° |
 | self_test_request_not_released | request during calibration | ignored, 0x30 after lock |
 | self_test_after_reading | reading running when lock qualifies | launched in the cycle after the reading ends, 0x30 |
