@@ -63,6 +63,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **NAND output latch favoured the previous decision** by over 2.6 mV, because its stored state loaded the two outputs unequally. A PMOS set and clear latch replaced it.
 - **Comparator read after its own reset** (`monitor` bench, ss, junction areas in). The bench held mon_clk high for 0.2 ns and read a decision still open at 0.3 ns after the clock edge, by when the StrongARM had been reset, so that read could never succeed. With junction capacitance a decision near threshold at ss (seed 1, chop state 0, code 8) was still open at 0.15 ns, and the bench failed. The bench's clock now stays high for 1 ns (the controller holds it 14 to 16 ns), and a decision still open at 0.3 ns is read again at 0.9 ns, for that decision alone.
 - **Monitor error of 3.37° at ss once every device had junction areas** (`monitor` bench, ss; XOR duty gain error 7.9%, σ up to 0.74°). The XNOR core's node no longer settled between an I and a Q edge with its own drains' junctions on it, and the ports, behind two chopper switches in series, still had slow tails. Each tap now reaches each XOR port through one 4-fin slvt transmission gate (two always-off gates from `in` keep every tap at two switches and every port at four), each port drives one 8-fin inverter, the core has 8-fin slvt stacks, and a 2-fin and a 4-fin slvt inverter drive the average: 0.83, 0.80 and 0.80° at tt, ss and ff in the CI run on 34bcf8c, with the duty gain error at 0.56, 1.16 and 0.35%. Since each switch now carries one signal in one chop state, the healthy chop spread grew to 16 half codes at ss against the self-test's limit of 8; that is open.
+- **The self-test failed healthy monitors** (`monitor` bench, 10 seeds × 5 skews). Each chopper switch carries one signal in one chop state, so its mismatch is not chopped away, and the four chop thresholds of a healthy die spread up to 16 half codes at ss against the agreement limit of 8. The spread is nearly the same for a seed at every skew, so the 50 readings are about 10 samples. Its mean + 3σ is 13.7, 20.3 and 8.3 half codes at tt, ss and ff, and the limit is now 24 half codes (15° of XOR duty) in the RTL and the bench, with no healthy reading failing.
+- **A Q chopper switch stuck open passes the self-test** (`monitor` bench, a copy of the netlist with the switch from qp to port A open, every corner). In that chop state the port floats and the XOR passes I, so the state reads 90° whatever the phase and agrees with the others near quadrature; no agreement limit finds it. An I switch stuck open is caught by the XOR-input step, which drives I through both I switches (one run at tt). A test state with Q on both XOR inputs would catch the Q switches and is not built.
+- **A comparator fault that held an input device off left the comparator undecided** when the other input was near 0 V, and the bench stopped. The planted comparator fault holds the input device on, a comparator stuck at one.
 
 ## Oscillator mismatch benches
 
@@ -94,6 +97,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The settling run's band search found two edges in its 1 ns window** (`settle` and `loop` benches, ss): the search visits band 8 at mid-window, 2.31 GHz with the wire doubled, and the doubled ring's low bands at ss run slower still. A point whose window holds too few edges runs again with a window of three periods of its measured frequency.
 - **The settling run stalls at ss with the wire doubled**, at 5 ps and again at the 2 ps retry, naming ref_in (`settle` bench, ss, wire_scale 2, design run). Not mended; the wire-load table lists it.
 - **No lock in the model at ss with the wire doubled** (`model` bench, lock-time run, ss, wire_scale 2). The PFD's reset pulse grew from 228 to 264 ps, longer than the 250 ps (1/16 of the period) that the lock-time run's plant takes for ref_late, so the phase window never saw a quiet detector. The transistor lock_delay runs about 280 to 300 ps at ss (crossing runs), so the fixed ref_late of the plant is the cause; the plant does not take the measured lock_delay yet, and the real window at ss was thin then (design review, E2).
+
+- **The model settled faster than the transistors at ss, 13.05% against the 10% row** (`settle` bench, ss, on 6ecd17a). Two causes. The model took the pump's DC current as its gain, while the detector and pump delivered 0.91 to 0.94 of it per unit of offset: the dump follower's 10 µA tail let dump trail vcp at each steering change, and the source nodes carried the step onto vcp. And the run judged 5% settling about the mean of its last 20 cycles while the R1·C1 tail still moved, which put the model's own settling at 198 ns on the 420 ns run against about 270 ns on a long one. The settle, model and noise benches now take Icp from the charge per cycle at their lock point and code (`benches/charge_gain.py`), and the settling run is 520 ns long, the model judged about zero and the transistors about their static offset, the mean of the last 20 cycles less the model's tail there. Cutting the run by 15 cycles moves the transistor figure 0.45% at ss. With the pump unchanged this alone gave 2.1% at ss (design run).
 
 ## Lock-window delay
 
