@@ -10,11 +10,15 @@ import spice  # noqa: E402
 FREF = 250e6
 TRIM_BITS = 6
 MIN_CYCLES = 20
-# The step control shrinks the step at every edge only with a charge tolerance under the
-# charge on the detector's nodes and a tight truncation-error factor; a 10 ps maximum then
-# reads the charge within 0.1% of a 1 ps maximum at tt, in a quarter of its time.
+# The step shrinks at every edge only with a charge tolerance under the charge on the
+# detector's nodes and a tight truncation-error factor. A 10 ps maximum then reads the charge
+# within 0.2% of a 1 ps maximum, and the gain over +-5 ps at code 3 within 0.6%, in a fifth
+# of the time. A 20 ps maximum or a 1e-16 C tolerance put that gain 1.2 to 1.4% high.
 MAX_STEP = 10e-12
 STEP_OPTIONS = "chgtol=1e-17 trtol=1"
+# A measured offset further than this from the set one means a clock did not arrive as set.
+OFFSET_TOLERANCE = 1e-12
+OFFSET_TOLERANCE_SHARE = 0.05
 
 
 # DRIVERS
@@ -23,30 +27,28 @@ def has_refbuf(run):
     return ".subckt refbuf" in run["netlist"].read_text().lower()
 
 
-def clock_drivers(run, period, offset, prefix=""):
+def clock_drivers(run, period, offset):
     """ref_clk and fb_clk from PULSE sources behind 50 ohm, through refbuf or a kit inverter."""
     edge = 30e-12
     high = period / 2 - edge
     lines = ["* CLOCKS BEHIND 50 OHM"]
     if has_refbuf(run):
         for name, delay in (("ref", period / 2), ("fb", period / 2 + offset)):
-            node = f"{prefix}{name}"
             lines += [
-                f"v{node}_source {node}_source 0 pulse(0 {{vdd}} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
-                f"r{node}_source {node}_source {node}_in 50",
-                f"c{node}_in {node}_in 0 {{5f*cap_scale*wire_scale}}",
-                f"x{node}_buffer {node}_in {node}_clk vdd 0 refbuf",
+                f"v{name}_source {name}_source 0 pulse(0 {{vdd}} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
+                f"r{name}_source {name}_source {name}_in 50",
+                f"c{name}_in {name}_in 0 {{5f*cap_scale*wire_scale}}",
+                f"x{name}_buffer {name}_in {name}_clk vdd 0 refbuf",
             ]
     else:
         # The inverter turns the source's falling edge into the clock's rising edge.
         for name, delay in (("ref", period / 2), ("fb", period / 2 + offset)):
-            node = f"{prefix}{name}"
             lines += [
-                f"v{node}_source {node}_source 0 pulse({{vdd}} 0 {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
-                f"r{node}_source {node}_source {node}_in 50",
-                f"c{node}_in {node}_in 0 {{5f*cap_scale*wire_scale}}",
-                f"N{node}_p {node}_clk {node}_in vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
-                f"N{node}_n {node}_clk {node}_in 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
+                f"v{name}_source {name}_source 0 pulse({{vdd}} 0 {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
+                f"r{name}_source {name}_source {name}_in 50",
+                f"c{name}_in {name}_in 0 {{5f*cap_scale*wire_scale}}",
+                f"N{name}_p {name}_clk {name}_in vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
+                f"N{name}_n {name}_clk {name}_in 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
             ]
     return "\n".join(lines)
 
@@ -57,16 +59,14 @@ def trim_levels(code):
     return " ".join("high" if (code >> k) & 1 else "0" for k in range(TRIM_BITS))
 
 
-def detector_wire_loads(vcp_node="vcp", prefix="", filter_nets=True):
+def detector_wire_loads(vcp_node="vcp", filter_nets=True):
     """Wire loads of the detector, pump and filter nets, with the pump's output on vcp_node."""
     loads = [("ref_clk", "ref_clk", "1f"), ("fb_clk", "fb_clk", "1f"), ("pfd_hold", "pfd_hold", "1f"),
              ("up", "up", "1f"), ("upb", "upb", "1f"), ("dn", "dn", "1f"), ("dnb", "dnb", "1f"),
-             ("ibias", "ibias", "1f"), ("ncomp", "ncomp", "1f"), ("vcp", vcp_node, "1f"),
-             ("vtune", "vtune", "2f"), ("vforce", "vforce", "1f")]
-    if not filter_nets:
-        loads = [load for load in loads if load[0] not in ("vtune", "vforce")]
-    return "\n".join(f"cw_{prefix}{name} {prefix}{node} 0 {{{load}*cap_scale*wire_scale}}"
-                     for name, node, load in loads)
+             ("ibias", "ibias", "1f"), ("ncomp", "ncomp", "1f"), ("vcp", vcp_node, "1f")]
+    if filter_nets:
+        loads += [("vtune", "vtune", "2f"), ("vforce", "vforce", "1f")]
+    return "\n".join(f"cw_{name} {node} 0 {{{load}*cap_scale*wire_scale}}" for name, node, load in loads)
 
 
 # FIGURES
@@ -85,7 +85,32 @@ def gain_slope(offsets_s, charges_c):
     return float(np.sum(centred * (charges - charges.mean())) / np.sum(centred * centred))
 
 
+def check_offset(set_offset, measured):
+    """The measured edge offset must lie near the set one, sign included."""
+    if not np.isfinite(measured):
+        raise spice.BenchError("the measured edge offset is not finite")
+    if abs(measured - set_offset) > OFFSET_TOLERANCE + OFFSET_TOLERANCE_SHARE * abs(set_offset):
+        raise spice.BenchError(f"the feedback edge came {measured * 1e12:.4g} ps after the reference edge, "
+                               f"against {set_offset * 1e12:.4g} ps set")
+
+
+def overlap(values):
+    """Time both outputs are high: the earlier fall less the later rise."""
+    return min(values["up_fall"], values["dn_fall"]) - max(values["up_rise"], values["dn_rise"])
+
+
 # DECKS
+
+# Edges of the last cycle, each timed from its reference edge: a trig-targ measure prints the
+# difference to a few femtoseconds, where a time point prints to 0.1 ps.
+EDGES = (("offset", "fb_clk", "rise"), ("up_rise", "up", "rise"), ("up_fall", "up", "fall"),
+         ("dn_rise", "dn", "rise"), ("dn_fall", "dn", "fall"))
+
+
+def edge_measures(cycles):
+    return "\n".join(f".meas tran {name} trig v(ref_clk) val={{vdd/2}} rise={cycles} "
+                     f"targ v({node}) val={{vdd/2}} {edge}={cycles}" for name, node, edge in EDGES)
+
 
 def label(offset):
     return f"{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:.4g}ps".replace(".", "p")
@@ -97,11 +122,11 @@ def pulsed_deck(run, code, vcp, offset, cycles, step):
     The charge through the sense source is taken over the last reference cycle, from a quarter
     cycle before its edge, so the whole of that edge's pulse lies inside it.
     """
-    if cycles < MIN_CYCLES:
-        raise spice.BenchError(f"{cycles} cycles is fewer than {MIN_CYCLES}")
+    if cycles < 1:
+        raise spice.BenchError("the deck needs one reference cycle or more")
     period = 1 / FREF
     if not abs(offset) < period / 4:
-        raise spice.BenchError(f"offset of {offset * 1e12:.4g} ps leaves the charge window")
+        raise spice.BenchError(f"an offset of {offset * 1e12:.4g} ps leaves the charge window")
     if not 0 < vcp < run["vdd"]:
         raise spice.BenchError(f"vcp of {vcp} V is outside the supply")
     last = period / 2 + (cycles - 1) * period
@@ -126,19 +151,14 @@ vsense vcp_pump vcp 0
 * WIRE LOADS
 {detector_wire_loads("vcp_pump", filter_nets=False)}
 
-* 1 nA over a cycle is a few aC, against charges of tenths of a fC; the default 1 pA
-* fails on gate charge noise in the steps at the edges.
+* With source edges 5 ps apart, ngspice takes steps so short that gate charge noise in the
+* supply currents fails the default 1 pA abstol.
 .options method=trap abstol=1e-9 {STEP_OPTIONS}
 .tran {step:.3g} {stop:.6e} 0 {step:.3g}
 .meas tran charge integ i(vsense) from={start:.6e} to={stop:.6e}
-.meas tran ref_rise when v(ref_clk)={{vdd/2}} rise={cycles}
-.meas tran fb_rise when v(fb_clk)={{vdd/2}} rise={cycles}
-.meas tran up_rise when v(up)={{vdd/2}} rise={cycles}
-.meas tran up_fall when v(up)={{vdd/2}} fall={cycles}
-.meas tran dn_rise when v(dn)={{vdd/2}} rise={cycles}
-.meas tran dn_fall when v(dn)={{vdd/2}} fall={cycles}
+{edge_measures(cycles)}
 """
-    return body, ["charge", "ref_rise", "fb_rise", "up_rise", "up_fall", "dn_rise", "dn_fall"]
+    return body, ["charge"] + [name for name, _, _ in EDGES]
 
 
 def held_deck(code, vcp):
@@ -162,7 +182,7 @@ def held_deck(code, vcp):
 # RUNS
 
 def ladder_of(step):
-    """step itself when it is a ladder, else a ladder of step and two finer steps."""
+    """step itself when it is a ladder, else a ladder of step, half of it and a fifth."""
     if isinstance(step, spice.StepLadder):
         return step
     return spice.StepLadder((step, step / 2, step / 5))
@@ -173,13 +193,12 @@ def pulsed_charge(run, folder, code, vcp, offset, cycles, ladder):
 
     def attempt(step):
         body, names = pulsed_deck(run, code, vcp, offset, cycles, step)
-        text = spice.deck_text(f"* charge per cycle, code {code}, vcp {vcp:.4f} V, offset {offset * 1e12:.4g} ps",
-                               body, run)
-        return spice.measures(spice.run_deck(name, text, folder), names)
+        title = f"* charge per cycle, code {code}, vcp {vcp:.4f} V, offset {offset * 1e12:.4g} ps"
+        return spice.measures(spice.run_deck(name, spice.deck_text(title, body, run), folder), names)
 
     values = ladder.run(name, folder, attempt)
-    values["offset"] = values["fb_rise"] - values["ref_rise"]
-    values["overlap"] = min(values["up_fall"], values["dn_fall"]) - max(values["up_rise"], values["dn_rise"])
+    check_offset(offset, values["offset"])
+    values["overlap"] = overlap(values)
     return values
 
 
@@ -187,6 +206,7 @@ def held_currents(run, folder, code, vcp):
     body, names = held_deck(code, vcp)
     text = spice.deck_text(f"* held pump currents, code {code}, vcp {vcp:.4f} V", body, run)
     values = spice.measures(spice.run_deck("held", text, folder), names)
+    # vsense carries current out of the pump into vcp.
     up, down = values["held_up"], -values["held_dn"]
     if not (up > 0 and down > 0):
         raise spice.BenchError(f"held pump currents of {up:.4g} A up and {down:.4g} A down at code {code}")
@@ -198,12 +218,15 @@ def pulsed_gain(run, folder, code, vcp, offsets_s=(-20e-12, 20e-12), cycles=24, 
 
     run is spice.corner()'s dict, folder the Path for the decks, code the pump's trim code and vcp
     the level held on the pump's output. Each offset runs as a deck of its own, one after another.
-    step is the first maximum step, with a half and a fifth of it for stalls, or a spice.StepLadder to share.
+    step is the first maximum step, with a half and a fifth of it for stalls, or a spice.StepLadder
+    to share between calls.
     """
-    folder = Path(folder)
+    if cycles < MIN_CYCLES:
+        raise spice.BenchError(f"{cycles} cycles is fewer than {MIN_CYCLES}")
     offsets_s = tuple(float(offset) for offset in offsets_s)
     if len(set(offsets_s)) < 2:
         raise spice.BenchError("the gain needs two distinct offsets or more")
+    folder = Path(folder)
     ladder = ladder_of(step)
     up, down = held_currents(run, folder, code, vcp)
     runs = [pulsed_charge(run, folder, code, vcp, offset, cycles, ladder) for offset in offsets_s]
@@ -215,8 +238,8 @@ def pulsed_gain(run, folder, code, vcp, offsets_s=(-20e-12, 20e-12), cycles=24, 
         "code": code,
         "vcp": vcp,
         "slope_a": slope,
-        "offsets_s": measured,
         "set_offsets_s": list(offsets_s),
+        "offsets_s": measured,
         "charges_c": charges,
         "overlaps_s": [values["overlap"] for values in runs],
         "up_a": up,

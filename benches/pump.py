@@ -7,12 +7,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import numpy as np  # noqa: E402
 
+import charge_gain  # noqa: E402
 import spice  # noqa: E402
+from charge_gain import TRIM_BITS, clock_drivers, detector_wire_loads, has_refbuf, trim_levels  # noqa: E402,F401
 
 FREF = 250e6
 FREF_MAX = 281.25e6
 TRIM_NOMINAL = 16
-TRIM_BITS = 6
 # code 32 is the sixth leg alone, against 31 with the other five
 TRIM_CODES = (0, 16, 31, 32, 63)
 # Design law at tt: (16 + code) x 1.25 uA, scaling with VDD / (0.7 V x res_scale)
@@ -35,43 +36,24 @@ MAX_FORCE_ERROR_MV = 2
 # At ff with passives at 1.2 the feedback edge of the -5 ps run stalls trap at 2 ps.
 LADDER = spice.StepLadder((2e-12, 1e-12))
 
+# CHARGE GAIN
+# The trim taps as shares of VDD, and the ends of the codes that calibration chose in the model
+# bench over the corners and crossings (3.3 to 48.5).
+GAIN_TAPS = {"low": 1 / 3, "high": 2 / 3}
+GAIN_CODES = (3, 49)
+GAIN_SPANS_PS = (5, 20, 100)
+GAIN_CYCLES = 24
+MAX_GAIN_ERROR_PCT = 3
+GAIN_LADDER = charge_gain.ladder_of(charge_gain.MAX_STEP)
 
-# DRIVERS
-
-def has_refbuf(run):
-    return ".subckt refbuf" in run["netlist"].read_text().lower()
-
-
-def clock_drivers(run, period, offset):
-    """ref_clk and fb_clk from PULSE sources behind 50 ohm, through refbuf or a kit inverter."""
-    edge = 30e-12
-    high = period / 2 - edge
-    lines = ["* CLOCKS BEHIND 50 OHM"]
-    if has_refbuf(run):
-        for name, delay in (("ref", period / 2), ("fb", period / 2 + offset)):
-            lines += [
-                f"v{name}_source {name}_source 0 pulse(0 {{vdd}} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
-                f"r{name}_source {name}_source {name}_in 50",
-                f"c{name}_in {name}_in 0 {{5f*cap_scale*wire_scale}}",
-                f"x{name}_buffer {name}_in {name}_clk vdd 0 refbuf",
-            ]
-    else:
-        # The inverter turns the source's falling edge into the clock's rising edge.
-        for name, delay in (("ref", period / 2), ("fb", period / 2 + offset)):
-            lines += [
-                f"v{name}_source {name}_source 0 pulse({{vdd}} 0 {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
-                f"r{name}_source {name}_source {name}_in 50",
-                f"c{name}_in {name}_in 0 {{5f*cap_scale*wire_scale}}",
-                f"N{name}_p {name}_clk {name}_in vdd vdd pmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
-                f"N{name}_n {name}_clk {name}_in 0 0 nmos_lvt l=21n nfin=4 asej={{junction_area(4)}} adej={{junction_area(4)}} psej={{junction_perimeter(4)}} pdej={{junction_perimeter(4)}} delvtrand={{dvt(4)}}",
-            ]
-    return "\n".join(lines)
-
-
-def trim_levels(code):
-    if not 0 <= code < 1 << TRIM_BITS:
-        raise spice.BenchError(f"trim code {code} is outside 0..{(1 << TRIM_BITS) - 1}")
-    return " ".join("high" if (code >> k) & 1 else "0" for k in range(TRIM_BITS))
+# RESET OVERLAP OVER MISMATCH
+# Four cycles from the hold's release: the overlap of the fourth read within 0.01 ps of the
+# twenty-fourth at tt and ff (code 49, 2*VDD/3).
+OVERLAP_CYCLES = 4
+# The seeds run at the tap and code of least nominal overlap only. Their sigma barely moves
+# with tap and code: SIGMA_FIGURES.
+OVERLAP_SEEDS = tuple(range(1, 21))
+OVERLAP_LADDER = charge_gain.ladder_of(charge_gain.MAX_STEP)
 
 
 # PUMP CURRENTS
@@ -184,15 +166,6 @@ def current_figures(run, current):
 
 # CHARGE PER CYCLE
 
-def detector_wire_loads(vcp_node="vcp"):
-    """Wire loads of the detector, pump and filter nets, with the pump's output on vcp_node."""
-    loads = [("ref_clk", "ref_clk", "1f"), ("fb_clk", "fb_clk", "1f"), ("pfd_hold", "pfd_hold", "1f"),
-             ("up", "up", "1f"), ("upb", "upb", "1f"), ("dn", "dn", "1f"), ("dnb", "dnb", "1f"),
-             ("ibias", "ibias", "1f"), ("ncomp", "ncomp", "1f"), ("vcp", vcp_node, "1f"),
-             ("vtune", "vtune", "2f"), ("vforce", "vforce", "1f")]
-    return "\n".join(f"cw_{name} {node} 0 {{{load}*cap_scale*wire_scale}}" for name, node, load in loads)
-
-
 def transient_deck(run, period, offset, step=2e-12):
     """One detector, pump and bias into the filter started at VDD/2, with the feedback edge offset.
 
@@ -255,6 +228,86 @@ def run_transient(run, label, period, offset):
     values["charge"] /= 2
     values["offset"] = values["fb_rise"] - values["ref_rise"]
     return values
+
+
+# CHARGE GAIN FIGURES
+
+def span_gain(set_offsets_s, offsets_s, charges_c, span_s):
+    """Charge per cycle between the runs set at -span and +span over their measured offset difference, in A."""
+    set_offsets = np.asarray(set_offsets_s, dtype=float)
+    offsets = np.asarray(offsets_s, dtype=float)
+    charges = np.asarray(charges_c, dtype=float)
+    if not (set_offsets.ndim == 1 and set_offsets.shape == offsets.shape == charges.shape):
+        raise spice.BenchError("the gain needs one measured offset and one charge for each set offset")
+    high = np.flatnonzero(np.isclose(set_offsets, span_s, rtol=1e-6, atol=0))
+    low = np.flatnonzero(np.isclose(set_offsets, -span_s, rtol=1e-6, atol=0))
+    if not span_s > 0 or high.size != 1 or low.size != 1:
+        raise spice.BenchError(f"the runs hold no single pair at +-{span_s * 1e12:.4g} ps")
+    pair = [high[0], low[0]]
+    if not (np.all(np.isfinite(offsets[pair])) and np.all(np.isfinite(charges[pair]))):
+        raise spice.BenchError(f"an offset or a charge at +-{span_s * 1e12:.4g} ps is not finite")
+    spread = offsets[high[0]] - offsets[low[0]]
+    if not spread > 0:
+        raise spice.BenchError(f"the measured offsets at +-{span_s * 1e12:.4g} ps do not follow the set ones")
+    return float((charges[high[0]] - charges[low[0]]) / spread)
+
+
+def worst_gain_error(ratios):
+    """The case whose gain ratio lies furthest from 1, and that distance in %."""
+    if not ratios:
+        raise spice.BenchError("no charge gain to judge")
+    values = {name: float(ratio) for name, ratio in ratios.items()}
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise spice.BenchError("a charge gain ratio is not finite and positive")
+    name = max(values, key=lambda key: abs(values[key] - 1))
+    return name, abs(values[name] - 1) * 100
+
+
+# RESET OVERLAP
+
+def seeded(text, seed):
+    """The deck with its seed ahead of the header, because ngspice keeps the first seed option it reads."""
+    first, rest = text.split("\n", 1)
+    return f"{first}\n.option seed={int(seed)}\n{rest}"
+
+
+def run_overlap(run, name, folder, code, vcp, seed=None):
+    """Both-on time of the outputs with the edges together, held vcp, optionally on one mismatch seed."""
+    def attempt(step):
+        body, names = charge_gain.pulsed_deck(run, code, vcp, 0.0, OVERLAP_CYCLES, step)
+        if seed is not None:
+            body = ".param mismatch=1\n" + body
+        text = spice.deck_text(f"* reset overlap, code {code}, vcp {vcp:.4f} V, seed {seed}", body, run)
+        if seed is not None:
+            text = seeded(text, seed)
+        return spice.measures(spice.run_deck(name, text, folder), names)
+
+    values = OVERLAP_LADDER.run(name, folder, attempt)
+    width = charge_gain.overlap(values)
+    if not 0 < width < 1e-9:
+        raise spice.BenchError(f"reset overlap of {width * 1e12:.4g} ps in {name}")
+    return width
+
+
+def overlap_floor(nominals, seeded_point, values):
+    """Least mean - 3 sigma over the points, with sigma and the mean's shift from the seeds at one point.
+
+    nominals maps each point to its overlap without mismatch, values holds the overlaps of the
+    seeds at seeded_point. Each point's mean is its nominal moved by the seeds' mean less the
+    seeded point's nominal.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise spice.BenchError("the overlap needs two finite seeds or more")
+    if seeded_point not in nominals:
+        raise spice.BenchError(f"no nominal overlap at the seeded point {seeded_point}")
+    if not all(np.isfinite(value) for value in nominals.values()):
+        raise spice.BenchError("a nominal overlap is not finite")
+    sigma = float(np.std(values, ddof=1))
+    shift = float(np.mean(values)) - nominals[seeded_point]
+    floors = {point: nominal + shift - 3 * sigma for point, nominal in nominals.items()}
+    point = min(floors, key=floors.get)
+    return {"least": floors[point], "point": point, "sigma": sigma, "mean": float(np.mean(values))}
 
 
 # FILTER FORCING
@@ -351,12 +404,54 @@ def main():
     leak = spice.measures(output, names)
     figures["force_switch_leak_na"] = max(abs(value) for value in leak.values()) * 1e9
 
-    figures["stalled_decks"] = len(LADDER.stalls)
+    # CHARGE GAIN AT THE TRIM TAPS AND END CODES
+    spans = [span * 1e-12 for span in GAIN_SPANS_PS]
+    offsets = sorted([-span for span in spans] + spans)
+    ratios = {}
+    for tap, share in GAIN_TAPS.items():
+        for code in GAIN_CODES:
+            case = f"{tap}_code{code}"
+            gain = charge_gain.pulsed_gain(run, run["dir"] / f"gain_{case}", code, share * vdd, offsets,
+                                           GAIN_CYCLES, GAIN_LADDER)
+            figures[f"icp_{case}_ua"] = gain["dc_a"] * 1e6
+            for span, span_ps in zip(spans, GAIN_SPANS_PS):
+                slope = span_gain(gain["set_offsets_s"], gain["offsets_s"], gain["charges_c"], span)
+                ratios[f"{case}_{span_ps}ps"] = slope / gain["dc_a"]
+                figures[f"charge_gain_{case}_{span_ps}ps"] = slope / gain["dc_a"]
+                if span_ps == min(GAIN_SPANS_PS):
+                    figures[f"gain_near_zero_{case}_ua"] = slope * 1e6
+    worst_case, worst = worst_gain_error(ratios)
+    figures["charge_gain_error_worst_pct"] = worst
+    print(f"charge gain furthest from Icp at {worst_case}: {ratios[worst_case]:.4f}", file=sys.stderr)
+
+    # RESET OVERLAP AT THE TRIM TAPS AND END CODES, AND OVER MISMATCH
+    nominals = {}
+    for tap, share in GAIN_TAPS.items():
+        for code in GAIN_CODES:
+            case = f"{tap}_code{code}"
+            nominals[case] = run_overlap(run, f"overlap_{case}", run["dir"] / "overlap", code, share * vdd)
+            figures[f"reset_overlap_{case}_ps"] = nominals[case] * 1e12
+    least = min(nominals, key=nominals.get)
+    tap, code = least.split("_code")
+    seeds = [run_overlap(run, f"overlap_seed{seed:02d}", run["dir"] / "overlap", int(code), GAIN_TAPS[tap] * vdd, seed)
+             for seed in OVERLAP_SEEDS]
+    floor = overlap_floor(nominals, least, seeds)
+    print(f"reset overlap seeds at {least}: " + " ".join(f"{value * 1e12:.2f}" for value in seeds), file=sys.stderr)
+    figures["reset_overlap_seed_mean_ps"] = floor["mean"] * 1e12
+    figures["reset_overlap_sigma_ps"] = floor["sigma"] * 1e12
+    figures["reset_overlap_least_3sigma_ps"] = floor["least"] * 1e12
+
+    figures["stalled_decks"] = len(LADDER.stalls) + len(GAIN_LADDER.stalls) + len(OVERLAP_LADDER.stalls)
     figures["cpu_minutes"] = spice.cpu_minutes()
     spice.report(figures)
     failures = []
     if figures["pfd_reset_width_ps"] < MIN_RESET_PS:
         failures.append(f"reset width {figures['pfd_reset_width_ps']:.1f} ps is under {MIN_RESET_PS} ps")
+    if figures["reset_overlap_least_3sigma_ps"] < MIN_RESET_PS:
+        failures.append(f"reset overlap at mean - 3 sigma {figures['reset_overlap_least_3sigma_ps']:.1f} ps "
+                        f"is under {MIN_RESET_PS} ps")
+    if figures["charge_gain_error_worst_pct"] > MAX_GAIN_ERROR_PCT:
+        failures.append(f"charge per cycle {figures['charge_gain_error_worst_pct']:.2f}% off Icp times the offset")
     if figures["icp_mismatch_worst_pct"] > MAX_MISMATCH_PCT:
         failures.append(f"up/down mismatch {figures['icp_mismatch_worst_pct']:.1f}% is over {MAX_MISMATCH_PCT}%")
     if figures["icp_drift_worst_pct"] > MAX_DRIFT_PCT:

@@ -86,19 +86,29 @@ Nra5 ra_t ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junc
 Cvn vn vss {2p*cap_scale}
 
 * DUMP BUFFER
-* A unity-gain follower with the replica amplifier's sizes and tail, dump itself being the
-* feedback input. With both currents steered to dump it carries only their difference:
-* dump sits 5.9 mV above vcp at 0.2 V, 1.4 mV above at mid-window and 8.4 mV below at
-* VDD - 0.2 V (tt, code 16).
-Nba1 ba_d vcp ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
-Nba2 dump dump ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+* Two stages, so that dump stays at vcp through the steering changes: a source node that
+* moves from dump to vcp carries dump's error onto vcp. The single-stage follower on a
+* 10 uA tail that this replaces left dump about 0.09 mV a picosecond of offset away from
+* vcp, and the charge per cycle at 0.935 to 0.952 of Icp times the offset at tt, code 16
+* (+-5 to +-100 ps, 24 cycles each, vcp held at mid-window). An 80 uA single stage
+* reached 0.986 to 1.004 there, but dump ran from 7.6 mV over vcp at 0.2 V to 17.6 mV
+* under at VDD - 0.2 V, a charge of up to 0.45 fC a cycle at code 3.
+* First stage: the replica amplifier's pair, loads and tail, dump on the diode side.
+Nba1 ba_d dump ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nba2 ba_o vcp ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nba3 ba_d ba_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Nba4 dump ba_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Nba4 ba_o ba_d vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nba5 ba_t ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
-* holds the dump node through the up-only and down-only pulses of acquisition
-* At tt a 20 ps up-only pulse moves dump 3 mV from vcp. The pump bench's 1.6 ns pulses
-* at 281.25 MHz pull it 218 mV under vcp, more than the 10 uA tail can return.
-Cdump dump vss {1p*cap_scale}
+* 8-fin output at the loads' 2.5 uA a fin: ba_o then sits at ba_d's voltage, the pair's drains
+* match whatever vcp, and dump stays 0.25 to 2.0 mV under vcp over the window at every
+* corner, where the single stage ranged from 6.8 mV over to 9.5 mV under.
+Nbo dump ba_o vdd vdd pmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
+* 8 fins: 20 uA from ncomp at tt, the output's bias
+Nbs dump ncomp vss vss nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
+* The buffer's dominant pole, which also holds dump through the single-sided part of each
+* pulse. With 1 pF the loop rang at about 0.5 GHz and the charge per cycle at code 49 and
+* 2*VDD/3 ran 2.0% short at tt; 2 pF left 1.0% and 4 pF 0.5%.
+Cdump dump vss {4p*cap_scale}
 
 * WIRE LOADS
 Cw_t0 t0 vss {0.15f*cap_scale*wire_scale}
@@ -126,5 +136,6 @@ Cw_rnsrc rnsrc vss {0.15f*cap_scale*wire_scale}
 Cw_ra_d ra_d vss {0.15f*cap_scale*wire_scale}
 Cw_ra_t ra_t vss {0.15f*cap_scale*wire_scale}
 Cw_ba_d ba_d vss {0.15f*cap_scale*wire_scale}
+Cw_ba_o ba_o vss {0.15f*cap_scale*wire_scale}
 Cw_ba_t ba_t vss {0.15f*cap_scale*wire_scale}
 .ends cp

@@ -55,29 +55,38 @@ Nd6 dnb fbi vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junction
 Cd_align dn vss {1.2f*cap_scale}
 
 * RESET
-* rst = (up and dn) or pfd_hold, through one inverter into gate loads. The load is gate
-* capacitance rather than capacitors, which spread with cap_scale on top of the devices' own
-* spread: with two 3 fF capacitors the pulse spread 2.5 times from ff to ss.
-* The gate reads rb and fb, the flops' own nodes, rather than up and dn. That keeps the output
-* inverters' rising edge, and a gate waiting on it, out of the reset loop: both spread about
-* twice from ff to ss, and with the gate on up and dn the pulse still spread 1.7 times over
-* slvt gate loads. The pulse is 73.7, 86.5 and 110 ps at ff, tt and ss on the pump bench.
-* 2-fin series pull-up and 1-fin pull-downs: 3 fins of load on each flop's node.
-Na1 x1 rb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Na2 both fb x1 vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Na3 both rb vss vss nmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Na4 both fb vss vss nmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-* 1-fin slvt inverter into 52 fins of nmos and 52 of pmos gate: most of the pulse, set at ff,
-* the dead-zone corner, clear of the 60 ps floor.
-Ni1 delayed both vdd vdd pmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Ni2 delayed both vss vss nmos_slvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Nc1p vdd delayed vdd vdd pmos_slvt l=21n nfin=52 asej={junction_area(52)} adej={junction_area(52)} psej={junction_perimeter(52)} pdej={junction_perimeter(52)} delvtrand={dvt(52)}
-Nc1n vss delayed vss vss nmos_slvt l=21n nfin=52 asej={junction_area(52)} adej={junction_area(52)} psej={junction_perimeter(52)} pdej={junction_perimeter(52)} delvtrand={dvt(52)}
-* 2 fins: rst drives the four reset gates of both flops
-Ni3 rst delayed vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Ni4 rst holdb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Ni5 rst delayed x2 vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
-Ni6 x2 holdb vss vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+* rst = (up and dn) or pfd_hold: an inverter on each flop's node, a NAND into gate loads,
+* then a NAND with the hold. The load is gate capacitance rather than capacitors, which
+* spread with cap_scale on top of the devices' own spread: with two 3 fF capacitors the
+* pulse spread 2.5 times from ff to ss.
+* The chain starts on rb and fb, the flops' own nodes, which keeps the output inverters'
+* edges out of the reset loop (with the gate on up and dn the pulse spread 1.7 times).
+* Each node drives an inverter of its own rather than the gate itself. A gate on rb and fb
+* put its switching onto whichever node fell last, and delayed that flop's output by up to
+* 0.9 ps when the edges came within 20 ps of each other: the charge per cycle over
+* +-5 ps ran 4.8% over Icp times the offset at tt, code 16, with dump held ideally at vcp.
+* The inverters' own switching does not depend on the other flop, and left 2.4%.
+* 2 fins: with 1-fin inverters and gate the pulse varied by 2.2 ps (sigma) over mismatch
+* seeds at tt, 3.0 ps on the gate of the flops' nodes.
+Na1 rb_reset rb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Na2 rb_reset rb vss vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Na3 fb_reset fb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Na4 fb_reset fb vss vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+* 4-fin series pull-down into 208 fins of nmos and 208 of pmos gate: most of the pulse.
+* The pulse ends well after the source nodes of the later pump pair have settled from the
+* steering change: at 64 ps of overlap (tt) the charge over +-5 ps ran 2.4% over Icp times
+* the offset, at 96 ps 0.5%. It is PULSE_FIGURES.
+Ng1 delayed rb_reset vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Ng2 delayed fb_reset vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
+Ng3 delayed rb_reset x1 vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Ng4 x1 fb_reset vss vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Nc1p vdd delayed vdd vdd pmos_slvt l=21n nfin=208 asej={junction_area(208)} adej={junction_area(208)} psej={junction_perimeter(208)} pdej={junction_perimeter(208)} delvtrand={dvt(208)}
+Nc1n vss delayed vss vss nmos_slvt l=21n nfin=208 asej={junction_area(208)} adej={junction_area(208)} psej={junction_perimeter(208)} pdej={junction_perimeter(208)} delvtrand={dvt(208)}
+* 4 fins: rst drives the four reset gates of both flops, and its rising edge is part of the pulse
+Ni3 rst delayed vdd vdd pmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Ni4 rst holdb vdd vdd pmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Ni5 rst delayed x2 vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
+Ni6 x2 holdb vss vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 * 1 fin: pfd_hold changes only between reference edges
 Nh1 holdb pfd_hold vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nh2 holdb pfd_hold vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
@@ -94,7 +103,8 @@ Cw_fb fb vss {0.15f*cap_scale*wire_scale}
 Cw_fb1 fb1 vss {0.15f*cap_scale*wire_scale}
 Cw_fbi fbi vss {0.15f*cap_scale*wire_scale}
 Cw_x1 x1 vss {0.15f*cap_scale*wire_scale}
-Cw_both both vss {0.15f*cap_scale*wire_scale}
+Cw_rb_reset rb_reset vss {0.15f*cap_scale*wire_scale}
+Cw_fb_reset fb_reset vss {0.15f*cap_scale*wire_scale}
 Cw_delayed delayed vss {0.15f*cap_scale*wire_scale}
 Cw_holdb holdb vss {0.15f*cap_scale*wire_scale}
 Cw_x2 x2 vss {0.15f*cap_scale*wire_scale}

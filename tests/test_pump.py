@@ -128,3 +128,108 @@ def test_law_error_catches_the_five_bit_unit():
     assert pump.law_error(codes, currents, 0.7, 1.0) == pytest.approx(28.0)
     with pytest.raises(BenchError):
         pump.law_error(codes, currents[:3], 0.7, 1.0)
+
+
+# CHARGE GAIN
+
+SET = np.array([-100, -20, -5, 5, 20, 100]) * 1e-12
+
+
+def test_span_gain_of_an_ideal_pump_is_its_current_at_every_span():
+    measured = SET * 1.001
+    charges = 40e-6 * measured - 0.13e-15
+    for span in (5e-12, 20e-12, 100e-12):
+        assert pump.span_gain(SET, measured, charges, span) == pytest.approx(40e-6, rel=1e-9)
+
+
+def test_span_gain_reads_only_its_own_pair():
+    charges = 40e-6 * SET
+    charges[2] -= 0.02e-15
+    assert pump.span_gain(SET, SET, charges, 5e-12) == pytest.approx(42e-6)
+    assert pump.span_gain(SET, SET, charges, 20e-12) == pytest.approx(40e-6)
+
+
+def test_span_gain_catches_a_doubled_current_and_a_swapped_sign():
+    assert pump.span_gain(SET, SET, 80e-6 * SET, 20e-12) == pytest.approx(80e-6)
+    assert pump.span_gain(SET, SET, -40e-6 * SET, 20e-12) == pytest.approx(-40e-6)
+
+
+def test_span_gain_rejects_a_missing_span_swapped_edges_and_garbled_runs():
+    charges = 40e-6 * SET
+    with pytest.raises(BenchError):
+        pump.span_gain(SET, SET, charges, 50e-12)
+    with pytest.raises(BenchError):
+        pump.span_gain(SET, -SET, charges, 20e-12)
+    with pytest.raises(BenchError):
+        pump.span_gain(SET, SET, charges[:-1], 20e-12)
+    with pytest.raises(BenchError):
+        pump.span_gain(SET, SET, np.where(SET == 20e-12, np.nan, charges), 20e-12)
+    with pytest.raises(BenchError):
+        pump.span_gain(np.append(SET, 20e-12), np.append(SET, 20e-12), np.append(charges, 0.8e-15), 20e-12)
+
+
+def test_worst_gain_error_picks_the_ratio_furthest_from_one_in_either_order():
+    assert pump.worst_gain_error({"low": 0.97, "high": 1.02}) == ("low", pytest.approx(3.0))
+    assert pump.worst_gain_error({"high": 1.02, "low": 0.97}) == ("low", pytest.approx(3.0))
+    assert pump.worst_gain_error({"low": 0.98, "high": 1.04}) == ("high", pytest.approx(4.0))
+    assert pump.worst_gain_error({"high": 1.04, "low": 0.98}) == ("high", pytest.approx(4.0))
+
+
+def test_worst_gain_error_rejects_no_ratio_and_garbled_ratios():
+    with pytest.raises(BenchError):
+        pump.worst_gain_error({})
+    with pytest.raises(BenchError):
+        pump.worst_gain_error({"low": np.nan, "high": 1.0})
+    with pytest.raises(BenchError):
+        pump.worst_gain_error({"low": -1.0})
+
+
+def test_gain_cases_cover_the_taps_the_end_codes_and_three_spans():
+    assert sorted(pump.GAIN_TAPS.values()) == pytest.approx([1 / 3, 2 / 3])
+    assert set(pump.GAIN_CODES) == {3, 49}
+    assert set(pump.GAIN_SPANS_PS) == {5, 20, 100}
+    assert pump.GAIN_CYCLES >= 20
+    assert pump.MAX_GAIN_ERROR_PCT == 3
+
+
+# RESET OVERLAP
+
+def test_overlap_floor_moves_each_nominal_by_the_seeds_shift():
+    nominals = {"low_code3": 90e-12, "high_code49": 80e-12}
+    seeds = [77e-12, 79e-12, 81e-12]
+    floor = pump.overlap_floor(nominals, "high_code49", seeds)
+    assert floor["sigma"] == pytest.approx(2e-12)
+    assert floor["mean"] == pytest.approx(79e-12)
+    assert floor["point"] == "high_code49"
+    assert floor["least"] == pytest.approx(79e-12 - 6e-12)
+
+
+def test_overlap_floor_finds_the_least_point_in_either_order():
+    seeds = [88e-12, 90e-12, 92e-12]
+    for nominals in ({"low_code3": 90e-12, "high_code49": 80e-12}, {"high_code49": 80e-12, "low_code3": 90e-12}):
+        floor = pump.overlap_floor(nominals, "low_code3", seeds)
+        assert floor["point"] == "high_code49"
+        assert floor["least"] == pytest.approx(80e-12 - 6e-12)
+
+
+def test_overlap_floor_rejects_too_few_seeds_and_garbled_input():
+    nominals = {"low_code3": 90e-12}
+    with pytest.raises(BenchError):
+        pump.overlap_floor(nominals, "low_code3", [90e-12])
+    with pytest.raises(BenchError):
+        pump.overlap_floor(nominals, "low_code3", [90e-12, np.nan])
+    with pytest.raises(BenchError):
+        pump.overlap_floor(nominals, "high_code49", [90e-12, 91e-12])
+    with pytest.raises(BenchError):
+        pump.overlap_floor({"low_code3": np.nan}, "low_code3", [90e-12, 91e-12])
+
+
+def test_seeded_deck_takes_its_seed_ahead_of_the_header():
+    text = pump.seeded("* title\n.include header\n.option seed=1\n", 7)
+    assert text.splitlines()[:3] == ["* title", ".option seed=7", ".include header"]
+
+
+def test_overlap_runs_enough_fixed_seeds():
+    assert len(pump.OVERLAP_SEEDS) >= 20
+    assert len(set(pump.OVERLAP_SEEDS)) == len(pump.OVERLAP_SEEDS)
+    assert pump.MIN_RESET_PS == 60
