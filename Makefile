@@ -56,9 +56,13 @@ logic: venv
 flow: venv
 	signoff sim $(CONFIG) flow --out $(RUNS)/flow
 
-# The whole transistor loop, about an hour of CPU at tt; outside CI.
+# The whole transistor loop at the three corners side by side, preset at a vtune probed on the
+# whole ring and beside the model on the same step; outside CI. On a shared machine give it
+# LOOP_FULL_JOBS=2.
+LOOP_FULL_JOBS ?= 3
+
 loop-full: venv
-	signoff sim $(CONFIG) loop_full --corner tt --out $(RUNS)/loop_full
+	signoff sim $(CONFIG) loop_full --corner tt,ss,ff -j $(LOOP_FULL_JOBS) --out $(RUNS)/loop_full
 
 # WIRE LOADS
 # Every row bench at every corner with each wire load doubled, one bench after another, then the vco
