@@ -237,3 +237,43 @@ The whole specification was built and signed off at tt, ss and ff, and then read
      - serious
      - The detector's outputs are also sampled on fb_late, fb_clk through a matched lock_delay cell; the falling ref_late sample is gone. Standby and fast relock, the rest of this finding, are not built yet.
      - logic bench cases ``drift_0.1_percent_high_from_release`` and ``drift_0.1_percent_low_from_release`` (both showed lock before the change); the phase sampler's tests in ``tests/test_rtl.py``; ``lock_window`` bench
+
+Review of the design at the crossing work
+-----------------------------------------
+
+The design as landed at the crossing work ended SIGNOFF OPEN with ``model_settling`` missed at ss. Its changed cells were read against their size reasons with short ``pump`` bench runs, the settling miss was traced with charge-per-cycle runs at the lock point, the monitor was run on mismatch seeds outside the bench's set, and the documents were read against the RTL. G1 to G5 are the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The detector and 6-bit pump deliver 0.91 to 0.94 of the pump's DC current per unit of phase offset at the lock point, while the model, noise and settle benches took the DC current as the loop gain. The dump follower's 10 µA tail lets dump trail vcp at each steering change, and the pump's source nodes carry that step onto vcp.
+     - serious
+     - The settle, model and noise benches take Icp from the charge per reference cycle against offset at their own lock point and code, measured after 24 cycles at each offset with vcp held (``benches/charge_gain.py``). The dump follower is redesigned so that the charge per cycle is within 3% of Icp times the offset.
+     - ``pump`` bench (charge per cycle at ±5, ±20 and ±100 ps, both trim taps, codes 3 and 49, every corner); ``pump_gain_ratio`` printed by the ``settle``, ``model`` and ``noise`` benches; ``tests/test_charge_gain.py``, ``tests/test_corner_fit.py`` and ``tests/test_model.py`` (an ideal pump's slope, a factor of 2 and a swapped sign)
+   * - G2
+     - The settling run judged 5% settling about the mean of its last 20 cycles while the R1·C1 tail still moved: the model's own settling read 197.8 ns on the 420 ns run and about 260 ns on a longer one.
+     - serious
+     - The run is 520 ns. The model is judged about zero, its exact final value, and the transistor run about its static offset, the mean of its last 20 cycles less the model's tail over the same cycles. The bench prints how far cutting the run by 15 cycles moves the figure.
+     - ``settling_run_length`` (a row of our own, ``settle`` bench, every corner); ``model_settling``; ``tests/test_settle.py`` and ``tests/test_zdomain.py``
+   * - G3
+     - The PFD's reset overlap on the landed netlist is 65.8, 75.9 and 93.2 ps at ff, tt and ss, not the figures of its size reasons, and 59.9 ps at ff with vcp at 2·VDD/3 and code 48, under the 60 ps floor before mismatch.
+     - serious
+     - The overlap at 60 ps or more at mean − 3σ over mismatch seeds at every corner, crossing, trim tap and end code, measured by the ``pump`` bench there.
+     - ``pump`` bench at every corner and in ``make crossings``
+   * - G4
+     - The monitor's self-test failed healthy dies: the chop spread reached 16 half codes at ss against an agreement limit of 8, because each chopper switch carries one signal in one chop state and its mismatch is not chopped away.
+     - serious
+     - The agreement limit is 24 half codes, from the healthy spread's mean + 3σ (13.7, 20.3 and 8.3 half codes at tt, ss and ff over the bench's seeds and skews). A stuck XOR input and a stuck comparator are still caught on transistors. A Q chopper switch stuck open is not caught, with the old limit or the new one, and stays listed.
+     - ``self_test_limit_margin``, ``self_test_healthy_readings``, ``self_test_xor_stuck`` and ``self_test_comparator_stuck`` (rows of our own, ``monitor`` bench, every corner); ``tests/test_monitor.py`` and ``tests/test_logic.py`` (the RTL's limit equals the bench's); ``monitor_self_test_switch_open`` in ``signoff/pending``
+   * - G5
+     - The datasheet's register table was of the 5-bit trim (TRIM_SET [4:0], reset 0x09, TRIM_TARGET 166) while the RTL has 6 bits, 16 and 212; the results tables were of an older commit; two documents named a folder of the build machine; the README had grown to 351 lines of bench method and run history; the whole transistor loop was preset from a fit with stand-in loads and not compared with the model.
+     - minor
+     - Pin, port and register tables generated from the RTL by ``doc/register_tables.py``; the results tables written from the CI run of the submitted head; a short README with the bench methods and run history in notes; the whole loop preset at a vtune measured on the whole ring and compared with the model on the same step.
+     - ``tests/test_register_tables.py`` (a changed width or reset, a missing or garbled register block); ``doc/datasheet.py``; ``make loop-full`` (``doc/loop_full.md``)
