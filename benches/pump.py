@@ -1,4 +1,4 @@
-"""Detector, pump, bias and filter at one corner: reset width, pump currents, charge per cycle and power."""
+"""Detector, pump, bias and filter at one corner: reset overlap, pump currents, charge per cycle and power."""
 
 import sys
 from pathlib import Path
@@ -51,7 +51,8 @@ GAIN_LADDER = charge_gain.ladder_of(charge_gain.MAX_STEP)
 # twenty-fourth at tt and ff (code 49, 2*VDD/3).
 OVERLAP_CYCLES = 4
 # The seeds run at the tap and code of least nominal overlap only. Their sigma barely moves
-# with tap and code: SIGMA_FIGURES.
+# with tap and code: 2.71 ps at code 49, 2*VDD/3 and 2.51 ps at code 3, VDD/3 at tt, 2.36 and
+# 2.18 ps at ff.
 OVERLAP_SEEDS = tuple(range(1, 21))
 OVERLAP_LADDER = charge_gain.ladder_of(charge_gain.MAX_STEP)
 
@@ -355,6 +356,52 @@ def leakage_deck(run):
 
 # FIGURES
 
+def gain_figures(run):
+    """Charge gain against Icp at each trim tap, end code and span, and the worst error."""
+    figures = {}
+    spans = [span * 1e-12 for span in GAIN_SPANS_PS]
+    offsets = sorted([-span for span in spans] + spans)
+    ratios = {}
+    for tap, share in GAIN_TAPS.items():
+        for code in GAIN_CODES:
+            case = f"{tap}_code{code}"
+            gain = charge_gain.pulsed_gain(run, run["dir"] / f"gain_{case}", code, share * run["vdd"], offsets,
+                                           GAIN_CYCLES, GAIN_LADDER)
+            figures[f"icp_{case}_ua"] = gain["dc_a"] * 1e6
+            for span, span_ps in zip(spans, GAIN_SPANS_PS):
+                slope = span_gain(gain["set_offsets_s"], gain["offsets_s"], gain["charges_c"], span)
+                ratios[f"{case}_{span_ps}ps"] = slope / gain["dc_a"]
+                figures[f"charge_gain_{case}_{span_ps}ps"] = slope / gain["dc_a"]
+                if span_ps == min(GAIN_SPANS_PS):
+                    figures[f"gain_near_zero_{case}_ua"] = slope * 1e6
+    worst_case, worst = worst_gain_error(ratios)
+    figures["charge_gain_error_worst_pct"] = worst
+    print(f"charge gain furthest from Icp at {worst_case}: {ratios[worst_case]:.4f}", file=sys.stderr)
+    return figures
+
+
+def overlap_figures(run):
+    """Reset overlap at each trim tap and end code, and its least mean - 3 sigma over the seeds."""
+    figures = {}
+    folder = run["dir"] / "overlap"
+    nominals = {}
+    for tap, share in GAIN_TAPS.items():
+        for code in GAIN_CODES:
+            case = f"{tap}_code{code}"
+            nominals[case] = run_overlap(run, f"overlap_{case}", folder, code, share * run["vdd"])
+            figures[f"reset_overlap_{case}_ps"] = nominals[case] * 1e12
+    least = min(nominals, key=nominals.get)
+    tap, code = least.split("_code")
+    seeds = [run_overlap(run, f"overlap_seed{seed:02d}", folder, int(code), GAIN_TAPS[tap] * run["vdd"], seed)
+             for seed in OVERLAP_SEEDS]
+    print(f"reset overlap seeds at {least}: " + " ".join(f"{value * 1e12:.2f}" for value in seeds), file=sys.stderr)
+    floor = overlap_floor(nominals, least, seeds)
+    figures["reset_overlap_seed_mean_ps"] = floor["mean"] * 1e12
+    figures["reset_overlap_sigma_ps"] = floor["sigma"] * 1e12
+    figures["reset_overlap_least_3sigma_ps"] = floor["least"] * 1e12
+    return figures
+
+
 def main():
     run = spice.corner()
     vdd = run["vdd"]
@@ -384,6 +431,8 @@ def main():
     figures["power_total_uw"] = figures["power_pfd_uw"] + figures["power_cp_uw"] + figures["power_bias_uw"]
 
     # Detector gain as a pump current, near zero and at +-20 ps; equal values mean no dead zone.
+    # Four cycles after the hold the dump buffer has not settled, and these read about 7% under
+    # the charge gain of the 24-cycle runs of gain_figures at tt.
     for span in (5, 20):
         high, low = charges[span], charges[-span]
         figures[f"gain_{span}ps_ua"] = (high["charge"] - low["charge"]) / (high["offset"] - low["offset"]) * 1e6
@@ -404,42 +453,8 @@ def main():
     leak = spice.measures(output, names)
     figures["force_switch_leak_na"] = max(abs(value) for value in leak.values()) * 1e9
 
-    # CHARGE GAIN AT THE TRIM TAPS AND END CODES
-    spans = [span * 1e-12 for span in GAIN_SPANS_PS]
-    offsets = sorted([-span for span in spans] + spans)
-    ratios = {}
-    for tap, share in GAIN_TAPS.items():
-        for code in GAIN_CODES:
-            case = f"{tap}_code{code}"
-            gain = charge_gain.pulsed_gain(run, run["dir"] / f"gain_{case}", code, share * vdd, offsets,
-                                           GAIN_CYCLES, GAIN_LADDER)
-            figures[f"icp_{case}_ua"] = gain["dc_a"] * 1e6
-            for span, span_ps in zip(spans, GAIN_SPANS_PS):
-                slope = span_gain(gain["set_offsets_s"], gain["offsets_s"], gain["charges_c"], span)
-                ratios[f"{case}_{span_ps}ps"] = slope / gain["dc_a"]
-                figures[f"charge_gain_{case}_{span_ps}ps"] = slope / gain["dc_a"]
-                if span_ps == min(GAIN_SPANS_PS):
-                    figures[f"gain_near_zero_{case}_ua"] = slope * 1e6
-    worst_case, worst = worst_gain_error(ratios)
-    figures["charge_gain_error_worst_pct"] = worst
-    print(f"charge gain furthest from Icp at {worst_case}: {ratios[worst_case]:.4f}", file=sys.stderr)
-
-    # RESET OVERLAP AT THE TRIM TAPS AND END CODES, AND OVER MISMATCH
-    nominals = {}
-    for tap, share in GAIN_TAPS.items():
-        for code in GAIN_CODES:
-            case = f"{tap}_code{code}"
-            nominals[case] = run_overlap(run, f"overlap_{case}", run["dir"] / "overlap", code, share * vdd)
-            figures[f"reset_overlap_{case}_ps"] = nominals[case] * 1e12
-    least = min(nominals, key=nominals.get)
-    tap, code = least.split("_code")
-    seeds = [run_overlap(run, f"overlap_seed{seed:02d}", run["dir"] / "overlap", int(code), GAIN_TAPS[tap] * vdd, seed)
-             for seed in OVERLAP_SEEDS]
-    floor = overlap_floor(nominals, least, seeds)
-    print(f"reset overlap seeds at {least}: " + " ".join(f"{value * 1e12:.2f}" for value in seeds), file=sys.stderr)
-    figures["reset_overlap_seed_mean_ps"] = floor["mean"] * 1e12
-    figures["reset_overlap_sigma_ps"] = floor["sigma"] * 1e12
-    figures["reset_overlap_least_3sigma_ps"] = floor["least"] * 1e12
+    figures.update(gain_figures(run))
+    figures.update(overlap_figures(run))
 
     figures["stalled_decks"] = len(LADDER.stalls) + len(GAIN_LADDER.stalls) + len(OVERLAP_LADDER.stalls)
     figures["cpu_minutes"] = spice.cpu_minutes()

@@ -86,13 +86,12 @@ Nra5 ra_t ncomp vss vss nmos_lvt l=21n nfin=4 asej={junction_area(4)} adej={junc
 Cvn vn vss {2p*cap_scale}
 
 * DUMP BUFFER
-* Two stages, so that dump stays at vcp through the steering changes: a source node that
-* moves from dump to vcp carries dump's error onto vcp. The single-stage follower on a
-* 10 uA tail that this replaces left dump about 0.09 mV a picosecond of offset away from
-* vcp, and the charge per cycle at 0.935 to 0.952 of Icp times the offset at tt, code 16
-* (+-5 to +-100 ps, 24 cycles each, vcp held at mid-window). An 80 uA single stage
-* reached 0.986 to 1.004 there, but dump ran from 7.6 mV over vcp at 0.2 V to 17.6 mV
-* under at VDD - 0.2 V, a charge of up to 0.45 fC a cycle at code 3.
+* Two stages hold dump at vcp, because a source node that moves from dump to vcp at a
+* steering change carries dump's error onto vcp. The single-stage follower on a 10 uA tail
+* that this replaces left dump about 0.09 mV a picosecond of offset from vcp, and the charge
+* per cycle at 0.935 to 0.952 of Icp times the offset (this detector, tt, code 16, +-5 to
+* +-100 ps, mid-window). An 80 uA single stage reached 0.986 to 1.004 there, but dump
+* ran from 7.6 mV over vcp at 0.2 V to 17.6 mV under at VDD - 0.2 V.
 * First stage: the replica amplifier's pair, loads and tail, dump on the diode side.
 Nba1 ba_d dump ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nba2 ba_o vcp ba_t vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
@@ -107,7 +106,8 @@ Nbo dump ba_o vdd vdd pmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={juncti
 Nbs dump ncomp vss vss nmos_lvt l=21n nfin=8 asej={junction_area(8)} adej={junction_area(8)} psej={junction_perimeter(8)} pdej={junction_perimeter(8)} delvtrand={dvt(8)}
 * The buffer's dominant pole, which also holds dump through the single-sided part of each
 * pulse. With 1 pF the loop rang at about 0.5 GHz and the charge per cycle at code 49 and
-* 2*VDD/3 ran 2.0% short at tt; 2 pF left 1.0% and 4 pF 0.5%.
+* 2*VDD/3 ran 2.0% short at tt; 2 pF left 1.0% and 4 pF 0.5%. The pump bench's 1.6 ns hold
+* pulses deliver 0.978 of Icp times their length at tt, against 0.909 before.
 Cdump dump vss {4p*cap_scale}
 
 * WIRE LOADS

@@ -2,8 +2,8 @@
 
 * REFERENCE FLOP
 * ra precharges while ref_clk and rst are low, and rb falls on the rising edge.
-* 2 fins a device: rb falls 13 ps after ref_clk at tt against the keeper and drives the
-* 12 fins of the output inverters and 3 of the reset gate, and ra, floating high while up
+* 2 fins a device: rb falls 14 ps after ref_clk at tt against the keeper and drives the
+* 12 fins of the output inverters and 4 of the reset inverter, and ra, floating high while up
 * is on, does not fall below VDD through the pump bench's 1.6 ns hold pulse.
 Nr1 ra1 rst vdd vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Nr2 ra ref_clk ra1 vdd pmos_lvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
@@ -61,28 +61,31 @@ Cd_align dn vss {1.2f*cap_scale}
 * pulse spread 2.5 times from ff to ss.
 * The chain starts on rb and fb, the flops' own nodes, which keeps the output inverters'
 * edges out of the reset loop (with the gate on up and dn the pulse spread 1.7 times).
-* Each node drives an inverter of its own rather than the gate itself. A gate on rb and fb
-* put its switching onto whichever node fell last, and delayed that flop's output by up to
-* 0.9 ps when the edges came within 20 ps of each other: the charge per cycle over
-* +-5 ps ran 4.8% over Icp times the offset at tt, code 16, with dump held ideally at vcp.
-* The inverters' own switching does not depend on the other flop, and left 2.4%.
-* 2 fins: with 1-fin inverters and gate the pulse varied by 2.2 ps (sigma) over mismatch
-* seeds at tt, 3.0 ps on the gate of the flops' nodes.
+* Each node drives an inverter of its own. A gate on rb and fb put its switching onto
+* whichever node fell last, and delayed that flop's output by up to 0.9 ps when the edges
+* came within 20 ps of each other: the charge per cycle over +-5 ps ran 4.8% over Icp
+* times the offset (tt, code 16, dump held ideally at vcp), and 2.4% with the inverters.
+* 2 fins, and 4 in the NAND: with 1-fin inverters and a 2-fin NAND the pulse's sigma over
+* mismatch seeds was 2.2 ps on 65 ps at tt, with these 1.8 ps on 58 ps.
 Na1 rb_reset rb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Na2 rb_reset rb vss vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Na3 fb_reset fb vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Na4 fb_reset fb vss vss nmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 * 4-fin series pull-down into 208 fins of nmos and 208 of pmos gate: most of the pulse.
-* The pulse ends well after the source nodes of the later pump pair have settled from the
-* steering change: at 64 ps of overlap (tt) the charge over +-5 ps ran 2.4% over Icp times
-* the offset, at 96 ps 0.5%. It is PULSE_FIGURES.
+* The 2-fin pull-ups only end the reset, once a flop has cleared. The pulse lets the source nodes of the later steering pair settle before it ends: at
+* 64 ps of overlap (tt) the charge over +-5 ps ran 2.4% over Icp times the offset, at 96 ps
+* 0.5%. The overlap is 85.6, 96.1 and 116 ps at ff, tt and ss (code 16, mid-window; 1.36
+* times from ff to ss), 79.2 ps at its least at ff (code 49, 2*VDD/3) and 72.0 ps there at
+* mean - 3 sigma over 20 seeds, against the 60 ps floor (pump bench).
 Ng1 delayed rb_reset vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Ng2 delayed fb_reset vdd vdd pmos_slvt l=21n nfin=2 asej={junction_area(2)} adej={junction_area(2)} psej={junction_perimeter(2)} pdej={junction_perimeter(2)} delvtrand={dvt(2)}
 Ng3 delayed rb_reset x1 vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Ng4 x1 fb_reset vss vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Nc1p vdd delayed vdd vdd pmos_slvt l=21n nfin=208 asej={junction_area(208)} adej={junction_area(208)} psej={junction_perimeter(208)} pdej={junction_perimeter(208)} delvtrand={dvt(208)}
 Nc1n vss delayed vss vss nmos_slvt l=21n nfin=208 asej={junction_area(208)} adej={junction_area(208)} psej={junction_perimeter(208)} pdej={junction_perimeter(208)} delvtrand={dvt(208)}
-* 4 fins: rst drives the four reset gates of both flops, and its rising edge is part of the pulse
+* 4 fins: rst drives the four reset gates of both flops. This gate reads the slow edge of
+* delayed, and its mismatch alone spread the pulse by 2.0 ps (sigma, tt) with 2 fins and
+* 1.4 ps with 4.
 Ni3 rst delayed vdd vdd pmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Ni4 rst holdb vdd vdd pmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
 Ni5 rst delayed x2 vss nmos_slvt l=21n nfin=4 asej={junction_area(4)} adej={junction_area(4)} psej={junction_perimeter(4)} pdej={junction_perimeter(4)} delvtrand={dvt(4)}
