@@ -22,6 +22,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Reset pulse spread 2.5 times from ff to ss** (`pump` bench, with the junction areas in). The reset chain stretched the pulse with two 3 fF capacitors, which follow cap_scale on top of the devices' own spread, and its gate waited on up and dn. The output inverters and the flop reset inside that loop spread about twice on their own, so with gate loads in place of the capacitors the pulse still spread 1.7 times. The reset gate now reads the flops' own nodes, rb and fb, and one 1-fin slvt inverter drives 52 fins of nmos and 52 of pmos gate. The pulse is 73.7, 86.5 and 110 ps at ff, tt and ss (`pump` bench, 1.49 times), and the gain ratio near zero offset stays between 0.99 and 1.01. The static offset at ss went only from 16.7 to 15.7 ps (`settle` bench), because the pump's charge at zero offset, about 0.32 fC a cycle at ss, hardly depends on the pulse.
 - **Static phase offset over 10 ps at tt and ss, and not from the reset pulse** (`settle` and `pump` benches). The settling run's mean over its last 20 cycles has two parts. One is the R1·C1 tail of the 250 ps step: the sampled model on the same step still reads −6.4 ps at ss and −3.4 ps at tt in the judged window. The other is the pump's charge per cycle at zero offset: the down output switch stopped conducting while dn was still above about 0.45 V, so the down current ran 9 ps shorter than the up current at ss and 8 ps at tt, against 0.17 to 0.32 fC a cycle that the steering pairs' switching took from vcp. dn's pull-down now has 3 fins instead of 4 (the currents agree within 1 ps at ss and 4 ps at tt), and Cu_align went from 1.2 to 3 fF, so the up dump switch stays on until the output switch conducts. The charge at zero offset fell from +0.116, +0.083 and +0.018 fC to −0.020, −0.011 and −0.057 fC at ss, tt and ff (`pump` bench, code 16), and the settling run reads 4.6, 2.6 and 0.5 ps (`settle` bench, working tree over a1bfc2d). At ss most of what remains is the tail; after it the offset is +2.2 ps (deck run by hand to 898 ns).
 
+- **The charge per cycle ran 5 to 6.5% short of Icp times the offset** (`pump` bench, 24 cycles at each offset, vcp held at the taps, codes 3 and 49). The 10 µA single-stage dump follower let dump trail vcp at each steering change, and the source nodes carried the step onto vcp. An 80 µA single stage fixed the gain but sat 7.6 mV over vcp at 0.2 V and 17.6 mV under at VDD − 0.2 V, up to 0.45 fC a cycle of static charge at code 3. The follower is now two stages with a balanced output, dump 0.25 to 2.0 mV under vcp over the window at every corner, and the charge per cycle is within 1.7% (worst at ss).
+- **The two-stage follower rang at about 0.5 GHz with 1 pF on dump** and ran 2.0% short at code 49, 2·VDD/3 (tt). 4 pF leaves 0.5%.
+- **The gain ran 4.8% high near zero offset with dump held ideally at vcp** (±5 ps, tt). The reset gate on rb and fb put its switching onto whichever node fell last and delayed that flop's output by up to 0.9 ps. Each node now drives an inverter of its own into the reset gate (2.4%), and a pulse of 96 ps instead of 64 ps at tt lets the later pump pair's source nodes settle before it ends (0.5%).
+- **Skewing the output drivers so that each steering pair makes before it breaks** read 3.55% over ±5 ps and moved the static offset to −8 ps (tt). Dropped.
+- **Mismatch spread the reset pulse** by 3.0 ps (σ) at tt with 1-fin inverters and gate; the hold NAND reading the loaded node's slow edge gave 2.0 ps of it alone. 2-fin inverters, a 4-fin hold NAND and 208 + 208 fins of gate load give 2.4 to 3.5 ps of σ and 72.0 ps or more at mean − 3σ (ff), against the 60 ps floor.
+- **The charge per cycle reads 3.67% over Icp times the offset at ss 0 °C** at code 3 with vcp at VDD/3 over ±20 ps (`make crossings`), against the pump bench's 3%. Calibration uses codes 11.9 to 17.0 there. Not mended; listed.
+
 ## Ladder and force buffer
 
 - **Force buffer latched to VDD.** The feedback went to the wrong side of the first stage, which with the inverting PMOS output stage made positive feedback. Feedback now goes to the mirror-side input.
