@@ -588,7 +588,8 @@ def settle_figures(run, waves, release):
     time, wave = waves
     vdd = run["vdd"]
     reference = measure.crossings(time, wave["ref_clk"], vdd / 2, "rise")
-    reference = reference[reference >= release]
+    # A reference edge within half a period of the run's end may have its feedback edge after it.
+    reference = reference[(reference >= release) & (reference <= time[-1] - 0.5 / FREF)]
     feedback = measure.crossings(time, wave["fb_clk"], vdd / 2, "rise")
     edges, offsets = measure.edge_pairs(reference, feedback)
     if edges.size != reference.size:

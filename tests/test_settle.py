@@ -122,6 +122,14 @@ def test_static_offset_either_sign_and_frequency_either_way():
     assert early["frequency_error_ppm"] == pytest.approx(80, abs=0.5)
 
 
+def test_reference_edge_at_the_end_of_the_run_is_left_out():
+    # The run stops 5 ps after a reference edge, before that edge's late feedback edge.
+    stop = 2e-9 + 49 * PERIOD + 5e-12
+    late = settle.settle_figures(RUN, settling_waves(lambda k: 9e-12, stop=stop), 1e-9)
+    assert late["mean_offset_ps"] == pytest.approx(9.0, abs=0.1)
+    assert late["times"][-1] == pytest.approx(48 * PERIOD, rel=1e-6)
+
+
 def test_drifting_phase_shows_in_settled_phase():
     # 0.4 ps a cycle over 20 cycles is 4 ps from the mean.
     result = settle.settle_figures(RUN, settling_waves(lambda k: 0.4e-12 * k), 1e-9)
