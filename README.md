@@ -168,6 +168,7 @@ Each run's end (its own checks), commit and CPU time:
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason, and CI prints it. Beyond it:
 
 - The results and section tables are of 34bcf8c (see "Results").
+- The last clean-clone CI, on 24230dc, took 46.6 minutes on a shared machine and ended SIGNOFF FAIL: the `settle` bench at ff stopped on a reference edge at the very end of its run. 2cc2dbd mends it, and the `settle` bench at ff on 2cc2dbd reads model_settling 3.93% and a static offset of 1.25 ps. No clean-clone CI of the head has run yet; every other row was met at every corner in that run (CI history).
 - With mon_en low, the XOR's rest device drains its input buffers through the shared footer: the idle monitor draws about 34 µW at ss against 2.3 µW with the earlier XOR (`monitor_dc` bench at ss, schematic, a design run on the XOR of 34bcf8c). Footers of their own for the buffers are not built yet.
 - The whole transistor loop (`make loop-full`) and its comparison with the model on the same step are recorded in [the whole-loop note](doc/loop_full.md).
 - A Q chopper switch stuck open passes the monitor's self-test (`signoff/pending`, design notes, "Monitor").
