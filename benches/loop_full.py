@@ -44,9 +44,10 @@ FREE_RUN = 96e-9
 PROBE_WINDOW = 16e-9
 DRIFT_LIMIT_PPM = 5.0
 PROBES = 3
-# 20 ppm of frequency error at release adds a frequency step that moves the model's overshoot by
-# 0.18 points of 12.1% and its settling by 2.2 ns of 282 ns (ss loop), 1.5% and 0.8% relative,
-# a tenth of the 20% and 10% that the model rows allow.
+# 20 ppm at release is a frequency step that moves the model's overshoot by 0.15 and 0.18 points
+# (of 14.0 and 11.8%) and its settling by 0.9 and 2.3 ns (of 242 and 266 ns) with this bench's
+# parameters at tt and ss: at most 1.5% and 0.9% relative, under a tenth of the model rows' 20%
+# and 10%.
 TOLERANCE_PPM = 20.0
 # The fit misses the settled lock point by 1 to 2 mV, so a correction of 10 mV or more means a
 # broken probe rather than a fit error.
