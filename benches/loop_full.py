@@ -26,8 +26,9 @@ STEP_TOLERANCE = 10e-12
 TRIM_NOMINAL = 16
 # qvco_behavioural's k_vco, the first correction's slope when the ring is behavioural.
 BEHAVIOURAL_GAIN = 3.56e9
-# At ff the solver stalls on the ring's bias with steps over 2.5 ps.
-STEP = {"ff": 2e-12}
+# At ff the solver stalls on the ring's bias with steps over 2.5 ps; 2.5 ps runs through the free
+# run, the release and the first 30 ns after it.
+STEP = {"ff": 2.5e-12}
 STEP_DEFAULT = 3e-12
 BLOCKS = ["refbuf", "pfd", "cp", "bias", "lpf", "ladder", "vco_bias", "qvco", "outbuf", "div16", "monitor"]
 # The blocks whose transistor measurements give the model its parameters.
@@ -35,12 +36,13 @@ MODEL_BLOCKS = ["refbuf", "pfd", "cp", "bias", "lpf", "vco_bias", "qvco", "outbu
 
 # PRESET PROBES
 # The band capacitors' switch nodes start at VDD, are pumped below it by the ring's first swings
-# and settle back through 100 kohm, in 18.4 ns for the 184 fF capacitor at tt and scaled by
-# res_scale*cap_scale elsewhere. Meanwhile the ring's frequency falls 0.44% at tt, and at 60 ns
-# still falls about 1 ppm a nanosecond, so the loop runs free with the detector held for FREE_RUN
-# before release. The output frequency is read over the PROBE_WINDOW before that, whose two
-# halves may differ by DRIFT_LIMIT_PPM at most.
-FREE_RUN = 96e-9
+# and settle back through 100 kohm (18.4 ns for the 184 fF capacitor at tt). Meanwhile the ring's
+# frequency falls 0.25 to 0.44%, so the loop runs free with the detector held for FREE_RUN before
+# release. The output frequency is read over the PROBE_WINDOW before that, whose two halves may
+# differ by DRIFT_LIMIT_PPM at most. At 80 ns they differ by 5 to 7 ppm at tt (band 9, where the
+# 184 fF capacitor is off) and by under 3 ppm at ss and ff.
+FREE_RUN = {"tt": 96e-9}
+FREE_RUN_DEFAULT = 80e-9
 PROBE_WINDOW = 16e-9
 DRIFT_LIMIT_PPM = 5.0
 PROBES = 3
@@ -195,7 +197,7 @@ def output_frequency(time, wave, vdd, begin, end):
 
 
 def free_run(run):
-    return FREE_RUN * run["res_scale"] * run["cap_scale"]
+    return FREE_RUN.get(run["name"], FREE_RUN_DEFAULT)
 
 
 def settled_frequency(time, wave, vdd, end):

@@ -181,10 +181,11 @@ def test_probe_without_output_fails():
         loop.output_frequency(time, np.zeros_like(time), VDD, 2e-9, 16e-9)
 
 
-def test_free_run_follows_the_band_capacitors_time_constant():
-    assert loop.free_run(RUN) == loop.FREE_RUN
-    assert loop.free_run(dict(RUN, res_scale=1.2, cap_scale=1.2)) == pytest.approx(1.44 * loop.FREE_RUN)
-    assert loop.free_run(dict(RUN, res_scale=0.8, cap_scale=0.8)) == pytest.approx(0.64 * loop.FREE_RUN)
+def test_free_run_is_longest_at_tt():
+    assert loop.free_run(dict(RUN, name="tt")) == 96e-9
+    assert loop.free_run(dict(RUN, name="ss")) == loop.FREE_RUN_DEFAULT
+    assert loop.free_run(dict(RUN, name="ff")) == loop.FREE_RUN_DEFAULT
+    assert loop.free_run(dict(RUN, name="ss")) < loop.free_run(dict(RUN, name="tt"))
 
 
 def test_a_settled_ring_reads_its_frequency_and_no_drift():
@@ -220,14 +221,14 @@ def test_each_probe_runs_past_the_free_run_at_its_own_vtune(monkeypatch):
 
     monkeypatch.setattr(loop, "simulate", simulate)
     drifts = []
-    run = dict(RUN, res_scale=0.5, cap_scale=0.5)
+    run = dict(RUN, name="ss")
     probe = loop.start_probe(run, [], {"band": 9, "trim": 16}, 3e-12, drifts)
     frequency, _ = probe(0.41, 2)
     assert loop.error_ppm(frequency) == pytest.approx(10, abs=1)
     name, preset, release, stop = asked[0]
     assert name == "start2" and release is None
     assert preset == {"band": 9, "trim": 16, "vtune": 0.41}
-    assert stop == pytest.approx(0.25 * loop.FREE_RUN + loop.FEEDBACK_SPAN)
+    assert stop == pytest.approx(loop.FREE_RUN_DEFAULT + loop.FEEDBACK_SPAN)
     assert drifts == [pytest.approx(0, abs=1)]
 
 

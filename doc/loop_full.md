@@ -2,7 +2,7 @@
 
 `make loop-full` runs every block as transistors at tt, ss and ff, side by side, outside CI. Each run presets the band and trim that calibration chooses for 4.0 GHz at 250 MHz. It then probes the free-running ring with the detector held and corrects vtune by the frequency error over the probed Kvco, until the output is within tolerance of 16 × 250 MHz. From that preset it releases the loop with a 250 ps reference phase step and runs 520 ns. The model runs on the same step, with Kvco from the oscillator fit, Icp from the charge per cycle at the run's code and lock vtune, and the reset pulse and divider delay of the run. The model is judged about zero and the transistors about their static offset, as in the `settle` bench.
 
-The figures below come from the runs on 24230dc: transistors (schematic) and model. The ff run had not finished when this note was written.
+The figures below come from the runs on 24230dc: transistors (schematic) and model. The ff run failed at its preset: with a free run of 61 ns (96 ns scaled by res_scale·cap_scale) the free-running output still moved −10.7 ppm from one half of the probe window to the other, against the 5 ppm the bench allows. The free run at ss and ff is now 80 ns; ff has not been run again.
 
 | Figure | tt | ss |
 |---|---|---|
