@@ -9,7 +9,7 @@ import measure  # noqa: E402
 import pump  # noqa: E402
 import settle  # noqa: E402
 import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from spice import BenchError, seeded  # noqa: E402
 
 # The shortest reference cycle, against which the widest window is judged; every node of the
 # cells is quiet well within it.
@@ -207,12 +207,6 @@ tran {MAX_STEP:.3g} {stop_time():.6e} 0 {MAX_STEP:.3g}
 wrdata {waves} {" ".join(f"v({name})" for name in COLUMNS)}
 .endc
 """
-
-
-def seeded(text, seed):
-    """The deck with its seed ahead of the header, because ngspice keeps the first seed option it reads."""
-    first, rest = text.split("\n", 1)
-    return f"{first}\n.option seed={int(seed)}\n{rest}"
 
 
 # MAIN

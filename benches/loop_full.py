@@ -283,12 +283,7 @@ def figures(run, waves, start):
     """Edge offsets from the first reference edge after start, and the settled figures of the last cycles."""
     time, wave = waves
     vdd = run["vdd"]
-    reference = rising(time, wave["ref_clk"], vdd)
-    reference = reference[reference >= start]
-    feedback = rising(time, wave["fb_clk"], vdd)
-    edges, offsets = measure.edge_pairs(reference, feedback)
-    if edges.size != reference.size:
-        raise BenchError(f"{reference.size - edges.size} reference edges have no feedback edge within half a period")
+    edges, offsets = measure.run_pairs(time, wave["ref_clk"], wave["fb_clk"], vdd / 2, start, 1 / FREF)
     settled, mean = measure.settled_phase(offsets, JUDGED_CYCLES)
 
     tail_start = edges[-(JUDGED_CYCLES + 1)]

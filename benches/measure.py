@@ -65,6 +65,23 @@ def edge_pairs(reference, feedback):
     return reference[keep], delta[keep]
 
 
+def run_pairs(time, reference_clock, feedback_clock, level, start, period):
+    """Every rising reference edge from start on, with its feedback edge's offset; fails on a gap.
+
+    A reference edge within half a period of the run's end is left out, because its feedback
+    edge may come after the end.
+    """
+    time = np.asarray(time, dtype=float)
+    if not period > 0 or time.size < 2:
+        raise MeasureError("the run needs a positive period and two time points or more")
+    reference = crossings(time, reference_clock, level, "rise")
+    reference = reference[(reference >= start) & (reference <= time[-1] - period / 2)]
+    edges, offsets = edge_pairs(reference, crossings(time, feedback_clock, level, "rise"))
+    if edges.size != reference.size:
+        raise MeasureError(f"{reference.size - edges.size} reference edges have no feedback edge within half a period")
+    return edges, offsets
+
+
 def edge_offsets(reference, feedback):
     """Feedback edge minus the nearest reference edge, for every reference edge that has one."""
     return edge_pairs(reference, feedback)[1]

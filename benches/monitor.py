@@ -15,7 +15,7 @@ import measure  # noqa: E402
 import monitor_dc  # noqa: E402
 from monitor_dc import value_at, window_mean  # noqa: E402,F401
 import spice  # noqa: E402
-from spice import BenchError  # noqa: E402
+from spice import BenchError, seeded  # noqa: E402
 
 PERIOD = 250e-12
 SEEDS = tuple(range(1, 11))
@@ -452,12 +452,6 @@ def circuit(vdd, skew, monitor_pins, ladder_pins=None, static_taps=False):
     else:
         lines += ["* LADDER"] + ladder_lines(ladder_pins, vdd)
     return "\n".join(lines)
-
-
-def seeded(text, seed):
-    """The seed goes ahead of the header, because ngspice keeps the first seed option it reads."""
-    first, rest = text.split("\n", 1)
-    return f"{first}\n.option seed={int(seed)}\n{rest}"
 
 
 # OPERATING POINT STARTS

@@ -10,6 +10,7 @@ import numpy as np  # noqa: E402
 import charge_gain  # noqa: E402
 import spice  # noqa: E402
 from charge_gain import TRIM_BITS, clock_drivers, detector_wire_loads, has_refbuf, trim_levels  # noqa: E402,F401
+from spice import seeded  # noqa: E402
 
 FREF = 250e6
 FREF_MAX = 281.25e6
@@ -265,12 +266,6 @@ def worst_gain_error(ratios):
 
 
 # RESET OVERLAP
-
-def seeded(text, seed):
-    """The deck with its seed ahead of the header, because ngspice keeps the first seed option it reads."""
-    first, rest = text.split("\n", 1)
-    return f"{first}\n.option seed={int(seed)}\n{rest}"
-
 
 def run_overlap(run, name, folder, code, vcp, seed=None):
     """Both-on time of the outputs with the edges together, held vcp, optionally on one mismatch seed."""

@@ -587,13 +587,7 @@ def settle_figures(run, waves, release):
     """Edge offsets from the first reference edge after release, and the settled figures of the last cycles."""
     time, wave = waves
     vdd = run["vdd"]
-    reference = measure.crossings(time, wave["ref_clk"], vdd / 2, "rise")
-    # A reference edge within half a period of the run's end may have its feedback edge after it.
-    reference = reference[(reference >= release) & (reference <= time[-1] - 0.5 / FREF)]
-    feedback = measure.crossings(time, wave["fb_clk"], vdd / 2, "rise")
-    edges, offsets = measure.edge_pairs(reference, feedback)
-    if edges.size != reference.size:
-        raise BenchError(f"{reference.size - edges.size} reference edges have no feedback edge within half a period")
+    edges, offsets = measure.run_pairs(time, wave["ref_clk"], wave["fb_clk"], vdd / 2, release, 1 / FREF)
     settled, mean = measure.settled_phase(offsets, JUDGED_CYCLES)
     tail_start = edges[-(JUDGED_CYCLES + 1)]
     f_out = output_frequency(time, wave["drift"], tail_start, edges[-1])

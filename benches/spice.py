@@ -78,6 +78,12 @@ def deck_text(title, body, run, levels=()):
     return "\n".join(lines) + "\n"
 
 
+def seeded(text, seed):
+    """The deck with its seed ahead of the header, because ngspice keeps the first seed option it reads."""
+    first, rest = text.split("\n", 1)
+    return f"{first}\n.option seed={int(seed)}\n{rest}"
+
+
 def write_spiceinit(folder):
     """The folder's .spiceinit, replaced whole.
 

@@ -82,6 +82,30 @@ def test_edge_pairs_keep_the_reference_times():
     assert np.allclose(offsets, -20e-12)
 
 
+def test_run_pairs_leave_out_the_edge_at_the_end_of_the_run():
+    # The run stops 5 ps after the reference edge at 100 ns (mid-level 5 ps into each edge); the
+    # feedback edge comes 9 ps later, after the end.
+    time, reference = square(250e6, 0.0, 100.010e-9)
+    _, late = square(250e6, 9e-12, 100.010e-9)
+    edges, offsets = measure.run_pairs(time, reference, late, 0.35, 10e-9, 4e-9)
+    assert edges[0] == pytest.approx(12.005e-9, abs=1e-13) and edges[-1] == pytest.approx(96.005e-9, abs=1e-13)
+    assert offsets == pytest.approx(np.full(edges.size, 9e-12), abs=1e-14)
+    _, early = square(250e6, -9e-12, 100.010e-9)
+    assert measure.run_pairs(time, reference, early, 0.35, 10e-9, 4e-9)[1] == pytest.approx(
+        np.full(edges.size, -9e-12), abs=1e-14)
+
+
+def test_run_pairs_fail_on_a_missing_feedback_edge():
+    time, reference = square(250e6, 0.0, 100.010e-9)
+    _, late = square(250e6, 9e-12, 100.010e-9)
+    # no feedback edge near the reference edge at 52 ns
+    late[(time > 50e-9) & (time < 55.99e-9)] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.run_pairs(time, reference, late, 0.35, 10e-9, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.run_pairs(time, reference, late, 0.35, 10e-9, 0.0)
+
+
 def test_settled_phase_takes_the_largest_deviation_either_way():
     tail = np.array([5.0, 5.0, 5.0, 8.0, 5.0, 5.0, 5.0, 5.0])
     lead = np.array([5.0, 5.0, 2.0, 5.0, 5.0, 5.0, 5.0, 5.0])

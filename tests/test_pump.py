@@ -224,11 +224,6 @@ def test_overlap_floor_rejects_too_few_seeds_and_garbled_input():
         pump.overlap_floor({"low_code3": np.nan}, "low_code3", [90e-12, 91e-12])
 
 
-def test_seeded_deck_takes_its_seed_ahead_of_the_header():
-    text = pump.seeded("* title\n.include header\n.option seed=1\n", 7)
-    assert text.splitlines()[:3] == ["* title", ".option seed=7", ".include header"]
-
-
 def test_overlap_runs_enough_fixed_seeds():
     assert len(pump.OVERLAP_SEEDS) >= 20
     assert len(set(pump.OVERLAP_SEEDS)) == len(pump.OVERLAP_SEEDS)

@@ -19,6 +19,11 @@ def test_measures_read_values_and_reject_missing_or_failed():
         spice.measures(output, ["period"])
 
 
+def test_seeded_deck_takes_its_seed_ahead_of_the_header():
+    text = spice.seeded("* title\n.include header\n.option seed=1\n", 7)
+    assert text.splitlines()[:3] == ["* title", ".option seed=7", ".include header"]
+
+
 def test_read_wrdata_splits_columns(tmp_path):
     path = tmp_path / "wave.dat"
     np.savetxt(path, [[0.0, 1.0, 0.0, 2.0], [1e-12, 3.0, 1e-12, 4.0]])
