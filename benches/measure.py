@@ -82,6 +82,32 @@ def run_pairs(time, reference_clock, feedback_clock, level, start, period):
     return edges, offsets
 
 
+def grid_offsets(reference, offsets, period, tolerance=5e-12):
+    """Feedback edges against the reference source's grid: the reference edges' mean place on a grid of period.
+
+    reference holds consecutive reference edges and offsets each one's feedback edge less it.
+    A buffered reference edge wanders with the solver's steps while its source is periodic, so
+    the grid takes that wander out of the offsets. An edge further than tolerance from the
+    grid means a source of another period, and fails.
+    """
+    reference = np.asarray(reference, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if reference.ndim != 1 or reference.shape != offsets.shape or reference.size < 2:
+        raise MeasureError("the grid needs two reference edges or more, with one offset an edge")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(offsets))):
+        raise MeasureError("a reference edge or an offset is not finite")
+    if not period > 0:
+        raise MeasureError("the grid needs a positive period")
+    cycles = np.round((reference - reference[0]) / period)
+    if np.any(np.diff(cycles) != 1):
+        raise MeasureError("the reference edges are not one period apart")
+    places = reference - cycles * period
+    base = places.mean()
+    if np.max(np.abs(places - base)) > tolerance:
+        raise MeasureError(f"a reference edge lies {np.max(np.abs(places - base)) * 1e12:.3g} ps off the grid")
+    return reference + offsets - (base + cycles * period)
+
+
 def edge_offsets(reference, feedback):
     """Feedback edge minus the nearest reference edge, for every reference edge that has one."""
     return edge_pairs(reference, feedback)[1]

@@ -596,6 +596,7 @@ def settle_figures(run, waves, release):
     return {
         "times": edges - edges[0],
         "offsets": offsets,
+        "grid_offsets": measure.grid_offsets(edges, offsets, 1 / FREF),
         "phase_settled_ps": settled * 1e12,
         "static_offset_ps": abs(mean) * 1e12,
         "mean_offset_ps": mean * 1e12,
@@ -683,7 +684,11 @@ def main():
 
     params = loop_params(run, fit["kvco"], icp, result["reset_s"], fit["delay"])
     (run["dir"] / "loop_params.json").write_text(json.dumps(params.__dict__, indent=2) + "\n")
-    comparison = model_comparison(params, result["times"], result["offsets"], step)
+    # The buffered reference edge wanders up to 1 ps a cycle with the solver's steps (ss), which
+    # moved the settling figure by 1% between runs one cycle apart, so the comparison times the
+    # feedback edges against the reference source's grid.
+    grid = result["grid_offsets"]
+    comparison = model_comparison(params, result["times"], grid, float(grid[0]))
     figures = {name: result[name] for name in ("phase_settled_ps", "static_offset_ps", "frequency_error_ppm", "mean_offset_ps")}
     figures.update(comparison)
     figures.update({

@@ -106,6 +106,44 @@ def test_run_pairs_fail_on_a_missing_feedback_edge():
         measure.run_pairs(time, reference, late, 0.35, 10e-9, 0.0)
 
 
+def test_grid_offsets_take_the_reference_wander_out():
+    period = 4e-9
+    grid = 10e-9 + period * np.arange(12)
+    wander = np.tile([0.7e-12, -0.7e-12, 0.3e-12, -0.3e-12], 3)
+    loop = np.linspace(250e-12, 10e-12, 12)
+    reference = grid + wander
+    # the feedback edges follow the loop alone; the buffered reference edges wander about them
+    offsets = grid + loop - reference
+    assert measure.grid_offsets(reference, offsets, period) == pytest.approx(loop, abs=1e-16)
+    assert measure.grid_offsets(reference, -offsets, period) == pytest.approx(
+        2 * wander - loop, abs=1e-16)
+
+
+def test_grid_offsets_keep_a_static_offset_of_the_reference():
+    period = 4e-9
+    reference = 10e-9 + 3e-12 + period * np.arange(8)
+    offsets = np.full(8, 2e-12)
+    assert measure.grid_offsets(reference, offsets, period) == pytest.approx(offsets, abs=1e-16)
+
+
+def test_grid_offsets_fail_on_a_wrong_period_a_gap_or_garbled_edges():
+    period = 4e-9
+    reference = 10e-9 + period * np.arange(8)
+    offsets = np.zeros(8)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_offsets(reference, offsets, 2 * period)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_offsets(np.delete(reference, 3), np.zeros(7), period)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_offsets(reference * 1.001, offsets, period)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_offsets(reference, offsets[:-1], period)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_offsets(np.r_[reference[:-1], np.nan], offsets, period)
+    with pytest.raises(measure.MeasureError):
+        measure.grid_offsets(reference, offsets, 0.0)
+
+
 def test_settled_phase_takes_the_largest_deviation_either_way():
     tail = np.array([5.0, 5.0, 5.0, 8.0, 5.0, 5.0, 5.0, 5.0])
     lead = np.array([5.0, 5.0, 2.0, 5.0, 5.0, 5.0, 5.0, 5.0])

@@ -109,6 +109,7 @@ def test_settled_loop_figures():
     assert result["phase_settled_ps"] < 0.1
     assert result["frequency_error_ppm"] == pytest.approx(40, abs=0.5)
     assert result["reset_s"] == pytest.approx(70e-12, abs=1e-12)
+    assert result["grid_offsets"] == pytest.approx(result["offsets"], abs=0.05e-12)
 
 
 def test_static_offset_either_sign_and_frequency_either_way():

@@ -81,7 +81,7 @@ The parts are each source's jitter alone at the worst target. vco_bias and the s
 
 The closed loop runs in two forms in CI, because the whole transistor loop takes 23 CPU minutes at tt on an idle machine and about twice that beside other jobs.
 
-- `settle`: refbuf, pfd, cp, bias, lpf and ladder as transistors, with the reference through 50 Ω, and the oscillator and divider as B-sources fitted at the corner to the bench's own transistor measurement of the chosen band (frequency against vtune through vco_bias, ring-to-fb_clk delay). It starts from the calibrated preset with a 250 ps phase error, runs 420 ns, and judges the last 20 reference cycles. The sampled model runs the same step with the bench's own fits. The run paces its step: 5 ps (3 ps at ff) in windows around every reference edge, feedback edge and the hold release, and up to 100 ps between them; the bench fails if an edge falls less than 50 ps inside a window (`window_clearance_ps` in its log).
+- `settle`: refbuf, pfd, cp, bias, lpf and ladder as transistors, with the reference through 50 Ω, and the oscillator and divider as B-sources fitted at the corner to the bench's own transistor measurement of the chosen band (frequency against vtune through vco_bias, ring-to-fb_clk delay). It starts from the calibrated preset with a 250 ps phase error, runs 520 ns, and judges the lock rows on the last 20 reference cycles. The detector and pump's gain in the model is the charge per cycle against offset, measured by the bench at its own lock point and code (`pump_gain_ratio` in its log). The sampled model runs the same step with the bench's own fits. For that comparison the feedback edges are timed against the reference source's grid, the buffered reference edges' mean place on a grid of the reference period, because the buffered edge wanders by up to 1 ps a cycle with the solver's steps; the run is judged about its static offset, the mean of its last 20 cycles less the model's mean there, and the same comparison on the run cut by 15 cycles gives `settling_run_length`. The run paces its step: 5 ps (3 ps at ff) in windows around every reference edge, feedback edge and the hold release, and up to 100 ps between them; the bench fails if an edge falls less than 50 ps inside a window (`window_clearance_ps` in its log).
 - `loop`: every block as transistors, the monitor running and the lane loads on the outputs, two ten-cycle runs started in lock with the reference at +60 ps and −60 ps from the feedback edge, side by side, at 3 ps at tt, 5 ps at ss and 2.5 ps at ff. Each is the coarsest step that runs through at its corner: every coarser one stalls, at tt on the start at 45 ps and at ff on the hold release or a few ns later, and a stalled attempt costs a rerun.
 
 <!-- closed_loop table begin: written by doc/datasheet.py, do not edit -->

@@ -101,6 +101,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **At ff the ten-cycle runs still stall at 3.5 ps and over.** Raising every wire load inside mon_chop, iq_xor and mon_comparator fourfold lets a 4 ps run through, and raising them in any other group of cells does not, so the light nodes are the monitor's 0.15 fF stack and local nets. Those loads are the plan's and stay; ff runs at 3 ps.
 - **The ten-cycle runs set CI's wall time**, because signoff starts the loop jobs last. The two runs share nothing, so the bench runs them side by side, one single-threaded ngspice each; at ff the bench went from 13 to 8.3 minutes of wall time with the same figures.
 - **Least phase margin of 60.0° at ff** (`model` bench), 9% inside its row. At ff the corner's scales lift the R1·C1 zero toward crossover. C1 of 36 pF instead of 30 pF gives 63.3° at ff and 64.9° at ss from the same fits, for 0.3 MHz less bandwidth, and the filter still follows a tap step in 33 ns at ss (`ladder` bench). In the settling run at ss the static offset grew from 12.2 to 13.6 ps (design run).
+- **The settling figure moved 1.05% when the run was cut by 15 cycles** (`settle` bench, ss, d4b1c96; the row `settling_run_length` allows 1%). The buffered reference edge wanders by up to ±0.7 ps from cycle to cycle with the solver's steps while the feedback edges move smoothly, so the static offset taken over 20 cycles moved by 0.15 ps between the two windows, and at ss the response crosses the 5% band so slowly that this moved the band exit by 3 ns. The model comparison now times the feedback edges against the reference source's grid: 0.09% at ss, and the model's settling within 0.24% of the run's (`settle` bench, ss, working tree over d4b1c96).
 - **The settling run's band search found two edges in its 1 ns window** (`settle` and `loop` benches, ss): the search visits band 8 at mid-window, 2.31 GHz with the wire doubled, and the doubled ring's low bands at ss run slower still. A point whose window holds too few edges runs again with a window of three periods of its measured frequency.
 - **The settling run stalls at ss with the wire doubled**, at 5 ps and again at the 2 ps retry, naming ref_in (`settle` bench, ss, wire_scale 2, design run). Not mended; the wire-load table lists it.
 - **No lock in the model at ss with the wire doubled** (`model` bench, lock-time run, ss, wire_scale 2). The PFD's reset pulse grew from 228 to 264 ps, longer than the 250 ps (1/16 of the period) that the lock-time run's plant takes for ref_late, so the phase window never saw a quiet detector. The transistor lock_delay runs about 280 to 300 ps at ss (crossing runs), so the fixed ref_late of the plant is the cause; the plant does not take the measured lock_delay yet, and the real window at ss was thin then (design review, E2).
