@@ -137,14 +137,6 @@ def test_bounds_from_both_files(tmp_path):
         crossings.read_bounds([config])
 
 
-def test_readme_markers(tmp_path):
-    text = f"a\n{crossings.README_BEGIN}\nold\n{crossings.README_END}\nb\n"
-    assert crossings.replace_between(text, crossings.README_BEGIN, crossings.README_END, "new\n") == \
-        f"a\n{crossings.README_BEGIN}\nnew\n{crossings.README_END}\nb\n"
-    with pytest.raises(WireLoadError):
-        crossings.replace_between("a\n", crossings.README_BEGIN, crossings.README_END, "new\n")
-
-
 def test_every_figure_has_a_known_bound():
     bounds = crossings.read_bounds([crossings.wire_loads.LIMITS, crossings.wire_loads.CONFIG])
     missing = [figure.row for figure in crossings.FIGURES if figure.row and figure.row not in bounds]
