@@ -88,6 +88,8 @@ VREF_WINDOW = 150e-9
 # mean + 3 sigma over the seeds and skews.
 SPREAD_LIMIT = 24
 ENDS, XOR_INPUTS, WINDOW, AGREEMENT = 1, 2, 4, 8
+# mon_chop under mon_test, in the controller's order: I, qp and qn on both XOR inputs
+TEST_STATES = (0, 1, 3)
 
 
 # CONTROLLER ARITHMETIC
@@ -310,17 +312,22 @@ def self_test_code(ends, xor_inputs, results, contributions):
     """Fault code of the controller's self-test.
 
     ends maps (code, swap) to the corrected decision in chop state 0 at codes 0 and 31,
-    xor_inputs maps swap to the corrected decision with mon_test = 1 at code 0, results holds
-    the reading's eight search results and contributions its four mirrored thresholds.
+    xor_inputs maps (mon_chop, swap) to the corrected decision with mon_test = 1 at code 0 for
+    each of TEST_STATES, results holds the reading's eight search results and contributions its
+    four mirrored thresholds.
     """
-    if set(ends) != {(0, 0), (0, 1), (31, 0), (31, 1)} or set(xor_inputs) != {0, 1}:
-        raise BenchError("the self-test needs both swap states at each end and with mon_test set")
+    if set(ends) != {(0, 0), (0, 1), (31, 0), (31, 1)}:
+        raise BenchError("the self-test needs both swap states at each end")
+    if set(xor_inputs) != {(chop, swap) for chop in TEST_STATES for swap in (0, 1)}:
+        raise BenchError(f"the self-test needs both swap states in each mon_test state {TEST_STATES}")
+    if any(value not in (0, 1) for value in [*ends.values(), *xor_inputs.values()]):
+        raise BenchError("a self-test decision is not 0 or 1")
     if len(results) != 2 * len(STATES) or len(contributions) != len(STATES):
         raise BenchError("the self-test needs eight search results and four thresholds")
     code = reading_faults(results, contributions)
     if not (ends[(0, 0)] == ends[(0, 1)] == 1 and ends[(31, 0)] == ends[(31, 1)] == 0):
         code |= ENDS
-    if xor_inputs[0] or xor_inputs[1]:
+    if any(xor_inputs.values()):
         code |= XOR_INPUTS
     return code
 
@@ -688,11 +695,15 @@ wrdata {waves} {" ".join(f"v({probe})" for probe in probes)}
         }
 
     def ends_and_inputs(self, state0):
-        """Corrected decisions at codes 0 and 31 in chop state 0, and at code 0 with mon_test set."""
+        """Corrected decisions at codes 0 and 31 in chop state 0, and at code 0 in each mon_test state."""
         ends = {(code, swap): self.decide(0, 0, 0, code, swap, state0["preset"], state0["average"], "state0")[0]
                 for code in (0, CODES - 1) for swap in (0, 1)}
-        tag, _, average, preset = self.settled(0, 0, 1, 0.0)
-        inputs = {swap: self.decide(0, 0, 1, 0, swap, preset, average, tag)[0] for swap in (0, 1)}
+        inputs = {}
+        for chop in TEST_STATES:
+            chop0, chop1 = chop & 1, chop >> 1
+            tag, _, average, preset = self.settled(chop0, chop1, 1, 0.0)
+            for swap in (0, 1):
+                inputs[(chop, swap)] = self.decide(chop0, chop1, 1, 0, swap, preset, average, tag)[0]
         return ends, inputs
 
 

@@ -270,8 +270,8 @@ The design as landed at the crossing work ended SIGNOFF OPEN with ``model_settli
    * - G4
      - The monitor's self-test failed healthy dies: the chop spread reached 16 half codes at ss against an agreement limit of 8, because each chopper switch carries one signal in one chop state and its mismatch is not chopped away.
      - serious
-     - The agreement limit is 24 half codes, from the healthy spread's mean + 3σ (13.7, 20.3 and 8.3 half codes at tt, ss and ff over the bench's seeds and skews). A stuck XOR input and a stuck comparator are still caught on transistors. A Q chopper switch stuck open is not caught, with the old limit or the new one, and stays listed.
-     - ``self_test_limit_margin``, ``self_test_healthy_readings``, ``self_test_xor_stuck`` and ``self_test_comparator_stuck`` (rows of our own, ``monitor`` bench, every corner); ``tests/test_monitor.py`` and ``tests/test_logic.py`` (the RTL's limit equals the bench's); ``monitor_self_test_switch_open`` in ``signoff/pending``
+     - The agreement limit is 24 half codes, from the healthy spread's mean + 3σ (13.7, 20.3 and 8.3 half codes at tt, ss and ff over the bench's seeds and skews). A stuck XOR input and a stuck comparator are still caught on transistors. A Q chopper switch stuck open left its XOR port floating and read about 90° whatever the phase, so no agreement limit saw it; the self-test now also decides with qp and with qn on both XOR inputs, where a healthy XOR rests low, and catches it at every corner.
+     - ``self_test_limit_margin``, ``self_test_healthy_readings``, ``self_test_xor_stuck``, ``self_test_comparator_stuck`` and ``self_test_switch_open`` (rows of our own, ``monitor`` bench, every corner); ``tests/test_monitor.py`` and ``tests/test_logic.py`` (the RTL's limit equals the bench's, and the qp and qn switches open in the logic bench)
    * - G5
      - The datasheet's register table was of the 5-bit trim (TRIM_SET [4:0], reset 0x09, TRIM_TARGET 166) while the RTL has 6 bits, 16 and 212; the results tables were of an older commit; two documents named a folder of the build machine; the README had grown to 351 lines of bench method and run history; the whole transistor loop was preset from a fit with stand-in loads and not compared with the model.
      - minor

@@ -45,7 +45,7 @@ PORTS = {
     "vco_en": "oscillator enable",
     "mon_en": "monitor enable, high only during a reading or a self-test",
     "mon_chop": "bit 0 swaps the XOR ports, bit 1 inverts Q",
-    "mon_test": "puts I on both XOR inputs, high only in the self-test's XOR-input step",
+    "mon_test": "puts one tap on both XOR inputs, I with mon_chop[0] low and Q with it high, high only in the self-test's XOR-input steps",
     "mon_swap": "comparator input swap, which inverts the decision",
     "mon_clk": "comparator clock, ref_clk / 8 from a counter",
     "lock": "lock flag",

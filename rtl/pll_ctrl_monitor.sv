@@ -133,8 +133,9 @@ module pll_ctrl_monitor (
             if (wait_slots != 2'd0) begin
                 wait_slots <= wait_slots - 2'd1;
             end else if (checking) begin
-                // Ends at code 0 then 31, then code 0 with I on both XOR inputs, each in both swap
-                // states. A mon_test change settles as long as a chop change.
+                // Ends at code 0 then 31, then code 0 under mon_test with I (mon_chop 0), qp
+                // (mon_chop 1) and qn (mon_chop 3) on both XOR inputs, each in both swap states. A
+                // mon_test change settles as long as a chop change.
                 if (!mon_swap) begin
                     mon_swap   <= 1'b1;
                     wait_slots <= CODE_SETTLE;
@@ -147,9 +148,18 @@ module pll_ctrl_monitor (
                     mon_test    <= 1'b1;
                     ladder_code <= CODE_LOWEST;
                     wait_slots  <= CHOP_SETTLE;
+                end else if (mon_chop == 2'd0) begin
+                    mon_swap   <= 1'b0;
+                    mon_chop   <= 2'd1;
+                    wait_slots <= CHOP_SETTLE;
+                end else if (mon_chop == 2'd1) begin
+                    mon_swap   <= 1'b0;
+                    mon_chop   <= 2'd3;
+                    wait_slots <= CHOP_SETTLE;
                 end else begin
                     mon_swap    <= 1'b0;
                     mon_test    <= 1'b0;
+                    mon_chop    <= 2'd0;
                     ladder_code <= CODE_MIDDLE;
                     checking    <= 1'b0;
                     wait_slots  <= CHOP_SETTLE;

@@ -1,10 +1,10 @@
 .subckt mon_chop ip in qp qn mon_chop0 mon_chop1 mon_test port_a port_b vdd vss
 
 * SELECT DECODE
-* port_a takes Q when mon_chop0 = 1 and mon_test = 0, port_b takes Q when mon_chop0 = 0 and
-* mon_test = 0, and each port takes I otherwise; mon_chop1 = 1 takes qn in place of qp.
-* mon_test = 1 thus puts I on both ports, and a healthy XOR rests low, which the self-test
-* reads at the ladder's bottom code.
+* port_a takes Q when mon_chop0 = 1, and port_b when mon_chop0 = mon_test; each port takes I
+* otherwise, and mon_chop1 = 1 takes qn in place of qp. Under mon_test = 1 both ports thus take
+* I with mon_chop0 = 0 and Q with mon_chop0 = 1, and a healthy XOR rests low, which the
+* self-test reads at the ladder's bottom code.
 Nc0n chop0_b mon_chop0 vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)} $ static control, smallest device
 Nc0p chop0_b mon_chop0 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nc1n chop1_b mon_chop1 vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
@@ -12,15 +12,15 @@ Nc1p chop1_b mon_chop1 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} ade
 Ntn test_b mon_test vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Ntp test_b mon_test vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nain1 a_takes_i mon_chop0 a_takes_i_mid vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Nain2 a_takes_i_mid test_b vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nain2 a_takes_i_mid vdd vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Naip1 a_takes_i mon_chop0 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Naip2 a_takes_i test_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Naip2 a_takes_i vdd vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Naqn a_takes_q a_takes_i vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Naqp a_takes_q a_takes_i vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Nbin1 b_takes_i chop0_b b_takes_i_mid vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Nbin2 b_takes_i_mid test_b vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Nbip1 b_takes_i chop0_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
-Nbip2 b_takes_i test_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nbin1 b_takes_i chop_alone_b b_takes_i_mid vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nbin2 b_takes_i_mid test_alone_b vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nbip1 b_takes_i chop_alone_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+Nbip2 b_takes_i test_alone_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nbqn b_takes_q b_takes_i vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nbqp b_takes_q b_takes_i vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Naqpbn1 a_qp_b a_takes_q a_qp_mid vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
@@ -47,6 +47,21 @@ Nbqnbp1 b_qn_b b_takes_q vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} a
 Nbqnbp2 b_qn_b mon_chop1 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nbqnn b_qn b_qn_b vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nbqnp b_qn b_qn_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
+* b_takes_i is mon_chop0 XOR mon_test, from Nbin/Nbip on the two NANDs below, so that while
+* port_b takes I each gate of its I switch is held by a single 1-fin device, as port_a's are.
+* With b_takes_q pulled down through two 1-fin devices in series, the I edges kicked it further
+* and chop states 1 and 3 moved by 0.07 deg of duty at tt.
+* The select logic below carries no delvtrand: its threshold mismatch moves no figure, and
+* since ngspice draws agauss in netlist order, a draw here would move the mismatch sample of
+* every later device of a seed.
+Ncan1 chop_alone_b mon_chop0 chop_alone_mid vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} $ static control, smallest device
+Ncan2 chop_alone_mid test_b vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ncap1 chop_alone_b mon_chop0 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ncap2 chop_alone_b test_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntan1 test_alone_b mon_test test_alone_mid vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntan2 test_alone_mid chop0_b vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntap1 test_alone_b mon_test vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
+Ntap2 test_alone_b chop0_b vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)}
 
 * PORT SELECT
 * One transmission gate from each tap to each port, so that a tap reaches the XOR through
@@ -93,6 +108,10 @@ Cw_a_takes_q a_takes_q vss {0.15f*cap_scale*wire_scale}
 Cw_b_takes_i b_takes_i vss {0.15f*cap_scale*wire_scale}
 Cw_b_takes_i_mid b_takes_i_mid vss {0.15f*cap_scale*wire_scale}
 Cw_b_takes_q b_takes_q vss {0.15f*cap_scale*wire_scale}
+Cw_chop_alone_b chop_alone_b vss {0.15f*cap_scale*wire_scale}
+Cw_chop_alone_mid chop_alone_mid vss {0.15f*cap_scale*wire_scale}
+Cw_test_alone_b test_alone_b vss {0.15f*cap_scale*wire_scale}
+Cw_test_alone_mid test_alone_mid vss {0.15f*cap_scale*wire_scale}
 Cw_a_qp a_qp vss {0.15f*cap_scale*wire_scale}
 Cw_a_qp_mid a_qp_mid vss {0.15f*cap_scale*wire_scale}
 Cw_a_qp_b a_qp_b vss {0.15f*cap_scale*wire_scale}

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT / "model")]
 
 import calibration as cal  # noqa: E402
-from expectation import (AGREEMENT, AGREEMENT_SPAN, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, WINDOW, XOR_INPUT,  # noqa: E402
-                         counts_agree, ladder_search, outcomes, self_test, trim_outcome)
+from expectation import (AGREEMENT, AGREEMENT_SPAN, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, TEST_CHOPS, WINDOW,  # noqa: E402
+                         XOR_INPUT, counts_agree, ladder_search, outcomes, self_test, trim_outcome)
 from unknowns import OUTPUTS, UnknownCount, unknown_bits  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
@@ -262,10 +262,29 @@ def test_comparator_is_silent_when_disabled():
 def test_mon_test_pulls_a_healthy_xor_below_the_ladder_and_a_stuck_one_to_the_middle():
     healthy = Comparator(phase_deg=97.0)
     stuck = Comparator(phase_deg=97.0, xor_input_stuck=True)
-    assert healthy.target(0, test=1) == pytest.approx(16 - 72)
-    assert stuck.target(0, test=1) == pytest.approx(16)
+    for chop in (0, 1, 3):
+        assert healthy.target(chop, test=1) == pytest.approx(16 - 72)
+        assert stuck.target(chop, test=1) == pytest.approx(16)
     for chop in range(4):
         assert stuck.target(chop) == pytest.approx(healthy.target(chop))
+
+
+@needs_cocotb
+@pytest.mark.parametrize("tap, state", [("qp", 1), ("qn", 3)])
+def test_open_q_switch_floats_port_a_in_its_chop_state_alone(tap, state):
+    healthy = Comparator(phase_deg=97.0)
+    broken = Comparator(phase_deg=97.0, open_switch=tap)
+    for chop in range(4):
+        for test in (0, 1):
+            expected = 16.0 if chop == state else healthy.target(chop, test)
+            assert broken.target(chop, test) == pytest.approx(expected)
+
+
+@needs_cocotb
+@pytest.mark.parametrize("garbled", ["ip", 1, "q"])
+def test_comparator_refuses_an_open_switch_other_than_a_q_tap(garbled):
+    with pytest.raises(ValueError):
+        Comparator(open_switch=garbled)
 
 
 @needs_cocotb
@@ -284,9 +303,16 @@ def test_comparator_refuses_a_stuck_level_other_than_0_or_1():
 
 # SELF-TEST RULE
 
-def levels(*averages, test_average=-56.0):
-    """Corrected decisions of an offset-free comparator whose average in chop state k is averages[k]."""
-    return lambda chop, test, code, swap: int((test_average if test else averages[chop]) > code)
+def levels(*averages, test_average=-56.0, test_averages=None):
+    """Corrected decisions of an offset-free comparator whose average in chop state k is averages[k].
+
+    Under mon_test the average is test_averages[chop] where given, else test_average.
+    """
+    def decision(chop, test, code, swap):
+        if test:
+            return int((test_averages or {}).get(chop, test_average) > code)
+        return int(averages[chop] > code)
+    return decision
 
 
 def test_ladder_search_finds_the_highest_code_below_the_average():
@@ -303,6 +329,34 @@ def test_healthy_monitor_at_quadrature_passes():
 
 def test_xor_resting_at_mid_supply_under_mon_test_sets_bit_1_alone():
     assert self_test(levels(16.5, 16.5, 15.5, 15.5, test_average=16.0))["code"] == XOR_INPUT
+
+
+@pytest.mark.parametrize("chop", [0, 1, 3])
+def test_each_test_state_above_sets_bit_1_alone(chop):
+    assert self_test(levels(16.5, 16.5, 15.5, 15.5, test_averages={chop: 16.0}))["code"] == XOR_INPUT
+    assert self_test(levels(16.5, 16.5, 15.5, 15.5, test_averages={chop: -0.5}))["code"] == 0
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_a_qp_decision_above_in_one_swap_state_sets_bit_1(swap):
+    healthy = levels(16.5, 16.5, 15.5, 15.5)
+
+    def decision(chop, test, code, state):
+        return int(test and chop == 1 and state == swap) or healthy(chop, test, code, state)
+    assert self_test(decision)["code"] == XOR_INPUT
+
+
+def test_the_rule_asks_every_test_state_in_both_swap_states():
+    asked = set()
+    healthy = levels(16.5, 16.5, 15.5, 15.5)
+
+    def decision(chop, test, code, swap):
+        if test:
+            asked.add((chop, code, swap))
+        return healthy(chop, test, code, swap)
+    self_test(decision)
+    assert asked == {(chop, 0, swap) for chop in TEST_CHOPS for swap in (0, 1)}
+    assert TEST_CHOPS == (0, 1, 3)
 
 
 @pytest.mark.parametrize("level", [0, 1])

@@ -193,7 +193,8 @@ def test_controller_search_refuses_a_garbled_decision():
 
 def healthy_inputs():
     ends = {(0, 0): 1, (0, 1): 1, (31, 0): 0, (31, 1): 0}
-    return ends, {0: 0, 1: 0}, [15, 16, 15, 15, 16, 16, 16, 15], [32, 30, 32, 31]
+    inputs = {(chop, swap): 0 for chop in (0, 1, 3) for swap in (0, 1)}
+    return ends, inputs, [15, 16, 15, 15, 16, 16, 16, 15], [32, 30, 32, 31]
 
 
 def test_self_test_passes_a_healthy_monitor():
@@ -206,7 +207,7 @@ def test_self_test_sets_each_bit(fault, bit):
     if fault == "end":
         ends[(31, 1)] = 1
     elif fault == "inputs":
-        inputs[1] = 1
+        inputs[(0, 1)] = 1
     elif fault == "window":
         results[3] = 31
     else:
@@ -220,6 +221,21 @@ def test_self_test_window_edges_and_agreement_limit():
     assert monitor.self_test_code(ends, inputs, [0, 30] * 4, [20, 45, 30, 32]) == 4 | 8
 
 
+@pytest.mark.parametrize("state", [(0, 0), (0, 1), (1, 0), (1, 1), (3, 0), (3, 1)])
+def test_any_mon_test_decision_above_sets_xor_inputs_alone(state):
+    ends, inputs, results, contributions = healthy_inputs()
+    inputs[state] = 1
+    assert monitor.self_test_code(ends, inputs, results, contributions) == monitor.XOR_INPUTS == 2
+
+
+def test_an_open_qp_switch_reads_90_deg_in_its_chop_state_and_is_caught_by_the_qp_state():
+    ends, inputs, results, _ = healthy_inputs()
+    # at 90 deg the floating port's chop state agrees with the others
+    assert monitor.self_test_code(ends, inputs, results, [31, 31, 32, 33]) == 0
+    inputs[(1, 0)] = inputs[(1, 1)] = 1
+    assert monitor.self_test_code(ends, inputs, results, [31, 31, 32, 33]) == 2
+
+
 def test_self_test_rejects_missing_decisions():
     ends, inputs, results, contributions = healthy_inputs()
     del ends[(0, 1)]
@@ -227,6 +243,56 @@ def test_self_test_rejects_missing_decisions():
         monitor.self_test_code(ends, inputs, results, contributions)
     with pytest.raises(BenchError):
         monitor.self_test_code(healthy_inputs()[0], inputs, results[:6], contributions)
+
+
+@pytest.mark.parametrize("missing", [(0, 0), (1, 1), (3, 0)])
+def test_self_test_rejects_a_missing_mon_test_state(missing):
+    ends, inputs, results, contributions = healthy_inputs()
+    del inputs[missing]
+    with pytest.raises(BenchError):
+        monitor.self_test_code(ends, inputs, results, contributions)
+
+
+@pytest.mark.parametrize("inputs", [{0: 0, 1: 0}, {(chop, swap): 0 for chop in (0, 1, 2) for swap in (0, 1)},
+                                    {(chop, swap): 0 for chop in range(4) for swap in (0, 1)}])
+def test_self_test_rejects_other_mon_test_states(inputs):
+    ends, _, results, contributions = healthy_inputs()
+    with pytest.raises(BenchError):
+        monitor.self_test_code(ends, inputs, results, contributions)
+
+
+@pytest.mark.parametrize("where", ["ends", "inputs"])
+@pytest.mark.parametrize("garbled", [None, 2, 0.5])
+def test_self_test_rejects_a_garbled_decision(where, garbled):
+    ends, inputs, results, contributions = healthy_inputs()
+    (ends if where == "ends" else inputs)[(0, 1)] = garbled
+    with pytest.raises(BenchError):
+        monitor.self_test_code(ends, inputs, results, contributions)
+
+
+def test_ends_and_inputs_takes_each_mon_test_state_in_both_swap_states():
+    """I, qp and qn on both XOR inputs are mon_chop 0, 1 and 3: mon_chop0 then mon_chop1, each settled first."""
+    sample = object.__new__(monitor.Sample)
+    settled, decided = [], []
+
+    def settle(chop0, chop1, test, guess):
+        settled.append((chop0, chop1, test, guess))
+        return f"tag{chop0}{chop1}", None, 0.01 * len(settled), 0.02 * len(settled)
+
+    def decide(chop0, chop1, test, code, swap, preset, target, tag):
+        decided.append((chop0, chop1, test, code, swap, preset, target, tag))
+        return int(test and chop0 and not chop1 and swap), 0.0, 0.0
+
+    sample.settled, sample.decide = settle, decide
+    ends, inputs = sample.ends_and_inputs({"preset": 0.3, "average": 0.31})
+    assert settled == [(0, 0, 1, 0.0), (1, 0, 1, 0.0), (1, 1, 1, 0.0)]
+    assert [entry[:5] for entry in decided[4:]] == [(0, 0, 1, 0, 0), (0, 0, 1, 0, 1), (1, 0, 1, 0, 0),
+                                                    (1, 0, 1, 0, 1), (1, 1, 1, 0, 0), (1, 1, 1, 0, 1)]
+    # each state decides on its own settled average and preset
+    assert [entry[5:] for entry in decided[4::2]] == [(0.02, 0.01, "tag00"), (0.04, 0.02, "tag10"),
+                                                      (0.06, 0.03, "tag11")]
+    assert set(ends) == {(0, 0), (0, 1), (31, 0), (31, 1)}
+    assert inputs == {(0, 0): 0, (0, 1): 0, (1, 0): 0, (1, 1): 1, (3, 0): 0, (3, 1): 0}
 
 
 # PRESETS

@@ -14,6 +14,8 @@ DIVIDER = 16
 LADDER_STEPS = 144               # ladder codes per VDD, 16 at VDD/2
 GROUND_CODE = 16.0 - LADDER_STEPS / 2
 COMPARATOR_DELAY_S = 100e-12
+# The chop state, with or without mon_test, in which port_a takes each Q tap
+OPEN_SWITCH_STATES = {"qp": 1, "qn": 3}
 CONTROLS = {
     "band": "band", "trim": "cp_trim", "cp_en": "cp_en", "pfd_hold": "pfd_hold", "force": "force",
     "code": "ladder_code", "tap": "trim_tap", "vco_en": "vco_en",
@@ -58,24 +60,32 @@ class Comparator:
 
     The average is in ladder codes (16 at VDD/2) and follows the chop state and mon_test with a
     first-order lag. port_skew_deg is an XOR duty error that the port swap reverses, residual_deg
-    one that it keeps. Under mon_test a healthy XOR rests low, while one with an input stuck
-    (xor_input_stuck) passes I and averages VDD/2. output_stuck, 0 or 1, holds mon_out there.
+    one that it keeps. Under mon_test the chopper puts I (mon_chop 0), qp (1) or qn (3) on both XOR
+    inputs and a healthy XOR rests low, while one with an input stuck (xor_input_stuck) passes the
+    other input and averages VDD/2. open_switch, "qp" or "qn", holds the switch from that tap to
+    port_a open: in each state that routes the tap there the port floats and the XOR averages VDD/2.
+    output_stuck, 0 or 1, holds mon_out there.
     """
 
     def __init__(self, phase_deg=90.0, offset_codes=0.0, port_skew_deg=0.0, residual_deg=0.0, settle_cycles=2.0,
-                 xor_input_stuck=False, output_stuck=None):
+                 xor_input_stuck=False, open_switch=None, output_stuck=None):
         if output_stuck not in (None, 0, 1):
             raise ValueError(f"output_stuck {output_stuck!r} is neither 0 nor 1")
+        if open_switch not in (None, *OPEN_SWITCH_STATES):
+            raise ValueError(f"open_switch {open_switch!r} is neither qp nor qn")
         self.phase_deg = phase_deg
         self.offset_codes = offset_codes
         self.port_skew_deg = port_skew_deg
         self.residual_deg = residual_deg
         self.xor_input_stuck = xor_input_stuck
+        self.open_switch = open_switch
         self.output_stuck = output_stuck
         self.keep = math.exp(-1.0 / settle_cycles)
         self.average = 16.0
 
     def target(self, chop, test=0):
+        if self.open_switch is not None and chop == OPEN_SWITCH_STATES[self.open_switch]:
+            return 16.0
         if test:
             return 16.0 if self.xor_input_stuck else GROUND_CODE
         lag = self.phase_deg % 360.0

@@ -82,6 +82,7 @@ def counts_agree(register_count, frequency_hz, fref_hz, cycles):
 CODE_LOWEST = 0
 CODE_HIGHEST = 31
 AGREEMENT_SPAN = 24                   # half codes
+TEST_CHOPS = (0, 1, 3)                # mon_chop under mon_test: I, qp and qn on both XOR inputs
 ENDS, XOR_INPUT, WINDOW, AGREEMENT = (1 << k for k in range(4))
 
 
@@ -114,7 +115,7 @@ def self_test(decision):
     if any(decided(0, 0, level, swap) != (level == CODE_LOWEST)
            for level in (CODE_LOWEST, CODE_HIGHEST) for swap in (0, 1)):
         code |= ENDS
-    if any(decided(0, 1, CODE_LOWEST, swap) for swap in (0, 1)):
+    if any(decided(chop, 1, CODE_LOWEST, swap) for chop in TEST_CHOPS for swap in (0, 1)):
         code |= XOR_INPUT
     results = []
     thresholds = []

@@ -5,9 +5,9 @@ import traceback
 import cocotb
 
 import calibration as cal
-from closed_loop import DIVIDER, ClosedLoop, Comparator, UnknownOutput, bench_fit
-from expectation import AGREEMENT, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, WINDOW, XOR_INPUT, outcomes, readings, self_test, \
-    trim_outcome
+from closed_loop import DIVIDER, OPEN_SWITCH_STATES, ClosedLoop, Comparator, UnknownOutput, bench_fit
+from expectation import AGREEMENT, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, TEST_CHOPS, WINDOW, XOR_INPUT, outcomes, readings, \
+    self_test, trim_outcome
 from plant import Plant
 
 FREF = 250e6
@@ -27,8 +27,8 @@ LOSS_MARGIN = 128
 PUMP_SETTLE = 8
 DRIFT = 0.004
 SELF_TEST_LIMIT = 1000                # cycles for a self-test from its launch to its end
-XOR_CHECK_CYCLES = 40                 # mon_test high for the two decisions of the XOR-input step
-TEST_SETTLE = 20                      # cycles from a mon_test change to the next decision
+XOR_CHECK_CYCLES = 40                 # cycles of one XOR-input step, two decisions in one mon_test state
+TEST_SETTLE = 20                      # cycles from a mon_test or test state change to the next decision
 
 # CONTROL bits
 START, BAND_MANUAL, TRIM_MANUAL, CODE_MANUAL, MONITOR_START, SELF_TEST_START = 1, 2, 4, 8, 16, 32
@@ -983,15 +983,26 @@ async def monitor_timing(ctx):
 # SELF-TEST
 
 def check_mon_test(ctx, trace):
-    """mon_test only in the XOR-input step, and every mon_test change settled before the next decision."""
+    """mon_test only in the XOR-input steps, I, qp and qn in turn with both swap states each, and every change
+    of mon_test or of the test state settled before the next decision."""
     testing = [out for out in trace if out["mon_test"]]
     ctx.figures["mon_test_cycles"] = len(testing)
-    ctx.check(len(testing) == XOR_CHECK_CYCLES, f"mon_test high for {len(testing)} cycles")
-    ctx.check(all(out["mon_en"] and out["mon_chop"] == 0 and out["ladder_code"] == 0 for out in testing),
-              "mon_test high outside chop state 0 at code 0 with the monitor enabled")
+    ctx.check(len(testing) == len(TEST_CHOPS) * XOR_CHECK_CYCLES, f"mon_test high for {len(testing)} cycles")
+    ctx.check(all(out["mon_en"] and out["ladder_code"] == 0 for out in testing),
+              "mon_test high off code 0 or with the monitor disabled")
+    steps = []
+    for out in testing:
+        if not steps or steps[-1][0] != out["mon_chop"]:
+            steps.append((out["mon_chop"], set()))
+        steps[-1][1].add(out["mon_swap"])
+    ctx.check(steps == [(chop, {0, 1}) for chop in TEST_CHOPS],
+              f"mon_test steps {[(chop, sorted(swaps)) for chop, swaps in steps]}, mon_chop {list(TEST_CHOPS)} in turn "
+              "with both swap states expected")
     rises = [k for k in range(1, len(trace)) if trace[k]["mon_clk"] and not trace[k - 1]["mon_clk"]]
-    changes = [k for k in range(1, len(trace)) if trace[k]["mon_test"] != trace[k - 1]["mon_test"]]
-    ctx.check(len(changes) == 2, f"mon_test changed {len(changes)} times")
+    changes = [k for k in range(1, len(trace))
+               if trace[k]["mon_test"] != trace[k - 1]["mon_test"]
+               or (trace[k]["mon_test"] and trace[k]["mon_chop"] != trace[k - 1]["mon_chop"])]
+    ctx.check(len(changes) == len(TEST_CHOPS) + 1, f"mon_test or the test state changed {len(changes)} times")
     for change in changes:
         moves = [k for k in range(change + 1, len(trace))
                  if (trace[k]["ladder_code"], trace[k]["mon_swap"]) != (trace[k - 1]["ladder_code"],
@@ -999,7 +1010,7 @@ def check_mon_test(ctx, trace):
         decisions = [k for k in rises if change < k < (moves[0] if moves else len(trace))]
         settled = decisions[-1] - change if decisions else None
         ctx.check(settled is not None and settled >= TEST_SETTLE,
-                  f"mon_test change at {change}: the decision before the next move came {settled} cycles after it")
+                  f"test change at {change}: the decision before the next move came {settled} cycles after it")
 
 
 async def judge(ctx, loop, comparator, trace, faults):
@@ -1042,8 +1053,9 @@ def after_calibration(arguments, faults):
 HEALTHY = {"offset_codes": 2.6, "port_skew_deg": 0.4, "residual_deg": 0.3}
 _HEALTHY_TEXT = "a comparator offset of 2.6 codes, an XOR port skew of 0.4 deg and a residual of 0.3 deg"
 _RULE_TEXT = ("; the fault code as the self-test's rule gives it on the comparator model, MONITOR within 2 steps of the "
-              "rule's reading, monitor_valid set, mon_test high for the 40 cycles of the XOR-input step only and "
-              "settled 20 cycles before the next decision, lock held")
+              "rule's reading, monitor_valid set, mon_test high only for the three XOR-input steps of 40 cycles, "
+              "I, qp and qn on both inputs in turn with both swap states each, every change of mon_test or of the "
+              "test state settled 20 cycles before the next decision, lock held")
 
 for _phase in (80.0, 90.0, 100.0):
     add(f"self_test_after_calibration_{_phase:g}_deg", f"healthy monitor at I-to-Q {_phase:g} deg with "
@@ -1052,6 +1064,27 @@ for _phase in (80.0, 90.0, 100.0):
 add("self_test_xor_input_stuck", "one XOR input stuck, so the XOR averages VDD/2 under mon_test, at 90 deg: the "
     "self-test sets fault bit 1 (XOR inputs) and clears pass" + _RULE_TEXT,
     after_calibration({"phase_deg": 90.0, "xor_input_stuck": True, **HEALTHY}, XOR_INPUT))
+
+
+def switch_open(tap):
+    """The switch from tap to port_a open at 90 deg: only the test state with tap on both inputs may read above."""
+    async def run(ctx):
+        comparator = Comparator(90.0, open_switch=tap, **HEALTHY)
+        above = {chop: [comparator.corrected(chop, 1, 0, swap) for swap in (0, 1)] for chop in TEST_CHOPS}
+        expected = {chop: [int(chop == OPEN_SWITCH_STATES[tap])] * 2 for chop in TEST_CHOPS}
+        ctx.require(above == expected, f"corrected decisions at code 0 under mon_test {above}, {expected} expected")
+        await after_calibration({"phase_deg": 90.0, "open_switch": tap, **HEALTHY}, XOR_INPUT)(ctx)
+        value = ctx.figures["self_test"]
+        ctx.check(value == TEST_DONE | XOR_INPUT, f"SELF_TEST {value:#04x}, {TEST_DONE | XOR_INPUT:#04x} expected")
+    return run
+
+
+for _tap in OPEN_SWITCH_STATES:
+    add(f"self_test_{_tap}_switch_open", f"the switch from {_tap} to port_a open, so the XOR averages VDD/2 in chop "
+        f"state {OPEN_SWITCH_STATES[_tap]} with and without mon_test, at 90 deg, where that state agrees with the "
+        f"others: of the decisions under mon_test only those with {_tap} on both XOR inputs read above, and the "
+        "self-test sets fault bit 1 (XOR inputs) alone and clears pass (SELF_TEST 0x12)" + _RULE_TEXT,
+        switch_open(_tap))
 for _level in (0, 1):
     add(f"self_test_comparator_stuck_{_level}", f"comparator output stuck at {_level}: the self-test sets fault bit 0 "
         "(ends) and clears pass" + _RULE_TEXT,
@@ -1170,10 +1203,11 @@ def aborted(name, condition, reach, abort, resume, after, verdict):
 
 
 aborted("self_test_aborted_by_restart", "XOR input stuck, CONTROL.start written in the self-test's reading (chop "
-        "state 1), after the XOR-input step has set bit 1: within 4 cycles of the write mon_en and mon_test are 0 "
+        "state 1), after the XOR-input steps have set bit 1: within 4 cycles of the write mon_en and mon_test are 0 "
         "and the code 16, SELF_TEST reads 0 and STATUS neither monitor_busy nor monitor_valid; after the new "
         "calibration the self-test runs again and reads 0x12",
-        lambda bench: bench.outputs["mon_chop"] == 1, START, (), 0x00, TEST_DONE | XOR_INPUT)
+        lambda bench: bench.outputs["mon_chop"] == 1 and not bench.outputs["mon_test"], START, (), 0x00,
+        TEST_DONE | XOR_INPUT)
 aborted("self_test_aborted_by_code_manual", "XOR input stuck, CONTROL.code_manual written in the self-test's "
         "reading (chop state 2), so that the loop leaves the released state: within 4 cycles the self-test aborts "
         "as a reading does and SELF_TEST keeps bit 1 without done (0x02); code_manual cleared, the self-test runs "

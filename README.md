@@ -119,7 +119,6 @@ Beyond the three corners the specification's ranges allow four crossings: ss at 
 - The last clean-clone CI, on 24230dc, took 46.6 minutes on a shared machine and ended SIGNOFF FAIL: the `settle` bench at ff stopped on a reference edge at the very end of its run. 2cc2dbd mends it, and the `settle` bench at ff on 2cc2dbd reads model_settling 3.93% and a static offset of 1.25 ps. No clean-clone CI of the head has run yet; every other row was met at every corner in that run (CI history).
 - With mon_en low, the XOR's rest device drains its input buffers through the shared footer: the idle monitor draws about 34 µW at ss against 2.3 µW with the earlier XOR (`monitor_dc` bench at ss, schematic, a design run on the XOR of 34bcf8c). Footers of their own for the buffers are not built yet.
 - The whole transistor loop (`make loop-full`) and its comparison with the model on the same step are recorded in [the whole-loop note](doc/loop_full.md).
-- A Q chopper switch stuck open passes the monitor's self-test (`signoff/pending`, design notes, "Monitor").
 - vco_bias carries most of the random jitter (bench methods, "Noise and spur").
 - vref_mon's full-window step at ss is longer than the controller's code wait (design notes, "Monitor").
 - The flow's hold slack at the fast corner is 20 ps (results table, 34bcf8c).

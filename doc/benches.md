@@ -108,7 +108,7 @@ The whole loop's run took 27.9 CPU minutes beside the release run on 4a5ed25 (CI
 
 ## Monitor
 
-The monitor reads the I/Q error from the I and Q taps: a chopper that reaches each XOR port from each tap through one slvt transmission gate (port swap, Q inversion, and `mon_test`, which puts I on both XOR inputs), a rail-to-rail CMOS XOR with buffered ports, an slvt core and two inverters to the average, a two-pole RC average, and a StrongARM comparator with an input swap against the ladder's fine window (codes 0 to 31 span 70° to 108.75° of XOR duty). The controller searches the ladder in each of the four chop states and both swap states and reports MONITOR in 0.3125° steps.
+The monitor reads the I/Q error from the I and Q taps: a chopper that reaches each XOR port from each tap through one slvt transmission gate (port swap, Q inversion, and `mon_test`, which puts I, qp or qn on both XOR inputs), a rail-to-rail CMOS XOR with buffered ports, an slvt core and two inverters to the average, a two-pole RC average, and a StrongARM comparator with an input swap against the ladder's fine window (codes 0 to 31 span 70° to 108.75° of XOR duty). The controller searches the ladder in each of the four chop states and both swap states and reports MONITOR in 0.3125° steps.
 
 The `monitor` bench runs at every corner with mismatch on every device, 10 seeds, and skews of −10, −5, 0, +5 and +10° at 4 GHz. I and Q come from real edges through 50 Ω into copies of the output buffer's 8-fin tap drivers, with the divider's input load on the p taps. The ladder, bias and filter are the real cells, every controller pin is driven through a 2-fin inverter, and vref_mon carries the 100 fF hold capacitor. Each chop state is a short run with the average preset near its settled value; each decision is one clocked run, stepped one code at a time from the expected code until the decision changes, in each swap state, and the controller's arithmetic gives the reading. The reference is the I-to-Q phase measured from the waveforms at the monitor's pins.
 
@@ -132,11 +132,11 @@ With junction capacitance on every device, the monitor read 3.37° at ss (XOR du
 
 - The XOR's duty gain error is 0.56, 1.16 and 0.35% at tt, ss and ff (monitor table).
 - vref_mon takes longer than the controller's 12-cycle wait for a full-window step at ss; the steps that decide a reading settle within it (design notes, "Monitor").
-- The same bench runs the controller's self-test rule on transistors (seed 1, skews −10, 0 and +10°): on the healthy monitor the fault code is 0 at every corner, and with the XOR's port_a tied to vss in a copy of the netlist it is 2 (XOR inputs) at tt and ff and 10 (XOR inputs and chop spread) at ss. The largest healthy chop spread over all seeds and skews is 10 half codes at tt, 16 at ss and 6 at ff, against the self-test's limit of 8, because each chopper switch now carries one signal in one chop state and its mismatch is not chopped away; some healthy dies would fail the self-test at tt and ss. This is listed in `signoff/pending` (`monitor_self_test`).
+- The same bench runs the controller's self-test rule on transistors: the ends in chop state 0, code 0 under mon_test with I, qp and qn on both XOR inputs in turn, each in both swap states, and the reading's window and agreement checks. Only these self-test runs take the mon_test states, not the 50 readings. On the healthy monitor (seed 1, skews −10, 0 and +10°) the fault code is 0 at every corner. In copies of the netlist at 0° of skew it is 2 (XOR inputs) with the XOR's port_a tied to vss, 7 with the comparator stuck at one, and 2 with the switch from qp to port_a stuck open, which only the qp state sees, at tt, ss and ff. The largest healthy chop spread over all seeds and skews is 10 half codes at tt, 16 at ss and 6 at ff, within the self-test's limit of 24 (controller description, "Monitor self-test").
 
 ## Controller
 
-The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 101 scenarios: every start band, targets high and low in a band step and at the tap guard, calibration that can't succeed above band 15 and below band 0, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, a loop 0.1% high and 0.1% low at its first acquisition, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
+The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 103 scenarios: every start band, targets high and low in a band step and at the tap guard, calibration that can't succeed above band 15 and below band 0, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, a loop 0.1% high and 0.1% low at its first acquisition, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, a Q chopper switch (qp or qn to port_a) open, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
 
 `pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised, with one free site beside each cell in detailed placement, which cuts the routers' pin access from about 45 to 14 CPU seconds. The detailed router stops after 20 iterations (the stock flow allows 64; our runs are clean after three to six), and make stops at the final report, without the GDS merge or the IR drop analysis that no row reads. Idle OpenMP threads sleep: spinning, they starved the working threads on a loaded machine, and global placement took 33 s on four threads against 4 s on one. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 725 MHz that band 15 gives over 16 at the top of the control window at ff (11.6 GHz); the divider itself is checked to 13 GHz) and ref_late and fb_late as clocks of their own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In two runs of the flow bench on 52c4507 (`signoff sim`, identical figures) the routed block has 3141 cells in 384.7 µm² of standard cells and no routing or antenna violation. OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.046 ns at the slow corner (setup 0.363 ns, hold 0.046 ns) and 0.020 ns at the fast corner (setup 0.555 ns, hold 0.020 ns); both are hold on the register port's inputs. The flow's power report gives 0.305 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 3.9 minutes and 7.6 CPU minutes on four threads there, at a load of 4 to 8, against 6.9 and 12.4 before these settings on the same machine.
 

@@ -38,7 +38,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one subcircui
 | outbuf | `in_p in_n out_p out_n tap_p tap_n vdd vss` | one a phase; first stage of at least 50 fins a device |
 | div16 | `i_tap q_tap fb_clk vdd vss` | four TSPC divide-by-2 stages on `i_tap`, equal dummy input stage on `q_tap` |
 | pll | `ref_in ref_clk fb_clk band0..3 trim0..5 cp_en pfd_hold force code0..4 tap0 tap1 vco_en mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out ip in qp qn up dn ref_late fb_late vdd vss` | analog top; every net between blocks carries its wire load |
-| mon_chop | `ip in qp qn mon_chop0 mon_chop1 mon_test port_a port_b vdd vss` | `mon_chop0` swaps the XOR ports, `mon_chop1` passes `qn` for `qp`, `mon_test` puts I on both ports; balance inverters on `in` and `qn` match the divider's load on the p taps |
+| mon_chop | `ip in qp qn mon_chop0 mon_chop1 mon_test port_a port_b vdd vss` | `mon_chop0` swaps the XOR ports, `mon_chop1` passes `qn` for `qp`, `mon_test` puts one tap on both ports: `ip` with `mon_chop0` = 0, and `qp` or `qn` with `mon_chop0` = 1; balance inverters on `in` and `qn` match the divider's load on the p taps |
 | iq_xor | `port_a port_b mon_en xor_out vdd vss` | rail-to-rail XNOR core of 4 fins and an output inverter; `mon_en` = 0 rests `xor_out` low |
 | mon_comparator | `inp inn mon_swap mon_clk mon_en mon_out vdd vss` | StrongARM with an input swap of 8-fin transmission gates; `mon_out` = 1 when `inp` (the average) is above `inn` (vref_mon) with `mon_swap` = 0 |
 | monitor | `ip in qp qn vref_mon mon_en mon_chop0 mon_chop1 mon_test mon_swap mon_clk mon_out vdd vss` | level above its leaves: chopper, XOR, comparator |

@@ -47,7 +47,7 @@ Written by `doc/register_tables.py` from `rtl/pll_ctrl.sv`, with the reset value
 | vco_en | out | 1 | 0 | oscillator enable |
 | mon_en | out | 1 | 0 | monitor enable, high only during a reading or a self-test |
 | mon_chop | out | 2 | 0 | bit 0 swaps the XOR ports, bit 1 inverts Q |
-| mon_test | out | 1 | 0 | puts I on both XOR inputs, high only in the self-test's XOR-input step |
+| mon_test | out | 1 | 0 | puts one tap on both XOR inputs, I with mon_chop[0] low and Q with it high, high only in the self-test's XOR-input steps |
 | mon_swap | out | 1 | 0 | comparator input swap, which inverts the decision |
 | mon_clk | out | 1 | 0 | comparator clock, ref_clk / 8 from a counter |
 | lock | out | 1 | 0 | lock flag |
@@ -228,11 +228,11 @@ A reading takes about 680 reference cycles (2.7 µs at 250 MHz). monitor_busy is
 
 ## Monitor self-test
 
-The self-test checks the comparator, the ladder's ends, the XOR's inputs and the chopper with the loop running. It drives the monitor exactly like a reading, with the same slots, the same synchroniser and the same settle waits, and a change of mon_test waits as long as a chop change, so the first decision after it comes 20 cycles later. The corrected decision below is mon_out XOR mon_swap, 1 when the average is above vref_mon.
+The self-test checks the comparator, the ladder's ends, the XOR's inputs and the chopper with the loop running. It drives the monitor exactly like a reading, with the same slots, the same synchroniser and the same settle waits, and a change of mon_test, or of mon_chop under it, waits as long as a chop change, so the first decision after it comes 20 cycles later. The corrected decision below is mon_out XOR mon_swap, 1 when the average is above vref_mon.
 
 1. Ends. In chop state 0 with mon_test = 0, the corrected decision must be 1 at ladder code 0 and 0 at code 31, each in both mon_swap states.
-2. XOR inputs. With mon_test = 1 in chop state 0, I drives both XOR inputs, so a healthy XOR rests low and its average falls below code 0. The corrected decision at code 0 must be 0 in both mon_swap states. An XOR with an input stuck passes its other input, averages VDD/2 and looks like a 90° reading.
-3. Window. mon_test falls and a full reading follows, the four chop states with two searches each. Each of the eight search results r must lie in 1 to 30, because a search that ends on code 0 or 31 has run off the ladder.
+2. XOR inputs. mon_test rises at code 0, and the chopper puts one tap on both XOR inputs: I with mon_chop = 0, then qp with mon_chop = 1, then qn with mon_chop = 3. A healthy XOR then rests low and its average falls below code 0, so the corrected decision at code 0 must be 0 in both mon_swap states of each of the three. An XOR with an input stuck passes its other input, averages VDD/2 and looks like a 90° reading. So does a chopper switch stuck open, whose port floats. The three states carry each of ip, qp and qn through both of its switches.
+3. Window. mon_test falls, mon_chop returns to 0, and a full reading follows, the four chop states with two searches each. Each of the eight search results r must lie in 1 to 30, because a search that ends on code 0 or 31 has run off the ladder.
 4. Agreement. The four chop thresholds in half codes (h = r0 + r1 + 1, mirrored as 64 − h in the Q-inverted states) must span at most 24 half codes, 15° of XOR duty.
 
 Each chopper switch carries one signal in one chop state, so its mismatch is not chopped away. It stays in that state's threshold, and a healthy die spreads its four thresholds by nearly the same amount at every skew. We set the limit from that spread over the `monitor` bench's 10 mismatch seeds and skews of −10 to +10° (schematic, each corner). At ss it clears mean + 3σ by about one sigma, for the uncertainty of a sigma from 10 seeds, and the bench fails when it does not clear mean + 3σ.
@@ -250,7 +250,7 @@ Every step runs, and each failed check sets its bit of the fault code. The self-
 | Fault bit | Check | Set when |
 |---|---|---|
 | 0 | ends | a corrected decision at code 0 reads 0, or one at code 31 reads 1 |
-| 1 | XOR inputs | a corrected decision at code 0 under mon_test reads 1 |
+| 1 | XOR inputs | a corrected decision at code 0 under mon_test reads 1, with I, qp or qn on both inputs |
 | 2 | window | a search result is 0 or 31 |
 | 3 | agreement | the largest chop threshold exceeds the smallest by more than 24 half codes |
 
@@ -260,6 +260,7 @@ A fault usually sets more than one bit. In the logic bench the comparator model 
 |---|---|
 | healthy, 80° to 100° | 0x0 |
 | one XOR input stuck | 0x2 |
+| switch from qp or from qn to port_a open, at 90° | 0x2 |
 | comparator output stuck at 0 or at 1 | 0x7 |
 | I-to-Q 115°, beyond the ladder in chop state 0 | 0x5 |
 | XOR duty error of ±20° that the chop states keep | 0xD |
@@ -267,22 +268,22 @@ A fault usually sets more than one bit. In the logic bench the comparator model 
 
 The `monitor` bench breaks a copy of the monitor's netlist in three ways and runs the self-test once on each, at seed 1 and 90° (schematic). The product's netlists carry no fault switch.
 
-| Fault on transistors | SELF_TEST[3:0] at tt, ss and ff |
-|---|---|
-| XOR's port_a tied to vss | 0x2 |
-| comparator stuck at 1, its input device on gate_p held on | 0x7 |
-| switch from qp to port_a stuck open | 0x0, missed |
+| Fault on transistors | SELF_TEST[3:0] at tt, ss and ff | Decisions under mon_test that read 1 |
+|---|---|---|
+| XOR's port_a tied to vss | 0x2 | all six |
+| comparator stuck at 1, its input device on gate_p held on | 0x7 | mon_swap = 0 in each state |
+| switch from qp to port_a stuck open | 0x2 | both with qp on both inputs |
 
-A Q switch stuck open is missed. In its chop state the port floats and the XOR passes the other input, I, so that state reads 90° whatever the phase. The self-test runs near quadrature, where that state agrees with the others, and no agreement limit can tell it apart. The XOR-input step carries I through both ip switches, so it catches an ip switch stuck open. Covering the Q switches needs a test state with Q on both XOR inputs, a change of the chopper and of the monitor's steps.
+A Q switch stuck open leaves its port floating in the one chop state that routes that tap there, and the XOR passes the other input, I, so that state reads 90° whatever the phase. Near quadrature it agrees with the other three, and no agreement limit can tell it apart. With qp or qn on both inputs the same switch leaves the XOR at VDD/2 instead of low, and the XOR-input steps catch it.
 
 ### Timing
 
-The steps take 99 slots of 8 reference cycles. The launch falls anywhere in the first slot, so a self-test runs for 785 to 792 cycles (3.1 to 3.2 µs at 250 MHz) from the rise of mon_en to its fall.
+The steps take 109 slots of 8 reference cycles. The launch falls anywhere in the first slot, so a self-test runs for 865 to 872 cycles (3.46 to 3.49 µs at 250 MHz) from the rise of mon_en to its fall.
 
 | Step | Slots | Reference cycles | At 250 MHz |
 |---|---|---|---|
 | ends, four decisions at code 0 and 31 | 10, the first one short | 73 to 80 | 0.29 to 0.32 µs |
-| XOR inputs, two decisions with mon_test = 1 | 5 | 40 | 0.16 µs |
+| XOR inputs, two decisions with mon_test = 1 in each of mon_chop 0, 1 and 3 | 15 | 120 | 0.48 µs |
 | reading, four chop states | 84 | 672 | 2.69 µs |
 
 ### Launch and results
@@ -325,12 +326,13 @@ Every flop has an asynchronous reset, and there are no latches and no initial bl
 
 `tests/test_register_tables.py` writes the port and register tables from the RTL as `doc/register_tables.py` does, with each reset value read from Icarus with rst_n held low, and fails when a table here or in the datasheet differs: a changed width, reset, access or address fails the unit tests until the tables are written again.
 
-The bench's comparator model follows mon_test. Under it a healthy XOR averages 0 V, 56 codes below code 0, and one with an input stuck averages VDD/2. A stuck comparator output holds mon_out at 0 or 1. Each self-test case compares SELF_TEST with the fault code that the self-test's rule gives on the model's settled decisions, checks done, pass and busy and the MONITOR reading, and requires mon_test high for the 40 cycles of the XOR-input step alone, with 20 cycles between each mon_test change and the next decision.
+The bench's comparator model follows mon_test. Under it a healthy XOR averages 0 V, 56 codes below code 0, and one with an input stuck averages VDD/2. A switch from qp or qn to port_a held open floats the port in the chop state that routes that tap there, with mon_test or without, and the XOR then averages VDD/2. A stuck comparator output holds mon_out at 0 or 1. Each self-test case compares SELF_TEST with the fault code that the self-test's rule gives on the model's settled decisions, and checks done, pass and busy and the MONITOR reading. It requires mon_test high for the 120 cycles of the XOR-input steps alone, with mon_chop 0, 1 and 3 in turn and both mon_swap states in each, and 20 cycles between each change of mon_test or of mon_chop under it and the next decision.
 
 | Scenario | Monitor or event | SELF_TEST |
 |---|---|---|
 | self_test_after_calibration_80_deg, _90_deg, _100_deg | healthy, with a comparator offset of 2.6 codes | 0x30, launched in the cycle after lock |
 | self_test_xor_input_stuck | one XOR input stuck | 0x12 |
+| self_test_qp_switch_open, _qn_switch_open | switch from that tap to port_a open, at 90° | 0x12 |
 | self_test_comparator_stuck_0, _1 | comparator output stuck | 0x17 |
 | self_test_phase_outside_window | I-to-Q 115° | 0x15 |
 | self_test_duty_residual_plus_20_deg, _minus_20_deg | a duty error that the chop states keep, searches off one end of the ladder | 0x1D |

@@ -71,7 +71,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Comparator read after its own reset** (`monitor` bench, ss, junction areas in). The bench held mon_clk high for 0.2 ns and read a decision still open at 0.3 ns after the clock edge, by when the StrongARM had been reset, so that read could never succeed. With junction capacitance a decision near threshold at ss (seed 1, chop state 0, code 8) was still open at 0.15 ns, and the bench failed. The bench's clock now stays high for 1 ns (the controller holds it 14 to 16 ns), and a decision still open at 0.3 ns is read again at 0.9 ns, for that decision alone.
 - **Monitor error of 3.37° at ss once every device had junction areas** (`monitor` bench, ss; XOR duty gain error 7.9%, σ up to 0.74°). The XNOR core's node no longer settled between an I and a Q edge with its own drains' junctions on it, and the ports, behind two chopper switches in series, still had slow tails. Each tap now reaches each XOR port through one 4-fin slvt transmission gate (two always-off gates from `in` keep every tap at two switches and every port at four), each port drives one 8-fin inverter, the core has 8-fin slvt stacks, and a 2-fin and a 4-fin slvt inverter drive the average: 0.83, 0.80 and 0.80° at tt, ss and ff in the CI run on 34bcf8c, with the duty gain error at 0.56, 1.16 and 0.35%. Since each switch now carries one signal in one chop state, the healthy chop spread grew to 16 half codes at ss against the self-test's limit of 8; that is open.
 - **The self-test failed healthy monitors** (`monitor` bench, 10 seeds × 5 skews). Each chopper switch carries one signal in one chop state, so its mismatch is not chopped away, and the four chop thresholds of a healthy die spread up to 16 half codes at ss against the agreement limit of 8. The spread is nearly the same for a seed at every skew, so the 50 readings are about 10 samples. Its mean + 3σ is 13.7, 20.3 and 8.3 half codes at tt, ss and ff, and the limit is now 24 half codes (15° of XOR duty) in the RTL and the bench, with no healthy reading failing.
-- **A Q chopper switch stuck open passes the self-test** (`monitor` bench, a copy of the netlist with the switch from qp to port A open, every corner). In that chop state the port floats and the XOR passes I, so the state reads 90° whatever the phase and agrees with the others near quadrature; no agreement limit finds it. An I switch stuck open is caught by the XOR-input step, which drives I through both I switches (one run at tt). A test state with Q on both XOR inputs would catch the Q switches and is not built.
+- **A Q chopper switch stuck open passed the self-test** (`monitor` bench, a copy of the netlist with the switch from qp to port_a open, every corner). In its chop state port_a floats and the XOR passes I, so that state reads 90° whatever the phase and agrees with the others near quadrature; no agreement limit finds it. The self-test now also decides at code 0 with qp and with qn on both XOR inputs under mon_test, where a healthy XOR rests low and the open switch leaves it at VDD/2: fault code 0x2 at tt, ss and ff (schematic, seed 1, 0° of skew). In the chopper, a b_takes_q pulled down through two 1-fin devices in series let the I edges kick that switch gate further and moved chop states 1 and 3 by 0.07° of duty (settling runs, tt, seed 1, −10°); b_takes_i is now an XOR of two NANDs into the existing NAND, and the seed-1 readings keep their search results at every corner.
 - **A comparator fault that held an input device off left the comparator undecided** when the other input was near 0 V, and the bench stopped. The planted comparator fault holds the input device on, a comparator stuck at one.
 
 ## Oscillator mismatch benches
