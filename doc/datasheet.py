@@ -42,7 +42,7 @@ ROW_SOURCES = {
     "model_overshoot": "model against the settling run",
     "model_settling": "model against the settling run",
 }
-CPU_BENCHES = ("vco", "iq", "starts", "monitor", "model", "noise", "settle", "loop", "logic", "flow")
+CPU_BENCHES = ("vco", "iq", "starts", "monitor", "model", "noise", "settle", "loop", "lock_window", "logic", "flow")
 STATUS_PATTERN = re.compile(r"^(met|missed|not measured)\b")
 
 
@@ -420,15 +420,21 @@ def run_table(name, spec, corners=CORNERS):
 def cpu_table(spec, benches):
     """CPU minutes a corner of each bench, as the benches print them."""
     lines = ["| Bench | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    total = 0.0
     for bench in benches:
         cells = []
         for corner in CORNERS:
             path = Path(spec) / bench / corner / "command.log"
-            cells.append(fixed(1)(figure({bench: bench_figures(spec, bench, corner)}, bench, "cpu_minutes"))
-                         if path.parent.is_dir() else "")
+            if path.parent.is_dir():
+                minutes = figure({bench: bench_figures(spec, bench, corner)}, bench, "cpu_minutes")
+                total += minutes
+                cells.append(fixed(1)(minutes))
+            else:
+                cells.append("")
         if not any(cells):
             raise DatasheetError(f"the run has no {bench} log at any corner")
         lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    lines.append(f"| all benches | {total:.1f} |" + " |" * (len(CORNERS) - 1))
     return "\n".join(lines)
 
 

@@ -261,6 +261,7 @@ def test_cpu_minutes_land_at_their_corner_and_a_missing_bench_fails(tmp_path):
     table = datasheet.cpu_table(tmp_path, ("vco", "flow"))
     assert "| vco | 4.2 |  | 12.0 |" in table
     assert "| flow | 12.6 |  |  |" in table
+    assert table.splitlines()[-1] == "| all benches | 28.8 | | |"
     with pytest.raises(datasheet.DatasheetError, match="iq"):
         datasheet.cpu_table(tmp_path, ("vco", "iq"))
 

@@ -22,7 +22,7 @@ agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.2
 
 ## Results
 
-The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit 34bcf8c (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it.
+The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit a5d6d7b (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF PASS after 27.8 minutes on 8 cores. The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it.
 
 <!-- results begin: written by doc/datasheet.py, do not edit -->
 | Row | Limit | tt | ss | ff | Source | Status |
@@ -32,32 +32,40 @@ The table is written by `doc/datasheet.py` from the bench jobs of the CI run on 
 | band_overlap | at least 15 % | 55.0 | 37.2 | 63.5 | schematic, `vco` | met |
 | iq_phase_error | at most 2.5 deg | 1.65 | 1.93 | 1.32 | schematic, `iq` | met |
 | i_leads_q | at least 20 starts | 20 | 20 | 20 | schematic, `starts` | met |
-| monitor_error | at most 2 deg | 0.827 | 0.802 | 0.798 | schematic, `monitor` | met |
-| bandwidth_low | at least 5.5 MHz | 7.11 | 7.21 | 7.24 | model, `model` | met |
-| bandwidth_high | at most 11 MHz | 8.86 | 8.82 | 9.06 | model, `model` | met |
-| phase_margin | at least 55 deg | 66.3 | 64.8 | 63.3 | model, `model` | met |
-| lock_time | at most 12 us | 8.79 | 8.94 | 8.56 | model, with the controller RTL, `model` | met |
-| jitter | at most 3 ps | 1.94 | 1.96 | 1.50 | model, noise estimate, `noise` | met |
-| jitter_stretch (stretch) | at most 2.5 ps | 1.94 | 1.96 | 1.50 | model, noise estimate, `noise` | met (stretch) |
-| reference_spur (stretch) | at most −35 dBc | −64.7 | −66.6 | −64.0 | model, with the detector and pump on the schematic, `noise` | met (stretch) |
-| lock_typical_phase | at most 5 ps | 1.54 |  |  | schematic, settling run, `settle` | met |
-| lock_typical_frequency | at most 100 ppm | 40.6 |  |  | schematic, settling run, `settle` | met |
-| lock_phase | at most 5 ps | 1.54 | 1.69 | 0.554 | schematic, settling run, `settle` | met |
-| static_phase_offset (stretch) | at most 10 ps | 11.5 | 16.7 | 8.60 | schematic, settling run, `settle` | missed (stretch) |
-| lock_frequency | at most 100 ppm | 40.6 | 43.7 | 8.40 | schematic, settling run, `settle` | met |
+| monitor_error | at most 2 deg | 0.809 | 0.802 | 0.841 | schematic, `monitor` | met |
+| bandwidth_low | at least 5.5 MHz | 6.95 | 7.26 | 7.17 | model, `model` | met |
+| bandwidth_high | at most 11 MHz | 8.72 | 8.82 | 9.10 | model, `model` | met |
+| phase_margin | at least 55 deg | 66.3 | 64.8 | 63.2 | model, `model` | met |
+| lock_time | at most 12 us | 8.80 | 8.85 | 8.61 | model, with the controller RTL, `model` | met |
+| jitter | at most 3 ps | 1.92 | 1.87 | 1.50 | model, noise estimate, `noise` | met |
+| jitter_stretch (stretch) | at most 2.5 ps | 1.92 | 1.87 | 1.50 | model, noise estimate, `noise` | met (stretch) |
+| reference_spur (stretch) | at most −35 dBc | −69.4 | −71.3 | −65.8 | model, with the detector and pump on the schematic, `noise` | met (stretch) |
+| lock_typical_phase | at most 5 ps | 1.22 |  |  | schematic, settling run, `settle` | met |
+| lock_typical_frequency | at most 100 ppm | 18.0 |  |  | schematic, settling run, `settle` | met |
+| lock_phase | at most 5 ps | 1.22 | 1.16 | 0.712 | schematic, settling run, `settle` | met |
+| static_phase_offset (stretch) | at most 10 ps | 1.90 | 2.20 | 1.20 | schematic, settling run, `settle` | met (stretch) |
+| lock_frequency | at most 100 ppm | 18.0 | 18.7 | 5.64 | schematic, settling run, `settle` | met |
 | lock_count | at most 0 cycles | 0 | 0 | 0 | schematic, `loop` | met |
-| lock_correction | at least 1 ps | 51.8 | 49.2 | 56.1 | schematic, `loop` | met |
-| model_overshoot | at most 20 % | 6.42 | 5.10 | 5.52 | model against the settling run, `settle` | met |
-| model_settling | at most 10 % | 4.46 | 6.79 | 3.97 | model against the settling run, `settle` | met |
-| power | at most 35 mW | 8.46 |  |  | schematic, `loop` | met |
+| lock_correction | at least 1 ps | 51.2 | 48.8 | 54.9 | schematic, `loop` | met |
+| model_overshoot | at most 20 % | 3.99 | 3.06 | 2.90 | model against the settling run, `settle` | met |
+| model_settling | at most 10 % | 2.67 | 0.236 | 2.89 | model against the settling run, `settle` | met |
+| power | at most 35 mW | 8.49 |  |  | schematic, `loop` | met |
 | logic_bench | at most 0 cases | 0 |  |  | RTL, `logic` | met |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL, `logic` | met |
 | flow_routing | at most 0 violations | 0 |  |  | routed netlist, `flow` | met |
-| flow_slack_slow | at least 0 ns | 0.046 |  |  | routed netlist, `flow` | met |
-| flow_slack_fast | at least 0 ns | 0.020 |  |  | routed netlist, `flow` | met |
+| flow_slack_slow | at least 0 ns | 0.048 |  |  | routed netlist, `flow` | met |
+| flow_slack_fast | at least 0 ns | 0.019 |  |  | routed netlist, `flow` | met |
+| lock_window_least (own) | at least 50 ps | 88.2 | 108 | 80.0 | schematic, `lock_window` | met |
+| lock_window_widest (own) | at most 222 ps | 120 | 149 | 106 | schematic, `lock_window` | met |
+| settling_run_length (own) | at most 1 % | 0.136 | 0.092 | 0.086 | schematic, settling run, `settle` | met |
+| self_test_limit_margin (own) | at least 0 half codes | 10.2 | 3.74 | 15.7 | schematic, `monitor` | met |
+| self_test_healthy_readings (own) | at most 0 readings | 0 | 0 | 0 | schematic, `monitor` | met |
+| self_test_xor_stuck (own) | at least 1 caught | 1 | 1 | 1 | schematic, `monitor` | met |
+| self_test_comparator_stuck (own) | at least 1 caught | 1 | 1 | 1 | schematic, `monitor` | met |
+| self_test_switch_open (own) | at least 1 caught | 1 | 1 | 1 | schematic, `monitor` | met |
 <!-- results end -->
 
-Power is judged at tt. The four planted faults in `tests/faults/` were caught in the same run (bench methods, "Planted faults"). The run predates the 6-bit pump trim, the phase window sampled on fb_late as well (d31ef7c) and the PFD's reset delay from gate loads (b9ab0d5); the tables are written again from the next CI run, and the later runs are in the CI history.
+Power is judged at tt. Rows marked (own) are the project's own, each beside the part that it guards in `signoff/agoquadringpll.toml`. The four planted faults in `tests/faults/` were caught in the same run (bench methods, "Planted faults"), and every CI run is in the CI history.
 
 ## Running it
 
@@ -99,6 +107,8 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reas
 | [Bench methods](doc/benches.md) | how each bench measures, the section tables of the CI run, the planted faults, and the margins with the wire doubled |
 | [CI history](doc/ci_history.md) | every clean-clone CI run and the release run, with their wall and CPU times |
 | [Wire loads doubled](doc/wire_loads.md) | every row at wire_scale 1 and 2, written by `make wireload` |
+| [Crossings](doc/crossings.md) | each block's shortest bench and the `model` bench at the four crossings, written by `make crossings` |
+| [Whole transistor loop](doc/loop_full.md) | every block as transistors at tt, ss and ff beside the model on the same step |
 | [Design notes](doc/design_notes.md) | each failure met while designing, with its cause and fix |
 | [Design review](doc/design_review.rst) | the review's findings and what covers each |
 
@@ -113,13 +123,15 @@ Beyond the three corners the specification's ranges allow four crossings: ss at 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason, and CI prints it. Beyond it:
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason, and CI prints it. It holds two items of our own:
 
-- The results and section tables are of 34bcf8c (see "Results").
-- The last clean-clone CI, on 24230dc, took 46.6 minutes on a shared machine and ended SIGNOFF FAIL: the `settle` bench at ff stopped on a reference edge at the very end of its run. 2cc2dbd mends it, and the `settle` bench at ff on 2cc2dbd reads model_settling 3.93% and a static offset of 1.25 ps. No clean-clone CI of the head has run yet; every other row was met at every corner in that run (CI history).
+- `crossing_pump_charge_gain`: at ss 0 °C the pump bench's charge per cycle at code 3 reads 3.67% against its 3% (see "Crossings").
+- `bench_cpu_minutes`: the benches print 169.2 CPU minutes a CI run against the 150 we aim at ([CI history](doc/ci_history.md)); CI itself took 27.8 minutes on 8 cores, and two cores have not been tried on this commit.
+
+Beyond it:
+
 - With mon_en low, the XOR's rest device drains its input buffers through the shared footer: the idle monitor draws about 34 µW at ss against 2.3 µW with the earlier XOR (`monitor_dc` bench at ss, schematic, a design run on the XOR of 34bcf8c). Footers of their own for the buffers are not built yet.
-- The whole transistor loop (`make loop-full`) and its comparison with the model on the same step are recorded in [the whole-loop note](doc/loop_full.md).
 - vco_bias carries most of the random jitter (bench methods, "Noise and spur").
 - vref_mon's full-window step at ss is longer than the controller's code wait (design notes, "Monitor").
-- The flow's hold slack at the fast corner is 20 ps (results table, 34bcf8c).
+- The flow's hold slack at the fast corner is 19 ps (results table).
 - The coupling-ratio trim and the receiver's modes (a low-power mode with the monitor and spare bands off) are not built.

@@ -1,8 +1,8 @@
 # Bench methods
 
-How each bench measures, with the section tables that `doc/datasheet.py --benches doc/benches.md` writes from the bench logs of the CI run on a clean clone of 34bcf8c, the run of the README's results table. Each table sits between markers of its own, and the margin and coverage tables come from the wire-load sweep that they name; a figure in the prose that comes from another run names it. 34bcf8c predates the 6-bit pump trim and the phase window sampled on fb_late as well (d31ef7c) and the PFD's reset delay from gate loads (b9ab0d5), so the tables will change with the next CI run.
+How each bench measures, with the section tables that `doc/datasheet.py --benches doc/benches.md` writes from the bench logs of the CI run on a clean clone of a5d6d7b, the run of the README's results table. Each table sits between markers of its own, and the margin and coverage tables come from the wire-load sweep that they name; a figure in the prose that comes from another run names it.
 
-The plots are made by `doc/plots.py` from the settle run at tt, the vco runs and the noise run at tt of the CI run on a clean clone of 4a5ed25 (schematic, and the model for the phase noise).
+The plots are made by `doc/plots.py` from the settle run at tt, the vco runs and the noise run at tt of the CI run on a clean clone of a5d6d7b (schematic, and the model for the phase noise).
 
 ## Oscillator
 
@@ -41,14 +41,14 @@ The pump gives (16 + code) × 1.25 µA at tt with a 6-bit trim, code 0 to 63 and
 
 The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 at seven vtune points, then the bands that calibration lands on over that table until none is new, the pump's up and down currents against vtune at the codes used, the PFD reset and the divider delay), runs calibration in Python with the controller's rules, sweeps targets across the band chosen for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and computes bandwidth and margin at each lock point with the local Kvco. It then runs `pll_ctrl` in Icarus around the fitted plant from reset to the lock flag. A lock point on a band that the bench did not measure directly fails the bench. The measuring code that it shares with the `noise` bench is `benches/corner_fit.py`; the two benches share no results.
 
-The table's trim codes are of the 5-bit law of 34bcf8c, (16 + code) × 1.6 µA at tt, with TRIM_TARGET 166.
+The trim codes are of the 6-bit law, (16 + code) × 1.25 µA at tt, with TRIM_TARGET 212 at 250 MHz.
 
 <!-- calibration table begin: written by doc/datasheet.py, do not edit -->
 | Corner | bands at 3.5 / 4.0 / 4.5 GHz | trim codes | codes needed over the sweep | loop gain against design | bandwidth | margin | lock |
 |---|---|---|---|---|---|---|---|
-| tt | 8 / 9 / 11 | 11 / 8 / 4 | 3.7 to 11.0 | 0.91 to 1.12 | 7.11 to 8.86 MHz | 66.3° | 8.79 µs |
-| ss | 12 / 13 / 14 | 20 / 18 / 18 | 16.6 to 20.9 | 0.91 to 1.10 | 7.21 to 8.82 MHz | 64.8° | 8.94 µs |
-| ff | 0 / 3 / 5 | 10 / 6 / 4 | 3.3 to 10.6 | 0.89 to 1.14 | 7.24 to 9.06 MHz | 63.3° | 8.56 µs |
+| tt | 8 / 9 / 11 | 18 / 15 / 9 | 9.1 to 18.5 | 0.89 to 1.11 | 6.95 to 8.72 MHz | 66.3° | 8.80 µs |
+| ss | 12 / 13 / 14 | 30 / 27 / 27 | 25.7 to 31.2 | 0.92 to 1.09 | 7.26 to 8.82 MHz | 64.8° | 8.85 µs |
+| ff | 0 / 3 / 5 | 17 / 12 / 9 | 8.6 to 17.9 | 0.88 to 1.14 | 7.17 to 9.10 MHz | 63.2° | 8.61 µs |
 <!-- calibration table end -->
 
 The band fit (1/f linear in the switched capacitance, from bands 0, 5, 10 and 15) is about 5% off in frequency and −12% in slope at tt (`vco_fit_error_pct` and `vco_fit_kvco_error_pct` in the bench's log), so the lock points use directly measured bands only.
@@ -68,9 +68,9 @@ Each source is shaped by the sampled loop at the lock point (oscillator sources 
 <!-- noise table begin: written by doc/datasheet.py, do not edit -->
 | Corner | worst of 3.5 / 4.0 / 4.5 GHz | ring nodes | vco_bias and starving | pump | filter | reference side | flicker raised tenfold | spur | L(1 MHz), free-running at 4 GHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.94 ps (1.81 / 1.69 / 1.94) | 0.58 ps | 1.51 ps | 0.69 ps | 0.81 ps | 0.11 ps | 2.66 ps | −64.7 dBc | −85.9 dBc/Hz |
-| ss | 1.96 ps (1.96 / 1.79 / 1.59) | 0.83 ps | 1.37 ps | 0.80 ps | 0.76 ps | 0.27 ps | 2.70 ps | −66.6 dBc | −86.1 dBc/Hz |
-| ff | 1.50 ps (1.42 / 1.50 / 1.48) | 0.40 ps | 1.17 ps | 0.51 ps | 0.67 ps | 0.15 ps | 2.00 ps | −64.0 dBc | −86.5 dBc/Hz |
+| tt | 1.92 ps (1.78 / 1.65 / 1.92) | 0.58 ps | 1.52 ps | 0.58 ps | 0.82 ps | 0.11 ps | 2.64 ps | −69.4 dBc | −85.9 dBc/Hz |
+| ss | 1.87 ps (1.87 / 1.71 / 1.52) | 0.83 ps | 1.36 ps | 0.58 ps | 0.76 ps | 0.27 ps | 2.55 ps | −71.3 dBc | −86.1 dBc/Hz |
+| ff | 1.50 ps (1.43 / 1.50 / 1.50) | 0.40 ps | 1.17 ps | 0.50 ps | 0.67 ps | 0.15 ps | 1.99 ps | −65.8 dBc | −86.5 dBc/Hz |
 <!-- noise table end -->
 
 The parts are each source's jitter alone at the worst target. vco_bias and the starving devices are the largest source at every corner, about four times the plan's 0.4 ps share, and most of it is the mirror diodes' noise carried into the starving current by the 29:1 mirror; the ring nodes alone give −94.3 dBc/Hz at 1 MHz at tt (`l_1mhz_ring_dbc`). Filtering the bias lines or longer mirror devices would bring it down, at a cost in the tuning path's bandwidth or in headroom, and was not done. Edge jitter on the reference side is 276, 134 and 209 fs per edge at tt for refbuf, the detector and the divider (`refbuf_edge_fs`, `pfd_edge_fs`, `divider_edge_fs`). The pump part weights the flicker noise by the reset pulse's share of the cycle, which reads high.
@@ -87,22 +87,14 @@ The closed loop runs in two forms in CI, because the whole transistor loop takes
 <!-- closed_loop table begin: written by doc/datasheet.py, do not edit -->
 | Corner | band, vtune, trim | settled phase | static offset | frequency error | overshoot, settling (transistors) | overshoot, settling (model) | count error | correction (model) | power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9, 0.410 V, 8 | 1.54 ps | 11.52 ps | 40.6 ppm | 13.5%, 227 ns | 12.6%, 217 ns | 0 | 51.8 ps (52.9) | 8.46 mW |
-| ss | 13, 0.384 V, 18 | 1.69 ps | 16.74 ps | 43.7 ppm | 9.7%, 209 ns | 9.2%, 195 ns | 0 | 49.2 ps (50.5) | 6.01 mW |
-| ff | 3, 0.368 V, 6 | 0.55 ps | 8.60 ps | 8.4 ppm | 18.3%, 205 ns | 17.3%, 197 ns | 0 | 56.1 ps (56.9) | 11.31 mW |
+| tt | 9, 0.410 V, 15 | 1.22 ps | 1.90 ps | 18.0 ppm | 14.5%, 248 ns | 13.9%, 241 ns | 0 | 51.2 ps (53.1) | 8.49 mW |
+| ss | 13, 0.384 V, 27 | 1.16 ps | 2.20 ps | 18.7 ppm | 12.1%, 265 ns | 11.8%, 266 ns | 0 | 48.8 ps (50.2) | 6.03 mW |
+| ff | 3, 0.368 V, 12 | 0.71 ps | 1.20 ps | 5.6 ppm | 18.0%, 205 ns | 17.5%, 199 ns | 0 | 54.9 ps (56.7) | 11.34 mW |
 <!-- closed_loop table end -->
 
-Settling is taken to 5% of the step about each run's own final value. The idle force node is held at a buffered copy of vcp, which removed its leakage into vcp (`ladder` bench). In this run the static offset grew with the PFD's reset pulse (152, 248 and 99 ps at tt, ss and ff, from the two capacitors of 34bcf8c's reset delay), and part of it is the R1·C1 tail still settling in the judged window; at tt and ss it missed the 10 ps stretch row (11.5 and 16.7 ps). The reset delay has since been built from gate loads and the pump's charge at zero offset balanced (design notes, "Pump, detector and bias"); the CI run on 38ef2ae met the row at every corner (CI history). The paced step adds 0.1 to 0.2 ps rms of cycle-to-cycle scatter to the edge offset.
+Settling is taken to 5% of the step, the model's about zero and the run's about its static offset. The idle force node is held at a buffered copy of vcp, which removed its leakage into vcp (`ladder` bench). The static offset is 1.2 to 2.2 ps at every corner, against the 10 ps stretch row; it was 11.5 and 16.7 ps at tt and ss in the run on 34bcf8c, before the reset delay was built from gate loads and the pump's charge at zero offset balanced (design notes, "Pump, detector and bias"). The transistor run overshoots and settles within 4% of the model at every corner, with the model's gain from the bench's pulsed measurement.
 
-The whole transistor loop (`make loop-full`, outside CI) ran at tt on commit b6933f7, before any device carried junction areas, and has not run since. Beside it are the `settle` bench's figures at tt from the CI run on 4a5ed25, on the same circuits, for the same 250 ps reference step from the same calibrated preset (band 9, trim 7):
-
-| Run | settled phase | static offset | frequency error | overshoot | 5% settling | I to Q | power | CPU minutes |
-|---|---|---|---|---|---|---|---|---|
-| whole transistor loop | 0.146 ps | 4.46 ps | 3.6 ppm | 0.6% | 80 ns | +90.001° | 8.14 mW | 27.9 |
-| `settle`, transistor detector, pump and filter | 1.36 ps | 6.94 ps | 30.7 ppm | 12.9% | 216 ns | | | 2.7 |
-| model, on the settling run's fits | | | | 12.5% | 213 ns | | | |
-
-The whole loop's run took 27.9 CPU minutes beside the release run on 4a5ed25 (CI history); an earlier run of the same circuits on f26a657, before the bench printed the two step figures, gave the others to the last digit in 23.4. Its step response is not the model's: it overshoots by 0.6% where the model and the settling run give 12.5 and 12.9%, and settles in 80 ns against 213. The two do not start alike. The whole loop starts at the preset vtune of 0.3869 V, which the bench takes from a fit of the ring with stand-in loads, and locks at 0.3888 V, so its ring starts about 8 MHz (0.2%) slow and the loop must pull in frequency as well as phase; the phase that this frequency error adds runs against the overshoot. We have not run the model on the combined step, so the two figures are recorded side by side and not compared.
+The whole transistor loop (`make loop-full`, outside CI) and its comparison with the model on the same step are in [the whole-loop note](loop_full.md).
 
 ![Lock transient](lock_transient.png)
 
@@ -121,9 +113,9 @@ A decision run costs about 0.3 to 0.5 s of CPU, against 2.5 s before:
 <!-- monitor table begin: written by doc/datasheet.py, do not edit -->
 | Corner | error_deg, worst skew | per skew −10 / −5 / 0 / +5 / +10° | XOR duty gain error | largest chop spread | vref_mon full-window step | self-test healthy / stuck | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 0.83° at +5° | 0.60 / 0.81 / 0.64 / 0.83 / 0.68 | 0.56% | 10 half codes | 34.1 ns | code 0, pass / code 2, fail | 12.9 |
-| ss | 0.80° at −10° | 0.80 / 0.66 / 0.66 / 0.73 / 0.59 | 1.16% | 16 half codes | 50.1 ns | code 0, pass / code 10, fail | 15.2 |
-| ff | 0.80° at +10° | 0.75 / 0.75 / 0.77 / 0.77 / 0.80 | 0.35% | 6 half codes | 18.7 ns | code 0, pass / code 2, fail | 13.3 |
+| tt | 0.81° at −5° | 0.60 / 0.81 / 0.64 / 0.76 / 0.68 | 0.56% | 10 half codes | 34.1 ns | code 0, pass / code 2, fail | 13.3 |
+| ss | 0.80° at −10° | 0.80 / 0.66 / 0.66 / 0.73 / 0.59 | 1.16% | 16 half codes | 50.1 ns | code 0, pass / code 2, fail | 14.8 |
+| ff | 0.84° at +5° | 0.60 / 0.75 / 0.77 / 0.84 / 0.74 | 0.35% | 6 half codes | 18.7 ns | code 0, pass / code 2, fail | 13.1 |
 <!-- monitor table end -->
 
 The mean error over the seeds is −0.15 to +0.04° at every skew and corner, and the bench makes 842 to 874 decision runs a corner.
@@ -142,14 +134,14 @@ The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's l
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. All four were caught in the CI run on 34bcf8c (faults 4 of 4 in 358 s, SIGNOFF PASS), with the figures below.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project; its first lines say that it is a deliberate test bug. A fault reruns its row at every corner. All four were caught in the CI run on a5d6d7b (faults 4 of 4 in 323 s, SIGNOFF PASS), with the figures below.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `lock_phase_window.patch` | the lock detector ignores its phase window | `logic_bench`: 6 failed cases, `drift_out_of_range` and both first-acquisition cases 0.1% off frequency among them (`logic` bench on the patched design of d31ef7c's window change) |
+| `lock_phase_window.patch` | the lock detector ignores its phase window | `logic_bench`: 6 failed cases, `drift_out_of_range` and both first-acquisition cases 0.1% off frequency among them |
 | `coupling_crossed.patch` | the coupling crossing on ring A's side instead of ring B's, so the mode with Q leading grows | `i_leads_q`: 0 of 20 starts at tt, ss and ff |
-| `trim_legs_reversed.patch` | the pump's six trim legs weighted from the wrong end (bit 0 carries 32 units) | `bandwidth_high`, because calibration picks its codes from counts and the current at the chosen code comes out wrong: 18.7 MHz at ff and over 11 MHz at two corners with the five legs of 34bcf8c, and 22.2 MHz at tt with the six legs (`model` bench on the patched design after 5d236e0) |
-| `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: −0.669 ns at the slow corner and −0.323 ns at the fast one, routing still clean |
+| `trim_legs_reversed.patch` | the pump's six trim legs weighted from the wrong end (bit 0 carries 32 units) | `bandwidth_high`, because calibration picks its codes from counts and the current at the chosen code comes out wrong: 14.8 to 22.1 MHz, over 11 MHz at all three corners |
+| `feedback_period_in_ns.patch` | the fb_clk period written in ns (1.25) in the ps SDC, so fb_clk is constrained at 800 GHz | `flow_slack_slow`: −0.668 ns at the slow corner, routing still clean |
 
 ## Margins and wire loads
 
