@@ -22,7 +22,7 @@ agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.2
 
 ## Results
 
-The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit a5d6d7b (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF PASS after 27.8 minutes on 8 cores. The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it.
+The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit a5d6d7b (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF PASS after 27.8 minutes on 8 cores; `signoff run --release` on the same clone ended SIGNOFF PASS with the same figures (CI history). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it.
 
 <!-- results begin: written by doc/datasheet.py, do not edit -->
 | Row | Limit | tt | ss | ff | Source | Status |

@@ -60,6 +60,8 @@ signoff starts the jobs in the order of the configuration, eight at a time. Wall
 
 ## Release check
 
-`signoff run signoff/agoquadringpll.toml --release` has not run on 34bcf8c. It ran once, on a clean clone of 4a5ed25 right after that commit's CI run, with `make loop-full` running beside it. It ended SIGNOFF PASS (exit 0) after 27.2 minutes: 25 of 25 items in 1260 s and the faults 4 of 4 in 370 s, with the same figures as the CI run. Nothing stood in its way:
-- a stretch row is printed and gates nothing in a release run either: `static_phase_offset`, missed at ss (12.4 ps against 10), stands as a note, as in the normal run;
-- the pending list then held only the project's own keys (`crossing_runs` and `ci_wall_time`), which signoff prints but does not judge, so they did not stop the release. They stay open as our own items all the same.
+`signoff run signoff/agoquadringpll.toml --release` ran on the clean clone of a5d6d7b right after its CI run, with a three-thread `monitor` run and up to two short deck runs beside it. It ended SIGNOFF PASS (exit 0) after 31.1 minutes (02:46:22 to 03:17:25): 33 of 33 items in 1502 s and the faults 4 of 4 in 357 s, with every row's figure as in the CI run (values.csv of the two runs agree). Nothing stood in its way:
+- a stretch row is printed and gates nothing in a release run either; all three were met;
+- the pending list held only the project's own keys (`crossing_pump_charge_gain` and `bench_cpu_minutes`), which signoff prints but does not judge, so they did not stop the release. They stay open as our own items all the same.
+
+The release check before it ran on a clean clone of 4a5ed25 and ended SIGNOFF PASS after 27.2 minutes.
