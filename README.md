@@ -82,7 +82,7 @@ Every row of the specification is judged by the installed sign-off command, `sig
 | `make logic` | the controller's bench alone |
 | `make flow` | the controller through the stock OpenROAD flow and OpenSTA |
 | `make wireload` | every row bench at every corner with each wire load doubled, and the wire-load document, outside CI |
-| `make -j4 crossings` | each block's shortest bench and the `model` bench at the four crossings, and the crossings table below, outside CI |
+| `make -j4 crossings` | each block's shortest bench and the `model` bench at the four crossings, and the crossings document, outside CI |
 | `make loop-full` | the whole transistor loop at tt, ss and ff beside the model on the same step, outside CI |
 | `signoff sim signoff/agoquadringpll.toml BENCH --corner tt` | one bench at one corner while designing |
 
