@@ -102,7 +102,7 @@ wireload: venv
 
 # CROSSINGS
 # Each block's shortest bench and the model bench at the four crossings, one signoff sim a
-# bench and crossing, then doc/crossings.md. A run that fails is a
+# bench and crossing, then doc/crossings.md and the README's table. A run that fails is a
 # result, so the others go on. About 150 CPU minutes; outside CI. Run it as make -j4 crossings:
 # the model and starts benches run two or three simulations each.
 CROSSINGS := build/crossings
@@ -113,7 +113,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach point,$(CROSSING_
 .PHONY: crossings $(CROSSING_RUNS)
 
 crossings: $(CROSSING_RUNS)
-	$(PY) doc/crossings.py $(CROSSINGS)
+	$(PY) doc/crossings.py $(CROSSINGS) --readme README.md
 
 $(CROSSING_RUNS): venv
 	@mkdir -p $(CROSSINGS)

@@ -15,6 +15,8 @@ from wire_loads import (  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "crossings"
 OUTPUT = ROOT / "doc" / "crossings.md"
+README_BEGIN = "<!-- crossings table begin: written by doc/crossings.py, do not edit -->"
+README_END = "<!-- crossings table end -->"
 
 
 class Figure:
@@ -243,12 +245,30 @@ def render(runs, bounds, corners):
     return "\n".join(parts) + "\n"
 
 
+def bounded_table(runs, bounds, corners):
+    """The figures that a row or a bench's own check holds, for the README."""
+    notes = Notes()
+    text, _ = results_table(runs, bounds, corners, notes, [f for f in FIGURES if f.row or f.check])
+    if notes.lines:
+        text += "\n\n" + "\n".join(f"- [{index}] {line}" for index, line in enumerate(notes.lines, start=1))
+    return text + "\n"
+
+
+def replace_between(text, begin, end, body):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise WireLoadError("the README needs one crossings begin marker before one end marker")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{body}{end}{tail}"
+
+
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Table of the crossing runs of make crossings")
     parser.add_argument("runs", nargs="?", default=str(RUNS))
     parser.add_argument("--out", default=str(OUTPUT))
+    parser.add_argument("--readme", help="also write the bounded figures into this README between its markers")
     parser.add_argument("--limits", default=str(wire_loads.LIMITS))
     parser.add_argument("--config", default=str(wire_loads.CONFIG))
     args = parser.parse_args(argv)
@@ -257,6 +277,10 @@ def main(argv=None):
             raise WireLoadError(f"{args.runs} is missing; run make crossings first")
         text = render(args.runs, read_bounds([args.limits, args.config]), read_corners(args.limits))
         Path(args.out).write_text(text)
+        if args.readme:
+            table = bounded_table(args.runs, read_bounds([args.limits, args.config]), read_corners(args.limits))
+            readme = Path(args.readme)
+            readme.write_text(replace_between(readme.read_text(), README_BEGIN, README_END, table))
     except (WireLoadError, OSError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1

@@ -141,3 +141,20 @@ def test_every_figure_has_a_known_bound():
     bounds = crossings.read_bounds([crossings.wire_loads.LIMITS, crossings.wire_loads.CONFIG])
     missing = [figure.row for figure in crossings.FIGURES if figure.row and figure.row not in bounds]
     assert missing == []
+
+
+def test_readme_table_holds_the_bounded_figures_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "FIGURES", FIGURES + (Figure("model", "lock_us", "shown only", "us"),))
+    for crossing in CROSSINGS:
+        write_run(tmp_path, "model", crossing, {"lock_us": 9.1, "bandwidth_min_mhz": 7.2})
+    text = crossings.bounded_table(tmp_path, BOUNDS, CORNERS)
+    assert "lock time (us)" in text and "least bandwidth (MHz)" in text
+    assert "shown only" not in text
+
+
+def test_readme_markers(tmp_path):
+    text = f"a\n{crossings.README_BEGIN}\nold\n{crossings.README_END}\nb\n"
+    assert crossings.replace_between(text, crossings.README_BEGIN, crossings.README_END, "new\n") == \
+        f"a\n{crossings.README_BEGIN}\nnew\n{crossings.README_END}\nb\n"
+    with pytest.raises(WireLoadError):
+        crossings.replace_between("a\n", crossings.README_BEGIN, crossings.README_END, "new\n")

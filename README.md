@@ -82,7 +82,7 @@ Every row of the specification is judged by the installed sign-off command, `sig
 | `make logic` | the controller's bench alone |
 | `make flow` | the controller through the stock OpenROAD flow and OpenSTA |
 | `make wireload` | every row bench at every corner with each wire load doubled, and the wire-load document, outside CI |
-| `make -j4 crossings` | each block's shortest bench and the `model` bench at the four crossings, and the crossings document, outside CI |
+| `make -j4 crossings` | each block's shortest bench and the `model` bench at the four crossings, the crossings document and the table below, outside CI |
 | `make loop-full` | the whole transistor loop at tt, ss and ff beside the model on the same step, outside CI |
 | `signoff sim signoff/agoquadringpll.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -93,7 +93,7 @@ The generated tables each sit between markers that name their generator:
 | `doc/datasheet.py SPEC --run RUN --readme README.md --benches doc/benches.md --history doc/ci_history.md` | the datasheet, the results table above, the bench methods' section tables and the CPU table, from a sign-off run's spec folder |
 | `doc/register_tables.py` | the pin, port and register tables of the datasheet and the controller description, from the RTL; `make test` fails when they differ from it |
 | `doc/wire_loads.py BASE --wireload build/wireload --benches doc/benches.md` | the wire-load document, and the margin and coverage tables of the bench methods |
-| `doc/crossings.py build/crossings` | the crossings document |
+| `doc/crossings.py build/crossings --readme README.md` | the crossings document and the README's crossings table |
 
 ## Documents
 
@@ -114,12 +114,27 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reas
 
 ## Crossings
 
-Beyond the three corners the specification's ranges allow four crossings: ss at 0 °C, ff at 110 °C and 0.665 V, ss with the passives at 0.8 and ff with the passives at 1.2. `make -j4 crossings` runs each block's shortest bench and the `model` bench at each of them, and `doc/crossings.py` writes [the crossings table](doc/crossings.md) from the runs' logs, each run with its commit.
+Beyond the three corners the specification's ranges allow four crossings: ss at 0 °C, ff at 110 °C and 0.665 V, ss with the passives at 0.8 and ff with the passives at 1.2. `make -j4 crossings` runs each block's shortest bench and the `model` bench at each of them, and `doc/crossings.py` writes the table below, of the figures that a row or a bench's own check holds, and [the crossings document](doc/crossings.md) with every figure, each run's commit and its CPU time. Every crossing calibrates (`model`, c88d73e, trim codes needed 3.3 to 48.5 of 0 to 63). At ss 0 °C the pump bench misses its own charge-per-cycle check at code 3, a code that calibration does not use there (`signoff/pending`).
 
-- Every crossing calibrates, with the trim code needed running from 3.3 to 48.5 of 0 to 63 (`model`, c88d73e, the model fitted to the schematic).
-- Bandwidth 6.17 to 9.15 MHz, margin at least 62.8° and lock at most 8.96 µs hold at every crossing (same runs).
-- The phase window keeps at least 79.8 ps on its narrower side and at most 148.6 ps on its wider side at mean ∓ 3σ (`lock_window`, d24f77f, schematic).
-- At ss 0 °C the pump bench misses its own charge-per-cycle check at code 3 (3.67% against 3%), a code that calibration does not use there (`pump`, d24f77f, schematic; listed in `signoff/pending`).
+<!-- crossings table begin: written by doc/crossings.py, do not edit -->
+| Bench | Figure | ss 0 °C | ff 110 °C 0.665 V | ss passives 0.8 | ff passives 1.2 | Bound | Verdict |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `vco` | lowest frequency, band 0 (GHz) | 1.1386 | 2.7 | 1.9067 | 1.6982 | at most 3.5 GHz (coverage_low) | met |
+| `vco` | highest frequency, band 15 (GHz) | 5.3717 | 9.4369 | 6.6174 | 8.7186 | at least 4.5 GHz (coverage_high) | met |
+| `vco` | least band overlap (%) | 50.367 | 39.942 | 19.019 | 67.974 | at least 15 % (band_overlap) | met |
+| `starts` | starts with I leading (of 20) | 20 | 20 | 20 | 20 | at least 20 of 20 (i_leads_q) | met |
+| `pump` | PFD reset pulse (ps) | 107.8 | 97.1 | 115.6 | 85.8 | at least 60 ps (pump bench) | met |
+| `pump` | reset overlap, least mean - 3 sigma (ps) | 91.326 | 81.364 | 97.868 | 72.228 | at least 60 ps (pump bench) | met |
+| `pump` | charge per cycle against Icp times offset, worst (%) | 3.668 (missed) | 1.2994 | 0.91066 | 1.423 | at most 3 % (pump bench) | missed at ss 0 °C |
+| `pump` | up current drift over the window (%) | 0.81855 | 1.6401 | 2.113 | 1.191 | at most 3 % (pump bench) | met |
+| `pump` | up/down mismatch (%) | 0.10037 | 1.2366 | 0.49026 | 0.76143 | at most 10 % (pump bench) | met |
+| `lock_window` | phase window, least side at 3 sigma (ps) | 94.165 | 90.654 | 107.48 | 79.77 | at least 50 ps (lock_window_least) | met |
+| `lock_window` | phase window, widest side at 3 sigma (ps) | 132.97 | 124.84 | 148.62 | 106.37 | at most 222 ps (lock_window_widest) | met |
+| `model` | least bandwidth (MHz) | 6.5661 | 7.037 | 6.9581 | 6.1734 | at least 5.5 MHz (bandwidth_low) | met |
+| `model` | greatest bandwidth (MHz) | 8.613 | 8.4624 | 8.3235 | 9.1495 | at most 11 MHz (bandwidth_high) | met |
+| `model` | least phase margin (deg) | 65.063 | 62.935 | 62.822 | 64.684 | at least 55 deg (phase_margin) | met |
+| `model` | lock time (us) | 8.9628 | 8.6588 | 8.6308 | 8.9428 | at most 12 us (lock_time) | met |
+<!-- crossings table end -->
 
 ## Open items
 
