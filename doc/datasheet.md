@@ -122,4 +122,4 @@ The plots are made by `doc/plots.py` from the runs that the bench methods note n
 | Item | Reason |
 |---|---|
 | crossing_pump_charge_gain | at ss 0 C the pump bench reads the charge per cycle 3.67% over Icp times the offset at code 3 with vcp at VDD/3 over +-20 ps (make crossings on d24f77f), against the bench's 3%; every other tap, code and span there is within 1.1%, calibration uses codes 11.9 to 17.0 at that crossing, and the loop benches take their gain from the pulsed measurement; not mended |
-| bench_cpu_minutes | the benches print 169.2 CPU minutes a CI run (clean-clone CI of a5d6d7b) against the 150 we aim at, so that CI passes within 120 minutes on two cores with room: monitor 41.2, noise 23.4, iq 19.0, model 17.6, loop 16.4, settle 15.3, vco 11.8, flow 8.2, lock_window 7.6, starts 6.1, logic 2.4. Attempt 1: the pulsed charge-gain deck, run seven times a corner, with its 10 ps step held only around the edges saved 5.5% of its CPU, and a 100 ps step between edges 30% but moved its gain near zero offset by up to 9% at ff; the quiet gap is a third of its iterations. Attempt 2: a profile of the monitor bench at tt (58% decision transients, 20% settling runs, 14% self-test, 5% the vref_mon deck; parse and operating point about 47 ms of a 0.44 s decision deck) and trials on a scratch copy: saving only the probed nodes, a 2 ps read margin, a 0.55 ns settling stop, starts carried from the seed's previous skew and one decision deck that runs on to a later read save about 2.5, 3.2 and 2.2 CPU minutes at tt, ss and ff with every threshold, search result and reading unchanged, 169 to about 161 in all, not built; several transients in one ngspice process cost more, as ngspice keeps its first nodeset. Not mended |
+| bench_cpu_minutes | the benches print 169.2 CPU minutes a CI run (clean-clone CI of a5d6d7b) against the 150 we aim at, so that CI passes within 120 minutes on two cores with room: monitor 41.2, noise 23.4, iq 19.0, model 17.6, loop 16.4, settle 15.3, vco 11.8, flow 8.2, lock_window 7.6, starts 6.1, logic 2.4. Attempt 1: the pulsed charge-gain deck, run seven times a corner, with its 10 ps step held only around the edges saved 5.5% of its CPU, and a 100 ps step between edges 30% but moved its gain near zero offset by up to 9% at ff; the quiet gap is a third of its iterations. Attempt 2: a profile of the monitor bench at tt (58% decision transients, 20% settling runs, 14% self-test, 5% the vref_mon deck; parse and operating point about 47 ms of a 0.44 s decision deck) and trials on a scratch copy: saving only the probed nodes, a 2 ps read margin, a 0.55 ns settling stop, starts carried from the seed's previous skew and one decision deck that runs on to a later read save about 2.5, 3.2 and 2.2 CPU minutes at tt, ss and ff with every threshold, search result and reading unchanged, 169 to about 161 in all, not built; several transients in one ngspice process cost more, as ngspice keeps its first nodeset. Attempt 3: profiles of noise and model at tt (charge-gain decks 29% and 43%, band tables 26% and 31%) and iq at ff (90 seed decks 71%, of 4.7 s each only 0.25 s parse and operating point) and trials on scratch copies: shorter delay, edge, reset and spur runs and pump tables as DC sweeps save about 1.2 CPU minutes a corner with the row figures unchanged at printed precision; charge-gain decks of 10 cycles read over their last 4 save 2.7 more and move bandwidth by at most 0.0034 MHz and margin by 0.0013 deg at ff; a shorter settle in the band decks moved lock_time and bandwidth and was rejected, and no iq cut left its figure unchanged. With attempt 2 these come to about 150, not built. Not mended |
