@@ -41,6 +41,16 @@ CPU minutes a corner, as each bench printed them:
 | all benches | 169.2 | | |
 <!-- cpu table end -->
 
+### CPU against the aim
+
+The benches printed 169.2 CPU minutes on a5d6d7b against the 150 that we aim at (`bench_cpu_minutes` in `signoff/pending`). Three studies on scratch copies, none built:
+
+- The pulsed charge-gain deck, run seven times a corner: a step held at 10 ps only around the edges saved 5.5% of its CPU; a 100 ps step between edges saved 30% but moved the gain near zero offset by up to 9% at ff.
+- The `monitor` bench at tt: decision transients 58%, settling runs 20%, the self-test 14%, the vref_mon deck 5%. Saving only the probed nodes, a shorter read margin and settling stop, operating points carried from the seed's previous skew and one decision deck that runs on to a later read save 2.5 / 3.2 / 2.2 CPU minutes at tt / ss / ff with every threshold, search result and reading unchanged.
+- The `noise` and `model` benches at tt and `iq` at ff: shorter delay, edge, reset and spur runs and the pump tables as DC sweeps save about 1.2 CPU minutes a corner with every row figure unchanged; charge-gain decks of 10 cycles read over their last 4 save 2.7 more and move bandwidth by at most 0.0034 MHz at ff. No `iq` cut left its figure unchanged.
+
+Together these come to about 150.
+
 ### Wall minutes a job, run on 34bcf8c
 
 signoff starts the jobs in the order of the configuration, eight at a time. Wall minutes of each job in the run on 34bcf8c, read from the times of its files (the job's command file to its log's last write); the `monitor` jobs ran three threads each on a machine that carried more threads than cores, which stretched every job:
