@@ -150,6 +150,9 @@ class Notes:
             self.lines.append(text)
         return f"[{self.lines.index(text) + 1}]"
 
+    def listed(self):
+        return [f"- [{index}] {line}" for index, line in enumerate(self.lines, start=1)]
+
 
 def figure_cell(figure, found, bounds, notes, crossing):
     """The text of one figure at one crossing, and whether it misses a bound (None where not known)."""
@@ -241,7 +244,7 @@ def render(runs, bounds, corners):
         exits,
     ]
     if notes.lines:
-        parts += ["", *(f"- [{index}] {line}" for index, line in enumerate(notes.lines, start=1))]
+        parts += ["", *notes.listed()]
     return "\n".join(parts) + "\n"
 
 
@@ -250,7 +253,7 @@ def bounded_table(runs, bounds, corners):
     notes = Notes()
     text, _ = results_table(runs, bounds, corners, notes, [f for f in FIGURES if f.row or f.check])
     if notes.lines:
-        text += "\n\n" + "\n".join(f"- [{index}] {line}" for index, line in enumerate(notes.lines, start=1))
+        text += "\n\n" + "\n".join(notes.listed())
     return text + "\n"
 
 
@@ -275,10 +278,10 @@ def main(argv=None):
     try:
         if not Path(args.runs).is_dir():
             raise WireLoadError(f"{args.runs} is missing; run make crossings first")
-        text = render(args.runs, read_bounds([args.limits, args.config]), read_corners(args.limits))
-        Path(args.out).write_text(text)
+        bounds, corners = read_bounds([args.limits, args.config]), read_corners(args.limits)
+        Path(args.out).write_text(render(args.runs, bounds, corners))
         if args.readme:
-            table = bounded_table(args.runs, read_bounds([args.limits, args.config]), read_corners(args.limits))
+            table = bounded_table(args.runs, bounds, corners)
             readme = Path(args.readme)
             readme.write_text(replace_between(readme.read_text(), README_BEGIN, README_END, table))
     except (WireLoadError, OSError) as error:

@@ -5,6 +5,8 @@
 * otherwise, and mon_chop1 = 1 takes qn in place of qp. Under mon_test = 1 both ports thus take
 * I with mon_chop0 = 0 and Q with mon_chop0 = 1, and a healthy XOR rests low, which the
 * self-test reads at the ladder's bottom code.
+* Nain2 and Naip2 have their gates tied high, so port_a's select no longer reads mon_test;
+* they stay in place so that every device keeps its mismatch draw.
 Nc0n chop0_b mon_chop0 vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)} $ static control, smallest device
 Nc0p chop0_b mon_chop0 vdd vdd pmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
 Nc1n chop1_b mon_chop1 vss vss nmos_lvt l=21n nfin=1 asej={junction_area(1)} adej={junction_area(1)} psej={junction_perimeter(1)} pdej={junction_perimeter(1)} delvtrand={dvt(1)}
