@@ -141,7 +141,7 @@ Beyond the three corners the specification's ranges allow four crossings: ss at 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason, and CI prints it. It holds two items of our own:
 
 - `crossing_pump_charge_gain`: at ss 0 °C the pump bench's charge per cycle at code 3 reads 3.67% against its 3% (see "Crossings").
-- `bench_cpu_minutes`: the benches print 169.2 CPU minutes a CI run against the 150 we aim at ([CI history](doc/ci_history.md)); CI itself took 27.8 minutes on 8 cores, and two cores have not been tried on this commit.
+- `bench_cpu_minutes`: the benches print 169.2 CPU minutes a CI run against the 150 we aim at ([CI history](doc/ci_history.md)); CI took 27.8 minutes on 8 cores on a5d6d7b and 34.6 minutes on 8a5fb1c, with the same figures and the same decks printing a quarter more CPU time, and two cores have not been tried.
 
 Beyond it:
 
