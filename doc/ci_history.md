@@ -20,7 +20,7 @@ CI is `.ci/run` on a clean clone. It installs make and Icarus if they are missin
 
 - **24230dc.** 2794 s from the start of `.ci/run` to its end, on a machine that also carried the three-corner `make loop-full` (three threads) and, for its first ten minutes, four `pump` runs of `make crossings`, so the time says nothing of CI's own. The run failed: the `settle` bench at ff stopped with a reference edge that had no feedback edge within half a period. The settling run is 130 reference periods long, so its last reference edge falls at its end, and with the new detector the feedback edge at ff comes after it. 2cc2dbd leaves such an edge out of the figures. Every other row was met at every corner. Figures of this run (tt / ss / ff): model_settling 4.89 / 2.86 / not run, settling_run_length 0.26 / 0.67 / not run, static_phase_offset 1.83 / 2.17 / not run ps, bandwidth 6.95 to 9.10 MHz, margin at least 63.2°, lock at most 8.85 µs, jitter 1.92 / 1.87 / 1.50 ps, iq 1.65 / 1.93 / 1.32°, monitor 0.83 / 0.80 / 0.80°, power 8.49 mW. The benches printed these CPU minutes a corner: vco 4.4 / 5.2 / 5.2, iq 7.3 / 7.0 / 10.0, starts 2.4 / 2.5 / 2.7, monitor 15.7 / 16.4 / 14.1, model 7.0 / 6.9 / 6.4, noise 8.6 / 8.2 / 8.1, settle 6.0 / 5.3, loop 7.4 / 5.1. The tables below and the README's results are still of 34bcf8c.
 - **a5d6d7b.** 1670 s from the start of `.ci/run` to its end (02:15:18 to 02:43:08), with nothing else running, and 1038 unit tests passed. Every row was met at every corner, the stretch rows included, and the pending list held only the project's own key `crossing_pump_charge_gain`. The benches printed 169.2 CPU minutes (table below), against the 150 that we aim at; at the scale of the two-core run on 6ecd17a (98.5 minutes for 146 printed CPU minutes) this run would take about 110 minutes on two cores, which has not been run. The results table, the datasheet, the section tables and the plots are written from this run.
-- **8a5fb1c.** 2077 s from the start of `.ci/run` to its end (04:09:57 to 04:44:34), with nothing of ours running beside it, and 1040 unit tests passed. Since a5d6d7b only documents, table generators and comments changed, and every row's figure is the same as on a5d6d7b (values.csv of the two runs agree). The same decks printed 214.1 CPU minutes where they had printed 169.2, so the machine ran about a quarter slower in this run, and the wall time missed the 30-minute aim.
+- **8a5fb1c.** 2077 s from the start of `.ci/run` to its end (04:09:54 to 04:44:31), with nothing of ours running beside it, and 1040 unit tests passed. Since a5d6d7b only documents, table generators and comments changed, and every row's figure is the same as on a5d6d7b (values.csv of the two runs agree). The same decks printed 214.1 CPU minutes where they had printed 169.2, so the machine ran about a quarter slower in this run, and the wall time missed the 30-minute aim.
 
 ## Time of the run on a5d6d7b
 
