@@ -19,7 +19,7 @@ from spice import BenchError  # noqa: E402
 
 # Lock frequencies and their references, as the bandwidth rows name them.
 TARGETS = ((3.5e9, 218.75e6), (4.0e9, 250e6), (4.5e9, 281.25e6))
-OUTPUT_RANGE = (3.5e9, 4.5e9)
+OUTPUT_RANGE = calibration.OUTPUT_RANGE
 LOCK_FREF = 250e6
 FIT_BANDS = (15, 10, 5, 0)
 # Rounds of measuring the bands that calibration lands on over the partly measured table

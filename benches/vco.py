@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import calibration  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
@@ -28,6 +30,7 @@ WINDOW = 1.0e-9
 WINDOW_PERIODS = 3.0
 RAMP = 20e-12
 TAIL = 50e-12
+TARGET_STEP = 0.5e6
 MIN_PERIODS = 2
 TAP_WIRE = "1f"
 # Cells behind the taps, instantiated whether or not the bench lists them as cells.
@@ -295,6 +298,63 @@ def kvco_figures(vtunes, frequencies):
     }
 
 
+# CALIBRATION
+
+def calibration_points(frequencies):
+    """frequency(band, point) for calibration, from the table's VDD/3, VDD/2 and 2 VDD/3 columns.
+
+    Ladder code 16 is VDD/2, so the table holds every point that calibration counts at.
+    """
+    if sorted(frequencies) != list(BANDS):
+        raise BenchError("calibration needs the table of all 16 bands")
+    columns = {calibration.LOW_TAP: 1, calibration.MIDDLE: 2, calibration.HIGH_TAP: 3}
+    table = {}
+    for band, row in frequencies.items():
+        row = np.asarray(row, dtype=float)
+        if row.size != 5 or not np.all(np.isfinite(row)) or np.any(row <= 0):
+            raise BenchError(f"band {band} needs five positive frequencies")
+        table[band] = row
+    return lambda band, point: float(table[band][columns[point]])
+
+
+def calibration_gap_mhz(frequencies, step=TARGET_STEP):
+    """Width of 3.5 to 4.5 GHz, on a grid of step, at which calibration on the table may end in CAL_ERROR,
+    and the failing targets.
+    """
+    frequency = calibration_points(frequencies)
+    low, high = calibration.OUTPUT_RANGE
+    targets = np.linspace(low, high, int(round((high - low) / step)) + 1)
+    failing = calibration.failing_targets(frequency, targets)
+    return len(failing) * step / 1e6, failing
+
+
+def tap_overlap_least_pct(frequencies):
+    """Least overlap of adjacent bands between their trim taps, f_b(2 VDD/3) over f_b+1(VDD/3) less 1,
+    over the pairs whose hand-over lies in 3.5 to 4.5 GHz.
+    """
+    frequency = calibration_points(frequencies)
+    low, high = calibration.OUTPUT_RANGE
+    shares = []
+    for band in list(BANDS)[:-1]:
+        top, bottom = frequency(band, calibration.HIGH_TAP), frequency(band + 1, calibration.LOW_TAP)
+        if min(top, bottom) <= high and max(top, bottom) >= low:
+            shares.append((top / bottom - 1) * 100)
+    if not shares:
+        raise BenchError("no pair of adjacent bands hands over inside the output range")
+    return float(min(shares))
+
+
+def gap_spans(failing, step=TARGET_STEP):
+    """Failing targets joined into spans of the grid, as (first, last) in Hz."""
+    spans = []
+    for target in failing:
+        if spans and target - spans[-1][1] <= 1.5 * step:
+            spans[-1][1] = target
+        else:
+            spans.append([target, target])
+    return [tuple(span) for span in spans]
+
+
 # PRESET
 
 def preset(run, target):
@@ -362,6 +422,9 @@ def main():
     chosen, _ = tuning_band(vtunes, frequencies, TARGET, vdd)
     kvco = kvco_figures(vtunes, frequencies[chosen])
     point = table[chosen][2]
+    gap_mhz, failing = calibration_gap_mhz(frequencies)
+    for first, last in gap_spans(failing):
+        print(f"calibration may fail from {first / 1e9:.4f} to {last / 1e9:.4f} GHz", file=sys.stderr)
     # Segment slopes against each band's own tap secant, every band
     segments = np.array([segment_ratios(vtunes, frequencies[band])[1] for band in BANDS])
 
@@ -382,6 +445,8 @@ def main():
         "segment_high_max": segments[:, 2].max(),
         "strip_low_min": segments[:, 0].min(),
         "strip_high_min": segments[:, 3].min(),
+        "calibration_gap_mhz": gap_mhz,
+        "tap_overlap_least_pct": tap_overlap_least_pct(frequencies),
         "tuning_band": chosen,
         "iq_phase_deg": point["phase"],
         "phase_point_ghz": point["frequency"] / 1e9,

@@ -37,6 +37,8 @@ FIGURES = (
     Figure("vco", "fmax_ghz", "highest frequency, band 15", "GHz", row="coverage_high"),
     Figure("vco", "overlap_pct", "least band overlap", "%", row="band_overlap"),
     Figure("vco", "kvco_mid_ghz_per_v", "Kvco at mid-window", "GHz/V"),
+    Figure("vco", "calibration_gap_mhz", "output range where calibration can fail", "MHz", row="calibration_gap"),
+    Figure("vco", "tap_overlap_least_pct", "least overlap of adjacent bands between the taps", "%"),
     Figure("starts", "i_leads_q", "starts with I leading", "of 20", row="i_leads_q"),
     Figure("outbuf", "swing_min_v", "least output swing", "V"),
     Figure("outbuf", "duty_worst_pct", "worst output duty", "%"),

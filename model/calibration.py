@@ -1,6 +1,8 @@
+import itertools
 import math
 
 DIVISION = 16
+OUTPUT_RANGE = (3.5e9, 4.5e9)
 TRIM_TARGET_RESET = 212
 TRIM_TARGET_FREF = 250e6
 BAND_GUARD_RESET = 4
@@ -11,6 +13,11 @@ TRIM_CYCLES = 512
 TRIM_CODES = range(64)
 COUNT_MAX = 1023
 BANDS = range(16)
+
+# Calibration points of the forced filter
+MIDDLE = "middle"
+LOW_TAP = "low tap"
+HIGH_TAP = "high tap"
 
 # CAL_ERROR bits
 TARGET_ABOVE_BAND_15 = 1 << 0
@@ -151,3 +158,84 @@ def calibrate(frequency, fref_hz, vdd, trim_target=None, guard=BAND_GUARD_RESET)
     elif not in_range:
         result["error"] = TRIM_OUT_OF_RANGE
     return result
+
+
+# EVERY OUTCOME
+
+def readings(frequency_hz, fref_hz, cycles):
+    """A count window reads the floor of the edge rate times its length, or one more."""
+    value = count(frequency_hz, fref_hz, cycles)
+    return (value, value + 1)
+
+
+def outcomes(frequency, fref_hz, trim_target=TRIM_TARGET_RESET, guard=BAND_GUARD_RESET, band=None):
+    """Every calibration result the controller may reach, each count reading its floor or one more.
+
+    frequency(band, point) is the output frequency with the filter forced to point (MIDDLE,
+    LOW_TAP or HIGH_TAP). band, when given, is a manual band that skips the search and the
+    nearest-band step. Returns a set of (band, trim, cal_error bits), with band None on a band
+    error and trim None where the trim never ran.
+    """
+    results = set()
+    if band is None:
+        searched = {0}
+        for bit in (8, 4, 2, 1):
+            step = set()
+            for trial in searched:
+                for value in readings(frequency(trial | bit, MIDDLE), fref_hz, SEARCH_CYCLES):
+                    step.add(trial | bit if value <= SEARCH_CYCLES else trial)
+            searched = step
+
+        accepted = set()
+        for trial in searched:
+            for high in readings(frequency(trial, HIGH_TAP), fref_hz, BAND_CYCLES):
+                if high_side_holds(high, guard):
+                    if trial != 0:
+                        accepted.add(trial)
+                        continue
+                    for low in readings(frequency(0, LOW_TAP), fref_hz, BAND_CYCLES):
+                        if low_side_holds(low, guard):
+                            accepted.add(0)
+                        else:
+                            results.add((None, None, TARGET_BELOW_BAND_0))
+                elif trial == 15:
+                    results.add((None, None, TARGET_ABOVE_BAND_15))
+                else:
+                    for low in readings(frequency(trial + 1, LOW_TAP), fref_hz, BAND_CYCLES):
+                        if low_side_holds(low, guard):
+                            accepted.add(trial + 1)
+                        else:
+                            results.add((None, None, TARGET_BETWEEN_BANDS))
+    else:
+        accepted = {band}
+
+    for chosen in accepted:
+        lows = readings(frequency(chosen, LOW_TAP), fref_hz, TRIM_CYCLES)
+        highs = readings(frequency(chosen, HIGH_TAP), fref_hz, TRIM_CYCLES)
+        for low, high in itertools.product(lows, highs):
+            results.add((chosen, *trim_outcome(high - low, trim_target)))
+    return results
+
+
+def trim_outcome(difference, trim_target):
+    """Trim code and cal_error bits for a count difference D, by the trim rule."""
+    code, in_range = trim_code(difference, trim_target)
+    if difference <= 0:
+        return 0, TRIM_DIFFERENCE_NOT_POSITIVE
+    if not in_range:
+        return code, TRIM_OUT_OF_RANGE
+    return code, 0
+
+
+def failing_targets(frequency, targets_hz, guard=BAND_GUARD_RESET):
+    """The output frequencies of targets_hz at which calibration may end in CAL_ERROR.
+
+    Each target is calibrated at its own reference, target/16, with TRIM_TARGET written for
+    that reference, and fails when any reading of the counts leads to an error.
+    """
+    failing = []
+    for target in targets_hz:
+        fref = target / DIVISION
+        if any(error for _, _, error in outcomes(frequency, fref, trim_target_for(fref), guard)):
+            failing.append(target)
+    return failing

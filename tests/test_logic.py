@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT / "model")]
 
 import calibration as cal  # noqa: E402
-from expectation import (AGREEMENT, AGREEMENT_SPAN, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, TEST_CHOPS, WINDOW,  # noqa: E402
-                         XOR_INPUT, counts_agree, ladder_search, outcomes, self_test, trim_outcome)
+from calibration import HIGH_TAP, LOW_TAP, MIDDLE, outcomes, trim_outcome  # noqa: E402
+from expectation import (AGREEMENT, AGREEMENT_SPAN, ENDS, TEST_CHOPS, WINDOW, XOR_INPUT, counts_agree,  # noqa: E402
+                         ladder_search, self_test)
 from unknowns import OUTPUTS, UnknownCount, unknown_bits  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")

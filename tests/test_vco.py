@@ -253,3 +253,59 @@ def test_sweep_starts_on_the_corners_first_step_that_runs():
     assert vco.sweep_ladder({"name": "ss"}).step == vco.STEPS[0]
     assert vco.sweep_ladder({"name": "ss"}).steps == vco.STEPS
 
+
+
+# CALIBRATION OVER THE OUTPUT RANGE
+
+def tap_table(taps):
+    """A tuning table from (VDD/3, 2 VDD/3) frequencies in GHz a band, mid-window between them."""
+    return {
+        band: [value * 1e9 for value in (low * 0.98, low, (low + high) / 2, high, high * 1.02)]
+        for band, (low, high) in enumerate(taps)
+    }
+
+
+def gapped_taps():
+    """Bands 5 and 6 share 3.5 to 4.5 GHz with a real gap from 4.00 to 4.05 GHz between their taps;
+    the others step by 1.2 away from them.
+    """
+    below = [(3.4 / 1.2**k, 4.0 / 1.2**k) for k in range(5, 0, -1)]
+    above = [(4.05 * 1.2**k, 4.6 * 1.2**k) for k in range(1, 10)]
+    return below + [(3.4, 4.0), (4.05, 4.6)] + above
+
+
+def test_calibration_gap_of_a_real_gap_with_the_guard():
+    # Band 5 may fail its guard once 256 * 4.0 GHz / f < 260, and band 6 may fail its own up
+    # to 256 * 4.05 GHz / f = 252.
+    gap, failing = vco.calibration_gap_mhz(tap_table(gapped_taps()))
+    assert gap == pytest.approx((4.05 * 256 / 252 - 4.0 * 256 / 260) * 1e3, abs=1.0)
+    assert vco.gap_spans(failing) == [(pytest.approx(3.9385e9), pytest.approx(4.114e9))]
+
+
+def test_calibration_gap_is_zero_with_ample_overlap():
+    taps = [(2.0 * 1.06**k, 2.3 * 1.06**k) for k in range(16)]
+    gap, failing = vco.calibration_gap_mhz(tap_table(taps))
+    assert gap == 0 and failing == []
+
+
+def test_tap_overlap_picks_the_least_pair_in_either_order():
+    assert vco.tap_overlap_least_pct(tap_table(gapped_taps())) == pytest.approx((4.0 / 4.05 - 1) * 100)
+    narrow_low = [(3.0, 3.62), (3.55, 4.2), (4.0, 4.8), (4.7, 5.5)] + [(5.5 * 1.1**k, 6.4 * 1.1**k) for k in range(12)]
+    narrow_high = [(3.0, 3.62), (3.4, 4.2), (4.1, 4.8), (4.7, 5.5)] + [(5.5 * 1.1**k, 6.4 * 1.1**k) for k in range(12)]
+    assert vco.tap_overlap_least_pct(tap_table(narrow_low)) == pytest.approx((3.62 / 3.55 - 1) * 100)
+    assert vco.tap_overlap_least_pct(tap_table(narrow_high)) == pytest.approx((4.2 / 4.1 - 1) * 100)
+
+
+def test_calibration_figures_reject_a_missing_or_garbled_table():
+    table = tap_table(gapped_taps())
+    del table[7]
+    with pytest.raises(BenchError):
+        vco.calibration_gap_mhz(table)
+    table = tap_table(gapped_taps())
+    table[3][2] = float("nan")
+    with pytest.raises(BenchError):
+        vco.tap_overlap_least_pct(table)
+    table = tap_table(gapped_taps())
+    table[4] = table[4][:4]
+    with pytest.raises(BenchError):
+        vco.calibration_gap_mhz(table)

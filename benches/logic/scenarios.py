@@ -6,8 +6,8 @@ import cocotb
 
 import calibration as cal
 from closed_loop import DIVIDER, OPEN_SWITCH_STATES, ClosedLoop, Comparator, UnknownOutput, bench_fit
-from expectation import AGREEMENT, ENDS, HIGH_TAP, LOW_TAP, MIDDLE, TEST_CHOPS, WINDOW, XOR_INPUT, outcomes, readings, \
-    self_test, trim_outcome
+from calibration import HIGH_TAP, LOW_TAP, MIDDLE, outcomes, readings, trim_outcome
+from expectation import AGREEMENT, ENDS, TEST_CHOPS, WINDOW, XOR_INPUT, self_test
 from plant import Plant
 
 FREF = 250e6
