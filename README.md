@@ -114,7 +114,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reas
 
 ## Crossings
 
-Beyond the three corners the specification's ranges allow four crossings: ss at 0 °C, ff at 110 °C and 0.665 V, ss with the passives at 0.8 and ff with the passives at 1.2. `make -j4 crossings` runs each block's shortest bench and the `model` bench at each of them, and `doc/crossings.py` writes the table below, of the figures that a row or a bench's own check holds, and [the crossings document](doc/crossings.md) with every figure, each run's commit and its CPU time. Calibration fails between bands at ss with the passives at 0.8: there bands 9 and 10 overlap between their trim taps by 3.0% and bands 10 and 11 by 2.5%, against the 3.2% that two guards of 4 counts take, so targets from 3.770 to 3.776 GHz and from 4.117 to 4.143 GHz can end in CAL_ERROR 0x04 (`calibration_gap`, 33.5 MHz on the `vco` bench's table, `signoff/pending`). At the 3.5, 4.0 and 4.5 GHz targets every crossing calibrates (`model`, c88d73e, trim codes needed 3.3 to 48.5 of 0 to 63). At ss 0 °C the pump bench misses its own charge-per-cycle check at code 3, a code that calibration does not use there (`signoff/pending`).
+Beyond the three corners the specification's ranges allow four crossings: ss at 0 °C, ff at 110 °C and 0.665 V, ss with the passives at 0.8 and ff with the passives at 1.2. `make -j4 crossings` runs each block's shortest bench and the `model` bench at each of them, and `doc/crossings.py` writes the table below, of the figures that a row or a bench's own check holds, and [the crossings document](doc/crossings.md) with every figure, each run's commit and its CPU time. Calibration fails between bands at ss with the passives at 0.8: there bands 9 and 10 overlap between their trim taps by 3.0% and bands 10 and 11 by 2.5%, against the 3.2% that two guards of 4 counts take, so targets from 3.770 to 3.776 GHz and from 4.117 to 4.143 GHz can end in CAL_ERROR 0x04 (`calibration_gap`, 33.5 MHz, `vco` bench on the schematic at that crossing, 05fb10e, `signoff/pending`). At the 3.5, 4.0 and 4.5 GHz targets every crossing calibrates (`model`, c88d73e, trim codes needed 3.3 to 48.5 of 0 to 63). At ss 0 °C the pump bench misses its own charge-per-cycle check at code 3, a code that calibration does not use there (`signoff/pending`).
 
 <!-- crossings table begin: written by doc/crossings.py, do not edit -->
 | Bench | Figure | ss 0 °C | ff 110 °C 0.665 V | ss passives 0.8 | ff passives 1.2 | Bound | Verdict |
