@@ -143,27 +143,28 @@ def start_fit_bands(pool, run, folder):
 
 
 def bands_wanted(table, vtunes, vdd):
-    """Bands that calibration lands on for each target over the table, and their neighbours
-    where it fails there.
+    """Bands whose tap counts decide calibration for each target over the table, and their
+    neighbours where it fails there.
 
     The band fit can misplace a band by a few percent, enough to open a gap between two
-    bands that their measured curves close, so the bench measures these bands and asks again.
+    bands that their measured curves close, or to move the band that the nearer-band rule
+    takes, so the bench measures these bands and asks again.
     """
     curves = [Curve(np.asarray(vtunes), row) for row in np.asarray(table)]
     wanted = set()
     for target, fref in TARGETS:
         result = calibration.calibrate(lambda band, v: curves[band](v), fref, vdd,
                                        calibration.trim_target_for(fref), calibration.BAND_GUARD_RESET)
-        if not result["error"] & ~calibration.TRIM_OUT_OF_RANGE:
-            wanted.add(result["band"])
-            continue
         tried = {band for band, _, cycles, _ in result["counts"] if cycles == calibration.BAND_CYCLES}
+        if not result["error"] & ~calibration.TRIM_OUT_OF_RANGE:
+            wanted |= tried | {result["band"]}
+            continue
         wanted |= {band + step for band in tried for step in (-1, 0, 1) if 0 <= band + step <= 15}
     return wanted
 
 
 def oscillator_table(pool, run, folder, fitting):
-    """The 16-band table: the fit bands' fit, with every band that calibration lands on measured directly.
+    """The 16-band table: the fit bands' fit, with every band whose tap counts decide calibration measured directly.
 
     fitting is start_fit_bands' job and ladder. Returns the table, the vtune points, the bands
     measured directly (the fit bands among them) and the fit's errors against the bands
@@ -334,7 +335,7 @@ def invert(curve, frequency, vdd):
 
 
 def lock_points(fit, target, fref, guard=calibration.BAND_GUARD_RESET):
-    """Calibration for target, then the lock points across the accepted band's guarded span.
+    """Calibration for target, then the lock points across the span that calibration may settle in that band.
 
     The span is cut to the specification's output range. Each point carries its reference
     (lock/16), the trim from the counts at that reference with TRIM_TARGET written for it,
@@ -359,10 +360,10 @@ def lock_points(fit, target, fref, guard=calibration.BAND_GUARD_RESET):
         raise BenchError(f"calibration lands on band {band} for {target / 1e9:g} GHz, which was fitted and "
                          f"not measured directly after {MEASURE_ROUNDS} rounds")
     curve = curves[band]
-    low, high = calibration.accepted_span_hz(curve(vdd / 3), curve(2 * vdd / 3), fref, guard)
+    low, high = calibration.accepted_span_hz([c(vdd / 3) for c in curves], [c(2 * vdd / 3) for c in curves], band, guard)
     low, high = max(low, OUTPUT_RANGE[0]), min(high, OUTPUT_RANGE[1])
     if not low <= target <= high:
-        raise BenchError(f"band {band} accepted for {target / 1e9:g} GHz does not hold it inside its guarded span")
+        raise BenchError(f"band {band} accepted for {target / 1e9:g} GHz does not hold it inside its accepted span")
     secant = (curve(2 * vdd / 3) - curve(vdd / 3)) / (vdd / 3)
     points = []
     for lock in np.linspace(low, high, SWEEP_POINTS):

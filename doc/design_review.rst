@@ -277,3 +277,21 @@ The design as landed at the crossing work ended SIGNOFF OPEN with ``model_settli
      - minor
      - Pin, port and register tables generated from the RTL by ``doc/register_tables.py``; the results tables written from the CI run of the submitted head; a short README with the bench methods and run history in notes; the whole loop preset at a vtune measured on the whole ring and compared with the model on the same step.
      - ``tests/test_register_tables.py`` (a changed width or reset, a missing or garbled register block); ``doc/datasheet.py``; ``make loop-full`` (``doc/loop_full.md``)
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss with the passives at 0.8 adjacent bands overlap between their taps by less than two guards, so calibration fails for some targets.
+     - serious
+     - Where neither band meets the guard, the nearer band is taken.
+     - ``calibration_gap`` (``vco`` bench); logic bench narrow-overlap cases

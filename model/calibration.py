@@ -96,13 +96,38 @@ def accept_band(n_low, n_high, guard=BAND_GUARD_RESET, cycles=BAND_CYCLES):
     return low_side_holds(n_low, guard, cycles) and high_side_holds(n_high, guard, cycles)
 
 
-def accepted_span_hz(f_low_tap_hz, f_high_tap_hz, fref_hz, guard=BAND_GUARD_RESET, cycles=BAND_CYCLES):
-    """Output frequencies whose band acceptance holds on both sides, ignoring count rounding.
+def nearer_band(band, n_high, n_low_next, cycles=BAND_CYCLES):
+    """Where neither band b nor b + 1 meets the guard, the one whose tap count stands further from the target.
 
-    A target f passes when the tap frequencies stand off it by guard counts of cycles.
+    n_high is band b's count at 2*VDD/3 and n_low_next band b + 1's at VDD/3. Band b wins a tie.
+    None when neither count leaves the target strictly between that band's taps.
     """
-    low = f_low_tap_hz * cycles / (cycles - guard)
-    high = f_high_tap_hz * cycles / (cycles + guard)
+    above = max(n_high - cycles, 0)
+    below = max(cycles - n_low_next, 0)
+    if below > above:
+        return band + 1
+    if above > 0:
+        return band
+    return None
+
+
+def accepted_span_hz(low_taps_hz, high_taps_hz, band, guard=BAND_GUARD_RESET, cycles=BAND_CYCLES):
+    """Output frequencies that calibration may settle in band, ignoring count rounding.
+
+    low_taps_hz and high_taps_hz are every band's frequencies at VDD/3 and 2*VDD/3. Inside the
+    guard on both sides a band is taken directly. Where a neighbour's guarded span does not reach
+    this band's, the hand-over is where the two tap counts stand equally far from the target.
+    """
+    low = low_taps_hz[band] * cycles / (cycles - guard)
+    high = high_taps_hz[band] * cycles / (cycles + guard)
+    if band > 0:
+        below_top = high_taps_hz[band - 1] * cycles / (cycles + guard)
+        if below_top < low:
+            low = max(min(low, (high_taps_hz[band - 1] + low_taps_hz[band]) / 2), low_taps_hz[band])
+    if band < len(low_taps_hz) - 1:
+        above_bottom = low_taps_hz[band + 1] * cycles / (cycles - guard)
+        if above_bottom > high:
+            high = min(max(high, (high_taps_hz[band] + low_taps_hz[band + 1]) / 2), high_taps_hz[band])
     return low, high
 
 
@@ -133,18 +158,23 @@ def calibrate(frequency, fref_hz, vdd, trim_target=None, guard=BAND_GUARD_RESET)
     # nearest band
     high_tap = tap_voltage(2, vdd)
     low_tap = tap_voltage(1, vdd)
-    if high_side_holds(counted(band, high_tap, BAND_CYCLES), guard):
+    n_high = counted(band, high_tap, BAND_CYCLES)
+    if high_side_holds(n_high, guard):
         if band == 0 and not low_side_holds(counted(0, low_tap, BAND_CYCLES), guard):
             result["error"] = TARGET_BELOW_BAND_0
             return result
     elif band == 15:
         result["error"] = TARGET_ABOVE_BAND_15
         return result
-    elif low_side_holds(counted(band + 1, low_tap, BAND_CYCLES), guard):
-        band += 1
     else:
-        result["error"] = TARGET_BETWEEN_BANDS
-        return result
+        n_low_next = counted(band + 1, low_tap, BAND_CYCLES)
+        if low_side_holds(n_low_next, guard):
+            band += 1
+        else:
+            band = nearer_band(band, n_high, n_low_next)
+            if band is None:
+                result["error"] = TARGET_BETWEEN_BANDS
+                return result
     result["band"] = band
 
     # gain trim
@@ -202,10 +232,11 @@ def outcomes(frequency, fref_hz, trim_target=TRIM_TARGET_RESET, guard=BAND_GUARD
                     results.add((None, None, TARGET_ABOVE_BAND_15))
                 else:
                     for low in readings(frequency(trial + 1, LOW_TAP), fref_hz, BAND_CYCLES):
-                        if low_side_holds(low, guard):
-                            accepted.add(trial + 1)
-                        else:
+                        chosen = trial + 1 if low_side_holds(low, guard) else nearer_band(trial, high, low)
+                        if chosen is None:
                             results.add((None, None, TARGET_BETWEEN_BANDS))
+                        else:
+                            accepted.add(chosen)
     else:
         accepted = {band}
 

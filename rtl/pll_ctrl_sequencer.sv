@@ -81,6 +81,7 @@ module pll_ctrl_sequencer (
     logic [15:0] product, product_next;
     logic [16:0] best_error, best_error_next;
     logic [5:0]  best_code, best_code_next;
+    logic [7:0]  high_margin, high_margin_next;
 
     // MEASUREMENT WINDOW
     logic [9:0]  settle_cycles;
@@ -93,6 +94,8 @@ module pll_ctrl_sequencer (
     logic [3:0]  search_band;
     logic        high_side_holds;
     logic        low_side_holds;
+    logic [7:0]  count_above;
+    logic [7:0]  count_below;
 
     always @* begin
         case (state)
@@ -119,6 +122,12 @@ module pll_ctrl_sequencer (
     assign search_band     = search_keep ? band : band & ~search_bit;
     assign high_side_holds = count_value >= 11'(BAND_COUNT) + {3'b0, band_guard};
     assign low_side_holds  = count_value <= 11'(BAND_COUNT) - {3'b0, band_guard};
+
+    // counts from the 256-cycle target, saturated
+    assign count_above = count_value <= 11'(BAND_COUNT)       ? 8'd0 :
+                         count_value >= 11'(BAND_COUNT + 255) ? 8'hFF : 8'(count_value - 11'(BAND_COUNT));
+    assign count_below = count_value >= 11'(BAND_COUNT)       ? 8'd0 :
+                         count_value <= 11'(BAND_COUNT - 255) ? 8'hFF : 8'(11'(BAND_COUNT) - count_value);
 
     // TRIM RULE
     // The range test is the trim rule's bound doubled to stay in integers: 159 D < 32 T puts
@@ -179,6 +188,7 @@ module pll_ctrl_sequencer (
         product_next         = product;
         best_error_next      = best_error;
         best_code_next       = best_code;
+        high_margin_next     = high_margin;
         band_accepted        = 1'b0;
         calibration_complete = 1'b0;
         failure              = 5'b0;
@@ -215,7 +225,8 @@ module pll_ctrl_sequencer (
 
             BAND_HIGH_SIDE: begin
                 if (finish) begin
-                    timer_next = 10'd0;
+                    timer_next       = 10'd0;
+                    high_margin_next = count_above;
                     if (high_side_holds) begin
                         // Band 0 was never counted at mid-window, so its low side is checked too.
                         if (band == 4'd0)
@@ -239,11 +250,20 @@ module pll_ctrl_sequencer (
                 end
             end
 
+            // Where neither band meets the guard, the one whose tap count stands further from the
+            // target is taken, the lower on a tie, as long as the target lies strictly between
+            // its taps. Narrow tap overlaps (ss with the passives at 0.8) would otherwise fail.
             BAND_NEXT_LOW_SIDE: begin
                 if (finish) begin
                     timer_next = 10'd0;
-                    if (low_side_holds) band_accepted = 1'b1;
-                    else                failure       = BETWEEN_BANDS;
+                    if (low_side_holds || count_below > high_margin) begin
+                        band_accepted = 1'b1;
+                    end else if (high_margin != 8'd0) begin
+                        band_next     = band - 4'd1;
+                        band_accepted = 1'b1;
+                    end else begin
+                        failure = BETWEEN_BANDS;
+                    end
                 end
             end
 
@@ -371,6 +391,7 @@ module pll_ctrl_sequencer (
             product         <= 16'd0;
             best_error      <= 17'd0;
             best_code       <= 6'd0;
+            high_margin     <= 8'd0;
         end else begin
             state           <= state_next;
             timer           <= timer_next;
@@ -388,6 +409,7 @@ module pll_ctrl_sequencer (
             product         <= product_next;
             best_error      <= best_error_next;
             best_code       <= best_code_next;
+            high_margin     <= high_margin_next;
         end
     end
 

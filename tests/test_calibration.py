@@ -100,10 +100,36 @@ def test_band_acceptance_guard_on_each_side():
     assert not calibration.accept_band(249, 264, guard=8)
 
 
-def test_accepted_span_stands_off_the_taps():
-    low, high = calibration.accepted_span_hz(3.6e9, 4.4e9, 250e6)
+def test_nearer_band_takes_the_count_further_from_the_target():
+    assert calibration.nearer_band(9, 258, 255) == 9
+    assert calibration.nearer_band(9, 257, 254) == 10
+    assert calibration.nearer_band(9, 257, 255) == 9
+    assert calibration.nearer_band(9, 256, 255) == 10
+    assert calibration.nearer_band(9, 256, 256) is None
+    assert calibration.nearer_band(9, 250, 262) is None
+
+
+def test_accepted_span_stands_off_the_taps_where_the_neighbours_reach():
+    lows, highs = [3.0e9, 3.6e9, 4.2e9], [3.9e9, 4.4e9, 5.0e9]
+    low, high = calibration.accepted_span_hz(lows, highs, 1)
     assert low == pytest.approx(3.6e9 * 256 / 252)
     assert high == pytest.approx(4.4e9 * 256 / 260)
+
+
+def test_accepted_span_hands_over_halfway_across_a_narrow_overlap():
+    # Band 0 reaches 3.63 GHz and band 2 starts at 4.36 GHz, inside band 1's guarded span on
+    # neither side.
+    lows, highs = [3.0e9, 3.6e9, 4.36e9], [3.63e9, 4.4e9, 5.0e9]
+    low, high = calibration.accepted_span_hz(lows, highs, 1)
+    assert low == pytest.approx((3.63e9 + 3.6e9) / 2)
+    assert high == pytest.approx((4.4e9 + 4.36e9) / 2)
+
+
+def test_accepted_span_ends_on_the_taps_at_a_real_gap():
+    lows, highs = [3.0e9, 3.6e9, 4.5e9], [3.5e9, 4.4e9, 5.0e9]
+    low, high = calibration.accepted_span_hz(lows, highs, 1)
+    assert low == pytest.approx(3.6e9)
+    assert high == pytest.approx(4.4e9)
 
 
 # SEQUENCE
@@ -138,6 +164,25 @@ def test_sequence_takes_the_upper_neighbour_when_the_high_side_fails():
     assert result["error"] == 0
     assert result["band"] == 5
     assert tuned(5, VDD / 3) < 4.0e9 < tuned(5, 2 * VDD / 3)
+
+
+def narrow_bands(top_of_band_5):
+    """Bands 10% apart whose taps overlap by 2%: f_b(2 VDD/3) = 1.02 f_b+1(VDD/3), band 5 reaching top_of_band_5."""
+    half_span = 0.122 / 2.122
+
+    def frequency(band, vtune):
+        middle = top_of_band_5 / (1 + half_span) * 1.1 ** (band - 5)
+        return middle * (1 + half_span * (vtune - VDD / 2) / (VDD / 6))
+    return frequency
+
+
+@pytest.mark.parametrize("top, band, n_high, n_low_next", [(4.05e9, 5, 259, 254), (4.034e9, 6, 258, 253)])
+def test_sequence_takes_the_nearer_band_where_neither_meets_the_guard(top, band, n_high, n_low_next):
+    result = calibration.calibrate(narrow_bands(top), 250e6, VDD)
+    assert result["error"] == 0
+    assert result["band"] == band
+    band_counts = [entry for entry in result["counts"] if entry[2] == calibration.BAND_CYCLES]
+    assert [(entry[0], entry[3]) for entry in band_counts] == [(5, n_high), (6, n_low_next)]
 
 
 def test_sequence_errors():

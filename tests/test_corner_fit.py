@@ -200,12 +200,11 @@ def test_divider_delay_without_a_settled_output_fails():
 
 # BANDS TO MEASURE
 
-def band_table(vtunes, shift=None):
-    """Sixteen bands 9% apart that tune 25% over the window, band shift scaled by its factor."""
+def band_table(vtunes, *shifts):
+    """Sixteen bands 9% apart that tune 25% over the window, each band of shifts scaled by its factor."""
     v = np.asarray(vtunes)
     table = np.array([1.5e9 * 1.09 ** band * (1 + 0.25 * (v - v[0]) / (v[-1] - v[0])) for band in range(16)])
-    if shift:
-        band, factor = shift
+    for band, factor in shifts:
         table[band] *= factor
     return table
 
@@ -221,15 +220,31 @@ def test_bands_wanted_are_those_calibration_lands_on():
     assert len(wanted) <= 3
 
 
+def test_bands_wanted_hold_both_bands_of_the_nearest_band_step():
+    vtunes = corner_fit.vtune_points(0.7)
+    curves = [plant.Curve(np.asarray(vtunes), row) for row in band_table(vtunes)]
+    target, fref = corner_fit.TARGETS[1]
+    band = corner_fit.calibration.calibrate(lambda b, v: curves[b](v), fref, 0.7)["band"]
+    # Band b's 2*VDD/3 count two short of its guard and band b + 1's VDD/3 count eight inside
+    # its own, so that b + 1 is taken on its guard after b has been counted.
+    table = band_table(vtunes, (band, target * 258 / 256 / curves[band](1.4 / 3)),
+                       (band + 1, target * 248 / 256 / curves[band + 1](0.7 / 3)))
+    shifted = [plant.Curve(np.asarray(vtunes), row) for row in table]
+    result = corner_fit.calibration.calibrate(lambda b, v: shifted[b](v), fref, 0.7)
+    assert result["band"] == band + 1
+    assert [entry[0] for entry in result["counts"] if entry[2] == corner_fit.calibration.BAND_CYCLES] == [band, band + 1]
+    assert {band, band + 1} <= corner_fit.bands_wanted(table, vtunes, 0.7)
+
+
 def test_a_gap_in_the_table_asks_for_the_bands_around_it():
     vtunes = corner_fit.vtune_points(0.7)
     table = band_table(vtunes)
     curves = [plant.Curve(np.asarray(vtunes), row) for row in table]
     target, fref = corner_fit.TARGETS[1]
     band = corner_fit.calibration.calibrate(lambda b, v: curves[b](v), fref, 0.7)["band"]
-    low, high = corner_fit.calibration.accepted_span_hz(curves[band](0.7 / 3), curves[band](1.4 / 3), fref)
-    # Pull the band down until the target lies above its span and below the next band's.
-    gapped = band_table(vtunes, (band, 0.97 * target / high))
+    # Pull the band down and push the next one up until the target lies between their taps.
+    gapped = band_table(vtunes, (band, 0.97 * target / curves[band](1.4 / 3)),
+                        (band + 1, 1.03 * target / curves[band + 1](0.7 / 3)))
     wanted = corner_fit.bands_wanted(gapped, vtunes, 0.7)
     assert {band - 1, band, band + 1} <= wanted
 

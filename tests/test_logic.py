@@ -181,8 +181,14 @@ def test_target_outside_every_band_is_an_error(base, error):
     assert outcomes(bands(base=base), 250e6) == {(None, None, error)}
 
 
-def test_guard_wider_than_a_band_leaves_the_target_between_bands():
-    assert (None, None, cal.TARGET_BETWEEN_BANDS) in outcomes(bands(), 250e6, guard=60)
+def test_guard_wider_than_a_band_takes_the_nearer_band():
+    # Band 7's taps run 3.41 to 4.39 GHz and band 8's 3.75 to 4.82 GHz around 4 GHz.
+    assert outcomes(bands(), 250e6, guard=60) == {(7, 11, 0)}
+
+
+def test_target_between_the_taps_of_both_bands_is_an_error():
+    # Band 7 reaches 3.995 GHz at its upper tap and band 8 starts at 4.18 GHz.
+    assert outcomes(bands(slope=0.05), 250e6) == {(None, None, cal.TARGET_BETWEEN_BANDS)}
 
 
 def test_trim_follows_the_rule_both_ways():

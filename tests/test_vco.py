@@ -274,12 +274,19 @@ def gapped_taps():
     return below + [(3.4, 4.0), (4.05, 4.6)] + above
 
 
-def test_calibration_gap_of_a_real_gap_with_the_guard():
-    # Band 5 may fail its guard once 256 * 4.0 GHz / f < 260, and band 6 may fail its own up
-    # to 256 * 4.05 GHz / f = 252.
+def test_calibration_gap_of_a_real_gap():
+    # Band 5's count may read 256 or less once 256 * 4.0 GHz / f < 257, and band 6's 256 or more
+    # up to 256 * 4.05 GHz / f = 255.
     gap, failing = vco.calibration_gap_mhz(tap_table(gapped_taps()))
-    assert gap == pytest.approx((4.05 * 256 / 252 - 4.0 * 256 / 260) * 1e3, abs=1.0)
-    assert vco.gap_spans(failing) == [(pytest.approx(3.9385e9), pytest.approx(4.114e9))]
+    assert gap == pytest.approx((4.05 * 256 / 255 - 4.0 * 256 / 257) * 1e3, abs=1.0)
+    assert vco.gap_spans(failing) == [(pytest.approx(3.9845e9), pytest.approx(4.0655e9))]
+
+
+def test_calibration_gap_is_zero_where_bands_overlap_by_less_than_the_guards():
+    taps = gapped_taps()
+    taps[6] = (3.95, 4.6)
+    gap, failing = vco.calibration_gap_mhz(tap_table(taps))
+    assert gap == 0 and failing == []
 
 
 def test_calibration_gap_is_zero_with_ample_overlap():

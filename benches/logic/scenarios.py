@@ -5,8 +5,8 @@ import traceback
 import cocotb
 
 import calibration as cal
-from closed_loop import DIVIDER, OPEN_SWITCH_STATES, ClosedLoop, Comparator, UnknownOutput, bench_fit
 from calibration import HIGH_TAP, LOW_TAP, MIDDLE, outcomes, readings, trim_outcome
+from closed_loop import DIVIDER, OPEN_SWITCH_STATES, ClosedLoop, Comparator, UnknownOutput, bench_fit
 from expectation import AGREEMENT, ENDS, TEST_CHOPS, WINDOW, XOR_INPUT, self_test
 from plant import Plant
 
@@ -64,6 +64,25 @@ class Miss(Exception):
 
 # CONTEXT
 
+class Compressed:
+    """A band's curve with its vtune span compressed by factor about mid-window."""
+
+    def __init__(self, curve, middle, factor):
+        self.curve, self.middle, self.factor = curve, middle, factor
+
+    def __call__(self, vtune):
+        return self.curve(self.middle + self.factor * (vtune - self.middle))
+
+    def slope(self, vtune):
+        return self.factor * self.curve.slope(self.middle + self.factor * (vtune - self.middle))
+
+
+def compress_bands(plant, factor):
+    if factor != 1.0:
+        plant.bands = [Compressed(curve, plant.vdd / 2, factor) for curve in plant.bands]
+    return plant
+
+
 class Curves:
     """Output frequency with the filter forced to a calibration point, from the plant's curves."""
 
@@ -102,10 +121,10 @@ class Context:
         if not ok:
             raise Miss(text)
 
-    async def loop(self, fref=None, scale=1.0, comparator=None, feedback=True):
-        """A fresh plant and bench around pll_ctrl, reset and released."""
+    async def loop(self, fref=None, scale=1.0, comparator=None, feedback=True, compress=1.0):
+        """A fresh plant and bench around pll_ctrl, reset and released; compress narrows every band's tuning."""
         fref = fref or self.fref
-        plant = Plant(self.fit, fref)
+        plant = compress_bands(Plant(self.fit, fref), compress)
         plant.frequency_scale = scale
         loop = ClosedLoop(self.dut, plant, fref, comparator, feedback)
         self.loops.append(loop)
@@ -115,8 +134,8 @@ class Context:
         await loop.run(SYNCHRONISER_CYCLES)
         return loop
 
-    def frequency(self, fref=None, scale=1.0, swap_taps=False):
-        return Curves(Plant(self.fit, fref or self.fref), scale, swap_taps)
+    def frequency(self, fref=None, scale=1.0, swap_taps=False, compress=1.0):
+        return Curves(compress_bands(Plant(self.fit, fref or self.fref), compress), scale, swap_taps)
 
     def close(self):
         for loop in self.loops:
@@ -349,12 +368,12 @@ for _band in range(16):
         "3000 cycles settled, lock point between the taps", start_band(_band))
 
 
-def placed(name, condition, band, point, ratio, guard=cal.BAND_GUARD_RESET, accepted=None):
+def placed(name, condition, band, point, ratio, guard=cal.BAND_GUARD_RESET, accepted=None, compress=1.0):
     async def run(ctx):
-        unscaled = ctx.frequency()
+        unscaled = ctx.frequency(compress=compress)
         scale = scale_for(unscaled, band, point, ratio, ctx.fref)
-        frequency = ctx.frequency(scale=scale)
-        loop = await ctx.loop(scale=scale)
+        frequency = ctx.frequency(scale=scale, compress=compress)
+        loop = await ctx.loop(scale=scale, compress=compress)
         if guard != cal.BAND_GUARD_RESET:
             await loop.write(BAND_GUARD, guard)
         await bring_up(ctx, loop, frequency, guard=guard)
@@ -381,18 +400,28 @@ placed("upper_tap_guard_met", "BAND_GUARD 12, target 3 counts inside band 9's gu
 placed("upper_tap_default_guard", "target just under band 9's 2*VDD/3 count (N_high 257 or 258 against 260) at the "
        "default guard, the case of the design review's finding B1: band 10 accepted", 9, HIGH_TAP,
        256 / (256 + 4 - 2.5), accepted=10)
+# Tuning compressed to 0.45 of its span leaves bands 9 and 10 overlapping by 2.1% between their
+# taps, less than the 3.2% that two guards of 4 counts take, as at ss with the passives at 0.8.
+placed("narrow_overlap_lower_band", "tuning compressed to 0.45, target 3.8 counts under band 9's 2*VDD/3 count: band 9 "
+       "taken on its guard or as the nearer band", 9, HIGH_TAP, 256 / 259.8, accepted=9, compress=0.45)
+placed("narrow_overlap_upper_band", "tuning compressed to 0.45, target 3.8 counts over band 10's VDD/3 count: band 10 "
+       "taken on its guard or as the nearer band", 10, LOW_TAP, 256 / 252.2, accepted=10, compress=0.45)
+placed("narrow_overlap_middle", "tuning compressed to 0.45, target midway between band 9's 2*VDD/3 and band 10's VDD/3 "
+       "counts, where neither meets the guard and either may be the nearer", 9, HIGH_TAP, 256 / 258.7, compress=0.45)
+placed("guard_wider_than_the_overlap", "BAND_GUARD 40, target 25 counts under band 9's 2*VDD/3 count and about 11 over "
+       "band 10's VDD/3 count: band 9 taken as the nearer band", 9, HIGH_TAP, 256 / 281, guard=40, accepted=9)
 placed("target_on_band_9_middle", "target on band 9's mid-window frequency, where the search count reads 64 or 65 "
        "and either outcome is allowed", 9, MIDDLE, 1.0)
 
 
 # CALIBRATION ERRORS
 
-def failing(name, condition, error, scale_of=None, writes=(), band_set=None, swap_taps=False):
+def failing(name, condition, error, scale_of=None, writes=(), band_set=None, swap_taps=False, compress=1.0):
     async def run(ctx):
-        unscaled = ctx.frequency()
+        unscaled = ctx.frequency(compress=compress)
         scale = scale_of(unscaled, ctx.fref) if scale_of else 1.0
-        frequency = ctx.frequency(scale=scale, swap_taps=swap_taps)
-        loop = await ctx.loop(scale=scale)
+        frequency = ctx.frequency(scale=scale, swap_taps=swap_taps, compress=compress)
+        loop = await ctx.loop(scale=scale, compress=compress)
         loop.swap_taps = swap_taps
         trace = follow(loop)
         trim_target, guard = cal.TRIM_TARGET_RESET, cal.BAND_GUARD_RESET
@@ -421,8 +450,9 @@ failing("cal_error_above_band_15", "oscillator scaled so that band 15's 2*VDD/3 
         cal.TARGET_ABOVE_BAND_15, lambda f, fref: DIVIDER * fref / f(15, HIGH_TAP) * 0.9)
 failing("cal_error_below_band_0", "oscillator scaled so that band 0's VDD/3 tap runs 10% over the target",
         cal.TARGET_BELOW_BAND_0, lambda f, fref: DIVIDER * fref / f(0, LOW_TAP) * 1.1)
-failing("cal_error_between_bands", "BAND_GUARD 100, wider than any band's reach around the target",
-        cal.TARGET_BETWEEN_BANDS, writes=[(BAND_GUARD, 100)])
+failing("cal_error_between_bands", "tuning compressed to 0.25, so that band 9's 2*VDD/3 tap runs 2.2% under band 10's "
+        "VDD/3 tap, and the target midway between them", cal.TARGET_BETWEEN_BANDS,
+        lambda f, fref: DIVIDER * fref / (f(9, HIGH_TAP) * f(10, LOW_TAP)) ** 0.5, compress=0.25)
 failing("cal_error_trim_above_range", "TRIM_TARGET 255 with manual band 0 and the oscillator scaled to 0.7, whose D "
         "of about 45 needs a code beyond 63", cal.TRIM_OUT_OF_RANGE, lambda f, fref: 0.7, writes=[(TRIM_TARGET, 255)],
         band_set=0)

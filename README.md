@@ -4,7 +4,7 @@ agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.2
 
 - **Oscillator.** Each ring node carries 60 fF fixed and four binary-weighted switched capacitors of 23 to 184 fF, which set sixteen bands; vco_bias turns vtune into the rings' starving current. Two output buffers drive ip/in and qp/qn, and the divider and the monitor take the I and Q taps.
 - **Pump and filter.** The pump gives (16 + code) × 1.25 µA at tt for a 6-bit code of 0 to 63, 40 µA at code 16, from a k·VDD/R bias, so Icp·R1 does not move with res_scale. The specification names a 4-bit current trim; the datasheet gives the reason for six bits. The filter is R1 3.9 kΩ, C1 36 pF, C2 0.37 pF, R3 1.2 kΩ and C3 0.9 pF.
-- **Bring-up.** From reset the controller forces the filter to mid-window, starts the ring, searches the band in four binary steps, accepts the nearest band whose counts at the VDD/3 and 2·VDD/3 taps bracket the target, trims the pump so that (16 + code)·D comes nearest 16·TRIM_TARGET, D being the difference of the band's counts at the two taps, and releases the loop with the pump enabled before the PFD hold falls.
+- **Bring-up.** From reset the controller forces the filter to mid-window, starts the ring, searches the band in four binary steps, accepts a band whose counts at the VDD/3 and 2·VDD/3 taps bracket the target (by a guard where two bands overlap enough, otherwise the nearer of the two), trims the pump so that (16 + code)·D comes nearest 16·TRIM_TARGET, D being the difference of the band's counts at the two taps, and releases the loop with the pump enabled before the PFD hold falls.
 - **Lock.** Lock needs two 128-cycle windows with the count within ±1 and the PFD quiet at the rising edges of ref_late and fb_late; after a loss it also needs 1024 slip-free cycles. The watchdog clears lock and holds the PFD within 4 feedback cycles of a lost reference.
 - **Monitor.** A chopper, an XOR, an RC average and a StrongARM comparator against the ladder's fine window read the I-to-Q phase in 0.3125° steps. When lock first qualifies after a calibration, and on request, the controller runs the monitor's self-test.
 
@@ -114,7 +114,7 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, with the reas
 
 ## Crossings
 
-Beyond the three corners the specification's ranges allow four crossings: ss at 0 °C, ff at 110 °C and 0.665 V, ss with the passives at 0.8 and ff with the passives at 1.2. `make -j4 crossings` runs each block's shortest bench and the `model` bench at each of them, and `doc/crossings.py` writes the table below, of the figures that a row or a bench's own check holds, and [the crossings document](doc/crossings.md) with every figure, each run's commit and its CPU time. Calibration fails between bands at ss with the passives at 0.8: there bands 9 and 10 overlap between their trim taps by 3.0% and bands 10 and 11 by 2.5%, against the 3.2% that two guards of 4 counts take, so targets from 3.770 to 3.776 GHz and from 4.117 to 4.143 GHz can end in CAL_ERROR 0x04 (`calibration_gap`, 33.5 MHz, `vco` bench on the schematic at that crossing, 05fb10e, `signoff/pending`). At the 3.5, 4.0 and 4.5 GHz targets every crossing calibrates (`model`, c88d73e, trim codes needed 3.3 to 48.5 of 0 to 63). At ss 0 °C the pump bench misses its own charge-per-cycle check at code 3, a code that calibration does not use there (`signoff/pending`).
+Beyond the three corners the specification's ranges allow four crossings: ss at 0 °C, ff at 110 °C and 0.665 V, ss with the passives at 0.8 and ff with the passives at 1.2. `make -j4 crossings` runs each block's shortest bench and the `model` bench at each of them, and `doc/crossings.py` writes the table below, of the figures that a row or a bench's own check holds, and [the crossings document](doc/crossings.md) with every figure, each run's commit and its CPU time. Calibration covers 3.5 to 4.5 GHz at every crossing (`calibration_gap`, on each crossing's `vco` table). At ss with the passives at 0.8 bands 9 to 11 overlap between their trim taps by only 2.5 to 3.0%, less than two band guards take, and a target there lands on the nearer of the two bands (controller description, "Band acceptance"). At ss 0 °C the pump bench misses its own charge-per-cycle check at code 3, a code that calibration does not use there (`signoff/pending`).
 
 <!-- crossings table begin: written by doc/crossings.py, do not edit -->
 | Bench | Figure | ss 0 °C | ff 110 °C 0.665 V | ss passives 0.8 | ff passives 1.2 | Bound | Verdict |
@@ -138,9 +138,8 @@ Beyond the three corners the specification's ranges allow four crossings: ss at 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason, and CI prints it. It holds three items of our own:
+`signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason, and CI prints it. It holds two items of our own:
 
-- `crossing_calibration_gap`: calibration can fail between bands at ss with the passives at 0.8 (see "Crossings").
 - `crossing_pump_charge_gain`: at ss 0 °C the pump bench's charge per cycle at code 3 reads 3.67% against its 3% (see "Crossings").
 - `bench_cpu_minutes`: the benches print 169.2 CPU minutes a CI run against the 150 we aim at ([CI history](doc/ci_history.md)); CI took 27.8 minutes on 8 cores on a5d6d7b and 34.6 minutes on 8a5fb1c, with the same figures and the same decks printing a quarter more CPU time, and two cores have not been tried.
 

@@ -6,7 +6,7 @@ The plots are made by `doc/plots.py` from the settle run at tt, the vco runs and
 
 ## Oscillator
 
-The table is the `vco` bench's: 16 bands at five vtune points inside the control window (0.20 V to VDD − 0.20 V), each band in one transient, with the taps loaded by the divider and by the monitor's chopper and XOR, and each output by its four lanes and their next stage. Each vtune point is measured over three periods at 0.8 of the next band's frequency at that point (band 15 over 1 ns).
+The table is the `vco` bench's: 16 bands at five vtune points inside the control window (0.20 V to VDD − 0.20 V), each band in one transient, with the taps loaded by the divider and by the monitor's chopper and XOR, and each output by its four lanes and their next stage. Each vtune point is measured over three periods at 0.8 of the next band's frequency at that point (band 15 over 1 ns). On its own table the bench then runs calibration, as `model/calibration.py` has the controller's rules, for every target from 3.5 to 4.5 GHz on a 0.5 MHz grid at a sixteenth of it, with each count reading its floor or one more, and prints the width of the range that can end in CAL_ERROR (`calibration_gap`, a row of our own) and the least overlap of adjacent bands between their taps.
 
 <!-- oscillator table begin: written by doc/datasheet.py, do not edit -->
 | Corner | fmin (band 0) | fmax (band 15) | least overlap | band for 4 GHz | Kvco between the taps | inner segments against the secant | I to Q | qvco, bias and buffers |
@@ -37,9 +37,9 @@ Runs outside the bench (seed 5) found the count holding at ss up to 21 GHz (at 2
 
 ## Loop gain, calibration and the model
 
-The pump gives (16 + code) × 1.25 µA at tt with a 6-bit trim, code 0 to 63 and 40 µA at code 16, from a k·VDD/R bias, so Icp·R1 does not move with res_scale. The specification names a 4-bit current trim. We depart from it because Kvco at the lock point follows res_scale against the transistors, so the loop gain that the trim must restore spans a ratio of about 3.4 over the corners and crossings (`model` bench with the 6-bit pump, controller description, "Gain trim"); sixteen codes over that span would step by 8% or more, against the 7% that the loop-gain budget allows, and the (16 + code) law keeps every step at 6.25% or less. The filter is R1 3.9 kΩ, C1 36 pF, C2 0.37 pF, R3 1.2 kΩ and C3 0.9 pF; C1 went from 30 to 36 pF for phase margin at ff. The controller counts fb_clk over 512 reference cycles at the VDD/3 and 2·VDD/3 taps and picks the code that holds (16 + code)·D at 16·TRIM_TARGET, where TRIM_TARGET is written for the reference (212 at 250 MHz); this holds Icp·Kvco whatever the reference. A band is accepted only when the target lies between its counts at the two taps, with a guard.
+The pump gives (16 + code) × 1.25 µA at tt with a 6-bit trim, code 0 to 63 and 40 µA at code 16, from a k·VDD/R bias, so Icp·R1 does not move with res_scale. The specification names a 4-bit current trim. We depart from it because Kvco at the lock point follows res_scale against the transistors, so the loop gain that the trim must restore spans a ratio of about 3.4 over the corners and crossings (`model` bench with the 6-bit pump, controller description, "Gain trim"); sixteen codes over that span would step by 8% or more, against the 7% that the loop-gain budget allows, and the (16 + code) law keeps every step at 6.25% or less. The filter is R1 3.9 kΩ, C1 36 pF, C2 0.37 pF, R3 1.2 kΩ and C3 0.9 pF; C1 went from 30 to 36 pF for phase margin at ff. The controller counts fb_clk over 512 reference cycles at the VDD/3 and 2·VDD/3 taps and picks the code that holds (16 + code)·D at 16·TRIM_TARGET, where TRIM_TARGET is written for the reference (212 at 250 MHz); this holds Icp·Kvco whatever the reference. A band is accepted only when the target lies between its counts at the two taps, with a guard where adjacent bands overlap enough for one and as the nearer of the two where they do not.
 
-The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 at seven vtune points, then the bands that calibration lands on over that table until none is new, the pump's up and down currents against vtune at the codes used, the PFD reset and the divider delay), runs calibration in Python with the controller's rules, sweeps targets across the band chosen for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and computes bandwidth and margin at each lock point with the local Kvco. It then runs `pll_ctrl` in Icarus around the fitted plant from reset to the lock flag. A lock point on a band that the bench did not measure directly fails the bench. The measuring code that it shares with the `noise` bench is `benches/corner_fit.py`; the two benches share no results.
+The `model` bench measures the blocks at its own corner (bands 0, 5, 10, 15 at seven vtune points, then the bands whose tap counts decide calibration over that table until none is new, the pump's up and down currents against vtune at the codes used, the PFD reset and the divider delay), runs calibration in Python with the controller's rules, sweeps targets across the span that calibration may settle in the band chosen for 3.5 GHz at 218.75 MHz, 4.0 GHz at 250 MHz and 4.5 GHz at 281.25 MHz, and computes bandwidth and margin at each lock point with the local Kvco. It then runs `pll_ctrl` in Icarus around the fitted plant from reset to the lock flag. A lock point on a band that the bench did not measure directly fails the bench. The measuring code that it shares with the `noise` bench is `benches/corner_fit.py`; the two benches share no results.
 
 The trim codes are of the 6-bit law, (16 + code) × 1.25 µA at tt, with TRIM_TARGET 212 at 250 MHz.
 
@@ -128,7 +128,7 @@ With junction capacitance on every device, the monitor read 3.37° at ss (XOR du
 
 ## Controller
 
-The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 103 scenarios: every start band, targets high and low in a band step and at the tap guard, calibration that can't succeed above band 15 and below band 0, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, a loop 0.1% high and 0.1% low at its first acquisition, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, a Q chopper switch (qp or qn to port_a) open, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
+The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 107 scenarios: every start band, targets high and low in a band step and at the tap guard, bands that overlap between their taps by less than two guards (tuning compressed to 0.45) and a guard wider than the overlap, calibration that can't succeed above band 15, below band 0 and in a gap between two bands' taps, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, a loop 0.1% high and 0.1% low at its first acquisition, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, a Q chopper switch (qp or qn to port_a) open, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
 
 `pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised, with one free site beside each cell in detailed placement, which cuts the routers' pin access from about 45 to 14 CPU seconds. The detailed router stops after 20 iterations (the stock flow allows 64; our runs are clean after three to six), and make stops at the final report, without the GDS merge or the IR drop analysis that no row reads. Idle OpenMP threads sleep: spinning, they starved the working threads on a loaded machine, and global placement took 33 s on four threads against 4 s on one. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 725 MHz that band 15 gives over 16 at the top of the control window at ff (11.6 GHz); the divider itself is checked to 13 GHz) and ref_late and fb_late as clocks of their own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In two runs of the flow bench on 52c4507 (`signoff sim`, identical figures) the routed block has 3141 cells in 384.7 µm² of standard cells and no routing or antenna violation. OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.046 ns at the slow corner (setup 0.363 ns, hold 0.046 ns) and 0.020 ns at the fast corner (setup 0.555 ns, hold 0.020 ns); both are hold on the register port's inputs. The flow's power report gives 0.305 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 3.9 minutes and 7.6 CPU minutes on four threads there, at a load of 4 to 8, against 6.9 and 12.4 before these settings on the same machine.
 
@@ -145,7 +145,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Margins and wire loads
 
-On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and the `vco` bench at the four crossings (see "Crossings" in the README) with the wire doubled, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (a CI run, named there) and 2, and the change, and, with `--benches doc/benches.md`, the two tables below. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit. The sweep ran in a clone of the repository, so that the tree did not change under it. Its `vco`, `iq`, `starts`, `settle` and `loop` runs are of commit 2359e25, before the monitor's chopper and XOR were redesigned at 34bcf8c; the redesign changed the load on the taps (each tap now meets two 4-fin slvt switches where it met one 4-fin lvt switch), which the output buffers' tap drivers carry, and it moved `iq_phase_error` at wire_scale 1 by under 0.001°. The `model` and `noise` runs are of 4e861af, which only adds the band-table fix to 2359e25.
+On ASAP7 nothing analog is drawn, so doubled wire loads stand in for layout. `make wireload` runs every row bench at every corner with `signoff sim --at wire_scale=2`, and the `vco` bench at the four crossings (see "Crossings" in the README) with the wire doubled, and `doc/wire_loads.py` writes `doc/wire_loads.md` with each row's figure and margin at wire_scale 1 (a CI run, named there) and 2, and the change, and, with `--benches doc/benches.md`, the two tables below. The margin to a max limit is (limit − figure)/limit and to a min limit (figure − limit)/limit. The sweep ran in a clone of the repository, so that the tree did not change under it. Its `vco`, `iq`, `starts`, `settle` and `loop` runs are of commit 2359e25, before the monitor's chopper and XOR were redesigned at 34bcf8c; the redesign changed the load on the taps (each tap now meets two 4-fin slvt switches where it met one 4-fin lvt switch), which the output buffers' tap drivers carry, and it moved `iq_phase_error` at wire_scale 1 by under 0.001°. The `model` and `noise` runs are of 4e861af, which only adds the band-table fix to 2359e25. The sweep predates the `calibration_gap` row, which it does not show.
 
 <!-- margins table begin: written by doc/wire_loads.py, do not edit -->
 Margins at wire_scale 1 (build/ci_34bcf8c/values.csv, commit 34bcf8c) and 2 (`make wireload` under build/wireload, commits 2359e25 (vco), 2359e25 (iq), 2359e25 (starts), 34bcf8c (monitor), 4e861af (model), 4e861af (noise), 2359e25 (settle), 2359e25 (loop)).

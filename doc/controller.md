@@ -107,14 +107,15 @@ The search is a four-step binary search at code 16. Each step sets the band to t
 
 ### Band acceptance
 
-A band is accepted only when the target lies between its counts at the two trim taps, by a guard (BAND_GUARD, g):
+A band is taken when the target lies between its counts at the two trim taps, by a guard (BAND_GUARD, g) where the bands overlap enough for one:
 
 - N_low(b) ≤ 256 − g at VDD/3, and N_high(b) ≥ 256 + g at 2·VDD/3, both over 256 cycles.
 - The search band b is counted at 2·VDD/3. Its mid count was at or below the target, so its low side holds, and b is accepted when N_high(b) ≥ 256 + g.
 - Band 0 is an exception. The search never counts band 0 at mid-window, so when b = 0 passes at 2·VDD/3 it is also counted at VDD/3 and accepted only if N_low(0) ≤ 256 − g.
 - When b fails at 2·VDD/3, b + 1 is counted at VDD/3 and accepted when N_low(b+1) ≤ 256 − g. Its mid count was above the target in the search, so its high side holds.
+- When b + 1 fails too, the nearer band is taken: b + 1 when 256 − N_low(b+1) > N_high(b) − 256, otherwise b, as long as that band's count leaves the target strictly between its taps (N_high(b) ≥ 257, or N_low(b+1) ≤ 255). No further count is needed.
 
-The guard keeps the lock point between the taps, where the trim has measured the gain.
+The guard keeps the lock point away from the taps where it can, and the nearer band keeps it between them, where the trim has measured the gain. Two guards of 4 counts need adjacent bands to overlap by 3.2% between their taps. At ss with the passives at 0.8 bands 9 to 11 overlap by only 2.5 to 3.0% there (`vco` bench on the schematic, 05fb10e), and a target in that overlap lands on the nearer band, at least half the overlap inside its taps.
 
 ### Gain trim
 
@@ -167,7 +168,7 @@ On any of these the sequencer stops with force = 1 at code 16, trim_tap 00, pfd_
 |---|---|---|
 | 0 | target above band 15 | search ends on band 15 and N_high(15) < 256 + g |
 | 1 | target below band 0 | search ends on band 0, N_high(0) passes and N_low(0) > 256 − g |
-| 2 | target between two bands | N_high(b) < 256 + g and N_low(b+1) > 256 − g |
+| 2 | target between two bands | both guards missed, N_high(b) ≤ 256 and N_low(b+1) ≥ 256 |
 | 3 | trim difference not positive | D ≤ 0 |
 | 4 | trim code out of range | best code above 63 or below 0 by the bound tests above |
 

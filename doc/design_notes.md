@@ -118,6 +118,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Watchdog too slow** (logic bench, `reference_stopped_low`). Four quiet samples behind a two-flop falling-edge synchroniser fired 5.5 to 6.1 feedback cycles after the first missing reference edge, and the held output moved 1.9%. The second synchroniser stage now takes the rising edge and the watchdog fires on the second quiet sample, 3.3 cycles after the missing edge.
 - **Phase window blind to a leading feedback edge** (logic bench, `drift_small_error_high_from_release`). A leading feedback edge's down pulse ends a reset time after the reference edge, before ref_late samples it, so a loop 0.25% fast qualified lock. The PFD outputs are now sampled on both edges of ref_late.
 - **Phase window open to a leading feedback edge up to 7/16 of a cycle** (logic bench, `drift_0.1_percent_high_from_release`). Sampled on both edges of ref_late, the window caught a leading edge only when the falling sample found pfd_dn still high, beyond 7/16 of a cycle. A loop 0.1% high (4 ps a cycle at 250 MHz) stayed clean for both 128-cycle windows and showed lock 2442 cycles after reset release, and 0.1% low at 2312. The PFD outputs are now sampled on the rising edges of ref_late and of fb_late, fb_clk through a matched lock_delay cell, so the window is the delay less the reset pulse on each side. Both samples reach ref_clk through one two-bit synchroniser, so a lead miss arrives with the lag sample of its reference edge or one edge earlier. The falling ref_late sample is gone: the two rising samples catch all that it did. Neither 0.1% case shows lock now.
+- **Calibration failed between bands at ss with the passives at 0.8** (`vco` bench at that crossing, `calibration_gap` 33.5 MHz on 05fb10e). A band was taken only when its tap count cleared 256 by the guard, so adjacent bands had to overlap by (256 + g)/(256 − g), 3.2% at g = 4, between their taps. There Kvco between the taps is the lowest of any point (2.09 GHz/V) while the band step stays near 10%, and bands 9/10 and 10/11 overlap by 3.0 and 2.5%: targets of 3.770 to 3.776 and 4.117 to 4.143 GHz could end in CAL_ERROR 0x04, and the `model` bench, which calibrated only at 3.5, 4.0 and 4.5 GHz, never met one. Where neither band meets the guard the sequencer now takes the band whose count stands further from 256, if the target lies strictly between that band's taps, with no further count. BETWEEN_BANDS is left for a target outside both bands' taps. The `model` bench now sweeps each band over the span that calibration may settle in it, and measures every band whose tap count the decision reads: with only the landed band measured, a fitted band 11 that ran 4.6% low at its upper tap sent 4.5 GHz to band 12 as the nearer band, where the measured band 11 meets its guard (`model` bench at that crossing).
 - **code_manual skipped the trim.** Setting it during calibration bypassed the trim search and left cp_trim at its reset value. The sequencer now always passes through the 32-cycle return.
 - **Feedback-stop loss at its limit** (logic bench, `feedback_stopped`). An extra register in the count sampler put the loss at 5 cycles; without it, 4.
 - **Self-test lost after an abort** (logic bench, `self_test_aborted_by_code_manual`). The automatic start was disarmed when the test launched, so a test aborted by code_manual never ran again. It is now disarmed only when a self-test completes.
