@@ -122,6 +122,7 @@ Beyond the three corners the specification's ranges allow four crossings: ss at 
 | `vco` | lowest frequency, band 0 (GHz) | 1.1386 | 2.7 | 1.9067 | 1.6982 | at most 3.5 GHz (coverage_low) | met |
 | `vco` | highest frequency, band 15 (GHz) | 5.3717 | 9.4369 | 6.6174 | 8.7186 | at least 4.5 GHz (coverage_high) | met |
 | `vco` | least band overlap (%) | 50.367 | 39.942 | 19.019 | 67.974 | at least 15 % (band_overlap) | met |
+| `vco` | output range where calibration can fail (MHz) | 0 | 0 | 0 | 0 | at most 0 MHz (calibration_gap) | met |
 | `starts` | starts with I leading (of 20) | 20 | 20 | 20 | 20 | at least 20 of 20 (i_leads_q) | met |
 | `pump` | PFD reset pulse (ps) | 107.8 | 97.1 | 115.6 | 85.8 | at least 60 ps (pump bench) | met |
 | `pump` | reset overlap, least mean - 3 sigma (ps) | 91.326 | 81.364 | 97.868 | 72.228 | at least 60 ps (pump bench) | met |
@@ -130,10 +131,10 @@ Beyond the three corners the specification's ranges allow four crossings: ss at 
 | `pump` | up/down mismatch (%) | 0.10037 | 1.2366 | 0.49026 | 0.76143 | at most 10 % (pump bench) | met |
 | `lock_window` | phase window, least side at 3 sigma (ps) | 94.165 | 90.654 | 107.48 | 79.77 | at least 50 ps (lock_window_least) | met |
 | `lock_window` | phase window, widest side at 3 sigma (ps) | 132.97 | 124.84 | 148.62 | 106.37 | at most 222 ps (lock_window_widest) | met |
-| `model` | least bandwidth (MHz) | 6.5661 | 7.037 | 6.9581 | 6.1734 | at least 5.5 MHz (bandwidth_low) | met |
-| `model` | greatest bandwidth (MHz) | 8.613 | 8.4624 | 8.3235 | 9.1495 | at most 11 MHz (bandwidth_high) | met |
-| `model` | least phase margin (deg) | 65.063 | 62.935 | 62.822 | 64.684 | at least 55 deg (phase_margin) | met |
-| `model` | lock time (us) | 8.9628 | 8.6588 | 8.6308 | 8.9428 | at most 12 us (lock_time) | met |
+| `model` | least bandwidth (MHz) | 6.8971 | 7.2921 | 7.1096 | 6.4188 | at least 5.5 MHz (bandwidth_low) | met |
+| `model` | greatest bandwidth (MHz) | 8.9978 | 8.7904 | 8.5867 | 9.4886 | at most 11 MHz (bandwidth_high) | met |
+| `model` | least phase margin (deg) | 64.716 | 63.248 | 63.069 | 64.388 | at least 55 deg (phase_margin) | met |
+| `model` | lock time (us) | 8.9308 | 8.6628 | 8.6348 | 8.9628 | at most 12 us (lock_time) | met |
 <!-- crossings table end -->
 
 ## Open items

@@ -125,7 +125,7 @@ The trim is 6 bits, where the specification names a 4-bit current trim. Kvco at 
 
 | Trim | Unit at tt | Range, (16 + code) | Largest step | Codes at the ends, needed |
 |---|---|---|---|---|
-| 6 bits, code 0 to 63 | 1.25 µA | 16 to 79, ratio 4.9 | 6.25%, at code 0 | 3.3 (ff, passives at 1.2) to 48.5 (ss, passives at 0.8) |
+| 6 bits, code 0 to 63 | 1.25 µA | 16 to 79, ratio 4.9 | 6.25%, at code 0 | 3.3 (ff, passives at 1.2) to 48.8 (ss, passives at 0.8) |
 
 The needed codes come from the `model` bench (model, fitted to the schematic) with the 6-bit pump at the three corners and the four crossings, and leave 3 codes spare at the bottom and 14 at the top:
 
@@ -134,10 +134,10 @@ The needed codes come from the `model` bench (model, fitted to the schematic) wi
 | tt | 9.1 to 18.5 | 6.94 to 8.70 MHz | 66.3° | 8.79 µs |
 | ss | 25.7 to 31.2 | 7.20 to 8.75 MHz | 64.9° | 8.83 µs |
 | ff | 8.6 to 17.9 | 7.19 to 9.13 MHz | 63.2° | 8.60 µs |
-| ss, 0 °C | 11.9 to 17.0 | 6.85 to 8.92 MHz | 64.8° | 8.97 µs |
-| ff, 110 °C, 0.665 V | 21.9 to 35.7 | 7.30 to 8.80 MHz | 63.3° | 8.66 µs |
-| ss, passives at 0.8 | 35.5 to 48.5 | 7.14 to 8.48 MHz | 63.1° | 8.63 µs |
-| ff, passives at 1.2 | 3.3 to 7.9 | 6.42 to 9.48 MHz | 64.4° | 8.95 µs |
+| ss, 0 °C | 11.9 to 17.0 | 6.90 to 9.00 MHz | 64.7° | 8.93 µs |
+| ff, 110 °C, 0.665 V | 21.9 to 35.7 | 7.29 to 8.79 MHz | 63.2° | 8.66 µs |
+| ss, passives at 0.8 | 35.5 to 48.8 | 7.11 to 8.59 MHz | 63.1° | 8.63 µs |
+| ff, passives at 1.2 | 3.3 to 7.9 | 6.42 to 9.49 MHz | 64.4° | 8.96 µs |
 
 Over the control window the up and down currents drift at most 2.1% at any code, at ss with passives at 0.8 (`pump` bench, schematic, every corner and crossing).
 
