@@ -22,7 +22,7 @@ agoquadringpll is an integer-N charge-pump PLL that multiplies a 218.75 to 281.2
 
 ## Results
 
-The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit a5d6d7b (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF PASS after 27.8 minutes on 8 cores; `signoff run --release` on the same clone ended SIGNOFF PASS with the same figures (CI history). The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it.
+The table is written by `doc/datasheet.py` from the bench jobs of the CI run on a clean clone of commit 5350b09 (`signoff run signoff/agoquadringpll.toml`, as `.ci/run` runs it), which ended SIGNOFF PASS after 31.8 minutes on 8 cores (CI history). The release check last ran on a5d6d7b, whose figures are those of this run but for `flow_slack_slow` and the new `calibration_gap`. The source column says whether a row is judged on the schematic (transistor benches), on the model fitted to them, on the RTL or on the routed netlist, and which bench made it.
 
 <!-- results begin: written by doc/datasheet.py, do not edit -->
 | Row | Limit | tt | ss | ff | Source | Status |
@@ -53,8 +53,9 @@ The table is written by `doc/datasheet.py` from the bench jobs of the CI run on 
 | logic_bench | at most 0 cases | 0 |  |  | RTL, `logic` | met |
 | logic_reset | at most 0 outputs | 0 |  |  | RTL, `logic` | met |
 | flow_routing | at most 0 violations | 0 |  |  | routed netlist, `flow` | met |
-| flow_slack_slow | at least 0 ns | 0.048 |  |  | routed netlist, `flow` | met |
+| flow_slack_slow | at least 0 ns | 0.044 |  |  | routed netlist, `flow` | met |
 | flow_slack_fast | at least 0 ns | 0.019 |  |  | routed netlist, `flow` | met |
+| calibration_gap (own) | at most 0 MHz | 0 | 0 | 0 | schematic, `vco` | met |
 | lock_window_least (own) | at least 50 ps | 88.2 | 108 | 80.0 | schematic, `lock_window` | met |
 | lock_window_widest (own) | at most 222 ps | 120 | 149 | 106 | schematic, `lock_window` | met |
 | settling_run_length (own) | at most 1 % | 0.136 | 0.092 | 0.086 | schematic, settling run, `settle` | met |
@@ -142,7 +143,7 @@ Beyond the three corners the specification's ranges allow four crossings: ss at 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not built yet, each with its reason, and CI prints it. It holds two items of our own:
 
 - `crossing_pump_charge_gain`: at ss 0 °C the pump bench's charge per cycle at code 3 reads 3.67% against its 3% (see "Crossings").
-- `bench_cpu_minutes`: the benches print 169.2 CPU minutes a CI run against the 150 we aim at ([CI history](doc/ci_history.md)); CI took 27.8 minutes on 8 cores on a5d6d7b and 34.6 minutes on 8a5fb1c, with the same figures and the same decks printing a quarter more CPU time, and two cores have not been tried.
+- `bench_cpu_minutes`: the benches printed 169.2 CPU minutes on a5d6d7b and 191.4 on 5350b09 against the 150 we aim at ([CI history](doc/ci_history.md)); CI took 27.8, 34.6 and 31.8 minutes on 8 cores on a5d6d7b, 8a5fb1c and 5350b09, and two cores have not been tried.
 
 Beyond it:
 

@@ -1,6 +1,6 @@
 # Bench methods
 
-How each bench measures, with the section tables that `doc/datasheet.py --benches doc/benches.md` writes from the bench logs of the CI run on a clean clone of a5d6d7b, the run of the README's results table. Each table sits between markers of its own, and the margin and coverage tables come from the wire-load sweep that they name; a figure in the prose that comes from another run names it.
+How each bench measures, with the section tables that `doc/datasheet.py --benches doc/benches.md` writes from the bench logs of the CI run on a clean clone of 5350b09, the run of the README's results table. Each table sits between markers of its own, and the margin and coverage tables come from the wire-load sweep that they name; a figure in the prose that comes from another run names it.
 
 The plots are made by `doc/plots.py` from the settle run at tt, the vco runs and the noise run at tt of the CI run on a clean clone of a5d6d7b (schematic, and the model for the phase noise).
 
@@ -113,9 +113,9 @@ A decision run costs about 0.3 to 0.5 s of CPU, against 2.5 s before:
 <!-- monitor table begin: written by doc/datasheet.py, do not edit -->
 | Corner | error_deg, worst skew | per skew −10 / −5 / 0 / +5 / +10° | XOR duty gain error | largest chop spread | vref_mon full-window step | self-test healthy / stuck | CPU minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 0.81° at −5° | 0.60 / 0.81 / 0.64 / 0.76 / 0.68 | 0.56% | 10 half codes | 34.1 ns | code 0, pass / code 2, fail | 13.3 |
-| ss | 0.80° at −10° | 0.80 / 0.66 / 0.66 / 0.73 / 0.59 | 1.16% | 16 half codes | 50.1 ns | code 0, pass / code 2, fail | 14.8 |
-| ff | 0.84° at +5° | 0.60 / 0.75 / 0.77 / 0.84 / 0.74 | 0.35% | 6 half codes | 18.7 ns | code 0, pass / code 2, fail | 13.1 |
+| tt | 0.81° at −5° | 0.60 / 0.81 / 0.64 / 0.76 / 0.68 | 0.56% | 10 half codes | 34.1 ns | code 0, pass / code 2, fail | 15.0 |
+| ss | 0.80° at −10° | 0.80 / 0.66 / 0.66 / 0.73 / 0.59 | 1.16% | 16 half codes | 50.1 ns | code 0, pass / code 2, fail | 17.3 |
+| ff | 0.84° at +5° | 0.60 / 0.75 / 0.77 / 0.84 / 0.74 | 0.35% | 6 half codes | 18.7 ns | code 0, pass / code 2, fail | 15.1 |
 <!-- monitor table end -->
 
 The mean error over the seeds is −0.15 to +0.04° at every skew and corner, and the bench makes 842 to 874 decision runs a corner.
@@ -130,7 +130,7 @@ With junction capacitance on every device, the monitor read 3.37° at ss (XOR du
 
 The logic bench (`benches/logic.py`, cocotb on Icarus) closes the controller's loops around the model's plant in 107 scenarios: every start band, targets high and low in a band step and at the tap guard, bands that overlap between their taps by less than two guards (tuning compressed to 0.45) and a guard wider than the overlap, calibration that can't succeed above band 15, below band 0 and in a gap between two bands' taps, both reference ends, the reference stopped high and low and restored, resets during calibration, slips of 1 and 2 counts a window, a loop drifted 0.4% out of range, a loop 0.1% high and 0.1% low at its first acquisition, register writes in lock, monitor readings, and the self-test on a healthy monitor at 80, 90 and 100°, with an XOR input stuck, a Q chopper switch (qp or qn to port_a) open, the comparator's output stuck at 0 and at 1, a phase outside the window, chop spreads of 6, 8 and 10 half codes, and its aborts. Its reset test counts X and Z on every output with fb_clk running and stopped. The scenario list with pass conditions is written to `scenarios.md` in the bench's run folder.
 
-`pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised, with one free site beside each cell in detailed placement, which cuts the routers' pin access from about 45 to 14 CPU seconds. The detailed router stops after 20 iterations (the stock flow allows 64; our runs are clean after three to six), and make stops at the final report, without the GDS merge or the IR drop analysis that no row reads. Idle OpenMP threads sleep: spinning, they starved the working threads on a loaded machine, and global placement took 33 s on four threads against 4 s on one. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 725 MHz that band 15 gives over 16 at the top of the control window at ff (11.6 GHz); the divider itself is checked to 13 GHz) and ref_late and fb_late as clocks of their own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In two runs of the flow bench on 52c4507 (`signoff sim`, identical figures) the routed block has 3141 cells in 384.7 µm² of standard cells and no routing or antenna violation. OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.046 ns at the slow corner (setup 0.363 ns, hold 0.046 ns) and 0.020 ns at the fast corner (setup 0.555 ns, hold 0.020 ns); both are hold on the register port's inputs. The flow's power report gives 0.305 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 3.9 minutes and 7.6 CPU minutes on four threads there, at a load of 4 to 8, against 6.9 and 12.4 before these settings on the same machine.
+`pll_ctrl` goes through the kit's stock OpenROAD flow by one script, `benches/flow.py`, with `flow/config.mk`, `flow/pll_ctrl.sdc` and `flow/post_cts.tcl`; `flow/README.md` gives the constraints and settings, and the flow's own `make lvs`, which fails as installed, is not used. Synthesis maps at the slow corner, timing repair sees the slow and fast corners, and the core is 40% utilised, with one free site beside each cell in detailed placement, which cuts the routers' pin access from about 45 to 14 CPU seconds. The detailed router stops after 20 iterations (the stock flow allows 64; our runs are clean after three to six), and make stops at the final report, without the GDS merge or the IR drop analysis that no row reads. Idle OpenMP threads sleep: spinning, they starved the working threads on a loaded machine, and global placement took 33 s on four threads against 4 s on one. ref_clk is constrained at 281.25 MHz, fb_clk at 800 MHz (above the 725 MHz that band 15 gives over 16 at the top of the control window at ff (11.6 GHz); the divider itself is checked to 13 GHz) and ref_late and fb_late as clocks of their own. The Gray count's crossing is held to one fb_clk period, the other crossings are false paths, and a 5% derate applies. In the flow bench of the CI run on 5350b09, with the sequencer's nearer-band step, the routed block has 3261 cells in 401.5 µm² of standard cells and no routing or antenna violation (3141 cells and 384.7 µm² on 52c4507, before that step). OpenSTA on the routed netlist with the flow's extracted parasitics, one corner at a time, gives a worst slack of 0.044 ns at the slow corner (setup 0.460 ns, hold 0.044 ns) and 0.019 ns at the fast corner (setup 0.552 ns, hold 0.019 ns). The flow's power report gives 0.332 mW at the slow corner with OpenSTA's default switching activity, against the plan's 2 mW. The flow took 3.9 minutes and 7.6 CPU minutes on four threads there, at a load of 4 to 8, against 6.9 and 12.4 before these settings on the same machine.
 
 ## Planted faults
 

@@ -127,13 +127,13 @@ The trim is 6 bits, where the specification names a 4-bit current trim. Kvco at 
 |---|---|---|---|---|
 | 6 bits, code 0 to 63 | 1.25 µA | 16 to 79, ratio 4.9 | 6.25%, at code 0 | 3.3 (ff, passives at 1.2) to 48.8 (ss, passives at 0.8) |
 
-The needed codes come from the `model` bench (model, fitted to the schematic) with the 6-bit pump at the three corners and the four crossings, and leave 3 codes spare at the bottom and 14 at the top:
+The needed codes come from the `model` bench (model, fitted to the schematic) with the 6-bit pump, at the three corners in the CI run on 5350b09 and at the four crossings in `make crossings` on 84cfd59, and leave 3 codes spare at the bottom and 14 at the top:
 
 | Point | Codes needed | Bandwidth | Margin | Lock |
 |---|---|---|---|---|
-| tt | 9.1 to 18.5 | 6.94 to 8.70 MHz | 66.3° | 8.79 µs |
-| ss | 25.7 to 31.2 | 7.20 to 8.75 MHz | 64.9° | 8.83 µs |
-| ff | 8.6 to 17.9 | 7.19 to 9.13 MHz | 63.2° | 8.60 µs |
+| tt | 9.1 to 18.5 | 6.95 to 8.72 MHz | 66.3° | 8.80 µs |
+| ss | 25.7 to 31.2 | 7.26 to 8.82 MHz | 64.8° | 8.85 µs |
+| ff | 8.6 to 17.9 | 7.17 to 9.10 MHz | 63.2° | 8.61 µs |
 | ss, 0 °C | 11.9 to 17.0 | 6.90 to 9.00 MHz | 64.7° | 8.93 µs |
 | ff, 110 °C, 0.665 V | 21.9 to 35.7 | 7.29 to 8.79 MHz | 63.2° | 8.66 µs |
 | ss, passives at 0.8 | 35.5 to 48.8 | 7.11 to 8.59 MHz | 63.1° | 8.63 µs |
