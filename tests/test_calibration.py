@@ -212,3 +212,52 @@ def test_sequence_errors():
     steep = calibration.calibrate(linear_bands(2.0e9, 1.09, 9e9), 250e6, VDD)
     assert steep["error"] == calibration.TRIM_OUT_OF_RANGE
     assert steep["trim"] == 0
+
+
+# EVERY OUTCOME
+
+def bands(ratio=1.1, slope=0.25, base=2.0e9):
+    """Bands a factor ratio apart, each tuning slope of its frequency across the taps."""
+    points = {calibration.LOW_TAP: -slope / 2, calibration.MIDDLE: 0.0, calibration.HIGH_TAP: slope / 2}
+    return lambda band, point: base * ratio**band * (1 + points[point])
+
+
+def test_target_between_middles_lands_in_the_lower_band():
+    frequency = bands()
+    target = 16 * 250e6
+    expected = max(b for b in range(16) if frequency(b, calibration.MIDDLE) <= target)
+    assert {band for band, _, _ in calibration.outcomes(frequency, 250e6)} == {expected}
+
+
+def test_count_on_the_search_threshold_allows_both_bands():
+    frequency = bands(base=4.0e9 / 1.1**9)
+    assert {band for band, _, _ in calibration.outcomes(frequency, 250e6)} == {8, 9}
+
+
+@pytest.mark.parametrize("base, error", [(0.5e9, calibration.TARGET_ABOVE_BAND_15), (8.0e9, calibration.TARGET_BELOW_BAND_0)])
+def test_target_outside_every_band_is_an_error(base, error):
+    assert calibration.outcomes(bands(base=base), 250e6) == {(None, None, error)}
+
+
+def test_guard_wider_than_a_band_takes_the_nearer_band():
+    # Band 7's taps run 3.41 to 4.39 GHz and band 8's 3.75 to 4.82 GHz around 4 GHz.
+    assert calibration.outcomes(bands(), 250e6, guard=60) == {(7, 11, 0)}
+
+
+def test_target_between_the_taps_of_both_bands_is_an_error():
+    # Band 7 reaches 3.995 GHz at its upper tap and band 8 starts at 4.18 GHz.
+    assert calibration.outcomes(bands(slope=0.05), 250e6) == {(None, None, calibration.TARGET_BETWEEN_BANDS)}
+
+
+def test_trim_follows_the_rule_both_ways():
+    assert calibration.trim_outcome(107, 212) == (16, 0)
+    assert calibration.trim_outcome(106, 242) == (21, 0)
+    assert calibration.trim_outcome(0, 212) == (0, calibration.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert calibration.trim_outcome(-5, 212) == (0, calibration.TRIM_DIFFERENCE_NOT_POSITIVE)
+    assert calibration.trim_outcome(78, 255) == (36, 0)
+    assert calibration.trim_outcome(45, 255) == (63, calibration.TRIM_OUT_OF_RANGE)
+    assert calibration.trim_outcome(107, 30) == (0, calibration.TRIM_OUT_OF_RANGE)
+
+
+def test_manual_band_skips_the_search():
+    assert {band for band, _, _ in calibration.outcomes(bands(), 250e6, band=3)} == {3}
