@@ -14,6 +14,7 @@ CI is `.ci/run` on a clean clone. It installs make and Icarus if they are missin
 | a5d6d7b | 27.8 minutes | SIGNOFF PASS | 33 of 33 items in 1306 s, 169.2 CPU minutes | 4 of 4 in 323 s |
 | 8a5fb1c | 34.6 minutes | SIGNOFF PASS | 33 of 33 items in 1637 s, 214.1 CPU minutes | 4 of 4 in 393 s |
 | 5350b09 | 31.8 minutes | SIGNOFF PASS | 34 of 34 items in 1482 s, 191.4 CPU minutes | 4 of 4 in 389 s |
+| 513371e | 36.6 minutes | SIGNOFF PASS | 34 of 34 items in 1717 s, 223.3 CPU minutes | 4 of 4 in 428 s |
 
 - **4a5ed25.** 1301 s from the start of `.ci/run` to its end, about a minute of it set-up and the unit tests. The plots in the bench methods note come from its settle, vco and noise runs. Every printed figure of the benches was the same when a bench ran twice at one corner, because each thread and each job keeps its own step ladder.
 - **34bcf8c.** 2050 s from the start of `.ci/run` to its end, with 807 unit tests passed, over the 30-minute aim. The machine was not quiet: a three-thread `monitor` run and short XOR runs shared it for the first ten minutes, and the three-corner `monitor` run of the wire-load sweep (nine threads) for the last four. Against the run on 4a5ed25 the benches printed 157 CPU minutes where they had printed 117. The junction capacitance slows every transient a little, and the `monitor` bench went from 9 to 10.6 to 13 to 15 CPU minutes a corner with the larger XOR and chopper and the extra late reads near threshold.
@@ -23,6 +24,7 @@ CI is `.ci/run` on a clean clone. It installs make and Icarus if they are missin
 - **a5d6d7b.** 1670 s from the start of `.ci/run` to its end (02:15:18 to 02:43:08), with nothing else running, and 1038 unit tests passed. Every row was met at every corner, the stretch rows included, and the pending list held only the project's own key `crossing_pump_charge_gain`. The benches printed 169.2 CPU minutes (table below), against the 150 that we aim at; at the scale of the two-core run on 6ecd17a (98.5 minutes for 146 printed CPU minutes) this run would take about 110 minutes on two cores, which has not been run. The results table, the datasheet, the section tables and the plots were written from this run.
 - **8a5fb1c.** 2077 s from the start of `.ci/run` to its end (04:09:54 to 04:44:31), with nothing of ours running beside it, and 1040 unit tests passed. Since a5d6d7b only documents, table generators and comments changed, and every row's figure is the same as on a5d6d7b (values.csv of the two runs agree). The same decks printed 214.1 CPU minutes where they had printed 169.2, so the machine ran about a quarter slower in this run, and the wall time missed the 30-minute aim.
 - **5350b09.** 1910 s from the start of `.ci/run` to its end (16:46:29 to 17:18:19), run with an empty HOME and without CI=true, with nothing else running, and 1052 unit tests passed. Every row was met at every corner, the new `calibration_gap` at 0 MHz, and every other figure is that of a5d6d7b at the results table's precision but `flow_slack_slow` (0.044 ns against 0.048 ns, after the sequencer's nearer-band step). The benches that the commits since a5d6d7b leave alone printed 12 to 15% more CPU time (`monitor` 47.4 against 41.2 minutes, `iq` 21.3 against 19.0), and the `model` and `vco` benches 16% and 13% more, so the machine ran slower in this run and the wall time missed the 30-minute aim. The results table, the datasheet and the section tables are written from this run.
+- **513371e.** 2194 s from the start of `.ci/run` to its end (17:55:18 to 18:31:52), with `../shared` beside the clone, an empty HOME and CI=true, nothing of ours running beside it, and 1052 unit tests passed. Since 5350b09 only documents and the place of some unit tests changed, and every row's figure is the same as on 5350b09 (values.csv of the two runs agree). The same decks printed 223.3 CPU minutes where they had printed 191.4, so the machine ran slower again, and the wall time missed the 30-minute aim. The tables are still written from the run on 5350b09.
 
 ## Time of the run on 5350b09
 
